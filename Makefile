@@ -1,0 +1,32 @@
+# tailtrim-fabric: 4.0 GHz LC all-digital PLL (IHP SG13G2)
+# make netlist  xschem leaf cells -> build/netlist/CELL.spice
+# make loop     the main job: the whole loop on transistors at typical (lock figure and plot)
+# make check    the tests: netlists, behavioural loop, signoff run, pending list
+
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: netlist loop check clean
+
+netlist: $(NETLISTS)
+
+# xschem writes the top cell's .subckt/.ends commented; they are restored here, and a kit
+# symbol that xschem could not find ("IS MISSING") fails the step.
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o build/netlist -N $*.raw.spice $<
+	@if grep -q 'IS MISSING' build/netlist/$*.raw.spice; then \
+	  grep 'IS MISSING' build/netlist/$*.raw.spice; echo "netlist $*: kit symbol missing"; exit 1; fi
+	@grep -q '^\*\*\.subckt $* ' build/netlist/$*.raw.spice || { echo "netlist $*: no .subckt line"; exit 1; }
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/netlist/$*.raw.spice > $@
+
+clean:
+	rm -rf build
