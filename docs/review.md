@@ -1,0 +1,16 @@
+# Review table
+
+The project's record of the faults found in its plan (the design review of the plan, findings
+DR-1 to DR-7, and the second review's cases, R2-n) and of the test or run that covers each.
+Status: "covered" names what this tree runs; "open" names the issue or part that will cover it.
+
+| Finding | What went wrong in the plan | Test or run that covers it | Status |
+|---|---|---|---|
+| DR-1 Lock detector and gear shift cannot close the 40-cycle lock | code-based lock flag never fires; acquisition limit cycle wider than the lock window | rows lock_typ and lock_cycles (bench `loop`); the gear-shift case of the RTL bench (`tb/rtl`); model assertions (lock, TRACK, clk_en, limit cycle <= 4 ps pk-pk) | lock_typ and the RTL gear-shift case covered; lock_cycles at slow and fast, and the model assertions, open (next issue: product logic and model, every corner) |
+| DR-2 Band search cannot resolve its decisions in time | /32 counting gives 16 LSB of resolution; a wrong band is never recovered | model cold_start, worst over start phase and place in band, every corner; logic-bench case with a wrong band forced | open: band_search, counter and model are the next issue's |
+| DR-3 Acquisition after a search starts from a random phase | first DIV edge anywhere in +-4 ns; loss-of-lock rules fire in acquisition | transistor restart bench of div32 (first DIV edge after release, from several divider states); model assertion of no loss of lock | restart bench at typ covered by part `div_bench` of bench `blocks`; every corner and the model assertion open (next issue) |
+| DR-4 The logic took the detector's output on the edge that changes it | logic on REF rise samples `early` as it changes | detector delay printed by part `detector` of bench `blocks`; the RTL takes `early` on REF fall in one flop (rtl/pi_filter.sv); the flow's rows time `early` | delay and RTL covered; flow timing open (flow issue) |
+| DR-5 Temperature drift reaches a fine rail; a new search breaks the fabric clock | no band handover; clock enable only until the first lock | DCO temperature slope at -40, 27, 110 C; model run through a -40 to 110 C ramp; clk_buf glitch-free enable | clk_buf enable built; handover, slope and ramp open (next issue) |
+| DR-6 Presets from a DCO-alone sweep start the loop off frequency | trapezoidal frequency shift differs between decks | bench `loop` takes presets in its own deck's open-loop segment and prints preset_residual_units, held to 0.5 by the project's row preset_residual | covered at typ; slow and fast run with lock_cycles |
+| DR-7 The tuning budget did not close | fine range too short for the largest coarse step at slow | part `dco_tune` of bench `blocks` at 3 corners: fine_step_min, fine_step_max, fine_over_coarse, band_overlap, and the unit's spread | covered on schematics; extracted figures open (layout issue) |
+| R2-1 A synchronous restart cannot reset a ripple divider | with the later stages in any state, their synchronous resets never see an edge, so the first DIV edge is not aligned | div2_tspc resets asynchronously to one state; div32 retimes only the release to the DCO clock; part `div_bench` restarts from several divider states and prints the spread of the first DIV edge | see the status line of this issue's report; every corner with DR-3 |
