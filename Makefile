@@ -12,7 +12,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: netlist loop check clean
+.PHONY: netlist setup loop check clean
 
 netlist: $(NETLISTS)
 
@@ -27,6 +27,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\*\*\.subckt $* ' build/netlist/$*.raw.spice || { echo "netlist $*: no .subckt line"; exit 1; }
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/netlist/$*.raw.spice > $@
+
+# Set-up on a fresh machine: the plotting package the plots need (pip, by name).
+setup:
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	@bash tb/tools.sh >/dev/null || { bash tb/tools.sh; exit 1; }
+
+# The main job: the whole loop on transistors at typical; prints the lock figure, writes the plot.
+loop: setup netlist
+	signoff sim signoff/pll.toml loop --corner typ | tee build/loop_typ.log
+	$(PYTHON) tb/plot_lock.py build/signoff/pll.sim.loop/spec/loop/typ docs/plots/lock_transient.png
+
+# The tests: tools, netlists, RTL bench, behavioural loop, signoff run, pending list.
+check: setup
+	bash tb/check.sh
 
 clean:
 	rm -rf build
