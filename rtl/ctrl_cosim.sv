@@ -1,0 +1,43 @@
+// ctrl_cosim: the logic as ngspice's d_cosim sees it (Icarus, simulation="ivlng").
+// d_cosim takes one input vector and one output vector; the a-device's port lists give the
+// bits most significant first, so the SPICE lists read left to right as the fields below do.
+//
+//   din  [46:0] = { ref, early, rst_n, preset_mode, clk_en_force,
+//                   preset_coarse[6:0], preset_fine[5:0],
+//                   beta_acq[3:0], beta_trk[3:0], alpha_acq[7:0], alpha_trk[7:0], gear_rev[4:0] }
+//   dout [79:0] = { coarse[6:0], fine[63:0], div_rst, clk_en, tracking, code[5:0] }
+//
+// div_rst and clk_en stand in for the sequencer and lock detector of the next issue:
+// div_rst follows the reset (the divider restarts with the logic), clk_en is a register bit.
+`timescale 1ns / 1ps
+module ctrl_cosim (
+    input  logic [46:0] din,
+    output logic [79:0] dout
+);
+    logic       ref_clk, early, rst_n, preset_mode, clk_en_force;
+    logic [6:0] preset_coarse;
+    logic [5:0] preset_fine;
+    logic [3:0] beta_acq, beta_trk;
+    logic [7:0] alpha_acq, alpha_trk;
+    logic [4:0] gear_rev;
+    assign {ref_clk, early, rst_n, preset_mode, clk_en_force, preset_coarse, preset_fine,
+            beta_acq, beta_trk, alpha_acq, alpha_trk, gear_rev} = din;
+
+    logic [6:0]  coarse;
+    logic [5:0]  code;
+    logic [63:0] fine;
+    logic        tracking;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [13:0] integral;   // for lock_det (next issue)
+    logic        running;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    pi_filter #(.FRAC(8), .FINE_SLOWS(1'b1)) u_pi (
+        .ref_clk, .rst_n, .early, .preset_mode, .preset_coarse, .preset_fine,
+        .beta_acq, .beta_trk, .alpha_acq, .alpha_trk, .gear_rev,
+        .coarse, .code, .integral, .tracking, .running);
+
+    therm_dec u_th (.code, .fine);
+
+    assign dout = {coarse, fine, ~rst_n, clk_en_force, tracking, code};
+endmodule
