@@ -1,0 +1,44 @@
+* div32: divide-by-32 of the DCO clock, five TSPC stages in ripple, /4 tap after the second.
+* Hand-written SPICE over the leaf cells div2_tspc and div_retime (xschem).
+*
+* .subckt div32 clk rst div divb tap4 vdd_ck vss
+*   clk    DCO clock, dco_buf's out (rail to rail)
+*   rst    div_rst from the logic (REF-fall domain), high = restart; asynchronous to clk
+*   div    /32 output to the detector, rises first on the 12th clk edge after the released one
+*   divb   complement of div (one inverter later), to the detector
+*   tap4   /4 output to clk_buf and the band counter
+*   vdd_ck, vss  supplies
+*
+* Restart (DR-3): rsti = rst at once (asynchronous), released one gate after the second rising clk
+* edge that follows the fall of rst (div_retime, two flops: the first may be caught half way). rsti resets every stage to q = 0, qb = 1 with no
+* clock edge needed (a ripple divider cannot be reset synchronously: its later stages see no edges).
+* After release all stages start from the same state, so the first DIV edge comes a fixed count of
+* clk edges later from any state before the reset.
+*
+* Count: stage k toggles first at clk edge a_k. A stage clocked by the q of the one before toggles
+* with it (a_k+1 = a_k); clocked by qb it toggles half a period later (a_k+1 = a_k + 2^k). With
+* a_0 = 1: stages 1, 2 and 4 on qb, stage 3 on q give a_4 = 1 + 1 + 2 + 8 = 12, so div first rises
+* on the 12th clk edge after the released one, then every 32. The ripple through five stages adds
+* about 2 clk periods at typ, and the synchroniser 1 to 2 periods after rst falls, so the first DIV
+* edge comes about 16 T (4 ns at 4 GHz) after rst falls: the logic releases rst on REF fall, and
+* the edge lands near the next REF rise. Measured: tb/div_bench.py (div_restart_*).
+*
+* Wire loads: estimates (cparasitic) until the divider is drawn; first cut, guess.
+.subckt div32 clk rst div divb tap4 vdd_ck vss
+XRT  clk rst rsti vdd_ck vss div_retime
+XD0  clk  rsti q0   qb0  vdd_ck vss div2_tspc
+XD1  qb0  rsti tap4 qb1  vdd_ck vss div2_tspc
+XD2  qb1  rsti q2   qb2  vdd_ck vss div2_tspc
+XD3  q2   rsti q3   qb3  vdd_ck vss div2_tspc
+XD4  qb3  rsti div  divb vdd_ck vss div2_tspc
+* estimated wire loads: clock input 3 fF, stage links 1 fF, reset line 3 fF, outputs 5 fF
+XW0  clk  vss cparasitic C=3f
+XW1  qb0  vss cparasitic C=1f
+XW2  qb1  vss cparasitic C=1f
+XW8  q2   vss cparasitic C=1f
+XW3  qb3  vss cparasitic C=1f
+XW4  rsti vss cparasitic C=3f
+XW5  tap4 vss cparasitic C=5f
+XW6  div  vss cparasitic C=5f
+XW7  divb vss cparasitic C=5f
+.ends div32

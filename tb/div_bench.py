@@ -1,0 +1,299 @@
+"""Part div_bench of the `blocks` bench: dco_buf, div32 and clk_buf at this corner.
+
+The chain is dco_buf (xschem) driving div32 (spice/div32.spice over div2_tspc and div_retime),
+whose /4 tap drives clk_buf into the 0.5 pF spine.  The tank is stood for by a differential sine
+about {vdd} (the tank's centre tap sits on vdd_dco), AMP a side: the low end of the tank's swing at
+typical, so every corner is judged at a swing it meets or exceeds.  Each block has its own supply
+source, at {vdd}.  Trap, at most 1/STEPS of an input period a step.  Every figure is measured from
+the waveforms of this run (ngspice wrdata, read here); a missing edge fails the part.
+
+Runs (common.parallel, at most common.jobs() ngspice at once):
+  fmax     a trisection on the input frequency over [F_LO, F_HI], NSPLIT rounds of two runs: a run
+           divides correctly when, after the reset is released, every DIV period is 32 input periods
+           and every tap4 period is 4 (each within 0.25 of a period), over at least NDIV periods;
+  power    4.0 GHz: supplies averaged over whole DIV periods with clk_en high; clk_buf's duty and
+           edges at its 0.5 pF load; the tank-side input capacitance of dco_buf from the first
+           harmonic of the current drawn from the sine; then en toggled at EN_TOGGLES moments spread
+           over the tap4 cycle: every out pulse is checked for a runt;
+  restart  4.0 GHz: rst asserted at RESTARTS moments (distinct divider states, as counted from the
+           edges since the release before) and released at distinct phases of the DCO clock; the
+           delay from the retimed release (the clk edge on which div32's internal rsti falls) to
+           the first DIV rising edge;
+  edges    4.4 GHz: rise and fall times (10-90 %) and duty of dco_buf's out.
+Figures: div_fmax_ghz, div_power_mw, buf_power_mw, clkbuf_power_mw, clk_duty_pct,
+div_restart_delay_ns, div_restart_spread_ps, and of its own: div_restart_delay_cycles,
+div_restart_states (distinct states restarted from), div_restart_ext_ns (mean delay from the fall
+of rst itself, which adds the wait for the next clk edge), div_restart_ext_spread_ps, tap4_duty_pct,
+clk_rise_ps, clk_fall_ps, clk_runts (out pulses shorter than 80 % of a half period, or partial),
+clk_min_pulse_ps, buf_rise_ps, buf_fall_ps, buf_duty_pct, buf_swing_v (at 4.4 GHz), buf_cin_ff
+(each tank node, 4.0 GHz).
+"""
+import os
+
+import numpy as np
+
+import common
+
+AMP = 0.3              # V a side, sine about {vdd}
+STEPS = 50             # largest step: an input period / STEPS
+F_LO, F_HI = 3.0e9, 9.0e9
+NSPLIT = 5             # trisection rounds: (F_HI - F_LO) / 3**5 = 25 MHz
+NDIV = 3               # DIV periods checked in an fmax run
+F0 = 4.0e9
+F_EDGE = 4.4e9
+RESTARTS = 6
+EN_TOGGLES = 8
+CLOAD = "0.5p"
+EDGE = 20e-12          # rise and fall of the rst and en sources
+
+
+def _deck(c, f, body, tstop, nodes, tmax=None):
+    tmax = tmax or 1.0 / f / STEPS
+    return ("* div_bench: dco_buf + div32 + clk_buf\n" + common.includes(c, "div32.spice") +
+            ".option method=trap\n"
+            "Vbuf vbuf 0 {vdd}\nVdiv vdiv 0 {vdd}\nVcb vcb 0 {vdd}\n"
+            f"Vp inp 0 SIN({{vdd}} {AMP} {f:.6g})\nVn inn 0 SIN({{vdd}} {-AMP} {f:.6g})\n"
+            "XBUF inp inn ck ckb vbuf 0 dco_buf\n"
+            "XDIV ck rst div divb tap4 vdiv 0 div32\n"
+            "XCB tap4 en fab vcb 0 clk_buf\n"
+            f"CL fab 0 {CLOAD}\n"
+            "* outb of dco_buf carries the same clock load as out: a dummy stage on its own supply\n"
+            "Vdum vdum 0 {vdd}\nXDUM ckb 0 dq dqb vdum 0 div2_tspc\n" + body +
+            ".control\nset num_threads=1\n"
+            f"tran {tmax / 2:.4g} {tstop:.6g} 0 {tmax:.4g}\n"
+            f"wrdata out.dat {' '.join(nodes)}\n.endc\n.end\n")
+
+
+def _sim(c, sub, deck, nodes):
+    d = common.workdir(c, os.path.join("div_bench", sub))
+    common.ngspice(deck, d)
+    path = os.path.join(d, "out.dat")
+    if not os.path.isfile(path):
+        raise common.BenchError(f"div_bench/{sub}: no waveform file")
+    a = np.loadtxt(path)
+    if a.ndim != 2 or a.shape[1] != 2 * len(nodes):
+        raise common.BenchError(f"div_bench/{sub}: waveform file has {a.shape} columns")
+    return a[:, 0], {n: a[:, 2 * i + 1] for i, n in enumerate(nodes)}
+
+
+def _cross(t, v, th, rising=True):
+    """Times at which v crosses th (linear interpolation)."""
+    s = v > th
+    i = np.nonzero((~s[:-1] & s[1:]) if rising else (s[:-1] & ~s[1:]))[0]
+    return t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def _pwl(points, vdd):
+    """PWL text for a logic source: points (time, level 0/1), the first at t = 0; EDGE transitions."""
+    last = points[0][1]
+    out = [f"0 {last * vdd:.4g}"]
+    for tt, lv in points[1:]:
+        if lv != last:
+            out.append(f"{tt:.6e} {last * vdd:.4g} {tt + EDGE:.6e} {lv * vdd:.4g}")
+            last = lv
+    return " ".join(out)
+
+
+def _transition(t, v, lo, hi, rising, after):
+    """Median 10-90 % transition time of v (lo/hi thresholds) after time `after`."""
+    a = _cross(t, v, lo if rising else hi, rising)
+    b = _cross(t, v, hi if rising else lo, rising)
+    a = a[a > after]
+    d = [b[b > x][0] - x for x in a if np.any(b > x)]
+    if len(d) < 3:
+        raise common.BenchError("div_bench: too few edges to time")
+    return float(np.median(d))
+
+
+def _duty(t, v, th, after):
+    r = _cross(t, v, th, True)
+    f = _cross(t, v, th, False)
+    r = r[r > after]
+    if len(r) < 3:
+        raise common.BenchError("div_bench: too few edges for a duty cycle")
+    f = f[f > r[0]]
+    k = min(len(r) - 1, len(f))
+    return float(np.mean(f[:k] - r[:k]) / np.mean(np.diff(r[:k + 1])) * 100)
+
+
+# ---------------------------------------------------------------- fmax
+def _fmax_run(c, f):
+    vdd = c["vdd"]
+    T = 1.0 / f
+    t_rel = 1.0e-9
+    tstop = t_rel + (16 + 32 * (NDIV + 1.5)) * T
+    body = f"Vr rst 0 PWL({_pwl([(0.0, 1), (t_rel, 0)], vdd)})\nVen en 0 {{vdd}}\n"
+    nodes = ["v(div)", "v(tap4)"]
+    t, v = _sim(c, f"fmax_{f / 1e9:.4f}", _deck(c, f, body, tstop, nodes), nodes)
+    th = vdd / 2
+    dv = _cross(t, v["v(div)"], th)
+    dv = dv[dv > t_rel]
+    tp = _cross(t, v["v(tap4)"], th)
+    tp = tp[tp > (dv[0] if len(dv) else t_rel)]
+    if len(dv) < NDIV + 1 or len(tp) < 8 * NDIV:
+        return False
+    pd = np.diff(dv) * f
+    pt = np.diff(tp) * f
+    return bool(np.all(np.abs(pd - 32) < 0.25) and np.all(np.abs(pt - 4) < 0.25))
+
+
+def _fmax(c):
+    lo, hi = F_LO, F_HI
+    ok_lo, ok_hi = common.parallel(lambda f: _fmax_run(c, f), [lo, hi])
+    if not ok_lo:
+        return 0.0            # divides nowhere in the range: the figure says so
+    if ok_hi:
+        return hi / 1e9       # at least the top of the range
+    for _ in range(NSPLIT):
+        a, b = lo + (hi - lo) / 3, lo + 2 * (hi - lo) / 3
+        ok_a, ok_b = common.parallel(lambda f: _fmax_run(c, f), [a, b])
+        if ok_b:
+            lo = b
+        elif ok_a:
+            lo, hi = a, b
+        else:
+            hi = a
+    return lo / 1e9
+
+
+# ---------------------------------------------------------------- power, duty, enable
+def _power(c):
+    vdd = c["vdd"]
+    f = F0
+    T = 1.0 / f
+    t_rel = 1.0e-9
+    t0, t1 = t_rel + 8e-9, t_rel + 8e-9 + 20 * 32 * T      # 20 DIV periods with clk_en high
+    # en: high until t1, then toggled at moments spread over the 1 ns tap4 period (and beyond)
+    en_pts, tt = [(0.0, 1)], t1 + 0.5e-9
+    for k in range(EN_TOGGLES):
+        tt += 2.0e-9 + k * 0.137e-9                          # phase steps of 137 ps over the cycle
+        en_pts.append((tt, 0 if k % 2 == 0 else 1))
+    tstop = tt + 4e-9
+    en = _pwl(en_pts, vdd)
+    body = (f"Vr rst 0 PWL({_pwl([(0.0, 1), (t_rel, 0)], vdd)})\n"
+            f"Ven en 0 PWL({en})\n")
+    nodes = ["v(inp)", "i(vp)", "i(vbuf)", "i(vdiv)", "i(vcb)", "v(div)", "v(tap4)", "v(fab)", "v(en)"]
+    t, v = _sim(c, "power", _deck(c, f, body, tstop, nodes), nodes)
+    th = vdd / 2
+    dv = _cross(t, v["v(div)"], th)
+    dv = dv[(dv > t0) & (dv < t1)]
+    if len(dv) < 10:
+        raise common.BenchError("div_bench/power: DIV does not run at 4.0 GHz")
+    a, b = dv[0], dv[-1]
+    m = (t >= a) & (t <= b)
+
+    def pw(name):
+        return float(-np.trapezoid(v[name][m], t[m]) / (b - a) * vdd * 1e3)
+    figs = {"div_power_mw": pw("i(vdiv)"), "buf_power_mw": pw("i(vbuf)"), "clkbuf_power_mw": pw("i(vcb)")}
+    # tank-side input capacitance: first harmonic of the current into inp, on a uniform grid
+    n = int(round((b - a) * f))
+    tu = a + np.arange(n * 64) * (T / 64)
+    vi = np.interp(tu, t, v["v(inp)"]) - vdd
+    ii = -np.interp(tu, t, v["i(vp)"])                   # current into the buffer
+    e = np.exp(-2j * np.pi * f * tu)
+    y = np.sum(ii * e) / np.sum(vi * e)
+    figs["buf_cin_ff"] = float(np.imag(y) / (2 * np.pi * f) * 1e15)
+    fab = v["v(fab)"]
+    mw = (t > t0) & (t < t1)
+    figs["clk_duty_pct"] = _duty(t[mw], fab[mw], th, t0)
+    figs["tap4_duty_pct"] = _duty(t[mw], v["v(tap4)"][mw], th, t0)
+    figs["clk_rise_ps"] = _transition(t[mw], fab[mw], 0.1 * vdd, 0.9 * vdd, True, t0) * 1e12
+    figs["clk_fall_ps"] = _transition(t[mw], fab[mw], 0.1 * vdd, 0.9 * vdd, False, t0) * 1e12
+    # enable: out must stay low while en is low, and every pulse must be whole
+    half = 2 * T
+    me = t > t1 - 3e-9
+    te, fe = t[me], fab[me]
+    r = _cross(te, fe, th, True)
+    fl = _cross(te, fe, th, False)
+    widths = [fl[fl > x][0] - x for x in r if np.any(fl > x)]
+    runts = sum(1 for w in widths if w < 0.8 * half)
+    # partial pulses: excursions above 10 % of vdd that never reach vdd/2
+    r10 = _cross(te, fe, 0.1 * vdd, True)
+    f10 = _cross(te, fe, 0.1 * vdd, False)
+    for x in r10:
+        nxt = f10[f10 > x]
+        if len(nxt) and not np.any((r > x - 1e-13) & (r < nxt[0])):
+            runts += 1
+    # pulses while en is low, counted after the first tap4 low half that follows each fall of en
+    ten = _cross(te, v["v(en)"][me], th, False)
+    trn = _cross(te, v["v(en)"][me], th, True)
+    for x in ten:
+        up = trn[trn > x]
+        end = up[0] if len(up) else te[-1]
+        runts += int(np.sum((r > x + 2 * half + 0.3e-9) & (r < end)))
+    figs["clk_runts"] = float(runts)
+    figs["clk_min_pulse_ps"] = float(min(widths) * 1e12) if widths else 0.0
+    return figs
+
+
+# ---------------------------------------------------------------- restart
+def _restart(c):
+    vdd = c["vdd"]
+    f = F0
+    T = 1.0 / f
+    # (assert, release) moments: each assert a different count of edges after the release
+    # before, each release at a different phase of the DCO clock
+    pts, ev, tt = [(0.0, 1), (1.0e-9, 0)], [], 1.0e-9
+    for k in range(RESTARTS):
+        ta = tt + (7.0 + 1.37 * k) * 1e-9 + 0.043e-9 * k
+        tr = ta + 2.0e-9 + 0.041e-9 * k
+        pts += [(ta, 1), (tr, 0)]
+        ev.append((ta, tr))
+        tt = tr
+    tstop = tt + 8e-9
+    body = (f"Vr rst 0 PWL({_pwl(pts, vdd)})\nVen en 0 {{vdd}}\n")
+    nodes = ["v(ck)", "v(rst)", "v(xdiv.rsti)", "v(div)"]
+    t, v = _sim(c, "restart", _deck(c, f, body, tstop, nodes), nodes)
+    th = vdd / 2
+    ck = _cross(t, v["v(ck)"], th)
+    rel = _cross(t, v["v(xdiv.rsti)"], th, False)
+    rup = _cross(t, v["v(xdiv.rsti)"], th, True)
+    rsf = _cross(t, v["v(rst)"], th, False)
+    dv = _cross(t, v["v(div)"], th)
+    delays, ext, states, prev_edge = [], [], set(), None
+    for ta, tr in [(1.0e-9 - 2e-9, 1.0e-9)] + ev:
+        rr = rel[(rel > tr) & (rel < tr + 4 * T)]
+        again = rup[(rup > tr) & (rup < tr + 12 * T)]
+        if len(rr) != 1 or len(again):
+            raise common.BenchError(f"div_bench/restart: no clean retimed release after {tr * 1e9:.3f} ns")
+        e0 = ck[ck < rr[0]][-1]                 # the clk edge that released the divider
+        if prev_edge is not None:              # state restarted from: edges counted since the last release
+            states.add(int(np.sum((ck > prev_edge) & (ck < ta))) % 32)
+        prev_edge = e0
+        d = dv[dv > rr[0]]
+        if tr != 1.0e-9:
+            if not len(d):
+                raise common.BenchError("div_bench/restart: no DIV edge after a release")
+            delays.append(d[0] - e0)
+            ext.append(d[0] - rsf[rsf > tr - T][0])
+    delays, ext = np.array(delays), np.array(ext)
+    return {"div_restart_delay_ns": float(delays.mean() * 1e9),
+            "div_restart_spread_ps": float((delays.max() - delays.min()) * 1e12),
+            "div_restart_delay_cycles": float(delays.mean() * f),
+            "div_restart_states": float(len(states)),
+            "div_restart_ext_ns": float(ext.mean() * 1e9),
+            "div_restart_ext_spread_ps": float((ext.max() - ext.min()) * 1e12)}
+
+
+# ---------------------------------------------------------------- buffer edges
+def _edges(c):
+    vdd = c["vdd"]
+    f = F_EDGE
+    T = 1.0 / f
+    body = f"Vr rst 0 PWL({_pwl([(0.0, 1), (1.0e-9, 0)], vdd)})\nVen en 0 {{vdd}}\n"
+    nodes = ["v(ck)"]
+    t, v = _sim(c, "edges", _deck(c, f, body, 4e-9 + 40 * T, nodes), nodes)
+    m = t > 4e-9
+    ck = v["v(ck)"]
+    return {"buf_rise_ps": _transition(t, ck, 0.1 * vdd, 0.9 * vdd, True, 4e-9) * 1e12,
+            "buf_fall_ps": _transition(t, ck, 0.1 * vdd, 0.9 * vdd, False, 4e-9) * 1e12,
+            "buf_duty_pct": _duty(t, ck, vdd / 2, 4e-9),
+            "buf_swing_v": float(ck[m].max() - ck[m].min())}
+
+
+def run(c):
+    figs = {}
+    for part in common.parallel(lambda fn: fn(c), [_power, _restart, _edges]):
+        figs.update(part)
+    figs["div_fmax_ghz"] = _fmax(c)
+    return figs
