@@ -6,7 +6,7 @@
 *   rst    div_rst from the logic (REF-fall domain), high = restart; asynchronous to clk
 *   div    /32 output to the detector, rises first on the 12th clk edge after the released one
 *   divb   complement of div (one inverter later), to the detector
-*   tap4   /4 output to clk_buf and the band counter
+*   tap4   /4 output (qb of the second stage) to clk_buf and the band counter
 *   vdd_ck, vss  supplies
 *
 * Restart (DR-3): rsti = rst at once (asynchronous), released one gate after the second rising clk
@@ -23,18 +23,25 @@
 * edge comes about 16 T (4 ns at 4 GHz) after rst falls: the logic releases rst on REF fall, and
 * the edge lands near the next REF rise. Measured: tb/div_bench.py (div_restart_*).
 *
+* tap4 is qb of the second stage: it rises on the clk edges that are multiples of 4 from the released
+* one, as div does (edge 12), but two stages of ripple earlier, so tap4 rises about 0.35 ns (typ;
+* 0.25 to 0.5 ns over the corners) before each DIV edge, that is before REF rise and before REF fall
+* when locked. clk_en, which the logic changes just after REF fall, then changes in the middle of a
+* tap4 cycle, far from its rising edge, where clk_buf's latch closes (DR-5). The tap's duty (about
+* 45 %, the TSPC's one-gate difference of rise and fall) is corrected in clk_buf.
+*
 * Wire loads: estimates (cparasitic) until the divider is drawn; first cut, guess.
 .subckt div32 clk rst div divb tap4 vdd_ck vss
 XRT  clk rst rsti vdd_ck vss div_retime
 XD0  clk  rsti q0   qb0  vdd_ck vss div2_tspc
-XD1  qb0  rsti tap4 qb1  vdd_ck vss div2_tspc
-XD2  qb1  rsti q2   qb2  vdd_ck vss div2_tspc
+XD1  qb0  rsti q1   tap4 vdd_ck vss div2_tspc
+XD2  tap4 rsti q2   qb2  vdd_ck vss div2_tspc
 XD3  q2   rsti q3   qb3  vdd_ck vss div2_tspc
 XD4  qb3  rsti div  divb vdd_ck vss div2_tspc
 * estimated wire loads: clock input 3 fF, stage links 1 fF, reset line 3 fF, outputs 5 fF
 XW0  clk  vss cparasitic C=3f
 XW1  qb0  vss cparasitic C=1f
-XW2  qb1  vss cparasitic C=1f
+XW2  q1   vss cparasitic C=1f
 XW8  q2   vss cparasitic C=1f
 XW3  qb3  vss cparasitic C=1f
 XW4  rsti vss cparasitic C=3f

@@ -24,6 +24,7 @@ Figures: div_fmax_ghz, div_power_mw, buf_power_mw, clkbuf_power_mw, clk_duty_pct
 div_restart_delay_ns, div_restart_spread_ps, and of its own: div_restart_delay_cycles,
 div_restart_states (distinct states restarted from), div_restart_ext_ns (mean delay from the fall
 of rst itself, which adds the wait for the next clk edge), div_restart_ext_spread_ps, tap4_duty_pct,
+tap4_lead_ps (tap4's rising edge before each DIV rising edge: where clk_en may change safely),
 clk_rise_ps, clk_fall_ps, clk_runts (out pulses shorter than 80 % of a half period, or partial),
 clk_min_pulse_ps, buf_rise_ps, buf_fall_ps, buf_duty_pct, buf_swing_v (at 4.4 GHz), buf_cin_ff
 (each tank node, 4.0 GHz).
@@ -42,7 +43,7 @@ NDIV = 3               # DIV periods checked in an fmax run
 F0 = 4.0e9
 F_EDGE = 4.4e9
 RESTARTS = 6
-EN_TOGGLES = 8
+EN_TOGGLES = 16
 CLOAD = "0.5p"
 EDGE = 20e-12          # rise and fall of the rst and en sources
 
@@ -163,10 +164,11 @@ def _power(c):
     T = 1.0 / f
     t_rel = 1.0e-9
     t0, t1 = t_rel + 8e-9, t_rel + 8e-9 + 20 * 32 * T      # 20 DIV periods with clk_en high
-    # en: high until t1, then toggled at moments spread over the 1 ns tap4 period (and beyond)
+    # en: high until t1, then toggled every 2 ns + 62.5 ps, so that the toggles step through the
+    # 1 ns tap4 cycle by 62.5 ps (falls and rises each at 8 phases, 125 ps apart)
     en_pts, tt = [(0.0, 1)], t1 + 0.5e-9
     for k in range(EN_TOGGLES):
-        tt += 2.0e-9 + k * 0.137e-9                          # phase steps of 137 ps over the cycle
+        tt += 2.0625e-9
         en_pts.append((tt, 0 if k % 2 == 0 else 1))
     tstop = tt + 4e-9
     en = _pwl(en_pts, vdd)
@@ -197,6 +199,8 @@ def _power(c):
     mw = (t > t0) & (t < t1)
     figs["clk_duty_pct"] = _duty(t[mw], fab[mw], th, t0)
     figs["tap4_duty_pct"] = _duty(t[mw], v["v(tap4)"][mw], th, t0)
+    tr4 = _cross(t, v["v(tap4)"], th)
+    figs["tap4_lead_ps"] = float(np.mean([dd - tr4[tr4 < dd][-1] for dd in dv]) * 1e12)
     figs["clk_rise_ps"] = _transition(t[mw], fab[mw], 0.1 * vdd, 0.9 * vdd, True, t0) * 1e12
     figs["clk_fall_ps"] = _transition(t[mw], fab[mw], 0.1 * vdd, 0.9 * vdd, False, t0) * 1e12
     # enable: out must stay low while en is low, and every pulse must be whole
