@@ -37,8 +37,8 @@ import common
 
 AMP = 0.3              # V a side, sine about {vdd}
 STEPS = 50             # largest step: an input period / STEPS
-F_LO, F_HI = 3.0e9, 9.0e9
-NSPLIT = 5             # trisection rounds: (F_HI - F_LO) / 3**5 = 25 MHz
+F_LO, F_HI = 3.0e9, 12.0e9
+NSPLIT = 6             # trisection rounds: (F_HI - F_LO) / 3**6 = 12 MHz
 NDIV = 3               # DIV periods checked in an fmax run
 F0 = 4.0e9
 F_EDGE = 4.4e9

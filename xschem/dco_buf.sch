@@ -37,34 +37,34 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l11 lab=a1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l12 lab=ga}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP2A l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=MP2A l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=a2}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l16 lab=a1}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l17 lab=vdd_ck}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l18 lab=vdd_ck}
-T {stages 2, 3: 4u/2u} 370 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2A l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stages 2, 3: 5u/2.5u, 6u/3u, taper to the last} 370 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN2A l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l19 lab=a2}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l20 lab=a1}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MP3A l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MP3A l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l23 lab=a3}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l24 lab=a2}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l25 lab=vdd_ck}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l26 lab=vdd_ck}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN3A l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN3A l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l27 lab=a3}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l28 lab=a2}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MP4A l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MP4A l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l31 lab=out}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l32 lab=a3}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l33 lab=vdd_ck}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l34 lab=vdd_ck}
-T {stage 4: 6u/3u drives the divider clock (about 10 fF with wire)} 970 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN4A l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage 4: 10u/5u drives the divider clock, stage 0 and the two retiming flops with wire, about 15 fF: 35 ps edges at 4.4 GHz slow (6u/3u gave 45 ps)} 970 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN4A l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l35 lab=out}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l36 lab=a3}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l37 lab=vss}
@@ -88,32 +88,32 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l49 lab=b1}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l50 lab=gb}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MP2B l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MP2B l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -70 0 1 {name=l53 lab=b2}
 C {devices/lab_pin.sym} 1680 -100 0 0 {name=l54 lab=b1}
 C {devices/lab_pin.sym} 1720 -130 0 1 {name=l55 lab=vdd_ck}
 C {devices/lab_pin.sym} 1720 -100 0 1 {name=l56 lab=vdd_ck}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MN2B l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MN2B l=0.13u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l57 lab=b2}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l58 lab=b1}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=MP3B l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=MP3B l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -70 0 1 {name=l61 lab=b3}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l62 lab=b2}
 C {devices/lab_pin.sym} 2020 -130 0 1 {name=l63 lab=vdd_ck}
 C {devices/lab_pin.sym} 2020 -100 0 1 {name=l64 lab=vdd_ck}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN3B l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN3B l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l65 lab=b3}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l66 lab=b2}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MP4B l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MP4B l=0.13u w=10u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -70 0 1 {name=l69 lab=outb}
 C {devices/lab_pin.sym} 2280 -100 0 0 {name=l70 lab=b3}
 C {devices/lab_pin.sym} 2320 -130 0 1 {name=l71 lab=vdd_ck}
 C {devices/lab_pin.sym} 2320 -100 0 1 {name=l72 lab=vdd_ck}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MN4B l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=MN4B l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -30 0 1 {name=l73 lab=outb}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l74 lab=b3}
 C {devices/lab_pin.sym} 2320 30 0 1 {name=l75 lab=vss}

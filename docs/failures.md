@@ -1,3 +1,67 @@
 # Design failures
 
 Each design failure met, with its cause and its fix, newest last.
+
+## dco: a near-threshold fine unit switched almost nothing
+Cause: a 0.3u x 0.2u NMOS unit with source and drain on the tail (0.53 V) and its gate driven to 1.2 V
+sits at the edge of inversion (body effect), so 64 units moved the DCO by 12 kHz in all.
+Fix: a 0.58u x 0.58u unit (about 3.3 fF of tail step), measured by its C-V at the tail's bias first.
+
+## dco: a minimum-size line driver lost 40 % of the unit's step
+Cause: the unit's gate must be an AC ground at 2 f0, where the tail swings; a 0.3u PMOS driver
+(about 3.6 kohm) let the gate follow, and the step at 2 f0 fell from 3.4 to 2.1 fF.
+Fix: driver PMOS 2u (0.7 kohm), NMOS 1u.
+
+## dco: the tail-capacitance step changed sign with the band
+Cause: with Cfixed near zero the desensitised step is a residue of two terms; at the lowest band
+(3.67 GHz, smaller amplitude) it went to -17 kHz a unit while the top band gave +80 kHz.
+Fix: Cfixed 0.1 pF (cap_cmim 8u x 8u), near the flat maximum of df/dC_tail, with larger units:
+118 to 125 kHz a unit from band 0 to 127 at typical.
+
+## dco: floating coarse-switch nodes drifted for microseconds after a band change
+Cause: an off cell's switch nodes had no DC path; their junction bias, and so the off capacitance,
+settled through leakage: the sweep showed 2 to 4 MHz errors after carries (bands 32, 48, 64).
+A first fix, PMOS pull-ups (0.15u x 4u) to vdd_dco, added about 6 fF of gate capacitance a cell
+and cut the coarse range by a third.
+Fix: a weak PMOS (0.15u x 1u, gate on the bit) from each switch node to its own tank node (DC at
+vdd_dco): nodes settle in about 3 ns, and the PMOS sees only the divided-off part of the swing.
+
+## dco: xschem bus ports and long port lists break the SPICE .subckt line
+Cause: a bus port (fine[63:0]) is written as "fine[63],fine[62],..." on the .subckt line, which
+ngspice misreads; and xschem wraps a long .subckt line with "*+" lines that the netlist step
+leaves commented, so the ports after the first line are lost.
+Fix: one pin a line (fine63..fine0, coarse6..coarse0) with comma-list labels on the instance
+arrays; the "*+" continuation needs the Makefile's sed (reported to the lead).
+
+## div_retime: a one-flop TSPC release retimer stayed half way for a whole cycle
+Cause: when div_rst fell inside the flop's sampling window, y was caught half discharged at the
+clk edge; TSPC nodes are dynamic and do not regenerate, so the release (rsti) sat near 0.95 V for
+a cycle and crossed vdd/2 three times (div_bench restart, typ, release 76.8 ns).
+Fix: two TSPC flops in series (a synchroniser); the second samples a resolved level. The first
+DIV edge was moved from 13 to 12 clk edges after release to keep its place near REF rise.
+
+## dco_buf: the clock's duty swung 50 to 75 % with the tank swing at the slow corner
+Cause: the self-biased chain had gain of only 1.4 to 2 a stage at 4.4 GHz slow (ng=1 drain area),
+so a few tens of mV between the trip points of stages 1 and 2 moved the duty by 15 %; the divider
+then failed at 5.2 GHz.
+Fix: ng=2 on every device (half the drain area): gain and edges recovered, duty 50.8 % at
+0.3 V a side, slow; a second AC coupling was tried and not needed.
+
+## dco_buf: 45 ps edges at 4.4 GHz slow once the real divider load was on
+Cause: the last inverter (6u/3u) was sized on the first stage alone; div32 adds the two retiming
+flops and wire (about 15 fF), and edges became 44.7 ps (limit 40).
+Fix: stages 5u, 6u, 10u (PMOS; NMOS half): 36 ps rise, 31 ps fall at slow.
+
+## clk_buf: the /4 tap's duty is 55/45, not 50 %, and slope skews corrected it badly
+Cause: a TSPC stage raises o two gates after clk and lowers it one gate after, so the tap is high
+a gate delay longer (or shorter) than low: 53.6 to 57 % over the corners. Correcting it with
+skewed inverter sizes moved the duty 20 % with small changes (slow edges, threshold dependent).
+Fix: a delay-based stretch (xb = NOR(in, in delayed by two inverters)) that tracks gate delay:
+50.3 % typ, 50.7 % slow, 50.4 % fast into 0.5 pF.
+
+## clk_buf: a clock-enable change 40 to 60 ps before the tap's rising edge cut the pulse short
+Cause: the enable latch was clocked on its p side by the delayed input, so it stayed transparent
+after the gate opened (a pulse of 168 ps from an en fall 40 ps before the edge).
+Fix: the latch is clocked by xb and its complement on both sides (open only while the gate is
+shut), with 1.2u/0.8u devices: the worst pulse in the sweep is 485 ps of 500. In lock clk_en
+changes mid-cycle: tap4 rises 0.25 to 0.48 ns before each DIV (and REF) edge.
