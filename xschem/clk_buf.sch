@@ -9,12 +9,12 @@ C {devices/ipin.sym} -600 -380 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=vdd_ck}
 C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=vss}
-T {Fabric clock buffer: out = in AND en_l into 0.5 pF at 1 GHz. en_l is en latched while in is low (clocked} -600 -520 0 0 0.2 0.2 {}
-T {inverter ML1-ML4, transparent while xb is high: in and its delay ind both low), so en acts only while in is low} -600 -500 0 0 0.2 0.2 {}
-T {and no runt pulse leaves (DR-5); en low holds out low from the next low half. Duty: the /4 tap (qb of the second TSPC} -600 -480 0 0 0.2 0.2 {}
-T {stage) is high about 5 % shorter than low (the TSPC raises o two gates after clk, lowers it one gate after);} -600 -460 0 0 0.2 0.2 {}
-T {MD1-MD2 delay in, and xb = NOR(in, ind) keeps the gate open until the delayed in falls: the high half is} -600 -440 0 0 0.2 0.2 {}
-T {stretched by a gate delay, which tracks the TSPC over the corners. Sizes: first cut, set for 50 % at 3 corners.} -600 -420 0 0 0.2 0.2 {}
+T {Fabric clock buffer: out = in AND en_l into 0.5 pF at 1 GHz. en_l is en latched while in is low (clocked} -600 -770 0 0 0.2 0.2 {}
+T {inverter ML1-ML4, transparent while xb is high: in and its delay ind both low), so en acts only while in is low} -600 -750 0 0 0.2 0.2 {}
+T {and no runt pulse leaves (DR-5); en low holds out low from the next low half. Duty: the /4 tap (qb of the second TSPC} -600 -730 0 0 0.2 0.2 {}
+T {stage) is high about 5 % shorter than low (the TSPC raises o two gates after clk, lowers it one gate after);} -600 -710 0 0 0.2 0.2 {}
+T {MD1-MD2 delay in, and xb = NOR(in, ind) keeps the gate open until the delayed in falls: the high half is} -600 -690 0 0 0.2 0.2 {}
+T {stretched by a gate delay, which tracks the TSPC over the corners. Sizes: first cut, set for 50 % at 3 corners.} -600 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=MD1P l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -170 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l2 lab=in}

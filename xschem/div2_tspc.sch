@@ -10,11 +10,11 @@ C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=q}
 C {devices/opin.sym} -600 -340 0 0 {name=p4 lab=qb}
 C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=vdd_ck}
 C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=vss}
-T {TSPC divide-by-2 (true single-phase clock), toggles o on every rising clk edge: d = o.} -600 -480 0 0 0.2 0.2 {}
-T {rst high (asynchronous, needs no clk edge) pulls y low, so o = 1, q = 0, qb = 1 at any clk level.} -600 -460 0 0 0.2 0.2 {}
-T {After release every stage starts from that state; div32 retimes the release to the DCO clock.} -600 -440 0 0 0.2 0.2 {}
-T {ng=2 on every device: half the drain area of ng=1, which set the slow-corner speed. Sizes: first cut,} -600 -420 0 0 0.2 0.2 {}
-T {set by the first stage at 4.4 GHz slow; the later stages run slower with the same cell.} -600 -400 0 0 0.2 0.2 {}
+T {TSPC divide-by-2 (true single-phase clock), toggles o on every rising clk edge: d = o.} -600 -730 0 0 0.2 0.2 {}
+T {rst high (asynchronous, needs no clk edge) pulls y low, so o = 1, q = 0, qb = 1 at any clk level.} -600 -710 0 0 0.2 0.2 {}
+T {After release every stage starts from that state; div32 retimes the release to the DCO clock.} -600 -690 0 0 0.2 0.2 {}
+T {ng=2 on every device: half the drain area of ng=1, which set the slow-corner speed. Sizes: first cut,} -600 -670 0 0 0.2 0.2 {}
+T {set by the first stage at 4.4 GHz slow; the later stages run slower with the same cell.} -600 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=M1 l=0.13u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -170 0 1 {name=l1 lab=n1}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l2 lab=o}

@@ -9,11 +9,11 @@ C {devices/ipin.sym} -600 -380 0 0 {name=p2 lab=rst}
 C {devices/opin.sym} -600 -360 0 0 {name=p3 lab=rsti}
 C {devices/iopin.sym} -600 -340 0 0 {name=p4 lab=vdd_ck}
 C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=vss}
-T {Reset retiming of div32, two TSPC flops on the DCO clock (a synchroniser): rsti rises with rst at once} -600 -500 0 0 0.2 0.2 {}
-T {(asynchronous: MR pulls y2 low, two gates), and falls one gate after the second rising clk edge that} -600 -480 0 0 0.2 0.2 {}
-T {follows the fall of rst. A TSPC flop does not regenerate: a fall of rst inside its sampling window leaves} -600 -460 0 0 0.2 0.2 {}
-T {y1 half way for a whole cycle (met in the first cut, one flop); the second flop resolves it.} -600 -440 0 0 0.2 0.2 {}
-T {Sizes: first cut, guess; the second flop drives the five reset gates (5u) and 3 fF of wire.} -600 -420 0 0 0.2 0.2 {}
+T {Reset retiming of div32, two TSPC flops on the DCO clock (a synchroniser): rsti rises with rst at once} -600 -750 0 0 0.2 0.2 {}
+T {(asynchronous: MR pulls y2 low, two gates), and falls one gate after the second rising clk edge that} -600 -730 0 0 0.2 0.2 {}
+T {follows the fall of rst. A TSPC flop does not regenerate: a fall of rst inside its sampling window leaves} -600 -710 0 0 0.2 0.2 {}
+T {y1 half way for a whole cycle (met in the first cut, one flop); the second flop resolves it.} -600 -690 0 0 0.2 0.2 {}
+T {Sizes: first cut, guess; the second flop drives the five reset gates (5u) and 3 fF of wire.} -600 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -200 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -170 0 1 {name=l1 lab=n1}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l2 lab=rst}
