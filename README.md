@@ -47,7 +47,7 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
 
 | Folder | What |
 |---|---|
-| xschem/ | leaf cells: dco_core, bias_mirror, dco_buf, div2_tspc, clk_buf, sa_latch, sr_latch |
+| xschem/ | leaf cells: dco_core, bias_mirror, dco_buf, div2_tspc, div_retime, clk_buf, sa_latch, sr_latch |
 | spice/ | the levels above: coil (pi model), dco, div32, pll_top |
 | rtl/ | product logic in SystemVerilog: pi_filter, therm_dec, and the d_cosim wrapper |
 | tb/ | benches and their scripts (blocks, loop, RTL bench, behavioural loop) |
