@@ -18,7 +18,7 @@ fine_over_coarse, ceff_step_af, desens_factor, and of its own dco_power_mw, dco_
 peak), dco_tail_v, fine_gain_khz (signed: kHz a unit as the code rises, band nearest 4.0 GHz),
 fine_spread (largest over smallest mean step over the bands in use), mim_frac_low (cap_cmim plus
 wire load over the tank at band 127, from the netlist's sizes), bands_in_use.
-Per-band data: dco_tune/bands.csv in the run folder.
+Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
 """
 import csv
 import math
@@ -35,6 +35,8 @@ NFINE = 64
 F_LO, F_HI, F_MID = 3.9e9, 4.1e9, 4.0e9
 MARGIN = 3             # bands measured beyond the predicted bands in use, each side
 EDGE = 20e-12          # rise/fall of the code sources
+SETTLE_COARSE = 6e-9   # hold after a band change: the switch nodes settle in about 3 ns (measured)
+SETTLE_FINE = 2e-9     # hold after a fine change
 
 
 def _coil_l(c):
@@ -90,15 +92,19 @@ def _ports():
             + " ".join("fine%d" % k for k in range(NFINE - 1, -1, -1)) + " iref vdd_dco 0")
 
 
-def _tran(c, wd, name, plan, settle, meas):
-    """One transient over the segments of plan [(coarse, fine)]: returns a list of dicts, one a segment."""
-    seg = settle + meas
+def _tran(c, wd, name, plan, meas):
+    """One transient over the segments of plan [(coarse, fine, settle)]: each segment holds its codes
+    for settle, then is measured for meas.  Returns one dict a segment."""
     t_first = 3e-9                                   # start-up before the first segment's settling
-    segs = [(t_first + i * seg if i else 0.0, b, f) for i, (b, f) in enumerate(plan)]
-    tstop = t_first + len(plan) * seg
+    starts, t = [], t_first
+    for _, _, settle in plan:
+        starts.append(t)
+        t += settle + meas
+    tstop = t
+    segs = [(starts[i] if i else 0.0, b, f) for i, (b, f, _) in enumerate(plan)]
     load, _ = _load_lines(c)
     data = os.path.join(wd, name + ".dat")
-    deck = f"""* dco_tune {name}: DCO band/fine segments, {len(plan)} of {seg*1e9:.1f} ns
+    deck = f"""* dco_tune {name}: DCO band/fine segments, {len(plan)} in {tstop*1e9:.1f} ns
 {common.includes(c, 'coil.spice', 'dco.spice')}
 Vdd vdd_dco 0 {{vdd}}
 Iref vdd_dco iref 50u
@@ -120,11 +126,11 @@ wrdata {data} vd vt idd
     common.ngspice(deck, wd, name + ".sp")
     raw = np.loadtxt(data)
     t, vd, vt, idd = raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5]
+    os.remove(data)
     out = []
-    for i, (b, f) in enumerate(plan):
-        t0 = t_first + i * seg + settle
-        t1 = t_first + (i + 1) * seg
-        out.append(dict(coarse=b, fine=f, **_window(t, vd, vt, idd, t0, t1, f"{name} segment {i} ({b},{f})")))
+    for i, (b, f, settle) in enumerate(plan):
+        t0 = starts[i] + settle
+        out.append(dict(coarse=b, fine=f, **_window(t, vd, vt, idd, t0, t0 + meas, f"{name} segment {i} ({b},{f})")))
     return out
 
 
@@ -154,9 +160,12 @@ def _split(plan, n):
     return [plan[i:i + k] for i in range(0, len(plan), k)]
 
 
-def _run_plan(c, wd, tag, plan, settle, meas):
+def _run_plan(c, wd, tag, plan, meas):
+    """plan [(coarse, fine, settle)], cut into common.jobs() runs; a run's first segment settles
+    for at least SETTLE_COARSE after the start-up."""
     parts = _split(plan, common.jobs())
-    res = common.parallel(lambda a: _tran(c, wd, f"{tag}{a[0]}", a[1], settle, meas), list(enumerate(parts)))
+    parts = [[(p[0][0], p[0][1], max(p[0][2], SETTLE_COARSE))] + p[1:] for p in parts]
+    res = common.parallel(lambda a: _tran(c, wd, f"{tag}{a[0]}", a[1], meas), list(enumerate(parts)))
     return [r for part in res for r in part]
 
 
@@ -235,8 +244,13 @@ def run(c):
 
     # 1. locate: every 8th band at fine 32
     loc_codes = list(range(0, 128, 8)) + [127]
-    loc = _run_plan(c, wd, "locate", [(b, 32) for b in loc_codes], 2.5e-9, 2.5e-9)
+    loc = _run_plan(c, wd, "locate", [(b, 32, SETTLE_COARSE) for b in loc_codes], 2.5e-9)
     fl = {r["coarse"]: r["f"] for r in loc}
+    with open(os.path.join(wd, "locate.csv"), "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["code", "f_fine32_hz", "amp_vpk_diff"])
+        for r in loc:
+            w.writerow([r["coarse"], "%.1f" % r["f"], "%.4f" % r["amp"]])
     codes = np.array(sorted(fl))
     freqs = np.array([fl[k] for k in codes])
     if np.any(np.diff(freqs) >= 0):
@@ -254,8 +268,8 @@ def run(c):
     plan = []
     for b in range(lo_b, hi_b + 1):
         seq = (0, 32, NFINE - 1) if (b - lo_b) % 2 == 0 else (NFINE - 1, 32, 0)
-        plan += [(b, f) for f in seq]
-    res = _run_plan(c, wd, "bands", plan, 2.5e-9, 3.0e-9)
+        plan += [(b, f, SETTLE_COARSE if i == 0 else SETTLE_FINE) for i, f in enumerate(seq)]
+    res = _run_plan(c, wd, "bands", plan, 3.0e-9)
     band = {}
     for r in res:
         band.setdefault(r["coarse"], {})[r["fine"]] = r
@@ -307,8 +321,8 @@ def run(c):
 
     # 3. ends: local steps at both ends of the fine range, lowest and highest band in use
     eb = sorted({inuse[0]["code"], inuse[-1]["code"]})
-    plan = [(b, f) for b in eb for f in (0, 1, NFINE - 2, NFINE - 1)]
-    ends = _run_plan(c, wd, "ends", plan, 4.0e-9, 6.0e-9)
+    plan = [(b, f, SETTLE_COARSE if f == 0 else 3e-9) for b in eb for f in (0, 1, NFINE - 2, NFINE - 1)]
+    ends = _run_plan(c, wd, "ends", plan, 6.0e-9)
     e = {(r["coarse"], r["fine"]): r["f"] for r in ends}
     local = []
     for b in eb:

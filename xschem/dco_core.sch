@@ -105,17 +105,17 @@ C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=CF model=cap_cmim w=8u l=8u m=1 spi
 C {devices/lab_pin.sym} 450 170 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 450 230 0 0 {name=l14 lab=vss}
 T {CF: Cfixed on the tail, 8u x 8u = 0.1 pF: with the fine bank's own 60-220 fF the tail sits where df/dC_tail is near its flat maximum, so the unit step holds over bands and corners (swept, first cut).} 430 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=1u w=74u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCN l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCN l=1u w=74u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=outn}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l22 lab=vss}
-T {MCP, MCN: fixed tank capacitance, NMOS in strong inversion (gate at vdd +- A, channel at vss), 80u x 1u, about 0.9 pF a node: sets the top band near 4.27 GHz and keeps cap_cmim plus wire load under 40 % of the tank (DR-7).} 560 60 0 0 0.15 0.15 {}
+T {MCP, MCN: fixed tank capacitance, NMOS in strong inversion (gate at vdd +- A, channel at vss), 74u x 1u, about 0.85 pF a node: centres the bands on 4.05 GHz (4.26 GHz at the top band, with dco_buf) and keeps cap_cmim plus wire load under 40 % of the tank (DR-7).} 560 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWP model=cparasitic C=40f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l24 lab=vss}
@@ -140,20 +140,20 @@ C {devices/lab_pin.sym} 20 730 0 1 {name=l36 lab=fg63,fg62,fg61,fg60,fg59,fg58,f
 C {devices/lab_pin.sym} 20 670 0 1 {name=l37 lab=vdd_dco}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l38 lab=vdd_dco}
 T {MDN, MDP: line driver of each unit, an inverter on vdd_dco; PMOS 2u so that its 0.7 kohm holds the unit's gate at AC ground at 2 f0 (a minimum inverter loses 40 % of the step); NMOS 1u.} -20 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MF[63:0] l=0.7u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MF[63:0] l=0.58u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l39 lab=fg63,fg62,fg61,fg60,fg59,fg58,fg57,fg56,fg55,fg54,fg53,fg52,fg51,fg50,fg49,fg48,fg47,fg46,fg45,fg44,fg43,fg42,fg41,fg40,fg39,fg38,fg37,fg36,fg35,fg34,fg33,fg32,fg31,fg30,fg29,fg28,fg27,fg26,fg25,fg24,fg23,fg22,fg21,fg20,fg19,fg18,fg17,fg16,fg15,fg14,fg13,fg12,fg11,fg10,fg9,fg8,fg7,fg6,fg5,fg4,fg3,fg2,fg1,fg0}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l40 lab=tail}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l42 lab=vss}
-T {MF: fine unit, NMOS 0.7u x 0.7u with source and drain on the tail: gate high (line low) inverts it, about 4.5 fF at 2 f0; gate low leaves 1.3 fF of overlap and junction; the tail desensitises the 3 fF step to about 0.05 fF of tank.} 380 660 0 0 0.15 0.15 {}
+T {MF: fine unit, NMOS 0.58u x 0.58u, source and drain on the tail: gate high (line low) inverts it; gate low leaves its overlap and junction: about 3.3 fF of tail step at 2 f0, which the tail desensitises to about 45 aF of tank: 125 kHz at 4.0 GHz typical, 103 slow, 126 fast (spread 1.22x).} 380 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=CWF[63:0] model=cparasitic C=0.3f spiceprefix=X}
 C {devices/lab_pin.sym} 700 570 0 0 {name=l43 lab=fg63,fg62,fg61,fg60,fg59,fg58,fg57,fg56,fg55,fg54,fg53,fg52,fg51,fg50,fg49,fg48,fg47,fg46,fg45,fg44,fg43,fg42,fg41,fg40,fg39,fg38,fg37,fg36,fg35,fg34,fg33,fg32,fg31,fg30,fg29,fg28,fg27,fg26,fg25,fg24,fg23,fg22,fg21,fg20,fg19,fg18,fg17,fg16,fg15,fg14,fg13,fg12,fg11,fg10,fg9,fg8,fg7,fg6,fg5,fg4,fg3,fg2,fg1,fg0}
 C {devices/lab_pin.sym} 700 630 0 0 {name=l44 lab=vss}
-T {Coarse cell (one per bit, m=2^k): cap_cmim 1.8u x 1.8u (5.1 fF) from each tank node to a switch node; series NMOS 2u between the two switch nodes (differential virtual ground, 0.5 kohm: cell Q about 25); two 0.3u shunts set the switch nodes to vss when on. On-off step about 4.2 fF a node = 4.1 MHz at 4.0 GHz.} 900 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 450 0 0 {name=CA0 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+T {Coarse cell (one per bit, m=2^k): cap_cmim 1.78u x 1.78u (5.0 fF) from each tank node to a switch node; series NMOS 2u between the two switch nodes (differential virtual ground, 0.5 kohm: cell Q about 25); two 0.3u shunts set the switch nodes to vss when on; when off, weak PMOS (0.15u x 1u, gate on the bit) tie each switch node to its own tank node, whose DC is vdd_dco: the switch stays off under the swing and its junctions sit reverse-biased at a defined bias (floating nodes drifted for microseconds: MHz artefacts after carries). Across the cap_cmim the PMOS sees only the part of the swing the cell divides off, so it costs about a tenth of the loss of a pull-up to the supply. On-off step about 3.4 fF a node, 3.3 MHz at 4.0 GHz typical; 127 cells on at the lowest band stay under 40 % of the tank with the wire load.} 900 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 450 0 0 {name=CA0 model=cap_cmim w=1.78u l=1.78u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 420 0 0 {name=lca0 lab=outp}
 C {devices/lab_pin.sym} 900 480 0 0 {name=lcb0 lab=sa0}
-C {sg13g2_pr/cap_cmim.sym} 1000 450 0 0 {name=CB0 model=cap_cmim w=1.8u l=1.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 450 0 0 {name=CB0 model=cap_cmim w=1.78u l=1.78u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 420 0 0 {name=lcc0 lab=outn}
 C {devices/lab_pin.sym} 1000 480 0 0 {name=lcd0 lab=sb0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=MS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -171,11 +171,11 @@ C {devices/lab_pin.sym} 1320 450 0 0 {name=lbi0 lab=coarse0}
 C {devices/lab_pin.sym} 1360 420 0 1 {name=lbj0 lab=sb0}
 C {devices/lab_pin.sym} 1360 480 0 1 {name=lbk0 lab=vss}
 C {devices/lab_pin.sym} 1360 450 0 1 {name=lbl0 lab=vss}
-T {bit 0: m=1} 1400 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 580 0 0 {name=CA1 model=cap_cmim w=1.8u l=1.8u m=2 spiceprefix=X}
+T {bit 0: m=1} 1680 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 580 0 0 {name=CA1 model=cap_cmim w=1.78u l=1.78u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 900 550 0 0 {name=lca1 lab=outp}
 C {devices/lab_pin.sym} 900 610 0 0 {name=lcb1 lab=sa1}
-C {sg13g2_pr/cap_cmim.sym} 1000 580 0 0 {name=CB1 model=cap_cmim w=1.8u l=1.8u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 580 0 0 {name=CB1 model=cap_cmim w=1.78u l=1.78u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 550 0 0 {name=lcc1 lab=outn}
 C {devices/lab_pin.sym} 1000 610 0 0 {name=lcd1 lab=sb1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 580 0 0 {name=MS1 l=0.13u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -193,11 +193,11 @@ C {devices/lab_pin.sym} 1320 580 0 0 {name=lbi1 lab=coarse1}
 C {devices/lab_pin.sym} 1360 550 0 1 {name=lbj1 lab=sb1}
 C {devices/lab_pin.sym} 1360 610 0 1 {name=lbk1 lab=vss}
 C {devices/lab_pin.sym} 1360 580 0 1 {name=lbl1 lab=vss}
-T {bit 1: m=2} 1400 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 710 0 0 {name=CA2 model=cap_cmim w=1.8u l=1.8u m=4 spiceprefix=X}
+T {bit 1: m=2} 1680 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 710 0 0 {name=CA2 model=cap_cmim w=1.78u l=1.78u m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 900 680 0 0 {name=lca2 lab=outp}
 C {devices/lab_pin.sym} 900 740 0 0 {name=lcb2 lab=sa2}
-C {sg13g2_pr/cap_cmim.sym} 1000 710 0 0 {name=CB2 model=cap_cmim w=1.8u l=1.8u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 710 0 0 {name=CB2 model=cap_cmim w=1.78u l=1.78u m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 680 0 0 {name=lcc2 lab=outn}
 C {devices/lab_pin.sym} 1000 740 0 0 {name=lcd2 lab=sb2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 710 0 0 {name=MS2 l=0.13u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -215,11 +215,11 @@ C {devices/lab_pin.sym} 1320 710 0 0 {name=lbi2 lab=coarse2}
 C {devices/lab_pin.sym} 1360 680 0 1 {name=lbj2 lab=sb2}
 C {devices/lab_pin.sym} 1360 740 0 1 {name=lbk2 lab=vss}
 C {devices/lab_pin.sym} 1360 710 0 1 {name=lbl2 lab=vss}
-T {bit 2: m=4} 1400 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 840 0 0 {name=CA3 model=cap_cmim w=1.8u l=1.8u m=8 spiceprefix=X}
+T {bit 2: m=4} 1680 700 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 840 0 0 {name=CA3 model=cap_cmim w=1.78u l=1.78u m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 810 0 0 {name=lca3 lab=outp}
 C {devices/lab_pin.sym} 900 870 0 0 {name=lcb3 lab=sa3}
-C {sg13g2_pr/cap_cmim.sym} 1000 840 0 0 {name=CB3 model=cap_cmim w=1.8u l=1.8u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 840 0 0 {name=CB3 model=cap_cmim w=1.78u l=1.78u m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 810 0 0 {name=lcc3 lab=outn}
 C {devices/lab_pin.sym} 1000 870 0 0 {name=lcd3 lab=sb3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 840 0 0 {name=MS3 l=0.13u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -237,11 +237,11 @@ C {devices/lab_pin.sym} 1320 840 0 0 {name=lbi3 lab=coarse3}
 C {devices/lab_pin.sym} 1360 810 0 1 {name=lbj3 lab=sb3}
 C {devices/lab_pin.sym} 1360 870 0 1 {name=lbk3 lab=vss}
 C {devices/lab_pin.sym} 1360 840 0 1 {name=lbl3 lab=vss}
-T {bit 3: m=8} 1400 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 970 0 0 {name=CA4 model=cap_cmim w=1.8u l=1.8u m=16 spiceprefix=X}
+T {bit 3: m=8} 1680 830 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 970 0 0 {name=CA4 model=cap_cmim w=1.78u l=1.78u m=16 spiceprefix=X}
 C {devices/lab_pin.sym} 900 940 0 0 {name=lca4 lab=outp}
 C {devices/lab_pin.sym} 900 1000 0 0 {name=lcb4 lab=sa4}
-C {sg13g2_pr/cap_cmim.sym} 1000 970 0 0 {name=CB4 model=cap_cmim w=1.8u l=1.8u m=16 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 970 0 0 {name=CB4 model=cap_cmim w=1.78u l=1.78u m=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 940 0 0 {name=lcc4 lab=outn}
 C {devices/lab_pin.sym} 1000 1000 0 0 {name=lcd4 lab=sb4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 970 0 0 {name=MS4 l=0.13u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
@@ -259,11 +259,11 @@ C {devices/lab_pin.sym} 1320 970 0 0 {name=lbi4 lab=coarse4}
 C {devices/lab_pin.sym} 1360 940 0 1 {name=lbj4 lab=sb4}
 C {devices/lab_pin.sym} 1360 1000 0 1 {name=lbk4 lab=vss}
 C {devices/lab_pin.sym} 1360 970 0 1 {name=lbl4 lab=vss}
-T {bit 4: m=16} 1400 960 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=CA5 model=cap_cmim w=1.8u l=1.8u m=32 spiceprefix=X}
+T {bit 4: m=16} 1680 960 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1100 0 0 {name=CA5 model=cap_cmim w=1.78u l=1.78u m=32 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1070 0 0 {name=lca5 lab=outp}
 C {devices/lab_pin.sym} 900 1130 0 0 {name=lcb5 lab=sa5}
-C {sg13g2_pr/cap_cmim.sym} 1000 1100 0 0 {name=CB5 model=cap_cmim w=1.8u l=1.8u m=32 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1100 0 0 {name=CB5 model=cap_cmim w=1.78u l=1.78u m=32 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=lcc5 lab=outn}
 C {devices/lab_pin.sym} 1000 1130 0 0 {name=lcd5 lab=sb5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1100 0 0 {name=MS5 l=0.13u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
@@ -281,11 +281,11 @@ C {devices/lab_pin.sym} 1320 1100 0 0 {name=lbi5 lab=coarse5}
 C {devices/lab_pin.sym} 1360 1070 0 1 {name=lbj5 lab=sb5}
 C {devices/lab_pin.sym} 1360 1130 0 1 {name=lbk5 lab=vss}
 C {devices/lab_pin.sym} 1360 1100 0 1 {name=lbl5 lab=vss}
-T {bit 5: m=32} 1400 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1230 0 0 {name=CA6 model=cap_cmim w=1.8u l=1.8u m=64 spiceprefix=X}
+T {bit 5: m=32} 1680 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1230 0 0 {name=CA6 model=cap_cmim w=1.78u l=1.78u m=64 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1200 0 0 {name=lca6 lab=outp}
 C {devices/lab_pin.sym} 900 1260 0 0 {name=lcb6 lab=sa6}
-C {sg13g2_pr/cap_cmim.sym} 1000 1230 0 0 {name=CB6 model=cap_cmim w=1.8u l=1.8u m=64 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1230 0 0 {name=CB6 model=cap_cmim w=1.78u l=1.78u m=64 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1200 0 0 {name=lcc6 lab=outn}
 C {devices/lab_pin.sym} 1000 1260 0 0 {name=lcd6 lab=sb6}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1230 0 0 {name=MS6 l=0.13u w=2u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
@@ -303,4 +303,74 @@ C {devices/lab_pin.sym} 1320 1230 0 0 {name=lbi6 lab=coarse6}
 C {devices/lab_pin.sym} 1360 1200 0 1 {name=lbj6 lab=sb6}
 C {devices/lab_pin.sym} 1360 1260 0 1 {name=lbk6 lab=vss}
 C {devices/lab_pin.sym} 1360 1230 0 1 {name=lbl6 lab=vss}
-T {bit 6: m=64} 1400 1220 0 0 0.15 0.15 {}
+T {bit 6: m=64} 1680 1220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 450 0 0 {name=MUA0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 450 0 0 {name=lua0 lab=coarse0}
+C {devices/lab_pin.sym} 1520 480 0 1 {name=lub0 lab=sa0}
+C {devices/lab_pin.sym} 1520 420 0 1 {name=luc0 lab=outp}
+C {devices/lab_pin.sym} 1520 450 0 1 {name=lud0 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 450 0 0 {name=MUB0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 450 0 0 {name=lue0 lab=coarse0}
+C {devices/lab_pin.sym} 1640 480 0 1 {name=luf0 lab=sb0}
+C {devices/lab_pin.sym} 1640 420 0 1 {name=lug0 lab=outn}
+C {devices/lab_pin.sym} 1640 450 0 1 {name=luh0 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 580 0 0 {name=MUA1 l=1u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 580 0 0 {name=lua1 lab=coarse1}
+C {devices/lab_pin.sym} 1520 610 0 1 {name=lub1 lab=sa1}
+C {devices/lab_pin.sym} 1520 550 0 1 {name=luc1 lab=outp}
+C {devices/lab_pin.sym} 1520 580 0 1 {name=lud1 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 580 0 0 {name=MUB1 l=1u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 580 0 0 {name=lue1 lab=coarse1}
+C {devices/lab_pin.sym} 1640 610 0 1 {name=luf1 lab=sb1}
+C {devices/lab_pin.sym} 1640 550 0 1 {name=lug1 lab=outn}
+C {devices/lab_pin.sym} 1640 580 0 1 {name=luh1 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 710 0 0 {name=MUA2 l=1u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 710 0 0 {name=lua2 lab=coarse2}
+C {devices/lab_pin.sym} 1520 740 0 1 {name=lub2 lab=sa2}
+C {devices/lab_pin.sym} 1520 680 0 1 {name=luc2 lab=outp}
+C {devices/lab_pin.sym} 1520 710 0 1 {name=lud2 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 710 0 0 {name=MUB2 l=1u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 710 0 0 {name=lue2 lab=coarse2}
+C {devices/lab_pin.sym} 1640 740 0 1 {name=luf2 lab=sb2}
+C {devices/lab_pin.sym} 1640 680 0 1 {name=lug2 lab=outn}
+C {devices/lab_pin.sym} 1640 710 0 1 {name=luh2 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 840 0 0 {name=MUA3 l=1u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 840 0 0 {name=lua3 lab=coarse3}
+C {devices/lab_pin.sym} 1520 870 0 1 {name=lub3 lab=sa3}
+C {devices/lab_pin.sym} 1520 810 0 1 {name=luc3 lab=outp}
+C {devices/lab_pin.sym} 1520 840 0 1 {name=lud3 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 840 0 0 {name=MUB3 l=1u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 840 0 0 {name=lue3 lab=coarse3}
+C {devices/lab_pin.sym} 1640 870 0 1 {name=luf3 lab=sb3}
+C {devices/lab_pin.sym} 1640 810 0 1 {name=lug3 lab=outn}
+C {devices/lab_pin.sym} 1640 840 0 1 {name=luh3 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 970 0 0 {name=MUA4 l=1u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 970 0 0 {name=lua4 lab=coarse4}
+C {devices/lab_pin.sym} 1520 1000 0 1 {name=lub4 lab=sa4}
+C {devices/lab_pin.sym} 1520 940 0 1 {name=luc4 lab=outp}
+C {devices/lab_pin.sym} 1520 970 0 1 {name=lud4 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 970 0 0 {name=MUB4 l=1u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 970 0 0 {name=lue4 lab=coarse4}
+C {devices/lab_pin.sym} 1640 1000 0 1 {name=luf4 lab=sb4}
+C {devices/lab_pin.sym} 1640 940 0 1 {name=lug4 lab=outn}
+C {devices/lab_pin.sym} 1640 970 0 1 {name=luh4 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1100 0 0 {name=MUA5 l=1u w=0.15u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1100 0 0 {name=lua5 lab=coarse5}
+C {devices/lab_pin.sym} 1520 1130 0 1 {name=lub5 lab=sa5}
+C {devices/lab_pin.sym} 1520 1070 0 1 {name=luc5 lab=outp}
+C {devices/lab_pin.sym} 1520 1100 0 1 {name=lud5 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1100 0 0 {name=MUB5 l=1u w=0.15u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1100 0 0 {name=lue5 lab=coarse5}
+C {devices/lab_pin.sym} 1640 1130 0 1 {name=luf5 lab=sb5}
+C {devices/lab_pin.sym} 1640 1070 0 1 {name=lug5 lab=outn}
+C {devices/lab_pin.sym} 1640 1100 0 1 {name=luh5 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1230 0 0 {name=MUA6 l=1u w=0.15u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1230 0 0 {name=lua6 lab=coarse6}
+C {devices/lab_pin.sym} 1520 1260 0 1 {name=lub6 lab=sa6}
+C {devices/lab_pin.sym} 1520 1200 0 1 {name=luc6 lab=outp}
+C {devices/lab_pin.sym} 1520 1230 0 1 {name=lud6 lab=vdd_dco}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 1230 0 0 {name=MUB6 l=1u w=0.15u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1230 0 0 {name=lue6 lab=coarse6}
+C {devices/lab_pin.sym} 1640 1260 0 1 {name=luf6 lab=sb6}
+C {devices/lab_pin.sym} 1640 1200 0 1 {name=lug6 lab=outn}
+C {devices/lab_pin.sym} 1640 1230 0 1 {name=luh6 lab=vdd_dco}
