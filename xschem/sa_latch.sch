@@ -1,0 +1,79 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sa_latch: StrongARM arbiter of the bang-bang detector, clocked by REF.} -600 -560 0 0 0.3 0.3 {}
+T {It compares DIV against REF itself: M1 (gate div) and M2 (gate ref) are one matched pair, so the decision flips} -600 -530 0 0 0.2 0.2 {}
+T {where the two rising edges cross, by symmetry, whenever the latch evaluates (no aperture delay to trim).} -600 -510 0 0 0.2 0.2 {}
+T {REF low: outputs precharged high; x1/x2 charge through M3/M4 (no x precharge: the outputs start to fall} -600 -490 0 0 0.2 0.2 {}
+T {while the input ramps still differ). outn falls when the DIV edge came first (DIV above REF): outn -> sr_latch s_b.} -600 -470 0 0 0.2 0.2 {}
+T {Offset mean +- 3 sigma (16 kit mismatch samples, tb/pd_offset.sp): typ -1.4..1.5 ps, slow -1.8..2.0, fast -1.2..1.3.} -600 -450 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -560 -380 0 0 {name=p1 lab=ref}
+C {devices/ipin.sym} -560 -350 0 0 {name=p2 lab=div}
+C {devices/opin.sym} -480 -380 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} -480 -350 0 0 {name=p4 lab=outn}
+C {devices/iopin.sym} -560 -320 0 0 {name=p5 lab=vdd_ck}
+C {devices/iopin.sym} -560 -290 0 0 {name=p6 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -300 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -180 -330 0 1 {name=l1 lab=vdd_ck}
+C {devices/lab_pin.sym} -220 -300 0 0 {name=l2 lab=ref}
+C {devices/lab_pin.sym} -180 -270 0 1 {name=l3 lab=outn}
+C {devices/lab_pin.sym} -180 -300 0 1 {name=l4 lab=vdd_ck}
+T {M7: precharges outn while REF is low (4 ns); small, adds little load} -330 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -300 0 0 {name=M5 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -40 -330 0 1 {name=l5 lab=vdd_ck}
+C {devices/lab_pin.sym} -80 -300 0 0 {name=l6 lab=outp}
+C {devices/lab_pin.sym} -40 -270 0 1 {name=l7 lab=outn}
+C {devices/lab_pin.sym} -40 -300 0 1 {name=l8 lab=vdd_ck}
+T {M5/M6: PMOS half of the latch; 0.2 ps/10 mV of offset, 2u x 0.2u keeps it small} -100 -360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=M6 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -330 0 1 {name=l9 lab=vdd_ck}
+C {devices/lab_pin.sym} 80 -300 0 0 {name=l10 lab=outn}
+C {devices/lab_pin.sym} 120 -270 0 1 {name=l11 lab=outp}
+C {devices/lab_pin.sym} 120 -300 0 1 {name=l12 lab=vdd_ck}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 -330 0 1 {name=l13 lab=vdd_ck}
+C {devices/lab_pin.sym} 220 -300 0 0 {name=l14 lab=ref}
+C {devices/lab_pin.sym} 260 -270 0 1 {name=l15 lab=outp}
+C {devices/lab_pin.sym} 260 -300 0 1 {name=l16 lab=vdd_ck}
+T {M8: precharges outp, as M7} 280 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -150 0 0 {name=M3 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -40 -180 0 1 {name=l17 lab=outn}
+C {devices/lab_pin.sym} -80 -150 0 0 {name=l18 lab=outp}
+C {devices/lab_pin.sym} -40 -120 0 1 {name=l19 lab=x1}
+C {devices/lab_pin.sym} -40 -150 0 1 {name=l20 lab=vss}
+T {M3/M4: NMOS half of the latch, the largest offset term (0.7 ps/10 mV): area 0.8 um2,} -420 -200 0 0 0.15 0.15 {}
+T {L 0.2u where the kit's NMOS current hardly moves with L (dl mismatch near zero)} -420 -185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -150 0 0 {name=M4 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -180 0 1 {name=l21 lab=outp}
+C {devices/lab_pin.sym} 80 -150 0 0 {name=l22 lab=outn}
+C {devices/lab_pin.sym} 120 -120 0 1 {name=l23 lab=x2}
+C {devices/lab_pin.sym} 120 -150 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 0 {name=M1 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -40 -30 0 1 {name=l25 lab=x1}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l26 lab=div}
+C {devices/lab_pin.sym} -40 30 0 1 {name=l27 lab=tail}
+C {devices/lab_pin.sym} -40 0 0 1 {name=l28 lab=vss}
+T {M1 (div) / M2 (ref): the compared pair, 0.5 ps/10 mV; 4u x 0.2u (sigma Vt 4.4 mV, dl-insensitive L);} -420 50 0 0 0.15 0.15 {}
+T {a wider pair loads x1/x2 and raised the offset in the sweep; div sees about 8 fF} -420 65 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l29 lab=x2}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l30 lab=ref}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l31 lab=tail}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 150 0 0 {name=MT l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 120 0 1 {name=l33 lab=tail}
+C {devices/lab_pin.sym} 0 150 0 0 {name=l34 lab=ref}
+C {devices/lab_pin.sym} 40 180 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 40 150 0 1 {name=l36 lab=vss}
+T {MT: tail, 32u: a strong tail lets the latch decide while the REF and DIV ramps still differ;} 80 170 0 0 0.15 0.15 {}
+T {offset sigma 0.78 ps at 8u, 0.6 at 16u, 0.53 at 32u (typ, Vt terms); ref sees about 40 fF} 80 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 400 -200 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 400 -230 0 0 {name=l37 lab=outp}
+C {devices/lab_pin.sym} 400 -170 0 0 {name=l38 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 -200 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 480 -230 0 0 {name=l39 lab=outn}
+C {devices/lab_pin.sym} 480 -170 0 0 {name=l40 lab=vss}
+T {C1/C2: estimated wire to sr_latch, until drawn} 380 -140 0 0 0.15 0.15 {}
