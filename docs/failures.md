@@ -65,3 +65,34 @@ after the gate opened (a pulse of 168 ps from an en fall 40 ps before the edge).
 Fix: the latch is clocked by xb and its complement on both sides (open only while the gate is
 shut), with 1.2u/0.8u devices: the worst pulse in the sweep is 485 ps of 500. In lock clk_en
 changes mid-cycle: tap4 rises 0.25 to 0.48 ns before each DIV (and REF) edge.
+
+## detector: a StrongARM sampling DIV against DIVB decided 30 to 54 ps after REF
+Cause: the latch commits only after the tail turns on and the outputs fall, 30 to 54 ps after
+REF's 50 % point (typ 44, slow 54, fast 37 ps), while rail-to-rail DIV/DIVB keep moving: the
+decision flipped at that skew, ten times the 5 ps pd_offset row. A compensating inverter on
+DIV/DIVB did not track: the residual moved 10 ps from slow to fast.
+Fix: sa_latch compares DIV with REF itself in one matched input pair (M1 gate div, M2 gate ref),
+clocked by REF: the flip is where the two edges cross, by symmetry, whatever the latch's delay.
+
+## detector: replica inverters on DIV and REF spread the offset to 1.0 to 1.3 ps sigma
+Cause: a first try fed the compared pair through two inverters per input (arming the latch
+before the edges arrive); the first inverter's NMOS against the 40 ps input ramp gave 0.56 ps
+per 10 mV of Vt, and mismatch samples spread 1.0 to 1.3 ps sigma, 3 sigma near the 5 ps row.
+Fix: no buffers: the pair takes DIV and REF directly and a strong REF-driven tail (32u) lets the
+latch decide during the ramps (0.5 ps per 10 mV on M1, 0.7 on the NMOS latch half); without x-node
+precharge the outputs start to fall while the inputs still differ: sigma 0.41 to 0.63 ps.
+
+## detector: a NAND SR latch on the StrongARM outputs gave 1.9 ps of hysteresis
+Cause: each output drove a NAND input whose capacitance depends on the held state, so the
+flip point moved +-0.9 ps with the previous decision (and a bench starting from the latch's
+metastable DC point kicked the outputs during the decision).
+Fix: set and reset by one small PMOS each into a weak cross-coupled pair: +-0.09 ps; the benches
+set the latch by a first REF cycle. A 0.3u set PMOS against the 0.15u holding NMOS failed to
+flip the latch; 0.6u does at every corner.
+
+## detector: the bisection read the decision before the slow corner had resolved
+Cause: near the flip the latch regenerates slowly (both outputs about 0.55 to 0.6 V, where both
+halves of the latch are barely on; tau 36 ps typ), so at slow a read 0.5 ns after REF returned
+the previous state and biased the search by 1 ps.
+Fix: tb/pd_offset.sp reads 1.4 ns after REF (before REF falls) and averages the searches from
+both previous decisions.
