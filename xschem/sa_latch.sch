@@ -9,7 +9,7 @@ T {It compares DIV against REF itself: M1 (gate div) and M2 (gate ref) are one m
 T {where the two rising edges cross, by symmetry, whenever the latch evaluates (no aperture delay to trim).} -600 -510 0 0 0.2 0.2 {}
 T {REF low: outputs precharged high; x1/x2 charge through M3/M4 (no x precharge: the outputs start to fall} -600 -490 0 0 0.2 0.2 {}
 T {while the input ramps still differ). outn falls when the DIV edge came first (DIV above REF): outn -> sr_latch s_b.} -600 -470 0 0 0.2 0.2 {}
-T {Offset mean +- 3 sigma (16 kit mismatch samples, tb/pd_offset.sp): typ -1.4..1.5 ps, slow -1.8..2.0, fast -1.2..1.3.} -600 -450 0 0 0.2 0.2 {}
+T {Offset mean +- 3 sigma, 30 kit mismatch samples (signoff sim build/dev/pd.toml pd_offset): typ -1.38..1.01 ps, slow -2.00..1.48, fast -1.08..0.78.} -600 -450 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -380 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -560 -350 0 0 {name=p2 lab=div}
 C {devices/opin.sym} -480 -380 0 0 {name=p3 lab=outp}

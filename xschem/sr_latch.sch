@@ -7,7 +7,7 @@ E {}
 T {sr_latch: holds the detector's decision through REF fall, where the logic takes it (DR-4).} -500 -420 0 0 0.3 0.3 {}
 T {s_b, r_b: sa_latch outn, outp (high while REF is low: hold). s_b low sets q = early = 1 (DIV edge first).} -500 -390 0 0 0.2 0.2 {}
 T {Set/reset by PMOS alone: each SA output sees one small gate, so the latch's state loads both sides nearly alike} -500 -370 0 0 0.2 0.2 {}
-T {(the flip point moves +-0.09 ps with the previous decision; a NAND latch moved it +-0.9 ps).} -500 -350 0 0 0.2 0.2 {}
+T {(the flip point moves +-0.1 ps with the previous decision; a NAND latch moved it +-0.9 ps).} -500 -350 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -460 -300 0 0 {name=p1 lab=s_b}
 C {devices/ipin.sym} -460 -270 0 0 {name=p2 lab=r_b}
 C {devices/opin.sym} -380 -300 0 0 {name=p3 lab=q}
