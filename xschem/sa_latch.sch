@@ -10,6 +10,8 @@ T {where the two rising edges cross, by symmetry, whenever the latch evaluates (
 T {REF low: outputs precharged high; x1/x2 charge through M3/M4 (no x precharge: the outputs start to fall} -600 -490 0 0 0.2 0.2 {}
 T {while the input ramps still differ). outn falls when the DIV edge came first (DIV above REF): outn -> sr_latch s_b.} -600 -470 0 0 0.2 0.2 {}
 T {Offset mean +- 3 sigma, 30 kit mismatch samples (signoff sim build/dev/pd.toml pd_offset): typ -1.38..1.01 ps, slow -2.00..1.48, fast -1.08..0.78.} -600 -450 0 0 0.2 0.2 {}
+T {Unequal edges: the pair compares the ramps near their turn-on (about 0.3 V), so DIV at 30 ps against REF at 40 ps (0-100 %)} -600 -430 0 0 0.2 0.2 {}
+T {moves the flip by -2.6 ps and DIV at 50 ps by +2.8 ps (typ): a static phase offset of the loop, not of the detector.} -600 -410 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -380 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -560 -350 0 0 {name=p2 lab=div}
 C {devices/opin.sym} -480 -380 0 0 {name=p3 lab=outp}
