@@ -1,6 +1,8 @@
 // ctrl_cosim: the logic as ngspice's d_cosim sees it (Icarus, simulation="ivlng").
-// d_cosim takes one input vector and one output vector; the a-device's port lists give the
-// bits most significant first, so the SPICE lists read left to right as the fields below do.
+// d_cosim takes one input list and one output list; the bits are given most significant first,
+// so the SPICE lists read left to right as the fields below do. ngspice's Icarus shim carries
+// each Verilog port in one 32-bit word (wider ports hang it), so each vector enters as 16-bit
+// words, in order, and is put together here: din = {din2, din1, din0}, dout likewise.
 //
 //   din  [46:0] = { ref, early, rst_n, preset_mode, clk_en_force,
 //                   preset_coarse[6:0], preset_fine[5:0],
@@ -11,9 +13,20 @@
 // div_rst follows the reset (the divider restarts with the logic), clk_en is a register bit.
 `timescale 1ns / 1ps
 module ctrl_cosim (
-    input  logic [46:0] din,
-    output logic [79:0] dout
+    input  logic [14:0] din2,   // din[46:32]
+    input  logic [15:0] din1,   // din[31:16]
+    input  logic [15:0] din0,   // din[15:0]
+    output logic [15:0] dout4,  // dout[79:64]
+    output logic [15:0] dout3,
+    output logic [15:0] dout2,
+    output logic [15:0] dout1,
+    output logic [15:0] dout0   // dout[15:0]
 );
+    logic [46:0] din;
+    logic [79:0] dout;
+    assign din = {din2, din1, din0};
+    assign {dout4, dout3, dout2, dout1, dout0} = dout;
+
     logic       ref_clk, early, rst_n, preset_mode, clk_en_force;
     logic [6:0] preset_coarse;
     logic [5:0] preset_fine;

@@ -14,7 +14,9 @@ module tb_logic;
     logic [79:0] dout;
     assign din = {ref_clk, early, rst_n, preset_mode, clk_en_force, preset_coarse, preset_fine,
                   beta_acq, beta_trk, alpha_acq, alpha_trk, gear_rev};
-    ctrl_cosim dut (.din, .dout);
+    ctrl_cosim dut (.din2(din[46:32]), .din1(din[31:16]), .din0(din[15:0]),
+                    .dout4(dout[79:64]), .dout3(dout[63:48]), .dout2(dout[47:32]),
+                    .dout1(dout[31:16]), .dout0(dout[15:0]));
 
     wire [6:0]  coarse   = dout[79:73];
     wire [63:0] fine     = dout[72:9];
