@@ -1,6 +1,6 @@
 * pll_top: the whole loop, one level above the blocks (hand-written SPICE).
 *
-*   dco ==> dco_buf ==> div32 --div/divb--> sa_latch (clk = ref) --> sr_latch --> early
+*   dco ==> dco_buf ==> div32 --div--> sa_latch (arbiter of DIV against REF) --> sr_latch --> early
 *                         |  tap4 --> clk_buf --> clk_fabric (0.5 pF spine)
 *   logic (rtl/ctrl_cosim.sv in d_cosim, Icarus, clocked on ref fall): early in;
 *   coarse0..6, fine0..63, div_rst, clk_en out; code0..5 and trk out for the plots.
@@ -9,10 +9,11 @@
 * behavioural stand-in (tb/behav), of the same name and ports: the deck chooses by what it
 * includes. The deck compiles ctrl_cosim.vvp (iverilog -g2012) into its run folder.
 *
-* Detector polarity (agreed with the detector's ports): sa_latch pulls outn low when inp (div)
-* is above inn (divb) at the ref rise, that is when the DIV edge came first; outn sets the SR
-* latch (s_b), so early = q = 1 means DIV before REF (DCO fast). rtl/pi_filter.sv then raises
-* the fine code (FINE_SLOWS = 1: a higher fine code lowers the DCO frequency).
+* Detector polarity (the detector cells' notes): sa_latch pulls outn low when the DIV edge came
+* before the REF edge; outn sets the SR latch (s_b), so early = q = 1 means DIV before REF (DCO
+* fast). rtl/pi_filter.sv then raises the fine code (FINE_SLOWS = 1: a higher fine code lowers
+* the DCO frequency; spice/dco.spice: a high line turns its unit off... see the DCO's notes).
+* divb is not used by the detector; it stays on its node.
 *
 * Parameters: preset codes (pcoarse, pfine) and gains (beta in units; alpha in 1/256 unit;
 * gear_rev reversals), held as constant logic inputs; clk_en is the clock-enable register bit.
@@ -25,7 +26,7 @@ xdco outp outn coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + iref vdd_dco vss dco
 xbuf outp outn dck dckb vdd_ck vss dco_buf
 xdiv dck div_rst div divb tap4 vdd_ck vss div32
-xsa ref div divb sap san vdd_ck vss sa_latch
+xsa ref div sap san vdd_ck vss sa_latch
 xsr san sap early earlyb vdd_ck vss sr_latch
 xck tap4 clk_en_l clk_fabric vdd_ck vss clk_buf
 * the fabric clock spine
