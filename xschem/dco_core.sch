@@ -140,12 +140,12 @@ C {devices/lab_pin.sym} 20 730 0 1 {name=l36 lab=fg63,fg62,fg61,fg60,fg59,fg58,f
 C {devices/lab_pin.sym} 20 670 0 1 {name=l37 lab=vdd_dco}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l38 lab=vdd_dco}
 T {MDN, MDP: line driver of each unit, an inverter on vdd_dco; PMOS 2u so that its 0.7 kohm holds the unit's gate at AC ground at 2 f0 (a minimum inverter loses 40 % of the step); NMOS 1u.} -20 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MF[63:0] l=0.58u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MF[63:0] l=0.53u w=0.53u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l39 lab=fg63,fg62,fg61,fg60,fg59,fg58,fg57,fg56,fg55,fg54,fg53,fg52,fg51,fg50,fg49,fg48,fg47,fg46,fg45,fg44,fg43,fg42,fg41,fg40,fg39,fg38,fg37,fg36,fg35,fg34,fg33,fg32,fg31,fg30,fg29,fg28,fg27,fg26,fg25,fg24,fg23,fg22,fg21,fg20,fg19,fg18,fg17,fg16,fg15,fg14,fg13,fg12,fg11,fg10,fg9,fg8,fg7,fg6,fg5,fg4,fg3,fg2,fg1,fg0}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l40 lab=tail}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l42 lab=vss}
-T {MF: fine unit, NMOS 0.58u x 0.58u, source and drain on the tail: gate high (line low) inverts it; gate low leaves its overlap and junction: about 3.3 fF of tail step at 2 f0, which the tail desensitises to about 45 aF of tank: 125 kHz at 4.0 GHz typical, 103 slow, 126 fast (spread 1.22x).} 380 660 0 0 0.15 0.15 {}
+T {MF: fine unit, NMOS 0.53u x 0.53u, source and drain on the tail: gate high (line low) inverts it; gate low leaves its overlap and junction: 2.9 fF of tail step at 2 f0 and the tail's 0.53 V, which the tail desensitises to 42 aF of tank (factor 70): +105 kHz a unit at 4.0 GHz typical; local steps 88 to 131 kHz over the fine range (df/dC_tail falls as the tail fills).} 380 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=CWF[63:0] model=cparasitic C=0.3f spiceprefix=X}
 C {devices/lab_pin.sym} 700 570 0 0 {name=l43 lab=fg63,fg62,fg61,fg60,fg59,fg58,fg57,fg56,fg55,fg54,fg53,fg52,fg51,fg50,fg49,fg48,fg47,fg46,fg45,fg44,fg43,fg42,fg41,fg40,fg39,fg38,fg37,fg36,fg35,fg34,fg33,fg32,fg31,fg30,fg29,fg28,fg27,fg26,fg25,fg24,fg23,fg22,fg21,fg20,fg19,fg18,fg17,fg16,fg15,fg14,fg13,fg12,fg11,fg10,fg9,fg8,fg7,fg6,fg5,fg4,fg3,fg2,fg1,fg0}
 C {devices/lab_pin.sym} 700 630 0 0 {name=l44 lab=vss}
