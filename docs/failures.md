@@ -96,3 +96,28 @@ halves of the latch are barely on; tau 36 ps typ), so at slow a read 0.5 ns afte
 the previous state and biased the search by 1 ps.
 Fix: tb/pd_offset.sp reads 1.4 ns after REF (before REF falls) and averages the searches from
 both previous decisions.
+
+## logic: d_cosim hung with the logic's 47-bit input and 80-bit output vectors
+Cause: ngspice's Icarus shim (ivlng) carries each Verilog port in one 32-bit word; wider ports
+overrun its bit masks and its output loop never ends (ngspice spun in the shim's step()).
+Fix: rtl/ctrl_cosim.sv takes the one input list as 16-bit words din2..din0 and gives the one
+output list as dout4..dout0 (same bit order, most significant first), and joins them inside.
+
+## logic: XSPICE devices made the loop deck seven times slower
+Cause: with any XSPICE 'A' device ngspice cuts trtol from 7 to 1 for the whole circuit
+("Reducing trtol to 1"), so the truncation-error control halved the steps and added rejections.
+Fix: the decks `set xtrtol=7` (the analog default); the step stays held to T_DCO/200 by the max step.
+
+## logic: the behavioural DCO's phase sat at 3e12 V and the DIV edges jittered by 8 ps
+Cause: the frequency-offset current into the 1 nF phase capacitor flowed at the operating point,
+so the DC solution put 3e12 V on its 1e15 ohm leak; the phase lost its sub-cycle precision.
+Fix: no current at time 0 (`time > 0 ? ... : 0`), so the phase starts at 0.
+
+## logic: behavioural DIV edges sat on the 1.25 ps time grid (fine gain read 127 kHz for 115)
+Cause: sharp tanh gates and 3 ps followers in the divider's edge path resolve within one step,
+so each edge lands on, or near, a time point (period steps of 1.25 ps, a 0.35 unit frequency error);
+a first retiming stage also glitched DIV at the clock fall. The divider's master-slave levels had
+also decayed to 0.5 with no regeneration.
+Fix: each stage follows the other's restored (tanh) level; the DIV rise is made algebraically from
+the smooth clock waveform (div = max(held, next x clk/vdd)), with the retiming gates at 0.2 and
+0.8 of the swing: fine gain 115.00 kHz, coarse step 4.100 MHz as set.
