@@ -38,7 +38,7 @@ import loop_gains  # noqa: E402
 
 ROOT = common.ROOT
 BLOCKS = ["dco", "dco_buf", "div32", "sa_latch", "sr_latch", "clk_buf"]
-LEVELS = {"dco": "dco.spice", "div32": "div32.spice"}   # hand-written levels above the leaves
+LEVELS = {"dco": ["coil.spice", "dco.spice"], "div32": ["div32.spice"]}   # hand-written levels
 F_TARGET = 4.0e9
 T_REF = 8e-9
 T_STEP = 1.25e-12           # T_DCO / 200
@@ -89,7 +89,7 @@ def behav_includes(behav):
 
 
 def real_levels(behav):
-    return [LEVELS[b] for b in ("dco", "div32") if b not in behav]
+    return [f for b in ("dco", "div32") if b not in behav for f in LEVELS[b]]
 
 
 def compile_logic(folder):
