@@ -166,6 +166,7 @@ module tb_logic;
         check(mism == 0, $sformatf("random decisions: filter equals the golden model (%0d mismatches)",
                                    mism));
 
+        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "logic bench failed");
         $finish;
