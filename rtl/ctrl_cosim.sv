@@ -45,7 +45,9 @@ module ctrl_cosim (
     logic        running;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    pi_filter #(.FRAC(8), .FINE_SLOWS(1'b1)) u_pi (
+    // FINE_SLOWS = 0: measured on dco_core (tb/loop.py's open-loop runs), a higher fine code
+    // raises the frequency, since a high thermometer line turns its tail unit off.
+    pi_filter #(.FRAC(8), .FINE_SLOWS(1'b0)) u_pi (
         .ref_clk, .rst_n, .early, .preset_mode, .preset_coarse, .preset_fine,
         .beta_acq, .beta_trk, .alpha_acq, .alpha_trk, .gear_rev,
         .coarse, .code, .integral, .tracking, .running);

@@ -28,6 +28,7 @@ tb/plot_lock.py. Gains: model/loop_gains.py's gains_for(), from the fine gain me
 """
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -159,6 +160,15 @@ def run_deck(s, text, name):
 
 # ---------------------------------------------------------------- presets (open loop)
 
+def fine_slows():
+    """The fine-code polarity that the logic is built for (FINE_SLOWS of rtl/ctrl_cosim.sv)."""
+    txt = open(os.path.join(ROOT, "rtl", "ctrl_cosim.sv")).read()
+    m = re.search(r"\.FINE_SLOWS\(1'b([01])\)", txt)
+    if not m:
+        raise common.BenchError("rtl/ctrl_cosim.sv: no FINE_SLOWS(1'bX) in the pi_filter instance")
+    return m.group(1) == "1"
+
+
 def open_loop(s, codes, gains):
     """DCO frequency at held codes from the first n_meas + 1 DIV rises after t_settle; the next
     rise is where the closed loop's REF starts (t_next)."""
@@ -194,10 +204,15 @@ def presets(s, log):
 
     c0 = 64
     measure([(c0, 16), (c0, 48)], g0)
-    kf = (meas[(c0, 16)]["freq"] - meas[(c0, 48)]["freq"]) / 32.0
+    # fine gain in Hz a unit, signed as the RTL expects: FINE_SLOWS = 1 asks f to fall with the
+    # code, 0 to rise; a DCO of the other polarity stops the bench (the loop would run away)
+    kf_raw = (meas[(c0, 48)]["freq"] - meas[(c0, 16)]["freq"]) / 32.0
+    slows = fine_slows()
+    kf = -kf_raw if slows else kf_raw
+    kf_signed = kf_raw               # df/dcode
     if kf <= 0:
-        raise common.BenchError(f"fine gain {kf:.4g} Hz/unit: a higher fine code must lower the "
-                                "frequency (or flip FINE_SLOWS in rtl/ctrl_cosim.sv)")
+        raise common.BenchError(f"fine gain {kf_raw:.4g} Hz/unit, but rtl/ctrl_cosim.sv has "
+                                f"FINE_SLOWS = {int(slows)}: the DCO's polarity and the logic's differ")
     f32 = {c0: 0.5 * (meas[(c0, 16)]["freq"] + meas[(c0, 48)]["freq"])}
     # coarse slope from the bands beside (polarity and size measured, not assumed)
     measure([(c0 + 1, 32), (c0 - 1, 32)], g0)
@@ -207,7 +222,7 @@ def presets(s, log):
     log(f"fine gain {kf / 1e3:.2f} kHz/unit; coarse step {kc / 1e6:+.3f} MHz/LSB about band {c0}")
 
     def fine_for(c):
-        return 32 + (f32[c] - F_TARGET) / kf
+        return 32 + (F_TARGET - f32[c]) / kf_signed
 
     # the band whose fine code lies nearest 32: predicted from the nearest measured band and the
     # coarse step, then measured with its neighbours (a bounded number of rounds)
@@ -232,11 +247,11 @@ def presets(s, log):
     for _ in range(4):
         meas.pop((band, fine), None)
         measure([(band, fine)], gains)
-        res = (meas[(band, fine)]["freq"] - F_TARGET) / kf
+        res = (meas[(band, fine)]["freq"] - F_TARGET) / kf_signed
         log(f"preset coarse {band} fine {fine}: residual {res:+.3f} unit")
         if abs(res) <= 0.5:
             break
-        step = int(round(res))
+        step = -int(round(res))
         if step == 0 or not 0 <= fine + step <= 63:
             break
         fine += step

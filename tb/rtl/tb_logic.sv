@@ -32,9 +32,12 @@ module tb_logic;
         else begin failed++; $display("FAIL: %s (t=%0t)", what, $time); end
     endtask
 
-    // one reference cycle: REF rise (the detector decides: early set before), REF fall (logic)
-    task automatic cycle(input bit e);
-        early = e;
+    // one reference cycle: REF rise (the detector decides: early set before), REF fall (logic).
+    // up = 1 asks for a higher fine code; `early` is that decision in the wrapper's polarity
+    // (FINE_SLOWS of its pi_filter: early raises the code only where a higher code slows the DCO).
+    wire slows = dut.u_pi.FINE_SLOWS;
+    task automatic cycle(input bit up);
+        early = up ? slows : ~slows;
         #1 ref_clk = 1'b1;
         #4 ref_clk = 1'b0;
         #3;
@@ -107,12 +110,12 @@ module tb_logic;
         preset_mode = 1'b1; #1 preset_mode = 1'b0;
         cycle(1'b1);
         check(code == 40 + 3 && coarse == 70 && integral == 40 * 256,
-              "first edge, early: code = preset + beta_acq, integral = preset (FINE_SLOWS)");
+              "first edge, up: code = preset + beta_acq, integral = preset");
         cycle(1'b1);
         check(integral == 40 * 256 + 24 && code == 40 + 3, "second edge: integral + alpha_acq");
         preset_mode = 1'b1; #1 preset_mode = 1'b0;
         cycle(1'b0);
-        check(code == 40 - 3, "first edge, late: code = preset - beta_acq");
+        check(code == 40 - 3, "first edge, down: code = preset - beta_acq");
 
         // ---- integrator ramp and saturation, no reversal keeps the acquisition gear ----
         mism = 0;
