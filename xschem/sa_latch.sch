@@ -55,14 +55,14 @@ C {devices/lab_pin.sym} 120 -120 0 1 {name=l23 lab=x2}
 C {devices/lab_pin.sym} 120 -150 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 0 0 0 {name=M1 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -40 -30 0 1 {name=l25 lab=x1}
-C {devices/lab_pin.sym} -80 0 0 0 {name=l26 lab=div}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l26 lab=divi}
 C {devices/lab_pin.sym} -40 30 0 1 {name=l27 lab=tail}
 C {devices/lab_pin.sym} -40 0 0 1 {name=l28 lab=vss}
-T {M1 (div) / M2 (ref): the compared pair, 0.5 ps/10 mV; 4u x 0.2u (sigma Vt 4.4 mV, dl-insensitive L);} -420 50 0 0 0.15 0.15 {}
+T {M1 (divi) / M2 (refi): the compared pair, 0.5 ps/10 mV; 4u x 0.2u (sigma Vt 4.4 mV, dl-insensitive L);} -420 50 0 0 0.15 0.15 {}
 T {a wider pair loads x1/x2 and raised the offset in the sweep; div sees about 8 fF} -420 65 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l29 lab=x2}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l30 lab=ref}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l30 lab=refi}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l31 lab=tail}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 150 0 0 {name=MT l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -79,3 +79,48 @@ C {sg13g2_pr/cap_cpara.sym} 480 -200 0 0 {name=C2 model=cparasitic C=1f spicepre
 C {devices/lab_pin.sym} 480 -230 0 0 {name=l39 lab=outn}
 C {devices/lab_pin.sym} 480 -170 0 0 {name=l40 lab=vss}
 T {C1/C2: estimated wire to sr_latch, until drawn} 380 -140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 -60 0 0 {name=MPD1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -880 -90 0 1 {name=lpD1s lab=vdd_ck}
+C {devices/lab_pin.sym} -920 -60 0 0 {name=lpD1g lab=div}
+C {devices/lab_pin.sym} -880 -30 0 1 {name=lpD1d lab=dvn}
+C {devices/lab_pin.sym} -880 -60 0 1 {name=lpD1b lab=vdd_ck}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 60 0 0 {name=MND1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -880 30 0 1 {name=lnD1d lab=dvn}
+C {devices/lab_pin.sym} -920 60 0 0 {name=lnD1g lab=div}
+C {devices/lab_pin.sym} -880 90 0 1 {name=lnD1s lab=vss}
+C {devices/lab_pin.sym} -880 60 0 1 {name=lnD1b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -750 -60 0 0 {name=MPD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -730 -90 0 1 {name=lpD2s lab=vdd_ck}
+C {devices/lab_pin.sym} -770 -60 0 0 {name=lpD2g lab=dvn}
+C {devices/lab_pin.sym} -730 -30 0 1 {name=lpD2d lab=divi}
+C {devices/lab_pin.sym} -730 -60 0 1 {name=lpD2b lab=vdd_ck}
+C {sg13g2_pr/sg13_lv_nmos.sym} -750 60 0 0 {name=MND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -730 30 0 1 {name=lnD2d lab=divi}
+C {devices/lab_pin.sym} -770 60 0 0 {name=lnD2g lab=dvn}
+C {devices/lab_pin.sym} -730 90 0 1 {name=lnD2s lab=vss}
+C {devices/lab_pin.sym} -730 60 0 1 {name=lnD2b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 240 0 0 {name=MPR1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -880 210 0 1 {name=lpR1s lab=vdd_ck}
+C {devices/lab_pin.sym} -920 240 0 0 {name=lpR1g lab=ref}
+C {devices/lab_pin.sym} -880 270 0 1 {name=lpR1d lab=rfn}
+C {devices/lab_pin.sym} -880 240 0 1 {name=lpR1b lab=vdd_ck}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 360 0 0 {name=MNR1 l=0.2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -880 330 0 1 {name=lnR1d lab=rfn}
+C {devices/lab_pin.sym} -920 360 0 0 {name=lnR1g lab=ref}
+C {devices/lab_pin.sym} -880 390 0 1 {name=lnR1s lab=vss}
+C {devices/lab_pin.sym} -880 360 0 1 {name=lnR1b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -750 240 0 0 {name=MPR2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -730 210 0 1 {name=lpR2s lab=vdd_ck}
+C {devices/lab_pin.sym} -770 240 0 0 {name=lpR2g lab=rfn}
+C {devices/lab_pin.sym} -730 270 0 1 {name=lpR2d lab=refi}
+C {devices/lab_pin.sym} -730 240 0 1 {name=lpR2b lab=vdd_ck}
+C {sg13g2_pr/sg13_lv_nmos.sym} -750 360 0 0 {name=MNR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -730 330 0 1 {name=lnR2d lab=refi}
+C {devices/lab_pin.sym} -770 360 0 0 {name=lnR2g lab=rfn}
+C {devices/lab_pin.sym} -730 390 0 1 {name=lnR2s lab=vss}
+C {devices/lab_pin.sym} -730 360 0 1 {name=lnR2b lab=vss}
+T {MPD1/MND1, MPD2/MND2: DIV input buffer, two inverters. The pair's gates kick back when the REF-clocked tail} -1000 -520 0 0 0.15 0.15 {}
+T {falls (about 0.2 V on a TSPC output, enough to cross DIV back through its threshold near lock): the buffer} -1000 -500 0 0 0.15 0.15 {}
+T {holds M1's gate with about 1 kohm and isolates the divider. First inverter 2u/1u at L 0.2u (matching; about 9 fF on div).} -1000 -480 0 0 0.15 0.15 {}
+T {MPR1/MNR1, MPR2/MNR2: the same buffer on REF into M2, so the compared pair sees matched edges (the tail and} -1000 -460 0 0 0.15 0.15 {}
+T {precharge stay on the raw REF port: they switch before the buffered edges and judge nothing).} -1000 -440 0 0 0.15 0.15 {}

@@ -121,3 +121,11 @@ also decayed to 0.5 with no regeneration.
 Fix: each stage follows the other's restored (tanh) level; the DIV rise is made algebraically from
 the smooth clock waveform (div = max(held, next x clk/vdd)), with the retiming gates at 0.2 and
 0.8 of the swing: fine gain 115.00 kHz, coarse step 4.100 MHz as set.
+
+## sa_latch: the arbiter's kickback bent the DIV edge and cut the first transistor loop short
+Cause: M1's gate sat on the TSPC output directly; when the REF-clocked tail fell, its gate
+capacitance kicked DIV up by 0.2 V and then down by 0.27 V (typ). Near lock the DIV edge crossed
+its threshold twice within 7 ps, so the loop bench paired the wrong edges and stopped at cycle 17,
+and the loaded DIV edge came 13 ps later than the open-loop run had predicted.
+Fix: a two-inverter buffer on DIV (2u/1u at L 0.2u, then 4u/2u) and the same on REF into M2, so
+the pair sees matched edges and the divider sees no kick (the dip is gone in the same scratch deck).
