@@ -27,6 +27,24 @@ No run has been recorded here yet.
 Open items (rows not met, and parts of the specification not built yet) are listed, each with its
 reason, in `signoff/pending`; CI prints that list.
 
+## The design in brief
+
+| Block | First cut (reasons beside each device in its schematic) |
+|---|---|
+| coil (spice/coil.spice) | 2.0 nH differential pi model, series R for Q = `coil_q` at 4 GHz, 35 fF substrate C to a 25 ohm shield at each end; the one network of ideal elements |
+| dco_core | cross-coupled NMOS pair, 3.2 mA tail mirrored 64:1 from the bias, MOS fixed tank capacitance, 7-bit binary cap_cmim coarse bank of unit cells with per-bit switches, Cfixed and 64 MOS fine units on the tail node, each with its own line driver |
+| bias_mirror | 50 uA diode, 200 kohm and 2 pF filter to the tail gate |
+| dco_buf | AC-coupled self-biased inverter chain, tapered for the divider's load |
+| div2_tspc, div_retime, div32 | five TSPC stages in ripple with an asynchronous reset to one state, the release retimed by two flops on the DCO clock (DR-3); /4 tap after the second stage |
+| clk_buf | delay-based duty stretch, glitch-free enable latch, tapered inverters into 0.5 pF |
+| sa_latch, sr_latch | StrongARM arbiter comparing DIV with REF in one matched pair, clocked by REF; PMOS-set SR latch holding `early` through REF fall (DR-4) |
+| logic (rtl/) | pi_filter (integrator with 8 fractional bits, gains set in ps a cycle from the measured fine gain, gear shift after a count of sign reversals, preset mode) and therm_dec (8 x 8 row and column) on REF fall, co-simulated in the transistor deck through d_cosim (Icarus) |
+
+The loop bench (tb/loop.py) takes its presets in an open-loop segment of the same transistor deck
+(DR-6), then closes the loop from a 20 ps phase error of each sign for 80 reference cycles; lock is
+the first cycle after which the error at the detector's inputs stays within +-2.5 ps of its mean
+over the last 16 cycles.
+
 ## Sign-off
 
 `signoff` is a tool this project needs: `signoff run signoff/pll.toml` judges every row of the
