@@ -1,7 +1,8 @@
 """Part dco_tune of the `blocks` bench: band and fine sweeps of the DCO at this corner.
 
 One deck is one transient of spice/dco.spice (dco_core + coil + bias_mirror) with its tank loaded by
-the real dco_buf when that cell is in this run's netlist (else a 30 fF cparasitic a node), the
+the real dco_buf when that cell is in this run's netlist (its vdd_ck through 1 ohm and 20 pF; else a
+30 fF cparasitic a node), the
 codes held per segment (settle, then measure).  Frequency comes from linearly interpolated rising
 zero crossings of v(outp)-v(outn), averaged over the segment's measuring window; trap at a fixed
 step of 1.1 ps (>= 200 steps a cycle up to 4.5 GHz; every window is checked).  The trapezoidal
@@ -10,6 +11,7 @@ rule lowers the frequency by (w h)^2/12, about 0.01 %: the figures are as simula
 Runs (at most common.jobs() ngspice at once):
   locate  every 8th band and the top band at fine 32, to place the bands in use;
   bands   each band near 3.9-4.1 GHz (margin of 3 bands each side) at fine 0, 32 and 63;
+          about 15 minutes a corner with 2 jobs (1 ms a step, 1.1 ps steps);
   ends    fine 0, 1, 62, 63 at the lowest and highest band in use, longer windows;
   tailc   small-signal capacitance of the tail node at 2 f0 with fine code 0 and 63, at the
           tail's mean voltage from the transient (dco_core's copy with its tail made a port).
@@ -36,7 +38,7 @@ F_LO, F_HI, F_MID = 3.9e9, 4.1e9, 4.0e9
 MARGIN = 3             # bands measured beyond the predicted bands in use, each side
 EDGE = 20e-12          # rise/fall of the code sources
 SETTLE_COARSE = 6e-9   # hold after a band change: the switch nodes settle in about 3 ns (measured)
-SETTLE_FINE = 2e-9     # hold after a fine change
+SETTLE_FINE = 1.5e-9   # hold after a fine change
 
 
 def _coil_l(c):
@@ -59,7 +61,11 @@ def _has_cell(c, name):
 def _load_lines(c):
     """The tank's load: the real dco_buf when it is in this run's cells, else the 30 fF stand-ins."""
     if _has_cell(c, "dco_buf"):
-        return ("Vck vdd_ck 0 {vdd}\n"
+        # the buffer's supply through 1 ohm and 20 pF of decoupling: an ideal source straight on its
+        # switching inverters stalled the slow-corner transient ("timestep too small" at vck#branch)
+        return ("Vck vck 0 {vdd}\n"
+                "Rck vck vdd_ck 1\n"
+                "Cck vdd_ck 0 20p\n"
                 "Xbuf outp outn bufo bufob vdd_ck 0 dco_buf\n"), "dco_buf"
     return ("XCLp outp 0 cparasitic C=30f\n"
             "XCLn outn 0 cparasitic C=30f\n"), "30fF"
@@ -269,7 +275,7 @@ def run(c):
     for b in range(lo_b, hi_b + 1):
         seq = (0, 32, NFINE - 1) if (b - lo_b) % 2 == 0 else (NFINE - 1, 32, 0)
         plan += [(b, f, SETTLE_COARSE if i == 0 else SETTLE_FINE) for i, f in enumerate(seq)]
-    res = _run_plan(c, wd, "bands", plan, 3.0e-9)
+    res = _run_plan(c, wd, "bands", plan, 2.5e-9)
     band = {}
     for r in res:
         band.setdefault(r["coarse"], {})[r["fine"]] = r

@@ -10,4 +10,5 @@ lowest and highest band in use. Command of each: `signoff sim build/dev/dco.toml
    grows, and the bank spans 290 to 510 fF of tail. Measured 161 kHz: missed.
 2. Unit 0.53u x 0.53u (15 % less area, mean step aimed at about 100 kHz so that the bend stays
    under 150 kHz): mean steps 99-106 kHz, local steps 88 and 131 kHz (band 24), 96 and 107 kHz
-   (band 91); fine_step_max 130.8 kHz at typ: met. Slow and fast: see the report of this issue.
+   (band 91); fine_step_max 130.8 kHz at typ: met. With the final bench timing (1.5 ns fine settle,
+   2.5 ns windows): slow 105.1 kHz, fast 132.5 kHz: met at the three corners.
