@@ -129,3 +129,9 @@ its threshold twice within 7 ps, so the loop bench paired the wrong edges and st
 and the loaded DIV edge came 13 ps later than the open-loop run had predicted.
 Fix: a two-inverter buffer on DIV (2u/1u at L 0.2u, then 4u/2u) and the same on REF into M2, so
 the pair sees matched edges and the divider sees no kick (the dip is gone in the same scratch deck).
+
+## dco_tune: the slow-corner sweep stalled on the buffer's ideal supply
+Cause: with the real dco_buf on the tank, its vdd_ck straight from an ideal source, the slow
+transient stopped at 1.14 us with "timestep too small" at vck#branch.
+Fix: the bench feeds vdd_ck through 1 ohm with 20 pF of decoupling; one job a corner also ran past
+signoff's 30-minute patience, so the part keeps 2 jobs (about 9 minutes a corner).
