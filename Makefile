@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@if grep -q 'IS MISSING' build/netlist/$*.raw.spice; then \
 	  grep 'IS MISSING' build/netlist/$*.raw.spice; echo "netlist $*: kit symbol missing"; exit 1; fi
 	@grep -q '^\*\*\.subckt $* ' build/netlist/$*.raw.spice || { echo "netlist $*: no .subckt line"; exit 1; }
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/netlist/$*.raw.spice > $@
 
 # Set-up on a fresh machine: the plotting package the plots need (pip, by name).
