@@ -111,7 +111,11 @@ def deck(s, codes, gains, ref_t0=None, tstop=None, measures=""):
         lines.append(".param " + " ".join(f"{k}={v:.9g}" for k, v in s.beh_dco.items()))
     lines += [
         "vdco vdd_dco 0 {vdd}",
-        "vck vdd_ck 0 {vdd}",
+        # vdd_ck through 1 ohm and 20 pF of on-chip decoupling: an ideal source straight on the
+        # buffer's switching inverters stalled a slow-corner transient (tb/dco_tune.py, failures)
+        "vck vck_s 0 {vdd}",
+        "rck vck_s vdd_ck 1",
+        "cck vdd_ck 0 20p",
         "vdd_d vdd_d 0 {vdd}",
         "iiref vdd_dco iref 50u",
         # asynchronous reset of the logic at 0.1 ns (div_rst high with it) until 1 ns
