@@ -249,8 +249,7 @@ def presets(s, log):
     # correct the fine code until the residual is <= 0.5 unit (a bounded number of rounds)
     res = None
     for _ in range(4):
-        meas.pop((band, fine), None)
-        measure([(band, fine)], gains)
+        measure([(band, fine)], gains)       # a code measured already is not run again
         res = (meas[(band, fine)]["freq"] - F_TARGET) / kf_signed
         log(f"preset coarse {band} fine {fine}: residual {res:+.3f} unit")
         if abs(res) <= 0.5:
@@ -259,6 +258,10 @@ def presets(s, log):
         if step == 0 or not 0 <= fine + step <= 63:
             break
         fine += step
+    # the residual printed is the one of the code the closed loop starts from (the rounds above
+    # may end on a step to a code measured before)
+    measure([(band, fine)], gains)
+    res = (meas[(band, fine)]["freq"] - F_TARGET) / kf_signed
     return dict(coarse=band, fine=fine, kf=kf, kc=kc, residual=res, gains=gains,
                 t_next=meas[(band, fine)]["t_next"], freq=meas[(band, fine)]["freq"])
 
