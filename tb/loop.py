@@ -43,7 +43,8 @@ LEVELS = {"dco": ["coil.spice", "dco.spice"], "div32": ["div32.spice"]}   # hand
 F_TARGET = 4.0e9
 T_REF = 8e-9
 T_STEP = 1.25e-12           # T_DCO / 200
-REF_EDGE = 5e-12            # REF rise and fall (ideal source)
+REF_EDGE = 40e-12           # REF rise and fall, 0 to 100 %: as a reference buffer gives it, and as the
+                            # detector's own benches drive it (tb/detector.py, tb/pd_offset.sp)
 KC_NOM = 4.1e6              # coarse LSB of the plan, only to pick the first bands to measure
 LOCK_WIN = 2.5e-12
 LAST = 16
@@ -134,6 +135,10 @@ def deck(s, codes, gains, ref_t0=None, tstop=None, measures=""):
         f" beta_acq={g['beta_acq']} alpha_acq={g['alpha_acq']} beta_trk={g['beta_trk']}"
         f" alpha_trk={g['alpha_trk']} gear_rev={g['gear_rev']} clk_en=1",
         ".option method=trap",
+        # only what the measures read: the whole deck's vectors over 700,000 steps take about
+        # 7 GB a run, and six runs at once (three corners, two signs) exhausted the machine
+        ".save v(ref) v(xpll.div) v(clk_fabric) i(vdco) i(vck) "
+        + " ".join(f"v(xpll.code{i})" for i in range(6)),
         ".control",
         "set num_threads=1",
         # XSPICE devices otherwise cut trtol from 7 to 1 for the whole circuit (tool notes); the

@@ -135,3 +135,17 @@ Cause: with the real dco_buf on the tank, its vdd_ck straight from an ideal sour
 transient stopped at 1.14 us with "timestep too small" at vck#branch.
 Fix: the bench feeds vdd_ck through 1 ohm with 20 pF of decoupling; one job a corner also ran past
 signoff's 30-minute patience, so the part keeps 2 jobs (about 9 minutes a corner).
+
+## loop bench: six closed-loop runs at once ran the machine out of memory
+Cause: ngspice kept every node's vector over about 700,000 steps (about 7 GB a run); three corners
+of two signs at once exceeded 24 GB, and the kernel killed the slow and fast runs.
+Fix: the loop decks `.save` only what their measures read (REF, DIV, the fabric clock, the code
+lines and the two supply currents).
+
+## loop: the detector's static offset under unequal edges tripled the +20 ps acquisition
+Cause: with the buffered arbiter, an ideal 5 ps REF edge against the divider's slow TSPC edge
+put the detector's tie at DIV 31 ps before REF (typ): the +20 ps run had 51 ps to travel, wound
+the integrator up past the tie and crept back at the tracking gain, lock at cycle 59, while the
+-20 ps run locked in 11 cycles.
+Fix (attempt): REF with the 40 ps ramps that the detector's own benches use, as a reference buffer
+gives it; the lasting fix is edges matched at the detector (docs/attempts/lock_typ.md).
