@@ -10,4 +10,20 @@ d_cosim; presets from the open-loop segment of the same deck.
    7 ps and the bench stopped: the arbiter's kickback on the unbuffered TSPC output (docs/failures.md,
    sa_latch). No lock figure.
 2. Matched two-inverter buffers on DIV and REF inside sa_latch (commit 4c18b76), vdd_ck through
-   1 ohm and 20 pF in the deck (commit b79f9ba); run inside the clean-clone CI run: see below.
+   1 ohm and 20 pF in the deck (commit b79f9ba); the clean-clone run of `bash .ci/run` at commit
+   b79f9ba: presets band 56, fine 33, residual 0.500 unit; +20 ps: lock at cycle 59, final mean
+   -44.4 ps; -20 ps: lock at cycle 11, final mean -31.2 ps; lock_cycles 59, missed. The per-cycle
+   codes show the detector's tie at DIV about 31 ps before REF: the +20 ps run kept raising the
+   code down to -31 ps, overshot to -44 ps and crept back at the tracking gain (0.1 ps a cycle).
+   The offset comes from the ideal 5 ps REF edge against the divider's slow edge through the new
+   buffers (a slow input delays an inverter more).
+3. REF with 40 ps ramps (0 to 100 %), as the detector's own benches drive it and as a reference
+   buffer gives it (commit 2d73d81), the same cells: `signoff sim signoff/pll.toml loop --corner
+   typ`: presets as before (band 56, fine 33, residual 0.500 unit); +20 ps: lock at cycle 49,
+   final mean -32.5 ps; -20 ps: lock at cycle 2, final mean -23.3 ps; lock_cycles 49, missed.
+   The tie moved only from about -31 to about -23 ps: the REF edge is not the main cause. The
+   arbiter itself decides "late" while DIV leads REF by up to about 23 ps, so a +20 ps start has
+   about 43 ps to travel at beta_acq 3 (0.7 ps a cycle) and winds the integrator up past the tie.
+   Best figure: 49 cycles. Next: find the arbiter's systematic offset in its own bench with the
+   divider's real edge on DIV (its benches drive DIV with ideal ramps), and remove it at the
+   cause; the lock transient plot (docs/plots/lock_transient.png) is this run's.
