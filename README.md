@@ -86,7 +86,7 @@ reason, in `signoff/pending`; CI prints that list.
 | dco_buf | AC-coupled self-biased inverter chain, tapered for the divider's load |
 | div2_tspc, div_retime, div32 | five TSPC stages in ripple with an asynchronous reset to one state, the release retimed by two flops on the DCO clock (DR-3); /4 tap after the second stage |
 | clk_buf | delay-based duty stretch, glitch-free enable latch, tapered inverters into 0.5 pF |
-| sa_latch, sr_latch | StrongARM arbiter comparing DIV with REF in one matched pair, clocked by REF; PMOS-set SR latch holding `early` through REF fall (DR-4) |
+| sa_latch, sr_latch | StrongARM arbiter comparing DIV with REF in one matched pair (each through a two-inverter buffer against kickback), clocked by REF; PMOS-set SR latch holding `early` through REF fall (DR-4) |
 | logic (rtl/) | pi_filter (integrator with 8 fractional bits, gains set in ps a cycle from the measured fine gain, gear shift after a count of sign reversals, preset mode) and therm_dec (8 x 8 row and column) on REF fall, co-simulated in the transistor deck through d_cosim (Icarus) |
 
 The loop bench (tb/loop.py) takes its presets in an open-loop segment of the same transistor deck
@@ -105,8 +105,8 @@ that failed is on the pending list, which is not a sign-off.
 
 On a fresh machine of this kind, two commands do all the set-up and the work:
 
-    make loop     # the main job: the whole loop on transistors at typical; prints lock_cycles, writes docs/plots/lock_transient.png
-    make check    # the tests: netlists, RTL bench, behavioural loop, signoff run, pending list
+    make loop     # the main job: the whole loop on transistors at typical; prints lock_cycles, writes docs/plots/lock_transient.png (about 30 minutes)
+    make check    # the tests: netlists, RTL bench, behavioural loop, signoff run, pending list (about an hour on 8 cores)
 
 `make netlist` writes the leaf cells' SPICE from xschem into build/netlist/.
 
