@@ -27,3 +27,7 @@ d_cosim; presets from the open-loop segment of the same deck.
    Best figure: 49 cycles. Next: find the arbiter's systematic offset in its own bench with the
    divider's real edge on DIV (its benches drive DIV with ideal ramps), and remove it at the
    cause; the lock transient plot (docs/plots/lock_transient.png) is this run's.
+   The same cells in the clean-clone run of `bash .ci/run` at commit d2ef17a (SIGNOFF OPEN, 33
+   minutes on 8 cores): typ 49 (+20 ps) and 2 (-20 ps) as above; slow 54 and 17 (final means -43.4
+   and -36.2 ps); fast 39 and 8 (final means -19.0 and -13.2 ps): the tie offset grows from fast to
+   slow, as the detector's delay does.
