@@ -1,11 +1,14 @@
 * div32: divide-by-32 of the DCO clock, five TSPC stages in ripple, /4 tap after the second.
-* Hand-written SPICE over the leaf cells div2_tspc and div_retime (xschem).
+* Hand-written SPICE over the leaf cells div2_tspc, div_retime and div_drv (xschem).
 *
 * .subckt div32 clk rst div divb tap4 vdd_ck vss
 *   clk    DCO clock, dco_buf's out (rail to rail)
 *   rst    div_rst from the logic (REF-fall domain), high = restart; asynchronous to clk
-*   div    /32 output to the detector, rises first on the 12th clk edge after the released one
-*   divb   complement of div (one inverter later), to the detector
+*   div    /32 output to the detector, rises first on the 12th clk edge after the released one;
+*          through div_drv (two inverters), so that its edge at the detector is about 33 ps 10-90 %
+*          (typ) like REF's, not the last TSPC stage's 100 ps (a slow edge put the detector's tie
+*          23 ps early: docs/failures.md)
+*   divb   complement of the last stage's q (its qb), not used by the detector
 *   tap4   /4 output (qb of the second stage) to clk_buf and the band counter
 *   vdd_ck, vss  supplies
 *
@@ -37,7 +40,8 @@ XD0  clk  rsti q0   qb0  vdd_ck vss div2_tspc
 XD1  qb0  rsti q1   tap4 vdd_ck vss div2_tspc
 XD2  tap4 rsti q2   qb2  vdd_ck vss div2_tspc
 XD3  q2   rsti q3   qb3  vdd_ck vss div2_tspc
-XD4  qb3  rsti div  divb vdd_ck vss div2_tspc
+XD4  qb3  rsti q4   divb vdd_ck vss div2_tspc
+XDRV q4   div  vdd_ck vss div_drv
 * estimated wire loads: clock input 3 fF, stage links 1 fF, reset line 3 fF, outputs 5 fF
 XW0  clk  vss cparasitic C=3f
 XW1  qb0  vss cparasitic C=1f
@@ -47,5 +51,6 @@ XW3  qb3  vss cparasitic C=1f
 XW4  rsti vss cparasitic C=3f
 XW5  tap4 vss cparasitic C=5f
 XW6  div  vss cparasitic C=5f
+XW9  q4   vss cparasitic C=1f
 XW7  divb vss cparasitic C=5f
 .ends div32

@@ -37,7 +37,7 @@ def main():
     # shorter than the bench: 10 ns of settling (the behavioural DCO starts at once), 2 timed
     # DIV periods, 64 closed-loop cycles (lock is judged on the last 16, as in the bench), and a
     # 2.5 ps max step (100 a DCO cycle): the stand-ins' edges are smooth over several steps and
-    # keep their sub-step timing; the bench itself runs at 1.25 ps
+    # keep their sub-step timing; the bench itself runs at 5 ps (50 a cycle, transistor edges)
     s = loop.Setup(loop.BLOCKS, pre, 1.2, folder, t_settle=10e-9, n_meas=2, n_cycles=64,
                    tmax=2.5e-12, jobs=common.jobs(), beh_dco=beh)
     figs = loop.run_all(s)

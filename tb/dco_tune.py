@@ -2,24 +2,58 @@
 
 One deck is one transient of spice/dco.spice (dco_core + coil + bias_mirror) with its tank loaded by
 the real dco_buf when that cell is in this run's netlist (its vdd_ck through 1 ohm and 20 pF; else a
-30 fF cparasitic a node), the
-codes held per segment (settle, then measure).  Frequency comes from linearly interpolated rising
-zero crossings of v(outp)-v(outn), averaged over the segment's measuring window; trap at a fixed
-step of 1.1 ps (>= 200 steps a cycle up to 4.5 GHz; every window is checked).  The trapezoidal
-rule lowers the frequency by (w h)^2/12, about 0.01 %: the figures are as simulated, uncorrected.
+30 fF cparasitic a node), the codes held per segment (settle, then measure).  Frequency comes from
+the rising zero crossings of v(outp)-v(outn), each the root of the cubic through the four samples
+around it, averaged over the segment's measuring window.  Trap at a fixed step H = 2.5 ps (T/100 at
+4.0 GHz, T/89 at 4.5 GHz; every window is checked for MIN_STEPS = 80 a cycle, where the tool notes
+ask 50 for frequency).  The trapezoidal rule lowers an LC frequency by (w H)^2/12: 0.033 % (1.3 MHz)
+at 4.0 GHz, 0.040 % at 4.4 GHz (a 1.1 ps run of the same deck at slow read 0.028 % higher); a
+difference of two frequencies shrinks by three times that, 0.1 %.  The figures are as simulated,
+uncorrected.
 
-Runs (at most common.jobs() ngspice at once):
-  locate  every 8th band and the top band at fine 32, to place the bands in use;
-  bands   each band near 3.9-4.1 GHz (margin of 3 bands each side) at fine 0, 32 and 63;
-          about 15 minutes a corner with 2 jobs (1 ms a step, 1.1 ps steps);
-  ends    fine 0, 1, 62, 63 at the lowest and highest band in use, longer windows;
+Settle times, measured at the slow corner (the slowest; typ and fast settle sooner) with 1 ns
+windows against the same codes 10 ns later:
+  SETTLE_OFF + TAU_OFF ln(n) after a band change that turns n coarse units off: their switch nodes
+    pump back to their level through the weak pull-ups, about -40 kHz a unit 2 ns after the change,
+    a third of that each ns on; within 3 kHz: 1 unit 5.0 ns, 7 units 6.5 ns, 63 units 8.2 ns;
+  SETTLE_ON + TAU_ON ln(n) after one that turns n units on and none off: within 3 kHz (2 ns for
+    one unit, 3.7 ns for 31);
+  SETTLE_FINE after a fine change of many units (0 <-> 63): within 4 kHz; SETTLE_FINE1 after a
+    change of one unit: within 0.3 kHz;
+  SETTLE_START after the start-up kick of each run: within 5 kHz, apart from the drift below.
+The start-up charges the tail mirror's gate filter (bias_mirror, some 400 ns), and the frequency
+then drifts up: 0.3 kHz a ns at slow, up to 1 kHz a ns at fast in the first 30 ns, less later.
+A band is measured some 8 ns after its neighbour (up to 8 kHz of drift between them, 0.5 % of the
+smallest overlap); each local step is f(B) - (f(A) + f(A'))/2 in the order A, B, A', which cancels a
+linear drift.  Windows are MEAS = 1.2 ns (at least 3 whole cycles): the cubic crossings leave
+0.02 kHz rms on a 1 ns window (linear ones left 2.5 kHz at this step).  The figures need about
+5 kHz on a band's frequency (0.3 % of the smallest overlap, 0.15 % of a coarse step) and 1 kHz on a
+local step (1 % of it).
+
+Runs (at most common.jobs() ngspice at once; within a run the bands rise in code, so that half the
+band changes only turn units on):
+  locate  every 16th band and the top band at fine 32, to place the bands in use;
+  bands   fine 0 and 63 of each band predicted in use (its fine-32 frequency, interpolated from
+          locate, within HALF_RANGE coarse steps of 3.9-4.1 GHz) and one band beyond each side, to
+          see the edge of the set; should the bands in use reach an edge of the measured set, EXTEND
+          more bands are measured on that side in a run of their own (the drift then adds up to
+          some 40 kHz between them and their neighbours), and the part fails if they still reach it;
+  ends    the local steps fine 0 -> 1 and 62 -> 63 at the lowest and highest band in use (A, B, A',
+          each A after a band or large fine change SETTLE_ENDS longer); fine 32 of the band nearest
+          4.0 GHz for power, amplitude, tail voltage and the frequency of ceff;
   tailc   small-signal capacitance of the tail node at 2 f0 with fine code 0 and 63, at the
           tail's mean voltage from the transient (dco_core's copy with its tail made a port).
-Figures: cover_low_ghz, cover_high_ghz, band_overlap_min_mhz, fine_step_min_khz, fine_step_max_khz,
-fine_over_coarse, ceff_step_af, desens_factor, and of its own dco_power_mw, dco_amp_vpk (differential
-peak), dco_tail_v, fine_gain_khz (signed: kHz a unit as the code rises, band nearest 4.0 GHz),
-fine_spread (largest over smallest mean step over the bands in use), mim_frac_low (cap_cmim plus
-wire load over the tank at band 127, from the netlist's sizes), bands_in_use.
+Figures: cover_low_ghz, cover_high_ghz (the ends of the unbroken union of the measured bands' fine
+ranges that holds 4.0 GHz: the measured set ends one band beyond the bands in use, so these read at
+most a band past 3.9 and 4.1 GHz, not the reach of the whole bank), band_overlap_min_mhz,
+fine_step_min_khz, fine_step_max_khz, fine_over_coarse (smallest fine range over the largest coarse
+step; a coarse step is the mean of the band-to-band steps at fine 0 and at fine 63),
+ceff_step_af, desens_factor, and of its own
+dco_power_mw, dco_amp_vpk (differential peak), dco_tail_v (these three at fine 32 of the band
+nearest 4.0 GHz: the band whose fine range has its midpoint nearest), fine_gain_khz (signed: kHz a
+unit as the code rises, that band), fine_spread (largest over smallest mean step over the bands in
+use), mim_frac_low (cap_cmim plus wire load over the tank at band 127, from the netlist's sizes),
+bands_in_use.
 Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
 """
 import csv
@@ -31,14 +65,23 @@ import numpy as np
 
 import common
 
-H = 1.1e-12            # fixed trap step: 227 steps a cycle at 4.0 GHz, 202 at 4.5 GHz
-MIN_STEPS = 200        # steps a cycle every measuring window must have
+H = 2.5e-12            # fixed trap step: 100 steps a cycle at 4.0 GHz, 89 at 4.5 GHz
+MIN_STEPS = 80         # steps a cycle every measuring window must have
+MIN_CYCLES = 3         # whole cycles every measuring window must hold
 NFINE = 64
 F_LO, F_HI, F_MID = 3.9e9, 4.1e9, 4.0e9
-MARGIN = 3             # bands measured beyond the predicted bands in use, each side
+HALF_RANGE = 1.4       # predicted half fine range in coarse steps (fine_over_coarse 1.2-2.2 measured)
+EXTEND = 2             # bands added on a side whose edge the bands in use reach
 EDGE = 20e-12          # rise/fall of the code sources
-SETTLE_COARSE = 6e-9   # hold after a band change: the switch nodes settle in about 3 ns (measured)
-SETTLE_FINE = 1.5e-9   # hold after a fine change
+MEAS = 1.2e-9          # measuring window: 4.5 to 5 cycles, so at least 3 whole ones
+SETTLE_START = 6e-9    # first segment of a run, from the .ic kick at t = 0
+SETTLE_ON = 2.0e-9     # band change that turns one coarse unit on ...
+TAU_ON = 0.5e-9        # ... and this much more for each e-fold of units turned on
+SETTLE_OFF = 5.0e-9    # band change that turns one unit off ...
+TAU_OFF = 0.77e-9      # ... and this much more for each e-fold of units turned off
+SETTLE_FINE = 2.0e-9   # fine change of more than one unit
+SETTLE_FINE1 = 1.5e-9  # fine change of one unit (the local steps)
+SETTLE_ENDS = 3.0e-9   # more before a local step's first A (after a band or large fine change)
 
 
 def _coil_l(c):
@@ -98,16 +141,40 @@ def _ports():
             + " ".join("fine%d" % k for k in range(NFINE - 1, -1, -1)) + " iref vdd_dco 0")
 
 
-def _tran(c, wd, name, plan, meas):
-    """One transient over the segments of plan [(coarse, fine, settle)]: each segment holds its codes
-    for settle, then is measured for meas.  Returns one dict a segment."""
-    t_first = 3e-9                                   # start-up before the first segment's settling
-    starts, t = [], t_first
+def _units(b0, b1):
+    """Coarse units turned off and turned on going from band b0 to band b1 (bit k: 2^k units)."""
+    off = sum(1 << k for k in range(7) if (b0 >> k) & 1 and not (b1 >> k) & 1)
+    on = sum(1 << k for k in range(7) if (b1 >> k) & 1 and not (b0 >> k) & 1)
+    return off, on
+
+
+def _settle(prev, cur):
+    """Hold before measuring codes cur = (band, fine) after codes prev (None: the run's start)."""
+    if prev is None:
+        return SETTLE_START
+    s = 0.0
+    if cur[0] != prev[0]:
+        off, on = _units(prev[0], cur[0])
+        s = max(SETTLE_OFF + TAU_OFF * math.log(off) if off else 0.0,
+                SETTLE_ON + TAU_ON * math.log(on) if on else 0.0)
+    if cur[1] != prev[1]:
+        s = max(s, SETTLE_FINE1 if abs(cur[1] - prev[1]) == 1 else SETTLE_FINE)
+    return s
+
+
+def _tran(c, wd, name, codes):
+    """One transient over the segments codes [(coarse, fine, extra)]: each segment holds its codes
+    for _settle's time plus extra, then is measured for MEAS.  Returns one dict a segment."""
+    plan, prev = [], None
+    for b, f, extra in codes:
+        plan.append((b, f, _settle(prev, (b, f)) + extra))
+        prev = (b, f)
+    starts, t = [], 0.0
     for _, _, settle in plan:
         starts.append(t)
-        t += settle + meas
+        t += settle + MEAS
     tstop = t
-    segs = [(starts[i] if i else 0.0, b, f) for i, (b, f, _) in enumerate(plan)]
+    segs = [(starts[i], b, f) for i, (b, f, _) in enumerate(plan)]
     load, _ = _load_lines(c)
     data = os.path.join(wd, name + ".dat")
     deck = f"""* dco_tune {name}: DCO band/fine segments, {len(plan)} in {tstop*1e9:.1f} ns
@@ -133,21 +200,56 @@ wrdata {data} vd vt idd
     raw = np.loadtxt(data)
     t, vd, vt, idd = raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5]
     os.remove(data)
+    tc = _crossings(t, vd)
     out = []
     for i, (b, f, settle) in enumerate(plan):
         t0 = starts[i] + settle
-        out.append(dict(coarse=b, fine=f, **_window(t, vd, vt, idd, t0, t0 + meas, f"{name} segment {i} ({b},{f})")))
+        out.append(dict(coarse=b, fine=f, t=t0,
+                        **_window(t, vd, vt, idd, tc, t0, t0 + MEAS, f"{name} segment {i} ({b},{f})")))
     return out
 
 
-def _window(t, vd, vt, idd, t0, t1, where):
+def _crossings(t, v):
+    """Rising zero crossings of v, each the root of the cubic through the 4 samples around it
+    (Newton kept inside the step's bracket, else bisection); none at the run's very ends."""
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    i = i[(i >= 1) & (i + 2 < len(v))]
+    x = np.stack([t[i - 1], t[i], t[i + 1], t[i + 2]], 1)
+    y = np.stack([v[i - 1], v[i], v[i + 1], v[i + 2]], 1)
+
+    def cubic(s):
+        p, dp = np.zeros_like(s), np.zeros_like(s)
+        for j in range(4):
+            lj, dlj = np.ones_like(s), np.zeros_like(s)
+            for m in range(4):
+                if m != j:
+                    den = x[:, j] - x[:, m]
+                    dlj = dlj * (s - x[:, m]) / den + lj / den
+                    lj = lj * (s - x[:, m]) / den
+            p += y[:, j] * lj
+            dp += y[:, j] * dlj
+        return p, dp
+    lo, hi = t[i].copy(), t[i + 1].copy()           # the cubic is < 0 at lo and >= 0 at hi
+    s = lo - v[i] * (hi - lo) / (v[i + 1] - v[i])
+    for _ in range(8):
+        p, dp = cubic(s)
+        lo = np.where(p < 0, s, lo)
+        hi = np.where(p >= 0, s, hi)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            nxt = s - p / dp
+        s = np.where((nxt >= lo) & (nxt <= hi), nxt, 0.5 * (lo + hi))
+    return s
+
+
+def _window(t, vd, vt, idd, tc, t0, t1, where):
+    """Frequency, peak amplitude, supply current and tail voltage of the window t0..t1; tc are the
+    run's rising crossings."""
     sel = (t >= t0) & (t <= t1)
     tt, vv = t[sel], vd[sel]
-    up = np.nonzero((vv[:-1] < 0) & (vv[1:] >= 0))[0]
-    if len(up) < 8:
-        raise common.BenchError(f"{where}: {len(up)} rising crossings: the DCO does not oscillate")
-    tc = tt[up] - vv[up] * (tt[up + 1] - tt[up]) / (vv[up + 1] - vv[up])
+    tc = tc[(tc >= t0) & (tc <= t1)]
     n = len(tc) - 1
+    if n < MIN_CYCLES:
+        raise common.BenchError(f"{where}: {n} whole cycles in the window: the DCO does not oscillate")
     f = n / (tc[-1] - tc[0])
     span = (tc[0] <= tt) & (tt <= tc[-1])
     steps = np.count_nonzero(span) / n
@@ -160,19 +262,43 @@ def _window(t, vd, vt, idd, t0, t1, where):
     return dict(f=f, amp=float(np.max(np.abs(vv))), idd=float(iw), vtail=float(vtw), steps=float(steps))
 
 
-def _split(plan, n):
-    """Cut a plan into n contiguous runs (for common.parallel)."""
-    k = max(1, math.ceil(len(plan) / n))
-    return [plan[i:i + k] for i in range(0, len(plan), k)]
-
-
-def _run_plan(c, wd, tag, plan, meas):
-    """plan [(coarse, fine, settle)], cut into common.jobs() runs; a run's first segment settles
-    for at least SETTLE_COARSE after the start-up."""
-    parts = _split(plan, common.jobs())
-    parts = [[(p[0][0], p[0][1], max(p[0][2], SETTLE_COARSE))] + p[1:] for p in parts]
-    res = common.parallel(lambda a: _tran(c, wd, f"{tag}{a[0]}", a[1], meas), list(enumerate(parts)))
+def _run_codes(c, wd, tag, blocks):
+    """blocks: lists of segments (coarse, fine, extra), in order; cut into common.jobs() runs of
+    whole blocks, about equal in segments.  Returns one dict a segment, in order."""
+    n = common.jobs()
+    total = sum(len(b) for b in blocks)
+    parts, cum = [[]], 0
+    for b in blocks:
+        if parts[-1] and len(parts) < n and cum + len(b) > len(parts) * total / n:
+            parts.append([])
+        parts[-1] += b
+        cum += len(b)
+    res = common.parallel(lambda a: _tran(c, wd, f"{tag}{a[0]}", a[1]), list(enumerate(parts)))
     return [r for part in res for r in part]
+
+
+def _band_blocks(bands):
+    """One block a band: fine 0 and 63, the order of the two alternating, so that a band change
+    keeps the fine code."""
+    return [[(b, f, 0.0) for f in ((0, NFINE - 1) if i % 2 == 0 else (NFINE - 1, 0))]
+            for i, b in enumerate(bands)]
+
+
+def _tabulate(res):
+    """Rows of the bands sweep (one a band, rising code) and the rows of the bands in use."""
+    band = {}
+    for r in res:
+        band.setdefault(r["coarse"], {})[r["fine"]] = r
+    rows = []
+    for b in sorted(band):
+        d = band[b]
+        f0, f63 = d[0]["f"], d[NFINE - 1]["f"]
+        rows.append(dict(code=b, f0=f0, f63=f63, lo=min(f0, f63), hi=max(f0, f63),
+                         amp=d[0]["amp"], idd=d[0]["idd"], vtail=d[0]["vtail"]))
+    inuse = [r for r in rows if r["hi"] >= F_LO and r["lo"] <= F_HI]
+    if not inuse:
+        raise common.BenchError("bands: no band reaches into 3.9-4.1 GHz")
+    return rows, inuse
 
 
 def _tail_cap(c, wd, band, vtail, f2):
@@ -248,9 +374,9 @@ def run(c):
     L = _coil_l(c)
     vdd = c["vdd"]
 
-    # 1. locate: every 8th band at fine 32
-    loc_codes = list(range(0, 128, 8)) + [127]
-    loc = _run_plan(c, wd, "locate", [(b, 32, SETTLE_COARSE) for b in loc_codes], 2.5e-9)
+    # 1. locate: every 16th band and the top band at fine 32
+    loc_codes = list(range(0, 128, 16)) + [127]
+    loc = _run_codes(c, wd, "locate", [[(b, 32, 0.0)] for b in loc_codes])
     fl = {r["coarse"]: r["f"] for r in loc}
     with open(os.path.join(wd, "locate.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
@@ -261,43 +387,43 @@ def run(c):
     freqs = np.array([fl[k] for k in codes])
     if np.any(np.diff(freqs) >= 0):
         raise common.BenchError(f"locate: frequency does not fall with the band code: {freqs}")
-    # the bands whose frequency at fine 32 lies within 3.9-4.1 GHz widened by one fine half-range
-    halfrange = 0.5 * (freqs[0] - freqs[-1]) / 127 * 1.5
+    # predicted in use: fine-32 frequency within HALF_RANGE local coarse steps of 3.9-4.1 GHz
     fgrid = np.interp(np.arange(128), codes, freqs)
-    near = [k for k in range(128) if F_LO - 4 * halfrange <= fgrid[k] <= F_HI + 4 * halfrange]
+    cstep = np.abs(np.gradient(fgrid))
+    near = [k for k in range(128)
+            if F_LO - HALF_RANGE * cstep[k] <= fgrid[k] <= F_HI + HALF_RANGE * cstep[k]]
     if not near:
         raise common.BenchError(f"locate: no band near 3.9-4.1 GHz (band 0 {freqs[0]/1e9:.3f}, "
                                 f"band 127 {freqs[-1]/1e9:.3f} GHz)")
-    lo_b, hi_b = max(0, min(near) - MARGIN), min(127, max(near) + MARGIN)
+    lo_b, hi_b = max(0, min(near) - 1), min(127, max(near) + 1)
 
-    # 2. bands: fine 0, 32, 63 of each band lo_b..hi_b
-    plan = []
-    for b in range(lo_b, hi_b + 1):
-        seq = (0, 32, NFINE - 1) if (b - lo_b) % 2 == 0 else (NFINE - 1, 32, 0)
-        plan += [(b, f, SETTLE_COARSE if i == 0 else SETTLE_FINE) for i, f in enumerate(seq)]
-    res = _run_plan(c, wd, "bands", plan, 2.5e-9)
-    band = {}
-    for r in res:
-        band.setdefault(r["coarse"], {})[r["fine"]] = r
-    rows = []
-    for b in sorted(band):
-        d = band[b]
-        f0, f32, f63 = d[0]["f"], d[32]["f"], d[NFINE - 1]["f"]
-        rows.append(dict(code=b, f0=f0, f32=f32, f63=f63, lo=min(f0, f63), hi=max(f0, f63),
-                         amp=d[32]["amp"], idd=d[32]["idd"], vtail=d[32]["vtail"]))
+    # 2. bands: fine 0 and 63 of each band lo_b..hi_b, then more on a side the bands in use reach
+    res = _run_codes(c, wd, "bands", _band_blocks(range(lo_b, hi_b + 1)))
+    extended = []
+    for ext in range(2):
+        rows, inuse = _tabulate(res)
+        at_low = inuse[0]["code"] == lo_b and lo_b > 0
+        at_high = inuse[-1]["code"] == hi_b and hi_b < 127
+        if not (at_low or at_high) or ext == 1:
+            break
+        more = []
+        if at_low:
+            more += list(range(max(0, lo_b - EXTEND), lo_b))
+            lo_b = max(0, lo_b - EXTEND)
+        if at_high:
+            more += list(range(hi_b + 1, min(127, hi_b + EXTEND) + 1))
+            hi_b = min(127, hi_b + EXTEND)
+        extended += more
+        res += _run_codes(c, wd, f"extend{ext}_", _band_blocks(more))
+    if at_low or at_high:
+        raise common.BenchError("bands: the bands in use reach the edge of the measured set")
     with open(os.path.join(wd, "bands.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["code", "f_fine0_hz", "f_fine32_hz", "f_fine63_hz", "amp_vpk_diff", "idd_a", "vtail_v"])
+        w.writerow(["code", "f_fine0_hz", "f_fine63_hz", "amp_fine0_vpk_diff", "idd_fine0_a", "vtail_fine0_v"])
         for r in rows:
-            w.writerow([r["code"], "%.1f" % r["f0"], "%.1f" % r["f32"], "%.1f" % r["f63"],
+            w.writerow([r["code"], "%.1f" % r["f0"], "%.1f" % r["f63"],
                         "%.4f" % r["amp"], "%.6g" % r["idd"], "%.4f" % r["vtail"]])
-
-    inuse = [r for r in rows if r["hi"] >= F_LO and r["lo"] <= F_HI]
-    if not inuse:
-        raise common.BenchError("bands: no band reaches into 3.9-4.1 GHz")
-    if inuse[0]["code"] == lo_b and lo_b > 0 or inuse[-1]["code"] == hi_b and hi_b < 127:
-        raise common.BenchError("bands: the bands in use reach the edge of the measured set")
-    mid = min(rows, key=lambda r: abs(r["f32"] - F_MID))
+    mid = min(rows, key=lambda r: abs(0.5 * (r["f0"] + r["f63"]) - F_MID))
     sign = 1.0 if mid["f63"] > mid["f0"] else -1.0   # +1: a higher fine code raises the frequency
 
     # coverage: the connected union of the fine ranges that holds 4.0 GHz (else the nearest band)
@@ -319,31 +445,35 @@ def run(c):
         if k + 1 in codes_in:
             a, b = byc[k], byc[k + 1]
             overlaps.append(min(a["hi"], b["hi"]) - max(a["lo"], b["lo"]))
-            csteps.append(abs(a["f32"] - b["f32"]))
+            csteps.append(0.5 * (abs(a["f0"] - b["f0"]) + abs(a["f63"] - b["f63"])))
     if not overlaps:
         raise common.BenchError("bands: fewer than two adjacent bands in use")
     means = [sign * (r["f63"] - r["f0"]) / (NFINE - 1) for r in inuse]
     ranges = [abs(r["f63"] - r["f0"]) for r in inuse]
 
-    # 3. ends: local steps at both ends of the fine range, lowest and highest band in use
+    # 3. ends: local steps at both ends of the fine range, lowest and highest band in use, each
+    # in the order A, B, A'; and fine 32 of the band nearest 4.0 GHz
     eb = sorted({inuse[0]["code"], inuse[-1]["code"]})
-    plan = [(b, f, SETTLE_COARSE if f == 0 else 3e-9) for b in eb for f in (0, 1, NFINE - 2, NFINE - 1)]
-    ends = _run_plan(c, wd, "ends", plan, 6.0e-9)
-    e = {(r["coarse"], r["fine"]): r["f"] for r in ends}
+    x = SETTLE_ENDS
+    blocks = [[(b, 0, x), (b, 1, 0.0), (b, 0, 0.0), (b, NFINE - 2, x), (b, NFINE - 1, 0.0), (b, NFINE - 2, 0.0)]
+              for b in eb]
+    blocks.insert(1, [(mid["code"], 32, 0.0)])
+    ends = _run_codes(c, wd, "ends", blocks)
+    m32 = [r for r in ends if r["fine"] == 32][0]
     local = []
     for b in eb:
-        local.append(sign * (e[(b, 1)] - e[(b, 0)]))
-        local.append(sign * (e[(b, NFINE - 1)] - e[(b, NFINE - 2)]))
+        e = [r["f"] for r in ends if r["coarse"] == b and r["fine"] != 32]
+        local.append(sign * (e[1] - 0.5 * (e[0] + e[2])))
+        local.append(sign * (e[4] - 0.5 * (e[3] + e[5])))
     steps_all = means + local
 
     # 4. effective and tail capacitance of one unit, at the band nearest 4.0 GHz
-    f = mid["f32"]
+    f = m32["f"]
     dfu = (mid["f63"] - mid["f0"]) / (NFINE - 1)
     ctank = 1.0 / ((2 * math.pi * f) ** 2 * L)          # differential tank capacitance
     ceff = 2 * ctank * abs(dfu) / f
-    ct0, ct63 = _tail_cap(c, wd, mid["code"], mid["vtail"], 2 * f)
+    ct0, ct63 = _tail_cap(c, wd, mid["code"], m32["vtail"], 2 * f)
     dct = (ct0 - ct63) / (NFINE - 1)
-    lowband = byc.get(127)
 
     figs = {
         "cover_low_ghz": cover_low / 1e9,
@@ -354,9 +484,9 @@ def run(c):
         "fine_over_coarse": min(ranges) / max(csteps),
         "ceff_step_af": ceff * 1e18,
         "desens_factor": dct / ceff,
-        "dco_power_mw": mid["idd"] * vdd * 1e3,
-        "dco_amp_vpk": mid["amp"],
-        "dco_tail_v": mid["vtail"],
+        "dco_power_mw": m32["idd"] * vdd * 1e3,
+        "dco_amp_vpk": m32["amp"],
+        "dco_tail_v": m32["vtail"],
         "fine_gain_khz": dfu / 1e3,
         "fine_spread": max(means) / min(means) if min(means) > 0 else -1.0,
         "coarse_step_max_mhz": max(csteps) / 1e6,
@@ -364,12 +494,12 @@ def run(c):
         "bands_in_use": float(len(inuse)),
         "band_top_ghz": freqs[0] / 1e9,
         "band_bottom_ghz": freqs[-1] / 1e9,
-        "mim_frac_low": _mim_fraction(c, freqs[-1]) if lowband is None else _mim_fraction(c, lowband["f32"]),
+        "mim_frac_low": _mim_fraction(c, freqs[-1]),
     }
     with open(os.path.join(wd, "summary.txt"), "w") as fh:
         _, loadname = _load_lines(c)
         fh.write(f"corner {c['name']} load {loadname} bands measured {lo_b}..{hi_b} "
-                 f"in use {codes_in[0]}..{codes_in[-1]} mid band {mid['code']}\n")
+                 f"(extended by {extended}) in use {codes_in[0]}..{codes_in[-1]} mid band {mid['code']}\n")
         fh.write(f"local steps (Hz, lowest/highest band in use, low end, high end): {local}\n")
         fh.write(f"tail C at 2f0: code0 {ct0:.4e} code63 {ct63:.4e}\n")
         for k, v in figs.items():

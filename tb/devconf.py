@@ -33,11 +33,13 @@ schematic = "build/netlist/{{cell}}.spice"
 [[bench]]
 name = "blocks"
 command = "python3 tb/blocks.py --parts $parts"
+minutes = 120
 cell = [{lst}]
 
 [[bench]]
 name = "loop"
 command = "python3 tb/loop.py --parts $parts"
+minutes = 200
 cell = [{lst}]
 '''
     os.makedirs(os.path.join(ROOT, "build", "dev"), exist_ok=True)

@@ -1,20 +1,30 @@
 """Part div_bench of the `blocks` bench: dco_buf, div32 and clk_buf at this corner.
 
-The chain is dco_buf (xschem) driving div32 (spice/div32.spice over div2_tspc and div_retime),
+The chain is dco_buf (xschem) driving div32 (spice/div32.spice over div2_tspc, div_retime and div_drv),
 whose /4 tap drives clk_buf into the 0.5 pF spine.  The tank is stood for by a differential sine
 about {vdd} (the tank's centre tap sits on vdd_dco), AMP a side: the low end of the tank's swing at
 typical, so every corner is judged at a swing it meets or exceeds.  Each block has its own supply
-source, at {vdd}.  Trap, at most 1/STEPS of an input period a step.  Every figure is measured from
+source, at {vdd}.  Trap, at most 1/STEPS of an input period a step (25 a period took as long, its
+Newton iterations doubling, and moved the typical fmax by one step of the search).  Every figure is
+measured from
 the waveforms of this run (ngspice wrdata, read here); a missing edge fails the part.
 
-Runs (common.parallel, at most common.jobs() ngspice at once):
-  fmax     a trisection on the input frequency over [F_LO, F_HI], NSPLIT rounds of two runs: a run
-           divides correctly when, after the reset is released, every DIV period is 32 input periods
-           and every tap4 period is 4 (each within 0.25 of a period), over at least NDIV periods;
-  power    4.0 GHz: supplies averaged over whole DIV periods with clk_en high; clk_buf's duty and
-           edges at its 0.5 pF load; the tank-side input capacitance of dco_buf from the first
-           harmonic of the current drawn from the sine; then en toggled at EN_TOGGLES moments spread
-           over the tap4 cycle: every out pulse is checked for a runt;
+Runs (at most common.jobs() ngspice at once: the fmax runs one after another beside power,
+restart and edges one after another):
+  fmax     a trisection on the input frequency over [F_LO, F_HI], NSPLIT rounds: a run divides
+           correctly when, after the reset is released, every DIV period is 32 input periods and
+           every tap4 period is 4 (each within 0.25 of a period), over at least NDIV periods.  Each
+           round runs its lower third point a first and its upper one b only when a divides (a
+           failing a settles the round); F_LO and F_HI are run only when the search ends at one of
+           them.  Above its limit the chain stops dividing altogether (no DIV edge at all); near
+           it the first DIV edge comes late (23 periods after the release at 7.148 GHz, typical,
+           against 18), which the run's 1.5 spare DIV periods allow;
+  power    4.0 GHz: supplies averaged over NPOW whole DIV periods with clk_en high (the chain is
+           periodic from its first DIV period after the release: 20 periods gave the same power to
+           0.1 uW and the same duty to 0.001 %); clk_buf's duty and edges at its 0.5 pF load; the
+           tank-side input capacitance of dco_buf from the first harmonic of the current drawn from
+           the sine; then en toggled at EN_TOGGLES moments spread over the tap4 cycle: every out
+           pulse is checked for a runt;
   restart  4.0 GHz: rst asserted at RESTARTS moments (distinct divider states, as counted from the
            edges since the release before) and released at distinct phases of the DCO clock; the
            delay from the retimed release (the clk edge on which div32's internal rsti falls) to
@@ -40,6 +50,7 @@ STEPS = 50             # largest step: an input period / STEPS
 F_LO, F_HI = 3.0e9, 12.0e9
 NSPLIT = 6             # trisection rounds: (F_HI - F_LO) / 3**6 = 12 MHz
 NDIV = 3               # DIV periods checked in an fmax run
+NPOW = 3               # DIV periods averaged in the power run
 F0 = 4.0e9
 F_EDGE = 4.4e9
 RESTARTS = 6
@@ -139,21 +150,20 @@ def _fmax_run(c, f):
 
 
 def _fmax(c):
+    """The trisection of NSPLIT rounds on [F_LO, F_HI], its runs one at a time."""
     lo, hi = F_LO, F_HI
-    ok_lo, ok_hi = common.parallel(lambda f: _fmax_run(c, f), [lo, hi])
-    if not ok_lo:
-        return 0.0            # divides nowhere in the range: the figure says so
-    if ok_hi:
-        return hi / 1e9       # at least the top of the range
     for _ in range(NSPLIT):
         a, b = lo + (hi - lo) / 3, lo + 2 * (hi - lo) / 3
-        ok_a, ok_b = common.parallel(lambda f: _fmax_run(c, f), [a, b])
-        if ok_b:
-            lo = b
-        elif ok_a:
-            lo, hi = a, b
-        else:
+        if not _fmax_run(c, a):
             hi = a
+        elif _fmax_run(c, b):
+            lo = b
+        else:
+            lo, hi = a, b
+    if lo == F_LO and not _fmax_run(c, F_LO):
+        return 0.0            # divides nowhere in the range: the figure says so
+    if hi == F_HI and _fmax_run(c, F_HI):
+        return hi / 1e9       # at least the top of the range
     return lo / 1e9
 
 
@@ -163,7 +173,7 @@ def _power(c):
     f = F0
     T = 1.0 / f
     t_rel = 1.0e-9
-    t0, t1 = t_rel + 8e-9, t_rel + 8e-9 + 20 * 32 * T      # 20 DIV periods with clk_en high
+    t0, t1 = t_rel + 8e-9, t_rel + 8e-9 + (NPOW + 1) * 32 * T     # NPOW whole DIV periods, clk_en high
     # en: high until t1, then toggled every 2 ns + 62.5 ps, so that the toggles step through the
     # 1 ns tap4 cycle by 62.5 ps (falls and rises each at 8 phases, 125 ps apart)
     en_pts, tt = [(0.0, 1)], t1 + 0.5e-9
@@ -179,7 +189,7 @@ def _power(c):
     th = vdd / 2
     dv = _cross(t, v["v(div)"], th)
     dv = dv[(dv > t0) & (dv < t1)]
-    if len(dv) < 10:
+    if len(dv) < NPOW + 1:
         raise common.BenchError("div_bench/power: DIV does not run at 4.0 GHz")
     a, b = dv[0], dv[-1]
     m = (t >= a) & (t <= b)
@@ -296,8 +306,13 @@ def _edges(c):
 
 
 def run(c):
+    def rest(c):
+        figs = {}
+        for fn in (_power, _restart, _edges):
+            figs.update(fn(c))
+        return figs
     figs = {}
-    for part in common.parallel(lambda fn: fn(c), [_power, _restart, _edges]):
-        figs.update(part)
-    figs["div_fmax_ghz"] = _fmax(c)
+    res = common.parallel(lambda fn: fn(c), [rest, _fmax], n=min(2, common.jobs()))
+    figs.update(res[0])
+    figs["div_fmax_ghz"] = res[1]
     return figs

@@ -7,15 +7,15 @@
 
 The deck is spice/pll_top.spice: dco, dco_buf, div32, sa_latch, sr_latch, clk_buf, and
 rtl/ctrl_cosim.sv compiled into the run folder. Supplies vdd_dco, vdd_ck, vdd_d all {vdd};
-50 uA into iref; REF an ideal pulse. Trap, max step T_DCO/200 = 1.25 ps, num_threads=1.
+50 uA into iref; REF a pulse with 40 ps ramps. Trap, max step T_DCO/50 = 5 ps, num_threads=1.
 
 1. Presets (DR-6): open-loop runs of this same deck, codes held (preset mode), no REF; the DCO
-   frequency from interpolated DIV rise times after the settling time. The fine gain comes from
-   two fine codes in one band, the coarse step from the bands beside it; the band whose fine code
-   lies nearest 32 is chosen, and the fine code is corrected until the residual is <= 0.5 unit
-   (a bounded number of rounds).
+   frequency from interpolated DIV rise times over 3 DIV periods after 20 ns of settling. The
+   middle band places the corner, the predicted band and its neighbours give the fine gain and
+   the coarse step, and the fine code is corrected (then the neighbouring bands are tried) until
+   the residual is <= 0.5 unit, in a bounded number of runs; presets() says how.
 2. The closed loop, both signs in parallel: the deck is the final preset run's deck up to the
-   REF start, so the DIV edge after the open-loop segment is known; REF's first rise is put
+   REF start, so the first DIV edge after the settling time is known; REF's first rise is put
    20 ps before it (error +20 ps: DIV late) or after it (-20 ps), and the preset mode is
    released 2 ns before. At least 80 reference cycles.
 3. Per cycle, the phase error at the detector's inputs: DIV rise minus REF rise (vdd/2
@@ -42,7 +42,9 @@ BLOCKS = ["dco", "dco_buf", "div32", "sa_latch", "sr_latch", "clk_buf"]
 LEVELS = {"dco": ["coil.spice", "dco.spice"], "div32": ["div32.spice"]}   # hand-written levels
 F_TARGET = 4.0e9
 T_REF = 8e-9
-T_STEP = 1.25e-12           # T_DCO / 200
+T_STEP = 5e-12             # T_DCO / 50: the tool notes' least for frequency (trap lowers an LC
+                           # frequency by (w h)^2/12 = 0.13 %, the same in every run of this deck,
+                           # presets and closed loop alike); 200 a cycle is for jitter, not run here
 REF_EDGE = 40e-12           # REF rise and fall, 0 to 100 %: as a reference buffer gives it, and as the
                             # detector's own benches drive it (tb/detector.py, tb/pd_offset.sp)
 KC_NOM = 4.1e6              # coarse LSB of the plan, only to pick the first bands to measure
@@ -56,7 +58,7 @@ BEH_DCO = dict(beh_f0=4.0013e9, beh_kc=4.1e6, beh_kf=115e3)
 class Setup:
     """What a run needs besides the codes: includes, supply, options, lengths, folder."""
 
-    def __init__(self, behav, pre, vdd, folder, t_settle=40e-9, n_meas=3, n_cycles=80,
+    def __init__(self, behav, pre, vdd, folder, t_settle=20e-9, n_meas=3, n_cycles=80,
                  tmax=T_STEP, jobs=2, beh_dco=None):
         self.behav = set(behav)
         self.pre = pre                  # deck lines: models, cells, levels
@@ -179,9 +181,9 @@ def fine_slows():
 
 
 def open_loop(s, codes, gains):
-    """DCO frequency at held codes from the first n_meas + 1 DIV rises after t_settle; the next
-    rise is where the closed loop's REF starts (t_next)."""
-    n_rise = s.n_meas + 2
+    """DCO frequency at held codes from the first n_meas + 1 DIV rises after t_settle; the first
+    of them is where the closed loop's REF starts (t_next)."""
+    n_rise = s.n_meas + 1
     meas = "\n".join(f"meas tran dv{k} when v(xpll.div)=vh rise={k} td={s.t_settle:.15g}"
                      for k in range(1, n_rise + 1))
     tstop = s.t_settle + (n_rise + 0.5) * T_REF * 1.01
@@ -192,83 +194,101 @@ def open_loop(s, codes, gains):
     if any(b <= a for a, b in zip(t, t[1:])):
         raise common.BenchError(f"{name}: DIV rise times not increasing: {t}")
     per = [b - a for a, b in zip(t, t[1:])]
-    tm = t[:s.n_meas + 1]
-    freq = 32.0 * s.n_meas / (tm[-1] - tm[0])
-    drift = (per[s.n_meas - 1] - per[0]) / per[0]
-    return dict(freq=freq, t_next=t[s.n_meas + 1], drift=drift, rises=t)
+    freq = 32.0 * s.n_meas / (t[-1] - t[0])
+    drift = (per[-1] - per[0]) / per[0]
+    return dict(freq=freq, t_next=t[0], drift=drift, rises=t)
 
 
 def presets(s, log):
-    """Band and fine code for 4.0 GHz, from open-loop runs of this deck (DR-6)."""
+    """Band and fine code for 4.0 GHz, from open-loop runs of this deck (DR-6).
+
+    1. Bands 48 and 64 at fine 32 (in parallel): the mean coarse step between them places the band
+       for 4.0 GHz at this corner.
+    2. That band at fine 16 and 48 (in parallel): its own fine gain kf and its centre; the bands
+       beside it are predicted from the mean coarse step.
+    3. The band whose fine code for 4.0 GHz lies nearest 32, at the rounded code; then the code
+       one unit toward the target while the residual is over 0.5 unit and that code is new; then,
+       if still over, the next bands in order at their own codes. The code with the smallest
+       measured residual is kept (at most 6 such runs; a code is never measured twice).
+    The residual is in units of kf, the fine gain measured in step 2."""
     g0 = loop_gains.gains_for(loop_gains.KF_BASE)
     meas = {}
 
     def measure(codes_list, gains):
-        todo = [cd for cd in codes_list if cd not in meas]
+        todo = [cd for cd in dict.fromkeys(codes_list) if cd not in meas]
         res = common.parallel(lambda cd: open_loop(s, cd, gains), todo, s.jobs)
         for cd, r in zip(todo, res):
             meas[cd] = r
             log(f"open loop: coarse {cd[0]:3d} fine {cd[1]:2d}: {r['freq'] / 1e9:.6f} GHz "
                 f"(period drift {r['drift'] * 1e6:+.1f} ppm)")
 
-    c0 = 64
-    measure([(c0, 16), (c0, 48)], g0)
-    # fine gain in Hz a unit, signed as the RTL expects: FINE_SLOWS = 1 asks f to fall with the
-    # code, 0 to rise; a DCO of the other polarity stops the bench (the loop would run away)
-    kf_raw = (meas[(c0, 48)]["freq"] - meas[(c0, 16)]["freq"]) / 32.0
-    slows = fine_slows()
-    kf = -kf_raw if slows else kf_raw
-    kf_signed = kf_raw               # df/dcode
-    if kf <= 0:
-        raise common.BenchError(f"fine gain {kf_raw:.4g} Hz/unit, but rtl/ctrl_cosim.sv has "
-                                f"FINE_SLOWS = {int(slows)}: the DCO's polarity and the logic's differ")
-    f32 = {c0: 0.5 * (meas[(c0, 16)]["freq"] + meas[(c0, 48)]["freq"])}
-    # coarse slope from the bands beside (polarity and size measured, not assumed)
-    measure([(c0 + 1, 32), (c0 - 1, 32)], g0)
-    f32[c0 + 1] = meas[(c0 + 1, 32)]["freq"]
-    f32[c0 - 1] = meas[(c0 - 1, 32)]["freq"]
-    kc = 0.5 * (f32[c0 + 1] - f32[c0 - 1])
-    log(f"fine gain {kf / 1e3:.2f} kHz/unit; coarse step {kc / 1e6:+.3f} MHz/LSB about band {c0}")
+    def f_of(c, n):
+        return meas[(c, n)]["freq"]
+
+    # 1. two bands far apart place this corner's bands: the mean coarse step between them
+    ca, cb = 48, 64
+    measure([(ca, 32), (cb, 32)], g0)
+    kc = (f_of(cb, 32) - f_of(ca, 32)) / (cb - ca)
+    if kc == 0:
+        raise common.BenchError(f"bands {ca} and {cb} give the same frequency")
+    cand = int(min(127, max(0, round(cb + (F_TARGET - f_of(cb, 32)) / kc))))
+    # 2. the predicted band at fine 16 and 48: its fine gain and its centre (a second band, once,
+    #    if 4.0 GHz lies outside the first one's fine range)
+    for _ in range(2):
+        measure([(cand, 16), (cand, 48)], g0)
+        # fine gain in Hz a unit, signed as the RTL expects: FINE_SLOWS = 1 asks f to fall with
+        # the code, 0 to rise; a DCO of the other polarity stops the bench (the loop would run away)
+        kf_raw = (f_of(cand, 48) - f_of(cand, 16)) / 32.0
+        slows = fine_slows()
+        kf = -kf_raw if slows else kf_raw
+        if kf <= 0:
+            raise common.BenchError(f"fine gain {kf_raw:.4g} Hz/unit, but rtl/ctrl_cosim.sv has "
+                                    f"FINE_SLOWS = {int(slows)}: the DCO's polarity and the "
+                                    f"logic's differ")
+        f_mid = 0.5 * (f_of(cand, 16) + f_of(cand, 48))
+        if 0 <= 32 + (F_TARGET - f_mid) / kf_raw <= 63:
+            break
+        cand = int(min(127, max(0, cand + round((F_TARGET - f_mid) / kc))))
+    # band centres: measured for cand, predicted from the mean step for the bands beside it
+    f32 = {c: f_mid + (c - cand) * kc for c in (cand - 1, cand, cand + 1) if 0 <= c <= 127}
+    log(f"band {cand}: fine gain {kf / 1e3:.2f} kHz/unit; mean coarse step {kc / 1e6:+.3f} MHz/LSB "
+        f"(bands {ca}..{cb})")
 
     def fine_for(c):
-        return 32 + (F_TARGET - f32[c]) / kf_signed
+        return 32 + (F_TARGET - f32[c]) / kf_raw
 
-    # the band whose fine code lies nearest 32: predicted from the nearest measured band and the
-    # coarse step, then measured with its neighbours (a bounded number of rounds)
-    for _ in range(3):
-        def f_pred(c):
-            m = min(f32, key=lambda x: abs(x - c))
-            return f32[m] + (c - m) * kc
-        cand = min(range(128), key=lambda c: abs(f_pred(c) - F_TARGET))
-        new = [c for c in (cand - 1, cand, cand + 1) if 0 <= c <= 127 and c not in f32]
-        if not new:
-            break
-        measure([(c, 32) for c in new], g0)
-        for c in new:
-            f32[c] = meas[(c, 32)]["freq"]
-    band = min(f32, key=lambda c: abs(fine_for(c) - 32))
-    fine = int(min(63, max(0, round(fine_for(band)))))
     gains = loop_gains.gains_for(kf)
-    log(f"band {band}: fine code {fine_for(band):.2f} at 4.0 GHz (nearest 32 of bands "
-        f"{sorted(f32)}); gains {gains}")
-    # correct the fine code until the residual is <= 0.5 unit (a bounded number of rounds)
-    res = None
-    for _ in range(4):
-        measure([(band, fine)], gains)       # a code measured already is not run again
-        res = (meas[(band, fine)]["freq"] - F_TARGET) / kf_signed
-        log(f"preset coarse {band} fine {fine}: residual {res:+.3f} unit")
-        if abs(res) <= 0.5:
+    order = sorted((c for c in f32 if 0 <= fine_for(c) <= 63), key=lambda c: abs(fine_for(c) - 32))
+    if not order:
+        raise common.BenchError(f"no measured band reaches 4.0 GHz: {sorted(f32)}")
+    log(f"fine code at 4.0 GHz: " + ", ".join(f"band {c} {fine_for(c):.2f}" for c in order)
+        + f"; gains {gains}")
+
+    def residual(cd):
+        return (f_of(*cd) - F_TARGET) / kf_raw
+
+    tried = []
+    for band in order:
+        fine = int(min(63, max(0, round(fine_for(band)))))
+        for _ in range(2):
+            if (band, fine) in tried:
+                break
+            measure([(band, fine)], gains)
+            tried.append((band, fine))
+            res = residual((band, fine))
+            log(f"preset coarse {band} fine {fine}: residual {res:+.3f} unit")
+            if abs(res) <= 0.5:
+                break
+            step = -int(round(res)) or (-1 if res > 0 else 1)
+            if not 0 <= fine + step <= 63:
+                break
+            fine += step
+        if min(abs(residual(cd)) for cd in tried) <= 0.5:
             break
-        step = -int(round(res))
-        if step == 0 or not 0 <= fine + step <= 63:
-            break
-        fine += step
-    # the residual printed is the one of the code the closed loop starts from (the rounds above
-    # may end on a step to a code measured before)
-    measure([(band, fine)], gains)
-    res = (meas[(band, fine)]["freq"] - F_TARGET) / kf_signed
-    return dict(coarse=band, fine=fine, kf=kf, kc=kc, residual=res, gains=gains,
-                t_next=meas[(band, fine)]["t_next"], freq=meas[(band, fine)]["freq"])
+    best = min(tried, key=lambda cd: abs(residual(cd)))
+    r = meas[best]
+    return dict(coarse=best[0], fine=best[1], kf=kf, kc=kc, residual=residual(best), gains=gains,
+                t_next=r["t_next"], freq=r["freq"], runs=len(meas))
 
 
 # ---------------------------------------------------------------- closed loop
@@ -357,6 +377,7 @@ def run_all(s, log=print):
         "preset_residual_units": abs(p["residual"]),
         "preset_coarse": p["coarse"],
         "preset_fine": p["fine"],
+        "preset_runs": p["runs"],
         "fine_gain_khz": p["kf"] / 1e3,
         "coarse_step_mhz": p["kc"] / 1e6,
         "beta_acq": p["gains"]["beta_acq"],

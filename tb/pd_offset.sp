@@ -2,7 +2,10 @@
 *
 * The skew is DIV's 50 % crossing minus REF's (both 40 ps linear ramps, rail to rail); the
 * offset is the skew at which the decision flips: early (DIV first) below it, late above it.
-* Bisection over a fixed count of 12 iterations from -20..+20 ps (resolution 0.01 ps).
+* Bisection over a fixed count of 9 iterations from -20..+20 ps (resolution 0.08 ps, a sixtieth
+* of the +-5 ps limit; 12 iterations cost a third more of CI's time for nothing the row reads).
+* The 40 ps DIV ramp stands for the loop's DIV, which div_drv gives about 33 ps 10-90 % (typ).
+* (A 3 ns trial cycle in place of 8 ns ended some runs in 'timestep too small' at the stop time.)
 * Each trial is two REF cycles at 125 MHz: the first sets the SR latch (DIV 100 ps early or
 * late), the second is the trial edge; `early` is read 1.4 ns after it, before REF falls.
 * The flip point moves slightly with the previous decision, so the search runs once from each
@@ -35,7 +38,7 @@ foreach p 1 0
   let lo = -20
   let hi = 20
   let k = 0
-  while k < 12
+  while k < 9
     let mid = (lo+hi)/2
     alterparam skew_ps = $&mid
     reset

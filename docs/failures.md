@@ -149,3 +149,28 @@ the integrator up past the tie and crept back at the tracking gain, lock at cycl
 -20 ps run locked in 11 cycles.
 Fix (attempt): REF with the 40 ps ramps that the detector's own benches use, as a reference buffer
 gives it; the lasting fix is edges matched at the detector (docs/attempts/lock_typ.md).
+Cause found (session 2): the detector alone, DIV from the real div32 chain against a 40 ps REF
+ramp, ties at DIV 22.8 ps before REF at typ (the same with the loop's shared vdd_ck), against
+-0.06 ps with an ideal 40 ps DIV ramp: the last TSPC stage's own edge is about 100 ps 10-90 %, and
+the detector's first input inverter switches later on it. Fix: div_drv, two inverters (3u/1.5u,
+8u/4u) between the last stage and DIV: 33 ps 10-90 %, tie -1.85 ps typ, -5.95 slow, +0.97 fast
+(the same bench).
+
+## ci: the whole run did not finish in 2 hours on the 2-core CI machine
+Cause: the benches were sized on 8 cores (33 minutes there): the loop bench stepped at T_DCO/200
+(1.25 ps, about 700,000 steps a closed run) with about 12 open-loop preset runs a corner, part
+dco_tune at 1.1 ps over some 60 bands, and pd_offset at 15 CPU-minutes a corner; about 500
+CPU-minutes in all, where 2 cores give 240 in the limit.
+Fix: the loop bench steps at T_DCO/50 (5 ps, the tool notes' least for frequency; the typ run
+gave the same tie, power and duty as at 1.25 ps) and finds its presets in 5 to 9 runs; the block
+benches and pd_offset were cut to their figures' needs (see their docstrings).
+
+## dco_tune (blk): local fine steps read 2.5 kHz high, a band after a carry up to 20 kHz low
+Cause: the start-up kicks the tail mirror's gate filter (bias_mirror, some 400 ns), and the
+frequency then drifts up 0.3 kHz a ns at slow (up to 1 kHz a ns at fast); the ends run read fine 1
+some 9 ns after fine 0, so each local step carried the drift of those 9 ns. A band change that turns
+n coarse units off needs 5 ns + 0.77 ns ln n to come within 3 kHz at slow (the switch nodes pump
+back through their weak pull-ups); the fixed 6 ns hold left about -20 kHz after 63 -> 64.
+Fix: each local step is f(B) - (f(A) + f(A'))/2 in the order A, B, A'; each hold follows the units
+turned off and on (tb/dco_tune.py docstring), and the step went from 1.1 to 2.5 ps with cubic
+zero crossings.

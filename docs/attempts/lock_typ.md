@@ -31,3 +31,11 @@ d_cosim; presets from the open-loop segment of the same deck.
    minutes on 8 cores): typ 49 (+20 ps) and 2 (-20 ps) as above; slow 54 and 17 (final means -43.4
    and -36.2 ps); fast 39 and 8 (final means -19.0 and -13.2 ps): the tie offset grows from fast to
    slow, as the detector's delay does.
+4. The same cells, the loop bench at a 5 ps step (T_DCO/50, against the CI's time limit) with the
+   new preset search (uncommitted tb/loop.py of session 2, `signoff sim build/dev/lead.toml loop
+   --corner typ`): presets band 54, fine 23, residual 0.283 unit, fine gain 106.1 kHz a unit;
+   +20 ps: lock at cycle 53, final mean -32.5 ps; -20 ps: lock at cycle 2, final mean -23.0 ps;
+   power 6.38 mW, duty 50.36 %. The same tie, power and duty as at 1.25 ps: the step does not move
+   the loop. The detector alone with the divider's real DIV edge (about 100 ps 10-90 %) against the
+   40 ps REF ramp ties at -22.8 ps, and at -0.06 ps with a 40 ps DIV ramp: the slow DIV edge is the
+   cause (docs/failures.md).
