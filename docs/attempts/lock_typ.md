@@ -39,3 +39,8 @@ d_cosim; presets from the open-loop segment of the same deck.
    the loop. The detector alone with the divider's real DIV edge (about 100 ps 10-90 %) against the
    40 ps REF ramp ties at -22.8 ps, and at -0.06 ps with a 40 ps DIV ramp: the slow DIV edge is the
    cause (docs/failures.md).
+5. div_drv between the last divider stage and DIV (commit ec0d028, `signoff sim
+   build/dev/lead.toml loop --corner typ`, the cells of that commit): presets band 54, fine 23,
+   residual 0.298 unit in 5 open-loop runs; +20 ps: lock at cycle 23, final mean -2.7 ps; -20 ps:
+   lock at cycle 22, final mean -2.1 ps; power 6.39 mW, duty 50.36 %. lock_typ MET (23 against 40).
+   docs/plots/lock_transient.png is this run's.

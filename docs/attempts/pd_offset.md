@@ -13,3 +13,35 @@ Deck tb/pd_offset.sp (bisection on the REF-DIV skew, 12 iterations from each pre
    (sigma 1.12): missed at typ and slow. The first inverter's threshold mismatch, against the
    divider's slow edge, dominates; next: a larger-area first stage (or a buffer on DIV alone
    whose kick-free drive keeps the pair's own matching).
+3. The cause of the loop's tie (pd helper, scratch benches in /work/scratch/pd, not committed:
+   tie.py bisects REF's time against DIV from the real div32 chain at 4 GHz; sens.py moves one
+   device by one kit sigma of Vt, L or mobility and bisects the tie; mc.py draws kit mismatch on
+   chosen devices only). With the cells of commit 4c18b76: the real chain's DIV (103 ps 10-90 %)
+   ties at -22.75 ps typ (-22.87 with dco_buf, the loop's vdd_ck and clk_buf), an ideal 40 ps DIV
+   ramp at the same times at -0.1 ps. With ideal ramps the tie moves 0.22 ps a ps of DIV ramp
+   time (DIV 20/40/60/100/130 ps against REF 40: +4.3/-0.1/-4.6/-13.9/-20.8 ps). So row pd_offset
+   must see DIV as the loop does, and DIV needs an edge near REF's at every corner.
+   Per-device terms of the buffered detector (typ, both sides): sum 1.61 ps sigma, the 1u first
+   NMOS (0.72 Vt, 0.42 mobility) and the L 0.13u second PMOS (0.66 for 2 nm of L) the largest;
+   kit mismatch on the buffers alone gave 1.07 ps, and 1.34 / 1.17 / 1.01 ps with larger
+   buffers (4u/2u L 0.3u then 8u/4u; 4u/2u then 6u/3u; 6u/3u L 0.3u then 8u/4u L 0.25u).
+4. div_drv of two inverters (3u/1.5u, 8u/4u; session 2) with the detector of 4c18b76: ties with
+   the real chain typ -1.85, slow -5.95, fast +0.97 ps: the spread (DIV 24 to 45 ps 10-90 %)
+   and the buffers' 1.6 ps sigma cannot both fit +-5 ps.
+5. Skewed buffers, larger latch NMOS and a four-inverter div_drv (uncommitted; sa_latch MPD1/MND1
+   0.5u/8u, MPD2/MND2 12u (ng=2)/0.5u, all L 0.2u, M3/M4 8u; div_drv 2u/1u, 6u/3u, 12u/6u,
+   24u/12u), the deck driving DIV through div_drv from a 100 ps ramp:
+   `BENCH_JOBS=2 signoff sim build/dev/pd.toml pd_offset --corner C -j 2`:
+   typ -0.31..+2.21 ps (mean 0.95, sigma 0.42), slow -3.74..-0.06 (mean -1.90, sigma 0.61),
+   fast +1.42..+3.41 (mean 2.42, sigma 0.33): met at every corner. The nominal tie with the real
+   div32 chain (tie.py, mean of both previous decisions): typ +1.00 ps, slow -1.81, fast +2.47
+   (typ +0.86 from one previous decision with dco_buf, the loop's vdd_ck and clk_buf, +0.89
+   without). CPU 433 s typ, 535 s slow,
+   580 s fast (30 samples, 19 transients each, at most 5 ps a step).
+   Tried on the way: a series rppd in div_drv (RC-shaped DIV edge; no gain, failures.md); a
+   PMOS-input StrongARM behind one inverter (4 ps sigma as first sized, dropped); stage-2 PMOS
+   from 3u L 0.13u to 16u L 0.5u (its L term stays 0.33 to 0.65 ps at slow: the L moves both
+   its drive and stage 1's load); M1/M2 8u (pair term down, MPD2's up, no gain).
+   What remains: the tie's spread over corners (+2.4 fast to -2.0 slow) is the detector's
+   0.2 ps a ps of ramp times div_drv's edge, which moves 20 to 35 ps with the corner while the
+   bench's REF ramp stays 40 ps; REF from an on-chip buffer would track it.
