@@ -47,7 +47,6 @@ T_STEP = 5e-12             # T_DCO / 50: the tool notes' least for frequency (tr
                            # presets and closed loop alike); 200 a cycle is for jitter, not run here
 REF_EDGE = 40e-12           # REF rise and fall, 0 to 100 %: as a reference buffer gives it, and as the
                             # detector's own benches drive it (tb/detector.py, tb/pd_offset.sp)
-KC_NOM = 4.1e6              # coarse LSB of the plan, only to pick the first bands to measure
 LOCK_WIN = 2.5e-12
 LAST = 16
 
