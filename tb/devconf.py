@@ -25,6 +25,7 @@ name = "dev-{name}"
 
 [vars]
 parts = "all"
+loop_corners = "all"
 
 [library]
 cells = [{lst}]
@@ -38,7 +39,7 @@ cell = [{lst}]
 
 [[bench]]
 name = "loop"
-command = "python3 tb/loop.py --parts $parts"
+command = "python3 tb/loop.py --parts $parts --corners $loop_corners"
 minutes = 200
 cell = [{lst}]
 '''

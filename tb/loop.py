@@ -389,6 +389,13 @@ def main():
     sel = args[args.index("--parts") + 1] if "--parts" in args else "all"
     behav = parse_parts(sel)
     c = common.corner()
+    # --corners typ,slow,...: the corners at which the bench runs ('all' for every one); at any
+    # other it fails with this message and prints no figure, so that its rows stand as not
+    # measured (signoff/pll.toml says why CI narrows it; signoff/pending lists those rows)
+    want = args[args.index("--corners") + 1] if "--corners" in args else "all"
+    if want != "all" and c["name"] not in want.split(","):
+        raise common.BenchError(f"not run at corner {c['name']}: this configuration runs the loop "
+                                f"bench at {want} only (vars.loop_corners in signoff/pll.toml)")
     if behav:
         print(f"loop: behavioural stand-ins for {','.join(behav)}: not a sign-off figure",
               file=sys.stderr)

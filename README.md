@@ -74,6 +74,11 @@ reason, in `signoff/pending`; CI prints that list.
 | sa_latch, sr_latch | StrongARM arbiter comparing DIV with REF in one matched pair (each through a two-inverter buffer against kickback), clocked by REF; PMOS-set SR latch holding `early` through REF fall (DR-4) |
 | logic (rtl/) | pi_filter (integrator with 8 fractional bits, gains set in ps a cycle from the measured fine gain, gear shift after a count of sign reversals, preset mode) and therm_dec (8 x 8 row and column) on REF fall, co-simulated in the transistor deck through d_cosim (Icarus) |
 
+CI runs the loop bench at typ only (`loop_corners` in signoff/pll.toml): its three corners do not fit
+the 2-core CI machine's time limit with the other benches, so lock_cycles and preset_residual at
+slow and fast stand in signoff/pending with the figures of the all-corner run above;
+`signoff run signoff/pll.toml -D loop_corners=all` runs every corner.
+
 The loop bench (tb/loop.py) takes its presets in an open-loop segment of the same transistor deck
 (DR-6), then closes the loop from a 20 ps phase error of each sign for 80 reference cycles; lock is
 the first cycle after which the error at the detector's inputs stays within +-2.5 ps of its mean
