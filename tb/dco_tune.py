@@ -11,36 +11,41 @@ at 4.0 GHz, 0.040 % at 4.4 GHz (a 1.1 ps run of the same deck at slow read 0.028
 difference of two frequencies shrinks by three times that, 0.1 %.  The figures are as simulated,
 uncorrected.
 
-Settle times, measured at the slow corner (the slowest; typ and fast settle sooner) with 1 ns
-windows against the same codes 10 ns later:
-  SETTLE_OFF + TAU_OFF ln(n) after a band change that turns n coarse units off: their switch nodes
-    pump back to their level through the weak pull-ups, about -40 kHz a unit 2 ns after the change,
-    a third of that each ns on; within 3 kHz: 1 unit 5.0 ns, 7 units 6.5 ns, 63 units 8.2 ns;
-  SETTLE_ON + TAU_ON ln(n) after one that turns n units on and none off: within 3 kHz (2 ns for
-    one unit, 3.7 ns for 31);
-  SETTLE_FINE after a fine change of many units (0 <-> 63): within 4 kHz; SETTLE_FINE1 after a
-    change of one unit: within 0.3 kHz;
-  SETTLE_START after the start-up kick of each run: within 5 kHz, apart from the drift below.
-The start-up charges the tail mirror's gate filter (bias_mirror, some 400 ns), and the frequency
-then drifts up: 0.3 kHz a ns at slow, up to 1 kHz a ns at fast in the first 30 ns, less later.
-A band is measured some 8 ns after its neighbour (up to 8 kHz of drift between them, 0.5 % of the
-smallest overlap); each local step is f(B) - (f(A) + f(A'))/2 in the order A, B, A', which cancels a
-linear drift.  Windows are MEAS = 1.2 ns (at least 3 whole cycles): the cubic crossings leave
-0.02 kHz rms on a 1 ns window (linear ones left 2.5 kHz at this step).  The figures need about
-5 kHz on a band's frequency (0.3 % of the smallest overlap, 0.15 % of a coarse step) and 1 kHz on a
-local step (1 % of it).
+Settle times, from 1.2 ns windows after each kind of change against 60 ns holds (their drift fitted
+out), at the corner where each is slowest:
+  SETTLE_OFF + TAU_OFF ln(n) after a band change that turns n coarse units off (slow; typ and fast
+    settle sooner): the switch nodes pump back to their level through the weak pull-ups, about
+    -40 kHz a unit 2 ns after the change, a third of that each ns on; within 3 kHz: 1 unit 5.0 ns,
+    7 units 6.5 ns, 63 units 8.2 ns;
+  SETTLE_ON + TAU_ON ln(n) after one that turns n units on and none off (typ and fast): within
+    3 kHz, 2 ns for one unit, 3.7 ns for 31;
+  SETTLE_FINE after a fine change of many units (typ and fast; at slow within 2 kHz in 4 ns): 0 to
+    62 units read -120 kHz at 2 ns, within 3 kHz at 5 ns;
+  SETTLE_FINE1 after a fine change of one unit (fast): within 0.3 kHz;
+  SETTLE_START after the start-up kick of each run (fast): within 1 kHz.
+The start-up also charges the tail mirror's gate filter (bias_mirror, some 400 ns), and the
+frequency then drifts up by 0.2 to 0.3 kHz a ns at slow and 0.5 to 0.8 kHz a ns at typ and fast.
+No measurement pairs two codes across a large fine change or across runs: each band's fine 0 and
+fine 63 come from two runs with the same bands at the same times (their drift cancels in the range),
+neighbouring bands are some 5 ns apart in one run (up to 4 kHz of drift), and each local step is
+f(B) - (f(A) + f(A'))/2 in the order A, B, A', which cancels a linear drift.  Windows are
+MEAS = 1.2 ns (at least 3 whole cycles): the cubic crossings leave 0.02 kHz rms on a 1 ns window
+(linear ones left 2.5 kHz at this step).  The figures need about 5 kHz on a band's frequency (0.3 %
+of the smallest overlap, 0.15 % of a coarse step) and 1 kHz on a local step (1 % of it).
 
 Runs (at most common.jobs() ngspice at once; within a run the bands rise in code, so that half the
 band changes only turn units on):
-  locate  every 16th band and the top band at fine 32, to place the bands in use;
-  bands   fine 0 and 63 of each band predicted in use (its fine-32 frequency, interpolated from
-          locate, within HALF_RANGE coarse steps of 3.9-4.1 GHz) and one band beyond each side, to
-          see the edge of the set; should the bands in use reach an edge of the measured set, EXTEND
-          more bands are measured on that side in a run of their own (the drift then adds up to
-          some 40 kHz between them and their neighbours), and the part fails if they still reach it;
-  ends    the local steps fine 0 -> 1 and 62 -> 63 at the lowest and highest band in use (A, B, A',
-          each A after a band or large fine change SETTLE_ENDS longer); fine 32 of the band nearest
-          4.0 GHz for power, amplitude, tail voltage and the frequency of ceff;
+  locate  every 16th band and the top band at fine 32, in common.jobs() runs, to place the bands
+          in use;
+  bands   two runs, fine 0 and fine 63, of each band predicted in use (its fine-32 frequency,
+          interpolated from locate, within HALF_RANGE coarse steps of 3.9-4.1 GHz) and one band
+          beyond each side, to see the edge of the set; should the bands in use reach an edge of
+          the measured set, both runs are made again with EXTEND more bands on that side (a run of
+          the new bands alone would start fresh, 60 kHz of drift away from their neighbours at
+          slow), and the part fails if they still reach it;
+  ends    the local steps fine 0 -> 1 (run ends0) and 62 -> 63 (run ends63) at the lowest and then
+          the highest band in use (A, B, A', each A SETTLE_ENDS longer); then, in ends63, fine 32 of
+          the band nearest 4.0 GHz for power, amplitude, tail voltage and the frequency of ceff;
   tailc   small-signal capacitance of the tail node at 2 f0 with fine code 0 and 63, at the
           tail's mean voltage from the transient (dco_core's copy with its tail made a port).
 Figures: cover_low_ghz, cover_high_ghz (the ends of the unbroken union of the measured bands' fine
@@ -48,12 +53,11 @@ ranges that holds 4.0 GHz: the measured set ends one band beyond the bands in us
 most a band past 3.9 and 4.1 GHz, not the reach of the whole bank), band_overlap_min_mhz,
 fine_step_min_khz, fine_step_max_khz, fine_over_coarse (smallest fine range over the largest coarse
 step; a coarse step is the mean of the band-to-band steps at fine 0 and at fine 63),
-ceff_step_af, desens_factor, and of its own
-dco_power_mw, dco_amp_vpk (differential peak), dco_tail_v (these three at fine 32 of the band
-nearest 4.0 GHz: the band whose fine range has its midpoint nearest), fine_gain_khz (signed: kHz a
-unit as the code rises, that band), fine_spread (largest over smallest mean step over the bands in
-use), mim_frac_low (cap_cmim plus wire load over the tank at band 127, from the netlist's sizes),
-bands_in_use.
+ceff_step_af, desens_factor, and of its own dco_power_mw, dco_amp_vpk (differential peak),
+dco_tail_v (these three at fine 32 of the band nearest 4.0 GHz: the band whose fine range has its
+midpoint nearest), fine_gain_khz (signed: kHz a unit as the code rises, that band), fine_spread
+(largest over smallest mean step over the bands in use), mim_frac_low (cap_cmim plus wire load over
+the tank at band 127, from the netlist's sizes), bands_in_use.
 Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
 """
 import csv
@@ -74,14 +78,15 @@ HALF_RANGE = 1.4       # predicted half fine range in coarse steps (fine_over_co
 EXTEND = 2             # bands added on a side whose edge the bands in use reach
 EDGE = 20e-12          # rise/fall of the code sources
 MEAS = 1.2e-9          # measuring window: 4.5 to 5 cycles, so at least 3 whole ones
-SETTLE_START = 6e-9    # first segment of a run, from the .ic kick at t = 0
-SETTLE_ON = 2.0e-9     # band change that turns one coarse unit on ...
+SETTLE_START = 6e-9    # first segment of a run, from the .ic kick at t = 0 (fast: within 1 kHz)
+SETTLE_ON = 2.0e-9     # band change that turns one coarse unit on (typ, fast: within 3 kHz) ...
 TAU_ON = 0.5e-9        # ... and this much more for each e-fold of units turned on
-SETTLE_OFF = 5.0e-9    # band change that turns one unit off ...
+SETTLE_OFF = 5.0e-9    # band change that turns one unit off (slow: within 3 kHz) ...
 TAU_OFF = 0.77e-9      # ... and this much more for each e-fold of units turned off
-SETTLE_FINE = 2.0e-9   # fine change of more than one unit
-SETTLE_FINE1 = 1.5e-9  # fine change of one unit (the local steps)
-SETTLE_ENDS = 3.0e-9   # more before a local step's first A (after a band or large fine change)
+SETTLE_FINE = 5.0e-9   # fine change of many units (typ, fast: within 3 kHz); only before fine 32
+SETTLE_FINE1 = 4.0e-9  # fine change of one unit, the local steps (fast: within 0.3 kHz)
+SETTLE_ENDS = 2.0e-9   # more before a local step's first A, whose error halves into the step
+                       # (8 ns after the start: within 0.3 kHz at typ and fast)
 
 
 def _coil_l(c):
@@ -262,26 +267,18 @@ def _window(t, vd, vt, idd, tc, t0, t1, where):
     return dict(f=f, amp=float(np.max(np.abs(vv))), idd=float(iw), vtail=float(vtw), steps=float(steps))
 
 
-def _run_codes(c, wd, tag, blocks):
-    """blocks: lists of segments (coarse, fine, extra), in order; cut into common.jobs() runs of
-    whole blocks, about equal in segments.  Returns one dict a segment, in order."""
-    n = common.jobs()
-    total = sum(len(b) for b in blocks)
-    parts, cum = [[]], 0
-    for b in blocks:
-        if parts[-1] and len(parts) < n and cum + len(b) > len(parts) * total / n:
-            parts.append([])
-        parts[-1] += b
-        cum += len(b)
-    res = common.parallel(lambda a: _tran(c, wd, f"{tag}{a[0]}", a[1]), list(enumerate(parts)))
-    return [r for part in res for r in part]
+def _run_all(c, wd, runs):
+    """runs: {name: [(coarse, fine, extra)]}, one transient each, at most common.jobs() at once.
+    Returns {name: one dict a segment}."""
+    items = list(runs.items())
+    res = common.parallel(lambda a: _tran(c, wd, a[0], a[1]), items)
+    return {name: r for (name, _), r in zip(items, res)}
 
 
-def _band_blocks(bands):
-    """One block a band: fine 0 and 63, the order of the two alternating, so that a band change
-    keeps the fine code."""
-    return [[(b, f, 0.0) for f in ((0, NFINE - 1) if i % 2 == 0 else (NFINE - 1, 0))]
-            for i, b in enumerate(bands)]
+def _band_runs(tag, bands):
+    """The bands sweep of the bands given: one run at fine 0 and one at fine 63, the same bands in
+    the same order, so that both see the same band changes and the same drift at the same times."""
+    return {f"{tag}{f}": [(b, f, 0.0) for b in bands] for f in (0, NFINE - 1)}
 
 
 def _tabulate(res):
@@ -376,7 +373,10 @@ def run(c):
 
     # 1. locate: every 16th band and the top band at fine 32
     loc_codes = list(range(0, 128, 16)) + [127]
-    loc = _run_codes(c, wd, "locate", [[(b, 32, 0.0)] for b in loc_codes])
+    k = math.ceil(len(loc_codes) / common.jobs())
+    loc = _run_all(c, wd, {f"locate{i}": [(b, 32, 0.0) for b in loc_codes[k * i:k * i + k]]
+                            for i in range(math.ceil(len(loc_codes) / k))})
+    loc = [r for run in loc.values() for r in run]
     fl = {r["coarse"]: r["f"] for r in loc}
     with open(os.path.join(wd, "locate.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
@@ -397,24 +397,21 @@ def run(c):
                                 f"band 127 {freqs[-1]/1e9:.3f} GHz)")
     lo_b, hi_b = max(0, min(near) - 1), min(127, max(near) + 1)
 
-    # 2. bands: fine 0 and 63 of each band lo_b..hi_b, then more on a side the bands in use reach
-    res = _run_codes(c, wd, "bands", _band_blocks(range(lo_b, hi_b + 1)))
+    # 2. bands: fine 0 and 63 of each band lo_b..hi_b; again, wider, if the bands in use reach an edge
     extended = []
     for ext in range(2):
-        rows, inuse = _tabulate(res)
+        runs = _run_all(c, wd, _band_runs("bands" if ext == 0 else "bands_wider", range(lo_b, hi_b + 1)))
+        rows, inuse = _tabulate([r for run in runs.values() for r in run])
         at_low = inuse[0]["code"] == lo_b and lo_b > 0
         at_high = inuse[-1]["code"] == hi_b and hi_b < 127
         if not (at_low or at_high) or ext == 1:
             break
-        more = []
         if at_low:
-            more += list(range(max(0, lo_b - EXTEND), lo_b))
+            extended += list(range(max(0, lo_b - EXTEND), lo_b))
             lo_b = max(0, lo_b - EXTEND)
         if at_high:
-            more += list(range(hi_b + 1, min(127, hi_b + EXTEND) + 1))
+            extended += list(range(hi_b + 1, min(127, hi_b + EXTEND) + 1))
             hi_b = min(127, hi_b + EXTEND)
-        extended += more
-        res += _run_codes(c, wd, f"extend{ext}_", _band_blocks(more))
     if at_low or at_high:
         raise common.BenchError("bands: the bands in use reach the edge of the measured set")
     with open(os.path.join(wd, "bands.csv"), "w", newline="") as fh:
@@ -452,19 +449,19 @@ def run(c):
     ranges = [abs(r["f63"] - r["f0"]) for r in inuse]
 
     # 3. ends: local steps at both ends of the fine range, lowest and highest band in use, each
-    # in the order A, B, A'; and fine 32 of the band nearest 4.0 GHz
-    eb = sorted({inuse[0]["code"], inuse[-1]["code"]})
+    # in the order A, B, A' (one run a fine end, so that no large fine change comes before an A);
+    # and fine 32 of the band nearest 4.0 GHz
+    lob, hib = inuse[0]["code"], inuse[-1]["code"]
     x = SETTLE_ENDS
-    blocks = [[(b, 0, x), (b, 1, 0.0), (b, 0, 0.0), (b, NFINE - 2, x), (b, NFINE - 1, 0.0), (b, NFINE - 2, 0.0)]
-              for b in eb]
-    blocks.insert(1, [(mid["code"], 32, 0.0)])
-    ends = _run_codes(c, wd, "ends", blocks)
-    m32 = [r for r in ends if r["fine"] == 32][0]
-    local = []
-    for b in eb:
-        e = [r["f"] for r in ends if r["coarse"] == b and r["fine"] != 32]
-        local.append(sign * (e[1] - 0.5 * (e[0] + e[2])))
-        local.append(sign * (e[4] - 0.5 * (e[3] + e[5])))
+    ends = _run_all(c, wd, {
+        "ends0": [(b, f, x if i == 0 else 0.0) for b in (lob, hib) for i, f in enumerate((0, 1, 0))],
+        "ends63": [(b, f, x if i == 0 else 0.0) for b in (lob, hib)
+                   for i, f in enumerate((NFINE - 2, NFINE - 1, NFINE - 2))] + [(mid["code"], 32, 0.0)]})
+    e0 = [r["f"] for r in ends["ends0"]]
+    e63 = [r["f"] for r in ends["ends63"]]
+    m32 = ends["ends63"][-1]
+    local = [sign * (e0[1] - 0.5 * (e0[0] + e0[2])), sign * (e63[1] - 0.5 * (e63[0] + e63[2])),
+             sign * (e0[4] - 0.5 * (e0[3] + e0[5])), sign * (e63[4] - 0.5 * (e63[3] + e63[5]))]
     steps_all = means + local
 
     # 4. effective and tail capacitance of one unit, at the band nearest 4.0 GHz

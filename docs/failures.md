@@ -174,3 +174,13 @@ back through their weak pull-ups); the fixed 6 ns hold left about -20 kHz after 
 Fix: each local step is f(B) - (f(A) + f(A'))/2 in the order A, B, A'; each hold follows the units
 turned off and on (tb/dco_tune.py docstring), and the step went from 1.1 to 2.5 ps with cubic
 zero crossings.
+
+## dco_tune (blk): the first faster sweep read typ band ranges 50-100 kHz low
+Cause: a fine change of all units settles in 5 ns at typ and fast (-120 kHz at 2 ns), but in
+3.5 ns at slow, where the holds had been measured; the sweep's 2 ns hold between fine 0 and 63 of a
+band (and the old bench's 1.5 ns before fine 32 and 63, which put band 91's range 50 kHz low at typ
+and its fine-32 coarse steps 30-70 kHz off) read the second code before the tail had settled.
+Fix: fine 0 and fine 63 of the bands in two runs with the same band sequence (no fine change within
+a sweep; the drift cancels in each range), local steps with 4 ns holds and no large fine change
+before their A. Against 60 ns holds (drift fitted out) the ranges agree within 8 kHz and the local
+steps within 0.5 kHz at slow and typ.
