@@ -36,7 +36,7 @@ setup:
 # The main job: the whole loop on transistors at typical; prints the lock figure, writes the plot.
 loop: setup netlist
 	signoff sim signoff/pll.toml loop --corner typ | tee build/loop_typ.log
-	$(PYTHON) tb/plot_lock.py build/signoff/pll.sim.loop/spec/loop/typ docs/plots/lock_transient.png
+	$(PYTHON) tb/plot_lock.py build/signoff/pll.sim.loop/spec/loop/typ doc/plots/lock_transient.png
 
 # The tests: tools, netlists, RTL bench, behavioural loop, signoff run, pending list.
 check: setup

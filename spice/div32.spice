@@ -7,7 +7,7 @@
 *   div    /32 output to the detector, rises first on the 12th clk edge after the released one;
 *          through div_drv (four inverters), so that its edge at the detector is 26 ps 10-90 %
 *          (typ; 35 slow, 20 fast), near REF's, not the last TSPC stage's 100 ps (a slow edge put
-*          the detector's tie 23 ps early: docs/failures.md); from the last stage's q to DIV
+*          the detector's tie 23 ps early: doc/failures.md); from the last stage's q to DIV
 *          div_drv takes 154 ps (typ; 215 slow, 113 fast), the first edge after a restart included
 *   divb   complement of the last stage's q (its qb), not used by the detector
 *   tap4   /4 output (qb of the second stage) to clk_buf and the band counter

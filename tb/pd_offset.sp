@@ -7,7 +7,7 @@
 * ramp), and div_drv's edge moves with the corner (26 ps 10-90 % typ, 35 slow, 20 fast), so an
 * ideal DIV ramp would hide the offset the loop sees; div_drv's own edge hardly depends on its
 * input's (the tie moves 0.01 ps between 70 and 130 ps ramps), and the mean offset here is within
-* 0.1 ps of the nominal tie with the whole div32 chain (docs/attempts/pd_offset.md). REF is the 40 ps 0-100 % ramp
+* 0.1 ps of the nominal tie with the whole div32 chain (doc/attempts/pd_offset.md). REF is the 40 ps 0-100 % ramp
 * of the loop bench.
 * The skew is DIV's 50 % crossing minus REF's, both measured in every run; the offset is the skew
 * at which the decision flips: early (DIV first) below it, late above it, the mean of the measured

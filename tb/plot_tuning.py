@@ -6,7 +6,7 @@
 RUN_DIR is the dco_tune folder of a blocks run, holding bands.csv and locate.csv, e.g.
 build/signoff/dev-dco.sim.blocks/spec/blocks/typ/dco_tune after
     signoff sim build/dev/dco.toml blocks --corner typ -D parts=dco_tune
-OUT defaults to docs/plots/tuning_typ.png.  The picture is generated (it says so) and small:
+OUT defaults to doc/plots/tuning_typ.png.  The picture is generated (it says so) and small:
 stdlib and numpy only (zlib-compressed PNG, a 5x7 bitmap font), no plotting package.
 """
 import csv

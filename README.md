@@ -95,7 +95,7 @@ that failed is on the pending list, which is not a sign-off.
 
 On a fresh machine of this kind, two commands do all the set-up and the work:
 
-    make loop     # the main job: the whole loop on transistors at typical; prints lock_cycles, writes docs/plots/lock_transient.png (about 25 minutes)
+    make loop     # the main job: the whole loop on transistors at typical; prints lock_cycles, writes doc/plots/lock_transient.png (about 25 minutes)
     make check    # the tests: netlists, RTL bench, behavioural loop, signoff run, pending list (77 minutes on 4 cores of this machine with other work running, 276 CPU-minutes, at ec0d028)
 
 `make netlist` writes the leaf cells' SPICE from xschem into build/netlist/.
@@ -110,4 +110,4 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
 | tb/ | benches and their scripts (blocks, loop, RTL bench, behavioural loop) |
 | model/ | loop model used to choose the gains |
 | signoff/ | configuration, locked limits, pending list |
-| docs/ | review table, design failures, attempts, plots |
+| doc/ | review table, design failures, attempts, plots |

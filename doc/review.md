@@ -6,7 +6,7 @@ Status: "covered" names what this tree runs; "open" names the issue or part that
 
 | Finding | What went wrong in the plan | Test or run that covers it | Status |
 |---|---|---|---|
-| DR-1 Lock detector and gear shift cannot close the 40-cycle lock | code-based lock flag never fires; acquisition limit cycle wider than the lock window | rows lock_typ and lock_cycles (bench `loop`); the gear-shift case of the RTL bench (`tb/rtl`); model assertions (lock, TRACK, clk_en, limit cycle <= 4 ps pk-pk) | RTL gear-shift case covered; lock_typ met (23 cycles at typ, both signs, after div_drv removed the detector's tie offset: docs/attempts/lock_typ.md); lock_cycles at slow and fast: see signoff/pending; the model assertions open (next issue) |
+| DR-1 Lock detector and gear shift cannot close the 40-cycle lock | code-based lock flag never fires; acquisition limit cycle wider than the lock window | rows lock_typ and lock_cycles (bench `loop`); the gear-shift case of the RTL bench (`tb/rtl`); model assertions (lock, TRACK, clk_en, limit cycle <= 4 ps pk-pk) | RTL gear-shift case covered; lock_typ met (23 cycles at typ, both signs, after div_drv removed the detector's tie offset: doc/attempts/lock_typ.md); lock_cycles at slow and fast: see signoff/pending; the model assertions open (next issue) |
 | DR-2 Band search cannot resolve its decisions in time | /32 counting gives 16 LSB of resolution; a wrong band is never recovered | model cold_start, worst over start phase and place in band, every corner; logic-bench case with a wrong band forced | open: band_search, counter and model are the next issue's |
 | DR-3 Acquisition after a search starts from a random phase | first DIV edge anywhere in +-4 ns; loss-of-lock rules fire in acquisition | transistor restart bench of div32 (part `div_bench` of bench `blocks`: first DIV edge after release from six divider states, every corner); model assertion of no loss of lock | restart covered at every corner (row div_restart); the landing within 0.3 ns of REF is open at slow (0.34 ns) until the logic's delay from REF fall is known; the sequencer's div_rst and the model assertion open (next issue) |
 | DR-4 The logic took the detector's output on the edge that changes it | logic on REF rise samples `early` as it changes | detector delay printed by part `detector` of bench `blocks`; the RTL takes `early` on REF fall in one flop (rtl/pi_filter.sv); the flow's rows time `early` | delay and RTL covered; flow timing open (flow issue) |

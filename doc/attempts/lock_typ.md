@@ -7,7 +7,7 @@ d_cosim; presets from the open-loop segment of the same deck.
    typ`, every leaf cell): presets band 56, fine 33, residual 0.375 unit, fine gain 106.6 kHz a
    unit. The +20 ps run started from +32.9 ps (not 20) and drifted in as expected (about 1 ps a
    cycle at beta_acq 3), but at cycle 16 (2.2 ps of error) DIV crossed its threshold twice within
-   7 ps and the bench stopped: the arbiter's kickback on the unbuffered TSPC output (docs/failures.md,
+   7 ps and the bench stopped: the arbiter's kickback on the unbuffered TSPC output (doc/failures.md,
    sa_latch). No lock figure.
 2. Matched two-inverter buffers on DIV and REF inside sa_latch (commit 4c18b76), vdd_ck through
    1 ohm and 20 pF in the deck (commit b79f9ba); the clean-clone run of `bash .ci/run` at commit
@@ -26,7 +26,7 @@ d_cosim; presets from the open-loop segment of the same deck.
    about 43 ps to travel at beta_acq 3 (0.7 ps a cycle) and winds the integrator up past the tie.
    Best figure: 49 cycles. Next: find the arbiter's systematic offset in its own bench with the
    divider's real edge on DIV (its benches drive DIV with ideal ramps), and remove it at the
-   cause; the lock transient plot (docs/plots/lock_transient.png) is this run's.
+   cause; the lock transient plot (doc/plots/lock_transient.png) is this run's.
    The same cells in the clean-clone run of `bash .ci/run` at commit d2ef17a (SIGNOFF OPEN, 33
    minutes on 8 cores): typ 49 (+20 ps) and 2 (-20 ps) as above; slow 54 and 17 (final means -43.4
    and -36.2 ps); fast 39 and 8 (final means -19.0 and -13.2 ps): the tie offset grows from fast to
@@ -38,9 +38,9 @@ d_cosim; presets from the open-loop segment of the same deck.
    power 6.38 mW, duty 50.36 %. The same tie, power and duty as at 1.25 ps: the step does not move
    the loop. The detector alone with the divider's real DIV edge (about 100 ps 10-90 %) against the
    40 ps REF ramp ties at -22.8 ps, and at -0.06 ps with a 40 ps DIV ramp: the slow DIV edge is the
-   cause (docs/failures.md).
+   cause (doc/failures.md).
 5. div_drv between the last divider stage and DIV (commit ec0d028, `signoff sim
    build/dev/lead.toml loop --corner typ`, the cells of that commit): presets band 54, fine 23,
    residual 0.298 unit in 5 open-loop runs; +20 ps: lock at cycle 23, final mean -2.7 ps; -20 ps:
    lock at cycle 22, final mean -2.1 ps; power 6.39 mW, duty 50.36 %. lock_typ MET (23 against 40).
-   docs/plots/lock_transient.png is this run's.
+   doc/plots/lock_transient.png is this run's.

@@ -148,7 +148,7 @@ put the detector's tie at DIV 31 ps before REF (typ): the +20 ps run had 51 ps t
 the integrator up past the tie and crept back at the tracking gain, lock at cycle 59, while the
 -20 ps run locked in 11 cycles.
 Fix (attempt): REF with the 40 ps ramps that the detector's own benches use, as a reference buffer
-gives it; the lasting fix is edges matched at the detector (docs/attempts/lock_typ.md).
+gives it; the lasting fix is edges matched at the detector (doc/attempts/lock_typ.md).
 Cause found (session 2): the detector alone, DIV from the real div32 chain against a 40 ps REF
 ramp, ties at DIV 22.8 ps before REF at typ (the same with the loop's shared vdd_ck), against
 -0.06 ps with an ideal 40 ps DIV ramp: the last TSPC stage's own edge is about 100 ps 10-90 %, and
