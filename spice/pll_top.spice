@@ -17,10 +17,15 @@
 *
 * Parameters: preset codes (pcoarse, pfine) and gains (beta in units; alpha in 1/256 unit;
 * gear_rev reversals), held as constant logic inputs; clk_en is the clock-enable register bit.
-.subckt pll_top ref rst_n pmode clk_fabric vdd_dco vdd_ck vdd_d vss iref
+* ref_in: the reference from its source (the deck gives it a 50 ohm source impedance); ref_buf makes
+* `ref`, which the detector and the logic take, with the same stages as div_drv on DIV (DR-10).
+.subckt pll_top ref_in rst_n pmode clk_fabric vdd_dco vdd_ck vdd_d vss iref
 + params: pcoarse=64 pfine=32 beta_acq=3 alpha_acq=24 beta_trk=1 alpha_trk=8 gear_rev=8 clk_en=1
 
 * ---- analog loop ----
+xrb ref_in ref vdd_ck vss ref_buf
+* the REF wire to the detector and the logic clock pin, as div32's on DIV
+xwref ref vss cparasitic C=5f
 xdco outp outn coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + iref vdd_dco vss dco
