@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Command bench `blocks`: the block benches of one corner, each simulating this corner's netlists.
 
-Parts (each a module in tb/ with run(corner) -> {figure: value}):
+Parts (each a module in tb/ with run(corner) -> {figure: value}), run in this order in one process;
+a later part may read what an earlier one measured in this same run: corner["prior"] holds the
+figures printed so far, and each part's run folder ($SIGNOFF_DIR/PART) its files:
   dco_tune   band and fine sweeps of the DCO (cover_*, band_overlap, fine_*, ceff, desens)
   div_bench  highest frequency the divider chain divides (div_fmax_ghz)
   detector   the detector's decision delay (pd_delay_ps)
@@ -28,10 +30,13 @@ def main():
     if sel != "all":
         print(f"blocks: parts narrowed to {sel}: not a full run", file=sys.stderr)
     failed = []
+    c["prior"] = {}
     for part in want:
         try:
             mod = importlib.import_module(part)
-            common.emit(mod.run(c))
+            figs = mod.run(c)
+            c["prior"].update(figs)
+            common.emit(figs)
         except Exception as e:  # a part that can't run is a failure, never a skip
             traceback.print_exc()
             print(f"blocks: part {part} failed: {e}", file=sys.stderr)
