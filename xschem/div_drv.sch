@@ -10,7 +10,7 @@ T {switches later on a slower edge (about 0.2 ps a ps of ramp), so it tied with 
 T {Four inverters, fan-out about 3 a stage from a small first gate: DIV 26 ps 10-90 % typ, 35 slow, 20 fast, into the} -500 -390 0 0 0.2 0.2 {}
 T {detector's input stage (24 fF over the rise) and 5 fF of wire. Two stages (3u/1.5u, 8u/4u) gave 33 ps typ but 40 ps slow:} -500 -370 0 0 0.2 0.2 {}
 T {the first gate, on the slow TSPC edge, set the edge; with four, the edge is the last stage's own at every corner.} -500 -350 0 0 0.2 0.2 {}
-T {Tie against the 40 ps REF ramp with the real div32 (doc/attempts/pd_offset.md): typ +1.0, slow -1.8, fast +2.5 ps.} -500 -330 0 0 0.2 0.2 {}
+T {Tie with REF through ref_buf (blocks bench, detector part, pd_tie_ps): typ +0.27, slow +0.24, fast +0.23 ps; against an ideal 40 ps REF +1.0, -1.8, +2.5 (doc/attempts/pd_offset.md).} -500 -330 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -460 -260 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -380 -260 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -460 -230 0 0 {name=p3 lab=vdd_ck}

@@ -4,14 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {sa_latch: StrongARM arbiter of the bang-bang detector, clocked by REF.} -600 -560 0 0 0.3 0.3 {}
-T {It compares DIV against REF itself: M1 (gate divi) and M2 (gate refi), one matched pair behind matched buffers, so the decision} -600 -530 0 0 0.2 0.2 {}
-T {flips where the two rising edges cross, by symmetry, whenever the latch evaluates (no aperture delay to trim).} -600 -510 0 0 0.2 0.2 {}
-T {REF low: outputs precharged high; x1/x2 charge through M3/M4 (no x precharge: the outputs start to fall} -600 -490 0 0 0.2 0.2 {}
-T {while the input ramps still differ). outn falls when the DIV edge came first (DIV above REF): outn -> sr_latch s_b.} -600 -470 0 0 0.2 0.2 {}
-T {Offset mean +- 3 sigma, 30 kit mismatch samples, DIV through div_drv (signoff sim build/dev/pd.toml pd_offset): typ -0.31..+2.21 ps, slow -3.74..-0.06, fast +1.42..+3.41.} -600 -450 0 0 0.2 0.2 {}
+T {sa_latch: StrongARM arbiter of the bang-bang detector, clocked by REF.} -600 -580 0 0 0.3 0.3 {}
+T {It compares DIV against REF itself: M1 (gate divi) and M2 (gate refi), one matched pair behind matched buffers, so the decision} -600 -550 0 0 0.2 0.2 {}
+T {flips where the two rising edges cross, by symmetry, whenever the latch evaluates (no aperture delay to trim).} -600 -530 0 0 0.2 0.2 {}
+T {REF low: outputs precharged high; x1/x2 charge through M3/M4 (no x precharge: the outputs start to fall} -600 -510 0 0 0.2 0.2 {}
+T {while the input ramps still differ). outn falls when the DIV edge came first (DIV above REF): outn -> sr_latch s_b.} -600 -490 0 0 0.2 0.2 {}
+T {Offset mean +- 3 sigma, 30 kit mismatch samples, REF through ref_buf from a 50 ohm source, DIV through div_drv (tb/pd_offset.sp; signoff sim build/dev/pd.toml pd_offset -j 2,} -600 -470 0 0 0.2 0.2 {}
+T {working tree at 6344c8c, uncommitted): typ -1.41..+2.22 ps, slow -2.08..+3.00, fast -0.96..+1.67; nominal tie +0.27, +0.24, +0.23 ps (blocks bench, detector part).} -600 -450 0 0 0.2 0.2 {}
 T {Unequal edges: the first buffer stage switches later on a slower edge, so DIV at 30 ps against REF at 40 ps (0-100 %) moves} -600 -430 0 0 0.2 0.2 {}
-T {the flip by +2.0 ps and DIV at 50 ps by -2.0 ps (typ; -2.4 slow): div32 drives DIV through div_drv, whose edge is near REF's.} -600 -410 0 0 0.2 0.2 {}
+T {the flip by +2.0 ps and DIV at 50 ps by -2.0 ps (typ; -2.4 slow): ref_buf and div_drv give REF and DIV equal edges at every corner.} -600 -410 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -560 -380 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -560 -350 0 0 {name=p2 lab=div}
 C {devices/opin.sym} -480 -380 0 0 {name=p3 lab=outp}

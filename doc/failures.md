@@ -184,3 +184,111 @@ Fix: fine 0 and fine 63 of the bands in two runs with the same band sequence (no
 a sweep; the drift cancels in each range), local steps with 4 ns holds and no large fine change
 before their A. Against 60 ns holds (drift fitted out) the ranges agree within 8 kHz and the local
 steps within 0.5 kHz at slow and typ.
+
+## dco_tune (blk): a garbled window or a band missing one end could pass without an error
+Cause: a measuring window's frequency is (crossings - 1) over the time from the first to the last;
+a sample that is not a number drops the crossing beside it, so a window of about five cycles read
+up to a quarter low with no error. The tabulation let a frequency that is not a number through
+min/max into a band's range, and met a band missing its fine-0 or fine-63 segment with a bare
+KeyError. Found by the garbled-input cases of tests/test_tuning_measure.py.
+Fix: the window fails on any sample that is not a number, and the tabulation names the band that
+lacks an end or has a frequency that is not a number (both a BenchError); the figures of good
+data are unchanged.
+
+## model: the divider's scheduler hung at one instant
+Cause: pll_analog waits for the DCO phase of the next /4-tap or DIV edge; a wait shorter than half
+the 1 fs time step rounds to zero, the phase is then still short of its target by less than a
+femtosecond's worth, and the loop waited again at the same time for ever.
+Fix: an edge less than 1 fs away fires at once, and a wake-up counts as on time within 2 fs of
+DCO phase; a code change during a wait (at most half a /4-tap period) moves that edge by under
+0.5 ps and never accumulates, since the next edge is found from the phase again.
+
+## model: unknown outputs reported where there were none (Icarus)
+Cause: `$isunknown` on a concatenation wider than 64 bits (coarse, fine and the status bits) returned
+1 for a fully known vector in Icarus 13, so the reset assertion failed on every cycle; a `case` on a
+`string` parameter name also failed at run time (VVP ERROR, operand width).
+Fix: unknown bits are found by the reduction XOR (`(^v) === 1'bx`); parameter names are compared as
+reg vectors with if/else.
+
+## model: the acquisition limit cycle read 18 ps, most of it the pull-in
+Cause: the first measure took ACQUIRE's peak to peak from the second reversal of the detector's
+sign; noise reverses the sign while the loop still slews and the PI loop overshoots by 10 to 15 ps
+after pull-in, so the window held the end of the pull-in, not the limit cycle.
+Fix: the peak to peak of the last 32 cycles in ACQUIRE's gains before the gear shift, in a noise-free
+cold start with GEAR = 31 (scenario acq), where those cycles are the settled limit cycle (1.4 ps at
+typical); the cold starts with GEAR = 8 print theirs without asserting.
+
+## ref_buf: with div_drv's sizes REF reached the detector 13 ps slower than DIV
+Cause: ref_buf first had div_drv's four stages (2u/1u to 24u/12u), but REF carries about 76 fF
+(sa_latch's 32u tail and precharge gates, its REF input stage and the wire) where DIV carries
+29 fF. REF's edge at the detector was 40 ps 10-90 % typ (54 slow, 30 fast) against DIV's 27 (35,
+21), and the nominal tie, at about 0.2 ps a ps of edge difference, +4.1 ps typ, +5.8 slow, +2.7
+fast (pd_offset's deck, nominal devices, REF from a 50 ohm source with a 100 ps ramp; working
+tree at 6344c8c): most of the +-5 ps row gone before any mismatch.
+Fix: ref_buf's stages scaled to its load, 4u/2u, 12u/6u, 36u/18u, 96u/48u (fan-out about 3):
+REF's edge equals DIV's within 1 ps at every corner and the tie is +0.2 to +0.3 ps
+(doc/attempts/pd_offset.md, sixth attempt).
+
+## pd_offset: a trial from a plain operating point read the flip 0.2 to 0.6 ps early
+Cause: setting the latch's previous decision by initial condition, in place of a whole REF cycle,
+left the StrongARM's floating nodes at their operating-point values: the tail at 0.03 V, where a
+cycle leaves it at 0.29 V (typ; REF falls while the compared pair is still on), and x1/x2 at
+1.10 V where a cycle leaves 0.92 V. The tail shifts both halves' turn-on, which the unlike REF and
+DIV edges turn into a skew: 0.6 ps typ with div_drv's sizes in ref_buf, 0.2 ps with matched
+edges (0.27 ps by a whole cycle, 0.07 from the operating point); x1/x2 moved it 0.04 ps.
+Fix: run 1 of each sample runs one whole cycle and reads tail, x1 and x2 just before the next
+edge; every trial sets them by .ic (x1 and x2 swapped for the other previous decision). The flip
+then agrees with the whole-cycle deck within 0.04 ps (typ 0.265 against 0.265, slow 0.237
+against 0.275, fast 0.230 against 0.230, nominal).
+
+## pd_offset: six of 30 slow samples printed no offset (run 1 began decided late)
+Cause: the .ic that sets x1 and x2 for the trials also held them at its default, 0 V, in run 1's
+operating point; with both outputs high M3/M4 then pulled outp and outn down against the small
+precharge PMOS, and the operating point came out as a decided latch (outp 0.54 V). At slow the
+precharge had not restored it when REF rose, and those samples decided late with DIV 107 ps early;
+the deck's own check (`early` set after run 1's cycle) caught it and printed no offset.
+Fix: the defaults start near a cycle's state (tail 0.25 vdd, x1 = x2 = 0.8 vdd): both outputs
+precharged at t = 0, and every slow sample decides run 1's cycle right.
+
+## logic: the filter's asynchronous preset clear could not be synthesised, and lost its reset
+Cause: pi_filter cleared its state asynchronously on the reset OR preset mode (one always_ff with
+three events). Yosys' read_slang rejects that ("condition cannot be matched to any signal of the
+event list"; with the two as separate branches "multiple asynchronous loads unsupported"). Folding
+them into one clear net (rst_n AND NOT preset_mode) then lost the reset in simulation: with preset
+mode high from time 0 the reset pulse made no edge on the combined net, `run` stayed unknown and
+the fine lines read X (the RTL bench's decoder case failed).
+Fix: rst_n is the one asynchronous control; preset mode holds the filter synchronously (cleared at
+each REF fall) and shows the preset codes through a mux, so it still works with no REF running;
+an unknown `run` takes the load branch at the first fall. The sequencer drives the same input as
+its hold.
+
+## logic: a band 12 steps off kept lock until the counter check
+Cause: with the band register upset by 12 codes (56 MHz at the model's typical table) DIV slips a
+whole cycle every 70 REF cycles, so the detector's signs alternate in runs of about 35 and the
+integrator wanders inside 2 units: neither the run rule nor the spread rule of DR-15 can see a
+slip, only a frequency count can.
+Fix: none in the rules; TRACK's counter check runs back to back in 16.4 us windows and raised lol,
+gated the fabric clock and searched again 16 to 33 us after the upset (logic bench case
+wrong_band, which asserts it within 40 us).
+
+## logic: the band pair's step cannot always be learnt before clk_en (DR-12)
+Cause: "lock in b, switch to the neighbour, re-lock" needs the neighbour to hold the target: its
+code for the target, the current one minus (or plus) the pair's step, inside 0..63. With the fine
+range 1.24 to 1.5 coarse steps the bands overlap by only 0.24 to 0.5 of a step, so for a target in
+the middle of band b neither neighbour can lock (the model's typical table: band 61 at code 11.7,
+the faster neighbour would need -30). Switching there rails the integrator and learns nothing.
+Fix: LEARN re-locks in each neighbour whose predicted code lies inside the handover thresholds
+and measures that step (the logic bench's typical cold start learns the slower pair to 0.5 unit);
+a neighbour that cannot hold the target keeps the counted estimate, |count(a) - count(b)| x
+KF_INV from the search's two long windows (one count 2 to 3.6 units), until the handover to it,
+which happens only where it can hold the target, re-locks and stores the measured step. A first
+handover with an estimate n units off hits the phase by about 13 ps a unit at typical (15 units:
+191 ps in case handover; the measured step then: 0.8 ps).
+
+## phase_noise: ngspice's noise plot held no per-device contributions
+Cause: without its points-per-summary argument, ngspice's `noise` keeps only the output and input
+totals, so the written noise plot had three vectors and the part's check that the devices' sources
+add up to `onoise_spectrum` failed on its first run.
+Fix: the argument 1 on each `noise` command (every device's and every noise source's density is
+then in the plot, the names of the kit's resistor sources with spaces in them, read by tab); the
+check stays, and a hand-written noise file that does not add up is a test case.

@@ -45,3 +45,29 @@ Deck tb/pd_offset.sp (bisection on the REF-DIV skew, 12 iterations from each pre
    What remains: the tie's spread over corners (+2.4 fast to -2.0 slow) is the detector's
    0.2 ps a ps of ramp times div_drv's edge, which moves 20 to 35 ps with the corner while the
    bench's REF ramp stays 40 ps; REF from an on-chip buffer would track it.
+6. REF as the loop has it (DR-10), with ref_buf sized for its load, and the deck cut for CI's
+   budget (DR-14). Changed: tb/pd_offset.sp drives REF from a 50 ohm source with a 100 ps 0-100 %
+   ramp (the loop bench's source) through ref_buf and the REF wire's 5 fF, DIV through div_drv as
+   in attempt 5; ref_buf's stages scaled to REF's 76 fF (4u/2u, 12u/6u, 36u/18u, 96u/48u; with
+   div_drv's sizes REF's edge was 40 ps against DIV's 27 and the nominal tie +4.1 ps typ, +5.8
+   slow: doc/failures.md); each trial is one REF edge, the SR latch's previous decision and the
+   StrongARM's floating tail and x1/x2 set by .ic from one whole cycle run once a sample
+   (19 transients a sample: the cycle, then 9 bisection steps from each previous decision, at most
+   5 ps a step). Sizes of sa_latch and div_drv as attempt 5.
+   `BENCH_JOBS=2 signoff sim build/dev/pd.toml pd_offset --corner C -j 2` (build/dev/pd.toml from
+   `python3 tb/devconf.py pd div_drv ref_buf sa_latch sr_latch` plus signoff/pll.toml's pd_offset
+   bench; working tree at 6344c8c, uncommitted), 30 samples a corner:
+   typ -1.41..+2.22 ps (mean 0.41, sigma 0.60), slow -2.08..+3.00 (mean 0.46, sigma 0.85),
+   fast -0.96..+1.67 (mean 0.35, sigma 0.44): met at every corner. The means now track (0.35 to
+   0.46 ps, where attempt 5 spread -1.90 to +2.42 against an ideal REF); the sigmas grew by
+   ref_buf's own mismatch (0.42, 0.61, 0.33 in attempt 5). CPU (user + system of signoff and its
+   ngspice runs, /usr/bin/time): typ 199 s, slow 215 s, fast 186 s, 10.0 CPU-minutes for the three
+   corners (attempt 5's whole-cycle trials: 433 to 580 s a corner).
+   Checks of the cut deck (nominal devices, scratch copies): the whole-cycle form of the same deck
+   ties at 0.265 / 0.275 / 0.230 ps (typ / slow / fast), the initial-condition form at 0.265 /
+   0.237 / 0.230; REF's source ramp at 70 or 130 ps in place of 100 moved the tie at most
+   0.08 ps; a read 1.6 ns after the source's edge in place of 1.7 gave the same least,
+   greatest and sigma of the 30 samples at every corner. Blocks bench, detector part
+   (`signoff sim build/dev/pd.toml blocks --corner C -D parts=detector`, same tree): nominal tie
+   pd_tie_ps +0.265 typ, +0.237 slow, +0.230 fast; REF / DIV edges at the detector 26.2 / 26.3 ps
+   typ, 35.1 / 35.2 slow, 20.1 / 20.0 fast (10-90 %); decision delay 342, 518, 221 ps.
