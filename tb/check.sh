@@ -4,19 +4,27 @@
 set -u
 cd "$(dirname "$0")/.."
 passed=0; failed=0; failures=()
+mkdir -p build/cpu
+rm -f build/cpu/*.txt
+# each step's CPU time (user + system, its children included) from GNU time, in build/cpu/NAME.txt
 step() {  # step NAME COMMAND...
   local name=$1; shift
   echo "=== $name: $*"
-  if "$@"; then passed=$((passed+1)); echo "=== $name: passed"
+  if /usr/bin/time -f "%U %S" -o "build/cpu/$name.txt" "$@"; then passed=$((passed+1)); echo "=== $name: passed"
   else failed=$((failed+1)); failures+=("$name"); echo "=== $name: FAILED"; fi
+  echo "=== $name: $(tail -n 1 "build/cpu/$name.txt" | awk '{printf "%.1f", ($1 + $2) / 60}') CPU-minutes"
 }
 step tools     bash tb/tools.sh
 step netlist   make -s netlist
 step rtl       bash tb/rtl/run.sh
 step behav     python3 tb/behav_loop.py
+step tests     python3 tests/run.py
 step signoff   bash -c 'signoff run signoff/pll.toml 2>&1 | tee build/signoff.log; exit ${PIPESTATUS[0]}'
+step signoff_dco_core bash -c 'signoff run signoff/dco_core.toml 2>&1 | tee build/signoff_dco_core.log; exit ${PIPESTATUS[0]}'
 echo "=== signoff/pending (open items, printed by CI)"
 cat signoff/pending
+echo "=== CPU-minutes (user + system) of each step and each bench"
+python3 tb/cpu_report.py || { failed=$((failed+1)); failures+=("cpu_report"); }
 [ ${#failures[@]} -eq 0 ] || echo "failed steps: ${failures[*]}"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
