@@ -1,7 +1,10 @@
 # tailtrim-fabric: 4.0 GHz LC all-digital PLL (IHP SG13G2)
 # make netlist  xschem leaf cells -> build/netlist/CELL.spice
 # make loop     the main job: the whole loop on transistors at typical (lock figure and plot)
-# make check    the tests: netlists, behavioural loop, signoff run, pending list
+# make loop-corners  the full transistor loop, both signs, at every corner (outside CI)
+# make check    the tests: netlists, RTL bench, behavioural loop, measurement tests, signoff run, pending list
+# make test     the tests of the project's own measurements (tests/run.py)
+# make logic    the logic bench: pll_ctrl around the real-number model at every corner (Icarus)
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -12,7 +15,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: netlist setup loop check clean
+.PHONY: netlist setup loop check test logic clean
 
 netlist: $(NETLISTS)
 
@@ -38,9 +41,25 @@ loop: setup netlist
 	signoff sim signoff/pll.toml loop --corner typ | tee build/loop_typ.log
 	$(PYTHON) tb/plot_lock.py build/signoff/pll.sim.loop/spec/loop/typ doc/plots/lock_transient.png
 
+# The full transistor loop, both signs of the step, at every corner (outside CI, whose slow and
+# fast take the two-run form); figures recorded in doc/loop_corners.md. One corner at a time.
+loop-corners: setup netlist
+	@mkdir -p build
+	set -o pipefail; for c in typ slow fast; do \
+	  signoff sim signoff/pll.toml loop --corner $$c -D loopform=full 2>&1 | tee build/loop_full_$$c.log \
+	  || exit 1; done
+
 # The tests: tools, netlists, RTL bench, behavioural loop, signoff run, pending list.
 check: setup
 	bash tb/check.sh
+
+# The tests of the project's own measurements: each case a signal with a known answer.
+test:
+	$(PYTHON) tests/run.py
+
+# The logic bench (signoff's bench `logic`): prints failures = N and N passed, N failed.
+logic:
+	$(PYTHON) tb/rtl/run.py
 
 clean:
 	rm -rf build

@@ -49,8 +49,9 @@ module ctrl_cosim (
     // raises the frequency, since a high thermometer line turns its tail unit off.
     pi_filter #(.FRAC(8), .FINE_SLOWS(1'b0)) u_pi (
         .ref_clk, .rst_n, .early, .preset_mode, .preset_coarse, .preset_fine,
+        .preset_frac(8'd0), .load(1'b0),
         .beta_acq, .beta_trk, .alpha_acq, .alpha_trk, .gear_rev,
-        .coarse, .code, .integral, .tracking, .running);
+        .coarse, .code, .integral, .tracking, .running, .sign());
 
     therm_dec u_th (.code, .fine);
 

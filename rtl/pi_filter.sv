@@ -17,10 +17,13 @@
 // sampled sign have been counted, then tracking gains (beta_trk, alpha_trk); the integrator
 // carries over. No lock flag takes part in it.
 //
-// Preset mode: while `preset_mode` is high the codes are the preset codes and the filter is
-// held (an asynchronous clear of `run`, so it works without REF running); at the first REF
-// fall after it is released the integrator is loaded with the preset fine code (fraction 0)
-// and the loop runs from there, in acquisition gear.
+// Preset mode: while `preset_mode` is high the codes shown are the preset codes (a mux, so it
+// works without REF running) and the filter is held (`run` cleared at each REF fall; the
+// asynchronous reset clears it too). At the first REF fall with it low the integrator is loaded
+// with the preset fine code and fraction and the loop runs from there, in acquisition gear.
+// `load` reloads a running filter the same way at one REF fall (band handover). Only rst_n is
+// asynchronous (one reset net for synthesis); a `run` still unknown after power-up (no reset
+// edge in a simulation) takes the load branch at the first fall.
 `timescale 1ns / 1ps
 module pi_filter #(
     parameter int FRAC = 8,            // fractional bits of the integrator and of alpha
@@ -32,6 +35,8 @@ module pi_filter #(
     input  logic            preset_mode,    // 1: hold the preset codes
     input  logic [6:0]      preset_coarse,
     input  logic [5:0]      preset_fine,
+    input  logic [FRAC-1:0] preset_frac,    // fraction loaded with preset_fine
+    input  logic            load,           // synchronous: reload the running filter (handover)
     input  logic [3:0]      beta_acq,       // proportional gain, acquisition (units)
     input  logic [3:0]      beta_trk,       // proportional gain, tracking (units)
     input  logic [7:0]      alpha_acq,      // integral gain, acquisition (units / 2^FRAC)
@@ -41,7 +46,8 @@ module pi_filter #(
     output logic [5:0]      code,           // fine code 0..63 (to therm_dec)
     output logic [6+FRAC-1:0] integral,     // integrator, 6.FRAC unsigned (for lock_det)
     output logic            tracking,       // 1 = tracking gains in use
-    output logic            running         // 0 = preset codes are shown
+    output logic            running,        // 0 = preset codes are shown
+    output logic            sign            // the sampled decision (1 = early), for lock_det
 );
     localparam int W = 6 + FRAC;                       // integrator width
     localparam logic [W:0] IMAX = {1'b0, {W{1'b1}}};   // 63.99.. in 6.FRAC
@@ -83,34 +89,43 @@ module pi_filter #(
     wire       rev       = (early != sign_q);
     wire [4:0] nrev_next = (rev && nrev != 5'h1f) ? nrev + 5'd1 : nrev;
 
-    always_ff @(negedge ref_clk or negedge rst_n or posedge preset_mode) begin
-        if (!rst_n || preset_mode) begin
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
             run      <= 1'b0;
             sign_q   <= 1'b0;
             acc      <= '0;
             coarse_q <= '0;
             trk      <= 1'b0;
             nrev     <= '0;
-        end else if (!run) begin          // first REF fall after the preset: load, take a sign
-            run      <= 1'b1;
-            sign_q   <= early;
-            acc      <= {preset_fine, {FRAC{1'b0}}};
-            coarse_q <= preset_coarse;
-            trk      <= (gear_rev == 5'd0);
+        end else if (preset_mode) begin
+            run      <= 1'b0;
+            sign_q   <= 1'b0;
+            acc      <= '0;
+            coarse_q <= '0;
+            trk      <= 1'b0;
             nrev     <= '0;
-        end else begin
+        end else if (run && !load) begin
             sign_q   <= early;
             acc      <= acc_next;
             if (!trk) begin
                 nrev <= nrev_next;
                 trk  <= (nrev_next >= gear_rev);
             end
+        end else begin                    // first REF fall after the preset, or a reload
+            run      <= 1'b1;
+            sign_q   <= early;
+            acc      <= {preset_fine, preset_frac};
+            coarse_q <= preset_coarse;
+            trk      <= (gear_rev == 5'd0);
+            nrev     <= '0;
         end
     end
 
-    assign code     = run ? code_run : preset_fine;
-    assign coarse   = run ? coarse_q : preset_coarse;
-    assign integral = run ? acc : {preset_fine, {FRAC{1'b0}}};
+    wire show = run && !preset_mode;
+    assign code     = show ? code_run : preset_fine;
+    assign coarse   = show ? coarse_q : preset_coarse;
+    assign integral = show ? acc : {preset_fine, preset_frac};
+    assign sign     = sign_q;
     assign tracking = trk;
     assign running  = run;
 endmodule

@@ -43,6 +43,14 @@ module tb_logic;
         #3;
     endtask
 
+    // preset mode for one REF fall (it holds the filter synchronously), then released
+    task automatic preset_pulse();
+        preset_mode = 1'b1;
+        #1 ref_clk = 1'b1;
+        #1 ref_clk = 1'b0;
+        #1 preset_mode = 1'b0;
+    endtask
+
     function automatic logic [63:0] therm(input int n);
         logic [63:0] t = '0;
         for (int i = 0; i < n; i++) t[i] = 1'b1;
@@ -107,13 +115,13 @@ module tb_logic;
         check(clk_en == 1'b1, "clk_en follows its register bit");
 
         // ---- first REF fall after the release: load the preset, proportional on sign ----
-        preset_mode = 1'b1; #1 preset_mode = 1'b0;
+        preset_pulse();
         cycle(1'b1);
         check(code == 40 + 3 && coarse == 70 && integral == 40 * 256,
               "first edge, up: code = preset + beta_acq, integral = preset");
         cycle(1'b1);
         check(integral == 40 * 256 + 24 && code == 40 + 3, "second edge: integral + alpha_acq");
-        preset_mode = 1'b1; #1 preset_mode = 1'b0;
+        preset_pulse();
         cycle(1'b0);
         check(code == 40 - 3, "first edge, down: code = preset - beta_acq");
 
@@ -126,7 +134,7 @@ module tb_logic;
         check(code == 0 && integral == 0, "rails: code 0, integrator saturates low");
 
         // ---- gear shift after gear_rev reversals; the integrator carries over ----
-        preset_fine = 6'd32; preset_mode = 1'b1; #1 preset_mode = 1'b0;
+        preset_fine = 6'd32; preset_pulse();
         cycle(1'b1);                 // first edge: sign +
         n_rev_seen = 0; e_prev = 1'b1;
         while (!tracking && n_rev_seen < 40) begin
@@ -142,7 +150,7 @@ module tb_logic;
         prev_int = integral;
         cycle(e_prev);
         check(integral - prev_int == 8 || prev_int - integral == 8, "tracking: alpha_trk step");
-        preset_mode = 1'b1; #1;
+        preset_mode = 1'b1; #1 ref_clk = 1'b1; #1 ref_clk = 1'b0; #1;
         check(tracking == 1'b0, "preset mode returns the filter to the acquisition gear");
         preset_mode = 1'b0;
 
@@ -156,7 +164,7 @@ module tb_logic;
                 3: begin beta_acq = 15; alpha_acq = 255; beta_trk = 15; alpha_trk = 255; gear_rev = 31; end
             endcase
             preset_fine = 6'(7 + 13 * set);
-            preset_mode = 1'b1; #1 preset_mode = 1'b0;
+            preset_pulse();
             model_reset();
             for (k = 0; k < 3000; k++) begin
                 // runs of one sign, then chatter, so the rails and the gear are both reached

@@ -275,15 +275,45 @@ wrong_band, which asserts it within 40 us).
 Cause: "lock in b, switch to the neighbour, re-lock" needs the neighbour to hold the target: its
 code for the target, the current one minus (or plus) the pair's step, inside 0..63. With the fine
 range 1.24 to 1.5 coarse steps the bands overlap by only 0.24 to 0.5 of a step, so for a target in
-the middle of band b neither neighbour can lock (the model's typical table: band 61 at code 11.7,
-the faster neighbour would need -30). Switching there rails the integrator and learns nothing.
+the middle of band b neither neighbour can lock (the model's built-in table: band 61 at code 11.7,
+its faster neighbour would need -30). Switching there rails the integrator and learns nothing.
 Fix: LEARN re-locks in each neighbour whose predicted code lies inside the handover thresholds
-and measures that step (the logic bench's typical cold start learns the slower pair to 0.5 unit);
-a neighbour that cannot hold the target keeps the counted estimate, |count(a) - count(b)| x
-KF_INV from the search's two long windows (one count 2 to 3.6 units), until the handover to it,
-which happens only where it can hold the target, re-locks and stores the measured step. A first
-handover with an estimate n units off hits the phase by about 13 ps a unit at typical (15 units:
-191 ps in case handover; the measured step then: 0.8 ps).
+and measures that step; a neighbour that cannot hold the target takes the counted estimate from
+the locked code, I_b against the other counted band's predicted code, 32 + (target - count) x
+KF_INV, with one long-window count's error (244 kHz: 2.1 units at 115 kHz, 3.6 at 68 kHz; the
+first estimate, |count(a) - count(b)| x KF_INV, had two), until the handover to it, which comes
+only where it can hold the target, re-locks and stores the measured step. Still open: a first
+handover on an estimate n units off hits the phase by about 13 ps a unit at 115 kHz (case
+handover, 15 units: 191 ps; with the measured step 0.8 ps; python3 tb/rtl/run.py --builtin
+--corners typ on the model's built-in placeholder table, working tree at 9faa1cd, uncommitted),
+so the model's ramp assertion (5 ps a handover) can fail at the first handover toward a pair
+that LEARN could not reach.
+
+## behav loop: ideal delay lines stalled a closed-loop run
+Cause: the new stand-ins (ref_buf's delay, the detector's tie, the divider's delay) delayed their
+inputs through ideal transmission lines (ngspice `T`); the +20 ps closed run of the quick loop
+stopped advancing at 426.168 ns (about 150 ps after a REF fall, as the fine lines moved) and went
+on printing that time for 16 CPU-minutes, with no error. A sharp timer in their place put each
+edge on the time grid (1 ps of DIV period jitter at a 2.5 ps step: the fine gain read 11 % high).
+Fix: linear RC ladders (an edge's timing kept between time points) for ref_buf's delay and the
+detector's tie, and the divider's delay as a delay of the stand-in DCO's output phase, exact at a
+steady frequency; each deck measures the delays it then uses (tb/behav, tb/loop.py).
+
+## loop: the stand-in detector's tie was not the one asked of it
+Cause: the stand-in arbiter's two inputs come with unlike edges (ref_buf's tanh against the
+divider's clock-shaped edge), so with beh_tie = 0 it tied at +3.4 ps, and it moved only 0.75 ps
+a ps of beh_tie (slow corner, every block behavioural: `signoff sim build/dev/loop.toml loop
+--corner slow -D parts=behav`).
+Fix: the settling run measures the stand-in's tie at two values of beh_tie (two short tie runs at
+once) and sets beh_tie for the transistor deck's tie; a third tie run beside the closed runs
+prints the stand-in's tie (settle_tie_ps).
+
+## model: a long comment line in the parameter file became a parameter
+Cause: pll_analog read its file with `$fgets` into a 256-character buffer; the generated file's
+header (the run it came from) was longer, so the rest of that line was read as a line of its own
+and stopped the logic bench with "unknown parameter t".
+Fix: a 1024-character buffer, and a line that fills it stops the run with its own message;
+tests/test_model_noise.py reads a file with a 600-character comment and one with an unknown name.
 
 ## phase_noise: ngspice's noise plot held no per-device contributions
 Cause: without its points-per-summary argument, ngspice's `noise` keeps only the output and input
