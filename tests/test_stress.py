@@ -1,0 +1,161 @@
+"""Measurements of the stress part (tb/stress.py), each on a signal or a table with a known answer:
+the refined peak of a sampled sine, the peak voltages of each kind of device from waveforms of
+known amplitude (the worst device picked in both orders), the bands in use from a band table,
+the devices and their terminals read from a netlist, and the kit's rating read from a model file.
+Inputs: tests/cases/stress/ (bands.csv with bands.expect, dco_core_min.spice)."""
+import math
+import os
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+import common  # noqa: E402
+import stress  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "stress")
+F0 = 4.0e9
+H = 2.5e-12
+
+
+def raises(exc, fn, *args):
+    try:
+        fn(*args)
+    except exc as e:
+        return str(e)
+    raise AssertionError(f"{fn.__name__} did not raise {exc.__name__}")
+
+
+def close(got, want, tol, what):
+    assert abs(got - want) <= tol, f"{what}: {got!r}, expected {want!r} within {tol!r}"
+
+
+def netlist():
+    return open(os.path.join(CASES, "dco_core_min.spice")).read()
+
+
+def waves(vdd, a, vt, at, phase=0.3, ncyc=12, a2=None):
+    """Tank nodes vdd +- a sin (outn's amplitude a2 if given), tail vt + at cos(2 w t), fine unit
+    0's gate at 0 and unit 63's at vdd, sampled at the bench's step."""
+    t = np.arange(0, ncyc / F0, H)
+    s = np.sin(2 * math.pi * F0 * t + phase)
+    return {"outp": vdd + a * s, "outn": vdd - (a if a2 is None else a2) * s,
+            "xdco.xcore.tail": vt + at * np.cos(4 * math.pi * F0 * t + 2 * phase),
+            "xdco.xcore.fg0": np.zeros_like(t), "xdco.xcore.fg63": np.full_like(t, vdd)}
+
+
+def case_peak_of_sampled_sine():
+    # 100 samples a cycle at an awkward phase: the sample peak is low by up to 0.05 %; the
+    # parabola brings it within 1e-5 of the true amplitude
+    t = np.arange(0, 3 / F0, H)
+    for ph in (0.0123, 1.0, 2.7):
+        v = 0.8 * np.sin(2 * math.pi * F0 * t + ph) + 0.1
+        close(stress.peak(v), 0.9, 1e-5, f"peak at phase {ph}")
+    # the parabola through (0, 0), (1, 2), (2, 1) is -1.5 x^2 + 3.5 x: vertex at x = 7/6, 2 + 1/24
+    close(stress.peak(np.array([0.0, 2.0, 1.0])), 2.0 + 1.0 / 24.0, 1e-12, "parabola vertex")
+    close(stress.peak(np.array([3.0, 1.0])), 3.0, 0, "peak at the first sample")
+    raises(common.BenchError, stress.peak, np.array([]))
+    raises(common.BenchError, stress.peak, np.array([1.0, float("nan"), 0.5]))
+
+
+def case_stress_known_amplitudes():
+    devs, ports = stress.devices(netlist())
+    vdd, a, vt, at = 1.2, 0.55, 0.5, 0.1
+    st = stress.stress(waves(vdd, a, vt, at), devs, ports)
+    # the tail is vt + at cos(2 x): its max is vt + at, its min vt - at
+    tol = 2e-4
+    close(st["vpk_pair_g_v"], vdd + a, tol, "pair gate")                 # gate on the other tank node
+    close(st["vpk_pair_gd_v"], 2 * a, tol, "pair gate-drain")            # the differential peak
+    # gate-source: vdd + a sin(x) - vt - at cos(2x), largest where sin x = 1 (cos 2x = -1)
+    close(st["vpk_pair_gs_v"], vdd + a - vt + at, tol, "pair gate-source")
+    close(st["vpk_pair_ds_v"], vdd + a - vt + at, tol, "pair drain-source")
+    close(st["vpk_cfix_g_v"], vdd + a, tol, "cfix gate")
+    close(st["vpk_cfix_gd_v"], vdd + a, tol, "cfix gate-drain (drain at vss)")
+    close(st["vpk_fine_g_v"], vdd, tol, "fine gate")
+    # unit 63 (gate at vdd) sees vdd - (vt - at); unit 0 (gate at 0) sees vt + at: the larger
+    close(st["vpk_fine_gd_v"], vdd - vt + at, tol, "fine gate-drain")
+    assert abs(st["vpk_pair_gd_v"] - a) > 0.3, "gate-drain must be the differential, not single-ended"
+    assert set(st) == {"vpk_pair_g_v", "vpk_pair_gd_v", "vpk_pair_gs_v", "vpk_pair_ds_v", "vpk_cfix_g_v",
+                       "vpk_cfix_gd_v", "vpk_fine_g_v", "vpk_fine_gd_v"}, sorted(st)
+
+
+def case_stress_picks_worse_device_either_order():
+    devs, ports = stress.devices(netlist())
+    vdd, vt = 1.2, 0.5
+    # outp larger than outn, then the other way round: the gate peak follows the larger node,
+    # through XM2 (gate outp) in the first and XM1 (gate outn) in the second
+    for ap, an in ((0.6, 0.4), (0.4, 0.6)):
+        st = stress.stress(waves(vdd, ap, vt, 0.0, a2=an), devs, ports)
+        close(st["vpk_pair_g_v"], vdd + max(ap, an), 2e-4, f"pair gate, amplitudes {ap}, {an}")
+        close(st["vpk_cfix_g_v"], vdd + max(ap, an), 2e-4, f"cfix gate, amplitudes {ap}, {an}")
+        close(st["vpk_pair_gd_v"], ap + an, 2e-4, f"pair gate-drain, amplitudes {ap}, {an}")
+    # fine units: unit 0 (gate 0) worse when the tail rides high, unit 63 (gate vdd) when low
+    for vt, want in ((0.9, 0.9 + 0.05), (0.3, 1.2 - 0.3 + 0.05)):
+        st = stress.stress(waves(vdd, 0.5, vt, 0.05), devs, ports)
+        close(st["vpk_fine_gd_v"], want, 2e-4, f"fine gate-drain, tail at {vt}")
+
+
+def case_bands_in_use_table():
+    path = os.path.join(CASES, "bands.csv")
+    want = None
+    for line in open(os.path.join(CASES, "bands.expect")):
+        if line.startswith("in_use"):
+            want = [int(x) for x in line.split("=")[1].split()]
+    assert want, "bands.expect has no in_use line"
+    assert stress.bands_in_use(path) == want, stress.bands_in_use(path)
+
+
+def case_bands_in_use_bad_inputs():
+    raises(common.BenchError, stress.bands_in_use, os.path.join(CASES, "no_such.csv"))
+    rows = open(os.path.join(CASES, "bands.csv")).read().splitlines()
+    with tempfile.TemporaryDirectory() as d:
+        for name, text in (("garbled", rows[0] + "\n" + rows[1].replace("4", "x", 1) + "\n"),
+                           ("nan", rows[0] + "\n12,nan,4101000000.0,1,1,1\n"),
+                           ("empty", rows[0] + "\n"),
+                           ("none_in_range", rows[0] + "\n1,4500000000.0,4510000000.0,1,1,1\n")):
+            p = os.path.join(d, name + ".csv")
+            open(p, "w").write(text)
+            raises(common.BenchError, stress.bands_in_use, p)
+
+
+def case_devices_and_nets():
+    devs, ports = stress.devices(netlist())
+    assert devs["XM1"] == ("outp", "outn", "tail", "vss"), devs["XM1"]
+    assert devs["XMCP"] == ("vss", "outp", "vss", "vss"), devs["XMCP"]
+    assert devs["XMF[63]"] == ("tail", "fg63", "tail", "vss"), devs["XMF[63]"]
+    assert stress.net("outp", ports) == "outp"
+    assert stress.net("vss", ports) == "0"
+    assert stress.net("tail", ports) == "xdco.xcore.tail"
+    assert stress.net("vbias", ports) == "xdco.vbias"
+    # a device missing, a port unknown, no dco_core at all
+    raises(common.BenchError, stress.devices, netlist().replace("XMCN ", "XMCQ "))
+    raises(common.BenchError, stress.devices, netlist().replace(" vbias ", " vbias iref "))
+    raises(common.BenchError, stress.devices, "* nothing here\n")
+
+
+def case_kit_rating():
+    # the kit on this machine states 1.5 V; a kit whose file says 1.32 reads 1.32; none fails
+    close(stress.kit_vds_max(), 1.5, 0, "the kit's maximum drain-source voltage")
+    with tempfile.TemporaryDirectory() as d:
+        raises(common.BenchError, stress.kit_vds_max, d)
+        p = os.path.join(d, stress.KIT_MODEL)
+        os.makedirs(os.path.dirname(p))
+        open(p, "w").write("* Low Voltage (lv) MOS Transistors\n* Model: PSP\n"
+                           "* Maximum drain-source voltage:         1.32\n")
+        close(stress.kit_vds_max(d), 1.32, 0, "a kit file that says 1.32")
+        open(p, "w").write("* Low Voltage (lv) MOS Transistors\n* no rating here\n")
+        raises(common.BenchError, stress.kit_vds_max, d)
+
+
+def case_settled_check():
+    # a steady sine passes; one whose amplitude grows 1 % over the window fails; 0.1 % passes
+    t = np.arange(0, 8 / F0, H)
+    s = np.sin(2 * math.pi * F0 * t + 0.4)
+    a, b = stress.settled(1.1 * s, "steady")
+    close(a, 1.1, 1e-5, "first half's peak")
+    close(b, 1.1, 1e-5, "second half's peak")
+    stress.settled(1.1 * (1 + 0.001 * t / t[-1]) * s, "0.1 % growth")
+    raises(common.BenchError, stress.settled, 1.1 * (1 + 0.01 * t / t[-1]) * s, "1 % growth")
+    raises(common.BenchError, stress.settled, 1.1 * (1 - 0.01 * t / t[-1]) * s, "1 % decay")

@@ -322,3 +322,35 @@ add up to `onoise_spectrum` failed on its first run.
 Fix: the argument 1 on each `noise` command (every device's and every noise source's density is
 then in the plot, the names of the kit's resistor sources with spaces in them, read by tab); the
 check stays, and a hand-written noise file that does not add up is a test case.
+
+## dco: the bias mirror's filter lets its resistor's noise set the DCO's phase noise at 1 MHz
+Cause: the tail's gate filter (rhigh 0.5u x 68u with the 20u x 10u MOS capacitor) passes its
+resistor's thermal noise, and the diode's flicker, to the tail device up to near 0.5 MHz.  The
+tail's ISF has a mean (Gamma_dc 0.061 against a Gamma_rms of 0.164 at typical), so a slow tail
+current moves the frequency (11.9 MHz/mA from the ISF's mean; a 50 uA step into the tail node in
+a development transient at typical moved it 11 % more, 13.3 MHz/mA), and that noise becomes phase
+noise: the bias mirror gives -112.2 of the DCO's -111.1 dBc/Hz at 1 MHz at typical (every other
+device together -117.7), short of the architecture's -114 aim though inside the -108 row (`signoff sim build/dev/pn.toml
+blocks --corner typ -D parts=dco_tune,phase_noise`, working tree at 9faa1cd, uncommitted).
+Fix (proposed for bias_mirror, not applied here): a filter capacitor 20 times larger (the same
+device at m=20) brought the bias mirror to -135.4 and the DCO to -117.2 dBc/Hz at 1 MHz in the
+same part run on the same transient (a development run of the .noise stage alone, typical); the
+noise voltage beyond the corner falls as 1/(sqrt(R) C), so a longer resistor helps half as much
+per factor.
+
+## dco_core: the fixed MOS tank capacitors see more than the kit's rating across their oxide
+Cause: MCP and MCN are thin-oxide sg13_lv_nmos with the gate on a tank node and drain, source and
+bulk at vss, so their oxide carries the whole tank voltage: vdd_dco plus the single-ended peak. The
+blocks bench's part stress (the lowest and highest band in use, fine 32) reads 1.731 V at typical,
+1.615 V at slow and 1.822 V at fast (vpk_cfix_gd_v; `signoff sim build/dev/h7.toml blocks --corner
+CORNER --samples 0 -D parts=dco_tune,stress`, the working tree at 6344c8c for typical and at
+9faa1cd for slow and fast, uncommitted), over the 1.5 V "maximum drain-source voltage" in the
+header of the kit's ngspice model library of the sg13_lv devices, and over the VGS <= 1.65 V at
+125 C of the kit's SG13G2 Process Specification (Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS) at
+typical and fast. The pair's gates reach the same node voltage (1.82 V to the substrate at fast),
+but with their channel on the tail they see at most 1.24 V gate to source and 1.15 V gate to
+drain; the fine units see at most 0.76 V.
+Fix: not made yet; it changes the tank (the DCO issue that draws the core): a fixed capacitance
+whose dielectric takes the swing (cap_cmim within the DR-7 budget, or a thick-oxide MOS
+capacitor kept in inversion over the swing), re-centred so that coverage holds, then the stress
+part run again at every corner.
