@@ -3,7 +3,8 @@ Design review table
 
 The project's record of each finding of the design review of the plan (DR-1 to DR-7), of the
 review of the first loop and the revised plan (DR-8 to DR-15), and of the second review's case
-R2-1 (Design review of the plan; Review of the first loop and of the revised plan): the failing
+R2-1 (Design review of the plan; Review of the first loop and of the revised plan), and R3-1,
+found by the device-stress bench of issue 6: the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity: **high**, the case breaks lock (or the start that leads to it); **medium**, it breaks a
@@ -157,3 +158,15 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        DCO clock through two TSPC flops (``div_retime``)
      - Row div_restart (bench ``blocks``, part ``div_bench``: restarts from six divider states,
        every corner); the landing against REF stays with DR-3
+   * - R3-1
+     - Every corner, while oscillating: the fixed MOS tank capacitors (MCP, MCN: gate on the tank,
+       channel at vss) carry the whole tank voltage across their thin oxide, 1.61 V (slow) to
+       1.82 V (fast) peak, over the 1.5 V that the kit's sg13_lv model files state
+       (blocks part ``stress``)
+     - medium
+     - Not fixed in issue 6: it changes the tank, which the DCO core issue re-centres and draws;
+       the candidates are the capacitors' channel on a bias near the tank's mean, a stack of two,
+       or a larger share of MIM within DR-7's 40 % (doc/failures.md)
+     - Blocks part ``stress``: peak gate, gate-drain, gate-source and drain-source voltages of the
+       pair and of the fixed and fine MOS capacitors at every corner, printed beside the kit's
+       rating; open in ``signoff/pending`` (R3-1)
