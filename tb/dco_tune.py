@@ -4,33 +4,48 @@ One deck is one transient of spice/dco.spice (dco_core + coil + bias_mirror) wit
 the real dco_buf when that cell is in this run's netlist (its vdd_ck through 1 ohm and 20 pF; else a
 30 fF cparasitic a node), the codes held per segment (settle, then measure).  Frequency comes from
 the rising zero crossings of v(outp)-v(outn), each the root of the cubic through the four samples
-around it, averaged over the segment's measuring window.  Trap at a fixed step H = 2.5 ps (T/100 at
-4.0 GHz, T/89 at 4.5 GHz; every window is checked for MIN_STEPS = 80 a cycle, where the tool notes
-ask 50 for frequency).  The trapezoidal rule lowers an LC frequency by (w H)^2/12: 0.033 % (1.3 MHz)
-at 4.0 GHz, 0.040 % at 4.4 GHz (a 1.1 ps run of the same deck at slow read 0.028 % higher); a
-difference of two frequencies shrinks by three times that, 0.1 %.  The figures are as simulated,
-uncorrected.
+around it, averaged over the segment's measuring window.  Trap at a fixed step H_TUNE = 4.0 ps
+(T/62 at 4.0 GHz, T/50 at 5.0 GHz; every window is checked for 1/(h F_CHECK) = 50 steps a cycle,
+the tool notes' least for frequency; _tran's default H = 2.5 ps, checked for 80, serves tb/core.py
+and tb/dco_temp.py).  The step is the cost of this part: nine tenths of each run's time is the
+devices' evaluation (three Newton iterations a step whatever reltol, abstol or vntol; KLU reads the
+same figures in the same time), so the time goes with the number of steps.  The trapezoidal rule
+turns an LC tone of w into one of (2/h) atan(w h/2), about (w h)^2/12 lower: 0.084 % (3.4 MHz) at
+4.0 GHz at 4 ps, 0.033 % at 2.5 ps.  Every frequency this part reads is taken back through that
+relation (_unwarp: f = tan(pi f_sim h)/(pi h)), so that its figures do not hang on the step: a 4 ps
+run of two bands (typ) read 547 and 498 ppm below a 2.5 ps run, the relation 539 and 487 ppm, so
+the unwarped figures of the two steps agree within 12 ppm (50 kHz).  Differences of frequencies
+keep a part of the warp that the relation does not hold: the fine units sit on the tail, at 2 f0,
+and the local fine step read 0.9 % lower at 4 ps than at 2.5 ps (82.56 -> 81.81 kHz a unit), 0.65 %
+after unwarping.  Figures of the former runs (2.5 ps, not unwarped) read 0.033 % (1.3 MHz) lower in
+cover_low and cover_high than these.
 
-Settle times, from 1.2 ns windows after each kind of change against 60 ns holds (their drift fitted
-out), at the corner where each is slowest:
-  SETTLE_OFF + TAU_OFF ln(n) after a band change that turns n coarse units off (slow; typ and fast
-    settle sooner): the switch nodes pump back to their level through the weak pull-ups, about
-    -40 kHz a unit 2 ns after the change, a third of that each ns on; within 3 kHz: 1 unit 5.0 ns,
-    7 units 6.5 ns, 63 units 8.2 ns;
-  SETTLE_ON + TAU_ON ln(n) after one that turns n units on and none off (typ and fast): within
-    3 kHz, 2 ns for one unit, 3.7 ns for 31;
-  SETTLE_FINE after a fine change of many units (typ and fast; at slow within 2 kHz in 4 ns): 0 to
-    62 units read -120 kHz at 2 ns, within 3 kHz at 5 ns;
-  SETTLE_FINE1 after a fine change of one unit (fast): within 0.3 kHz;
-  SETTLE_START after the start-up kick of each run (fast): within 1 kHz.
+Settle times (SETTLE_AT, one set a corner; at any other condition the largest of each): from
+1.2 ns windows after each kind of change against a line fitted over the last 5 ns of 16 ns holds
+(the drift fitted out), at fine 0 and at fine 63, bands 22 to 32, 63 and 64:
+  off + tau_off ln(n) after a band change that turns n coarse units off: the switch nodes pump back
+    to their level through the weak pull-ups; within 3 kHz at slow: 1 unit 4.75 ns, 7 units 6.25
+    ns, 63 units 8.25 ns (fine 63); at typ 2.25, 4.75 and 6.25 ns; at fast 2.75, 4.5, 6.25 ns;
+  on + tau_on ln(n) after one that turns n units on and none off: within 3 kHz 0.5 to 1.5 ns for
+    one unit, 2.75 (slow) to 4.25 ns (fast, fine 63) for 31;
+  fine after a fine change of many units: 0 to 63 units read -120 kHz at 2 ns, within 3 kHz at
+    5 ns (typ);
+  fine1 after a fine change of one unit (fast): within 0.3 kHz;
+  start after the start-up kick of each run: within 1 kHz, 4.75 (slow) to 6.25 ns (fast, fine 63).
+The settle times of SETTLE_DEFAULT (the set this part used at every corner before) are short of
+these at fast (on 31 units at fine 63: 4.25 ns against 3.72) and at slow (off 63 units at fine 63:
+8.25 ns against 8.19).
 The start-up also charges the tail mirror's gate filter (bias_mirror, some 400 ns), and the
 frequency then drifts up by 0.2 to 0.3 kHz a ns at slow and 0.5 to 0.8 kHz a ns at typ and fast.
 No measurement pairs two codes across a large fine change or across runs: each band's fine 0 and
 fine 63 come from two runs with the same bands at the same times (their drift cancels in the range),
-neighbouring bands are some 5 ns apart in one run (up to 4 kHz of drift), and each local step is
+neighbouring bands are some 4 ns apart in one run (up to 3 kHz of drift), and each local step is
 f(B) - (f(A) + f(A'))/2 in the order A, B, A', which cancels a linear drift.  Windows are
-MEAS = 1.2 ns (at least 3 whole cycles): the cubic crossings leave 0.02 kHz rms on a 1 ns window
-(linear ones left 2.5 kHz at this step).  The figures need about 5 kHz on a band's frequency (0.3 %
+MEAS_TUNE = 1.05 ns in the bands and ends runs and MEAS = 1.2 ns in locate, each less two steps
+before the next change (at least 3 whole cycles down to 3.84 and 3.36 GHz): the cubic crossings
+leave 0.02 kHz rms on a 1 ns window at 2.5 ps (linear ones left 2.5 kHz), but a crossing whose
+four samples reach past a code source's breakpoint (written twice, then a short step) erred by up
+to 2.5 ps: the samples of a repeated time are dropped and no window reaches its segment's end.  The figures need about 5 kHz on a band's frequency (0.3 %
 of the smallest overlap, 0.15 % of a coarse step) and 1 kHz on a local step (1 % of it).
 
 Runs (at most common.jobs() ngspice at once; within a run the bands rise in code, so that half the
@@ -69,15 +84,19 @@ import numpy as np
 
 import common
 
-H = 2.5e-12            # fixed trap step: 100 steps a cycle at 4.0 GHz, 89 at 4.5 GHz
-MIN_STEPS = 80         # steps a cycle every measuring window must have
+H = 2.5e-12            # fixed trap step of _tran by default (tb/core.py, tb/dco_temp.py): 100 a cycle at 4 GHz
+H_TUNE = 4.0e-12       # fixed trap step of this part's own sweeps: 62 a cycle at 4.0 GHz, 50 at 5 GHz
+F_CHECK = 5.0e9        # every window holds at least the steps of a 5 GHz cycle at its run's step:
+                       # 80 at H; 50 at H_TUNE, the tool notes' least for frequency (_min_steps)
 MIN_CYCLES = 3         # whole cycles every measuring window must hold
 NFINE = 64
 F_LO, F_HI, F_MID = 3.9e9, 4.1e9, 4.0e9
 HALF_RANGE = 1.4       # predicted half fine range in coarse steps (fine_over_coarse 1.2-2.2 measured)
 EXTEND = 2             # bands added on a side whose edge the bands in use reach
 EDGE = 20e-12          # rise/fall of the code sources
-MEAS = 1.2e-9          # measuring window: 4.5 to 5 cycles, so at least 3 whole ones
+MEAS = 1.2e-9          # measuring window: 4.5 to 5 cycles, so at least 3 whole ones (down to 3.33 GHz)
+MEAS_TUNE = 1.05e-9    # the bands and ends runs' window (less 2 steps): 4 cycles at 3.84 GHz, 3 whole
+                       # (their bands read 3.87 GHz or more); locate keeps MEAS (band 127, 3.76 GHz at slow)
 SETTLE_START = 6e-9    # first segment of a run, from the .ic kick at t = 0 (fast: within 1 kHz)
 SETTLE_ON = 2.0e-9     # band change that turns one coarse unit on (typ, fast: within 3 kHz) ...
 TAU_ON = 0.5e-9        # ... and this much more for each e-fold of units turned on
@@ -86,7 +105,51 @@ TAU_OFF = 0.77e-9      # ... and this much more for each e-fold of units turned 
 SETTLE_FINE = 5.0e-9   # fine change of many units (typ, fast: within 3 kHz); only before fine 32
 SETTLE_FINE1 = 4.0e-9  # fine change of one unit, the local steps (fast: within 0.3 kHz)
 SETTLE_ENDS = 2.0e-9   # more before a local step's first A, whose error halves into the step
-                       # (8 ns after the start: within 0.3 kHz at typ and fast)
+                       # (start + 2 ns after the start: within 0.3 kHz at each corner)
+SETTLE_DEFAULT = dict(start=SETTLE_START, on=SETTLE_ON, tau_on=TAU_ON, off=SETTLE_OFF, tau_off=TAU_OFF,
+                      fine=SETTLE_FINE, fine1=SETTLE_FINE1)   # _tran's default (tb/core.py, tb/dco_temp.py)
+# This part's settle times at each corner (name, temp, vdd, coil Q, coil L scale), in ns: the time
+# to within 3 kHz (1 kHz for start) read from 1.2 ns windows after each change against a line fitted
+# over 10-14.8 ns of a 16 ns hold, at fine 0 and at fine 63 (both), plus at least 0.25 ns, on a
+# 0.25 ns grid.  Band changes read: on 1, 3, 31 units; off 1, 3, 7, 31, 63 units (bands 22..32, 63,
+# 64); the line a + tau ln(n) lies above every reading.  fine (many units) and fine1 (one unit; the
+# local steps need 0.3 kHz, below this method's 0.3-0.5 kHz scatter) stay at least SETTLE_DEFAULT's.
+_ns = 1e-9
+SETTLE_AT = {
+    # typ: on 1 unit 1.25, 3: 1.75, 31: 3.5; off 1: 2.25, 3: 3.75 (fine 63), 7: 4.75, 31: 5.75,
+    # 63: 6.25; start 5.0; fine 0->63 5.0, 63->0 4.5
+    ("typ", 27.0, 1.2, 11.0, 1.0): dict(start=5.25 * _ns, on=1.5 * _ns, tau_on=0.7 * _ns, off=3.0 * _ns,
+                                        tau_off=1.05 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
+    # slow: on 1: 0.5, 3: 0.5, 31: 2.75; off 1: 4.75, 3: 5.75, 7: 6.25, 31: 7.5, 63: 8.25 (fine 63);
+    # start 4.75; fine 3.25
+    ("slow", 110.0, 1.14, 10.0, 1.01): dict(start=5.0 * _ns, on=0.75 * _ns, tau_on=0.7 * _ns, off=5.0 * _ns,
+                                            tau_off=0.85 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
+    # fast: on 1: 1.5, 3: 2.75, 31: 4.25 (fine 63); off 1: 2.75, 3: 3.75, 7: 4.5, 31: 5.5, 63: 6.25;
+    # start 6.25 (fine 63); fine 4.5
+    ("fast", -40.0, 1.26, 12.0, 0.99): dict(start=6.5 * _ns, on=1.75 * _ns, tau_on=1.15 * _ns, off=3.0 * _ns,
+                                            tau_off=0.91 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
+}
+# any other condition: each time the largest of the corners' and SETTLE_DEFAULT's
+SETTLE_WORST = {k: max([SETTLE_DEFAULT[k]] + [v[k] for v in SETTLE_AT.values()]) for k in SETTLE_DEFAULT}
+
+
+def settle_times(c):
+    """The settle times measured at this corner (SETTLE_AT), or the worst over the corners at any
+    other condition (a crossing of the corners' ranges, another temperature)."""
+    key = (c["name"], float(c["temp"]), float(c["vdd"]), float(c["coil_q"]), float(c["coil_lscale"]))
+    return SETTLE_AT.get(key, SETTLE_WORST)
+
+
+def _unwarp(f, h):
+    """The frequency f (Hz) read from a trapezoidal run at the fixed step h, with the rule's warp of
+    an LC taken out: the rule turns a tone of w into one of (2/h) atan(w h/2), so w = (2/h)
+    tan(w_sim h/2), that is f = tan(pi f_sim h)/(pi h) (about f_sim (1 + (w h)^2/12))."""
+    return math.tan(math.pi * f * h) / (math.pi * h)
+
+
+def _min_steps(h):
+    """Least steps a cycle a window at the step h must hold: those of a cycle at F_CHECK."""
+    return int(round(1.0 / (h * F_CHECK)))
 
 
 def _coil_l(c):
@@ -153,31 +216,34 @@ def _units(b0, b1):
     return off, on
 
 
-def _settle(prev, cur):
-    """Hold before measuring codes cur = (band, fine) after codes prev (None: the run's start)."""
+def _settle(prev, cur, st=None):
+    """Hold before measuring codes cur = (band, fine) after codes prev (None: the run's start);
+    st: the settle times (settle_times(c)), else SETTLE_DEFAULT."""
+    st = st or SETTLE_DEFAULT
     if prev is None:
-        return SETTLE_START
+        return st["start"]
     s = 0.0
     if cur[0] != prev[0]:
         off, on = _units(prev[0], cur[0])
-        s = max(SETTLE_OFF + TAU_OFF * math.log(off) if off else 0.0,
-                SETTLE_ON + TAU_ON * math.log(on) if on else 0.0)
+        s = max(st["off"] + st["tau_off"] * math.log(off) if off else 0.0,
+                st["on"] + st["tau_on"] * math.log(on) if on else 0.0)
     if cur[1] != prev[1]:
-        s = max(s, SETTLE_FINE1 if abs(cur[1] - prev[1]) == 1 else SETTLE_FINE)
+        s = max(s, st["fine1"] if abs(cur[1] - prev[1]) == 1 else st["fine"])
     return s
 
 
-def _tran(c, wd, name, codes):
-    """One transient over the segments codes [(coarse, fine, extra)]: each segment holds its codes
-    for _settle's time plus extra, then is measured for MEAS.  Returns one dict a segment."""
+def _tran(c, wd, name, codes, h=H, st=None, meas=MEAS):
+    """One transient over the segments codes [(coarse, fine, extra)] at the fixed step h: each
+    segment holds its codes for _settle's time (settle times st) plus extra, then is measured for
+    meas.  Returns one dict a segment."""
     plan, prev = [], None
     for b, f, extra in codes:
-        plan.append((b, f, _settle(prev, (b, f)) + extra))
+        plan.append((b, f, _settle(prev, (b, f), st) + extra))
         prev = (b, f)
     starts, t = [], 0.0
     for _, _, settle in plan:
         starts.append(t)
-        t += settle + MEAS
+        t += settle + meas
     tstop = t
     segs = [(starts[i], b, f) for i, (b, f, _) in enumerate(plan)]
     load, _ = _load_lines(c)
@@ -193,7 +259,7 @@ Xdco {_ports()} dco
 .save v(outp) v(outn) v(xdco.xcore.tail) i(vdd)
 .control
 set num_threads=1
-tran {H} {tstop} 0 {H}
+tran {h} {tstop} 0 {h}
 let vd = v(outp) - v(outn)
 let vt = v(xdco.xcore.tail)
 let idd = -i(vdd)
@@ -203,14 +269,19 @@ wrdata {data} vd vt idd
 """
     common.ngspice(deck, wd, name + ".sp")
     raw = np.loadtxt(data)
+    # ngspice writes each breakpoint (a code source's corner) twice at the same time: a crossing
+    # whose four samples held both broke the cubic (band 14 at fast read 12.5 MHz low); keep one
+    raw = raw[np.concatenate(([True], np.diff(raw[:, 0]) > 0))]
     t, vd, vt, idd = raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5]
     os.remove(data)
     tc = _crossings(t, vd)
     out = []
     for i, (b, f, settle) in enumerate(plan):
         t0 = starts[i] + settle
+        # the window stops two steps short of the next change: the cubic of a crossing at its very
+        # end would take samples past the code sources' breakpoint (band 14 at fast: 0.7 MHz)
         out.append(dict(coarse=b, fine=f, t=t0,
-                        **_window(t, vd, vt, idd, tc, t0, t0 + MEAS, f"{name} segment {i} ({b},{f})")))
+                        **_window(t, vd, vt, idd, tc, t0, t0 + meas - 2 * h, f"{name} segment {i} ({b},{f})", h)))
     return out
 
 
@@ -246,11 +317,13 @@ def _crossings(t, v):
     return s
 
 
-def _window(t, vd, vt, idd, tc, t0, t1, where):
+def _window(t, vd, vt, idd, tc, t0, t1, where, h=H):
     """Frequency, peak amplitude, supply current and tail voltage of the window t0..t1; tc are the
-    run's rising crossings."""
+    run's rising crossings; h the run's step, which sets the least steps a cycle (_min_steps)."""
     sel = (t >= t0) & (t <= t1)
     tt, vv = t[sel], vd[sel]
+    if not (np.all(np.isfinite(vv)) and np.all(np.isfinite(tt))):
+        raise common.BenchError(f"{where}: samples that are not numbers in the window")
     tc = tc[(tc >= t0) & (tc <= t1)]
     n = len(tc) - 1
     if n < MIN_CYCLES:
@@ -258,8 +331,9 @@ def _window(t, vd, vt, idd, tc, t0, t1, where):
     f = n / (tc[-1] - tc[0])
     span = (tc[0] <= tt) & (tt <= tc[-1])
     steps = np.count_nonzero(span) / n
-    if steps < MIN_STEPS:
-        raise common.BenchError(f"{where}: {steps:.0f} steps a cycle, fewer than {MIN_STEPS}")
+    least = _min_steps(h)
+    if steps < least:
+        raise common.BenchError(f"{where}: {steps:.0f} steps a cycle, fewer than {least}")
     # supply current and tail voltage averaged over whole cycles (trapezoidal in time)
     ts = tt[span]
     iw = np.trapezoid(idd[sel][span], ts) / (ts[-1] - ts[0])
@@ -267,11 +341,11 @@ def _window(t, vd, vt, idd, tc, t0, t1, where):
     return dict(f=f, amp=float(np.max(np.abs(vv))), idd=float(iw), vtail=float(vtw), steps=float(steps))
 
 
-def _run_all(c, wd, runs):
-    """runs: {name: [(coarse, fine, extra)]}, one transient each, at most common.jobs() at once.
-    Returns {name: one dict a segment}."""
+def _run_all(c, wd, runs, h=H, st=None, meas=MEAS):
+    """runs: {name: [(coarse, fine, extra)]}, one transient each at the step h with the settle
+    times st and windows meas, at most common.jobs() at once.  Returns {name: one dict a segment}."""
     items = list(runs.items())
-    res = common.parallel(lambda a: _tran(c, wd, a[0], a[1]), items)
+    res = common.parallel(lambda a: _tran(c, wd, a[0], a[1], h, st, meas), items)
     return {name: r for (name, _), r in zip(items, res)}
 
 
@@ -289,13 +363,78 @@ def _tabulate(res):
     rows = []
     for b in sorted(band):
         d = band[b]
+        if 0 not in d or NFINE - 1 not in d:
+            raise common.BenchError(f"bands: band {b} lacks its fine 0 or fine {NFINE - 1} segment")
         f0, f63 = d[0]["f"], d[NFINE - 1]["f"]
+        if not (math.isfinite(f0) and math.isfinite(f63)):
+            raise common.BenchError(f"bands: band {b} has a frequency that is not a number")
         rows.append(dict(code=b, f0=f0, f63=f63, lo=min(f0, f63), hi=max(f0, f63),
                          amp=d[0]["amp"], idd=d[0]["idd"], vtail=d[0]["vtail"]))
     inuse = [r for r in rows if r["hi"] >= F_LO and r["lo"] <= F_HI]
     if not inuse:
         raise common.BenchError("bands: no band reaches into 3.9-4.1 GHz")
     return rows, inuse
+
+
+def _mid_band(rows):
+    """The band whose fine range has its midpoint nearest 4.0 GHz, and the fine code's sign
+    (+1: a higher fine code raises the frequency there)."""
+    mid = min(rows, key=lambda r: abs(0.5 * (r["f0"] + r["f63"]) - F_MID))
+    sign = 1.0 if mid["f63"] > mid["f0"] else -1.0
+    return mid, sign
+
+
+def _coverage(rows, mid):
+    """Ends (Hz) of the connected union of the rows' fine ranges that holds mid's range (the band
+    nearest 4.0 GHz); a gap between bands ends it, whatever lies beyond."""
+    ivs = sorted((r["lo"], r["hi"]) for r in rows)
+    lo, hi = mid["lo"], mid["hi"]
+    grown = True
+    while grown:
+        grown = False
+        for a, b in ivs:
+            if a <= hi and b >= lo and (a < lo or b > hi):
+                lo, hi = min(lo, a), max(hi, b)
+                grown = True
+    return lo, hi
+
+
+def _adjacent(rows, inuse):
+    """Overlap (Hz, negative for a gap) and coarse step (Hz, the mean of the steps at fine 0 and
+    at fine 63) of each pair of bands in use adjacent in code, in rising code."""
+    codes_in = [r["code"] for r in inuse]
+    byc = {r["code"]: r for r in rows}
+    overlaps, csteps = [], []
+    for k in codes_in:
+        if k + 1 in codes_in:
+            a, b = byc[k], byc[k + 1]
+            overlaps.append(min(a["hi"], b["hi"]) - max(a["lo"], b["lo"]))
+            csteps.append(0.5 * (abs(a["f0"] - b["f0"]) + abs(a["f63"] - b["f63"])))
+    if not overlaps:
+        raise common.BenchError("bands: fewer than two adjacent bands in use")
+    return overlaps, csteps
+
+
+def _fine_steps(inuse, sign):
+    """Each band in use: its mean step a unit over codes 0 to 63 (signed by the fine code's sign
+    at the band nearest 4.0 GHz) and its fine range |f63 - f0| (Hz)."""
+    means = [sign * (r["f63"] - r["f0"]) / (NFINE - 1) for r in inuse]
+    ranges = [abs(r["f63"] - r["f0"]) for r in inuse]
+    return means, ranges
+
+
+def _local_steps(e0, e63, sign):
+    """Local steps (Hz) from the ends runs' frequencies in the order A, B, A' (fine 0, 1, 0 in e0;
+    62, 63, 62 in e63; the lowest band in use, then the highest): f(B) - (f(A) + f(A'))/2, which
+    cancels a linear drift.  Order: lowest band low end, lowest band high end, highest band low
+    end, highest band high end."""
+    return [sign * (e0[1] - 0.5 * (e0[0] + e0[2])), sign * (e63[1] - 0.5 * (e63[0] + e63[2])),
+            sign * (e0[4] - 0.5 * (e0[3] + e0[5])), sign * (e63[4] - 0.5 * (e63[3] + e63[5]))]
+
+
+def _fine_over_coarse(ranges, csteps):
+    """Smallest fine range over the largest coarse step, over the bands in use."""
+    return min(ranges) / max(csteps)
 
 
 def _tail_cap(c, wd, band, vtail, f2):
@@ -370,12 +509,24 @@ def run(c):
     wd = common.workdir(c, "dco_tune")
     L = _coil_l(c)
     vdd = c["vdd"]
+    st = settle_times(c)
+    h = H_TUNE
+
+    def sweep(runs, meas):
+        """_run_all at this part's step, settle times and window; each segment's f unwarped
+        (_unwarp), the simulated frequency kept as f_sim."""
+        res = _run_all(c, wd, runs, h, st, meas)
+        for segs in res.values():
+            for r in segs:
+                r["f_sim"] = r["f"]
+                r["f"] = _unwarp(r["f"], h)
+        return res
 
     # 1. locate: every 16th band and the top band at fine 32
     loc_codes = list(range(0, 128, 16)) + [127]
     k = math.ceil(len(loc_codes) / common.jobs())
-    loc = _run_all(c, wd, {f"locate{i}": [(b, 32, 0.0) for b in loc_codes[k * i:k * i + k]]
-                            for i in range(math.ceil(len(loc_codes) / k))})
+    loc = sweep({f"locate{i}": [(b, 32, 0.0) for b in loc_codes[k * i:k * i + k]]
+                 for i in range(math.ceil(len(loc_codes) / k))}, MEAS)
     loc = [r for run in loc.values() for r in run]
     fl = {r["coarse"]: r["f"] for r in loc}
     with open(os.path.join(wd, "locate.csv"), "w", newline="") as fh:
@@ -400,7 +551,7 @@ def run(c):
     # 2. bands: fine 0 and 63 of each band lo_b..hi_b; again, wider, if the bands in use reach an edge
     extended = []
     for ext in range(2):
-        runs = _run_all(c, wd, _band_runs("bands" if ext == 0 else "bands_wider", range(lo_b, hi_b + 1)))
+        runs = sweep(_band_runs("bands" if ext == 0 else "bands_wider", range(lo_b, hi_b + 1)), MEAS_TUNE)
         rows, inuse = _tabulate([r for run in runs.values() for r in run])
         at_low = inuse[0]["code"] == lo_b and lo_b > 0
         at_high = inuse[-1]["code"] == hi_b and hi_b < 127
@@ -420,49 +571,36 @@ def run(c):
         for r in rows:
             w.writerow([r["code"], "%.1f" % r["f0"], "%.1f" % r["f63"],
                         "%.4f" % r["amp"], "%.6g" % r["idd"], "%.4f" % r["vtail"]])
-    mid = min(rows, key=lambda r: abs(0.5 * (r["f0"] + r["f63"]) - F_MID))
-    sign = 1.0 if mid["f63"] > mid["f0"] else -1.0   # +1: a higher fine code raises the frequency
-
-    # coverage: the connected union of the fine ranges that holds 4.0 GHz (else the nearest band)
-    ivs = sorted((r["lo"], r["hi"]) for r in rows)
-    lo, hi = mid["lo"], mid["hi"]
-    grown = True
-    while grown:
-        grown = False
-        for a, b in ivs:
-            if a <= hi and b >= lo and (a < lo or b > hi):
-                lo, hi = min(lo, a), max(hi, b)
-                grown = True
-    cover_low, cover_high = lo, hi       # (if 4.0 GHz is not covered, the component found stands)
-
+    mid, sign = _mid_band(rows)
+    # coverage: the connected union of the fine ranges that holds 4.0 GHz (else the nearest band;
+    # if 4.0 GHz is not covered, the component found stands)
+    cover_low, cover_high = _coverage(rows, mid)
     codes_in = [r["code"] for r in inuse]
-    byc = {r["code"]: r for r in rows}
-    overlaps, csteps = [], []
-    for k in codes_in:
-        if k + 1 in codes_in:
-            a, b = byc[k], byc[k + 1]
-            overlaps.append(min(a["hi"], b["hi"]) - max(a["lo"], b["lo"]))
-            csteps.append(0.5 * (abs(a["f0"] - b["f0"]) + abs(a["f63"] - b["f63"])))
-    if not overlaps:
-        raise common.BenchError("bands: fewer than two adjacent bands in use")
-    means = [sign * (r["f63"] - r["f0"]) / (NFINE - 1) for r in inuse]
-    ranges = [abs(r["f63"] - r["f0"]) for r in inuse]
+    overlaps, csteps = _adjacent(rows, inuse)
+    means, ranges = _fine_steps(inuse, sign)
 
     # 3. ends: local steps at both ends of the fine range, lowest and highest band in use, each
     # in the order A, B, A' (one run a fine end, so that no large fine change comes before an A);
     # and fine 32 of the band nearest 4.0 GHz
     lob, hib = inuse[0]["code"], inuse[-1]["code"]
     x = SETTLE_ENDS
-    ends = _run_all(c, wd, {
+    ends = sweep({
         "ends0": [(b, f, x if i == 0 else 0.0) for b in (lob, hib) for i, f in enumerate((0, 1, 0))],
         "ends63": [(b, f, x if i == 0 else 0.0) for b in (lob, hib)
-                   for i, f in enumerate((NFINE - 2, NFINE - 1, NFINE - 2))] + [(mid["code"], 32, 0.0)]})
+                   for i, f in enumerate((NFINE - 2, NFINE - 1, NFINE - 2))] + [(mid["code"], 32, 0.0)]},
+        MEAS_TUNE)
     e0 = [r["f"] for r in ends["ends0"]]
     e63 = [r["f"] for r in ends["ends63"]]
     m32 = ends["ends63"][-1]
-    local = [sign * (e0[1] - 0.5 * (e0[0] + e0[2])), sign * (e63[1] - 0.5 * (e63[0] + e63[2])),
-             sign * (e0[4] - 0.5 * (e0[3] + e0[5])), sign * (e63[4] - 0.5 * (e63[3] + e63[5]))]
+    local = _local_steps(e0, e63, sign)
     steps_all = means + local
+    # the local steps for the real-number model (tb/model_part.py): Hz a unit, signed as the code
+    # rises (+: a higher code is faster), at the low end (0 -> 1) and the high end (62 -> 63)
+    with open(os.path.join(wd, "ends.csv"), "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["code", "step_low_hz", "step_high_hz"])
+        w.writerow([lob, "%.1f" % (sign * local[0]), "%.1f" % (sign * local[1])])
+        w.writerow([hib, "%.1f" % (sign * local[2]), "%.1f" % (sign * local[3])])
 
     # 4. effective and tail capacitance of one unit, at the band nearest 4.0 GHz
     f = m32["f"]
@@ -478,7 +616,7 @@ def run(c):
         "band_overlap_min_mhz": min(overlaps) / 1e6,
         "fine_step_min_khz": min(steps_all) / 1e3,
         "fine_step_max_khz": max(steps_all) / 1e3,
-        "fine_over_coarse": min(ranges) / max(csteps),
+        "fine_over_coarse": _fine_over_coarse(ranges, csteps),
         "ceff_step_af": ceff * 1e18,
         "desens_factor": dct / ceff,
         "dco_power_mw": m32["idd"] * vdd * 1e3,
@@ -497,6 +635,8 @@ def run(c):
         _, loadname = _load_lines(c)
         fh.write(f"corner {c['name']} load {loadname} bands measured {lo_b}..{hi_b} "
                  f"(extended by {extended}) in use {codes_in[0]}..{codes_in[-1]} mid band {mid['code']}\n")
+        fh.write(f"trap step {h*1e12:g} ps, frequencies unwarped (f = tan(pi f_sim h)/(pi h)); "
+                 f"settle times {'of this corner' if st is not SETTLE_WORST else 'the largest of the corners'}\n")
         fh.write(f"local steps (Hz, lowest/highest band in use, low end, high end): {local}\n")
         fh.write(f"tail C at 2f0: code0 {ct0:.4e} code63 {ct63:.4e}\n")
         for k, v in figs.items():
