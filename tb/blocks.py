@@ -6,7 +6,19 @@ a later part may read what an earlier one measured in this same run: corner["pri
 figures printed so far, and each part's run folder ($SIGNOFF_DIR/PART) its files:
   dco_tune   band and fine sweeps of the DCO (cover_*, band_overlap, fine_*, ceff, desens)
   div_bench  highest frequency the divider chain divides (div_fmax_ghz)
-  detector   the detector's decision delay (pd_delay_ps)
+  detector   the detector's decision delay (pd_delay_ps) and nominal tie (pd_tie_ps), REF through
+             ref_buf and DIV through div_drv
+  stress     peak gate, gate-drain, gate-source and drain-source voltages of the DCO core's pair,
+             fixed and fine MOS capacitors in the lowest and highest band in use (vpk_*; after dco_tune)
+  phase_noise  DCO phase noise from the ISF (charge kicks) and .noise at the cycle's bias points
+             (pn_1mhz_dbc, pn_src_*), and the noise budget (jitter_ps, jit_*; after dco_tune)
+  dco_temp   the DCO's frequency at -40, 27 and 110 C at this corner's process, one band at fine 32
+             (dco_tc_ppm_k; after dco_tune)
+  model_part the real-number model (model/) around the real logic, its parameters from the parts
+             before it in this run: cold start sweep and assertions (cold_start_us,
+             model_assert_failures, model_*; after dco_tune, div_bench, detector, dco_temp)
+  noise_budget  model/noise_budget.py: the model's seeded-noise run (model_part's) against the
+             noise budget (jitter_model_ps, jitter_agree_pct; after phase_noise and model_part)
 --parts a,b narrows the run while designing (signoff sim ... -D parts=a,b); 'all', the default
 of signoff/pll.toml, runs every part.
 A part that fails, or is missing, fails the bench (exit 1).
@@ -18,8 +30,10 @@ import traceback
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
+sys.path.append(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
-PARTS = ["dco_tune", "div_bench", "detector"]
+PARTS = ["dco_tune", "div_bench", "detector", "stress", "phase_noise", "dco_temp", "model_part",
+         "noise_budget"]
 
 
 def main():
@@ -41,6 +55,9 @@ def main():
             traceback.print_exc()
             print(f"blocks: part {part} failed: {e}", file=sys.stderr)
             failed.append(part)
+    # the bench's own CPU time: this process and its ngspice and Icarus children (user + system)
+    t = os.times()
+    common.emit({"cpu_minutes": (t.user + t.system + t.children_user + t.children_system) / 60.0})
     if failed:
         print(f"blocks: failed parts: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)

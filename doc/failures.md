@@ -354,3 +354,58 @@ Fix: not made yet; it changes the tank (the DCO issue that draws the core): a fi
 whose dielectric takes the swing (cap_cmim within the DR-7 budget, or a thick-oxide MOS
 capacitor kept in inversion over the swing), re-centred so that coverage holds, then the stress
 part run again at every corner.
+
+## model: the -40 to 110 C ramp dropped lock at slow (a ramp faster than the lock rule allows)
+Cause: the first ramp ran 150 K in 40000 REF cycles (0.47 K/us). At slow the DCO's slope is
+steepest at -40 C (39 ppm/K, 1.9 fine units a kelvin), so the integrator moved 1.5 to 2 units in a
+256-cycle lock window; with the bang-bang dither the window's spread passed lock_det's 2 units,
+lock dropped and loss of lock was raised (DR-15's rule doing what it should for that drift).
+Fix: the ramp's length follows this run's measured slope: at most 0.5 unit a lock window where the
+slope is steepest (143000 cycles, 0.13 K/us at slow; 107000 at typical), still about a million
+times faster than a die warms; the ramp then holds lock with 4 handovers, the worst hit 2.2 ps.
+
+## dco_tune: settle times read at fine 0 fell short at fine 63
+Cause: the part's single set of settle times came from holds at fine 0, each at the corner where
+it was slowest; with the tail loaded by all 64 fine units the DCO settles slower after some
+changes: within 3 kHz 4.25 ns after turning 31 coarse units on at fast (rule 3.72 ns), 8.25 ns
+after turning 63 off at slow (rule 8.19 ns), and within 1 kHz 6.25 ns after the start at fast
+(rule 6.0 ns) (16 ns holds at 4 ps, a line fitted over 10-14.8 ns; doc/attempts/dco_tune_cost.md).
+Fix: settle times a corner (SETTLE_AT in tb/dco_tune.py), each above the readings at fine 0 and at
+fine 63 by at least 0.25 ns; any other condition takes the largest of each.
+
+## phase_noise: the tail kicks fell into eight clusters of phase at the fast corner
+Cause: the kicks' phases advanced by the golden ratio of an estimated period, while the true
+period at fine 32 was 0.07 % off the middle of dco_tune's fine range (fast, band 51): each tail kick
+(9 cycles apart) advanced 0.625 of a cycle, and the twenty kicks landed in eight clusters.  At
+eight phases the tail ISF's dc and 8th harmonic are the same function, so the fit put 0.198 into
+Gamma_dc where a 50 uA step into the tail, held in a transient, gave a pushing that implies less
+than half of it; the bias mirror's noise, weighted by Gamma_dc squared, read -101.7 dBc/Hz at 1 MHz
+and missed the -108 row (`signoff sim build/dev/pn.toml blocks --corner fast -D
+parts=dco_tune,phase_noise`, working tree at 9faa1cd, uncommitted).
+Fix: kick phases in bit-reversed order (spread for any small drift), the period estimate
+corrected for the trapezoidal rule's step, harmonics to the 6th at the tail, and a fit that
+refuses phases that leave it ill-conditioned (condition number over 10) or a gap over 0.2 of a
+cycle; a test case with eight clusters.  Fast then read Gamma_dc 0.082 at the tail (a pushing of
+14.5 MHz/mA against 15.8 from the held step) and -109.0 dBc/Hz at 1 MHz.
+
+## dco_tune: a crossing at a window's end read across the code sources' breakpoint
+Cause: each window ended exactly where the next segment's codes begin to change, a breakpoint of
+the PWL sources that ngspice writes twice at the same time and follows with a short step. The
+cubic of a crossing in the last step of the window took its four samples across it: with two
+equal times it divided by zero, and with the short step after it the crossing still moved by about
+0.2 ps. At 4 ps, band 14 at fast read 12.5 MHz low at fine 0 (fine_step_max 300.6 kHz,
+fine_over_coarse 1.03); after dropping the repeated sample it still read 0.7 MHz high.
+Fix: samples at a repeated time are dropped, and every window stops two steps before the next
+change (band 14 then reads 4.09890 GHz, 2.76 MHz from each neighbour, as the fine-63 run reads).
+
+## faults: the coarse-bit fault's own test first missed the fault it was made for
+Cause: tb/model_quick.py ran the real-number model's cold start at three targets only (3.9, 4.0
+and 4.1 GHz). With coarse bit 5's capacitors at half their multiplier the bank's bands leave a hole
+from 4.005 to 4.075 GHz (bit 5 weighs 24 MHz instead of 107 MHz at typical, and the whole bank
+sits 26 MHz higher), but code 64 still reaches 4.0 GHz, so all three cold starts locked (the worst
+91 us, within the 100 us row) and the faulted copy passed.
+Fix: the cold starts sweep 32 f_ref over the specification's coverage, 3.9 to 4.1 GHz, every
+5 MHz (under a band's 6.7 MHz fine range, so that a hole between two bands' reaches is always
+hit): the faulted copy now ends in FAIL at the 15 targets in the hole (cold_start_us 220,
+model_assert_failures 45) and the clean copy locks at all 41 (worst 70.1 us); 2.4 to 2.6
+CPU-minutes.
