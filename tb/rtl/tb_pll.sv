@@ -415,6 +415,11 @@ module tb_pll;
         wr(5'h00, 16'h0000);
         wr(5'h03, 16'd12);                          // 12 reversals
         wr(5'h01, {dut.alpha_acq, 8'd5});           // beta_acq 5 (to tell the gains apart)
+        // the gear shift alone: no handover and no step learning, whose reloads restart the
+        // filter's count of reversals (at fast the acquisition from 6 units off reached the
+        // handover threshold, and the count restarted at the reload)
+        wr(5'h0C, 16'h8000 | {2'b0, 6'd59, 2'b0, 6'd4});
+        wr(5'h0D, {2'b01, 6'd8, 8'd6});
         band = best_band();
         wr(5'h04, {2'b0, 6'($rtoi(need_code(band) + 0.5)), 1'b0, 7'(band)});
         // 6 units off, toward the middle of the range: a run first, then reversals

@@ -409,3 +409,12 @@ Fix: the cold starts sweep 32 f_ref over the specification's coverage, 3.9 to 4.
 hit): the faulted copy now ends in FAIL at the 15 targets in the hole (cold_start_us 220,
 model_assert_failures 45) and the clean copy locks at all 41 (worst 70.1 us); 2.4 to 2.6
 CPU-minutes.
+
+## Logic bench: the gear-shift case failed at fast (issue 6)
+Cause: `case_gear` counted the detector's sign reversals across the whole acquisition, while the
+filter restarts its own count at every reload; at fast, with the corner's fitted parameters
+(model/params/fast.txt), the acquisition from 6 units off reached the handover threshold and the
+reload restarted the filter's count, so the bench saw 12 reversals before the shift.
+Fix: the case turns the handover and the step learning off (HANDOVER[15], CHECK[15]) so that it
+checks the gear shift alone; the handover has its own case. `python3 tb/rtl/run.py`: 361 passed,
+0 failed (working tree at 9880e09).
