@@ -1,64 +1,96 @@
 #!/usr/bin/env python3
 """Command bench `loop`: the whole loop at one corner, the logic in d_cosim (Icarus).
 
-    python3 tb/loop.py --parts all              (run by signoff: every block the real cell)
-    python3 tb/loop.py --parts dco,div32        (those blocks as behavioural stand-ins, tb/behav)
-    python3 tb/loop.py --parts behav            (every block behavioural: proves the bench)
+    python3 tb/loop.py --parts all --form ci     (signoff/pll.toml: every block the real cell)
+    python3 tb/loop.py --form full               (make loop-corners: both signs on transistors)
+    python3 tb/loop.py --parts dco,div32         (those blocks as behavioural stand-ins, tb/behav)
+    python3 tb/loop.py --parts behav             (every block behavioural: proves the bench)
+    python3 tb/loop.py --klu-compare             (one closed deck with and without KLU; no figures
+                                                  of the rows, for the tool notes)
 
-The deck is spice/pll_top.spice: dco, dco_buf, div32, sa_latch, sr_latch, clk_buf, and
-rtl/ctrl_cosim.sv compiled into the run folder. Supplies vdd_dco, vdd_ck, vdd_d all {vdd};
-50 uA into iref; REF a pulse with 40 ps ramps. Trap, max step T_DCO/50 = 5 ps, num_threads=1.
+The deck is spice/pll_top.spice: ref_buf, dco, dco_buf, div32, sa_latch, sr_latch, clk_buf, and
+rtl/ctrl_cosim.sv compiled into the run folder (compile_logic, the one place that names the logic;
+the codes and gains reach it as pll_top's parameters, xpll_line). Supplies vdd_dco, vdd_ck, vdd_d
+all {vdd}; 50 uA into iref. REF: an ideal source with 100 ps ramps (0 to 100 %) through 50 ohm
+into ref_in, as a CMOS reference clock source gives it; it runs from 2 ns in every run, so that
+each deck is the same text up to the place where a run moves REF. Every REF figure is at the
+detector's input v(xpll.ref), every DIV figure at v(xpll.div), crossings at vdd/2. Trap, max
+step T_DCO/50 = 5 ps, KLU, num_threads=1.
 
-1. Presets (DR-6): open-loop runs of this same deck, codes held (preset mode), no REF; the DCO
-   frequency from interpolated DIV rise times over 3 DIV periods after 20 ns of settling. The
-   middle band places the corner, the predicted band and its neighbours give the fine gain and
-   the coarse step, and the fine code is corrected (then the neighbouring bands are tried) until
-   the residual is <= 0.5 unit, in a bounded number of runs; presets() says how.
-2. The closed loop, both signs in parallel: the deck is the final preset run's deck up to the
-   REF start, so the first DIV edge after the settling time is known; REF's first rise is put
-   20 ps before it (error +20 ps: DIV late) or after it (-20 ps), and the preset mode is
-   released 2 ns before. At least 80 reference cycles.
-3. Per cycle, the phase error at the detector's inputs: DIV rise minus REF rise (vdd/2
-   crossings, interpolated). Lock is the first cycle after which the error stays within
-   +-2.5 ps of its mean over the last 16 cycles, to the end of the run; lock_cycles is the worse
-   sign. power_mw: vdd_dco + vdd_ck over the last 16 cycles (logic excluded), the worse sign;
-   duty_pct: clk_fabric (0.5 pF) over the last 16 cycles.
-Writes lock_transient.csv (per-cycle errors of both signs) into the run folder for
-tb/plot_lock.py. Gains: model/loop_gains.py's gains_for(), from the fine gain measured here.
+1. Presets (DR-6): open-loop runs, codes held (preset mode); the DCO frequency from the DIV
+   period after t_settle (20 ns), ref_buf's delay from REF's source to the detector in the same
+   run. presets() says how the band and code are found (residual <= 0.5 unit).
+2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
+   so that DIV - REF at the detector steps from -12 to +12 ps (1 ps apart within +-3 ps); the
+   tie is where `early` (read before each REF fall) flips. The same run gives the delay from the
+   tank's rising zero crossing to DIV (dco_buf, the divider, div_drv), for the stand-in divider.
+3. Closed loop from a 20 ps error at the detector: the deck is the final preset run's up to the
+   REF cycle before the step, so the first DIV edge is known; REF's first rise after it is placed
+   20 ps before (+20 ps: DIV late) or after that DIV edge, less ref_buf's measured delay; preset
+   mode ends 2 ns before. 64 reference cycles; lock is the first cycle after which the error stays
+   within +-2.5 ps of its mean over the last 16, to the end.
+   Form `full` (and typ in form `ci`): both signs on transistors.
+   Form `ci` at slow and fast (the specification's two-run form, DR-8, DR-13): the settling run,
+   every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
+   (frequency at the preset, fine gain, coarse step), ref_buf's delay, the chain's delay and the
+   detector's tie from this run's transistor decks, both signs; then the transistor loop from the
+   20 ps step of the sign that the settling run finds worse. lock_cycles is that transistor run's;
+   the settling run's figures are printed as settle_*.
+4. power_mw: vdd_dco + vdd_ck over the last 16 cycles (logic excluded), the worse transistor
+   run; duty_pct: clk_fabric (0.5 pF) over the last 16 cycles.
+5. loop_params.json in the run folder (the model's inputs and the transistor runs), and, when
+   model/run_model.py exists, the model's run of the same step: step_error_pct and code_match.
+cpu_minutes: user + system time of the bench's child processes (ngspice, Icarus, the model).
+Cost (doc/loop_corners.md): about 8.6 ms of CPU a time point of the transistor deck, so a closed
+run of 64 cycles takes 13 to 14 CPU-minutes, the tie run about 3, a preset run about 1; form ci
+took 35.3 (typ), 23.4 (slow) and 29.8 (fast) CPU-minutes.
 """
-import math
+import copy
+import importlib.util
+import json
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import common  # noqa: E402
 import loop_gains  # noqa: E402
+import measure as ms  # noqa: E402
 
 ROOT = common.ROOT
-BLOCKS = ["dco", "dco_buf", "div32", "sa_latch", "sr_latch", "clk_buf"]
+BLOCKS = ["dco", "dco_buf", "div32", "ref_buf", "sa_latch", "sr_latch", "clk_buf"]
 LEVELS = {"dco": ["coil.spice", "dco.spice"], "div32": ["div32.spice"]}   # hand-written levels
 F_TARGET = 4.0e9
-T_REF = 8e-9
+F_REF = 125e6
+T_REF = 1 / F_REF
 T_STEP = 5e-12             # T_DCO / 50: the tool notes' least for frequency (trap lowers an LC
                            # frequency by (w h)^2/12 = 0.13 %, the same in every run of this deck,
                            # presets and closed loop alike); 200 a cycle is for jitter, not run here
-REF_EDGE = 40e-12           # REF rise and fall, 0 to 100 %: as a reference buffer gives it, and as the
-                            # detector's own benches drive it (tb/detector.py, tb/pd_offset.sp)
+REF_EDGE = 100e-12         # REF ramps, 0 to 100 %, at the source: a CMOS reference clock source
+R_SRC = 50                 # (an LVCMOS oscillator or an on-chip receiver) into 50 ohm
+T_PRE0 = 2e-9              # REF's first rise, after the logic's reset (released at 1 ns)
+STEP = 20e-12              # the phase step of the lock rows
+N_CYCLES = 64              # closed-loop cycles (the lock rows: a run of at least 64)
 LOCK_WIN = 2.5e-12
 LAST = 16
+# the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-3 ps of 0
+# (where the ties of the detector's benches lie), coarser out to +-12 ps
+TIE_ERRS = [e * 1e-12 for e in (-12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 5, 8, 12)]
 
-# the behavioural DCO's own numbers (read only when the dco is a stand-in)
-BEH_DCO = dict(beh_f0=4.0013e9, beh_kc=4.1e6, beh_kf=115e3)
+# the stand-ins' own numbers (.param of a deck with any stand-in); the settling run sets them all
+# from this run's measurements, the quick loop (tb/behav_loop.py) uses these
+BEH = dict(beh_f0=4.0013e9, beh_kc=4.1e6, beh_kf=115e3, beh_ref_td=160e-12, beh_div_td=600e-12,
+           beh_tie=0.0)
 
 
 class Setup:
     """What a run needs besides the codes: includes, supply, options, lengths, folder."""
 
-    def __init__(self, behav, pre, vdd, folder, t_settle=20e-9, n_meas=3, n_cycles=80,
-                 tmax=T_STEP, jobs=2, beh_dco=None):
+    def __init__(self, behav, pre, vdd, folder, t_settle=20e-9, n_meas=1, n_cycles=N_CYCLES,
+                 tmax=T_STEP, jobs=2, beh=None, klu=True, vvp=None):
         self.behav = set(behav)
         self.pre = pre                  # deck lines: models, cells, levels
         self.vdd = vdd
@@ -68,7 +100,9 @@ class Setup:
         self.n_cycles = n_cycles        # closed-loop reference cycles
         self.tmax = tmax
         self.jobs = jobs
-        self.beh_dco = dict(BEH_DCO, **(beh_dco or {}))
+        self.beh = dict(BEH, **(beh or {}))
+        self.klu = klu                  # .option klu (tool notes: measured against the default)
+        self.vvp = vvp or os.path.join(folder, "ctrl_cosim.vvp")
         self.netlist = None             # the leaf netlist, when there is one (signoff runs)
 
 
@@ -84,33 +118,97 @@ def parse_parts(sel):
     return parts
 
 
-def behav_includes(behav):
+def behav_includes(behav, kit=True):
     """Stand-ins first: ngspice keeps the first definition of a subcircuit name, so a stand-in
-    shadows a real cell of the same name in the netlist (the log says 'redefinition ... ignored')."""
-    return "".join(f".include {os.path.join(ROOT, 'tb', 'behav', b + '.spice')}\n"
-                   for b in BLOCKS if b in behav)
+    shadows a real cell of the same name in the netlist (the log says 'redefinition ... ignored').
+    A deck without the kit's models takes the wire-load capacitor's stand-in too."""
+    files = [b for b in BLOCKS if b in behav] + ([] if kit else ["cparasitic"])
+    return "".join(f".include {os.path.join(ROOT, 'tb', 'behav', b + '.spice')}\n" for b in files)
 
 
 def real_levels(behav):
     return [f for b in ("dco", "div32") if b not in behav for f in LEVELS[b]]
 
 
+# ---------------------------------------------------------------- the logic (one place)
+
 def compile_logic(folder):
+    """The logic in the deck: rtl/ctrl_cosim.sv (pi_filter, therm_dec) for d_cosim."""
     src = [os.path.join(ROOT, "rtl", f) for f in ("pi_filter.sv", "therm_dec.sv", "ctrl_cosim.sv")]
-    p = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "ctrl_cosim.vvp")] + src,
+    out = os.path.join(folder, "ctrl_cosim.vvp")
+    p = subprocess.run(["iverilog", "-g2012", "-o", out] + src,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if p.returncode != 0:
         raise common.BenchError(f"iverilog failed: {p.stdout}")
+    return out
 
 
-def deck(s, codes, gains, ref_t0=None, tstop=None, measures=""):
-    """The one deck: identical text up to the REF start for every run with the same codes."""
+def fine_slows():
+    """The fine-code polarity that the logic is built for (FINE_SLOWS of rtl/ctrl_cosim.sv)."""
+    txt = open(os.path.join(ROOT, "rtl", "ctrl_cosim.sv")).read()
+    m = re.search(r"\.FINE_SLOWS\(1'b([01])\)", txt)
+    if not m:
+        raise common.BenchError("rtl/ctrl_cosim.sv: no FINE_SLOWS(1'bX) in the pi_filter instance")
+    return m.group(1) == "1"
+
+
+def xpll_line(codes, gains):
+    """pll_top's instance: preset codes and gains reach the logic as its parameters."""
     c, n = codes
-    vh = 0.5 * s.vdd
-    lines = [f"* pll_top loop deck: coarse {c}, fine {n}, ref {'off' if ref_t0 is None else 'on'}",
-             s.pre.rstrip("\n")]
-    if "dco" in s.behav:
-        lines.append(".param " + " ".join(f"{k}={v:.9g}" for k, v in s.beh_dco.items()))
+    g = gains
+    return (f"xpll ref_in rst_n pmode clk_fabric vdd_dco vdd_ck vdd_d 0 iref pll_top pcoarse={c} "
+            f"pfine={n} beta_acq={g['beta_acq']} alpha_acq={g['alpha_acq']} "
+            f"beta_trk={g['beta_trk']} alpha_trk={g['alpha_trk']} gear_rev={g['gear_rev']} clk_en=1")
+
+
+# ---------------------------------------------------------------- the deck
+
+def pre_rises(t_until):
+    """REF's rises (at the source's middle) from T_PRE0, every T_REF, up to t_until."""
+    out, k = [], 0
+    while T_PRE0 + k * T_REF <= t_until + 1e-15:
+        out.append(T_PRE0 + k * T_REF)
+        k += 1
+    return out
+
+
+def ref_rises(t_first, period, tstop):
+    """REF's rises for a run that moves REF: the common rises up to one period before t_first
+    (the deck is the preset run's text up to there), then t_first and every `period` after."""
+    out = pre_rises(t_first - T_REF)
+    k = 0
+    while t_first + k * period < tstop:
+        out.append(t_first + k * period)
+        k += 1
+    return out
+
+
+def ref_source(rises):
+    """The REF source: a 0..vdd trapezoid with REF_EDGE ramps, each rise's middle at the given
+    time, high for T_REF / 2."""
+    pts = ["0 0"]
+    for t in rises:
+        for tt, lv in ((t - REF_EDGE / 2, "0"), (t + REF_EDGE / 2, "{vdd}"),
+                       (t + T_REF / 2 - REF_EDGE / 2, "{vdd}"), (t + T_REF / 2 + REF_EDGE / 2, "0")):
+            pts.append(f"{tt:.15g} {lv}")
+    rows = [" ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)]
+    return "vref ref_s 0 pwl(\n" + "\n".join("+ " + r for r in rows) + " )"
+
+
+SAVE = ["v(xpll.ref)", "v(xpll.div)", "v(clk_fabric)", "i(vdco)", "i(vck)", "v(xpll.early)"] + \
+    [f"v(xpll.code{i})" for i in range(6)]
+# the chain from the tank to DIV (tie run, real dco, dco_buf and div32 only): each node's rise is
+# the last before the next one's, back from DIV (each stage toggles on its clock's rise)
+CHAIN = ["v(xpll.div)", "v(xpll.xdiv.q4)", "v(xpll.xdiv.qb3)", "v(xpll.xdiv.q2)", "v(xpll.tap4)",
+         "v(xpll.xdiv.qb0)", "v(xpll.dck)"]
+
+
+def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
+    """The one deck: the same text up to the REF moves for every run with the same codes."""
+    klu = s.klu if klu is None else klu
+    lines = [f"* pll_top loop deck: coarse {codes[0]}, fine {codes[1]}", s.pre.rstrip("\n")]
+    if s.behav:
+        lines.append(".param " + " ".join(f"{k}={v:.12g}" for k, v in s.beh.items()))
     lines += [
         "vdco vdd_dco 0 {vdd}",
         # vdd_ck through 1 ohm and 20 pF of on-chip decoupling: an ideal source straight on the
@@ -122,94 +220,139 @@ def deck(s, codes, gains, ref_t0=None, tstop=None, measures=""):
         "iiref vdd_dco iref 50u",
         # asynchronous reset of the logic at 0.1 ns (div_rst high with it) until 1 ns
         "vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.11n 0 1n 0 1.01n {vdd})",
+        ref_source(rises),
+        f"rref ref_s ref_in {R_SRC}",
     ]
-    if ref_t0 is None:
-        lines += ["vref ref 0 0", "vpm pmode 0 {vdd}"]
+    if pm_release is None:
+        lines.append("vpm pmode 0 {vdd}")
     else:
-        t0 = ref_t0 - REF_EDGE / 2
-        lines += [f"vref ref 0 pulse(0 {{vdd}} {t0:.15g} {REF_EDGE:g} {REF_EDGE:g} "
-                  f"{T_REF / 2 - REF_EDGE:.15g} {T_REF:g})",
-                  f"vpm pmode 0 pwl(0 {{vdd}} {ref_t0 - 2e-9:.15g} {{vdd}} {ref_t0 - 2e-9 + 10e-12:.15g} 0)"]
-    g = gains
+        lines.append(f"vpm pmode 0 pwl(0 {{vdd}} {pm_release:.15g} {{vdd}} "
+                     f"{pm_release + 10e-12:.15g} 0)")
     lines += [
-        f"xpll ref rst_n pmode clk_fabric vdd_dco vdd_ck vdd_d 0 iref pll_top pcoarse={c} pfine={n}"
-        f" beta_acq={g['beta_acq']} alpha_acq={g['alpha_acq']} beta_trk={g['beta_trk']}"
-        f" alpha_trk={g['alpha_trk']} gear_rev={g['gear_rev']} clk_en=1",
-        ".option method=trap",
-        # only what the measures read: the whole deck's vectors over 700,000 steps take about
-        # 7 GB a run, and six runs at once (three corners, two signs) exhausted the machine
-        ".save v(ref) v(xpll.div) v(clk_fabric) i(vdco) i(vck) "
-        + " ".join(f"v(xpll.code{i})" for i in range(6)),
+        xpll_line(codes, gains),
+        ".option method=trap" + (" klu" if klu else ""),
+        # only what is read: the whole deck's vectors over 100,000 steps take gigabytes
+        ".save " + " ".join(dict.fromkeys(save)),
         ".control",
         "set num_threads=1",
-        # XSPICE devices otherwise cut trtol from 7 to 1 for the whole circuit (tool notes); the
-        # step is held to T_DCO/200 by the max step in any case
+        # XSPICE devices otherwise cut trtol from 7 to 1 for the whole circuit (tool notes)
         "set xtrtol=7",
+        "set filetype=binary",
         f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}",
-        f"let vh = {vh:g}",
-        measures,
+        "write wave.raw " + " ".join(dict.fromkeys(save)),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run_deck(s, text, name):
+def ngspice_timed(text, cwd):
+    """One ngspice run in cwd; its output and its own CPU seconds (user + system)."""
+    path = os.path.join(cwd, "deck.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=common.PDK_ROOT)
+    with open(path + ".log", "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=cwd, env=env, stdout=log,
+                             stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    out = open(path + ".log").read()
+    bad = [m.group(0) for m in common._ERR.finditer(out)]
+    if p.returncode != 0 or bad:
+        raise common.BenchError(f"ngspice failed in {path} (exit {p.returncode}): {bad[:3]}; "
+                                f"see {path}.log")
+    return out, ru.ru_utime + ru.ru_stime
+
+
+def run_deck(s, text, name, klu=None):
+    """Run a deck in its own folder; the waveforms it wrote, and the run's CPU seconds."""
+    klu = s.klu if klu is None else klu
     d = os.path.join(s.dir, name)
     os.makedirs(d, exist_ok=True)
     common.shutil.copy(common.SPICEINIT, os.path.join(d, ".spiceinit"))
-    common.shutil.copy(os.path.join(s.dir, "ctrl_cosim.vvp"), os.path.join(d, "ctrl_cosim.vvp"))
-    out = common.ngspice(text, d)
+    common.shutil.copy(s.vvp, os.path.join(d, "ctrl_cosim.vvp"))
+    out, cpu = ngspice_timed(text, d)
+    solver = "Using KLU as Direct Linear Solver" if klu else "Using SPARSE 1.3 as Direct Linear Solver"
+    if solver not in out:
+        raise common.BenchError(f"{name}: the log does not say '{solver}'")
     if s.netlist:       # a stand-in must shadow a real cell of its name, never the other way
         net = open(s.netlist).read().lower()
         for b in s.behav:
             if f".subckt {b} " in net and f"redefinition of .subckt {b}," not in out.lower():
                 raise common.BenchError(f"{name}: the stand-in {b} did not shadow the netlist's cell")
-    return out
+    w = ms.read_raw(os.path.join(d, "wave.raw"))
+    w["_cpu"] = cpu
+    return w
+
+
+def wave(w, name, where):
+    if name not in w:
+        raise common.BenchError(f"{where}: no vector {name} in the run's waveforms")
+    return w[name]
+
+
+def rises_of(s, w, node, where):
+    return ms.crossings(w["time"], wave(w, node, where), 0.5 * s.vdd, "rise")
+
+
+def ref_delay(s, w, src_rises, t_from, where):
+    """ref_buf's delay: REF at the detector minus REF's source middle, mean over the rises from
+    t_from (each source rise paired with the detector's rise within 1 ns after it)."""
+    det = rises_of(s, w, "v(xpll.ref)", where)
+    d = []
+    for t in src_rises:
+        if t < t_from or t > w["time"][-1] - 1e-9:
+            continue
+        m = det[(det > t) & (det < t + 1e-9)]
+        if len(m) != 1:
+            raise common.BenchError(f"{where}: REF's source rise at {t:.6e} has {len(m)} rises at "
+                                    f"the detector within 1 ns")
+        d.append(m[0] - t)
+    if len(d) < 2:
+        raise common.BenchError(f"{where}: fewer than two REF rises to time ref_buf's delay")
+    return sum(d) / len(d)
 
 
 # ---------------------------------------------------------------- presets (open loop)
 
-def fine_slows():
-    """The fine-code polarity that the logic is built for (FINE_SLOWS of rtl/ctrl_cosim.sv)."""
-    txt = open(os.path.join(ROOT, "rtl", "ctrl_cosim.sv")).read()
-    m = re.search(r"\.FINE_SLOWS\(1'b([01])\)", txt)
-    if not m:
-        raise common.BenchError("rtl/ctrl_cosim.sv: no FINE_SLOWS(1'bX) in the pi_filter instance")
-    return m.group(1) == "1"
-
-
 def open_loop(s, codes, gains):
-    """DCO frequency at held codes from the first n_meas + 1 DIV rises after t_settle; the first
-    of them is where the closed loop's REF starts (t_next)."""
-    n_rise = s.n_meas + 1
-    meas = "\n".join(f"meas tran dv{k} when v(xpll.div)=vh rise={k} td={s.t_settle:.15g}"
-                     for k in range(1, n_rise + 1))
-    tstop = s.t_settle + (n_rise + 0.5) * T_REF * 1.01
+    """DCO frequency at held codes from the first n_meas + 1 DIV rises after t_settle (the first
+    of them is where the closed loop's step is placed: t_next), and ref_buf's delay."""
+    tstop = s.t_settle + (s.n_meas + 1) * T_REF * 1.02 + 0.5e-9
     name = f"open_c{codes[0]}_f{codes[1]}"
-    out = run_deck(s, deck(s, codes, gains, None, tstop, meas), name)
-    f = common.figures(out)
-    t = [common.need(f, f"dv{k}", name) for k in range(1, n_rise + 1)]
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise common.BenchError(f"{name}: DIV rise times not increasing: {t}")
+    rises = pre_rises(tstop)
+    w = run_deck(s, deck(s, codes, gains, rises, tstop), name)
+    dv = rises_of(s, w, "v(xpll.div)", name)
+    t = dv[dv > s.t_settle][:s.n_meas + 1]
+    if len(t) < s.n_meas + 1:
+        raise common.BenchError(f"{name}: {len(t)} DIV rises after {s.t_settle:g} s, "
+                                f"{s.n_meas + 1} needed")
     per = [b - a for a, b in zip(t, t[1:])]
-    freq = 32.0 * s.n_meas / (t[-1] - t[0])
-    drift = (per[-1] - per[0]) / per[0]
-    return dict(freq=freq, t_next=t[0], drift=drift, rises=t)
+    if min(per) < 0.5 * T_REF or max(per) > 2 * T_REF:
+        raise common.BenchError(f"{name}: DIV periods {per} far from the reference period")
+    t_div = (t[-1] - t[0]) / s.n_meas
+    before = dv[dv <= s.t_settle]          # the period before t_settle: how settled the DCO is
+    drift = (per[0] - (t[0] - before[-1])) / per[0] if len(before) and \
+        t[0] - before[-1] < 1.5 * T_REF else float("nan")
+    return dict(freq=32.0 / t_div, t_div=t_div, t_next=float(t[0]), drift=drift,
+                d_ref=ref_delay(s, w, rises, s.t_settle - T_REF, name), cpu=w["_cpu"])
 
 
 def presets(s, log):
     """Band and fine code for 4.0 GHz, from open-loop runs of this deck (DR-6).
 
-    1. Bands 48 and 64 at fine 32 (in parallel): the mean coarse step between them places the band
-       for 4.0 GHz at this corner.
-    2. That band at fine 16 and 48 (in parallel): its own fine gain kf and its centre; the bands
-       beside it are predicted from the mean coarse step.
-    3. The band whose fine code for 4.0 GHz lies nearest 32, at the rounded code; then the code
-       one unit toward the target while the residual is over 0.5 unit and that code is new; then,
-       if still over, the next bands in order at their own codes. The code with the smallest
-       measured residual is kept (at most 6 such runs; a code is never measured twice).
-    The residual is in units of kf, the fine gain measured in step 2."""
+    1. Band 56 at fine 16 and 48, and band 48 at fine 32 (at once): band 56's fine gain kf and
+       centre, and the mean coarse step from 48 to 56, which place the band for 4.0 GHz.
+    2. Only if that band lies more than 4 from 56, or its code for 4.0 GHz would leave 0..63: that
+       band at fine 16 and 48, for its own fine gain and centre.
+    3. The band whose fine code for 4.0 GHz lies nearest 32 (its centre predicted from the
+       measured band and the mean step), at the rounded code; then the code one unit toward the
+       target while the residual is over 0.5 unit and that code is new; then, if still over, the
+       next bands in order at their own codes. The code with the smallest measured residual is
+       kept (a code is never measured twice). At typ this takes 4 runs.
+    The residual is in units of kf, the fine gain measured in step 1 (or 2).
+"""
     g0 = loop_gains.gains_for(loop_gains.KF_BASE)
     meas = {}
 
@@ -219,39 +362,48 @@ def presets(s, log):
         for cd, r in zip(todo, res):
             meas[cd] = r
             log(f"open loop: coarse {cd[0]:3d} fine {cd[1]:2d}: {r['freq'] / 1e9:.6f} GHz "
-                f"(period drift {r['drift'] * 1e6:+.1f} ppm)")
+                f"(period drift {r['drift'] * 1e6:+.1f} ppm from the one before; ref_buf {r['d_ref'] * 1e12:.2f} ps; "
+                f"{r['cpu'] / 60:.2f} CPU-min)")
 
     def f_of(c, n):
         return meas[(c, n)]["freq"]
 
-    # 1. two bands far apart place this corner's bands: the mean coarse step between them
-    ca, cb = 48, 64
-    measure([(ca, 32), (cb, 32)], g0)
-    kc = (f_of(cb, 32) - f_of(ca, 32)) / (cb - ca)
-    if kc == 0:
-        raise common.BenchError(f"bands {ca} and {cb} give the same frequency")
-    cand = int(min(127, max(0, round(cb + (F_TARGET - f_of(cb, 32)) / kc))))
-    # 2. the predicted band at fine 16 and 48: its fine gain and its centre (a second band, once,
-    #    if 4.0 GHz lies outside the first one's fine range)
-    for _ in range(2):
-        measure([(cand, 16), (cand, 48)], g0)
+    # 1. one band at fine 16 and 48 (its fine gain and centre) and a band 8 below at fine 32 (the
+    #    mean coarse step), at once: they place the band for 4.0 GHz at this corner
+    b0, b1 = 56, 48
+    measure([(b0, 16), (b0, 48), (b1, 32)], g0)
+    slows = fine_slows()
+
+    def gain(b):
         # fine gain in Hz a unit, signed as the RTL expects: FINE_SLOWS = 1 asks f to fall with
         # the code, 0 to rise; a DCO of the other polarity stops the bench (the loop would run away)
-        kf_raw = (f_of(cand, 48) - f_of(cand, 16)) / 32.0
-        slows = fine_slows()
-        kf = -kf_raw if slows else kf_raw
+        raw = (f_of(b, 48) - f_of(b, 16)) / 32.0
+        kf = -raw if slows else raw
         if kf <= 0:
-            raise common.BenchError(f"fine gain {kf_raw:.4g} Hz/unit, but rtl/ctrl_cosim.sv has "
+            raise common.BenchError(f"fine gain {raw:.4g} Hz/unit, but rtl/ctrl_cosim.sv has "
                                     f"FINE_SLOWS = {int(slows)}: the DCO's polarity and the "
                                     f"logic's differ")
-        f_mid = 0.5 * (f_of(cand, 16) + f_of(cand, 48))
-        if 0 <= 32 + (F_TARGET - f_mid) / kf_raw <= 63:
+        return raw, kf, 0.5 * (f_of(b, 16) + f_of(b, 48))
+
+    kf_raw, kf, f_mid = gain(b0)
+    kb = b0
+    kc = (f_mid - f_of(b1, 32)) / (b0 - b1)
+    if kc == 0:
+        raise common.BenchError(f"bands {b1} and {b0} give the same frequency")
+    cand = int(min(127, max(0, round(b0 + (F_TARGET - f_mid) / kc))))
+    # 2. a band more than 4 away, or one whose code for 4.0 GHz would lie outside 0..63 by the
+    #    first band's fine gain: its own fine gain and centre (at most twice)
+    for _ in range(2):
+        f_c = f_mid + (cand - kb) * kc
+        if abs(cand - kb) <= 4 and 0 <= 32 + (F_TARGET - f_c) / kf_raw <= 63:
             break
+        measure([(cand, 16), (cand, 48)], g0)
+        kf_raw, kf, f_mid = gain(cand)
+        kb = cand
         cand = int(min(127, max(0, cand + round((F_TARGET - f_mid) / kc))))
-    # band centres: measured for cand, predicted from the mean step for the bands beside it
-    f32 = {c: f_mid + (c - cand) * kc for c in (cand - 1, cand, cand + 1) if 0 <= c <= 127}
-    log(f"band {cand}: fine gain {kf / 1e3:.2f} kHz/unit; mean coarse step {kc / 1e6:+.3f} MHz/LSB "
-        f"(bands {ca}..{cb})")
+    f32 = {c: f_mid + (c - kb) * kc for c in (cand - 1, cand, cand + 1) if 0 <= c <= 127}
+    log(f"band {kb}: fine gain {kf / 1e3:.2f} kHz/unit; mean coarse step {kc / 1e6:+.3f} MHz/LSB "
+        f"(bands {b1}..{b0}); band {cand} predicted for 4.0 GHz")
 
     def fine_for(c):
         return 32 + (F_TARGET - f32[c]) / kf_raw
@@ -260,11 +412,11 @@ def presets(s, log):
     order = sorted((c for c in f32 if 0 <= fine_for(c) <= 63), key=lambda c: abs(fine_for(c) - 32))
     if not order:
         raise common.BenchError(f"no measured band reaches 4.0 GHz: {sorted(f32)}")
-    log(f"fine code at 4.0 GHz: " + ", ".join(f"band {c} {fine_for(c):.2f}" for c in order)
+    log("fine code at 4.0 GHz: " + ", ".join(f"band {c} {fine_for(c):.2f}" for c in order)
         + f"; gains {gains}")
 
     def residual(cd):
-        return (f_of(*cd) - F_TARGET) / kf_raw
+        return ms.preset_residual(f_of(*cd), F_TARGET, kf_raw)
 
     tried = []
     for band in order:
@@ -286,116 +438,333 @@ def presets(s, log):
             break
     best = min(tried, key=lambda cd: abs(residual(cd)))
     r = meas[best]
-    return dict(coarse=best[0], fine=best[1], kf=kf, kc=kc, residual=residual(best), gains=gains,
-                t_next=r["t_next"], freq=r["freq"], runs=len(meas))
+    return dict(coarse=best[0], fine=best[1], kf=kf, kf_raw=kf_raw, kf_band=kb, kc=kc,
+                residual=residual(best), gains=gains, t_next=r["t_next"], t_div=r["t_div"],
+                freq=r["freq"], d_ref=r["d_ref"], runs=len(meas),
+                points=[dict(coarse=c, fine=n, freq_hz=m["freq"]) for (c, n), m in meas.items()])
+
+
+# ---------------------------------------------------------------- the detector's tie
+
+def chain_delay(s, w, t_div, where):
+    """Delay from the tank's rising zero crossing to a DIV rise at t_div: back from DIV through
+    the divider's stages to the dck rise that made it, then to the tank's crossing before it."""
+    t = t_div
+    for node in CHAIN[1:]:
+        r = rises_of(s, w, node, where)
+        r = r[r < t]
+        if not len(r) or t - r[-1] > 1e-9:
+            raise common.BenchError(f"{where}: no {node} rise in the ns before {t:.6e}")
+        t = r[-1]
+    tank = ms.crossings(w["time"], wave(w, "v(xpll.outp)", where) - wave(w, "v(xpll.outn)", where),
+                        0.0, "rise")
+    tank = tank[tank < t]
+    if not len(tank) or t - tank[-1] > 1.0 / F_TARGET:
+        raise common.BenchError(f"{where}: no rising tank crossing in the DCO period before dck")
+    return t_div - tank[-1]
+
+
+def tie_run(s, p, name="tie", errs=TIE_ERRS):
+    """The detector's tie in this deck: codes held, REF placed so that DIV - REF at the detector
+    takes the values errs in turn (each DIV rise from the one at t_next, at the DIV period
+    measured at these codes); `early` read 0.2 ns before each REF fall."""
+    t_divs = [p["t_next"] + k * p["t_div"] for k in range(len(errs))]
+    mine = [t - e - p["d_ref"] for t, e in zip(t_divs, errs)]
+    tstop = mine[-1] + T_REF / 2 + 0.5e-9
+    rises = pre_rises(mine[0] - T_REF) + mine
+    chain = not ({"dco", "dco_buf", "div32"} & s.behav)
+    save = SAVE + (CHAIN + ["v(xpll.outp)", "v(xpll.outn)"] if chain else [])
+    w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop, save=save), name)
+    t = w["time"]
+    det = rises_of(s, w, "v(xpll.ref)", name)
+    ref = [float(det[(det > r) & (det < r + 1e-9)][0]) for r in mine
+           if len(det[(det > r) & (det < r + 1e-9)]) == 1]
+    if len(ref) != len(mine):
+        raise common.BenchError(f"{name}: {len(ref)} REF rises at the detector, {len(mine)} placed")
+    err = ms.pair_edges(ref, rises_of(s, w, "v(xpll.div)", name), T_REF / 4)
+    early = [v > 0.5 * s.vdd for v in ms.sample(t, wave(w, "v(xpll.early)", name),
+                                                 [r + T_REF / 2 - 0.2e-9 for r in mine])]
+    tie, half = ms.tie_from_sweep(err, early)
+    out = dict(tie=tie, tie_half=half, err=err, early=early, cpu=w["_cpu"],
+               d_ref=ref_delay(s, w, rises, s.t_settle - T_REF, name))
+    if chain:
+        dv = rises_of(s, w, "v(xpll.div)", name)
+        dl = [chain_delay(s, w, x, name) for x in dv[dv > s.t_settle][:3]]
+        out["div_delay"] = sum(dl) / len(dl)
+    return out
 
 
 # ---------------------------------------------------------------- closed loop
 
-def closed_loop(s, p, sign):
-    """One closed-loop run from a +-20 ps phase error; per-cycle DIV - REF."""
-    t_div = p["t_next"]
-    ref_t0 = t_div - sign * 20e-12          # +20 ps: DIV 20 ps after REF
+def closed_loop(s, p, sign, name=None, klu=None):
+    """One closed-loop run from a +-20 ps phase error at the detector; per-cycle DIV - REF."""
+    t_first = p["t_next"] - sign * STEP - p["d_ref"]      # +20 ps: DIV 20 ps after REF
     n = s.n_cycles
-    t_end = ref_t0 + n * T_REF
-    tstop = t_end + 4e-9
-    td = ref_t0 - T_REF / 2
-    m = []
-    for k in range(1, n + 1):
-        m.append(f"meas tran rf{k} when v(ref)=vh rise={k}")
-        m.append(f"meas tran dv{k} when v(xpll.div)=vh rise={k} td={td:.15g}")
-    code = " + ".join(f"{1 << i} * v(xpll.code{i})" for i in range(6))
-    m.append(f"let code = ({code}) / {s.vdd:g}")
-    for k in range(1, n + 1):
-        m.append(f"meas tran cd{k} find code at={ref_t0 + (k - 1) * T_REF + 6e-9:.15g}")
-    t_a, t_b = t_end - LAST * T_REF, t_end
-    m += [f"meas tran idco avg i(vdco) from={t_a:.15g} to={t_b:.15g}",
-          f"meas tran ick avg i(vck) from={t_a:.15g} to={t_b:.15g}"]
-    nf = 4 * LAST
-    for k in range(1, nf + 2):
-        m.append(f"meas tran fr{k} when v(clk_fabric)=vh rise={k} td={t_a:.15g}")
-    for k in range(1, nf + 1):
-        m.append(f"meas tran ff{k} when v(clk_fabric)=vh fall={k} td={t_a:.15g}")
-    name = f"closed_{'pos' if sign > 0 else 'neg'}"
-    out = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], ref_t0, tstop, "\n".join(m)),
-                   name)
-    f = common.figures(out)
-    err, codes = [], []
-    for k in range(1, n + 1):
-        r = common.need(f, f"rf{k}", name)
-        d = common.need(f, f"dv{k}", name)
-        if abs(d - r) > T_REF / 4:
-            raise common.BenchError(f"{name}: cycle {k}: DIV {d:.6g} and REF {r:.6g} not paired")
-        err.append(d - r)
-        codes.append(common.need(f, f"cd{k}", name))
-    power = -(common.need(f, "idco", name) + common.need(f, "ick", name)) * s.vdd
-    fr = [common.need(f, f"fr{k}", name) for k in range(1, nf + 2)]
-    ff = [common.need(f, f"ff{k}", name) for k in range(1, nf + 1)]
-    if ff[0] < fr[0]:            # a fall before the first timed rise: take the next one
-        ff = ff[1:]
-    highs = [b - a for a, b in zip(fr[:len(ff)], ff)]
-    duty = 100.0 * sum(highs) / (fr[len(highs)] - fr[0])
-    return dict(err=err, codes=codes, power=power, duty=duty)
-
-
-def lock_cycle(err):
+    t_end = t_first + n * T_REF
+    tstop = t_end + 0.5e-9
+    rises = ref_rises(t_first, T_REF, tstop)
+    name = name or f"closed_{'pos' if sign > 0 else 'neg'}"
+    w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop,
+                         pm_release=t_first - 2e-9, klu=klu), name, klu=klu)
+    t = w["time"]
+    mine = [r for r in rises if r >= t_first - 1e-15][:n]
+    det = rises_of(s, w, "v(xpll.ref)", name)
+    ref = []
+    for r in mine:
+        m = det[(det > r) & (det < r + 1e-9)]
+        if len(m) != 1:
+            raise common.BenchError(f"{name}: REF's source rise at {r:.6e} has {len(m)} rises at "
+                                    f"the detector")
+        ref.append(float(m[0]))
+    err = ms.pair_edges(ref, rises_of(s, w, "v(xpll.div)", name), T_REF / 4)
+    code = sum((1 << i) * wave(w, f"v(xpll.code{i})", name) for i in range(6)) / s.vdd
+    # the fine code in effect at each REF rise: read 1 ns before it (the logic moves it at the
+    # REF fall 4 ns before; the first is the preset)
+    codes = [float(x) for x in ms.sample(t, code, [r - 1e-9 for r in mine])]
+    t_a = t_end - LAST * T_REF
+    power = -(ms.mean_over(t, wave(w, "i(vdco)", name), t_a, t_end)
+              + ms.mean_over(t, wave(w, "i(vck)", name), t_a, t_end)) * s.vdd
+    fr = ms.crossings(t, wave(w, "v(clk_fabric)", name), 0.5 * s.vdd, "rise")
+    ff = ms.crossings(t, wave(w, "v(clk_fabric)", name), 0.5 * s.vdd, "fall")
+    fr = fr[(fr >= t_a) & (fr <= t_end)]
+    duty = ms.duty(fr, ff)
+    lk = ms.lock_cycle(err, LOCK_WIN, LAST)
     tail = err[-LAST:]
-    mean = sum(tail) / len(tail)
-    bad = [i for i, e in enumerate(err) if abs(e - mean) > LOCK_WIN]
-    return 0 if not bad else bad[-1] + 1
+    return dict(sign=sign, err=err, codes=codes, power=power, duty=duty, lock=lk,
+                final_mean=sum(tail) / LAST, pkpk=max(tail) - min(tail), cpu=w["_cpu"])
 
 
-def run_all(s, log=print):
-    compile_logic(s.dir)
+def describe(log, what, r):
+    log(f"{what} {r['sign']:+d}: initial error {r['err'][0] * 1e12:+.3f} ps, lock at cycle "
+        f"{r['lock']}, final mean {r['final_mean'] * 1e12:+.3f} ps, pk-pk over the last {LAST} "
+        f"{r['pkpk'] * 1e12:.3f} ps ({r['cpu'] / 60:.2f} CPU-min)")
+
+
+# ---------------------------------------------------------------- the settling run (two-run form)
+
+def settle_setup(s, p, tie, c):
+    """All blocks behavioural, fitted from this run's transistor measurements."""
+    beh = dict(
+        # f = f0 + kc (coarse - 64) + kf (fine - 32), through the preset point as measured
+        beh_kf=p["kf_raw"], beh_kc=p["kc"],
+        beh_f0=p["freq"] - p["kc"] * (p["coarse"] - 64) - p["kf_raw"] * (p["fine"] - 32),
+        # (with stand-ins in the measured deck, the chain's delay is the stand-in's own)
+        beh_ref_td=p["d_ref"], beh_div_td=tie.get("div_delay", s.beh["beh_div_td"]),
+        beh_tie=tie["tie"])
+    folder = os.path.join(s.dir, "settle")
+    os.makedirs(folder, exist_ok=True)
+    pre = (f"* settling run: every block behavioural, fitted at {c['name']} from this run\n"
+           f".param vdd={s.vdd:g}\n.temp {c['temp']:g}\n" + behav_includes(BLOCKS, kit=False)
+           + f".include {os.path.join(ROOT, 'spice', 'pll_top.spice')}\n")
+    # the bench's own step, 5 ps: the stand-ins' edges (20 to 26 ps) span several steps
+    return Setup(BLOCKS, pre, s.vdd, folder, t_settle=10e-9, n_meas=1, n_cycles=s.n_cycles,
+                 tmax=T_STEP, jobs=s.jobs, beh=beh, klu=s.klu, vvp=s.vvp)
+
+
+def settling_run(s, p, tie, c, log):
+    b = settle_setup(s, p, tie, c)
+    o = open_loop(b, (p["coarse"], p["fine"]), p["gains"])
+    log(f"settling run: stand-ins at {o['freq'] / 1e9:.6f} GHz at the preset (transistors "
+        f"{p['freq'] / 1e9:.6f}), ref_buf stand-in {o['d_ref'] * 1e12:.2f} ps")
+    q = dict(p, t_next=o["t_next"], t_div=o["t_div"], d_ref=o["d_ref"], freq=o["freq"])
+    # the stand-in detector ties at an offset and a gain of its own in beh_tie (its two inputs'
+    # edges differ): two tie runs at once, beh_tie 0 and the transistor deck's tie (5 ps if that
+    # is under 2 ps), 1 ps apart from -10 to +10 ps, give both; beh_tie is then set so that the
+    # stand-in ties where the transistor deck does, and a third tie run beside the closed runs
+    # checks it (settle_tie_ps)
+    t_tr = tie["tie"]
+    x1 = t_tr if abs(t_tr) >= 2e-12 else 5e-12
+    fine = [k * 1e-12 for k in range(-10, 11)]
+    cal = []
+    for x in (0.0, x1):
+        bx = copy.copy(b)
+        bx.beh = dict(b.beh, beh_tie=x)
+        cal.append(bx)
+    ra, rb = common.parallel(lambda j: tie_run(cal[j], q, f"tie_beh_cal{j}", fine), [0, 1], s.jobs)
+    gain = (rb["tie"] - ra["tie"]) / x1
+    if gain < 0.3:
+        raise common.BenchError(f"settling run: the stand-in's tie moves {gain:.2f} ps a ps of "
+                                f"beh_tie (ties {ra['tie'] * 1e12:+.2f} and {rb['tie'] * 1e12:+.2f} ps)")
+    b.beh["beh_tie"] = (t_tr - ra["tie"]) / gain
+    log(f"settling run: the stand-in detector ties at {ra['tie'] * 1e12:+.2f} ps with beh_tie 0, "
+        f"{rb['tie'] * 1e12:+.2f} ps with {x1 * 1e12:+.2f}; beh_tie set to "
+        f"{b.beh['beh_tie'] * 1e12:+.2f} ps")
+    jobs = [("tie", None)] + [("closed", sg) for sg in (+1, -1)]
+    res = common.parallel(lambda j: tie_run(b, q, "tie_beh", fine) if j[0] == "tie"
+                          else closed_loop(b, q, j[1]), jobs, s.jobs)
+    bt, pos, neg = res
+    for r in (pos, neg):
+        describe(log, "settling run (behavioural), sign", r)
+    log(f"settling run: the stand-in detector's tie {bt['tie'] * 1e12:+.2f} +- "
+        f"{bt['tie_half'] * 1e12:.2f} ps (the transistor deck's {tie['tie'] * 1e12:+.2f})")
+    cpu = o["cpu"] + ra["cpu"] + rb["cpu"] + bt["cpu"] + pos["cpu"] + neg["cpu"]
+    return dict(pos=pos, neg=neg, tie=bt, cpu=cpu, beh=b.beh)
+
+
+def worse(pos, neg):
+    """The sign whose run locks later; on equal cycles, the one further from its final mean."""
+    return ms.worse_sign((pos["lock"], pos["err"]), (neg["lock"], neg["err"]))
+
+
+# ---------------------------------------------------------------- the model comparison
+
+def model_compare(params, runs, folder, log):
+    path = os.path.join(ROOT, "model", "run_model.py")
+    if not os.path.isfile(path):
+        print("loop: model/run_model.py does not exist yet: step_error_pct and code_match not "
+              "printed", file=sys.stderr)
+        return {}
+    spec = importlib.util.spec_from_file_location("run_model", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    pct, match = [], []
+    for r in runs:
+        wd = os.path.join(folder, f"model_{'pos' if r['sign'] > 0 else 'neg'}")
+        os.makedirs(wd, exist_ok=True)
+        q = dict(params, sign=r["sign"], init_err_ps=r["err"][0] * 1e12, step_ps=r["sign"] * 20.0)
+        m = mod.run_step(q, wd)
+        e = ms.step_error_pct([x * 1e-12 for x in m["err_ps"]], r["err"], 40, STEP)
+        k = ms.code_match(m["code"], r["codes"], 16, 1)
+        log(f"model, sign {r['sign']:+d}: step error {e:.2f} % of 20 ps over cycles 0..39, "
+            f"code match {k}")
+        pct.append(e)
+        match.append(k)
+    return {"step_error_pct": max(pct), "code_match": min(match)}
+
+
+# ---------------------------------------------------------------- the bench
+
+def cpu_now():
+    t = os.times()
+    return t.children_user + t.children_system
+
+
+def run_all(s, c, form, log=print):
+    """Every part at this corner; figures, and loop_params.json in the run folder."""
+    cpu0 = cpu_now()
+    marks = []
+
+    def mark(part):
+        marks.append((part, cpu_now()))
+        a = marks[-2][1] if len(marks) > 1 else cpu0
+        log(f"[cpu] {part}: {(marks[-1][1] - a) / 60:.2f} CPU-min")
+
+    s.vvp = compile_logic(s.dir)
     p = presets(s, log)
-    res = common.parallel(lambda sg: closed_loop(s, p, sg), [+1, -1], s.jobs)
-    pos, neg = res
-    lk = {+1: lock_cycle(pos["err"]), -1: lock_cycle(neg["err"])}
+    mark("presets")
+    full = form == "full" or c["name"] == "typ"
+    figs = {}
+    if full:
+        jobs = [("tie", None), ("closed", +1), ("closed", -1)]
+        tie, pos, neg = common.parallel(lambda j: tie_run(s, p) if j[0] == "tie"
+                                        else closed_loop(s, p, j[1]), jobs, s.jobs)
+        mark("tie run and the transistor loop, both signs")
+        runs = [pos, neg]
+        for r in runs:
+            describe(log, "transistor loop, sign", r)
+        figs.update(lock_cycles=max(pos["lock"], neg["lock"]), lock_cycles_pos=pos["lock"],
+                    lock_cycles_neg=neg["lock"], init_err_pos_ps=pos["err"][0] * 1e12,
+                    init_err_neg_ps=neg["err"][0] * 1e12)
+        log(f"lock_cycles: the transistor loop, worse of both signs ({form} form)")
+    else:
+        tie = tie_run(s, p)
+        mark("tie run")
+        st = settling_run(s, p, tie, c, log)
+        mark("settling run (behavioural)")
+        sg = worse(st["pos"], st["neg"])
+        log(f"the settling run finds sign {sg:+d} worse: the transistor loop runs from that step")
+        r = closed_loop(s, p, sg)
+        mark("transistor loop, one sign")
+        describe(log, "transistor loop, sign", r)
+        runs = [r]
+        figs.update(lock_cycles=r["lock"], lock_sign=sg, init_err_ps=r["err"][0] * 1e12,
+                    settle_lock_pos=st["pos"]["lock"], settle_lock_neg=st["neg"]["lock"],
+                    settle_init_err_pos_ps=st["pos"]["err"][0] * 1e12,
+                    settle_init_err_neg_ps=st["neg"]["err"][0] * 1e12,
+                    settle_tie_ps=st["tie"]["tie"] * 1e12)
+        log("lock_cycles, init_err_ps, power_mw, duty_pct: the transistor loop from the worse "
+            "sign; settle_*: the settling run (behavioural, fitted at this corner in this run)")
+    log(f"tie run: DIV - REF at the detector from {tie['err'][0] * 1e12:+.2f} to "
+        f"{tie['err'][-1] * 1e12:+.2f} ps; tie {tie['tie'] * 1e12:+.2f} +- "
+        f"{tie['tie_half'] * 1e12:.2f} ps; ref_buf {tie['d_ref'] * 1e12:.2f} ps"
+        + (f"; tank to DIV {tie['div_delay'] * 1e12:.1f} ps" if "div_delay" in tie else "")
+        + f" ({tie['cpu'] / 60:.2f} CPU-min)")
+    worst = max(runs, key=lambda r: r["lock"])
+    figs.update(
+        power_mw=max(r["power"] for r in runs) * 1e3,
+        duty_pct=worst["duty"],
+        final_mean_ps=worst["final_mean"] * 1e12,
+        preset_residual_units=abs(p["residual"]),
+        preset_coarse=p["coarse"], preset_fine=p["fine"], preset_runs=p["runs"],
+        fine_gain_khz=p["kf"] / 1e3, coarse_step_mhz=p["kc"] / 1e6,
+        ref_buf_delay_ps=p["d_ref"] * 1e12,
+        tie_ps=tie["tie"] * 1e12, tie_step_ps=2 * tie["tie_half"] * 1e12,
+        beta_acq=p["gains"]["beta_acq"], alpha_acq=p["gains"]["alpha_acq"])
+    if "div_delay" in tie:
+        figs["div_delay_ps"] = tie["div_delay"] * 1e12
+    params = dict(
+        corner=c["name"], form="full" if full else "two-run", f_ref=F_REF, f_target=F_TARGET,
+        vdd=s.vdd, temp=c["temp"], coarse=p["coarse"], fine=p["fine"],
+        residual_units=p["residual"], kf_hz=p["kf"], kf_raw_hz=p["kf_raw"], kf_band=p["kf_band"], kc_hz=p["kc"],
+        f_preset_hz=p["freq"], open_loop=p["points"], tie_ps=tie["tie"] * 1e12,
+        tie_step_ps=2 * tie["tie_half"] * 1e12, ref_buf_delay_ps=p["d_ref"] * 1e12,
+        div_delay_ps=tie.get("div_delay", float("nan")) * 1e12, gains=p["gains"],
+        fine_slows=fine_slows(), lock_window_ps=LOCK_WIN * 1e12, lock_last=LAST,
+        blocks_behavioural=sorted(s.behav),
+        runs=[dict(sign=r["sign"], init_err_ps=r["err"][0] * 1e12,
+                   err_ps=[e * 1e12 for e in r["err"]], code=r["codes"], lock=r["lock"])
+              for r in runs])
+    with open(os.path.join(s.dir, "loop_params.json"), "w") as fh:
+        json.dump(params, fh, indent=1)
+    write_transient(s, p, runs)
+    figs.update(model_compare(params, runs, s.dir, log))
+    mark("model")
+    figs["cpu_minutes"] = (cpu_now() - cpu0) / 60
+    return figs
+
+
+def write_transient(s, p, runs):
+    by = {r["sign"]: r for r in runs}
     with open(os.path.join(s.dir, "lock_transient.csv"), "w") as fh:
         fh.write("# per-cycle phase error at the detector's inputs (DIV rise - REF rise), ps, and the "
-                 "fine code; written by tb/loop.py\n")
-        fh.write(f"# lock_pos={lk[+1]} lock_neg={lk[-1]} coarse={p['coarse']} fine={p['fine']} "
+                 "fine code in effect at that REF rise, of the transistor runs; written by "
+                 "tb/loop.py\n")
+        fh.write("# " + " ".join(f"lock_{'pos' if sg > 0 else 'neg'}={by[sg]['lock']}" for sg in by)
+                 + f" coarse={p['coarse']} fine={p['fine']} "
                  f"blocks_behavioural={','.join(sorted(s.behav)) or 'none'}\n")
-        fh.write("cycle,err_pos_ps,err_neg_ps,code_pos,code_neg\n")
+        cols = [sg for sg in (+1, -1) if sg in by]
+        nm = {+1: "pos", -1: "neg"}
+        fh.write("cycle," + ",".join(f"err_{nm[sg]}_ps" for sg in cols) + ","
+                 + ",".join(f"code_{nm[sg]}" for sg in cols) + "\n")
         for k in range(s.n_cycles):
-            fh.write(f"{k},{pos['err'][k] * 1e12:.4f},{neg['err'][k] * 1e12:.4f},"
-                     f"{pos['codes'][k]:.2f},{neg['codes'][k]:.2f}\n")
-    for sg, r in ((+1, pos), (-1, neg)):
-        tail = r["err"][-LAST:]
-        log(f"sign {sg:+d}: initial error {r['err'][0] * 1e12:+.3f} ps, lock at cycle {lk[sg]}, "
-            f"final mean {sum(tail) / LAST * 1e12:+.3f} ps, pk-pk over the last {LAST} "
-            f"{(max(tail) - min(tail)) * 1e12:.3f} ps")
-    return {
-        "lock_cycles": max(lk.values()),
-        "lock_cycles_pos": lk[+1],
-        "lock_cycles_neg": lk[-1],
-        "init_err_pos_ps": pos["err"][0] * 1e12,
-        "init_err_neg_ps": neg["err"][0] * 1e12,
-        "power_mw": max(pos["power"], neg["power"]) * 1e3,
-        "duty_pct": pos["duty"],
-        "preset_residual_units": abs(p["residual"]),
-        "preset_coarse": p["coarse"],
-        "preset_fine": p["fine"],
-        "preset_runs": p["runs"],
-        "fine_gain_khz": p["kf"] / 1e3,
-        "coarse_step_mhz": p["kc"] / 1e6,
-        "beta_acq": p["gains"]["beta_acq"],
-        "alpha_acq": p["gains"]["alpha_acq"],
-    }
+            fh.write(f"{k}," + ",".join(f"{by[sg]['err'][k] * 1e12:.4f}" for sg in cols) + ","
+                     + ",".join(f"{by[sg]['codes'][k]:.2f}" for sg in cols) + "\n")
+
+
+def klu_compare(s, log):
+    """One closed-loop deck (+20 ps, 64 cycles) with and without KLU, at once: CPU and figures."""
+    s.vvp = compile_logic(s.dir)
+    p = presets(s, log)
+    a, b = common.parallel(lambda k: closed_loop(s, p, +1, name=f"klu_{'on' if k else 'off'}",
+                                                 klu=k), [True, False], s.jobs)
+    for k, r in (("klu", a), ("sparse", b)):
+        describe(log, f"{k}: sign", r)
+        log(f"{k}: power {r['power'] * 1e3:.4f} mW, duty {r['duty']:.4f} %")
+    d = max(abs(x - y) for x, y in zip(a["err"], b["err"]))
+    log(f"largest per-cycle error difference {d * 1e12:.4f} ps; codes equal: "
+        f"{[round(x) for x in a['codes']] == [round(x) for x in b['codes']]}")
+    return {"klu_cpu_minutes": a["cpu"] / 60, "sparse_cpu_minutes": b["cpu"] / 60,
+            "klu_lock": a["lock"], "sparse_lock": b["lock"], "klu_err_diff_ps": d * 1e12}
 
 
 def main():
     args = sys.argv[1:]
     sel = args[args.index("--parts") + 1] if "--parts" in args else "all"
+    form = args[args.index("--form") + 1] if "--form" in args else "ci"
+    if form not in ("ci", "full"):
+        raise common.BenchError(f"--form {form}: ci or full")
     behav = parse_parts(sel)
     c = common.corner()
-    # --corners typ,slow,...: the corners at which the bench runs ('all' for every one); at any
-    # other it fails with this message and prints no figure, so that its rows stand as not
-    # measured (signoff/pll.toml says why CI narrows it; signoff/pending lists those rows)
-    want = args[args.index("--corners") + 1] if "--corners" in args else "all"
-    if want != "all" and c["name"] not in want.split(","):
-        raise common.BenchError(f"not run at corner {c['name']}: this configuration runs the loop "
-                                f"bench at {want} only (vars.loop_corners in signoff/pll.toml)")
     if behav:
         print(f"loop: behavioural stand-ins for {','.join(behav)}: not a sign-off figure",
               file=sys.stderr)
@@ -403,13 +772,17 @@ def main():
     pre = behav_includes(behav) + common.includes(c, *real_levels(behav), "pll_top.spice")
     s = Setup(behav, pre, c["vdd"], folder, jobs=common.jobs())
     s.netlist = c["netlist"]
-    figs = run_all(s, log=lambda m: print(m, file=sys.stderr))
+    log = lambda m: print(m, file=sys.stderr)  # noqa: E731
+    if "--klu-compare" in args:
+        figs = klu_compare(s, log)
+    else:
+        figs = run_all(s, c, form, log)
     common.emit(figs)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except common.BenchError as e:
+    except (common.BenchError, ms.MeasureError) as e:
         print(f"loop: {e}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plot the lock transient: phase error at the detector's inputs against reference cycle, both
-signs of the 20 ps step, from the loop bench's lock_transient.csv.
+signs of the 20 ps step (or the one sign of the two-run form's transistor run), from the loop
+bench's lock_transient.csv.
 
     python3 tb/plot_lock.py RUN_FOLDER OUT.png
     (make loop: RUN_FOLDER = build/signoff/pll.sim.loop/spec/loop/typ)
@@ -39,14 +40,20 @@ def main():
     data = list(csv.DictReader(rows))
     cyc = [int(r["cycle"]) for r in data]
     fig, ax = plt.subplots(figsize=(7.5, 4.2), dpi=110)
+    drawn = 0
     for key, lab, col, lk in (("err_pos_ps", "+20 ps step", "tab:blue", meta.get("lock_pos")),
                               ("err_neg_ps", "-20 ps step", "tab:red", meta.get("lock_neg"))):
+        if key not in data[0]:      # the two-run form's transistor run has one sign only
+            continue
+        drawn += 1
         e = [float(r[key]) for r in data]
         ax.plot(cyc, e, ".-", color=col, lw=1, ms=3, label=f"{lab} (lock at cycle {lk})")
         if lk is not None:
             ax.axvline(int(lk), color=col, ls=":", lw=1)
         m = sum(e[-16:]) / 16
         ax.fill_between(cyc, m - 2.5, m + 2.5, color=col, alpha=0.08, lw=0)
+    if not drawn:
+        sys.exit(f"plot_lock: no err_pos_ps or err_neg_ps column in {path}")
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("reference cycle")
     ax.set_ylabel("DIV rise - REF rise (ps)")

@@ -6,7 +6,8 @@
 * master-slave (one clk cycle later), and the DIV rise is made algebraically from the clk
 * waveform itself: div = max(held, next * clk/vdd_ck), so the rise keeps the clk edge's shape and
 * its sub-step timing on the 1.25 ps time grid (a sharp gate or a fast follower in the path puts
-* the edge on, or near, a time point). divb = vdd_ck - div. Outputs from ideal sources (no
+* the edge on, or near, a time point). The chain's delay (beh_div_td) is in the stand-in DCO's
+* output phase (tb/behav/dco.spice), where it is exact. divb = vdd_ck - div. Outputs from ideal sources (no
 * supply current).
 .subckt div32 clk rst div divb tap4 vdd_ck vss
 * the first stage's clock and the restart, as 0..1 fractions of vdd_ck

@@ -25,7 +25,7 @@ def main():
 * (a higher fine code raises f, as the real tail bank does: a high line turns its unit off), nfine and coarse read from the line
 * voltages as fractions of vdd (the deck's .param), so a line moves f smoothly over its edge. The phase
 * beyond 4 GHz x time is integrated on a 1 nF capacitor (1 V = 1 cycle), kept small for precision.
-* The deck defines beh_f0, beh_kc, beh_kf (.param). The tank swings 0.5 V about vdd_dco.
+* The deck defines beh_f0, beh_kc, beh_kf, beh_div_td (.param). The tank swings 0.5 V about vdd_dco.
 .subckt dco outp outn {coarse}
 + {fine}
 + iref vdd_dco vss
@@ -43,9 +43,14 @@ bdf df vss v = (beh_f0 - 4.0e9 + beh_kc * ((
 bph vss ph i = time > 0 ? v(df,vss) : 0
 cph ph vss 1n
 rph ph vss 1e15
-* tank nodes: differential sine at 4 GHz x time + the integrated offset (starts at its crest)
-bop outp vss v = v(vdd_dco,vss) + 0.5 * sin(6.283185307179586 * (4.0e9 * time + v(ph,vss) + 0.25))
-bon outn vss v = v(vdd_dco,vss) - 0.5 * sin(6.283185307179586 * (4.0e9 * time + v(ph,vss) + 0.25))
+* tank nodes: differential sine at 4 GHz x time + the integrated offset (starts at its crest),
+* delayed by beh_div_td: the real chain's delay from the tank's rising zero crossing to DIV (dco_buf,
+* divider, div_drv), measured in the loop deck of the same run (a default in the quick loop); the
+* stand-in buffer and divider add none, so DIV comes that delay after the undelayed phase's crossing.
+* A delay of the phase, exact at a steady frequency (a code change within the delay moves the edge
+* by df x delay / f, 0.02 ps for 100 kHz and 0.6 ns), with no delay element in the circuit
+bop outp vss v = v(vdd_dco,vss) + 0.5 * sin(6.283185307179586 * (4.0e9 * (time - beh_div_td) + v(ph,vss) + 0.25))
+bon outn vss v = v(vdd_dco,vss) - 0.5 * sin(6.283185307179586 * (4.0e9 * (time - beh_div_td) + v(ph,vss) + 0.25))
 .ends dco
 """
     with open(os.path.join(HERE, "dco.spice"), "w") as f:

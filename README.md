@@ -84,12 +84,28 @@ The loop bench (tb/loop.py) takes its presets in an open-loop segment of the sam
 the first cycle after which the error at the detector's inputs stays within +-2.5 ps of its mean
 over the last 16 cycles.
 
+The tuning part of the blocks bench (tb/dco_tune.py) runs its DCO decks at a 4 ps fixed step
+(T/62 at 4 GHz; at least 50 steps a cycle up to 5 GHz, the tool notes' least for frequency) and
+takes every frequency back through the trapezoidal rule's warp of an LC, f = tan(pi f_sim h)/(pi h),
+with settle times measured at each corner: 9.4 (slow) to 12.4 (fast) CPU-minutes a corner where the
+2.5 ps runs took 18 to 22. Its coverage ends read about 1.3 MHz (0.033 %) above the former 2.5 ps figures, which
+were not unwarped, and at typ band 23 (4.101 GHz at fine 0 unwarped) leaves the bands in use
+(doc/attempts/dco_tune_cost.md).
+
 ## Sign-off
 
 `signoff` is a tool this project needs: `signoff run signoff/pll.toml` judges every row of the
 specification (the locked limits in `signoff/pll.limits.toml`, included by `signoff/pll.toml`) at
 every corner. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list, which is not a sign-off.
+
+Three planted faults (`[[fault]]` in `signoff/pll.toml`, patches in `tests/faults/`, each a
+designer's slip marked as a deliberate test bug) prove that the checks catch what they are for:
+lock_det's run rule never firing (the logic bench), coarse bit 5 of the DCO's bank at half its
+capacitors (`tb/model_quick.py`: the bit weights on transistors at typical, then the real-number
+model's cold start from 3.9 to 4.1 GHz on their band table), and the detector's outputs crossed
+into the SR latch in `spice/pll_top.spice` (the quick behavioural loop). signoff applies each to a
+copy of the project; about 10 CPU-minutes together.
 
 ## Use
 
@@ -106,8 +122,9 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
 |---|---|
 | xschem/ | leaf cells: dco_core, bias_mirror, dco_buf, div2_tspc, div_retime, div_drv, clk_buf, sa_latch, sr_latch |
 | spice/ | the levels above: coil (pi model), dco, div32, pll_top |
-| rtl/ | product logic in SystemVerilog: pi_filter, therm_dec, and the d_cosim wrapper |
-| tb/ | benches and their scripts (blocks, loop, RTL bench, behavioural loop) |
+| rtl/ | product logic in SystemVerilog: pll_ctrl (seq, band_search, band_counter, lock_det, regs, pi_filter, therm_dec, sync2), and ctrl_cosim, the first loop's d_cosim wrapper |
+| tb/ | benches and their scripts (blocks, loop, logic bench tb/rtl, behavioural loop); tb/cosim: pll_ctrl's d_cosim shell and its register file writer |
 | model/ | loop model used to choose the gains |
 | signoff/ | configuration, locked limits, pending list |
 | doc/ | review table, design failures, attempts, plots |
+| tests/ | tests of the project's own measurements, each on a signal with a known answer (`make test`; a step of `make check`) |
