@@ -2,7 +2,8 @@
 # make netlist  xschem leaf cells -> build/netlist/CELL.spice
 # make loop     the main job: the whole loop on transistors at typical (lock figure and plot)
 # make loop-corners  the full transistor loop, both signs, at every corner (outside CI)
-# make check    the tests: netlists, RTL bench, behavioural loop, measurement tests, signoff run, pending list
+# make check    the tests: netlists, measurement tests, signoff runs (blocks, loop, pd_offset, logic bench, faults; the DCO core), pending list
+# make behav    the quick behavioural loop (no kit)
 # make test     the tests of the project's own measurements (tests/run.py)
 # make logic    the logic bench: pll_ctrl around the real-number model at every corner (Icarus)
 
@@ -15,7 +16,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: netlist setup loop check test logic clean
+.PHONY: netlist setup loop check test logic behav clean
 
 netlist: $(NETLISTS)
 
@@ -49,13 +50,17 @@ loop-corners: setup netlist
 	  signoff sim signoff/pll.toml loop --corner $$c -D loopform=full 2>&1 | tee build/loop_full_$$c.log \
 	  || exit 1; done
 
-# The tests: tools, netlists, RTL bench, behavioural loop, signoff run, pending list.
+# The tests: tools, netlists, measurement tests, both signoff runs, pending list, CPU-minutes.
 check: setup
 	bash tb/check.sh
 
 # The tests of the project's own measurements: each case a signal with a known answer.
 test:
 	$(PYTHON) tests/run.py
+
+# The quick behavioural loop: behavioural blocks around the real pll_top wiring and logic (no kit).
+behav:
+	$(PYTHON) tb/behav_loop.py
 
 # The logic bench (signoff's bench `logic`): prints failures = N and N passed, N failed.
 logic:

@@ -16,8 +16,8 @@ step() {  # step NAME COMMAND...
 }
 step tools     bash tb/tools.sh
 step netlist   make -s netlist
-step rtl       bash tb/rtl/run.sh
-step behav     python3 tb/behav_loop.py
+# the logic bench (tb/rtl/run.py) runs once, as signoff's bench `logic`; the quick behavioural loop
+# (make behav) once, as the own check of the planted fault in spice/pll_top.spice: not again here
 step tests     python3 tests/run.py
 step signoff   bash -c 'signoff run signoff/pll.toml 2>&1 | tee build/signoff.log; exit ${PIPESTATUS[0]}'
 step signoff_dco_core bash -c 'signoff run signoff/dco_core.toml 2>&1 | tee build/signoff_dco_core.log; exit ${PIPESTATUS[0]}'

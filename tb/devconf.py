@@ -25,7 +25,7 @@ name = "dev-{name}"
 
 [vars]
 parts = "all"
-loop_corners = "all"
+loopform = "ci"
 
 [library]
 cells = [{lst}]
@@ -39,7 +39,7 @@ cell = [{lst}]
 
 [[bench]]
 name = "loop"
-command = "python3 tb/loop.py --parts $parts --corners $loop_corners"
+command = "python3 tb/loop.py --parts $parts --form $loopform"
 minutes = 200
 cell = [{lst}]
 '''
