@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The logic bench (command bench `logic`, row logic_bench): the product logic in Icarus.
 
-    python3 tb/rtl/run.py [--corners typ,slow,fast] [--builtin]
+    python3 tb/rtl/run.py [--corners typ,slow,fast] [--builtin] [--figure]
 
 1. tb/rtl/tb_logic.sv: pi_filter and therm_dec (through rtl/ctrl_cosim.sv, the d_cosim wrapper
    of the first loop) against a golden model of the filter, step for step.
@@ -17,6 +17,8 @@
 4. tb/cosim/shell_check.sp: the shell in ngspice's d_cosim (Icarus), digital stimuli only, each
    measure against its known answer.
 5. yosys reads rtl/ (read_slang) and synthesises pll_ctrl; an inferred latch is a failure.
+It prints `failures = N` and `N passed, N failed`, and exits 1 on a failed check, or, with
+--figure (signoff's bench `logic`, whose row judges `failures`), only when it cannot run.
 
 Every check of every run is counted. Prints per run its counts and user+system CPU seconds,
 then `failures = N` (for signoff) and the closing line `N passed, N failed`; exits non-zero on
@@ -228,7 +230,9 @@ def main():
     print(f"  CPU time (user + system of the simulations and yosys): {cpu() - t0:.1f} s")
     print(f"failures = {failed}")
     print(f"{passed} passed, {failed} failed")
-    sys.exit(0 if failed == 0 else 1)
+    # --figure (signoff's bench `logic`): the bench ran, and its row judges `failures`; otherwise
+    # (make logic, tb/rtl/run.sh) a failed check fails the command. A crash fails it either way.
+    sys.exit(0 if failed == 0 or "--figure" in args else 1)
 
 
 if __name__ == "__main__":

@@ -8,14 +8,15 @@ StrongARM bang-bang detector compares it with the reference, and a digital propo
 filter at 125 MHz closes the loop. The fabric clock is the divide-by-4 tap, 1.0 GHz into 0.5 pF.
 
 ```
-ref_clk 125 MHz --+-------------------------------> bbpd: sa_latch + sr_latch <-- div, divb --+
-                  |                                       | early (held to REF fall)          |
-                  +--> logic, clocked on REF fall <-------+   pi_filter, therm_dec            |
-                         | coarse[6:0] fine[63:0] div_rst                                    |
-                         v        v                                                          |
-iref 50 uA --> bias_mirror --> dco_core == coil (pi) ==> dco_buf --> div2 --> div2 --+--> div2 x3
-                                                                                    |  (div32)
-                                                                  /4 tap -----------+--> clk_buf --> clk_fabric 1 GHz, 0.5 pF
+ref_in 125 MHz --> ref_buf --> ref --+--------------------> bbpd: sa_latch + sr_latch <-- div <-- div_drv --+
+                                     |                          | early (held to REF fall)                |
+                                     +--> pll_ctrl, on REF fall <+  seq, band_search (band counter on     |
+                                            | coarse[6:0] fine[63:0]   the /4 tap), pi_filter, therm_dec,  |
+                                            | div_rst clk_en lock lol  lock_det, regs                      |
+                                            v        v                                                 |
+iref 50 uA --> bias_mirror --> dco_core == coil (pi) ==> dco_buf --> div32 (5 x div2_tspc) -------------+
+                                                                      | /4 tap
+                                                   band counter <-----+--> clk_buf --> clk_fabric 1 GHz, 0.5 pF
 ```
 
 ## Results
@@ -71,18 +72,32 @@ reason, in `signoff/pending`; CI prints that list.
 | dco_buf | AC-coupled self-biased inverter chain, tapered for the divider's load |
 | div2_tspc, div_retime, div_drv, div32 | five TSPC stages in ripple with an asynchronous reset to one state, the release retimed by two flops on the DCO clock (DR-3); /4 tap after the second stage; div_drv gives DIV an edge like REF's at the detector (a slow DIV edge had put the detector's tie 23 ps early) |
 | clk_buf | delay-based duty stretch, glitch-free enable latch, tapered inverters into 0.5 pF |
-| sa_latch, sr_latch | StrongARM arbiter comparing DIV with REF in one matched pair (each through a two-inverter buffer against kickback), clocked by REF; PMOS-set SR latch holding `early` through REF fall (DR-4) |
-| logic (rtl/) | pi_filter (integrator with 8 fractional bits, gains set in ps a cycle from the measured fine gain, gear shift after a count of sign reversals, preset mode) and therm_dec (8 x 8 row and column) on REF fall, co-simulated in the transistor deck through d_cosim (Icarus) |
+| ref_buf | four inverters like div_drv, sized for REF's load (the detector and the logic's clock pin), so that REF and DIV reach the detector with equal edges at every corner (DR-10) |
+| sa_latch, sr_latch | StrongARM arbiter comparing DIV with REF in one matched pair (each through a skewed two-inverter buffer against kickback), clocked by REF; PMOS-set SR latch holding `early` through REF fall (DR-4) |
+| logic (rtl/) | pll_ctrl on REF fall: seq (RESET, BIAS_WAIT, SEARCH, FINE, ACQUIRE, TRACK, LEARN, FAIL with a code), band_search (binary search at fine 32, the /4 tap counted in gated windows by a ripple band counter read after the gate closes, the last pair in a long window, the band chosen by containment, the residual preset into the integrator), pi_filter (gear shift after a count of sign reversals), therm_dec, lock_det (integrator spread over 256 cycles and the longest run of equal signs), band handover with the step learnt by the loop itself, regs (synchronous port). The transistor loop deck still co-simulates the first loop's wrapper of the filter (rtl/ctrl_cosim.sv: pi_filter and therm_dec, presets and gains as constant inputs) through d_cosim (Icarus): pll_ctrl's own shell (tb/cosim), checked by the logic bench, met a time reversal in the Icarus shim in one deck (doc/failures.md) |
+| model (model/) | real-number SystemVerilog model of everything analog around the real pll_ctrl, event-driven at DIV edges, its parameters from the blocks bench's own measurements in the same run: cold start, assertions, the loop bench's phase step; noise budget (model/noise_budget.py) |
 
-CI runs the loop bench at typ only (`loop_corners` in signoff/pll.toml): its three corners do not fit
-the 2-core CI machine's time limit with the other benches, so lock_cycles and preset_residual at
-slow and fast stand in signoff/pending with the figures of the all-corner run above;
-`signoff run signoff/pll.toml -D loop_corners=all` runs every corner.
+CI runs the loop bench at every corner. At typ: presets, then the whole transistor loop from a
+20 ps phase error of each sign, 64 reference cycles each. At slow and fast, the specification's
+two-run form: presets, a settling run with the behavioural DCO and dividers fitted at that corner
+from this run's own measurements (both signs), then the transistor loop from the 20 ps step of the
+sign the settling run found worse; lock_cycles there comes from that transistor run.
+`make loop-corners` runs the whole transistor loop, both signs, at every corner (outside CI;
+figures in doc/loop_corners.md).
 
 The loop bench (tb/loop.py) takes its presets in an open-loop segment of the same transistor deck
-(DR-6), then closes the loop from a 20 ps phase error of each sign for 80 reference cycles; lock is
-the first cycle after which the error at the detector's inputs stays within +-2.5 ps of its mean
-over the last 16 cycles.
+(DR-6), measures the detector's tie in the same deck (DR-13), then closes the loop; lock is the
+first cycle after which the error at the detector's inputs stays within +-2.5 ps of its mean over
+the last 16 cycles. REF comes from a 50 ohm source with 100 ps edges through ref_buf. The
+real-number model, run from the same run's presets, tie and open-loop measurements, gives
+step_error_pct (row step_match) and code_match (the project's row).
+
+The DCO's phase noise (blocks part phase_noise) comes from the ISF of 20 charge kicks at the p tank
+node and 20 at the tail in one transient, and each device's noise from `.noise` at 20 frozen
+phases of the cycle, in the band nearest 4.0 GHz at fine 32 (the lowest and highest bands in use
+are not simulated yet). Random jitter (row jitter) is an estimate from these simulated
+sensitivities and device noise, through the loop linearised around the bang-bang detector
+(model/noise_budget.py).
 
 The tuning part of the blocks bench (tb/dco_tune.py) runs its DCO decks at a 4 ps fixed step
 (T/62 at 4 GHz; at least 50 steps a cycle up to 5 GHz, the tool notes' least for frequency) and
@@ -111,8 +126,8 @@ copy of the project; about 10 CPU-minutes together.
 
 On a fresh machine of this kind, two commands do all the set-up and the work:
 
-    make loop     # the main job: the whole loop on transistors at typical; prints lock_cycles, writes doc/plots/lock_transient.png (about 25 minutes)
-    make check    # the tests: netlists, RTL bench, behavioural loop, signoff run, pending list (77 minutes on 4 cores of this machine with other work running, 276 CPU-minutes, at ec0d028)
+    make loop     # the main job: the whole loop on transistors at typical; prints lock_cycles, writes doc/plots/lock_transient.png (about 35 CPU-minutes, 2 at once)
+    make check    # the tests: netlists, measurement tests, signoff run of signoff/pll.toml and signoff/dco_core.toml, pending list, CPU-minutes of each step and bench
 
 `make netlist` writes the leaf cells' SPICE from xschem into build/netlist/.
 
@@ -120,11 +135,11 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
 
 | Folder | What |
 |---|---|
-| xschem/ | leaf cells: dco_core, bias_mirror, dco_buf, div2_tspc, div_retime, div_drv, clk_buf, sa_latch, sr_latch |
+| xschem/ | leaf cells: dco_core, bias_mirror, dco_buf, div2_tspc, div_retime, div_drv, ref_buf, clk_buf, sa_latch, sr_latch |
 | spice/ | the levels above: coil (pi model), dco, div32, pll_top |
-| rtl/ | product logic in SystemVerilog: pll_ctrl (seq, band_search, band_counter, lock_det, regs, pi_filter, therm_dec, sync2), and ctrl_cosim, the first loop's d_cosim wrapper |
+| rtl/ | product logic in SystemVerilog: pll_ctrl (seq, band_search, band_counter, lock_det, regs, pi_filter, therm_dec, sync2); ctrl_cosim, the first loop's wrapper of the filter alone, kept for the filter's own bench and the model's step top |
 | tb/ | benches and their scripts (blocks, loop, logic bench tb/rtl, behavioural loop); tb/cosim: pll_ctrl's d_cosim shell and its register file writer |
-| model/ | loop model used to choose the gains |
+| model/ | real-number model (pll_analog, pll_model, step tops), its runner and parameter fits, the noise budget, and the loop gains |
 | signoff/ | configuration, locked limits, pending list |
-| doc/ | review table, design failures, attempts, plots |
+| doc/ | review table (design_review.rst), design failures, attempts, crossings, tool notes, loop at every corner, plots |
 | tests/ | tests of the project's own measurements, each on a signal with a known answer (`make test`; a step of `make check`) |

@@ -418,3 +418,16 @@ reload restarted the filter's count, so the bench saw 12 reversals before the sh
 Fix: the case turns the handover and the step learning off (HANDOVER[15], CHECK[15]) so that it
 checks the gear shift alone; the handover has its own case. `python3 tb/rtl/run.py`: 361 passed,
 0 failed (working tree at 9880e09).
+
+## Loop deck on pll_ctrl's d_cosim shell: "time reversal in Icarus Shim VPI" (issue 6)
+Cause: the shell (tb/cosim/pll_ctrl_cosim.sv) plays the register file through pll_ctrl's port on
+its own clock, made of delays inside the Verilog (`#0.0625`); when ngspice rejects a time step
+after the Icarus shim has run ahead to one of those internal events, the shim stops with "Error:
+time reversal". It struck one behavioural settling deck at fast in the clean-clone run at cce1680
+(settle/open_c51_f44, at 2.19 ns, while the load overlapped REF's start); the transistor decks at
+typ, slow and fast ran through. The first loop's wrapper (rtl/ctrl_cosim.sv) has no internal
+delay and never met it.
+Fix (not made yet): the shell takes its load clock from the deck (an input driven by a pulse
+source) so that it holds no event of its own. Until then the loop deck runs rtl/ctrl_cosim.sv
+(pi_filter and therm_dec, the presets and gains as constant inputs), as in the first loop; the
+shell is checked by the logic bench (tb_cosim and tb/cosim/shell_check.sp).
