@@ -12,20 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import common  # noqa: E402
 import core  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import raises, close  # noqa: E402
 
 L = 2.0e-9
-
-
-def raises(exc, fn, *args):
-    try:
-        fn(*args)
-    except exc as e:
-        return str(e)
-    raise AssertionError(f"{fn.__name__} did not raise {exc.__name__}")
-
-
-def close(got, want, tol, what):
-    assert abs(got - want) <= tol, f"{what}: {got!r}, expected {want!r} within {tol!r}"
 
 
 def bank(c0=0.66e-12, dc=1.6e-15, curve=0.0):

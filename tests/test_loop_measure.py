@@ -15,6 +15,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import measure as ms  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import close  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "loop")
 PS = 1e-12
@@ -26,10 +28,6 @@ def raises(fn, *args, **kw):
     except ms.MeasureError as e:
         return str(e)
     raise AssertionError(f"{fn.__name__} did not raise MeasureError")
-
-
-def close(got, want, tol, what):
-    assert abs(got - want) <= tol, f"{what}: {got!r}, expected {want!r} within {tol!r}"
 
 
 # ---------------------------------------------------------------- crossings, pairing

@@ -13,14 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import loop_gains  # noqa: E402
 import noise_budget as nb  # noqa: E402
-
-
-def raises(exc, fn, *args):
-    try:
-        fn(*args)
-    except exc as e:
-        return str(e)
-    raise AssertionError(f"{fn.__name__} did not raise {exc.__name__}")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import raises  # noqa: E402
 
 
 def case_integral_known():

@@ -13,18 +13,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import common  # noqa: E402
 import phase_noise as pn  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import raises  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "pn")
 F = 4.0e9
 QMAX = 1.0e-12
-
-
-def raises(exc, fn, *args):
-    try:
-        fn(*args)
-    except exc as e:
-        return str(e)
-    raise AssertionError(f"{fn.__name__} did not raise {exc.__name__}")
 
 
 def gamma_p(phi):

@@ -14,22 +14,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import common  # noqa: E402
 import stress  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import raises, close  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "stress")
 F0 = 4.0e9
 H = 2.5e-12
-
-
-def raises(exc, fn, *args):
-    try:
-        fn(*args)
-    except exc as e:
-        return str(e)
-    raise AssertionError(f"{fn.__name__} did not raise {exc.__name__}")
-
-
-def close(got, want, tol, what):
-    assert abs(got - want) <= tol, f"{what}: {got!r}, expected {want!r} within {tol!r}"
 
 
 def netlist():

@@ -13,22 +13,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import common  # noqa: E402
 import dco_tune as dt  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import raises, close  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "tuning")
 H = dt.H                          # the bench's own fixed step, 2.5 ps
-
-
-def raises(exc, fn, *args):
-    """fn(*args) must raise exc; returns its message."""
-    try:
-        fn(*args)
-    except exc as e:
-        return str(e)
-    raise AssertionError(f"{fn.__name__} did not raise {exc.__name__}")
-
-
-def close(got, want, tol, what):
-    assert abs(got - want) <= tol, f"{what}: {got!r}, expected {want!r} within {tol!r}"
 
 
 def load(name):
