@@ -3,12 +3,12 @@
 
 run_step(params, workdir) -> dict(err_ps=[...], code=[...])
     The loop bench's phase step (DR-13): the model in preset mode with the same logic as the
-    transistor deck (rtl/ctrl_cosim.sv), from the same presets, the same initial error and this
+    transistor deck (the product top rtl/pll_ctrl.sv, model/step_top_ctrl.sv), from the same presets, the same initial error and this
     run's detector tie.  params is the loop bench's loop_params.json for one run: coarse, fine
     (the presets), f_preset_hz (the open-loop frequency measured at them), kf_raw_hz (the fine
     gain measured in the same deck, Hz a unit as the code rises), kc_hz (its coarse step), tie_ps,
-    gains, f_ref, temp, init_err_ps (or step_ps), n_cycles (default 64) and logic (ctrl_cosim,
-    the default, or pll_ctrl: the product top, its registers written through its port first).  The DCO is the
+    gains, f_ref, temp, init_err_ps (or step_ps), n_cycles (default 64) and logic (pll_ctrl, the
+    only one: its registers written through its port first).  The DCO is the
     measured frequency at the presets and the measured fine gain, nothing else: the model is never
     fitted to the closed-loop transient it is compared with.  Noise off, no metastable window
     (the deck's own tie, measured to its step, stands for the detector).
@@ -40,14 +40,10 @@ class ModelError(RuntimeError):
 
 
 def sources(top):
-    """Source files of a top: step_top (the deck's logic, ctrl_cosim), step_top_ctrl or pll_model
-    (pll_ctrl)."""
+    """Source files of a top, step_top_ctrl or pll_model, each around rtl/pll_ctrl.sv."""
     ana = os.path.join(MODEL, "pll_analog.sv")
-    if top == "step_top":
-        rtl = [os.path.join(RTL, f) for f in ("pi_filter.sv", "therm_dec.sv", "ctrl_cosim.sv")]
-    elif top in ("pll_model", "step_top_ctrl"):
-        rtl = sorted(os.path.join(RTL, f) for f in os.listdir(RTL)
-                     if f.endswith(".sv") and f != "ctrl_cosim.sv")
+    if top in ("pll_model", "step_top_ctrl"):
+        rtl = sorted(os.path.join(RTL, f) for f in os.listdir(RTL) if f.endswith(".sv"))
     else:
         raise ModelError(f"unknown top {top}")
     files = rtl + [ana, os.path.join(MODEL, f"{top}.sv")]
@@ -120,12 +116,12 @@ def run_step(params, workdir):
     pfile = os.path.join(workdir, "step_params.txt")
     write_params(pfile, step_params(q), ["pll_analog parameters of the loop bench's step, "
                                          "written by model/run_model.py run_step()"])
-    logic = q.get("logic", "ctrl_cosim")
-    if logic not in ("ctrl_cosim", "pll_ctrl"):
-        raise ModelError(f"loop params: logic {logic}: ctrl_cosim or pll_ctrl")
-    top = "step_top" if logic == "ctrl_cosim" else "step_top_ctrl"
+    logic = q.get("logic", "pll_ctrl")
+    if logic != "pll_ctrl":
+        raise ModelError(f"loop params: logic {logic}: the model runs pll_ctrl only")
+    top = "step_top_ctrl"
     vvp = compile_top(workdir, top)
-    ref_t0 = 20.0 if top == "step_top" else 200.0
+    ref_t0 = 200.0
     args = [f"params={pfile}", f"ncyc={n}", f"ref_t0={ref_t0}", f"div_start={ref_t0 + init * 1e-3:.9f}",
             f"init_err={init}", f"preset_coarse={int(q['coarse'])}", f"preset_fine={int(q['fine'])}",
             f"beta_acq={g['beta_acq']}", f"alpha_acq={g['alpha_acq']}", f"beta_trk={g['beta_trk']}",

@@ -1,9 +1,10 @@
-// step_top_ctrl: the phase-step response of step_top with the product top rtl/pll_ctrl.sv in place
-// of rtl/ctrl_cosim.sv, for a loop deck that runs pll_ctrl.  As the deck's d_cosim shell does, the
+// step_top_ctrl: the real-number model's response to the loop bench's phase step (DR-13), with the
+// product top rtl/pll_ctrl.sv, as the transistor loop deck runs it.  As the deck's d_cosim shell does, the
 // registers are written through pll_ctrl's own port on a private clock before REF starts (CTRL
 // to 0, gains, GEAR, PRESET, then CTRL = enable | preset_mode), and pll_ctrl's ref_clk is then
 // handed to REF: the sequencer leaves RESET for ACQUIRE and the filter loads its presets at REF's
-// first fall, as in step_top.  Same plusargs and output lines as step_top (+ref_t0 >= 200 ns).
+// first fall.  Plusargs: ncyc, init_err, ref_t0 (>= 200 ns), div_start, preset codes, gains, params;
+// one line "cycle K ERR_PS CODE" a REF rise (model/run_model.py run_step reads them).
 `timescale 1ns / 1fs
 module step_top_ctrl;
     integer ncyc = 64, pc = 64, pf = 32, ba = 3, aa = 24, bt = 1, at = 8, gr = 8;

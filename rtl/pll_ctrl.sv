@@ -102,7 +102,8 @@ module pll_ctrl (
         .win(state == 3'd2 ? bs_cnt_win : win_long), .ratio,
         .busy(cnt_busy), .done(cnt_done), .err(cnt_err), .count, .target);
 
-    // FINE_SLOWS = 0: a higher fine code raises the frequency on this DCO (as rtl/ctrl_cosim.sv)
+    // FINE_SLOWS = 0: a higher fine code raises the frequency on this DCO (measured by the loop
+    // bench's open-loop runs, tb/loop.py presets)
     pi_filter #(.FRAC(8), .FINE_SLOWS(1'b0)) u_pi (
         .ref_clk, .rst_n, .early, .preset_mode(f_hold), .preset_coarse(f_coarse),
         .preset_fine(f_acc[13:8]), .preset_frac(f_acc[7:0]), .load(f_load),

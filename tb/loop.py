@@ -9,9 +9,11 @@
                                                   of the rows, for the tool notes)
 
 The deck is spice/pll_top.spice: ref_buf, dco, dco_buf, div32, sa_latch, sr_latch, clk_buf, and
-rtl/ctrl_cosim.sv compiled into the run folder (compile_logic, the one place that names the logic;
-the codes and gains reach it as pll_top's parameters, xpll_line). Supplies vdd_dco, vdd_ck, vdd_d
-all {vdd}; 50 uA into iref. REF: an ideal source with 100 ps ramps (0 to 100 %) through 50 ohm
+the product top rtl/pll_ctrl.sv in its d_cosim shell tb/cosim/pll_ctrl_cosim.sv, compiled into the
+run folder (compile_logic, the one place that names the logic); the codes, gains and preset mode
+reach it through its register port, from the run folder's regs.hex (write_regs, in run_deck),
+one pair a pulse of the deck's load clock ld_clk (1.05 to about 2.6 ns). Supplies vdd_dco,
+vdd_ck, vdd_d all {vdd}; 50 uA into iref. REF: an ideal source with 100 ps ramps (0 to 100 %) through 50 ohm
 into ref_in, as a CMOS reference clock source gives it; it runs from 2 ns in every run, so that
 each deck is the same text up to the place where a run moves REF. Every REF figure is at the
 detector's input v(xpll.ref), every DIV figure at v(xpll.div), crossings at vdd/2. Trap, max
@@ -59,6 +61,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import common  # noqa: E402
 import loop_gains  # noqa: E402
 import measure as ms  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
+import regs  # noqa: E402
 
 ROOT = common.ROOT
 BLOCKS = ["dco", "dco_buf", "div32", "ref_buf", "sa_latch", "sr_latch", "clk_buf"]
@@ -102,7 +106,7 @@ class Setup:
         self.jobs = jobs
         self.beh = dict(BEH, **(beh or {}))
         self.klu = klu                  # .option klu (tool notes: measured against the default)
-        self.vvp = vvp or os.path.join(folder, "ctrl_cosim.vvp")
+        self.vvp = vvp or os.path.join(folder, "pll_ctrl_cosim.vvp")
         self.netlist = None             # the leaf netlist, when there is one (signoff runs)
 
 
@@ -133,10 +137,14 @@ def real_levels(behav):
 # ---------------------------------------------------------------- the logic (one place)
 
 def compile_logic(folder):
-    """The logic in the deck: rtl/ctrl_cosim.sv (pi_filter, therm_dec) for d_cosim."""
-    src = [os.path.join(ROOT, "rtl", f) for f in ("pi_filter.sv", "therm_dec.sv", "ctrl_cosim.sv")]
-    out = os.path.join(folder, "ctrl_cosim.vvp")
-    p = subprocess.run(["iverilog", "-g2012", "-o", out] + src,
+    """The logic in the deck: the product top rtl/pll_ctrl.sv (every rtl/ file) in its d_cosim
+    shell tb/cosim/pll_ctrl_cosim.sv, which only packs its ports into words and plays the run's
+    register file through its register port on the deck's load clock."""
+    src = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
+                 if f.endswith(".sv"))
+    src.append(os.path.join(ROOT, "tb", "cosim", "pll_ctrl_cosim.sv"))
+    out = os.path.join(folder, "pll_ctrl_cosim.vvp")
+    p = subprocess.run(["iverilog", "-g2012", "-s", "pll_ctrl_cosim", "-o", out] + src,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if p.returncode != 0:
         raise common.BenchError(f"iverilog failed: {p.stdout}")
@@ -144,21 +152,33 @@ def compile_logic(folder):
 
 
 def fine_slows():
-    """The fine-code polarity that the logic is built for (FINE_SLOWS of rtl/ctrl_cosim.sv)."""
-    txt = open(os.path.join(ROOT, "rtl", "ctrl_cosim.sv")).read()
+    """The fine-code polarity that the logic is built for (FINE_SLOWS of rtl/pll_ctrl.sv)."""
+    txt = open(os.path.join(ROOT, "rtl", "pll_ctrl.sv")).read()
     m = re.search(r"\.FINE_SLOWS\(1'b([01])\)", txt)
     if not m:
-        raise common.BenchError("rtl/ctrl_cosim.sv: no FINE_SLOWS(1'bX) in the pi_filter instance")
+        raise common.BenchError("rtl/pll_ctrl.sv: no FINE_SLOWS(1'bX) in the pi_filter instance")
     return m.group(1) == "1"
 
 
+def deck_regs(codes, gains):
+    """The run's registers (tb/cosim/regs.py): preset mode at these codes with these gains, the
+    fabric clock forced on (CTRL.clk_en_force) so that the duty is measured while the lock
+    detector has not yet had its 256 TRACK cycles."""
+    return regs.preset_regs(codes[0], codes[1], gains, ctrl=0x0007)   # enable, preset, force
+
+
+def write_regs(folder, codes, gains):
+    """The run folder's regs.hex, which the shell plays through pll_ctrl's register port."""
+    regs.write_regs(os.path.join(folder, "regs.hex"), deck_regs(codes, gains))
+
+
 def xpll_line(codes, gains):
-    """pll_top's instance: preset codes and gains reach the logic as its parameters."""
-    c, n = codes
-    g = gains
-    return (f"xpll ref_in rst_n pmode clk_fabric vdd_dco vdd_ck vdd_d 0 iref pll_top pcoarse={c} "
-            f"pfine={n} beta_acq={g['beta_acq']} alpha_acq={g['alpha_acq']} "
-            f"beta_trk={g['beta_trk']} alpha_trk={g['alpha_trk']} gear_rev={g['gear_rev']} clk_en=1")
+    """pll_top's instance and the load clock that writes its register file (write_regs, in
+    run_deck): one pulse a pair after the reset; the codes also named here for the deck's reader."""
+    n = regs.load_pulses(deck_regs(codes, gains))
+    return (f"* preset coarse {codes[0]} fine {codes[1]}, gains {gains}\n"
+            f"vld ld_clk 0 {regs.load_clock(n)}\n"
+            "xpll ref_in rst_n pmode ld_clk clk_fabric vdd_dco vdd_ck vdd_d 0 iref pll_top")
 
 
 # ---------------------------------------------------------------- the deck
@@ -265,13 +285,14 @@ def ngspice_timed(text, cwd):
     return out, ru.ru_utime + ru.ru_stime
 
 
-def run_deck(s, text, name, klu=None):
+def run_deck(s, text, name, codes, gains, klu=None):
     """Run a deck in its own folder; the waveforms it wrote, and the run's CPU seconds."""
     klu = s.klu if klu is None else klu
     d = os.path.join(s.dir, name)
     os.makedirs(d, exist_ok=True)
     common.shutil.copy(common.SPICEINIT, os.path.join(d, ".spiceinit"))
-    common.shutil.copy(s.vvp, os.path.join(d, "ctrl_cosim.vvp"))
+    common.shutil.copy(s.vvp, os.path.join(d, "pll_ctrl_cosim.vvp"))
+    write_regs(d, codes, gains)
     out, cpu = ngspice_timed(text, d)
     solver = "Using KLU as Direct Linear Solver" if klu else "Using SPARSE 1.3 as Direct Linear Solver"
     if solver not in out:
@@ -322,7 +343,7 @@ def open_loop(s, codes, gains):
     tstop = s.t_settle + (s.n_meas + 1) * T_REF * 1.02 + 0.5e-9
     name = f"open_c{codes[0]}_f{codes[1]}"
     rises = pre_rises(tstop)
-    w = run_deck(s, deck(s, codes, gains, rises, tstop), name)
+    w = run_deck(s, deck(s, codes, gains, rises, tstop), name, codes, gains)
     dv = rises_of(s, w, "v(xpll.div)", name)
     t = dv[dv > s.t_settle][:s.n_meas + 1]
     if len(t) < s.n_meas + 1:
@@ -380,7 +401,7 @@ def presets(s, log):
         raw = (f_of(b, 48) - f_of(b, 16)) / 32.0
         kf = -raw if slows else raw
         if kf <= 0:
-            raise common.BenchError(f"fine gain {raw:.4g} Hz/unit, but rtl/ctrl_cosim.sv has "
+            raise common.BenchError(f"fine gain {raw:.4g} Hz/unit, but rtl/pll_ctrl.sv has "
                                     f"FINE_SLOWS = {int(slows)}: the DCO's polarity and the "
                                     f"logic's differ")
         return raw, kf, 0.5 * (f_of(b, 16) + f_of(b, 48))
@@ -474,7 +495,8 @@ def tie_run(s, p, name="tie", errs=TIE_ERRS):
     rises = pre_rises(mine[0] - T_REF) + mine
     chain = not ({"dco", "dco_buf", "div32"} & s.behav)
     save = SAVE + (CHAIN + ["v(xpll.outp)", "v(xpll.outn)"] if chain else [])
-    w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop, save=save), name)
+    w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop, save=save), name,
+                 (p["coarse"], p["fine"]), p["gains"])
     t = w["time"]
     det = rises_of(s, w, "v(xpll.ref)", name)
     ref = [float(det[(det > r) & (det < r + 1e-9)][0]) for r in mine
@@ -505,7 +527,8 @@ def closed_loop(s, p, sign, name=None, klu=None):
     rises = ref_rises(t_first, T_REF, tstop)
     name = name or f"closed_{'pos' if sign > 0 else 'neg'}"
     w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop,
-                         pm_release=t_first - 2e-9, klu=klu), name, klu=klu)
+                         pm_release=t_first - 2e-9, klu=klu), name,
+                 (p["coarse"], p["fine"]), p["gains"], klu=klu)
     t = w["time"]
     mine = [r for r in rises if r >= t_first - 1e-15][:n]
     det = rises_of(s, w, "v(xpll.ref)", name)
@@ -710,7 +733,7 @@ def run_all(s, c, form, log=print):
         tie_step_ps=2 * tie["tie_half"] * 1e12, ref_buf_delay_ps=p["d_ref"] * 1e12,
         div_delay_ps=tie.get("div_delay", float("nan")) * 1e12, gains=p["gains"],
         fine_slows=fine_slows(), lock_window_ps=LOCK_WIN * 1e12, lock_last=LAST,
-        blocks_behavioural=sorted(s.behav),
+        blocks_behavioural=sorted(s.behav), logic="pll_ctrl",     # the deck's logic, for the model
         runs=[dict(sign=r["sign"], init_err_ps=r["err"][0] * 1e12,
                    err_ps=[e * 1e12 for e in r["err"]], code=r["codes"], lock=r["lock"])
               for r in runs])

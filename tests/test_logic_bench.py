@@ -8,6 +8,8 @@ sys.path.insert(0, os.path.join(ROOT, "tb", "rtl"))
 sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
 import run as bench  # noqa: E402
 import regs  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import close  # noqa: E402
 
 STAT = """
 === pll_ctrl ===
@@ -66,3 +68,23 @@ def case_regs_file(tmp=None):
         words = [l.split() for l in open(p) if not l.startswith("//")]
     assert words == [["00", "0002"], ["01", "1803"], ["02", "0801"], ["03", "0008"],
                      ["04", "2846"], ["00", "0003"]], words
+
+
+def case_load_clock_pulses():
+    # one pulse a pair: the loop deck's file (6 pairs) and a two-register file (4 pairs)
+    g = dict(beta_acq=3, alpha_acq=24, beta_trk=1, alpha_trk=8, gear_rev=8)
+    assert regs.load_pulses(regs.preset_regs(70, 40, g, ctrl=0x0007)) == 6
+    assert regs.load_pulses({"PRESET": 1, "GEAR": 2}) == 4
+    # the train: n rises at t0 + k period, each high for half a period, low after the last
+    pw = regs.load_clock(3, t0=1e-9, period=0.2e-9, edge=10e-12, vdd="1.2")
+    assert pw.startswith("pwl(") and pw.endswith(")")
+    v = [float(x) for x in pw[4:-1].split()]
+    t, y = v[0::2], v[1::2]
+    assert all(b >= a for a, b in zip(t, t[1:])), "time not monotonic"
+    rises = [t[i] for i in range(1, len(y)) if y[i - 1] == 0 and y[i] == 1.2]
+    falls = [t[i] for i in range(1, len(y)) if y[i - 1] == 1.2 and y[i] == 0]
+    assert len(rises) == len(falls) == 3, (rises, falls)
+    for k, (r, f) in enumerate(zip(rises, falls)):
+        close(r, 1e-9 + k * 0.2e-9 + 10e-12, 1e-15, f"rise {k}")
+        close(f - r, 0.1e-9, 1e-15, f"pulse {k} high time")
+    assert y[-1] == 0

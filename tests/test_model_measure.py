@@ -241,7 +241,7 @@ def case_read_dump_garbled():
 
 
 # ---------------------------------------------------------------- the loop bench's step
-def _step(init, resid=0.0, logic="ctrl_cosim"):
+def _step(init, resid=0.0, logic="pll_ctrl"):
     kf = 105e3
     q = dict(coarse=56, fine=31, f_preset_hz=4.0e9 + resid * kf, kf_raw_hz=kf, kc_hz=-3.1e6,
              tie_ps=0.0, f_ref=125e6, temp=27.0, init_err_ps=init, n_cycles=8,
@@ -269,11 +269,9 @@ def case_step_first_cycles():
     close(r["err_ps"][1], 20.0 - 0.315 - 0.21, 2e-3, "cycle 1 with a residual")
 
 
-def case_step_pll_ctrl_same_step():
-    # the product top, its registers written through its port, takes the same step
-    r = _step(20.0, logic="pll_ctrl")
-    assert r["code"][:3] == [31, 34, 34], r["code"]
-    close(r["err_ps"][1], 20.0 - 0.315, 2e-3, "cycle 1 (pll_ctrl)")
+def case_step_other_logic_refused():
+    # the model runs the product top only: a loop run that names another logic is refused
+    raises(lambda: _step(20.0, logic="ctrl_cosim"), rm.ModelError)
     raises(lambda: _step(20.0, logic="other"), rm.ModelError)
 
 

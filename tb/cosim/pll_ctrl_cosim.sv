@@ -6,16 +6,21 @@
 // it), so the output vector leaves as 16-bit words; d_cosim takes one input list and one output
 // list, most significant bit first, so the SPICE lists read left to right as the fields below:
 //
-//   din  [4:0]  = { ref, early, rst_n, pmode, cnt_clk }
+//   din  [5:0]  = { ref, early, rst_n, pmode, cnt_clk, ld_clk }
 //   dout [83:0] = { coarse[6:0], fine[63:0], div_rst, clk_en, lock, lol, code[5:0], state[2:0] }
 //                 (code and state only for plots)
 //
 // Register file: `regs.hex` in the run folder (ngspice's working directory), read at time 0
 // with $readmemh: hex words in pairs, address then data (tb/cosim/regs.py writes it; a missing
 // or empty file stops the simulation). After the deck's reset pulse (rst_n low, then high) the
-// shell writes each pair through reg_we/reg_addr/reg_wdata, clocking pll_ctrl's ref_clk from its
-// own 4 GHz clock (a fall samples each write; 0.25 ns a pair). regs.py puts CTRL first with
-// enable off and last with the run's own value.
+// shell writes one pair on each pulse of the deck's load clock ld_clk: the pair is set on the
+// rise and pll_ctrl's ref_clk follows ld_clk, so the fall takes it; the fall after the last pair
+// ends the load, and ref_clk stays low from there until the hand-over. The deck gives at least
+// as many pulses as the file has pairs (tb/cosim/regs.py load_pulses; a short train leaves the
+// logic in RESET, which the deck's lock rows see). The shell holds no delay of its own: every
+// event in it follows a deck input, so Icarus never runs ahead of ngspice's time (an internal
+// delay met "time reversal in Icarus Shim VPI" when ngspice rejected a step, doc/failures.md).
+// regs.py puts CTRL first with enable off and last with the run's own value.
 //
 // pmode (the deck's open-loop segments): while it is high after the load, pll_ctrl's ref_clk
 // stays low, so the logic holds what the file set (in preset mode: the PRESET codes, the
@@ -26,7 +31,7 @@
 // logic from REF's first fall after the load.
 `timescale 1ns / 1ps
 module pll_ctrl_cosim (
-    input  logic [4:0]  din0,    // din[4:0]
+    input  logic [5:0]  din0,    // din[5:0]
     output logic [3:0]  dout5,   // dout[83:80]
     output logic [15:0] dout4,
     output logic [15:0] dout3,
@@ -34,19 +39,20 @@ module pll_ctrl_cosim (
     output logic [15:0] dout1,
     output logic [15:0] dout0    // dout[15:0]
 );
-    wire ref_in  = din0[4];
-    wire early   = din0[3];
-    wire rst_n   = din0[2];
-    wire pmode   = din0[1];
-    wire cnt_clk = din0[0];
+    wire ref_in  = din0[5];
+    wire early   = din0[4];
+    wire rst_n   = din0[3];
+    wire pmode   = din0[2];
+    wire cnt_clk = din0[1];
+    wire ld_clk  = din0[0];
 
     // ---------------------------------------------------------------- the register file
     localparam int NMAX = 64;                   // pairs
     logic [15:0] mem [0:2 * NMAX - 1];
-    logic        loading = 1'b1, own_clk = 1'b0, reg_we = 1'b0;
+    logic        loading = 1'b1, armed = 1'b0;
     logic [4:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
-    int          npairs = 0;
+    int          npairs = 0, idx = 0;
 
     initial begin
         for (int i = 0; i < 2 * NMAX; i++) mem[i] = 16'hxxxx;
@@ -55,23 +61,30 @@ module pll_ctrl_cosim (
         while (npairs < NMAX && (^mem[2 * npairs]) !== 1'bx && (^mem[2 * npairs + 1]) !== 1'bx)
             npairs++;
         if (npairs == 0) $fatal(1, "pll_ctrl_cosim: regs.hex missing, empty or unreadable");
-        // the deck's reset pulse: pll_ctrl's registers to their defaults, then the file
-        wait (rst_n === 1'b0);
-        wait (rst_n === 1'b1);
-        #0.05;
-        for (int i = 0; i < npairs; i++) begin
-            reg_addr = mem[2 * i][4:0]; reg_wdata = mem[2 * i + 1]; reg_we = 1'b1;
-            #0.0625 own_clk = 1'b1;
-            #0.0625 own_clk = 1'b0;                // the write is taken on this fall
-            #0.0625 reg_we = 1'b0;
-            #0.0625;
-        end
-        loading = 1'b0;                             // ref_clk: the deck's REF once pmode is low
     end
+    // the deck's reset pulse sets pll_ctrl's registers to their defaults and restarts the load;
+    // a rise of ld_clk sets pair idx on the port, the fall after it (pll_ctrl's write) moves on
+    always @(posedge ld_clk or negedge rst_n)
+        if (!rst_n) armed <= 1'b0;
+        else if (loading) begin
+            reg_addr <= mem[2 * idx][4:0]; reg_wdata <= mem[2 * idx + 1]; armed <= 1'b1;
+        end
+    always @(negedge ld_clk or negedge rst_n)
+        if (!rst_n) begin
+            idx <= 0; loading <= 1'b1;
+        end else if (loading && armed) begin
+            idx <= idx + 1;
+            if (idx + 1 >= npairs) loading <= 1'b0;
+        end
+    wire reg_we  = loading & armed;             // drops after the fall that took the last pair
+    // pll_ctrl's clock during the load: ld_clk after the reset, low once the load has ended
+    wire own_clk = loading & rst_n & ld_clk;
+
     // the hand-over waits for pmode low and REF low (no edge made by the switch)
     logic run_ref = 1'b0;
-    always @(loading or pmode or ref_in)
-        if (!loading && pmode !== 1'b1 && ref_in === 1'b0) run_ref = 1'b1;
+    always @(loading or pmode or ref_in or rst_n)
+        if (!rst_n) run_ref = 1'b0;
+        else if (!loading && pmode !== 1'b1 && ref_in === 1'b0) run_ref = 1'b1;
 
     // ---------------------------------------------------------------- the logic
     wire         ref_clk = run_ref ? ref_in : own_clk;

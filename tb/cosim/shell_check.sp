@@ -1,7 +1,7 @@
 * shell_check: pll_ctrl's d_cosim shell (tb/cosim/pll_ctrl_cosim.sv) in ngspice, digital stimuli
-* only: the register file played through the real port after the reset pulse, the codes held
-* while pmode is high with REF running, the filter loaded at the first REF fall after pmode falls,
-* and the gear shift to TRACK. Run by tb/rtl/run.py in a folder holding pll_ctrl_cosim.vvp and a
+* only: the register file played through the real port after the reset pulse (a pair a pulse of
+* the deck's load clock), the codes held while pmode is high with REF running, the filter loaded
+* at the first REF fall after pmode falls, and the gear shift to TRACK. Run by tb/rtl/run.py in a folder holding pll_ctrl_cosim.vvp and a
 * regs.hex from tb/cosim/regs.py (preset mode, coarse 70, fine 40, beta_acq 3, gear 8).
 * Known answers: at 15 ns coarse 70, code 40, state 0 (RESET), div_rst 0, fine39 high, fine40
 * low; at 23 ns (after REF's fall at 22 ns) state 4 (ACQUIRE), code 43 (preset + beta_acq: early
@@ -16,10 +16,16 @@ vrst rst_n 0 pwl(0 1.2 0.1n 1.2 0.11n 0 1n 0 1.01n 1.2)
 vpm pmode 0 pwl(0 1.2 16n 1.2 16.01n 0)
 vea early 0 pulse(0 1.2 60.3n 10p 10p 7.98n 16n)
 vcnt cnt 0 0
-ain [ref early rst_n pmode cnt] [d_ref d_early d_rstn d_pm d_cnt] a2d
-* din = {ref, early, rst_n, pmode, cnt_clk}
+* the load clock: six pulses from 1.05 ns, 0.25 ns apart (tb/cosim/regs.py load_clock(6)), one a
+* register pair of the file
+vld ld_clk 0 pwl(0 0 1.05e-09 0 1.07e-09 1.2 1.175e-09 1.2 1.195e-09 0 1.3e-09 0 1.32e-09 1.2
++ 1.425e-09 1.2 1.445e-09 0 1.55e-09 0 1.57e-09 1.2 1.675e-09 1.2 1.695e-09 0 1.8e-09 0
++ 1.82e-09 1.2 1.925e-09 1.2 1.945e-09 0 2.05e-09 0 2.07e-09 1.2 2.175e-09 1.2 2.195e-09 0
++ 2.3e-09 0 2.32e-09 1.2 2.425e-09 1.2 2.445e-09 0)
+ain [ref early rst_n pmode cnt ld_clk] [d_ref d_early d_rstn d_pm d_cnt d_ld] a2d
+* din = {ref, early, rst_n, pmode, cnt_clk, ld_clk}
 * dout = {coarse[6:0], fine[63:0], div_rst, clk_en, lock, lol, code[5:0], state[2:0]}
-alogic [d_ref d_early d_rstn d_pm d_cnt] [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f63 d_f62 d_f61 d_f60
+alogic [d_ref d_early d_rstn d_pm d_cnt d_ld] [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f63 d_f62 d_f61 d_f60
 + d_f59 d_f58 d_f57 d_f56 d_f55 d_f54 d_f53 d_f52 d_f51 d_f50 d_f49 d_f48 d_f47 d_f46 d_f45 d_f44
 + d_f43 d_f42 d_f41 d_f40 d_f39 d_f38 d_f37 d_f36 d_f35 d_f34 d_f33 d_f32 d_f31 d_f30 d_f29 d_f28
 + d_f27 d_f26 d_f25 d_f24 d_f23 d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12

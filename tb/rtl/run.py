@@ -3,7 +3,7 @@
 
     python3 tb/rtl/run.py [--corners typ,slow,fast] [--builtin] [--figure]
 
-1. tb/rtl/tb_logic.sv: pi_filter and therm_dec (through rtl/ctrl_cosim.sv, the d_cosim wrapper
+1. tb/rtl/tb_logic.sv: pi_filter and therm_dec (through tb/rtl/ctrl_cosim.sv, the d_cosim wrapper
    of the first loop) against a golden model of the filter, step for step.
 2. tb/rtl/tb_pll.sv: pll_ctrl with its loops closed around the real-number model
    model/pll_analog.sv, one Icarus run a case, at each corner's fitted parameters
@@ -143,8 +143,8 @@ def main():
 
     # 1. the filter against its golden model
     vvp = os.path.join(BUILD, "tb_logic.vvp")
-    if compile_tb(vvp, [os.path.join("rtl", f) for f in ("pi_filter.sv", "therm_dec.sv", "ctrl_cosim.sv")]
-                  + ["tb/rtl/tb_logic.sv"]):
+    if compile_tb(vvp, [os.path.join("rtl", f) for f in ("pi_filter.sv", "therm_dec.sv")]
+                  + ["tb/rtl/ctrl_cosim.sv", "tb/rtl/tb_logic.sv"]):
         r = run_vvp(vvp, [], os.path.join(BUILD, "tb_logic.log"))
     else:
         r = None
@@ -196,7 +196,8 @@ def main():
         hexf = os.path.join(cdir, "regs.hex")
         regs.preset_file(hexf, 70, 40, dict(beta_acq=3, alpha_acq=24, beta_trk=1, alpha_trk=8,
                                             gear_rev=8))
-        p = subprocess.run(["vvp", "-N", vvp], cwd=cdir, stdout=subprocess.PIPE,
+        pulses = f"+pulses={regs.load_pulses(regs.preset_regs(70, 40, dict(beta_acq=3, alpha_acq=24, beta_trk=1, alpha_trk=8, gear_rev=8)))}"
+        p = subprocess.run(["vvp", "-N", vvp, pulses], cwd=cdir, stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True)
         r = counts(p.stdout)
         for line in p.stdout.splitlines():
@@ -208,7 +209,7 @@ def main():
             failed += 1
         print(f"  d_cosim shell (tb_cosim): {r[0] if r else 0} passed, {r[1] if r else 1} failed")
         os.remove(hexf)
-        p = subprocess.run(["vvp", "-N", vvp], cwd=cdir, stdout=subprocess.PIPE,
+        p = subprocess.run(["vvp", "-N", vvp, pulses], cwd=cdir, stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True)
         stopped = "regs.hex missing" in p.stdout and not re.search(r"^\d+ passed", p.stdout, re.M)
         print(f"  d_cosim shell without regs.hex: {'stops' if stopped else 'RAN ON: FAILED'}")

@@ -1,13 +1,15 @@
 // tb_cosim: the d_cosim shell (tb/cosim/pll_ctrl_cosim.sv) as the loop deck drives it: the deck's
-// reset pulse, REF running from 2 ns with pmode high (the open-loop segment: codes held), pmode
-// released 2 ns before a REF rise, then the detector's decisions alternating. Run in a folder holding the regs.hex that tb/rtl/run.py writes with
+// reset pulse, the load clock (one pulse a register pair, 1.05 ns on, 0.25 ns apart, as
+// tb/cosim/regs.py load_clock), REF running from 2 ns with pmode high (the open-loop segment:
+// codes held), pmode released 2 ns before a REF rise, then the detector's decisions alternating. Run in a folder holding the regs.hex that tb/rtl/run.py writes with
 // tb/cosim/regs.py: preset mode, coarse 70, fine 40, beta_acq 3, alpha_acq 24, gear 8.
 `timescale 1ns / 1ps
 module tb_cosim;
-    logic ref_in = 1'b0, early = 1'b0, rst_n = 1'b1, pmode = 1'b1;
+    logic ref_in = 1'b0, early = 1'b0, rst_n = 1'b1, pmode = 1'b1, ld_clk = 1'b0;
+    int   pulses = 6;               // the file's pairs (tb/rtl/run.py passes +pulses=N)
     wire [3:0]  dout5;
     wire [15:0] dout4, dout3, dout2, dout1, dout0;
-    pll_ctrl_cosim dut (.din0({ref_in, early, rst_n, pmode, 1'b0}), .dout5, .dout4, .dout3, .dout2,
+    pll_ctrl_cosim dut (.din0({ref_in, early, rst_n, pmode, 1'b0, ld_clk}), .dout5, .dout4, .dout3, .dout2,
                         .dout1, .dout0);
     wire [83:0] dout = {dout5, dout4, dout3, dout2, dout1, dout0};
     wire [6:0]  coarse  = dout[83:77];
@@ -23,8 +25,10 @@ module tb_cosim;
     endtask
 
     initial begin
+        void'($value$plusargs("pulses=%d", pulses));
         fork
             begin #2; forever begin ref_in = 1'b1; #4 ref_in = 1'b0; #4; end end
+            begin #1.05; repeat (pulses) begin ld_clk = 1'b1; #0.125 ld_clk = 1'b0; #0.125; end end
         join_none
         #0.11 rst_n = 1'b0;
         #0.89 rst_n = 1'b1;

@@ -1,4 +1,7 @@
-// ctrl_cosim: the logic as ngspice's d_cosim sees it (Icarus, simulation="ivlng").
+// ctrl_cosim: the first loop's logic as ngspice's d_cosim saw it (Icarus, simulation="ivlng"):
+// pi_filter and therm_dec with the presets and gains as constant inputs. The loop deck now runs
+// the product top pll_ctrl (tb/cosim/pll_ctrl_cosim.sv); this wrapper stays as the harness of
+// tb/rtl/tb_logic.sv, the self-checking bench of pi_filter and therm_dec.
 // d_cosim takes one input list and one output list; the bits are given most significant first,
 // so the SPICE lists read left to right as the fields below do. ngspice's Icarus shim carries
 // each Verilog port in one 32-bit word (wider ports hang it), so each vector enters as 16-bit

@@ -77,7 +77,7 @@ reason, in `signoff/pending`; CI prints that list.
 | clk_buf | delay-based duty stretch, glitch-free enable latch, tapered inverters into 0.5 pF |
 | ref_buf | four inverters like div_drv, sized for REF's load (the detector and the logic's clock pin), so that REF and DIV reach the detector with equal edges at every corner (DR-10) |
 | sa_latch, sr_latch | StrongARM arbiter comparing DIV with REF in one matched pair (each through a skewed two-inverter buffer against kickback), clocked by REF; PMOS-set SR latch holding `early` through REF fall (DR-4) |
-| logic (rtl/) | pll_ctrl on REF fall: seq (RESET, BIAS_WAIT, SEARCH, FINE, ACQUIRE, TRACK, LEARN, FAIL with a code), band_search (binary search at fine 32, the /4 tap counted in gated windows by a ripple band counter read after the gate closes, the last pair in a long window, the band chosen by containment, the residual preset into the integrator), pi_filter (gear shift after a count of sign reversals), therm_dec, lock_det (integrator spread over 256 cycles and the longest run of equal signs), band handover with the step learnt by the loop itself, regs (synchronous port). The transistor loop deck still co-simulates the first loop's wrapper of the filter (rtl/ctrl_cosim.sv: pi_filter and therm_dec, presets and gains as constant inputs) through d_cosim (Icarus): pll_ctrl's own shell (tb/cosim), checked by the logic bench, met a time reversal in the Icarus shim in one deck (doc/failures.md) |
+| logic (rtl/) | pll_ctrl on REF fall: seq (RESET, BIAS_WAIT, SEARCH, FINE, ACQUIRE, TRACK, LEARN, FAIL with a code), band_search (binary search at fine 32, the /4 tap counted in gated windows by a ripple band counter read after the gate closes, the last pair in a long window, the band chosen by containment, the residual preset into the integrator), pi_filter (gear shift after a count of sign reversals), therm_dec, lock_det (integrator spread over 256 cycles and the longest run of equal signs), band handover with the step learnt by the loop itself, regs (synchronous port). The transistor loop deck co-simulates pll_ctrl through d_cosim (Icarus) in its shell (tb/cosim), which writes the run's registers through pll_ctrl's port on the deck's load clock |
 | model (model/) | real-number SystemVerilog model of everything analog around the real pll_ctrl, event-driven at DIV edges, its parameters from the blocks bench's own measurements in the same run: cold start, assertions, the loop bench's phase step; noise budget (model/noise_budget.py) |
 
 CI runs the loop bench at every corner. At typ: presets, then the whole transistor loop from a
@@ -140,9 +140,9 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
 |---|---|
 | xschem/ | leaf cells: dco_core, bias_mirror, dco_buf, div2_tspc, div_retime, div_drv, ref_buf, clk_buf, sa_latch, sr_latch |
 | spice/ | the levels above: coil (pi model), dco, div32, pll_top |
-| rtl/ | product logic in SystemVerilog: pll_ctrl (seq, band_search, band_counter, lock_det, regs, pi_filter, therm_dec, sync2); ctrl_cosim, the first loop's wrapper of the filter alone, kept for the filter's own bench and the model's step top |
-| tb/ | benches and their scripts (blocks, loop, logic bench tb/rtl, behavioural loop); tb/cosim: pll_ctrl's d_cosim shell and its register file writer |
-| model/ | real-number model (pll_analog, pll_model, step tops), its runner and parameter fits, the noise budget, and the loop gains |
+| rtl/ | product logic in SystemVerilog: pll_ctrl (seq, band_search, band_counter, lock_det, regs, pi_filter, therm_dec, sync2) |
+| tb/ | benches and their scripts (blocks, loop, logic bench tb/rtl, behavioural loop); tb/cosim: pll_ctrl's d_cosim shell and its register file writer; tb/rtl/ctrl_cosim.sv, the first loop's wrapper of the filter, kept as the harness of the filter's own bench |
+| model/ | real-number model (pll_analog, pll_model, the step top), its runner and parameter fits, the noise budget, and the loop gains |
 | signoff/ | configuration, locked limits, pending list |
 | doc/ | review table (design_review.rst), design failures, attempts, crossings, tool notes, loop at every corner, plots |
 | tests/ | tests of the project's own measurements, each on a signal with a known answer (`make test`; a step of `make check`) |

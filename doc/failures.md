@@ -427,7 +427,12 @@ time reversal". It struck one behavioural settling deck at fast in the clean-clo
 (settle/open_c51_f44, at 2.19 ns, while the load overlapped REF's start); the transistor decks at
 typ, slow and fast ran through. The first loop's wrapper (rtl/ctrl_cosim.sv) has no internal
 delay and never met it.
-Fix (not made yet): the shell takes its load clock from the deck (an input driven by a pulse
-source) so that it holds no event of its own. Until then the loop deck runs rtl/ctrl_cosim.sv
-(pi_filter and therm_dec, the presets and gains as constant inputs), as in the first loop; the
-shell is checked by the logic bench (tb_cosim and tb/cosim/shell_check.sp).
+Fix: the shell takes its load clock from the deck: pll_top's pin ld_clk, driven by a finite train
+of pulses (a PWL source, one pulse a register pair from 1.05 ns, 0.25 ns apart: tb/cosim/regs.py
+load_clock), and every event in the shell follows a deck input, so Icarus never runs ahead of
+ngspice. The loop deck runs pll_ctrl again: `signoff sim signoff/pll.toml loop --corner typ`
+(working tree at eee8e41 with this change, uncommitted) locked in 24 cycles, step_error 7.7 %,
+code_match 1; at fast the two-run form, whose settling deck had met the reversal, ran through
+(settling locks 21 and 23, transistor lock 25, step_error 5.8 %, code_match 1; same command with
+--corner fast, same tree). The first loop's wrapper moved to
+tb/rtl/ctrl_cosim.sv, the harness of the filter's own bench.

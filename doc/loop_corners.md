@@ -14,6 +14,24 @@ Lock is the first reference cycle after which DIV - REF at the detector stays wi
 its mean over the last 16 of 64 cycles. Every REF figure is at the detector's input (after
 ref_buf, fed from a 50 ohm source with 100 ps ramps).
 
+## Form ci with the product top pll_ctrl in the deck
+
+The tables below were run with the first loop's filter wrapper in the deck. With pll_ctrl in its
+d_cosim shell (registers written through its port on the deck's load clock), `signoff sim
+signoff/pll.toml loop --corner C` on the working tree at eee8e41 with that change, uncommitted:
+
+| Figure | typ | fast |
+|---|---|---|
+| Preset band, fine code; residual (unit) | 54, 23; 0.181 | 51, 44; 0.200 |
+| Tie (ps) | +0.25 | -0.29 |
+| Lock cycles (+20 ps / -20 ps) | 22 / 24 (transistors) | 21 / 23 (settling run); 25 (transistors, -20 ps) |
+| step_error (%), code_match | 7.72, 1 | 5.76, 1 |
+| Power (mW), duty (%) | 6.55, 50.38 | 7.28, 50.47 |
+| CPU-minutes (helpers sharing the cores) | 29.9 | 31.5 |
+
+Slow was not run with this change outside CI; the landing commit's clean-clone CI run gives all
+three (README).
+
 ## Form ci (what CI runs)
 
 Runs: `signoff sim build/dev/loop_C.toml loop --corner C` (a private copy of the loop bench of
