@@ -15,7 +15,7 @@
 //   0x02 GAIN_TRK  [3:0] beta_trk, [15:8] alpha_trk                                   1, 8
 //   0x03 GEAR      [4:0] gear_rev (sign reversals before the tracking gear)           8
 //   0x04 PRESET    [6:0] preset_coarse, [13:8] preset_fine                           64, 32
-//   0x05 BIAS_WAIT REF cycles in BIAS_WAIT                                            64
+//   0x05 BIAS_WAIT REF cycles in BIAS_WAIT (7.2 us; the DCO bias settles in 5.5 us)   896
 //   0x06 WIN_SHORT REF cycles of the early search windows                             488
 //   0x07 WIN_LONG  REF cycles of the last pair's windows and of TRACK's check         2048
 //   0x08 RATIO     DCO cycles a REF cycle; a window's target /4 count = RATIO*win/4    32
@@ -109,7 +109,7 @@ module regs (
             r_gtrk   <= {8'd8, 8'd1};
             r_gear   <= 16'd8;
             r_preset <= {8'd32, 8'd64};
-            r_bias   <= 16'd64;
+            r_bias   <= 16'd896;
             r_wins   <= 16'd488;
             r_winl   <= 16'd2048;
             r_ratio  <= 16'd32;

@@ -3,7 +3,7 @@
 *   outp outn coarse6 coarse5 ... coarse0 fine63 fine62 ... fine0 iref vdd_dco vss
 * outp/outn: tank nodes (load them with dco_buf); coarse6..0: binary band code, logic levels 0/vdd;
 * fine63..0: thermometer lines, code n = fine0..fine(n-1) high (a high line turns its unit off);
-* iref: 50 uA into the bias mirror (sink to vss); vdd_dco: core supply and the coil's centre tap.
+* iref: 800 uA into the bias mirror (sink to vss); vdd_dco: core supply and the coil's centre tap.
 * Needs spice/coil.spice and the leaf cells dco_core and bias_mirror (build/netlist) included before it.
 .subckt dco outp outn coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
 + fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 

@@ -10,10 +10,14 @@ figures printed so far, and each part's run folder ($SIGNOFF_DIR/PART) its files
              ref_buf and DIV through div_drv
   stress     peak gate, gate-drain, gate-source and drain-source voltages of the DCO core's pair,
              fixed and fine MOS capacitors in the lowest and highest band in use (vpk_*; after dco_tune)
-  phase_noise  DCO phase noise from the ISF (charge kicks) and .noise at the cycle's bias points
-             (pn_1mhz_dbc, pn_src_*), and the noise budget (jitter_ps, jit_*; after dco_tune)
+  phase_noise  DCO phase noise from the ISF (charge kicks) and .noise at the cycle's bias points,
+             the worst of the band nearest 4.0 GHz and the lowest and highest bands in use
+             (pn_1mhz_dbc, pn_1mhz_lo/mid/hi_dbc, pn_src_*), and the noise budget (jitter_ps, jit_*;
+             after dco_tune)
   dco_temp   the DCO's frequency at -40, 27 and 110 C at this corner's process, one band at fine 32
              (dco_tc_ppm_k; after dco_tune)
+  bias_start the DCO's tail current from iref off to on against BIAS_WAIT's default (bias_settle_us,
+             bias_wait_margin; fails unless BIAS_WAIT covers the settle time with margin)
   model_part the real-number model (model/) around the real logic, its parameters from the parts
              before it in this run: cold start sweep and assertions (cold_start_us,
              model_assert_failures, model_*; after dco_tune, div_bench, detector, dco_temp)
@@ -32,8 +36,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
 sys.path.append(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
-PARTS = ["dco_tune", "div_bench", "detector", "stress", "phase_noise", "dco_temp", "model_part",
-         "noise_budget"]
+PARTS = ["dco_tune", "div_bench", "detector", "stress", "phase_noise", "dco_temp", "bias_start",
+         "model_part", "noise_budget"]
 
 
 def main():

@@ -16,6 +16,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 SPICEINIT = os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit")
+# the DCO's reference current into iref (xschem/bias_mirror.sch: 16 diode fingers, 4:1 to the tail)
+IREF_A = 800e-6
+IREF = "800u"
 
 
 class BenchError(RuntimeError):

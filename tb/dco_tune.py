@@ -251,7 +251,7 @@ def _tran(c, wd, name, codes, h=H, st=None, meas=MEAS):
     deck = f"""* dco_tune {name}: DCO band/fine segments, {len(plan)} in {tstop*1e9:.1f} ns
 {common.includes(c, 'coil.spice', 'dco.spice')}
 Vdd vdd_dco 0 {{vdd}}
-Iref vdd_dco iref 50u
+Iref vdd_dco iref {common.IREF}
 Xdco {_ports()} dco
 {load}{_code_sources(segs, c['vdd'])}
 .ic v(outp)={c['vdd'] + 0.05} v(outn)={c['vdd'] - 0.05}
@@ -467,7 +467,7 @@ def _tail_cap(c, wd, band, vtail, f2):
 {common.includes(c)}
 {copy}
 Vdd vdd_dco 0 {{vdd}}
-Iref vdd_dco iref 50u
+Iref vdd_dco iref {common.IREF}
 Xb iref vbias vdd_dco 0 bias_mirror
 Xc vdd_dco vdd_dco vbias {cores} {fines} vdd_dco 0 tail dco_core_tp
 Vt tail 0 dc {vtail:.6f} ac 1

@@ -13,7 +13,8 @@ the product top rtl/pll_ctrl.sv in its d_cosim shell tb/cosim/pll_ctrl_cosim.sv,
 run folder (compile_logic, the one place that names the logic); the codes, gains and preset mode
 reach it through its register port, from the run folder's regs.hex (write_regs, in run_deck),
 one pair a pulse of the deck's load clock ld_clk (1.05 to about 2.6 ns). Supplies vdd_dco,
-vdd_ck, vdd_d all {vdd}; 50 uA into iref. REF: an ideal source with 100 ps ramps (0 to 100 %) through 50 ohm
+vdd_ck, vdd_d all {vdd}; common.IREF into iref (the bias mirror's reference). REF: an ideal
+source with 100 ps ramps (0 to 100 %) through 50 ohm
 into ref_in, as a CMOS reference clock source gives it; it runs from 2 ns in every run, so that
 each deck is the same text up to the place where a run moves REF. Every REF figure is at the
 detector's input v(xpll.ref), every DIV figure at v(xpll.div), crossings at vdd/2. Trap, max
@@ -237,7 +238,7 @@ def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
         "rck vck_s vdd_ck 1",
         "cck vdd_ck 0 20p",
         "vdd_d vdd_d 0 {vdd}",
-        "iiref vdd_dco iref 50u",
+        f"iiref vdd_dco iref {common.IREF}",
         # asynchronous reset of the logic at 0.1 ns (div_rst high with it) until 1 ns
         "vrst rst_n 0 pwl(0 {vdd} 0.1n {vdd} 0.11n 0 1n 0 1.01n {vdd})",
         ref_source(rises),

@@ -1,12 +1,31 @@
 """Part phase_noise of the `blocks` bench: the DCO's phase noise from its ISF and each device's
-.noise, at this corner (after dco_tune, in the same run).
+.noise, at this corner (after dco_tune, in the same run), in three bands: the worst of them is the
+row's figure (the limits file: "worst of the bands in use").
 
 Circuit: spice/dco.spice (dco_core + coil + bias_mirror) with its tank loaded by the real dco_buf as
-dco_tune loads it, in the band nearest 4.0 GHz at fine code 32 (the band of dco_tune's rule, from
-its bands.csv in this run's $SIGNOFF_DIR/dco_tune).  The lowest and highest bands in use are not
-simulated here: each costs another transient of this size, over the part's budget (see below);
-the bands in use lie within 3 % of the frequency and 5 % of the amplitude of this one.
-
+dco_tune loads it, at fine code 32, in (band_choice, from dco_tune's bands.csv in this run's
+$SIGNOFF_DIR/dco_tune) the band nearest 4.0 GHz (dco_tune's rule), simulated in full (1. to 3.
+below), and the lowest and the highest code in use (bands in use: the fine range reaches into
+3.9-4.1 GHz; the lowest code is the fastest band, near 4.1 GHz, the highest the slowest, near
+3.9 GHz), each by an approximation:
+  - a free-running transient of FREE_CYCLES cycles from the same .ic kick, no kicks, at STEPS_FREE
+    steps a cycle (the frozen cycle's bias points, amplitude, q_max and frequency; its frequency from
+    the last F_CYCLES cycles), its last whole cycle frozen at N_PHASE phases for the .noise decks
+    of 2.;
+  - the ISF of the middle band in normalised form: Gamma(phase) = h q_max, the same function of
+    the phase from the rising crossing of v(outp) - v(outn), over the end band's own q_max
+    (set_isf).
+  Its cost, measured once at typical against a full ISF run in each end band (tb/
+  phase_noise_check.py; "phase_noise: ... attempts", section 3): L(1 MHz) +0.48 dB in band 24
+  (the lowest code; -111.03 against -111.51 dBc/Hz) and -0.27 dB in band 91 (the highest; -111.18
+  against -110.91), nearly all of it the ISF reuse, in the baseband part: the tail's Gamma_dc is
+  0.057, 0.062 and 0.064 in bands 24, 56 and 91, and the end bands take band 56's (with the kick
+  plan kept here, 0.063: +0.64 and -0.10 dB).  The 100 steps a cycle cost 0.004 dB against 200,
+  the 40 cycles 0.01 dB against a run as long as the ISF run; q_max within 0.13 %.  The end bands'
+  figures are so good to about 0.6 dB, either way; the ISF method's own spread between two kick
+  plans in one band is about 0.2 dB.
+  The bands in use spanned 3.90 to 4.10 GHz (2.5 % of the frequency) and 1.01 to 1.10 V of
+  differential amplitude at typical.
 1. ISF (impulse sensitivity function; "Systematic Optimization of Phase Noise of Voltage-Controlled
    Oscillators for Millimeter-Wave Radar", section 2.4, after Hajimiri and Lee).  One transient,
    trap, at least STEPS steps a cycle (the tool notes ask 200 for jitter), a fixed length counted
@@ -29,7 +48,7 @@ the bands in use lie within 3 % of the frequency and 5 % of the amplitude of thi
    h_t, whose node moves at 2 f0, by its even harmonics to the 6th; the n node follows by symmetry,
    h_n(phi) = h_p(phi + pi) (DR-14).
 2. Noise at the cycle's bias points.  The last whole cycle of the same transient is frozen at
-   N_PHASE phases: in one .noise deck a phase, the tank nodes p and n and the tail node are held
+   N_PHASE phases: at each phase the tank nodes p and n and the tail node are held
    by ideal sources at that phase's voltages, and the buffer's AC-coupled input gates (xbuf.ga,
    xbuf.gb) are set to their voltages through 1 kH inductors (their DC state, free at AC); every
    other node takes its .op.  The noise current into a held node is the current through its
@@ -42,6 +61,9 @@ the bands in use lie within 3 % of the frequency and 5 % of the amplitude of thi
    The white part is read at f0 and at 2 f0 (the tank node's noise matters near f0, the tail's near
    2 f0), the larger of the two for each device; the baseband part (flicker, and a filtered path's
    white noise, as the bias mirror's through its RC) at offsets of 10 kHz to 100 MHz.  No KLU.
+   A band's phases go into common.jobs() decks, each phase after a deck's first set by `alter` of
+   the held sources and the weights (noise_deck): the same densities to the last digit as a deck a
+   phase, and the deck's loading (0.6 of the 1.1 CPU-seconds of a one-phase deck) paid once.
 3. L(f) = sum_d [ <S_x,d>_phi + ( <s_d(phi) sqrt(S_bb,d(phi, f))>_phi )^2 ] / (2 (2 pi f)^2)
    (Hajimiri's L = Gamma_rms^2 i_n^2/df / (2 q_max^2 w^2) with Gamma_eff, and for the flicker
    Gamma_dc: the mean of the ISF through the baseband noise; s_d = the sign of sum_k h_k t_dk,
@@ -60,24 +82,40 @@ the bands in use lie within 3 % of the frequency and 5 % of the amplitude of thi
 4. The noise budget (model/noise_budget.py) from this L(f) and this run's fine gain (dco_tune's
    fine_gain_khz): jitter_ps over 10 kHz .. 62.5 MHz and each source's share (jit_*_ps).
 
-Figures: pn_1mhz_dbc (the band simulated: the band nearest 4.0 GHz), pn_src_GROUP_dbc for each
+Figures: pn_1mhz_dbc (the row's figure: the worst of the bands simulated), pn_1mhz_lo_dbc,
+pn_1mhz_mid_dbc, pn_1mhz_hi_dbc (each band's), pn_band_lo, pn_band_mid, pn_band_hi (their codes),
+pn_band_worst (the band of the worst; of two as bad, the lower code), pn_monotonic (1 when L(1 MHz)
+over the lowest, middle and highest code neither rises then falls nor falls then rises) and
+pn_mid_worst (1 when the middle band is worse than both ends: the worst band in use may then lie
+between them, unsimulated; summary.txt says so too).  Of the worst band: pn_src_GROUP_dbc for each
 group of GROUPS at 1 MHz, pn_flicker_1mhz_dbc (the baseband part at 1 MHz), pn_white_1mhz_dbc and
 pn_fl_corner_hz (the white part at 1 MHz, and the offset below which the baseband part is the
-larger: the model's white and flicker FM), ref_jit_ps and pd_jit_ps (the budget's reference and
-detector jitter a cycle, for the model), the budget's figures (noise_budget.figures), pn_isf_p_rms,
-pn_isf_p_dc, pn_isf_t_rms, pn_isf_t_dc (Gamma, over q_max), pn_qmax_fc, pn_band, pn_f_ghz,
-pn_kicks, pn_steps_min (fewest steps a cycle in the ISF run), pn_isf_fit_pct (rms residual of
-the ISF fits over the rms of the ISF), pn_cpu_min (user + system of this part's ngspice runs).
-Files in $SIGNOFF_DIR/phase_noise: pn_by_source.csv (offset, total and each group, dBc/Hz, 10 kHz
-to 62.5 MHz; read by model/noise_budget.py and tb/plot_phase_noise.py), isf.csv (each kick),
-frozen.csv (each phase: voltages, ISF, white density of each group).
-Budget: about 6 CPU-minutes a corner (the transient about 5 of them, 75 000 steps; each frozen
-phase's .noise about 2 CPU-seconds).
+larger: the model's white and flicker FM), pn_band (= pn_band_worst), pn_qmax_fc, pn_f_ghz, and the
+noise budget's figures (noise_budget.figures; ref_jit_ps and pd_jit_ps, the budget's reference and
+detector jitter a cycle, for the model): the budget takes the worst band's L(f) with the fine gain
+of the band nearest 4.0 GHz, which is conservative.  Of the ISF run (the middle band, whose Gamma
+every band takes): pn_isf_p_rms, pn_isf_p_dc, pn_isf_t_rms, pn_isf_t_dc (Gamma, over q_max),
+pn_isf_fit_pct (rms residual of the ISF fits over the rms of the ISF), pn_isf_gap, pn_cross_fit_fs,
+pn_kicks, pn_steps_min (fewest steps a cycle in the ISF run).  Of the free-running runs:
+pn_free_steps_min, pn_free_amp_drift_pct (the larger change of the p node's amplitude over their
+last F_CYCLES cycles).  pn_cpu_min (user + system of this part's ngspice runs) and pn_cpu_py_min
+(of this process while the part ran).
+Files in $SIGNOFF_DIR/phase_noise: pn_by_source_BAND.csv of each band simulated (offset, total and
+each group, dBc/Hz, 10 kHz to 62.5 MHz) and pn_by_source.csv, the worst band's (read by
+model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: voltages, Gamma,
+white density of each group), isf.csv (each kick of the ISF run), summary.txt.
+CPU (user + system; "phase_noise: ... attempts", section 3): the ISF run about 4 CPU-minutes
+(75 000 steps), each free-running run 0.25 (4 000 steps), a band's 20 frozen phases in three
+decks 0.28; the part's ngspice 5.6 (typ), 5.0 (slow), 4.8 (fast) CPU-minutes, where the middle band
+alone took 4.3 to 4.9; this process's own Python 0.1 (it had taken 1.4 to split the noise files'
+sources by a scan, now a sorted search).
 """
+import bisect
 import csv
 import math
 import os
 import re
+import shutil
 import sys
 
 import numpy as np
@@ -106,6 +144,10 @@ HARM_P = 4             # Fourier fit of h_p: dc and harmonics 1..4 (9 terms, 20 
 HARM_T = (2, 4, 6)     # of h_t: dc and the even harmonics (7 terms)
 POLY = 3               # the smooth part of the crossing fit
 N_PHASE = 20           # frozen phases of the cycle
+FINE = 32              # the fine code of every band simulated
+STEPS_FREE = 100       # steps a cycle at least in an end band's free-running run (no kicks)
+FREE_CYCLES = 40       # that run's length, in cycles from its .ic kick (the last whole one frozen)
+F_CYCLES = 8           # its frequency from its last F_CYCLES cycles
 F_BB = "dec 5 10k 100meg"   # baseband offsets of the .noise (21 points)
 F_LO_CSV, F_HI_CSV = 1e4, 62.5e6
 NODES = ("p", "n", "t")
@@ -126,8 +168,12 @@ GROUPS = [("pair", r"^xdco\.xcore\.xm[12]\."),
 
 # ---------------------------------------------------------------- inputs from dco_tune
 def band_choice(path):
-    """(code, f_lo, f_hi, amp_diff) of the band nearest 4.0 GHz (dco_tune's rule: the band whose fine
-    range has its midpoint nearest) among dco_tune's bands.csv rows, and the codes in use."""
+    """The bands this part simulates, from dco_tune's bands.csv (rows in any order): (mid, inuse,
+    (lo, hi)).  mid: the band nearest 4.0 GHz (dco_tune's rule: the band whose fine range has its
+    midpoint nearest; of two as near, the lower code); inuse: the codes of the bands in use (the
+    limits file's rule: the fine range reaches into 3.9-4.1 GHz), rising; lo, hi: the lowest and the
+    highest code in use.  mid, lo and hi are each (code, f_lo, f_hi, amp_diff); lo and hi may be mid.
+    A code listed twice, a value that is not a number, or no band in use fails."""
     if not os.path.isfile(path):
         raise common.BenchError(f"{path} is missing: part dco_tune must run first in this run")
     rows = []
@@ -143,11 +189,18 @@ def band_choice(path):
             rows.append(row)
     if not rows:
         raise common.BenchError(f"{path}: no bands")
-    inuse = [r[0] for r in rows if max(r[1:3]) >= dco_tune.F_LO and min(r[1:3]) <= dco_tune.F_HI]
-    if not inuse:
+    codes = [r[0] for r in rows]
+    if len(set(codes)) != len(codes):
+        raise common.BenchError(f"{path}: a band is listed twice")
+    use = sorted((r for r in rows if max(r[1:3]) >= dco_tune.F_LO and min(r[1:3]) <= dco_tune.F_HI),
+                 key=lambda r: r[0])
+    if not use:
         raise common.BenchError(f"{path}: no band reaches into 3.9-4.1 GHz")
-    mid = min(rows, key=lambda r: abs(0.5 * (r[1] + r[2]) - dco_tune.F_MID))
-    return (mid[0], min(mid[1:3]), max(mid[1:3]), mid[3]), inuse
+    mid = min(rows, key=lambda r: (abs(0.5 * (r[1] + r[2]) - dco_tune.F_MID), r[0]))
+
+    def tup(r):
+        return (r[0], min(r[1:3]), max(r[1:3]), r[3])
+    return tup(mid), [r[0] for r in use], (tup(use[0]), tup(use[-1]))
 
 
 # ---------------------------------------------------------------- the kicked transient
@@ -192,25 +245,31 @@ def kick_pwl(kicks, node):
     return " ".join(pts)
 
 
-def isf_deck(c, band, fine, h, tstop, kicks):
+def isf_deck(c, band, fine, h, tstop, kicks, data="isf.dat"):
+    """The DCO's transient in one band at the fixed step h: with kicks, the ISF run; with none, the
+    free-running run of an end band.  Writes the tank, tail and buffer-gate voltages to data."""
     load, _ = dco_tune._load_lines(c)
     segs = [(0.0, band, fine)]
-    return f"""* phase_noise isf: {len(kicks)} charge kicks, band {band} fine {fine}, step {h*1e12:.4f} ps
+    if kicks:
+        what = f"{len(kicks)} charge kicks"
+        src = (f"* kicks: current into the p tank node and into the tail node\n"
+               f"Ikp 0 outp PWL({kick_pwl(kicks, 'p')})\n"
+               f"Ikt 0 {TAIL} PWL({kick_pwl(kicks, 't')})\n")
+    else:
+        what, src = "free-running, no kicks", ""
+    return f"""* phase_noise: {what}, band {band} fine {fine}, step {h*1e12:.4f} ps
 {common.includes(c, 'coil.spice', 'dco.spice')}
 Vdd vdd_dco 0 {{vdd}}
-Iref vdd_dco iref 50u
+Iref vdd_dco iref {common.IREF}
 Xdco {dco_tune._ports()} dco
 {load}{dco_tune._code_sources(segs, c['vdd'])}
-* kicks: current into the p tank node and into the tail node
-Ikp 0 outp PWL({kick_pwl(kicks, 'p')})
-Ikt 0 {TAIL} PWL({kick_pwl(kicks, 't')})
-.ic v(outp)={c['vdd'] + 0.05} v(outn)={c['vdd'] - 0.05}
+{src}.ic v(outp)={c['vdd'] + 0.05} v(outn)={c['vdd'] - 0.05}
 .option method=trap
 .save v(outp) v(outn) v({TAIL}) v(xbuf.ga) v(xbuf.gb)
 .control
 set num_threads=1
 tran {h:.6e} {tstop:.6e} 0 {h:.6e}
-wrdata isf.dat v(outp) v(outn) v({TAIL}) v(xbuf.ga) v(xbuf.gb)
+wrdata {data} v(outp) v(outn) v({TAIL}) v(xbuf.ga) v(xbuf.gb)
 .endc
 .end
 """
@@ -312,14 +371,34 @@ def isf_from_run(t, vd, kicks, f_est):
 
 
 # ---------------------------------------------------------------- frozen phases and .noise
-def noise_deck(c, band, fine, vals, hp, hn, ht, f0):
-    """One .noise deck: the DCO held at one phase's voltages, output x = hp i_p + hn i_n + ht i_t."""
+def noise_deck(c, band, fine, phases, f0):
+    """One .noise deck for several frozen phases of one band, phases [(j, p)]: the DCO held at each
+    phase's voltages, output x = hp i_p + hn i_n + ht i_t with that phase's ISF p["h"].  The first
+    phase is the circuit as written, each later one is set by `alter` of the held sources and the
+    weights (the same densities, to the last digit, as a deck a phase: measured on two phases at
+    typical, the deck's loading is half the CPU of one phase); writes white_J.raw and bb_J.raw."""
     load, _ = dco_tune._load_lines(c)
     segs = [(0.0, band, fine)]
-    return f"""* phase_noise frozen phase: p {vals['p']:.5f} n {vals['n']:.5f} tail {vals['t']:.5f} V
+    vals = phases[0][1]
+    hw = vals["h"]
+    ctl, k = [], 0
+    for i, (j, p) in enumerate(phases):
+        if i:
+            ctl += [f"alter Vhp dc = {p['p']:.6f}", f"alter Vhn dc = {p['n']:.6f}",
+                    f"alter Vht dc = {p['t']:.6f}", f"alter Vga dc = {p['ga']:.6f}",
+                    f"alter Vgb dc = {p['gb']:.6f}", f"alter Hxp gain = {p['h']['p']:.6e}",
+                    f"alter Hxn gain = {p['h']['n']:.6e}", f"alter Hxt gain = {p['h']['t']:.6e}"]
+        # each noise analysis makes two plots (densities, then integrals): the k-th's densities are
+        # noise(2k+1)
+        ctl += [f"noise v(x) Vin lin 2 {f0:.6e} {2 * f0:.6e} 1", f"setplot noise{2 * k + 1}",
+                f"write white_{j:02d}.raw",
+                f"noise v(x) Vin {F_BB} 1", f"setplot noise{2 * k + 3}", f"write bb_{j:02d}.raw"]
+        k += 2
+    ctl = "\n".join(ctl)
+    return f"""* phase_noise frozen phases {', '.join(str(j) for j, _ in phases)} of band {band}
 {common.includes(c, 'coil.spice', 'dco.spice')}
 Vdd vdd_dco 0 {{vdd}}
-Iref vdd_dco iref 50u
+Iref vdd_dco iref {common.IREF}
 Xdco {dco_tune._ports()} dco
 {load}{dco_tune._code_sources(segs, c['vdd'])}
 * the tank and tail nodes held: the current through each source is the noise into its node
@@ -332,21 +411,16 @@ Lga fga xbuf.ga 1k
 Vgb fgb 0 dc {vals['gb']:.6f}
 Lgb fgb xbuf.gb 1k
 * x = hp i_p + hn i_n + ht i_t (rad/s per A: noiseless controlled sources)
-Hxp x1 0 Vhp {hp:.6e}
-Hxn x2 x1 Vhn {hn:.6e}
-Hxt x x2 Vht {ht:.6e}
+Hxp x1 0 Vhp {hw['p']:.6e}
+Hxn x2 x1 Vhn {hw['n']:.6e}
+Hxt x x2 Vht {hw['t']:.6e}
 * the input source .noise needs (it reaches nothing)
 Vin nin 0 dc 0 ac 1
 Rin nin 0 1k
 .control
 set num_threads=1
 set filetype=ascii
-noise v(x) Vin lin 2 {f0:.6e} {2 * f0:.6e} 1
-setplot noise1
-write white.raw
-noise v(x) Vin {F_BB} 1
-setplot noise3
-write bb.raw
+{ctl}
 .endc
 .end
 """
@@ -397,13 +471,26 @@ def split_sources(names, vals):
         raise common.BenchError("noise output without frequency or onoise_spectrum")
     freq = vals[:, names.index("frequency")]
     total = vals[:, names.index("onoise_spectrum")] ** 2
-    on = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
-    devs = sorted({n for n in on if any(o.startswith(n + "_") for o in on)}, key=len, reverse=True)
+    on = sorted({n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"})
+    # a device's total is a name that another extends by "_SRC": in sorted order the names that
+    # start with n + "_" follow n + "_" at once (a search, not a scan: 4343 names a deck)
+    devs = set()
+    for n in on:
+        k = bisect.bisect_left(on, n + "_")
+        if k < len(on) and on[k].startswith(n + "_"):
+            devs.add(n)
     out = {}
     for i, n in enumerate(names):
         if not n.startswith("onoise_") or n == "onoise_spectrum" or n in devs:
             continue
-        dev = next((d for d in devs if n.startswith(d + "_")), None)
+        # the longest device name that n extends by "_SRC"
+        dev, pos = None, len(n)
+        while dev is None:
+            pos = n.rfind("_", 0, pos)
+            if pos < 0:
+                break
+            if n[:pos] in devs:
+                dev = n[:pos]
         if dev is None:
             out.setdefault(n, [np.zeros(len(freq)), np.zeros(len(freq))])[0] += vals[:, i] ** 2
             continue
@@ -533,38 +620,61 @@ def _cpu():
     return x.children_user + x.children_system
 
 
-def run(c):
-    wd = common.workdir(c, "phase_noise")
-    cpu0 = _cpu()
-    (band, f_lo, f_hi, amp), inuse = band_choice(os.path.join(c["dir"], "dco_tune", "bands.csv"))
-    fine = 32
-    L = dco_tune._coil_l(c)
-    h = 1.0 / (STEPS * STEP_MARGIN * f_hi)
-    # fine 32 near the middle of the band's fine range, raised by the trapezoidal rule's smaller
-    # lowering at this part's step than at dco_tune's ((w H)^2 / 12)
-    f_est = 0.5 * (f_lo + f_hi)
-    f_est *= 1 + ((2 * math.pi * f_est * dco_tune.H) ** 2 - (2 * math.pi * f_est * h) ** 2) / 12
-    c_node = 2.0 / ((2 * math.pi * f_est) ** 2 * L)
-    qmax_est = c_node * amp / 2
-    kicks, tstop = kick_plan(1.0 / f_est, qmax_est)
+def _own_cpu():
+    x = os.times()
+    return x.user + x.system
 
-    # 1. the kicked transient
-    common.ngspice(isf_deck(c, band, fine, h, tstop, kicks), wd, "isf.sp")
-    raw = np.loadtxt(os.path.join(wd, "isf.dat"))
-    t = raw[:, 0]
-    vp, vn, vt, vga, vgb = raw[:, 1], raw[:, 3], raw[:, 5], raw[:, 7], raw[:, 9]
-    vd = vp - vn
-    samples, fit_rms, f, tc, kind = isf_from_run(t, vd, kicks, f_est)
-    tr = tc[kind > 0]
-    # steps a cycle: samples between consecutive rising crossings, the fewest
+
+def f_estimate(row, h):
+    """The frequency expected at fine 32 of a band row (code, f_lo, f_hi, amp) in a run at the step
+    h: the midpoint of its fine range (dco_tune's figures, the trapezoidal warp taken out), lowered
+    by the warp at h, (w h)^2 / 12."""
+    f = 0.5 * (row[1] + row[2])
+    return f * (1 - (2 * math.pi * f * h) ** 2 / 12)
+
+
+def _transient(c, wd, row, tag, h, tstop, kicks):
+    """Run one transient of a band; returns t, v_p, v_n, v_t, v_ga, v_gb (its data file removed)."""
+    data = f"{tag}.dat"
+    common.ngspice(isf_deck(c, row[0], FINE, h, tstop, kicks, data), wd, f"{tag}.sp")
+    raw = np.loadtxt(os.path.join(wd, data))
+    os.remove(os.path.join(wd, data))              # waveforms are not kept
+    return raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5], raw[:, 7], raw[:, 9]
+
+
+def _steps_min(t, tr):
+    """Fewest samples between consecutive rising crossings tr in the time points t."""
     idx = np.searchsorted(t, tr)
-    steps_min = float(np.min(np.diff(idx)))
+    return float(np.min(np.diff(idx)))
+
+
+def isf_band(c, wd, row, tag="isf"):
+    """The ISF run of one band (section 1): kicks at p and at the tail, the ISF fitted, the last
+    cycle's voltages at N_PHASE phases.  Returns a band dict: band, f, qmax, a_p, gp and gt (Gamma
+    of phase: h q_max), frz (the frozen states), and the run's quality figures.  Writes TAG.csv
+    (each kick)."""
+    L = dco_tune._coil_l(c)
+    h = 1.0 / (STEPS * STEP_MARGIN * row[2])
+    # the period the kicks are planned on: fine 32 near the middle of the band's fine range, raised
+    # by the trapezoidal rule's smaller lowering at this step than at dco_tune's 2.5 ps.  dco_tune
+    # now takes the warp out of bands.csv, so this stands 0.03 % above the run's frequency (0.04 %
+    # at typical), within the 0.1 % that kick_plan keeps spread; it is kept so that the ISF run is
+    # the one of the earlier runs: f_estimate's period moved the kicks' phases and L(1 MHz) of band
+    # 56 at typical by 0.17 dB (the tail's Gamma_dc 0.0634 -> 0.0618), the spread of this method
+    # between two kick plans (the attempts record "phase_noise", section 3)
+    f_est = 0.5 * (row[1] + row[2])
+    f_est *= 1 + ((2 * math.pi * f_est * dco_tune.H) ** 2 - (2 * math.pi * f_est * h) ** 2) / 12
+    qmax_est = 2.0 / ((2 * math.pi * f_est) ** 2 * L) * row[3] / 2
+    kicks, tstop = kick_plan(1.0 / f_est, qmax_est)
+    t, vp, vn, vt, vga, vgb = _transient(c, wd, row, tag, h, tstop, kicks)
+    samples, fit_rms, f, tc, kind = isf_from_run(t, vp - vn, kicks, f_est)
+    tr = tc[kind > 0]
+    steps_min = _steps_min(t, tr)
     if steps_min < STEPS:
         raise common.BenchError(f"ISF run: {steps_min:.0f} steps in a cycle, fewer than {STEPS}")
     last = t >= tr[-2]
     a_p = 0.5 * (vp[last].max() - vp[last].min())
-    c_node = 2.0 / ((2 * math.pi * f) ** 2 * L)
-    qmax = c_node * a_p
+    qmax = 2.0 / ((2 * math.pi * f) ** 2 * L) * a_p
     sp = [s for s in samples if s[0] == "p"]
     st = [s for s in samples if s[0] == "t"]
     gap_p = phase_gap([s[1] for s in sp])
@@ -575,101 +685,250 @@ def run(c):
     hp_fn, rp, _ = fourier_fit([s[1] for s in sp], [s[4] for s in sp], range(1, HARM_P + 1))
     ht_fn, rt, _ = fourier_fit([s[1] for s in st], [s[4] for s in st], HARM_T)
     grid = np.linspace(0, 2 * math.pi, 720, endpoint=False)
-    gp, gt = hp_fn(grid) * qmax, ht_fn(grid) * qmax
     fit_pct = 100 * max(rp / np.sqrt(np.mean((hp_fn(grid)) ** 2)),
                         rt / np.sqrt(np.mean((ht_fn(grid)) ** 2)))
-    with open(os.path.join(wd, "isf.csv"), "w", newline="") as fh:
+    with open(os.path.join(wd, f"{tag}.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["node", "phase_rad", "q_c", "dphi_rad", "h_rad_per_c", "gamma"])
         for s in samples:
             w.writerow([s[0], "%.6f" % s[1], "%.6e" % s[2], "%.6e" % s[3], "%.6e" % s[4],
                         "%.6f" % (s[4] * qmax)])
-
-    # 2. frozen phases of the last cycle, one .noise deck each
     frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, "ga": vga, "gb": vgb}, tc, kind)
-    for p in frz:
-        p["h"] = {"p": float(hp_fn(p["phi"])[0]), "n": float(hp_fn(p["phi"] + math.pi)[0]),
-                  "t": float(ht_fn(p["phi"])[0])}
+    return dict(band=row[0], row=row, f=f, h=h, qmax=qmax, a_p=a_p, frz=frz,
+                gp=lambda phi: hp_fn(phi) * qmax, gt=lambda phi: ht_fn(phi) * qmax,
+                figs=dict(fit_pct=fit_pct, gap=max(gap_p, gap_t), fit_rms=fit_rms,
+                          kicks=float(len(kicks)), steps_min=steps_min), t_end=float(t[-1]))
 
-    def one(j):
-        p = frz[j]
-        sub = os.path.join(wd, f"ph{j:02d}")
+
+def free_band(c, wd, row, tag, cycles=None, steps=None):
+    """The free-running run of an end band (no kicks): FREE_CYCLES cycles at STEPS_FREE steps a
+    cycle at least, from the same .ic kick; its frequency from the last F_CYCLES cycles, the p
+    node's amplitude and q_max from the last whole cycle, frozen at N_PHASE phases.  Returns a band
+    dict as isf_band's without the ISF (set_isf gives it the ISF band's Gamma)."""
+    cycles = cycles or FREE_CYCLES
+    steps = steps or STEPS_FREE
+    L = dco_tune._coil_l(c)
+    h = 1.0 / (steps * STEP_MARGIN * row[2])
+    f_est = f_estimate(row, h)
+    t, vp, vn, vt, vga, vgb = _transient(c, wd, row, tag, h, cycles / f_est, [])
+    tc, kind = crossings(t, vp - vn)
+    tr = tc[kind > 0]
+    if len(tr) < F_CYCLES + 2:
+        raise common.BenchError(f"{tag}: {len(tr)} rising crossings, fewer than {F_CYCLES + 2}")
+    steps_min = _steps_min(t, tr)
+    if steps_min < steps:
+        raise common.BenchError(f"{tag}: {steps_min:.0f} steps in a cycle, fewer than {steps}")
+    f = F_CYCLES / (tr[-1] - tr[-1 - F_CYCLES])
+    last = t >= tr[-2]
+    a_p = 0.5 * (vp[last].max() - vp[last].min())
+    # the amplitude's drift: the last whole cycle against the one F_CYCLES cycles before it
+    def amp(k):
+        w = (t >= tr[k - 1]) & (t <= tr[k])
+        return 0.5 * (vp[w].max() - vp[w].min())
+    drift = (amp(-1) - amp(-1 - F_CYCLES)) / amp(-1)
+    qmax = 2.0 / ((2 * math.pi * f) ** 2 * L) * a_p
+    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, "ga": vga, "gb": vgb}, tc, kind)
+    return dict(band=row[0], row=row, f=f, h=h, qmax=qmax, a_p=a_p, frz=frz,
+                figs=dict(steps_min=steps_min, amp_drift=drift), t_end=float(t[-1]))
+
+
+def set_isf(b, gp, gt):
+    """Give band b the ISF Gamma(phase) of gp and gt (Gamma = h q_max, the same for every band in
+    this normalised form): h at each frozen phase is Gamma over b's own q_max; the n node's by
+    symmetry, h_n(phi) = h_p(phi + pi)."""
+    b["gp"], b["gt"] = gp, gt
+    q = b["qmax"]
+    for p in b["frz"]:
+        p["h"] = {"p": float(gp(p["phi"])[0]) / q, "n": float(gp(p["phi"] + math.pi)[0]) / q,
+                  "t": float(gt(p["phi"])[0]) / q}
+
+
+def noise_stage(c, wd, bands):
+    """The .noise decks of the frozen phases of each band in bands (a list of band dicts with frz
+    and h set): a band's phases split into common.jobs() decks, run at most common.jobs() at once.
+    Sets each phase's white and bb; returns the baseband offsets."""
+    tasks = []
+    n = common.jobs()
+    for b in bands:
+        idx = list(range(len(b["frz"])))
+        k = math.ceil(len(idx) / n)
+        for i in range(0, len(idx), k):
+            tasks.append((b, idx[i:i + k]))
+
+    def one(task):
+        b, idx = task
+        sub = os.path.join(wd, f"noise_{b['tag']}_{idx[0]:02d}")
         os.makedirs(sub, exist_ok=True)
         os.symlink(os.path.join(wd, ".spiceinit"), os.path.join(sub, ".spiceinit"))
-        common.ngspice(noise_deck(c, band, fine, p, p["h"]["p"], p["h"]["n"], p["h"]["t"], f),
+        common.ngspice(noise_deck(c, b["band"], FINE, [(j, b["frz"][j]) for j in idx], b["f"]),
                        sub, "noise.sp")
-        wn, wv = read_raw(os.path.join(sub, "white.raw"))
-        bn, bv = read_raw(os.path.join(sub, "bb.raw"))
-        white, fw, _ = split_sources(wn, wv)
-        bb, fb, _ = split_sources(bn, bv)
-        if not (abs(fw[0] - f) < 1e-6 * f and abs(fw[1] - 2 * f) < 1e-6 * f):
-            raise common.BenchError(f"phase {j}: white noise not at f0 and 2 f0: {fw}")
-        # white: each device's white power at f0 and 2 f0, the larger; baseband: its flicker, and its
-        # white power beyond what it has at f0 (a filtered path: the bias mirror through its RC)
-        p_white = {d: float(np.max(v[0])) for d, v in white.items()}
-        p_bb = {}
-        for d, (bw, bf) in bb.items():
-            p_bb[d] = bf + np.maximum(0.0, bw - white.get(d, (np.zeros(2),))[0][0])
-        for fn in ("white.raw", "bb.raw"):
-            os.remove(os.path.join(sub, fn))
-        return p_white, p_bb, fb
-    res = common.parallel(one, list(range(len(frz))))
-    f_bb = res[0][2]
-    for p, (pw, pb, fb) in zip(frz, res):
-        if not np.allclose(fb, f_bb):
-            raise common.BenchError("frozen phases: baseband offsets differ between decks")
-        p["white"], p["bb"] = pw, pb
-    signs = device_signs(open(c["netlist"]).read())
+        out = []
+        for j in idx:
+            wn, wv = read_raw(os.path.join(sub, f"white_{j:02d}.raw"))
+            bn, bv = read_raw(os.path.join(sub, f"bb_{j:02d}.raw"))
+            white, fw, _ = split_sources(wn, wv)
+            bb, fb, _ = split_sources(bn, bv)
+            f = b["f"]
+            if not (len(fw) == 2 and abs(fw[0] - f) < 1e-6 * f and abs(fw[1] - 2 * f) < 1e-6 * f):
+                raise common.BenchError(f"band {b['band']} phase {j}: white noise not at f0 and 2 f0: {fw}")
+            # white: each device's white power at f0 and 2 f0, the larger; baseband: its flicker, and
+            # its white power beyond what it has at f0 (a filtered path: the bias mirror through its RC)
+            p_white = {d: float(np.max(v[0])) for d, v in white.items()}
+            p_bb = {}
+            for d, (bw, bf) in bb.items():
+                p_bb[d] = bf + np.maximum(0.0, bw - white.get(d, (np.zeros(2),))[0][0])
+            for fn in (f"white_{j:02d}.raw", f"bb_{j:02d}.raw"):
+                os.remove(os.path.join(sub, fn))
+            out.append((j, p_white, p_bb, fb))
+        return b, out
+    res = common.parallel(one, tasks)
+    f_bb = res[0][1][0][3]
+    for b, out in res:
+        for j, pw, pb, fb in out:
+            if not np.allclose(fb, f_bb):
+                raise common.BenchError("frozen phases: baseband offsets differ between decks")
+            b["frz"][j]["white"], b["frz"][j]["bb"] = pw, pb
+    for b in bands:
+        if not all("white" in p for p in b["frz"]):
+            raise common.BenchError(f"band {b['band']}: a frozen phase has no noise")
+    return f_bb
 
-    # 3. L(f) by group, 10 kHz to 62.5 MHz
-    f_out = np.unique(np.concatenate([np.logspace(4, math.log10(F_HI_CSV), 57), [1e6]]))
-    groups, lw, lb = phase_noise_curve(frz, signs, f_bb, f_out)
-    total = sum(groups.values())
-    i1 = int(np.argmin(np.abs(f_out - 1e6)))
-    names = [g for g, _ in GROUPS if g in groups]
-    with open(os.path.join(wd, "pn_by_source.csv"), "w", newline="") as fh:
+
+F_OUT = np.unique(np.concatenate([np.logspace(4, math.log10(F_HI_CSV), 57), [1e6]]))
+
+
+def band_curve(b, signs, f_bb):
+    """L(f) of band b (section 3) at F_OUT: sets b's groups, white and baseband parts, total and
+    l1m (dBc/Hz at 1 MHz)."""
+    groups, lw, lb = phase_noise_curve(b["frz"], signs, f_bb, F_OUT)
+    b["groups"], b["lw"], b["lb"] = groups, lw, lb
+    b["total"] = sum(groups.values())
+    b["l1m"] = 10 * math.log10(b["total"][I1M])
+    return b
+
+
+I1M = int(np.argmin(np.abs(F_OUT - 1e6)))
+
+
+def write_band(b, wd):
+    """pn_by_source_BAND.csv (offset, total, each group, white and baseband parts, dBc/Hz) and
+    frozen_BAND.csv (each phase: voltages, Gamma, white density of each group) of band b."""
+    names = [g for g, _ in GROUPS if g in b["groups"]]
+    path = os.path.join(wd, f"pn_by_source_{b['band']}.csv")
+    with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["offset_hz", "total_dbc"] + [f"{g}_dbc" for g in names] + ["white_dbc", "baseband_dbc"])
-        for i, fo in enumerate(f_out):
-            w.writerow(["%.6g" % fo, "%.3f" % (10 * math.log10(total[i]))] +
-                       ["%.3f" % (10 * math.log10(max(groups[g][i], 1e-30))) for g in names] +
-                       ["%.3f" % (10 * math.log10(lw[i])), "%.3f" % (10 * math.log10(max(lb[i], 1e-30)))])
-    with open(os.path.join(wd, "frozen.csv"), "w", newline="") as fh:
+        for i, fo in enumerate(F_OUT):
+            w.writerow(["%.6g" % fo, "%.3f" % (10 * math.log10(b["total"][i]))] +
+                       ["%.3f" % (10 * math.log10(max(b["groups"][g][i], 1e-30))) for g in names] +
+                       ["%.3f" % (10 * math.log10(b["lw"][i])),
+                        "%.3f" % (10 * math.log10(max(b["lb"][i], 1e-30)))])
+    with open(os.path.join(wd, f"frozen_{b['band']}.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["phase_rad", "v_p", "v_n", "v_t", "v_ga", "v_gb", "gamma_p", "gamma_n", "gamma_t"] +
                    [f"white_{g}" for g in names])
-        for p in frz:
+        for p in b["frz"]:
             wg = {g: 0.0 for g in names}
             for d, v in p["white"].items():
                 wg[group_of(d)] = wg.get(group_of(d), 0.0) + v
             w.writerow(["%.4f" % p["phi"]] + ["%.5f" % p[k] for k in ("p", "n", "t", "ga", "gb")] +
-                       ["%.4f" % (p["h"][k] * qmax) for k in NODES] + ["%.4e" % wg[g] for g in names])
-    figs = {"pn_1mhz_dbc": 10 * math.log10(total[i1])}
-    for g in names:
-        figs[f"pn_src_{g}_dbc"] = 10 * math.log10(max(groups[g][i1], 1e-30))
-    figs.update({
-        "pn_flicker_1mhz_dbc": 10 * math.log10(max(lb[i1], 1e-30)),
-        "pn_isf_p_rms": float(np.sqrt(np.mean(gp ** 2))),
-        "pn_isf_p_dc": float(np.mean(gp)),
-        "pn_isf_t_rms": float(np.sqrt(np.mean(gt ** 2))),
-        "pn_isf_t_dc": float(np.mean(gt)),
-        "pn_isf_fit_pct": fit_pct,
-        "pn_isf_gap": max(gap_p, gap_t),
-        "pn_cross_fit_fs": fit_rms * 1e15,
-        "pn_qmax_fc": qmax * 1e15,
-        "pn_band": float(band),
-        "pn_f_ghz": f / 1e9,
-        "pn_kicks": float(len(kicks)),
-        "pn_steps_min": steps_min,
-        "pn_cpu_min": (_cpu() - cpu0) / 60.0,
-    })
-    # the DCO's noise in the model's terms: white FM at 1 MHz, and the offset where the baseband
-    # part meets the white part (the 1/f^3 corner; 0 when it lies below 10 kHz)
-    figs["pn_white_1mhz_dbc"] = 10 * math.log10(lw[i1])
-    cross = np.nonzero(lb >= lw)[0]
-    figs["pn_fl_corner_hz"] = float(f_out[cross[-1]]) if len(cross) else 0.0
+                       ["%.4f" % (p["h"][k] * b["qmax"]) for k in NODES] + ["%.4e" % wg[g] for g in names])
+    return path
 
-    # 4. the noise budget (model/noise_budget.py) from this run's L(f) and fine gain
+
+def band_figures(b):
+    """The figures of one band at 1 MHz: total, each group, baseband part, white part, the 1/f^3
+    corner (the highest offset where the baseband part is the larger; 0 below 10 kHz)."""
+    figs = {"pn_1mhz_dbc": b["l1m"]}
+    for g, _ in GROUPS:
+        if g in b["groups"]:
+            figs[f"pn_src_{g}_dbc"] = 10 * math.log10(max(b["groups"][g][I1M], 1e-30))
+    figs["pn_flicker_1mhz_dbc"] = 10 * math.log10(max(b["lb"][I1M], 1e-30))
+    figs["pn_white_1mhz_dbc"] = 10 * math.log10(b["lw"][I1M])
+    cross = np.nonzero(b["lb"] >= b["lw"])[0]
+    figs["pn_fl_corner_hz"] = float(F_OUT[cross[-1]]) if len(cross) else 0.0
+    return figs
+
+
+def worst_of(bands):
+    """(worst band dict, monotonic, mid_worst) of the bands {"lo", "mid", "hi"} (each with l1m):
+    the largest L(1 MHz), the lowest code of those equal; monotonic: L(1 MHz) over lo, mid, hi in
+    code order neither rises then falls nor falls then rises; mid_worst: the middle band worse than
+    both ends (the worst of the bands in use may then lie between them, unsimulated)."""
+    for k in ("lo", "mid", "hi"):
+        if k not in bands or not math.isfinite(bands[k]["l1m"]):
+            raise common.BenchError(f"phase noise of the {k} band is missing")
+    lo, mid, hi = (bands[k]["l1m"] for k in ("lo", "mid", "hi"))
+    worst = max(bands.values(), key=lambda b: (b["l1m"], -b["band"]))
+    monotonic = (lo <= mid <= hi) or (lo >= mid >= hi)
+    mid_worst = mid > lo and mid > hi
+    return worst, monotonic, mid_worst
+
+
+def run(c):
+    wd = common.workdir(c, "phase_noise")
+    cpu0, own0 = _cpu(), _own_cpu()
+    mid, inuse, (lo, hi) = band_choice(os.path.join(c["dir"], "dco_tune", "bands.csv"))
+    signs = device_signs(open(c["netlist"]).read())
+
+    # 1. the transients, at once: the ISF run of the band nearest 4.0 GHz, and a free-running run of
+    # the lowest and of the highest band in use when they are other bands
+    ends = [(k, r) for k, r in (("lo", lo), ("hi", hi)) if r[0] != mid[0]]
+    jobs = [("mid", mid)] + ends
+    res = common.parallel(lambda a: isf_band(c, wd, a[1]) if a[0] == "mid" else
+                          free_band(c, wd, a[1], f"free_{a[1][0]}"), jobs)
+    bands = {}
+    for (k, _), b in zip(jobs, res):
+        b["tag"] = k
+        bands[k] = b
+    m = bands["mid"]
+    for k, b in bands.items():
+        set_isf(b, m["gp"], m["gt"])
+    for k, r in (("lo", lo), ("hi", hi)):
+        bands.setdefault(k, m)
+
+    # 2. frozen phases of each band simulated, .noise
+    sim = [m] + [bands[k] for k, _ in ends]
+    f_bb = noise_stage(c, wd, sim)
+
+    # 3. L(f) of each band, the worst
+    for b in sim:
+        band_curve(b, signs, f_bb)
+        write_band(b, wd)
+    worst, monotonic, mid_worst = worst_of(bands)
+    shutil.copy(os.path.join(wd, f"pn_by_source_{worst['band']}.csv"), os.path.join(wd, "pn_by_source.csv"))
+
+    figs = band_figures(worst)
+    gp, gt = m["gp"], m["gt"]
+    grid = np.linspace(0, 2 * math.pi, 720, endpoint=False)
+    figs.update({
+        "pn_1mhz_lo_dbc": bands["lo"]["l1m"],
+        "pn_1mhz_mid_dbc": m["l1m"],
+        "pn_1mhz_hi_dbc": bands["hi"]["l1m"],
+        "pn_band_lo": float(lo[0]),
+        "pn_band_mid": float(mid[0]),
+        "pn_band_hi": float(hi[0]),
+        "pn_band_worst": float(worst["band"]),
+        "pn_band": float(worst["band"]),
+        "pn_monotonic": 1.0 if monotonic else 0.0,
+        "pn_mid_worst": 1.0 if mid_worst else 0.0,
+        "pn_isf_p_rms": float(np.sqrt(np.mean(gp(grid) ** 2))),
+        "pn_isf_p_dc": float(np.mean(gp(grid))),
+        "pn_isf_t_rms": float(np.sqrt(np.mean(gt(grid) ** 2))),
+        "pn_isf_t_dc": float(np.mean(gt(grid))),
+        "pn_isf_fit_pct": m["figs"]["fit_pct"],
+        "pn_isf_gap": m["figs"]["gap"],
+        "pn_cross_fit_fs": m["figs"]["fit_rms"] * 1e15,
+        "pn_qmax_fc": worst["qmax"] * 1e15,
+        "pn_f_ghz": worst["f"] / 1e9,
+        "pn_kicks": m["figs"]["kicks"],
+        "pn_steps_min": m["figs"]["steps_min"],
+    })
+    if ends:
+        figs["pn_free_steps_min"] = min(bands[k]["figs"]["steps_min"] for k, _ in ends)
+        figs["pn_free_amp_drift_pct"] = 100 * max(abs(bands[k]["figs"]["amp_drift"]) for k, _ in ends)
+
+    # 4. the noise budget (model/noise_budget.py) from the worst band's L(f) and this run's fine gain
     if "fine_gain_khz" not in c.get("prior", {}):
         raise common.BenchError("noise budget: no fine_gain_khz: part dco_tune must run first")
     kf = abs(c["prior"]["fine_gain_khz"]) * 1e3
@@ -679,10 +938,15 @@ def run(c):
     figs["pd_jit_ps"] = res["sigma_pd"] * 1e12
     noise_budget.write_terms(res, os.path.join(wd, "budget.csv"))
     figs["pn_cpu_min"] = (_cpu() - cpu0) / 60.0
-    os.remove(os.path.join(wd, "isf.dat"))           # waveforms are not kept
+    figs["pn_cpu_py_min"] = (_own_cpu() - own0) / 60.0
     with open(os.path.join(wd, "summary.txt"), "w") as fh:
-        fh.write(f"corner {c['name']} band {band} fine {fine} (bands in use {inuse[0]}..{inuse[-1]}; "
-                 f"only this band simulated) f {f/1e9:.5f} GHz step {h*1e12:.4f} ps\n")
+        fh.write(f"corner {c['name']} fine {FINE}; bands in use {inuse[0]}..{inuse[-1]}; simulated: "
+                 + "; ".join(f"{k} band {bands[k]['band']} f {bands[k]['f']/1e9:.5f} GHz step "
+                             f"{bands[k]['h']*1e12:.4f} ps L(1 MHz) {bands[k]['l1m']:.2f} dBc/Hz"
+                             for k in ("lo", "mid", "hi"))
+                 + f"; worst band {worst['band']}"
+                 + ("" if monotonic else "; NOT MONOTONIC over the bands"
+                    + (" (the middle band worse than both ends)" if mid_worst else "")) + "\n")
         for k, v in figs.items():
             fh.write(f"{k} = {v:.6g}\n")
     return figs

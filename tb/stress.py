@@ -155,7 +155,7 @@ def _tran(c, wd, band, nets):
     deck = f"""* stress band{band}: peak voltages of the DCO core's devices, fine {FINE}
 {common.includes(c, 'coil.spice', 'dco.spice')}
 Vdd vdd_dco 0 {{vdd}}
-Iref vdd_dco iref 50u
+Iref vdd_dco iref {common.IREF}
 Xdco {dco_tune._ports()} dco
 {load}{dco_tune._code_sources([(0.0, band, FINE)], c['vdd'])}
 .ic v(outp)={c['vdd'] + 0.05} v(outn)={c['vdd'] - 0.05}

@@ -2,9 +2,13 @@
 answer: ISF extraction from a synthetic kicked sinusoid (known phase shifts, slow drift), the
 Fourier fit of the ISF, Hajimiri's L(f) formula, the sum over frozen phases (white and baseband,
 with the sign of the baseband part), the noise file reader and its split into white and flicker,
-and the band choice.  Inputs: tests/cases/pn/ (hand-written, values beside them in this file)."""
+the band choice (middle, lowest and highest band in use, rows in either order), the worst of the
+bands and its flags, the multi-phase .noise deck, the free-running and ISF band runs on stand-in
+transients, and a band's curve, figures and csv.  Inputs: tests/cases/pn/ (hand-written, values
+beside them in this file)."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -198,12 +202,29 @@ def case_raw_garbled_fails():
 
 def case_band_choice():
     """bands.csv: the band whose fine range has its midpoint nearest 4.0 GHz is 57 (4.001 GHz, with
-    56 at 4.0075); bands 54..58 reach into 3.9-4.1 GHz, 59 (3.800-3.899) does not."""
-    (code, flo, fhi, amp), inuse = pn.band_choice(os.path.join(CASES, "bands.csv"))
-    assert code == 57 and flo == 3.996e9 and fhi == 4.006e9 and amp == 1.048, (code, flo, fhi)
-    assert inuse == [54, 55, 56, 57, 58], inuse
-    for bad in ("bands_garbled.csv", "bands_text.csv", "no_such.csv"):
+    56 at 4.0075); bands 54..58 reach into 3.9-4.1 GHz, 59 (3.800-3.899) does not; the lowest code in
+    use is 54 (4.065-4.070 GHz), the highest 58 (3.890-3.900).  The same answers with the rows in
+    falling code (bands_reversed.csv)."""
+    for name in ("bands.csv", "bands_reversed.csv"):
+        (code, flo, fhi, amp), inuse, (lo, hi) = pn.band_choice(os.path.join(CASES, name))
+        assert code == 57 and flo == 3.996e9 and fhi == 4.006e9 and amp == 1.048, (name, code, flo, fhi)
+        assert inuse == [54, 55, 56, 57, 58], (name, inuse)
+        assert lo == (54, 4.065e9, 4.070e9, 1.050), (name, lo)
+        assert hi == (58, 3.890e9, 3.900e9, 1.047), (name, hi)
+    for bad in ("bands_garbled.csv", "bands_text.csv", "bands_twice.csv", "bands_none_in_use.csv",
+                "no_such.csv"):
         raises(common.BenchError, pn.band_choice, os.path.join(CASES, bad))
+
+
+def case_band_choice_one_band_and_tie():
+    """One band in use (56, 3.995-4.005 GHz) is the middle, lowest and highest band at once; of two
+    bands as near 4.0 GHz (55 and 57, midpoints 4.0010 and 3.9990 GHz), the lower code, in either
+    order of the rows."""
+    (code, *_), inuse, (lo, hi) = pn.band_choice(os.path.join(CASES, "bands_one.csv"))
+    assert code == 56 and inuse == [56] and lo[0] == 56 and hi[0] == 56, (code, inuse, lo, hi)
+    for name in ("bands_tie.csv", "bands_tie_reversed.csv"):
+        (code, *_), inuse, (lo, hi) = pn.band_choice(os.path.join(CASES, name))
+        assert code == 55 and inuse == [55, 57] and (lo[0], hi[0]) == (55, 57), (name, code, inuse)
 
 
 def case_device_signs():
@@ -247,3 +268,199 @@ def case_kick_phases_spread():
     kicks, _ = pn.kick_plan(t_est, QMAX)
     qp = [k[2] for k in kicks if k[0] == "p"]
     assert sum(1 for q in qp if q > 0) == sum(1 for q in qp if q < 0)
+
+
+def case_f_estimate_known():
+    """A band of 4.0 GHz at both fine ends, at a step of 1.25 ps: w h = pi/100, lowered by
+    (w h)^2 / 12 = 8.2247e-5 to 3.999671 GHz (by hand)."""
+    f = pn.f_estimate((56, 4.0e9, 4.0e9, 1.0), 1.25e-12)
+    assert abs(f - 3.99967101e9) < 50, f
+    assert pn.f_estimate((56, 3.9e9, 4.1e9, 1.0), 1e-15) - 4.0e9 < 1, "the midpoint of the fine range"
+
+
+def case_worst_of_known():
+    """The worst of three bands, and the flags: lo -110, mid -111, hi -109 -> hi, not monotonic,
+    the middle not the worst; lo -112, mid -110, hi -111 -> mid, not monotonic, the middle the worst;
+    -112, -111, -110 (and reversed) -> monotonic; two as bad -> the lower code; a band missing fails."""
+    def b(code, l):
+        return {"band": code, "l1m": l}
+    w, mono, midw = pn.worst_of({"lo": b(24, -110.0), "mid": b(56, -111.0), "hi": b(91, -109.0)})
+    assert (w["band"], mono, midw) == (91, False, False)
+    w, mono, midw = pn.worst_of({"lo": b(24, -112.0), "mid": b(56, -110.0), "hi": b(91, -111.0)})
+    assert (w["band"], mono, midw) == (56, False, True)
+    for a, z in ((-112.0, -110.0), (-110.0, -112.0)):
+        w, mono, midw = pn.worst_of({"lo": b(24, a), "mid": b(56, -111.0), "hi": b(91, z)})
+        assert mono and not midw and w["l1m"] == -110.0
+    w, _, _ = pn.worst_of({"lo": b(24, -109.0), "mid": b(56, -111.0), "hi": b(91, -109.0)})
+    assert w["band"] == 24
+    m = b(56, -111.0)
+    w, mono, midw = pn.worst_of({"lo": m, "mid": m, "hi": m})
+    assert w["band"] == 56 and mono and not midw
+    raises(common.BenchError, pn.worst_of, {"lo": b(24, -110.0), "mid": b(56, -111.0)})
+    raises(common.BenchError, pn.worst_of, {"lo": b(24, float("nan")), "mid": m, "hi": b(91, -1.0)})
+
+
+def _corner():
+    """A corner whose netlist holds dco_buf (the decks then load the tank with it)."""
+    d = CASES_TMP()
+    with open(os.path.join(d, "cells.spice"), "w") as fh:
+        fh.write(".subckt dco_buf inp inn out outb vdd_ck vss\n.ends\n")
+    return dict(name="typ", process="tt", vdd=1.2, temp=27.0, coil_q=11.0, coil_lscale=1.0,
+                header=os.path.join(d, "header.spice"), netlist=os.path.join(d, "cells.spice"), dir=d,
+                prior={})
+
+
+def case_noise_deck_phases():
+    """A deck of three phases: the first phase's voltages and weights in the circuit, the second and
+    third set by alter, six noise analyses whose density plots are noise1, 3, 5, ..., 11, each
+    phase's two files named by its index."""
+    ph = []
+    for j in (4, 5, 6):
+        ph.append((j, {"p": 1.0 + j / 10, "n": 1.4 - j / 10, "t": 0.5, "ga": 0.6, "gb": 0.61,
+                       "h": {"p": 1e11 * j, "n": -1e11 * j, "t": 2e10 * j}}))
+    text = pn.noise_deck(_corner(), 56, 32, ph, 4.0e9)
+    assert "Vhp outp 0 dc 1.400000" in text and "Hxp x1 0 Vhp 4.000000e+11" in text and "Xbuf outp outn" in text
+    assert f"Iref vdd_dco iref {common.IREF}\n" in text
+    assert text.count("alter Vhp dc") == 2 and "alter Vhp dc = 1.600000" in text
+    assert "alter Hxn gain = -6.000000e+11" in text and "alter Hxt gain = 1.200000e+11" in text
+    assert text.count("noise v(x) Vin") == 6
+    plots = [int(x) for x in re.findall(r"setplot noise(\d+)", text)]
+    assert plots == [1, 3, 5, 7, 9, 11], plots
+    writes = re.findall(r"write (\w+\.raw)", text)
+    assert writes == ["white_04.raw", "bb_04.raw", "white_05.raw", "bb_05.raw", "white_06.raw",
+                      "bb_06.raw"], writes
+    # the alter lines of a phase come before its analyses
+    assert text.index("alter Vhp dc = 1.500000") < text.index("write white_05.raw") < \
+        text.index("alter Vhp dc = 1.600000")
+
+
+def _fake_transient(amp_env, f_true, kicks_fn=None):
+    """A stand-in for pn._transient: v_p, v_n = 1.2 +- (A(t)/2) sin(theta), theta = 2 pi f_true t
+    plus each kick's phase shift (kicks_fn(node, phase, q) -> dphi), v_t = 0.5 + 0.1 cos(2 theta),
+    the buffer gates 0.6 and 0.62."""
+    def tr(c, wd, row, tag, h, tstop, kicks):
+        t = np.arange(0, tstop, h)
+        theta = 2 * math.pi * f_true * t
+        for node, tk, q in kicks:
+            ph = (2 * math.pi * f_true * tk + (theta - 2 * math.pi * f_true * t)[np.searchsorted(t, tk)]) \
+                % (2 * math.pi)
+            theta[t > tk] += kicks_fn(node, ph, q)
+        a = amp_env(t)
+        vd = a * np.sin(theta)
+        return t, 1.2 + vd / 2, 1.2 - vd / 2, 0.5 + 0.1 * np.cos(2 * theta), np.full(len(t), 0.6), \
+            np.full(len(t), 0.62)
+    return tr
+
+
+def case_free_band_synthetic():
+    """free_band on a stand-in transient of 4.1 GHz, 1.1 V differential peak: the frequency within
+    1e-6, a_p 0.55 V, q_max = C_node a_p with C_node = 2 / ((2 pi f)^2 L) (L 2.0 nH at coil_lscale
+    1), N_PHASE frozen phases of the last cycle (phase 0 at the rising crossing: v_p = v_n, the tail
+    at its peak 0.6 V; a quarter cycle on, v_p at 1.2 + 0.55), the amplitude's drift; a run of fewer
+    steps a cycle than asked fails."""
+    real = pn._transient
+    try:
+        f0 = 4.1e9
+        k = 1e7                    # the amplitude rises by 1 % a ns
+        pn._transient = _fake_transient(lambda t: 1.1 * (1 + k * t), f0)
+        b = pn.free_band(_corner(), "/nonexistent", (24, 4.098e9, 4.104e9, 1.1), "free_24")
+        t_end = b["t_end"]
+        assert abs(t_end * f0 - pn.FREE_CYCLES) < 0.5, t_end * f0
+        assert abs(b["f"] / f0 - 1) < 1e-6, b["f"]
+        # a_p: half the peak-to-peak of v_p from the last whole cycle's start to the run's end (at most
+        # two cycles, over which the amplitude rises by 0.5 %)
+        assert 0.55 * (1 + k * (t_end - 2 / f0)) - 2e-4 < b["a_p"] < 0.55 * (1 + k * t_end) + 2e-4, b["a_p"]
+        L = 2.0e-9
+        assert abs(b["qmax"] / (2 / ((2 * math.pi * f0) ** 2 * L) * b["a_p"]) - 1) < 1e-6, b["qmax"]
+        assert len(b["frz"]) == pn.N_PHASE
+        p0, p5 = b["frz"][0], b["frz"][pn.N_PHASE // 4]
+        assert abs(p0["p"] - p0["n"]) < 2e-3 and abs(p0["t"] - 0.6) < 1e-3, p0
+        assert abs(p5["p"] - 1.2 - b["a_p"]) < 2e-3 and abs(p5["phi"] - math.pi / 2) < 1e-12, p5
+        assert b["figs"]["steps_min"] >= pn.STEPS_FREE
+        # the drift over F_CYCLES cycles: k F_CYCLES / f0 over 1 + k t at the end (0.0178), within the
+        # error of a peak read from samples at 100 a cycle (1 - cos(pi / 100) = 4.9e-4, twice)
+        want = k * pn.F_CYCLES / f0 / (1 + k * t_end)
+        assert abs(b["figs"]["amp_drift"] - want) < 1e-3, (b["figs"]["amp_drift"], want)
+        # a run too coarse for the steps asked fails
+        pn._transient = lambda c, wd, row, tag, h, tstop, kicks: real_coarse(h, tstop)
+        raises(common.BenchError, pn.free_band, _corner(), "/nonexistent", (24, 4.098e9, 4.104e9, 1.1),
+               "free_24")
+    finally:
+        pn._transient = real
+
+
+def real_coarse(h, tstop):
+    """A transient sampled at twice the step asked (half the steps a cycle)."""
+    t = np.arange(0, tstop, 2 * h)
+    vd = 1.1 * np.sin(2 * math.pi * 4.1e9 * t)
+    return t, 1.2 + vd / 2, 1.2 - vd / 2, np.full(len(t), 0.5), np.full(len(t), 0.6), np.full(len(t), 0.6)
+
+
+def case_isf_band_synthetic():
+    """isf_band on a stand-in transient that answers each kick with Gamma(phase) q / q_max (gamma_p
+    at p, gamma_t at the tail; q_max of the stand-in's own amplitude and frequency): Gamma of the fit
+    within 1 % of the known one (rms and dc), q_max as free_band's; set_isf then gives each frozen
+    phase h = Gamma / q_max of a band, the n node's half a cycle on."""
+    real = pn._transient
+    try:
+        f0 = 4.0e9
+        L = 2.0e-9
+        qmax = 2 / ((2 * math.pi * f0) ** 2 * L) * 0.525
+        pn._transient = _fake_transient(lambda t: np.full(len(t), 1.05), f0,
+                                        lambda node, ph, q: (gamma_p(ph) if node == "p" else gamma_t(ph))
+                                        * q / qmax)
+        b = pn.isf_band(_corner(), CASES_TMP(), (56, 3.997e9, 4.004e9, 1.05), "isf")
+        assert abs(b["qmax"] / qmax - 1) < 1e-3, (b["qmax"], qmax)
+        g = np.linspace(0, 2 * math.pi, 3600, endpoint=False)
+        for fit, true in ((b["gp"], gamma_p), (b["gt"], gamma_t)):
+            rms_fit, rms_true = np.sqrt(np.mean(fit(g) ** 2)), np.sqrt(np.mean(true(g) ** 2))
+            assert abs(rms_fit - rms_true) < 0.01 * rms_true, (rms_fit, rms_true)
+            assert abs(np.mean(fit(g)) - np.mean(true(g))) < 0.01 * rms_true
+        # another band's q_max, twice this one: h halves
+        other = {"qmax": 2 * b["qmax"], "frz": [{"phi": 0.0}, {"phi": math.pi / 2}]}
+        pn.set_isf(other, b["gp"], b["gt"])
+        for p in other["frz"]:
+            assert abs(p["h"]["p"] * other["qmax"] - float(b["gp"](p["phi"])[0])) < 1e-12 * b["qmax"] ** -1
+            assert abs(p["h"]["n"] * other["qmax"] - float(b["gp"](p["phi"] + math.pi)[0])) < 1e-9
+            assert abs(p["h"]["t"] * other["qmax"] - float(b["gt"](p["phi"])[0])) < 1e-9
+        assert abs(other["frz"][1]["h"]["p"] * 2 * b["qmax"] - gamma_p(math.pi / 2)) < 0.02
+    finally:
+        pn._transient = real
+
+
+def CASES_TMP():
+    import tempfile
+    return tempfile.mkdtemp(prefix="pn_isf_")
+
+
+def case_band_curve_and_csv():
+    """band_curve and band_figures on frozen phases of known white and flicker densities: S_x white
+    1 (rad/s)^2/Hz at every phase (L = 1 / (2 (2 pi 1 MHz)^2) = 1 / 7.8957e13: -138.974 dBc/Hz at
+    1 MHz) and a baseband density of the tail device 1 x (1 MHz / f) with h_t > 0 throughout (at
+    1 MHz the same as the white: -135.964 dBc/Hz in all, the 1/f^3 corner at 1 MHz); write_band's
+    csv reads back through the noise budget's reader, its 1 MHz row the same figure."""
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import noise_budget
+    n = 4
+    fbb = np.logspace(4, 8, 21)
+    bb = 1e6 / fbb
+    frz = [dict(phi=2 * math.pi * j / n, p=1.2, n=1.2, t=0.5, ga=0.6, gb=0.6,
+                h={"p": 1.0, "n": -1.0, "t": 0.5},
+                white={"xdco.xcore.xm1.nsg13_lv_nmos": 1.0},
+                bb={"xdco.xcore.xmt.nsg13_lv_nmos": bb}) for j in range(n)]
+    b = {"band": 56, "qmax": 1e-12, "frz": frz}
+    pn.band_curve(b, {"xdco.xcore.xmt": {"t": 1}}, fbb)
+    lw = -138.9739
+    assert abs(10 * math.log10(1 / (2 * (2 * math.pi * 1e6) ** 2)) - lw) < 1e-3
+    figs = pn.band_figures(b)
+    assert abs(figs["pn_white_1mhz_dbc"] - lw) < 1e-3, figs
+    assert abs(figs["pn_1mhz_dbc"] - (-135.9636)) < 1e-3, figs
+    assert abs(figs["pn_src_tail_dbc"] - lw) < 1e-3 and abs(figs["pn_src_pair_dbc"] - lw) < 1e-3
+    assert figs["pn_fl_corner_hz"] == 1e6, figs["pn_fl_corner_hz"]
+    d = CASES_TMP()
+    path = pn.write_band(b, d)
+    assert os.path.basename(path) == "pn_by_source_56.csv"
+    off, l = noise_budget.read_pn(path)
+    i = int(np.argmin(np.abs(off - 1e6)))
+    assert off[i] == 1e6 and abs(l[i] - figs["pn_1mhz_dbc"]) < 1e-3, (off[i], l[i])
+    assert os.path.isfile(os.path.join(d, "frozen_56.csv"))

@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 130 200 0 0 {name=l9 lab=vbias}
 C {devices/lab_pin.sym} 170 170 0 1 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 170 230 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=l12 lab=vss}
-T {MT: tail source, 96u/0.5u in 64 fingers of 1.5u, 64x the mirror's diode: 3.2 mA from 50 uA; L 0.5u for output resistance and low flicker.} 130 260 0 0 0.15 0.15 {}
+T {MT: tail source, 96u/0.5u in 64 fingers of 1.5u, 4x the mirror's 16-finger diode: 3.2 mA from 800 uA; L 0.5u for output resistance and low flicker.} 130 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=CF model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 170 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 450 230 0 0 {name=l14 lab=vss}

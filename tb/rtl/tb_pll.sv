@@ -111,7 +111,7 @@ module tb_pll;
     endtask
 
     // ---------------------------------------------------------------- common steps
-    // Power-up as a product's boot does it: reset, then, inside BIAS_WAIT (64 cycles), the
+    // Power-up as a product's boot does it: reset, then, inside BIAS_WAIT (896 cycles), the
     // registers that follow the part's fine gain kf (this corner's, at the band nearest the
     // target): KF_INV = one long-window count over kf, 8.8; the gains in ps a cycle, scaled by
     // 115 kHz / kf from the 115 kHz base set (beta_acq 3, alpha_acq 24, beta_trk 1, alpha_trk 8:
@@ -219,7 +219,8 @@ module tb_pll;
         rd(5'h06, d); check(d == 16'd488, "WIN_SHORT default 488");
         rd(5'h07, d); check(d == 16'd2048, "WIN_LONG default 2048");
         rd(5'h0B, d); check(d == {8'd50, 8'd2}, "LOCK_CFG default 2 units, 100 cycles");
-        cycles(400);
+        rd(5'h05, d); check(d == 16'd896, "BIAS_WAIT default 896 (7.2 us; the DCO bias settles to 0.1 % in 5.5 us at slow)");
+        cycles(1000);
         check(st == S_SEARCH, "out of reset: BIAS_WAIT then SEARCH by itself");
         // an asynchronous reset in the middle: known at once
         #1.3 rst_n = 1'b0;
@@ -292,7 +293,7 @@ module tb_pll;
         check(st == S_FAIL && !lock && !clk_en, "FAIL holds: no lock, no clk_en, no wandering");
         if (code == 1) begin                        // (once: the restart does not depend on the code)
             wr(5'h00, 16'h0009);                    // restart: searches again, fails again
-            wait_state(S_SEARCH, 5.0, ok);
+            wait_state(S_SEARCH, 10.0, ok);             // through BIAS_WAIT (896 cycles, 7.2 us)
             check(ok, "CTRL.restart leaves FAIL for a new search");
             wait_state(S_FAIL, 150.0, ok);
             check(ok && dut.fail_code == code, "and ends in FAIL again with the same code");
@@ -612,7 +613,7 @@ module tb_pll;
         show_state("after 400 random writes");
         // the defaults written back, then a restart: the loop must lock
         wr(5'h01, {8'd24, 8'd3}); wr(5'h02, {8'd8, 8'd1}); wr(5'h03, 16'd8);
-        wr(5'h05, 16'd64); wr(5'h06, 16'd488); wr(5'h07, 16'd2048); wr(5'h08, 16'd32);
+        wr(5'h05, 16'd896); wr(5'h06, 16'd488); wr(5'h07, 16'd2048); wr(5'h08, 16'd32);
         wr(5'h09, 16'h0220); wr(5'h0A, 16'd2048); wr(5'h0B, {8'd50, 8'd2});
         wr(5'h0C, {8'd59, 8'd4}); wr(5'h0D, {2'b11, 6'd8, 8'd6});
         wr(5'h00, 16'h0019);                       // enable, restart, lol_clear

@@ -14,7 +14,7 @@ ref_in 125 MHz --> ref_buf --> ref --+--------------------> bbpd: sa_latch + sr_
                                             | coarse[6:0] fine[63:0]   the /4 tap), pi_filter, therm_dec,  |
                                             | div_rst clk_en lock lol  lock_det, regs                      |
                                             v        v                                                 |
-iref 50 uA --> bias_mirror --> dco_core == coil (pi) ==> dco_buf --> div32 (5 x div2_tspc) -------------+
+iref 800 uA -> bias_mirror --> dco_core == coil (pi) ==> dco_buf --> div32 (5 x div2_tspc) -------------+
                                                                       | /4 tap
                                                    band counter <-----+--> clk_buf --> clk_fabric 1 GHz, 0.5 pF
 ```
@@ -70,8 +70,8 @@ reason, in `signoff/pending`; CI prints that list.
 | Block | First cut (reasons beside each device in its schematic) |
 |---|---|
 | coil (spice/coil.spice) | 2.0 nH differential pi model, series R for Q = `coil_q` at 4 GHz, 35 fF substrate C to a 25 ohm shield at each end; the one network of ideal elements |
-| dco_core | cross-coupled NMOS pair, 3.2 mA tail mirrored 64:1 from the bias, MOS fixed tank capacitance, 7-bit binary cap_cmim coarse bank of unit cells with per-bit switches, Cfixed and 64 MOS fine units on the tail node, each with its own line driver |
-| bias_mirror | 50 uA diode, 200 kohm and 2 pF filter to the tail gate |
+| dco_core | cross-coupled NMOS pair, 3.2 mA tail mirrored 4:1 from the bias, MOS fixed tank capacitance, 7-bit binary cap_cmim coarse bank of unit cells with per-bit switches, Cfixed and 64 MOS fine units on the tail node, each with its own line driver |
+| bias_mirror | 800 uA into a 16-finger diode (the tail's finger), 2.3 kohm and 280 pF (120 MOS units, 24000 um2) to the tail gate: the filter's noise at 1 MHz 20 dB below the first cut's (200 kohm, 2 pF), the tail current within 0.1 % in 6 us, which BIAS_WAIT (896 REF cycles, 7.2 us) covers (blocks part bias_start) |
 | dco_buf | AC-coupled self-biased inverter chain, tapered for the divider's load |
 | div2_tspc, div_retime, div_drv, div32 | five TSPC stages in ripple with an asynchronous reset to one state, the release retimed by two flops on the DCO clock (DR-3); /4 tap after the second stage; div_drv gives DIV an edge like REF's at the detector (a slow DIV edge had put the detector's tie 23 ps early) |
 | clk_buf | delay-based duty stretch, glitch-free enable latch, tapered inverters into 0.5 pF |
@@ -97,8 +97,11 @@ step_error_pct (row step_match) and code_match (the project's row).
 
 The DCO's phase noise (blocks part phase_noise) comes from the ISF of 20 charge kicks at the p tank
 node and 20 at the tail in one transient, and each device's noise from `.noise` at 20 frozen
-phases of the cycle, in the band nearest 4.0 GHz at fine 32 (the lowest and highest bands in use
-are not simulated yet). Random jitter (row jitter) is an estimate from these simulated
+phases of the cycle, in the band nearest 4.0 GHz at fine 32; the lowest and highest bands in use
+take a short free-running run of their own (bias points, amplitude, q_max) with that band's ISF in
+normalised form, and the row's figure is the worst of the three (the approximation's cost,
+measured against full ISF runs in both end bands at typical, is in the part's docstring and in
+"phase_noise: ... attempts", section 3). Random jitter (row jitter) is an estimate from these simulated
 sensitivities and device noise, through the loop linearised around the bang-bang detector
 (model/noise_budget.py).
 

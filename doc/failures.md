@@ -332,11 +332,35 @@ a development transient at typical moved it 11 % more, 13.3 MHz/mA), and that no
 noise: the bias mirror gives -112.2 of the DCO's -111.1 dBc/Hz at 1 MHz at typical (every other
 device together -117.7), short of the architecture's -114 aim though inside the -108 row (`signoff sim build/dev/pn.toml
 blocks --corner typ -D parts=dco_tune,phase_noise`, working tree at 9faa1cd, uncommitted).
-Fix (proposed for bias_mirror, not applied here): a filter capacitor 20 times larger (the same
-device at m=20) brought the bias mirror to -135.4 and the DCO to -117.2 dBc/Hz at 1 MHz in the
-same part run on the same transient (a development run of the .noise stage alone, typical); the
-noise voltage beyond the corner falls as 1/(sqrt(R) C), so a longer resistor helps half as much
-per factor.
+Fix (applied): the noise of the filter's last resistor at the tail gate beyond the filter's
+corner is 4kT/(w^2 tau C): for a given start-up time constant tau only a larger capacitor lowers
+it, and a longer tau lengthens the start-up that BIAS_WAIT must cover (the first cut already took
+4.4 to 4.8 us to 0.1 %, see the next note).  The diode's flicker, filtered by the same tau, was a
+third of the mirror's noise and would have set it once the resistor's was low.  bias_mirror now
+has 120 MOS capacitor units of 20u x 10u (about 280 pF, 24000 um2) behind an rppd of 2.0 to 2.4
+kohm (tau about 0.65 us), and a 16-finger diode (the tail's finger) at 800 uA, 4:1 to the tail:
+the tail's current stays 3.0 to 3.2 mA, iref is now 800 uA (the benches that source it:
+tb/dco_tune.py, tb/phase_noise.py, tb/stress.py, tb/loop.py and the new part tb/bias_start.py).
+A longer thin-oxide resistor would not do: the MOS capacitor's gate leakage (10 to 22 pA/um2)
+through it shifts the tail gate by 1 to 2.3 mV for each microsecond of tau.  The bias mirror's
+share of L(1 MHz) fell 18.9 dB at typical, to -130.9 of the DCO's -117.4 dBc/Hz, and is 13.3,
+22.5 and 9.4 dB below the rest of the DCO at typical, slow and fast (the phase-noise attempts,
+"4. The bias mirror redesigned": `BENCH_JOBS=3 signoff sim build/dev/bias.toml blocks --corner C -D
+parts=dco_tune,div_bench,detector,phase_noise,dco_temp,bias_start,model_part --samples 0`, the
+working tree at eee8e41, uncommitted).
+
+## seq: BIAS_WAIT (64 REF cycles, 0.512 us) was a ninth of the bias filter's start-up
+Cause: BIAS_WAIT's default was set before the bias mirror's start-up was measured; the first
+cut's filter (200 kohm, 2 pF) brings the tail current within 0.1 % of its final value 4.83, 4.77
+and 4.40 us after iref turns on (typical, slow, fast; the deck of blocks part bias_start on the
+first cut's bias_mirror at 50 uA, a development run, the working tree at eee8e41, uncommitted), so
+the band search would have counted a DCO whose tail current was still rising.
+Fix: blocks part bias_start measures the settling at every corner (iref off to on, the DCO's tail
+current within 0.1 % of its operating point) and fails unless BIAS_WAIT's reset value in
+rtl/regs.sv covers it 1.2 times; the redesigned mirror settles in 5.16, 5.48 and 4.83 us and
+BIAS_WAIT is now 896 REF cycles (7.168 us, 1.31 times the slowest corner); the model's cold start
+is 92.3 / 82.1 / 95.0 us (typical, slow, fast; the same runs), from 86 / 77 / 86 us.  Preset mode goes straight from RESET
+to ACQUIRE and does not wait for the bias.
 
 ## dco_core: the fixed MOS tank capacitors see more than the kit's rating across their oxide
 Cause: MCP and MCN are thin-oxide sg13_lv_nmos with the gate on a tank node and drain, source and
