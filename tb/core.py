@@ -5,8 +5,10 @@ The core (this run's dco_core: the schematic until the core is drawn, then its e
 the coil's pi model (spice/coil.spice) and the bias mirror (build/netlist/bias_mirror.spice; the
 coil and the mirror are not drawn cells of this block), through spice/dco.spice; the tank nodes
 carry dco_tune's 30 fF cparasitic stand-ins for the buffer (dco_buf is not in this configuration).
-The transient and the frequency measurement are dco_tune's own (_tran: trap at a fixed 2.5 ps
-step, codes held a segment with dco_tune's settle times, cubic zero crossings over a 1.2 ns window).
+The transient and the frequency measurement are dco_tune's own (_tran: trap at dco_tune's fixed
+H_TUNE = 4 ps step, each frequency unwarped as dco_tune's are (_unwarp; at 4 ps a local fine step
+reads 0.65 % lower than at 2.5 ps after unwarping, dco_tune's docstring; 4 ps takes 62 % of
+2.5 ps's steps), codes held a segment with dco_tune's settle times, cubic zero crossings over a 1.2 ns window).
 
   locate  one run at fine code 32 in bands LOC_CODES (0, 64, 127); 1/f^2 is nearly linear in the
           band code (the tank capacitance is), so the quadratic of 1/f^2 through the three points
@@ -102,18 +104,28 @@ def _with_bias_mirror(c, wd):
     return dict(c, netlist=path)
 
 
+def unwarped(segs, h):
+    """dco_tune's segments with each frequency taken back through the trapezoidal rule's warp
+    at the step h (dco_tune._unwarp), the simulated one kept as f_sim."""
+    for r in segs:
+        r["f_sim"] = r["f"]
+        r["f"] = dco_tune._unwarp(r["f"], h)
+    return segs
+
+
 def run(c):
     wd = common.workdir(c, "core")
     c = _with_bias_mirror(c, wd)
     t0 = os.times()
 
-    loc = dco_tune._tran(c, wd, "locate", [(b, 32, 0.0) for b in LOC_CODES])
+    h = dco_tune.H_TUNE
+    loc = unwarped(dco_tune._tran(c, wd, "locate", [(b, 32, 0.0) for b in LOC_CODES], h), h)
     bands, fpred = bands_for([r["coarse"] for r in loc], [r["f"] for r in loc], TARGETS)
 
     runs = {}
     for b in dict.fromkeys(bands):          # each band once, in the targets' order
         runs[f"band{b}"] = [(b, f, 0.0) for f in FINE_CODES]
-    res = dco_tune._run_all(c, wd, runs)
+    res = {k: unwarped(v, h) for k, v in dco_tune._run_all(c, wd, runs, h).items()}
 
     lines, figs = [], {}
     for ft, b in zip(TARGETS, bands):

@@ -5,7 +5,8 @@ tank loaded by the real dco_buf), one band at fine 32, at -40, 27 and 110 C, eac
 transient (in parallel): this corner's header with its `.temp` line replaced, the same supply,
 coil Q and L (the coil's own temperature dependence is not in its model).  The band is dco_tune's
 band nearest 4.0 GHz in this run (its bands.csv), so dco_tune must run first.  Frequency by
-dco_tune's own transient and crossing functions: two MEAS windows after SETTLE_START + HOLD;
+dco_tune's own transient and crossing functions at its step H_TUNE (4 ps), unwarped as dco_tune's
+(_unwarp): two MEAS windows after SETTLE_START + HOLD;
 the second is the figure, the first the check that it has settled (within DRIFT_MAX).
 
 Figures: dco_tc_ppm_k (the mean slope, (f(110) - f(-40)) / 150 K over f(27), ppm a kelvin),
@@ -54,8 +55,9 @@ def run(c):
 
     def one(temp):
         cc = dict(c, header=_header_at(c, wd, temp))
-        segs = dco_tune._tran(cc, wd, f"temp{temp:+.0f}", [(band, 32, HOLD), (band, 32, 0.0)])
-        f1, f2 = segs[0]["f"], segs[1]["f"]
+        h = dco_tune.H_TUNE
+        segs = dco_tune._tran(cc, wd, f"temp{temp:+.0f}", [(band, 32, HOLD), (band, 32, 0.0)], h)
+        f1, f2 = (dco_tune._unwarp(sg["f"], h) for sg in segs)
         if abs(f2 - f1) > DRIFT_MAX:
             raise common.BenchError(f"dco_temp {temp:g} C: {abs(f2 - f1) / 1e3:.1f} kHz between "
                                     f"its two windows: not settled")

@@ -21,7 +21,7 @@ detector's input v(xpll.ref), every DIV figure at v(xpll.div), crossings at vdd/
 step T_DCO/50 = 5 ps, KLU, num_threads=1.
 
 1. Presets (DR-6): open-loop runs, codes held (preset mode); the DCO frequency from the DIV
-   period after t_settle (20 ns), ref_buf's delay from REF's source to the detector in the same
+   period after t_settle (14 ns), ref_buf's delay from REF's source to the detector in the same
    run. presets() says how the band and code are found (residual <= 0.5 unit).
 2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
    so that DIV - REF at the detector steps from -12 to +12 ps (1 ps apart within +-3 ps); the
@@ -94,13 +94,16 @@ BEH = dict(beh_f0=4.0013e9, beh_kc=4.1e6, beh_kf=115e3, beh_ref_td=160e-12, beh_
 class Setup:
     """What a run needs besides the codes: includes, supply, options, lengths, folder."""
 
-    def __init__(self, behav, pre, vdd, folder, t_settle=20e-9, n_meas=1, n_cycles=N_CYCLES,
+    def __init__(self, behav, pre, vdd, folder, t_settle=14e-9, n_meas=1, n_cycles=N_CYCLES,
                  tmax=T_STEP, jobs=2, beh=None, klu=True, vvp=None):
         self.behav = set(behav)
         self.pre = pre                  # deck lines: models, cells, levels
         self.vdd = vdd
         self.dir = folder
-        self.t_settle = t_settle        # open-loop settling before DIV edges are timed
+        # open-loop settling before DIV edges are timed: 14 ns, more than twice dco_tune's 6 ns from
+        # the .ic kick (SETTLE_START); the bias filter's 280 pF keeps the tail's start-up kick small
+        # (the period drift across t_settle read a few ppm at 20 ns in the runs of 283aa4b)
+        self.t_settle = t_settle
         self.n_meas = n_meas            # DIV periods timed in the open-loop segment
         self.n_cycles = n_cycles        # closed-loop reference cycles
         self.tmax = tmax
@@ -366,7 +369,7 @@ def presets(s, log):
 
     1. Band 56 at fine 16 and 48, and band 48 at fine 32 (at once): band 56's fine gain kf and
        centre, and the mean coarse step from 48 to 56, which place the band for 4.0 GHz.
-    2. Only if that band lies more than 4 from 56, or its code for 4.0 GHz would leave 0..63: that
+    2. Only if that band lies more than 6 from 56, or its code for 4.0 GHz would leave 0..63: that
        band at fine 16 and 48, for its own fine gain and centre.
     3. The band whose fine code for 4.0 GHz lies nearest 32 (its centre predicted from the
        measured band and the mean step), at the rounded code; then the code one unit toward the
@@ -413,11 +416,12 @@ def presets(s, log):
     if kc == 0:
         raise common.BenchError(f"bands {b1} and {b0} give the same frequency")
     cand = int(min(127, max(0, round(b0 + (F_TARGET - f_mid) / kc))))
-    # 2. a band more than 4 away, or one whose code for 4.0 GHz would lie outside 0..63 by the
-    #    first band's fine gain: its own fine gain and centre (at most twice)
+    # 2. a band more than 6 away, or one whose code for 4.0 GHz would lie outside 0..63 by the
+    #    first band's fine gain: its own fine gain and centre (at most twice); within 6 bands the
+    #    first band's fine gain holds (fast: 115.6 kHz a unit at band 56, 113.0 at 51)
     for _ in range(2):
         f_c = f_mid + (cand - kb) * kc
-        if abs(cand - kb) <= 4 and 0 <= 32 + (F_TARGET - f_c) / kf_raw <= 63:
+        if abs(cand - kb) <= 6 and 0 <= 32 + (F_TARGET - f_c) / kf_raw <= 63:
             break
         measure([(cand, 16), (cand, 48)], g0)
         kf_raw, kf, f_mid = gain(cand)
