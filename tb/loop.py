@@ -21,7 +21,7 @@ detector's input v(xpll.ref), every DIV figure at v(xpll.div), crossings at vdd/
 step T_DCO/50 = 5 ps, KLU, num_threads=1.
 
 1. Presets (DR-6): open-loop runs, codes held (preset mode); the DCO frequency from the DIV
-   period after t_settle (14 ns), ref_buf's delay from REF's source to the detector in the same
+   period after t_settle (20 ns), ref_buf's delay from REF's source to the detector in the same
    run. presets() says how the band and code are found (residual <= 0.5 unit).
 2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
    so that DIV - REF at the detector steps from -12 to +12 ps (1 ps apart within +-3 ps); the
@@ -94,15 +94,15 @@ BEH = dict(beh_f0=4.0013e9, beh_kc=4.1e6, beh_kf=115e3, beh_ref_td=160e-12, beh_
 class Setup:
     """What a run needs besides the codes: includes, supply, options, lengths, folder."""
 
-    def __init__(self, behav, pre, vdd, folder, t_settle=14e-9, n_meas=1, n_cycles=N_CYCLES,
+    def __init__(self, behav, pre, vdd, folder, t_settle=20e-9, n_meas=1, n_cycles=N_CYCLES,
                  tmax=T_STEP, jobs=2, beh=None, klu=True, vvp=None):
         self.behav = set(behav)
         self.pre = pre                  # deck lines: models, cells, levels
         self.vdd = vdd
         self.dir = folder
-        # open-loop settling before DIV edges are timed: 14 ns, more than twice dco_tune's 6 ns from
-        # the .ic kick (SETTLE_START); the bias filter's 280 pF keeps the tail's start-up kick small
-        # (the period drift across t_settle read a few ppm at 20 ns in the runs of 283aa4b)
+        # open-loop settling before DIV edges are timed: 20 ns (14 ns read band 56 at slow 160 ppm
+        # high, the DCO and divider still starting, and the settling run's tie sweep then found no
+        # flip: doc/failures.md)
         self.t_settle = t_settle
         self.n_meas = n_meas            # DIV periods timed in the open-loop segment
         self.n_cycles = n_cycles        # closed-loop reference cycles

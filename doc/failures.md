@@ -460,3 +460,13 @@ code_match 1; at fast the two-run form, whose settling deck had met the reversal
 (settling locks 21 and 23, transistor lock 25, step_error 5.8 %, code_match 1; same command with
 --corner fast, same tree). The first loop's wrapper moved to
 tb/rtl/ctrl_cosim.sv, the harness of the filter's own bench.
+
+## loop (bench): 14 ns of open-loop settling read the slow corner 160 ppm high
+Cause: to save CPU the open-loop segment's settling (t_settle) was cut from 20 to 14 ns, after the
+typical and fast corners' preset frequencies at 14 ns matched those at 20 ns (fast: 4.000053 GHz
+both). At slow the DCO and the divider start later: the first DIV period after 14 ns read band 56
+at fine 16 160 ppm above the 20 ns figure (3.994398 against 3.993758 GHz), the presets moved six
+codes, and the settling run's tie sweep of the behavioural stand-ins found no flip of the
+decision, so the bench stopped (clean-clone `bash .ci/run` at ffe12e5).
+Fix: t_settle back to 20 ns; the CPU saving kept from the preset search (band 56's fine gain
+trusted within 6 bands) and from the core bench's 4 ps step.
