@@ -143,7 +143,8 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - A budget of 185 CPU-minutes, faults and test steps included; every part prints its time;
        pd_offset's previous decision by initial condition; ISF kicks at p and tail only
      - ``.ci/run`` on a clean clone printing each bench's CPU-minutes and the total, at most 200:
-       built in issue 6 (191.8 CPU-minutes in the clean-clone run at fde82b8)
+       built in issue 6; the clean-clone run at fb0fe24 used 213.3 CPU-minutes, over the
+       200 (open in issue 6)
    * - DR-15
      - In TRACK the integrator moves at most 32 x alpha_trk in 32 cycles, inside the +-2 window,
        so lock cannot fail; a 1 MHz step holds the sign for 530 cycles with lock still high
