@@ -40,6 +40,12 @@ PARTS = ["dco_tune", "div_bench", "detector", "stress", "phase_noise", "dco_temp
          "model_part", "noise_budget"]
 
 
+def _cpu():
+    """CPU seconds so far of this process and its finished children (user + system)."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
 def main():
     c = common.corner()
     args = sys.argv[1:]
@@ -50,6 +56,7 @@ def main():
     failed = []
     c["prior"] = {}
     for part in want:
+        t0 = _cpu()
         try:
             mod = importlib.import_module(part)
             figs = mod.run(c)
@@ -59,9 +66,9 @@ def main():
             traceback.print_exc()
             print(f"blocks: part {part} failed: {e}", file=sys.stderr)
             failed.append(part)
+        print(f"[cpu] {part}: {(_cpu() - t0) / 60.0:.2f} CPU-min", file=sys.stderr)
     # the bench's own CPU time: this process and its ngspice and Icarus children (user + system)
-    t = os.times()
-    common.emit({"cpu_minutes": (t.user + t.system + t.children_user + t.children_system) / 60.0})
+    common.emit({"cpu_minutes": _cpu() / 60.0})
     if failed:
         print(f"blocks: failed parts: {', '.join(failed)}", file=sys.stderr)
         sys.exit(1)

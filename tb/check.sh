@@ -16,9 +16,15 @@ step() {  # step NAME COMMAND...
 }
 step tools     bash tb/tools.sh
 step netlist   make -s netlist
-# the logic bench (tb/rtl/run.py) runs once, as signoff's bench `logic`; the quick behavioural loop
-# (make behav) once, as the own check of the planted fault in spice/pll_top.spice: not again here
+# the logic bench (tb/rtl/run.py) runs once, as signoff's bench `logic`; the quick behavioural loop's
+# presets and tie sweep (tb/behav_loop.py --tie-only) once, as the own check of the planted fault in
+# spice/pll_top.spice: not again here
 step tests     python3 tests/run.py
+# One ngspice at a time in each command bench: signoff counts a command bench as one core and starts
+# as many benches as there are cores, so two ngspice a bench put twice as many processes as cores
+# and every deck took more CPU (16 copies of a loop deck on 8 cores: 12.5 % more CPU each than one
+# alone; 8 copies: 5 %), the CPU that CI counts against its 200 minutes.
+export BENCH_JOBS=1
 step signoff   bash -c 'signoff run signoff/pll.toml 2>&1 | tee build/signoff.log; exit ${PIPESTATUS[0]}'
 step signoff_dco_core bash -c 'signoff run signoff/dco_core.toml 2>&1 | tee build/signoff_dco_core.log; exit ${PIPESTATUS[0]}'
 echo "=== signoff/pending (open items, printed by CI)"

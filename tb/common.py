@@ -119,7 +119,8 @@ def need(figs, name, where):
 
 
 def jobs():
-    """Parallel ngspice runs a bench may start: BENCH_JOBS, else 2 (signoff runs corners at once)."""
+    """Parallel ngspice runs a bench may start: BENCH_JOBS, else 2 (signoff runs corners at once;
+    make check sets 1, so that the processes do not outnumber the cores signoff counts)."""
     return max(1, int(os.environ.get("BENCH_JOBS", "2")))
 
 

@@ -48,7 +48,8 @@ import common
 AMP = 0.3              # V a side, sine about {vdd}
 STEPS = 50             # largest step: an input period / STEPS
 F_LO, F_HI = 3.0e9, 12.0e9
-NSPLIT = 6             # trisection rounds: (F_HI - F_LO) / 3**6 = 12 MHz
+NSPLIT = 5             # trisection rounds: (F_HI - F_LO) / 3**5 = 37 MHz (0.5 % of fmax at typ; a
+                       # sixth round, 12 MHz, cost 0.4 CPU-minutes a corner)
 NDIV = 3               # DIV periods checked in an fmax run
 NPOW = 3               # DIV periods averaged in the power run
 F0 = 4.0e9
