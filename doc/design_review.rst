@@ -143,8 +143,11 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - A budget of 185 CPU-minutes, faults and test steps included; every part prints its time;
        pd_offset's previous decision by initial condition; ISF kicks at p and tail only
      - ``.ci/run`` on a clean clone printing each bench's CPU-minutes and the total, at most 200:
-       built in issue 6; the clean-clone run at fb0fe24 used 213.3 CPU-minutes, over the
-       200 (open in issue 6)
+       built in issue 6; the clean-clone run at a34056d used 169.9 CPU-minutes (blocks 73.6,
+       loop 71.1 over the three corners; the rest of the signoff step 20.4; the DCO core 4.6).
+       The run at fb0fe24 had used 213.3: each command bench started two ngspice where signoff
+       counts it as one core, so the processes outnumbered the cores; one a bench now. Against
+       the plan's lines, blocks is over its 60 and loop within its 75
    * - DR-15
      - In TRACK the integrator moves at most 32 x alpha_trk in 32 cycles, inside the +-2 window,
        so lock cannot fail; a 1 MHz step holds the sign for 530 cycles with lock still high

@@ -470,3 +470,17 @@ codes, and the settling run's tie sweep of the behavioural stand-ins found no fl
 decision, so the bench stopped (clean-clone `bash .ci/run` at ffe12e5).
 Fix: t_settle back to 20 ns; the CPU saving kept from the preset search (band 56's fine gain
 trusted within 6 bands) and from the core bench's 4 ps step.
+
+## make check over its 200 CPU-minutes: the benches' ngspice outnumbered the cores (issue 6)
+Cause: signoff counts a command bench as one core and starts as many jobs as there are cores, and
+each of the six command benches (blocks and loop at three corners) started two ngspice at once
+(common.jobs(), BENCH_JOBS default 2), so the processes outnumbered the cores and every deck took
+more CPU for the same work: the clean-clone `bash .ci/run` at fb0fe24 used 213.3 CPU-minutes (a
+64-cycle transistor loop 14.2 CPU-minutes at fast, phase_noise 6.8 at typ). Measured here: 16
+copies of a 20 ns loop deck at once on 8 cores took 29.3 CPU-seconds each, 8 copies 27.3, one
+alone 26.0.
+Fix: tb/check.sh exports BENCH_JOBS=1 for its signoff steps (one ngspice a command bench; `signoff
+sim` while designing keeps two). The same code then used 169.9 CPU-minutes (clean-clone `bash
+.ci/run` at a34056d: the transistor loop 11.7 at fast, phase_noise 5.2 at typ), with the same
+figures in every row but the divider's fmax, whose search was cut to 5 rounds in the same commit
+(slow 5.395 to 5.370 GHz).
