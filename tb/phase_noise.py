@@ -108,7 +108,9 @@ CPU (user + system; "phase_noise: ... attempts", section 3): the ISF run about 4
 (75 000 steps), each free-running run 0.25 (4 000 steps), a band's 20 frozen phases in three
 decks 0.28; the part's ngspice 5.6 (typ), 5.0 (slow), 4.8 (fast) CPU-minutes, where the middle band
 alone took 4.3 to 4.9; this process's own Python 0.1 (it had taken 1.4 to split the noise files'
-sources by a scan, now a sorted search).
+sources by a scan, now a sorted search).  In make check (one ngspice a bench, BENCH_JOBS=1: a
+band's phases in one deck) the part took 5.2 (typ), 5.0 (slow) and 5.0 (fast) CPU-minutes (the
+clean-clone run of .ci/run at a34056d).
 """
 import bisect
 import csv
