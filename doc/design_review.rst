@@ -4,12 +4,12 @@ Design review table
 The project's record of each finding of the design review of the plan (DR-1 to DR-7), of the
 review of the first loop and the revised plan (DR-8 to DR-15), and of the second review's case
 R2-1 (Design review of the plan; Review of the first loop and of the revised plan), and R3-1,
-found by the device-stress bench of issue 6: the failing
+found by the device-stress bench: the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity: **high**, the case breaks lock (or the start that leads to it); **medium**, it breaks a
 binding row of the specification, or lets one go unmeasured; **low**, it costs only a margin.
-"Built in issue 6" marks a covering test or row that issue 6 added; where its figure still misses,
+"Built" marks a covering test or row that the project has; where its figure still misses,
 ``signoff/pending`` holds the finding's row with the figure.
 Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/``, run by
 ``make test`` and by ``make check``.
@@ -29,10 +29,9 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - high
      - Acquisition step set in ps a cycle (beta_acq x unit about 0.6 ps); latency under one cycle
        (DR-4); gear shift after a count of sign reversals; lock_det judges the integrator (DR-15)
-     - Rows lock_typ and lock_cycles (bench ``loop``), at three corners in CI: built in
-       issue 6; the gear-shift case of the RTL bench (``tb/rtl``); row model_asserts (lock,
-       TRACK, clk_en, limit cycle at most 4 ps): built in issue 6; the lock-cycle extraction
-       in ``tests/test_loop_measure.py``: built in issue 6
+     - Rows lock_typ and lock_cycles (bench ``loop``), at three corners in CI: built; the gear-shift case of the RTL bench (``tb/rtl``); row model_asserts (lock,
+       TRACK, clk_en, limit cycle at most 4 ps): built; the lock-cycle extraction
+       in ``tests/test_loop_measure.py``: built
    * - DR-2
      - Typical corner, target 36 MHz from the MSB trial: /32 counting resolves 16 LSB, the search
        ends 30 to 36 MHz off and no rule recovers it
@@ -40,9 +39,8 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Every decision resolved to 1/4 LSB or better by counting the /4 tap in a gated window;
        the residual counted and preset into the integrator; a counter check in TRACK raises loss
        of lock
-     - Row cold_start (the model, worst over start phase and place in band, every corner): built in
-       issue 6; logic_bench case with a wrong band forced and recovered through loss of
-       lock: built in issue 6
+     - Row cold_start (the model, worst over start phase and place in band, every corner): built; logic_bench case with a wrong band forced and recovered through loss of
+       lock: built
    * - DR-3
      - Cold start: after the search the REF-DIV phase lies anywhere in +-4 ns; loss-of-lock rules
        fire in about 90 % of starts
@@ -51,7 +49,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        armed in TRACK only; ACQUIRE has a cycle timeout
      - Row div_restart (bench ``blocks``, part ``div_bench``, every corner); the landing within
        0.3 ns of REF with the logic's delay and the model's assertion of no loss of lock in a cold
-       start (rows cold_start, model_asserts): built in issue 6; the landing misses 0.3 ns in the
+       start (rows cold_start, model_asserts): built; the landing misses 0.3 ns in the
        model at typ and slow (up to +0.68 ns): open in ``signoff/pending`` (DR-3)
    * - DR-4
      - In lock: logic clocked on REF rise samples ``early`` while the SR latch changes it, so
@@ -60,7 +58,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - The logic runs on REF fall and takes ``early`` in one flop there (``rtl/pi_filter.sv``);
        the flow constrains ``early`` from the detector's delay
      - The detector's decision delay, printed by part ``detector`` of bench ``blocks`` at each
-       corner; the flow's timing rows flow_setup and flow_hold: not built (the flow's issue)
+       corner; the flow's timing rows flow_setup and flow_hold: not built (the logic's flow is not built yet)
    * - DR-5
      - Lock at 27 C, then the die warms: the fine range left is used up by 3 to 28 K of drift,
        and a new search sweeps the running fabric clock
@@ -68,15 +66,15 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Hysteretic band handover in TRACK, moving the integrator by the pair's measured step
        (DR-12); the fabric clock gated off (glitch-free enable in ``clk_buf``) before any search
      - Row model_asserts (the model's -40 to 110 C ramp: no loss of lock, at most 5 ps a
-       handover) and the DCO's temperature slope in bench ``blocks``: built in issue 6
+       handover) and the DCO's temperature slope in bench ``blocks``: built
    * - DR-6
      - Loop bench, any corner: presets from a DCO-alone sweep are 10 to 26 units off in the
        whole-loop deck, whose steps differ, and lock takes 41 to 50 cycles
      - medium
      - Presets taken in an open-loop segment of the same transistor deck, iterated to a residual
        of at most 0.5 unit
-     - Row preset_residual (bench ``loop``), at three corners in CI: built in issue 6; the
-       preset-residual measurement in ``tests/test_loop_measure.py``: built in issue 6
+     - Row preset_residual (bench ``loop``), at three corners in CI: built; the
+       preset-residual measurement in ``tests/test_loop_measure.py``: built
    * - DR-7
      - Slow corner, bands in use: the fine range is too short for the largest coarse step
        (fine_over_coarse missed with the plan's 105 kHz unit)
@@ -95,15 +93,15 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        ``.ci/run`` within 200 CPU-minutes, printed; the full loop at every corner in ``make
        loop-corners``
      - Rows lock_cycles and preset_residual at three corners in CI, and ``.ci/run`` printing its
-       CPU-minutes: built in issue 6
+       CPU-minutes: built
    * - DR-9
      - Slow corner: a synchronous counter of kit flip-flops on the /4 tap misses its 1 ns cycle,
        and a count read while it ripples gives a wrong band decision
      - high
      - The counter's first bits a ripple counter, read only after the gate has closed and the
        ripple settled, handed to the REF domain by handshake
-     - logic_bench search cases: built in issue 6; the flow's timing rows with the counter's
-       own clock: not built (the flow's issue)
+     - logic_bench search cases: built; the flow's timing rows with the counter's
+       own clock: not built (the logic's flow is not built yet)
    * - DR-10
      - Detector with an ideal REF source: REF and DIV reach it with unlike edges, so the tie moves
        with corner and pd_offset misses at typ and slow
@@ -111,7 +109,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Leaf cell ``ref_buf`` (the stages of ``div_drv``) fed through a 50 ohm source in every
        deck with REF; the fifth pd_offset attempt's skewed buffers and latch re-applied
      - Row pd_offset with ``ref_buf`` at three corners (bench ``pd_offset``) and the loop's
-       settled static offset: built in issue 6
+       settled static offset: built
    * - DR-11
      - Slow corner, smallest overlap 1.47 MHz: one count of the /4 tap is 1.03 MHz, so both counts
        one low pick a band that cannot reach the target; ACQUIRE rails and times out
@@ -119,7 +117,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - The last decision and the residual resolved to 0.25 MHz or better; the band chosen by
        containment (predicted fine code furthest inside 0 to 63)
      - Row cold_start at slow with the target swept in 50 kHz steps across the worst pair's overlap;
-       logic_bench case with both counts forced one low: built in issue 6
+       logic_bench case with both counts forced one low: built
    * - DR-12
      - Slow, in TRACK: a pair's step from two counts is 15 to 30 units off; a handover by it hits
        the phase by 234 ps and recovers in 9.3 us
@@ -127,7 +125,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Each pair's step measured by the loop itself before clk_en and relearnt from the settled
        integrator after each handover; the model uses only what the logic measured
      - Row model_asserts (the ramp, at most 5 ps a handover, every corner); logic_bench case with
-       a 15-unit estimate error corrected by the re-lock: built in issue 6
+       a 15-unit estimate error corrected by the re-lock: built
    * - DR-13
      - A -6 ps detector tie alone gives step_match 19.4 to 20.2 %, while a model with two cycles of
        extra latency passes; at slow and fast the figure compares a model with a model
@@ -135,7 +133,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - The detector's tie measured in the loop's own deck and given to the model; at slow and fast
        the transistor loop from the worse sign's 20 ps step, 64 cycles; row code_match
      - Rows step_match and code_match (bench ``loop``, every corner) and the step-error and
-       code-match measurements in ``tests/``: built in issue 6
+       code-match measurements in ``tests/``: built
    * - DR-14
      - The plan's CI column summed to 205 CPU-minutes before the faults (225 with them), over the
        200 that a 2-core machine finishes in 2 hours
@@ -143,7 +141,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - A budget of 185 CPU-minutes, faults and test steps included; every part prints its time;
        pd_offset's previous decision by initial condition; ISF kicks at p and tail only
      - ``.ci/run`` on a clean clone printing each bench's CPU-minutes and the total, at most 200:
-       built in issue 6; the clean-clone run at a34056d used 169.9 CPU-minutes (blocks 73.6,
+       built; the clean-clone run at a34056d used 169.9 CPU-minutes (blocks 73.6,
        loop 71.1 over the three corners; the rest of the signoff step 20.4; the DCO core 4.6).
        The run at fb0fe24 had used 213.3: each command bench started two ngspice where signoff
        counts it as one core, so the processes outnumbered the cores; one a bench now. Against
@@ -155,7 +153,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Lock needs the integrator's spread over 256 TRACK cycles within 2 units and no run of equal
        signs longer than about 100 cycles; either failure drops lock and raises loss of lock
      - Row model_asserts (no false drop over 10^5 cycles with seeded noise; a forced 5-unit step
-       drops lock within about 150 cycles); logic_bench case for each rule: built in issue 6
+       drops lock within about 150 cycles); logic_bench case for each rule: built
    * - R2-1
      - A synchronous restart cannot reset a ripple divider: the later stages see no edge, so the
        first DIV edge after a restart is not aligned
@@ -170,7 +168,7 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        1.82 V (fast) peak, over the 1.5 V that the kit's sg13_lv model files state
        (blocks part ``stress``)
      - medium
-     - Not fixed in issue 6: it changes the tank, which the DCO core issue re-centres and draws;
+     - Not fixed yet: it changes the tank, which must be re-centred before the core is drawn;
        the candidates are the capacitors' channel on a bias near the tank's mean, a stack of two,
        or a larger share of MIM within DR-7's 40 % (doc/failures.md)
      - Blocks part ``stress``: peak gate, gate-drain, gate-source and drain-source voltages of the

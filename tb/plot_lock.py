@@ -3,12 +3,28 @@
 signs of the 20 ps step (or the one sign of the two-run form's transistor run), from the loop
 bench's lock_transient.csv.
 
-    python3 tb/plot_lock.py RUN_FOLDER OUT.png
+    python3 tb/plot_lock.py RUN_FOLDER OUT.png [RUN_COMMAND]
     (make loop: RUN_FOLDER = build/signoff/pll.sim.loop/spec/loop/typ)
+The plot names its run by RUN_COMMAND (default: make loop's) and the commit of the tree.
 """
 import csv
 import os
+import subprocess
 import sys
+
+RUN = "signoff sim signoff/pll.toml loop --corner typ"
+
+
+def commit():
+    """Short hash of HEAD, with '+ uncommitted changes' when the tree differs from it."""
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                           check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        sys.exit("plot_lock: no git commit to name the run by")
+    return h + (" + uncommitted changes" if dirty else "")
 
 import matplotlib
 matplotlib.use("Agg")
@@ -23,8 +39,9 @@ def find_csv(folder):
 
 
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         sys.exit(__doc__)
+    run = sys.argv[3] if len(sys.argv) == 4 else RUN
     path = find_csv(sys.argv[1])
     meta = {}
     rows = []
@@ -63,7 +80,7 @@ def main():
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.text(0.01, 0.01, "bands: +-2.5 ps about the mean of the last 16 cycles (lock window). "
-             "Made by tb/plot_lock.py from " + os.path.relpath(path), fontsize=6, color="0.4")
+             "Made by tb/plot_lock.py from the run `%s` at commit %s." % (run, commit()), fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[2])), exist_ok=True)
     fig.savefig(sys.argv[2])

@@ -12,7 +12,7 @@
 //                   beta_acq[3:0], beta_trk[3:0], alpha_acq[7:0], alpha_trk[7:0], gear_rev[4:0] }
 //   dout [79:0] = { coarse[6:0], fine[63:0], div_rst, clk_en, tracking, code[5:0] }
 //
-// div_rst and clk_en stand in for the sequencer and lock detector of the next issue:
+// div_rst and clk_en stand in for pll_ctrl's sequencer and lock detector:
 // div_rst follows the reset (the divider restarts with the logic), clk_en is a register bit.
 `timescale 1ns / 1ps
 module ctrl_cosim (
@@ -44,7 +44,7 @@ module ctrl_cosim (
     logic [63:0] fine;
     logic        tracking;
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [13:0] integral;   // for lock_det (next issue)
+    logic [13:0] integral;   // unused here (pll_ctrl's lock_det reads it)
     logic        running;
     /* verilator lint_on UNUSEDSIGNAL */
 

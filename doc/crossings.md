@@ -60,7 +60,7 @@ mismatch samples was not run there.
 Commands: `signoff sim build/dev/xing.toml blocks --corner slow --at temp=-40 -D parts=div_bench` and
 `... --corner fast --at temp=110 --at vdd=1.14 -D parts=div_bench`; normal corners, this set:
 `signoff sim build/dev/xing.toml blocks --corner slow -D parts=div_bench` (and `--corner fast`); typ
-from `signoff sim build/dev/lead.toml blocks --corner typ` (all parts; working tree before commit
+from `signoff sim build/dev/all.toml blocks --corner typ` (all parts; working tree before commit
 d78024c, whose changes to these cells were comments only).
 
 | Figure | Limit | typ | slow | fast | slow and cold | fast and hot 1.14 V |
@@ -115,10 +115,10 @@ The stress part reads the bands in use from dco_tune in the same run, so both ra
 `signoff sim build/dev/xing.toml blocks --corner slow --at temp=-40 -D parts=dco_tune,stress` and
 `... --corner fast --at temp=110 --at vdd=1.14 -D parts=dco_tune,stress`. Normal corners, from
 other private configurations listing the same ten cells, on the same circuits (working tree,
-uncommitted): typ `signoff sim build/dev/lead.toml blocks --corner typ` (before d78024c, which
+uncommitted): typ `signoff sim build/dev/all.toml blocks --corner typ` (before d78024c, which
 changed no device of the DCO), slow
 `signoff sim build/dev/tune.toml blocks --corner slow -D parts=dco_tune` (at 9faa1cd), fast
-`signoff sim build/dev/h7.toml blocks --corner fast -D parts=dco_tune,stress` (at 1f939a8). The
+`signoff sim build/dev/tank.toml blocks --corner fast -D parts=dco_tune,stress` (at 1f939a8). The
 stress part was not run at typ or slow.
 
 | Figure | Limit | typ | slow | fast | slow and cold | fast and hot 1.14 V |

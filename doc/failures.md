@@ -31,7 +31,7 @@ Cause: a bus port (fine[63:0]) is written as "fine[63],fine[62],..." on the .sub
 ngspice misreads; and xschem wraps a long .subckt line with "*+" lines that the netlist step
 leaves commented, so the ports after the first line are lost.
 Fix: one pin a line (fine63..fine0, coarse6..coarse0) with comma-list labels on the instance
-arrays; the "*+" continuation needs the Makefile's sed (reported to the lead).
+arrays; the "*+" continuation needs the Makefile's sed.
 
 ## div_retime: a one-flop TSPC release retimer stayed half way for a whole cycle
 Cause: when div_rst fell inside the flop's sampling window, y was caught half discharged at the
@@ -149,7 +149,7 @@ the integrator up past the tie and crept back at the tracking gain, lock at cycl
 -20 ps run locked in 11 cycles.
 Fix (attempt): REF with the 40 ps ramps that the detector's own benches use, as a reference buffer
 gives it; the lasting fix is edges matched at the detector (doc/attempts/lock_typ.md).
-Cause found (session 2): the detector alone, DIV from the real div32 chain against a 40 ps REF
+Cause found: the detector alone, DIV from the real div32 chain against a 40 ps REF
 ramp, ties at DIV 22.8 ps before REF at typ (the same with the loop's shared vdd_ck), against
 -0.06 ps with an ideal 40 ps DIV ramp: the last TSPC stage's own edge is about 100 ps 10-90 %, and
 the detector's first input inverter switches later on it. Fix: div_drv, two inverters (3u/1.5u,
@@ -366,7 +366,7 @@ to ACQUIRE and does not wait for the bias.
 Cause: MCP and MCN are thin-oxide sg13_lv_nmos with the gate on a tank node and drain, source and
 bulk at vss, so their oxide carries the whole tank voltage: vdd_dco plus the single-ended peak. The
 blocks bench's part stress (the lowest and highest band in use, fine 32) reads 1.731 V at typical,
-1.615 V at slow and 1.822 V at fast (vpk_cfix_gd_v; `signoff sim build/dev/h7.toml blocks --corner
+1.615 V at slow and 1.822 V at fast (vpk_cfix_gd_v; `signoff sim build/dev/tank.toml blocks --corner
 CORNER --samples 0 -D parts=dco_tune,stress`, the working tree at 6344c8c for typical and at
 9faa1cd for slow and fast, uncommitted), over the 1.5 V "maximum drain-source voltage" in the
 header of the kit's ngspice model library of the sg13_lv devices, and over the VGS <= 1.65 V at
@@ -374,7 +374,7 @@ header of the kit's ngspice model library of the sg13_lv devices, and over the V
 typical and fast. The pair's gates reach the same node voltage (1.82 V to the substrate at fast),
 but with their channel on the tail they see at most 1.24 V gate to source and 1.15 V gate to
 drain; the fine units see at most 0.76 V.
-Fix: not made yet; it changes the tank (the DCO issue that draws the core): a fixed capacitance
+Fix: not made yet; it changes the tank (to be made before the core is drawn): a fixed capacitance
 whose dielectric takes the swing (cap_cmim within the DR-7 budget, or a thick-oxide MOS
 capacitor kept in inversion over the swing), re-centred so that coverage holds, then the stress
 part run again at every corner.
@@ -434,7 +434,7 @@ hit): the faulted copy now ends in FAIL at the 15 targets in the hole (cold_star
 model_assert_failures 45) and the clean copy locks at all 41 (worst 70.1 us); 2.4 to 2.6
 CPU-minutes.
 
-## Logic bench: the gear-shift case failed at fast (issue 6)
+## Logic bench: the gear-shift case failed at fast
 Cause: `case_gear` counted the detector's sign reversals across the whole acquisition, while the
 filter restarts its own count at every reload; at fast, with the corner's fitted parameters
 (model/params/fast.txt), the acquisition from 6 units off reached the handover threshold and the
@@ -443,7 +443,7 @@ Fix: the case turns the handover and the step learning off (HANDOVER[15], CHECK[
 checks the gear shift alone; the handover has its own case. `python3 tb/rtl/run.py`: 361 passed,
 0 failed (working tree at 9880e09).
 
-## Loop deck on pll_ctrl's d_cosim shell: "time reversal in Icarus Shim VPI" (issue 6)
+## Loop deck on pll_ctrl's d_cosim shell: "time reversal in Icarus Shim VPI"
 Cause: the shell (tb/cosim/pll_ctrl_cosim.sv) plays the register file through pll_ctrl's port on
 its own clock, made of delays inside the Verilog (`#0.0625`); when ngspice rejects a time step
 after the Icarus shim has run ahead to one of those internal events, the shim stops with "Error:
@@ -471,7 +471,7 @@ decision, so the bench stopped (clean-clone `bash .ci/run` at ffe12e5).
 Fix: t_settle back to 20 ns; the CPU saving kept from the preset search (band 56's fine gain
 trusted within 6 bands) and from the core bench's 4 ps step.
 
-## make check over its 200 CPU-minutes: the benches' ngspice outnumbered the cores (issue 6)
+## make check over its 200 CPU-minutes: the benches' ngspice outnumbered the cores
 Cause: signoff counts a command bench as one core and starts as many jobs as there are cores, and
 each of the six command benches (blocks and loop at three corners) started two ngspice at once
 (common.jobs(), BENCH_JOBS default 2), so the processes outnumbered the cores and every deck took

@@ -27,7 +27,7 @@ signoff/pll.toml loop --corner C` on the working tree at eee8e41 with that chang
 | Lock cycles (+20 ps / -20 ps) | 22 / 24 (transistors) | 21 / 23 (settling run); 25 (transistors, -20 ps) |
 | step_error (%), code_match | 7.72, 1 | 5.76, 1 |
 | Power (mW), duty (%) | 6.55, 50.38 | 7.28, 50.47 |
-| CPU-minutes (helpers sharing the cores) | 29.9 | 31.5 |
+| CPU-minutes (other runs sharing the cores) | 29.9 | 31.5 |
 
 Slow was not run with this change outside CI; the landing commit's clean-clone CI run gives all
 three (README).

@@ -1,6 +1,8 @@
 # Tool notes of the project
 
-What this project measured about its tools, each with the run that showed it.
+What this project measured about its tools, each with the run that showed it. Commands of the
+form `signoff sim build/dev/NAME.toml ...` run a private configuration written by tb/devconf.py
+(the sign-off configuration narrowed to the cells and benches at hand); NAME only keeps runs apart.
 
 ## ngspice 45: KLU against the default solver on the loop deck
 

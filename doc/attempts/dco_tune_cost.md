@@ -1,11 +1,11 @@
-# dco_tune: CPU cost of the part (issue 6, "Cut cost, never coverage"): attempts
+# dco_tune: CPU cost of the part (cut cost, never coverage): attempts
 
 Aim: at most 11 CPU-minutes a corner (typ, slow, fast) for part dco_tune of the `blocks` bench,
 with its figures unchanged within: coverage ends 0.5 MHz, band overlap 0.1 MHz, fine steps 1 kHz,
 fine_over_coarse 0.01, ceff and desens 2 %, and the same bands in use.
 
 References (the part as it was, 2.5 ps step, one settle set for every corner):
-- typ: 22.0 CPU-minutes (the lead's run at 6344c8c, build/signoff/dev-lead.sim.blocks): cover_low
+- typ: 22.0 CPU-minutes (the run at 6344c8c): cover_low
   3.89179, cover_high 4.10953 GHz, band_overlap_min 3.35093 MHz, fine_step_min 82.5592, max 124.29
   kHz, fine_over_coarse 1.93137, ceff_step_af 41.645, desens 70.1964, 69 bands in use (23..91).
 - slow: 18.33 CPU-minutes (1097.6 s user + 3.9 s system), `BENCH_JOBS=2 signoff sim

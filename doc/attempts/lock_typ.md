@@ -3,7 +3,7 @@
 Each attempt is the loop bench (tb/loop.py) on the whole transistor deck at typ, the logic in
 d_cosim; presets from the open-loop segment of the same deck.
 
-1. First closure on transistors (commit 5906a80, `signoff sim build/dev/lead.toml loop --corner
+1. First closure on transistors (commit 5906a80, `signoff sim build/dev/all.toml loop --corner
    typ`, every leaf cell): presets band 56, fine 33, residual 0.375 unit, fine gain 106.6 kHz a
    unit. The +20 ps run started from +32.9 ps (not 20) and drifted in as expected (about 1 ps a
    cycle at beta_acq 3), but at cycle 16 (2.2 ps of error) DIV crossed its threshold twice within
@@ -32,7 +32,7 @@ d_cosim; presets from the open-loop segment of the same deck.
    and -36.2 ps); fast 39 and 8 (final means -19.0 and -13.2 ps): the tie offset grows from fast to
    slow, as the detector's delay does.
 4. The same cells, the loop bench at a 5 ps step (T_DCO/50, against the CI's time limit) with the
-   new preset search (uncommitted tb/loop.py of session 2, `signoff sim build/dev/lead.toml loop
+   new preset search (uncommitted tb/loop.py, `signoff sim build/dev/all.toml loop
    --corner typ`): presets band 54, fine 23, residual 0.283 unit, fine gain 106.1 kHz a unit;
    +20 ps: lock at cycle 53, final mean -32.5 ps; -20 ps: lock at cycle 2, final mean -23.0 ps;
    power 6.38 mW, duty 50.36 %. The same tie, power and duty as at 1.25 ps: the step does not move
@@ -40,7 +40,7 @@ d_cosim; presets from the open-loop segment of the same deck.
    40 ps REF ramp ties at -22.8 ps, and at -0.06 ps with a 40 ps DIV ramp: the slow DIV edge is the
    cause (doc/failures.md).
 5. div_drv between the last divider stage and DIV (commit ec0d028, `signoff sim
-   build/dev/lead.toml loop --corner typ`, the cells of that commit): presets band 54, fine 23,
+   build/dev/all.toml loop --corner typ`, the cells of that commit): presets band 54, fine 23,
    residual 0.298 unit in 5 open-loop runs; +20 ps: lock at cycle 23, final mean -2.7 ps; -20 ps:
    lock at cycle 22, final mean -2.1 ps; power 6.39 mW, duty 50.36 %. lock_typ MET (23 against 40).
    doc/plots/lock_transient.png is this run's.

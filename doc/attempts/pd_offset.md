@@ -13,7 +13,7 @@ Deck tb/pd_offset.sp (bisection on the REF-DIV skew, 12 iterations from each pre
    (sigma 1.12): missed at typ and slow. The first inverter's threshold mismatch, against the
    divider's slow edge, dominates; next: a larger-area first stage (or a buffer on DIV alone
    whose kick-free drive keeps the pair's own matching).
-3. The cause of the loop's tie (pd helper, scratch benches in /work/scratch/pd, not committed:
+3. The cause of the loop's tie (scratch benches, not committed:
    tie.py bisects REF's time against DIV from the real div32 chain at 4 GHz; sens.py moves one
    device by one kit sigma of Vt, L or mobility and bisects the tie; mc.py draws kit mismatch on
    chosen devices only). With the cells of commit 4c18b76: the real chain's DIV (103 ps 10-90 %)
@@ -25,7 +25,7 @@ Deck tb/pd_offset.sp (bisection on the REF-DIV skew, 12 iterations from each pre
    NMOS (0.72 Vt, 0.42 mobility) and the L 0.13u second PMOS (0.66 for 2 nm of L) the largest;
    kit mismatch on the buffers alone gave 1.07 ps, and 1.34 / 1.17 / 1.01 ps with larger
    buffers (4u/2u L 0.3u then 8u/4u; 4u/2u then 6u/3u; 6u/3u L 0.3u then 8u/4u L 0.25u).
-4. div_drv of two inverters (3u/1.5u, 8u/4u; session 2) with the detector of 4c18b76: ties with
+4. div_drv of two inverters (3u/1.5u, 8u/4u) with the detector of 4c18b76: ties with
    the real chain typ -1.85, slow -5.95, fast +0.97 ps: the spread (DIV 24 to 45 ps 10-90 %)
    and the buffers' 1.6 ps sigma cannot both fit +-5 ps.
 5. Skewed buffers, larger latch NMOS and a four-inverter div_drv (uncommitted; sa_latch MPD1/MND1
