@@ -12,12 +12,12 @@ C {devices/iopin.sym} -600 -320 0 0 {name=p5 lab=vdd_ck}
 C {devices/iopin.sym} -600 -300 0 0 {name=p6 lab=vss}
 T {DCO buffer: two equal chains, inp to out and inn to outb (each in phase with its input). The tank} -600 -750 0 0 0.2 0.2 {}
 T {swings about vdd_dco, so each side is AC-coupled by C1 into an inverter self-biased at its own trip} -600 -730 0 0 0.2 0.2 {}
-T {point by R1; three more inverters (ng=2, half the drain area) make rail-to-rail edges. Load on each} -600 -710 0 0 0.2 0.2 {}
+T {point by R1; three more inverters (ng=2, stage 4's PMOS ng=4: less drain area) make rail-to-rail edges. Load on each} -600 -710 0 0 0.2 0.2 {}
 T {tank node: C1 in series with the first gate, about 12 fF (bench figure buf_cin_ff). Pn ratio 2 for all.} -600 -690 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -100 0 0 {name=C1A model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -130 0 1 {name=l1 lab=inp}
 C {devices/lab_pin.sym} -300 -70 0 1 {name=l2 lab=ga}
-T {C1: 5x5 um cap_cmim, 37.5 fF; top plate on the tank; passes 0.8 of the swing} -270 -110 0 0 0.2 0.2 {}
+T {C1: 5x5 um cap_cmim, 37.5 fF; top plate on the tank; passes 0.67 of the swing (against the first gate's 17.6 fF and 2 fF of wire)} -270 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 100 0 0 {name=CPA model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} -300 70 0 1 {name=l3 lab=ga}
 C {devices/lab_pin.sym} -300 130 0 1 {name=l4 lab=vss}
