@@ -174,3 +174,73 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Blocks part ``stress``: peak gate, gate-drain, gate-source and drain-source voltages of the
        pair and of the fixed and fine MOS capacitors at every corner, printed beside the kit's
        rating; open in ``signoff/pending`` (R3-1)
+   * - DR-18
+     - Slow process, -40 C, 1.14 V: the divider chain divides up to 4.494 GHz, 2 % over the
+       4.4 GHz row and 7 % over the top band, with dco_buf's duty at 60 %; CI's slow corner
+       (110 C) reads 5.37 GHz
+     - medium
+     - Not fixed yet: dco_buf's duty at cold and the first TSPC stage to be resized toward
+       5.0 GHz there
+     - A project row on the divider part alone at slow and -40 C (min 4.4 GHz): not built; open
+       in ``signoff/pending`` (DR-18)
+   * - DR-21
+     - Slow library: each EVAL cycle of the band search does a 22-bit subtract, saturation, a mux
+       and a 13 x 17 signed multiply, about 9.7 ns against 7.8 ns
+     - medium
+     - Not fixed yet: a shift-and-add product over several cycles, or held inputs and a proved
+       multicycle path
+     - The flow's setup slack at slow (row flow_setup) and a logic-bench case on the search's
+       result: not built; open in ``signoff/pending`` (DR-21)
+   * - DR-22
+     - Preset mode, TRACK, then a restart: ``div_rst`` is a live mux of the state and a flop and
+       can pulse one or two gates wide into the divider's asynchronous reset
+     - high
+     - Not fixed yet: ``div_rst`` from one flop, or both mux inputs agreeing through the change
+     - A logic-bench case walking every state change that touches ``div_rst``: not built; open in
+       ``signoff/pending`` (DR-22)
+   * - DR-23
+     - The fine lines launch on REF fall and must settle before REF rise; the accumulator to
+       ``fine[0]`` maps to about 4.5 ns at the slow library, and the model takes zero delay
+     - medium
+     - Not fixed yet: the next code registered on the fall, only the sign mux and the decoder
+       after it; the lines constrained against REF rise; the model given their delay
+     - The flow's slack on the lines at slow; step_match and code_match at every corner: not
+       built; open in ``signoff/pending`` (DR-23)
+   * - DR-24
+     - ``early`` reaches seven flops through the reversal count, so a metastable decision can be
+       read two ways
+     - medium
+     - Not fixed yet: every use of the decision from the one flop that samples it
+     - A logic-bench case with ``early`` changing at the sampling edge, and the flow's input
+       constraint on ``early``: not built; open in ``signoff/pending`` (DR-24)
+   * - DR-25
+     - The model's first DIV edge after the restart into ACQUIRE lands up to +313 ps (typ),
+       +689 ps (slow), -132 ps (fast) from REF
+     - high
+     - Not fixed yet: the logic lands the restart itself from the detector's sign over a few
+       restarts (the die does not know its corner)
+     - The model's landing within 0.3 ns at every corner on the register defaults: not built;
+       open in ``signoff/pending`` (DR-3, DR-25)
+   * - DR-26
+     - Cold start is 95.0 us of 100 at fast
+     - low
+     - Not fixed yet: cold start's parts printed at every corner and the longest shortened to
+       80 us or less at the worst corner
+     - Row cold_start and its printed parts: the parts not built; open in ``signoff/pending``
+       (DR-26)
+   * - DR-28
+     - The loop bench and the model program the gains and the band step's scale from each
+       corner's measured unit gain, which a die does not know
+     - high
+     - Not fixed yet: the logic measures its fine gain itself and scales the gains from it; the
+       benches run on the register defaults
+     - Rows cold_start, model_asserts and the loop rows on the register defaults; a logic-bench
+       case at 0.6 and 1.4 times the default gain: not built; open in ``signoff/pending``
+       (DR-28)
+   * - DR-29
+     - The routed logic's clock tree would load the detector's REF (about 40 fF of route slows
+       REF's edge and moves the tie by several ps)
+     - medium
+     - Not fixed yet: the logic takes REF from its own branch
+     - pd_offset and the loop's tie with the branch in ``pll_top``; the flow's input delays: not
+       built; open in ``signoff/pending`` (DR-29)
