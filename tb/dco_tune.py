@@ -486,6 +486,19 @@ print ct
     return res[0], res[NFINE - 1]
 
 
+def unit_capacitance(c, wd, band, f0, f63, f32, vtail):
+    """One fine unit's effective tank capacitance and tail capacitance in one band: the mean step
+    a unit dfu = (f63 - f0)/63 (fine 0 and 63 of the band), the differential tank capacitance
+    C_tank = 1/((2 pi f32)^2 L) at fine 32, C_eff = 2 C_tank |dfu| / f32 (df/f = -dC/(2 C));
+    the tail's step a unit from _tail_cap at 2 f32 and the tail's mean voltage vtail at fine 32.
+    Returns (C_eff, tail step, tail C at fine 0, at fine 63), F; desens_factor is their ratio."""
+    dfu = (f63 - f0) / (NFINE - 1)
+    ctank = 1.0 / ((2 * math.pi * f32) ** 2 * _coil_l(c))
+    ceff = 2 * ctank * abs(dfu) / f32
+    ct0, ct63 = _tail_cap(c, wd, band, vtail, 2 * f32)
+    return ceff, (ct0 - ct63) / (NFINE - 1), ct0, ct63
+
+
 def _mim_fraction(c, f_low):
     """cap_cmim plus wire load over the tank capacitance (a node) at band 127, from the netlist's
     device sizes (cap_cmim 1.5 fF/um2 + 40 aF/um at typical, scaled as the kit's cap corner) and
@@ -603,12 +616,9 @@ def run(c):
         w.writerow([hib, "%.1f" % (sign * local[2]), "%.1f" % (sign * local[3])])
 
     # 4. effective and tail capacitance of one unit, at the band nearest 4.0 GHz
-    f = m32["f"]
     dfu = (mid["f63"] - mid["f0"]) / (NFINE - 1)
-    ctank = 1.0 / ((2 * math.pi * f) ** 2 * L)          # differential tank capacitance
-    ceff = 2 * ctank * abs(dfu) / f
-    ct0, ct63 = _tail_cap(c, wd, mid["code"], m32["vtail"], 2 * f)
-    dct = (ct0 - ct63) / (NFINE - 1)
+    ceff, dct, ct0, ct63 = unit_capacitance(c, wd, mid["code"], mid["f0"], mid["f63"], m32["f"],
+                                            m32["vtail"])
 
     figs = {
         "cover_low_ghz": cover_low / 1e9,
