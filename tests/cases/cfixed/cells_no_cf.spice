@@ -1,0 +1,11 @@
+* cfixed case: dco_core without CF, another cell with one (expect: fails)
+.subckt dco_core outp outn vbias vdd_dco vss
+XM1 outp outn tail vss sg13_lv_nmos w=24u l=0.13u ng=12 m=1
+XM2 outn outp tail vss sg13_lv_nmos w=24u l=0.13u ng=12 m=1
+XMT tail vbias vss vss sg13_lv_nmos w=96u l=0.5u ng=64 m=1
+.ends
+.subckt other tail vss
+.ends
+.subckt other2 a b
+XCF tail vss cap_cmim w=8u l=8u m=1
+.ends
