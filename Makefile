@@ -6,6 +6,7 @@
 # make behav    the quick behavioural loop (no kit)
 # make test     the tests of the project's own measurements (tests/run.py)
 # make logic    the logic bench: pll_ctrl around the real-number model at every corner (Icarus)
+# make cfixed-sweep  phase noise, fine step and desensitisation against Cfixed, typ and slow (outside CI)
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -16,7 +17,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: netlist setup loop check test logic behav clean
+.PHONY: netlist setup loop check test logic behav clean cfixed-sweep
 
 netlist: $(NETLISTS)
 
@@ -65,6 +66,19 @@ behav:
 # The logic bench (signoff's bench `logic`): prints failures = N and N passed, N failed.
 logic:
 	$(PYTHON) tb/rtl/run.py
+
+# The Cfixed sweep (outside CI): blocks part cfixed_sweep at typ and slow, each value of CFIXED_PF
+# (pF) on a copy of the run's netlist with CF resized; two ngspice at a time (a corner each), about
+# 6 CPU-minutes a point; writes doc/cfixed_sweep.csv and doc/plots/cfixed_sweep.png, prints the CPU.
+# signoff's narrowed run leaves the other rows unmeasured, so its verdict is not this target's:
+# plot_cfixed.py fails unless every corner's part ran and gave every point.
+CFIXED_PF ?= 0,0.05,0.1,0.2,0.4
+cfixed-sweep: setup netlist
+	@rm -rf build/signoff/cfixed_sweep; mkdir -p build doc/plots
+	-BENCH_JOBS=1 CFIXED_PF=$(CFIXED_PF) signoff sim signoff/pll.toml blocks --corner typ,slow \
+	  --samples 0 -j 2 -D parts=cfixed_sweep --out build/signoff/cfixed_sweep > build/cfixed_sweep.log 2>&1
+	CFIXED_PF=$(CFIXED_PF) $(PYTHON) tb/plot_cfixed.py build/signoff/cfixed_sweep/spec/blocks \
+	  doc/cfixed_sweep.csv doc/plots/cfixed_sweep.png
 
 clean:
 	rm -rf build
