@@ -75,8 +75,10 @@ logic:
 CFIXED_PF ?= 0,0.05,0.1,0.2,0.4
 cfixed-sweep: setup netlist
 	@rm -rf build/signoff/cfixed_sweep; mkdir -p build doc/plots
+	$(PYTHON) tb/plot_cfixed.py --stamp build/cfixed_sweep.commit
 	-BENCH_JOBS=1 CFIXED_PF=$(CFIXED_PF) signoff sim signoff/pll.toml blocks --corner typ,slow \
 	  --samples 0 -j 2 -D parts=cfixed_sweep --out build/signoff/cfixed_sweep > build/cfixed_sweep.log 2>&1
+	cp build/cfixed_sweep.commit build/signoff/cfixed_sweep/commit.txt
 	CFIXED_PF=$(CFIXED_PF) $(PYTHON) tb/plot_cfixed.py build/signoff/cfixed_sweep/spec/blocks \
 	  doc/cfixed_sweep.csv doc/plots/cfixed_sweep.png
 

@@ -57,7 +57,8 @@ ENDS_A = (0, 4)        # the segments that open a local step (A)
 MID_CODES = (0, 32, 63)
 FIELDS = ["corner", "cfixed_pf", "cf_side_um", "cf_typ_ff", "band_lo", "band_mid", "band_hi",
           "f32_ghz", "pn_1mhz_dbc", "pn_white_1mhz_dbc", "pn_flicker_1mhz_dbc", "pn_src_pair_dbc",
-          "pn_src_tail_dbc", "pn_src_bias_dbc", "pn_src_coil_dbc", "pn_src_fine_dbc", "pn_isf_t_rms",
+          "pn_src_tail_dbc", "pn_src_bias_dbc", "pn_src_coil_dbc", "pn_src_fine_dbc", "pn_src_coarse_dbc",
+          "pn_src_cfix_dbc", "pn_src_buf_dbc", "pn_isf_t_rms",
           "pn_isf_t_dc", "pn_isf_p_rms", "pn_isf_fit_pct", "amp_vpk", "tail_v", "power_mw",
           "ceff_step_af", "tail_unit_af", "desens_factor", "tail_c0_ff", "tail_c63_ff",
           "fine_gain_khz", "step_mean_lo_khz", "step_mean_hi_khz", "step_local_lo0_khz",
@@ -236,7 +237,7 @@ def point(c, root, c_pf):
         "fine_range_min_mhz": min(ranges) / 1e6, "coarse_step_est_mhz": max(cstep) / 1e6,
         "fine_over_coarse_est": min(ranges) / max(cstep),
     }
-    for g in ("pair", "tail", "bias", "coil", "fine"):
+    for g in ("pair", "tail", "bias", "coil", "fine", "coarse", "cfix", "buf"):
         out[f"pn_src_{g}_dbc"] = pf.get(f"pn_src_{g}_dbc", float("nan"))
     out["cpu_min"] = (_cpu() - cpu0) / 60.0
     return out
