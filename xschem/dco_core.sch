@@ -104,7 +104,7 @@ T {MT: tail source, 96u/0.5u in 64 fingers of 1.5u, 4x the mirror's 16-finger di
 C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=CF model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 170 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 450 230 0 0 {name=l14 lab=vss}
-T {CF: Cfixed on the tail, 8u x 8u = 0.1 pF: with the fine bank's own 60-220 fF the tail sits where df/dC_tail is near its flat maximum, so the unit step holds over bands and corners (swept, first cut).} 430 260 0 0 0.15 0.15 {}
+T {CF: Cfixed on the tail, 8u x 8u = 0.1 pF: the Cfixed sweep's widest fine range and least desensitisation (0 to 0.4 pF, typ and slow: fine/coarse 1.28 at slow, 1.16 at 0.05 and 0.2 pF; at 0 the fine curve folds); phase noise moves under 0.4 dB over the sweep.} 430 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=1u w=74u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l16 lab=vss}
