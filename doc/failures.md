@@ -484,3 +484,12 @@ sim` while designing keeps two). The same code then used 169.9 CPU-minutes (clea
 .ci/run` at a34056d: the transistor loop 11.7 at fast, phase_noise 5.2 at typ), with the same
 figures in every row but the divider's fmax, whose search was cut to 5 rounds in the same commit
 (slow 5.395 to 5.370 GHz).
+
+## cfixed_sweep (part): a local step read high after a 30-unit jump
+Cause: the sweep's end bands ran fine 0, 1, 0, 32, 62, 63, 62 and gave dco_tune's SETTLE_ENDS only
+before the run's first A; the A at fine 62 followed the jump from 32 with the ordinary 5 ns
+settle, and the step 62 to 63 of the 4.1 GHz band read 131.05 kHz at typ, 0.1 pF (`CFIXED_PF=0.1
+signoff sim signoff/pll.toml blocks --corner typ --samples 0 -D parts=cfixed_sweep`, working tree
+at d5d24da with the new part, uncommitted).
+Fix: SETTLE_ENDS before each A (ENDS_A); the same point then read 130.60 kHz (`make cfixed-sweep`
+at 808825d).
