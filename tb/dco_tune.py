@@ -491,7 +491,8 @@ def unit_capacitance(c, wd, band, f0, f63, f32, vtail):
     a unit dfu = (f63 - f0)/63 (fine 0 and 63 of the band), the differential tank capacitance
     C_tank = 1/((2 pi f32)^2 L) at fine 32, C_eff = 2 C_tank |dfu| / f32 (df/f = -dC/(2 C));
     the tail's step a unit from _tail_cap at 2 f32 and the tail's mean voltage vtail at fine 32.
-    Returns (C_eff, tail step, tail C at fine 0, at fine 63), F; desens_factor is their ratio."""
+    Returns (C_eff, tail step, tail C at fine 0, tail C at fine 63) in farads; desens_factor is
+    the tail step over C_eff."""
     dfu = (f63 - f0) / (NFINE - 1)
     ctank = 1.0 / ((2 * math.pi * f32) ** 2 * _coil_l(c))
     ceff = 2 * ctank * abs(dfu) / f32
