@@ -92,7 +92,11 @@ pF, where the tuning fails. The schematic's CF stays; its comment now gives the 
 At the schematic's 8 um CF, dco_tune at slow (the clean-clone `bash .ci/run` at a34056d, signoff
 run signoff/pll.toml) read fine_over_coarse 1.282 and fine_step_min 69.865 kHz, against this
 sweep's 1.282 (est) and 69.20 kHz at 0.1 pF; at typ ceff 43.184 aF and desens 67.641 against
-43.15 and 67.70. The smooth coarse step is so the largest in use at this tank; the lead's re-run on
+43.15 and 67.70. After unit_capacitance was taken out of dco_tune's run, `BENCH_JOBS=2 signoff
+sim signoff/pll.toml blocks --corner typ --samples 0 -D parts=dco_tune` at 7283c00 read the same
+ceff_step_af 43.1843 and desens_factor 67.6412, fine_step 83.90 to 130.40 kHz and fine_over_coarse
+2.024 (this sweep's estimate at 0.1 pF: 2.028), 10.5 CPU-minutes. The smooth coarse step is so the
+largest in use at this tank; the lead's re-run on
 the merged tank must confirm the chosen value with the whole blocks bench.
 
 ## CPU
