@@ -255,6 +255,10 @@ def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
     lines += [
         xpll_line(codes, gains),
         ".option method=trap" + (" klu" if klu else ""),
+        # the TSPC stages' dynamic nodes have no DC path but leakage: at slow and -40 C the
+        # operating point failed (singular matrix, gmin and source stepping); 1e12 ohm on every
+        # node (about 1 pA a volt) finds it and loads no node measurably (tool notes)
+        ".option rshunt=1e12",
         # only what is read: the whole deck's vectors over 100,000 steps take gigabytes
         ".save " + " ".join(dict.fromkeys(save)),
         ".control",
