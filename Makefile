@@ -1,6 +1,6 @@
 # tailtrim-fabric: 4.0 GHz LC all-digital PLL (IHP SG13G2)
 # make netlist  xschem leaf cells -> build/netlist/CELL.spice
-# make loop     the main job: the whole loop on transistors at typical (lock figure and plot)
+# make loop     the main job: the whole loop on transistors at typical, both signs (lock figure and plot)
 # make loop-corners  the full transistor loop, both signs, at every corner (outside CI)
 # make check    the tests: netlists, measurement tests, signoff runs (blocks, loop, pd_offset, logic bench, faults; the DCO core), pending list
 # make behav    the quick behavioural loop (no kit)
@@ -39,11 +39,11 @@ setup:
 
 # The main job: the whole loop on transistors at typical; prints the lock figure, writes the plot.
 loop: setup netlist
-	signoff sim signoff/pll.toml loop --corner typ | tee build/loop_typ.log
+	signoff sim signoff/pll.toml loop --corner typ -D loopform=full | tee build/loop_typ.log
 	$(PYTHON) tb/plot_lock.py build/signoff/pll.sim.loop/spec/loop/typ doc/plots/lock_transient.png
 
-# The full transistor loop, both signs of the step, at every corner (outside CI, whose slow and
-# fast take the two-run form); figures recorded in doc/loop_corners.md. One corner at a time.
+# The full transistor loop, both signs of the step, at every corner (outside CI, which takes the
+# two-run form at every corner); figures recorded in doc/loop_corners.md. One corner at a time.
 loop-corners: setup netlist
 	@mkdir -p build
 	set -o pipefail; for c in typ slow fast; do \

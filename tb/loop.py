@@ -32,8 +32,8 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    20 ps before (+20 ps: DIV late) or after that DIV edge, less ref_buf's measured delay; preset
    mode ends 2 ns before. 64 reference cycles; lock is the first cycle after which the error stays
    within +-2.5 ps of its mean over the last 16, to the end.
-   Form `full` (and typ in form `ci`): both signs on transistors.
-   Form `ci` at slow and fast (the specification's two-run form, DR-8, DR-13): the settling run,
+   Form `full` (make loop, make loop-corners): both signs on transistors.
+   Form `ci` at every corner (the specification's two-run form, DR-8, DR-13, DR-32): the settling run,
    every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
    (frequency at the preset, fine gain, coarse step), ref_buf's delay, the chain's delay and the
    detector's tie from this run's transistor decks, both signs; then the transistor loop from the
@@ -684,7 +684,7 @@ def run_all(s, c, form, log=print):
     s.vvp = compile_logic(s.dir)
     p = presets(s, log)
     mark("presets")
-    full = form == "full" or c["name"] == "typ"
+    full = form == "full"
     figs = {}
     if full:
         jobs = [("tie", None), ("closed", +1), ("closed", -1)]
