@@ -24,7 +24,7 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    period after t_settle (20 ns), ref_buf's delay from REF's source to the detector in the same
    run. presets() says how the band and code are found (residual <= 0.5 unit).
 2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
-   so that DIV - REF at the detector steps from -12 to +12 ps (1 ps apart within +-3 ps); the
+   so that DIV - REF at the detector steps from -8 to +8 ps (1 ps apart within +-2 ps); the
    tie is where `early` (read before each REF fall) flips. The same run gives the delay from the
    tank's rising zero crossing to DIV (dco_buf, the divider, div_drv), for the stand-in divider.
 3. Closed loop from a 20 ps error at the detector: the deck is the final preset run's up to the
@@ -81,9 +81,10 @@ STEP = 20e-12              # the phase step of the lock rows
 N_CYCLES = 64              # closed-loop cycles (the lock rows: a run of at least 64)
 LOCK_WIN = 2.5e-12
 LAST = 16
-# the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-3 ps of 0
-# (where the ties of the detector's benches lie), coarser out to +-12 ps
-TIE_ERRS = [e * 1e-12 for e in (-12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 5, 8, 12)]
+# the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
+# (the loop deck's ties: -0.3 to +0.3 ps at the corners), coarser out to +-8 ps (13 cycles out to
+# +-12 ps gave the same tie at typ for 0.7 CPU-minute more a corner: the CI budget's attempts)
+TIE_ERRS = [e * 1e-12 for e in (-8, -4, -2, -1, 0, 1, 2, 4, 8)]
 
 # the stand-ins' own numbers (.param of a deck with any stand-in); the settling run sets them all
 # from this run's measurements, the quick loop (tb/behav_loop.py) uses these

@@ -176,6 +176,25 @@ def case_tie_from_sweep_fails():
     raises(ms.tie_from_sweep, err, [True] * 24)                        # lengths differ
 
 
+def case_tie_sweep_of_the_loop_deck():
+    # the loop bench's own sweep (tb/loop.py TIE_ERRS, as the tie run places it): a tie within
+    # +-2 ps is found to 0.5 ps, one out to +-8 ps to 2 ps; beyond the sweep, or with the detector
+    # swapped, the measurement fails
+    sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop
+    errs = list(loop.TIE_ERRS)
+    assert errs == sorted(errs) and len(errs) == 9, errs
+    for t, want, hw in ((0.25, 0.5, 0.5), (-0.3, -0.5, 0.5), (-1.7, -1.5, 0.5), (1.4, 1.5, 0.5),
+                        (3.0, 3.0, 1.0), (-6.5, -6.0, 2.0)):
+        tie, half = ms.tie_from_sweep(errs, [e < t * PS for e in errs])
+        close(tie, want * PS, 1e-18, f"tie of a detector that ties at {t} ps")
+        close(half, hw * PS, 1e-18, f"half step at {t} ps")
+        assert abs(tie - t * PS) <= half, (t, tie, half)
+    raises(ms.tie_from_sweep, errs, [e < 9 * PS for e in errs])         # beyond +8 ps: no flip
+    raises(ms.tie_from_sweep, errs, [e > 0.25 * PS for e in errs])      # swapped detector
+
+
 def case_worse_sign_both_orders():
     slow = (30, [20 * PS * math.exp(-k / 12) for k in range(64)])
     quick = (12, [20 * PS * math.exp(-k / 4) for k in range(64)])

@@ -80,13 +80,13 @@ reason, in `signoff/pending`; CI prints that list.
 | logic (rtl/) | pll_ctrl on REF fall: seq (RESET, BIAS_WAIT, SEARCH, FINE, ACQUIRE, TRACK, LEARN, FAIL with a code), band_search (binary search at fine 32, the /4 tap counted in gated windows by a ripple band counter read after the gate closes, the last pair in a long window, the band chosen by containment, the residual preset into the integrator), pi_filter (gear shift after a count of sign reversals), therm_dec, lock_det (integrator spread over 256 cycles and the longest run of equal signs), band handover with the step learnt by the loop itself, regs (synchronous port). The transistor loop deck co-simulates pll_ctrl through d_cosim (Icarus) in its shell (tb/cosim), which writes the run's registers through pll_ctrl's port on the deck's load clock |
 | model (model/) | real-number SystemVerilog model of everything analog around the real pll_ctrl, event-driven at DIV edges, its parameters from the blocks bench's own measurements in the same run: cold start, assertions, the loop bench's phase step; noise budget (model/noise_budget.py) |
 
-CI runs the loop bench at every corner. At typ: presets, then the whole transistor loop from a
-20 ps phase error of each sign, 64 reference cycles each. At slow and fast, the specification's
-two-run form: presets, a settling run with the behavioural DCO and dividers fitted at that corner
-from this run's own measurements (both signs), then the transistor loop from the 20 ps step of the
-sign the settling run found worse; lock_cycles there comes from that transistor run.
-`make loop-corners` runs the whole transistor loop, both signs, at every corner (outside CI;
-figures in doc/loop_corners.md).
+CI runs the loop bench at every corner in the specification's two-run form: presets, a settling
+run with the behavioural DCO and dividers fitted at that corner from this run's own measurements
+(both signs), then the transistor loop from the 20 ps step of the sign the settling run found
+worse, 64 reference cycles; lock_typ, lock_cycles and the other loop rows come from that
+transistor run, at typ as at slow and fast (DR-32). `make loop` runs the whole transistor loop
+at typ, both signs; `make loop-corners` at every corner (outside CI; figures in
+doc/loop_corners.md).
 
 The loop bench (tb/loop.py) takes its presets in an open-loop segment of the same transistor deck
 (DR-6), measures the detector's tie in the same deck (DR-13), then closes the loop; lock is the

@@ -1,8 +1,8 @@
 # The loop at every corner
 
 The loop bench (tb/loop.py, bench `loop` of signoff/pll.toml) runs at every corner in CI, in its
-form `ci`: at typ the full transistor loop, both signs of the 20 ps step; at slow and fast the
-specification's two-run form (DR-8, DR-13): presets and the detector's tie on transistors, the
+form `ci`, the specification's two-run form (DR-8, DR-13; at typ too since DR-32, whose earlier
+runs below took the full form there): presets and the detector's tie on transistors, the
 settling run (every block behavioural, fitted at that corner from the same run's transistor
 decks) with both signs, then the transistor loop from the 20 ps step of the sign that the
 settling run finds worse. `make loop-corners` runs the form `full` (both signs on transistors) at
