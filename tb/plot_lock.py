@@ -62,8 +62,10 @@ def main():
                  % (meta.get("coarse"), meta.get("fine"), beh), fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
+    # the run named by its corner folder, never by a path of the machine
     fig.text(0.01, 0.01, "bands: +-2.5 ps about the mean of the last 16 cycles (lock window). "
-             "Made by tb/plot_lock.py from " + os.path.relpath(path), fontsize=6, color="0.4")
+             "Made by tb/plot_lock.py from the loop bench's lock_transient.csv, corner "
+             + os.path.basename(os.path.dirname(os.path.abspath(path))), fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     os.makedirs(os.path.dirname(os.path.abspath(sys.argv[2])), exist_ok=True)
     fig.savefig(sys.argv[2])
