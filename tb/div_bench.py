@@ -52,8 +52,7 @@ NSPLIT = 5             # trisection rounds: (F_HI - F_LO) / 3**5 = 37 MHz (0.5 %
                        # sixth round, 12 MHz, cost 0.4 CPU-minutes a corner)
 NDIV = 2               # DIV periods checked in an fmax run (3 gave the same fmax at typ and at
                        # slow and cold, 20 % longer runs: the CI budget's attempts)
-NPOW = 1               # DIV periods averaged in the power run (the chain is periodic: 3 gave the
-                       # same power and duty, 20 gave the same as 3)
+NPOW = 3               # DIV periods averaged in the power run (1 moved div_power_mw by 0.36 %)
 F0 = 4.0e9
 F_EDGE = 4.4e9
 RESTARTS = 6

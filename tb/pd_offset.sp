@@ -11,8 +11,11 @@
 * 0.08 ps between 70 and 130 ps source ramps, nominal, at typ, slow and fast).
 * The skew is DIV's 50 % crossing minus REF's at the detector's ports, both measured in every run;
 * the offset is the skew at which the decision flips: early (DIV first) below it, late above it,
-* the mean of the measured skews of the last early and the last late trial, bisected 9 times over
-* -20..+20 ps (resolution 0.08 ps, a sixtieth of the +-5 ps limit). Steps of at most 5 ps: the
+* the mean of the measured skews of the last early and the last late trial, bisected 8 times over
+* -10..+10 ps from the first previous decision, then 5 times over +-1.25 ps about that flip from
+* the other (the SR latch's hysteresis is +-0.09 ps), each to 0.08 ps, a sixtieth of the +-5 ps
+* limit, as 9 and 9 over -20..+20 gave (the CI budget's attempts); a search whose bracket holds
+* no flip prints no offset. Steps of at most 5 ps: the
 * offset of one sample read 0.663, 0.661, 0.629 and 0.596 ps at 1, 2, 5 and 10 ps (typ,
 * doc/attempts/pd_offset.md), under 0.07 ps from 5 ps to 1 ps.
 * Run 1 (cyc = 1), once a sample: one whole REF cycle (DIV 100 ps early), then a REF edge with DIV
@@ -90,6 +93,7 @@ let shi = 0
 let sk = 0
 let off = 0
 let k = 0
+let nk = 0
 let bad = 0
 let v0 = 0
 let vt = 0
@@ -118,15 +122,22 @@ alterparam ic_tail = $&vt
 alterparam ic_xa = $&xa
 alterparam ic_xb = $&xb
 alterparam cyc = 0
+let nk = 8
 foreach p 1 0
   alterparam pre = $p
-  let lo = -20
-  let hi = 20
+  if $p = 1
+    let lo = -10
+    let hi = 10
+  else
+    let lo = off - 1.25
+    let hi = off + 1.25
+    let nk = 5
+  end
   * measured skews of the last early and late trials; far outside the range until set
   let slo = -1000
   let shi = 1000
   let k = 0
-  while k < 9
+  while k < nk
     let mid = (lo+hi)/2
     alterparam skew_ps = $&mid
     reset
@@ -155,6 +166,13 @@ foreach p 1 0
       let shi = sk
     end
     let k = k + 1
+  end
+  * a bracket without the flip leaves one side unset
+  if slo < -999
+    let bad = 1
+  end
+  if shi > 999
+    let bad = 1
   end
   let off = (slo+shi)/2
   echo "previous decision early=$p: flips at $&off ps (DIV - REF, measured)"
