@@ -44,9 +44,10 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
 5. loop_params.json in the run folder (the model's inputs and the transistor runs), and, when
    model/run_model.py exists, the model's run of the same step: step_error_pct and code_match.
 cpu_minutes: user + system time of the bench's child processes (ngspice, Icarus, the model).
-Cost (doc/loop_corners.md): about 8.6 ms of CPU a time point of the transistor deck, so a closed
-run of 64 cycles takes 13 to 14 CPU-minutes, the tie run about 3, a preset run about 1; form ci
-took 35.3 (typ), 23.4 (slow) and 29.8 (fast) CPU-minutes.
+Cost (the project's tool notes; the CI budget's attempts): about 8.6 ms of CPU a time point of the
+transistor deck, so a closed run of 64 cycles takes 13 to 14 CPU-minutes, the tie run about 2.6,
+a preset run about 0.8, the settling run about 3.5; form ci at typ about 23 CPU-minutes (26.4 on a
+loaded machine), form full 34.1; slow at -40 C and 1.14 V, form ci, 23.7.
 """
 import copy
 import importlib.util

@@ -484,3 +484,14 @@ sim` while designing keeps two). The same code then used 169.9 CPU-minutes (clea
 .ci/run` at a34056d: the transistor loop 11.7 at fast, phase_noise 5.2 at typ), with the same
 figures in every row but the divider's fmax, whose search was cut to 5 rounds in the same commit
 (slow 5.395 to 5.370 GHz).
+
+## loop (bench): no operating point at slow process, -40 C and 1.14 V (DR-27)
+Cause: the TSPC stages' dynamic nodes have no DC path but leakage, which is least at slow and
+cold: the whole loop deck's first preset deck failed dynamic and true gmin stepping and source
+stepping (singular matrix at a node of xpll.xdiv.xd3, then at iref) and stopped before its first
+time point. A 1e14 ohm shunt on every node failed the same way.
+Fix: `.option rshunt=1e12` (about 1 pA a volt on every node) in the loop's decks and
+div_bench's: the deck converges by dynamic gmin stepping, and the loop at that crossing meets
+every loop row (the crossings' record). At typ no figure moved; at slow and cold div_bench's
+sampled edge figures moved by up to 0.35 % (the floating nodes' starting state, not a load:
+1e13 ohm reads the same as 1e12), its fmax not at all.
