@@ -65,8 +65,9 @@ def _deck(c, f, body, tstop, nodes, tmax=None):
     tmax = tmax or 1.0 / f / STEPS
     return ("* div_bench: dco_buf + div32 + clk_buf\n" + common.includes(c, "div32.spice") +
             ".option method=trap\n"
-            # TSPC dynamic nodes: a DC path for the operating point at slow and cold (tool notes)
-            ".option rshunt=1e12\n"
+            # TSPC dynamic nodes: a DC path for the operating point at slow and cold, as the
+            # loop deck's (tb/loop.py)
+            ".option rshunt=1e11\n"
             "Vbuf vbuf 0 {vdd}\nVdiv vdiv 0 {vdd}\nVcb vcb 0 {vdd}\n"
             f"Vp inp 0 SIN({{vdd}} {AMP} {f:.6g})\nVn inn 0 SIN({{vdd}} {-AMP} {f:.6g})\n"
             "XBUF inp inn ck ckb vbuf 0 dco_buf\n"

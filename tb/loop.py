@@ -33,8 +33,8 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    mode ends 2 ns before. 64 reference cycles; lock is the first cycle after which the error stays
    within +-2.5 ps of its mean over the last 16, to the end.
    Form `full` (make loop, make loop-corners): both signs on transistors.
-   Form `ci` at every corner (the specification's two-run form, DR-8, DR-13, DR-32): the settling run,
-   every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
+   Form `ci` at every corner (the specification's two-run form, DR-8, DR-13, DR-32): the settling
+   run, every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
    (frequency at the preset, fine gain, coarse step), ref_buf's delay, the chain's delay and the
    detector's tie from this run's transistor decks, both signs; then the transistor loop from the
    20 ps step of the sign that the settling run finds worse. lock_cycles is that transistor run's;
@@ -258,9 +258,10 @@ def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
         xpll_line(codes, gains),
         ".option method=trap" + (" klu" if klu else ""),
         # the TSPC stages' dynamic nodes have no DC path but leakage: at slow and -40 C the
-        # operating point failed (singular matrix, gmin and source stepping); 1e12 ohm on every
-        # node (about 1 pA a volt) finds it and loads no node measurably (tool notes)
-        ".option rshunt=1e12",
+        # operating point failed (singular matrix, gmin and source stepping); 1e11 ohm on every
+        # node (10 pA a volt) finds it at every corner and loads no node measurably (1e12 and
+        # 1e13 hung the fast corner's operating point, 1e14 failed slow and cold: failures)
+        ".option rshunt=1e11",
         # only what is read: the whole deck's vectors over 100,000 steps take gigabytes
         ".save " + " ".join(dict.fromkeys(save)),
         ".control",
