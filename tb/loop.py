@@ -47,7 +47,7 @@ cpu_minutes: user + system time of the bench's child processes (ngspice, Icarus,
 Cost (the project's tool notes; the CI budget's attempts): about 8.6 ms of CPU a time point of the
 transistor deck, so a closed run of 64 cycles takes 13 to 14 CPU-minutes, the tie run about 2.6,
 a preset run about 0.8, the settling run about 3.5; form ci at typ about 23 CPU-minutes (26.4 on a
-loaded machine), form full 34.1; slow at -40 C and 1.14 V, form ci, 23.7.
+loaded machine), form full 34.1; slow at -40 C and 1.14 V, form ci, 21.4.
 """
 import copy
 import importlib.util

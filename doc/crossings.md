@@ -154,38 +154,42 @@ The pair's drain-source peak (1.17 and 1.20 V) stays under 1.5 V.
 ## Whole loop at slow and cold (bench loop)
 
 The whole loop deck at slow process, -40 C and 1.14 V (DR-27): without a DC path on the TSPC
-stages' dynamic nodes its operating point failed before the first time point (gmin and source
-stepping failed, a singular matrix at a dynamic node, then at iref). Every deck that holds the
-divider (the loop's and div_bench's; the detector's decks hold div_drv alone, static inverters)
-now carries `.option rshunt=1e12`, about 1 pA a volt on every node; the deck then found its
-operating point by dynamic gmin stepping and ran. The loop's first preset deck (band 56, fine 16)
-at this crossing, 20 ps of transient by hand with `ngspice -b`: without the shunt, and with
-1e14 ohm, its operating point fails as DR-27 says (singular matrix at a node of xpll.xdiv.xd3,
-then at iref); with 1e12 ohm it converges. One run, outside CI, in the loop bench's form ci
-(the two-run form: presets and the detector's tie on transistors, the behavioural settling run of
-both signs, the transistor loop from the worse sign):
-`signoff sim signoff/pll.toml loop --corner slow --at temp=-40 --at vdd=1.14` at commit 707e436,
-BENCH_JOBS=1 (run folder `slow_temp_-40.0_vdd_1.14`).
+stages' dynamic nodes its operating point failed before the first time point. Every deck that
+holds the divider (the loop's and div_bench's; the detector's decks hold div_drv alone, static
+inverters) now carries `.option rshunt=1e11`, 10 pA a volt on every node. The loop's first preset
+deck (band 56, fine 16) at this crossing, 20 ps of transient by hand with `ngspice -b`: without a
+shunt, and with 1e14 ohm, its operating point fails as DR-27 says (gmin and source stepping,
+singular matrix at a node of xpll.xdiv.xd3, then at iref); with 1e12 or 1e11 ohm it converges by
+dynamic gmin stepping. 1e12 hung the fast corner's operating point (design failures), so the
+benches take 1e11, which converges at typ, slow, fast and this crossing.
 
-| Figure | Limit | slow and cold |
-|---|---|---|
-| lock_cycles (transistors, -20 ps, the sign the settling run found worse) | at most 40 | 21 |
-| Settling run: lock +20 / -20 ps (cycles) | none | 19 / 21 |
-| Initial error of the transistor run (ps); final mean; pk-pk over the last 16 | none | -20.63; +0.39; 0.40 |
-| preset_residual_units (band 51, fine 38; 5 preset runs) | at most 0.5 | 0.166 |
-| Fine gain at band 56 (kHz/unit); mean coarse step, bands 48..56 (MHz/LSB) | none | 124.4; -3.53 |
-| Detector tie in the loop deck (ps); the settling run's stand-in tie | none | +0.13 +- 0.52; +0.82 |
-| ref_buf delay; tank to DIV (ps) | none | 206.2; 1269.0 |
-| step_error_pct (model, -20 ps), code_match | at most 20; 1 | 2.43; 1 |
-| power_mw (typ row only) | at most 35 at typ | 6.67 |
-| duty_pct | 48 to 52 (stretch) | 50.32 |
-| cpu_minutes (presets 3.91, tie run 2.84, settling run 3.61, transistor loop 13.33) | none | 23.7 |
+The loop bench at this crossing, outside CI, in form ci (the two-run form: presets and the
+detector's tie on transistors, the behavioural settling run of both signs, the transistor loop
+from the worse sign): `signoff sim signoff/pll.toml loop --corner slow --at temp=-40 --at vdd=1.14`
+(run folder `slow_temp_-40.0_vdd_1.14`), at commit 7ac6739 (1e11 ohm, BENCH_JOBS=2) and, before
+it, at commit 707e436 (1e12 ohm, the 13-cycle tie sweep, BENCH_JOBS=1).
+
+| Figure | Limit | 7ac6739 (1e11) | 707e436 (1e12) |
+|---|---|---|---|
+| lock_cycles (transistors, -20 ps, the sign the settling run found worse) | at most 40 | 21 | 21 |
+| Settling run: lock +20 / -20 ps (cycles) | none | 19 / 21 | 19 / 21 |
+| Initial error of the transistor run (ps); final mean; pk-pk over the last 16 | none | -20.66; +0.39; 0.42 | -20.63; +0.39; 0.40 |
+| preset_residual_units (band 51, fine 38; 5 preset runs) | at most 0.5 | 0.323 | 0.166 |
+| Fine gain at band 56 (kHz/unit); mean coarse step, bands 48..56 (MHz/LSB) | none | 121.4; -3.52 | 124.4; -3.53 |
+| Detector tie in the loop deck (ps); the settling run's stand-in tie | none | +0.28 +- 0.53; +1.09 | +0.13 +- 0.52; +0.82 |
+| ref_buf delay; tank to DIV (ps) | none | 206.1; 1269.0 | 206.2; 1269.0 |
+| step_error_pct (model, -20 ps), code_match | at most 20; 1 | 4.24; 1 | 2.43; 1 |
+| power_mw (typ row only) | at most 35 at typ | 6.67 | 6.67 |
+| duty_pct | 48 to 52 (stretch) | 50.32 | 50.32 |
+| cpu_minutes: presets, tie run, settling run, transistor loop | none | 21.4: 4.06, 1.86, 3.63, 11.83 | 23.7: 3.91, 2.84, 3.61, 13.33 |
 
 Every loop row is met at this crossing; nothing needed mending. The fine code settles at 38, the
-preset, by cycle 47. The open-loop preset runs read each DIV period about 320 ppm longer than the
-one before it at 20 ns (the slow-cold DCO still starting), against which the preset's 0.166-unit
-residual is measured; the closed loop's final code equals the preset, so the residual read there
-holds.
+preset, from cycle 53. The open-loop preset runs at this crossing read each DIV period 290 to
+340 ppm longer than the one before it at 20 ns (at typ about 1 ppm): the DCO is still starting
+when the presets are timed, so the operating point it starts from moves them, and the two shunts
+read band 56 at fine 16 111 kHz apart (3.979822 and 3.979711 GHz) and the preset's residual
+0.323 and 0.166 unit. At typ the same decks differ by 1 kHz. A longer open-loop settling at
+cold would take that out of the presets (not run).
 
 ## Cost
 

@@ -490,8 +490,12 @@ Cause: the TSPC stages' dynamic nodes have no DC path but leakage, which is leas
 cold: the whole loop deck's first preset deck failed dynamic and true gmin stepping and source
 stepping (singular matrix at a node of xpll.xdiv.xd3, then at iref) and stopped before its first
 time point. A 1e14 ohm shunt on every node failed the same way.
-Fix: `.option rshunt=1e12` (about 1 pA a volt on every node) in the loop's decks and
-div_bench's: the deck converges by dynamic gmin stepping, and the loop at that crossing meets
-every loop row (the crossings' record). At typ no figure moved; at slow and cold div_bench's
-sampled edge figures moved by up to 0.35 % (the floating nodes' starting state, not a load:
-1e13 ohm reads the same as 1e12), its fmax not at all.
+First fix, `.option rshunt=1e12` (1 pA a volt): slow and cold converged and its loop met every
+row, but the fast corner's deck (ff, -40 C, 1.26 V), which had converged by source stepping
+without a shunt, then failed gmin and source stepping (singular matrix at the SR latch) and hung
+in ngspice's transient operating point (12 CPU-minutes on its first preset deck, no time
+point); 1e13 ohm failed there too ("Transient op failed, timestep too small").
+Fix: `.option rshunt=1e11` (10 pA a volt) in the loop's decks and div_bench's: the first preset
+deck finds its operating point at typ, slow, fast and slow and cold, each by dynamic gmin
+stepping (20 ps of transient each, by hand); div_bench's decks at fast read the same edges with
+and without it (dco_buf's swing within 2 uV).

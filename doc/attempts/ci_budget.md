@@ -66,7 +66,9 @@ detector, still fails the sweep (tests/test_loop_measure.py, case of the loop de
 Figure: tie +0.286 +- 0.496 ps (13 cycles) and +0.292 +- 0.496 ps (9 cycles) at typ, the same
 flip between the same aimed errors (0 and +1 ps); the 0.006 ps is the measured errors' own
 difference between two runs. Simulated time of the tie deck 127.7 ns to 95.7 ns (25 % less);
-CPU 3.40 to 2.78 (runs of cut 1). About 0.7 CPU-minutes a corner.
+CPU 3.40 to 2.78 (runs of cut 1); at slow, -40 C and 1.14 V 2.84 to 1.86 CPU-minutes, the tie
++0.13 +- 0.52 and +0.28 +- 0.53 ps (the crossing's two runs, with two shunts: the crossings'
+record). About 0.7 CPU-minutes a corner.
 
 The planted detector fault's command, `python3 tb/behav_loop.py --tie-only` (the behavioural
 loop's presets and this sweep), run by hand at a43eb8d: on a clean copy it passes (stand-in tie
@@ -116,26 +118,31 @@ Not kept: the power run over 1 DIV period in place of 3 (at 68812ef) moved div_p
 0.30763 to 0.30651 mW (0.36 %) and clk_duty_pct from 50.3043 to 50.2978 %: not the same figure,
 back to 3 in a43eb8d, for 0.2 CPU-minutes a corner.
 
-## The divider decks' shunt (DR-27, commit 707e436)
+## The divider decks' shunt (DR-27; commits 707e436, 7ac6739)
 
-`.option rshunt=1e12` in the loop's and div_bench's decks. div_bench at typ with and without it
-(the blocks run above at 707e436 and the d5d24da bench): every figure the same to 5 digits
-(div_fmax_ghz 7.14815, div_restart_spread_ps 0.666413 against 0.666403, div_power_mw 0.307635
-against 0.307634, clk_duty_pct 50.3043); CPU 4.78 against 5.04. The loop at typ, full form, at
-0439414 with it: the same presets, lock 23 / 19, power 7.426 mW, duty 50.384 % as the clean-clone
-run at a34056d without it (its README results and lock plot), step_error_pct 4.1887 against
-4.1801.
+The runs of cuts 1 to 4 carry `.option rshunt=1e12` in the loop's and div_bench's decks (commit
+707e436). div_bench at typ with and without it (the blocks run above at 707e436 and the d5d24da
+bench): every figure the same to 5 digits (div_fmax_ghz 7.14815, div_restart_spread_ps 0.666413
+against 0.666403, div_power_mw 0.307635 against 0.307634, clk_duty_pct 50.3043); CPU 4.78
+against 5.04. The loop at typ, full form, at 0439414 with it: the same presets, lock 23 / 19,
+power 7.426 mW, duty 50.384 % as the clean-clone run at a34056d without it (its README results
+and lock plot), step_error_pct 4.1887 against 4.1801.
 
-At slow and cold the divider chain's figures moved a little with the shunt (the d5d24da bench
-against a43eb8d, the runs of cut 4): buf_swing_v 1.27186 to 1.26746 V (the lowest sample of
-dco_buf's out, -26.6 to -22.2 mV), buf_rise_ps 38.534 to 38.465, div_restart_spread_ps 0.9566 to
-0.9573, clk_duty_pct 50.2423 to 50.2422; div_fmax_ghz 4.48148 in both. It is not a load: the
-edges deck by hand with 1e13 ohm reads the same as with 1e12 (1.267455 against 1.267461 V), where
-a load would have moved a tenth as far, and 1e14 reads the figures without a shunt; the shunt
-changes the operating point that the floating TSPC nodes start from. 1e14 is too weak for the
-loop deck: its first preset deck at slow and cold (20 ps of transient, by hand) fails its
-operating point as without a shunt (gmin and source stepping, singular matrix at
-xpll.xdiv.xd3, then iref), and converges with 1e12. The decks keep 1e12.
+At slow and cold the divider chain's figures moved a little with it (the d5d24da bench against
+a43eb8d, the runs of cut 4): buf_swing_v 1.27186 to 1.26746 V (the lowest sample of dco_buf's
+out, -26.6 to -22.2 mV), buf_rise_ps 38.534 to 38.465, div_restart_spread_ps 0.9566 to 0.9573;
+div_fmax_ghz 4.48148 in both. It is not a load: the edges deck by hand with 1e13 ohm reads the
+same as with 1e12 (1.267455 against 1.267461 V), where a load would have moved a tenth as far,
+and 1e14 reads the figures without a shunt; the shunt changes the operating point that the
+floating TSPC nodes start from.
+
+The fast corner's loop deck then failed its operating point with 1e12 (and 1e13) and hung in
+ngspice's transient operating point, where it had converged without a shunt (design failures).
+Each loop deck's first preset deck, 20 ps of transient by hand, converges with 1e11 ohm (10 pA a
+volt) at typ, slow, fast and slow and cold, and commit 7ac6739 takes 1e11 in both benches. With
+it the typ preset deck reads 3.993774 GHz at band 56, fine 16 (3.993775 with 1e12; 0.01 unit),
+its first DIV edge 0.04 ps later and REF at the detector the same to 0.2 fs; div_bench's edges
+deck at fast reads dco_buf's swing 1.408464 V against 1.408462 without a shunt.
 
 ## Measured and not cut
 
