@@ -50,8 +50,9 @@ STEPS = 50             # largest step: an input period / STEPS
 F_LO, F_HI = 3.0e9, 12.0e9
 NSPLIT = 5             # trisection rounds: (F_HI - F_LO) / 3**5 = 37 MHz (0.5 % of fmax at typ; a
                        # sixth round, 12 MHz, cost 0.4 CPU-minutes a corner)
-NDIV = 3               # DIV periods checked in an fmax run
-NPOW = 3               # DIV periods averaged in the power run
+NDIV = 2               # DIV periods checked in an fmax run (3 gave the same fmax at typ and at
+                       # slow and cold, 20 % longer runs: the CI budget's attempts)
+NPOW = 3               # DIV periods averaged in the power run (1 moved div_power_mw by 0.36 %)
 F0 = 4.0e9
 F_EDGE = 4.4e9
 RESTARTS = 6
@@ -64,6 +65,9 @@ def _deck(c, f, body, tstop, nodes, tmax=None):
     tmax = tmax or 1.0 / f / STEPS
     return ("* div_bench: dco_buf + div32 + clk_buf\n" + common.includes(c, "div32.spice") +
             ".option method=trap\n"
+            # TSPC dynamic nodes: a DC path for the operating point at slow and cold, as the
+            # loop deck's (tb/loop.py)
+            ".option rshunt=1e11\n"
             "Vbuf vbuf 0 {vdd}\nVdiv vdiv 0 {vdd}\nVcb vcb 0 {vdd}\n"
             f"Vp inp 0 SIN({{vdd}} {AMP} {f:.6g})\nVn inn 0 SIN({{vdd}} {-AMP} {f:.6g})\n"
             "XBUF inp inn ck ckb vbuf 0 dco_buf\n"

@@ -24,7 +24,7 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    period after t_settle (20 ns), ref_buf's delay from REF's source to the detector in the same
    run. presets() says how the band and code are found (residual <= 0.5 unit).
 2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
-   so that DIV - REF at the detector steps from -12 to +12 ps (1 ps apart within +-3 ps); the
+   so that DIV - REF at the detector steps from -8 to +8 ps (1 ps apart within +-2 ps); the
    tie is where `early` (read before each REF fall) flips. The same run gives the delay from the
    tank's rising zero crossing to DIV (dco_buf, the divider, div_drv), for the stand-in divider.
 3. Closed loop from a 20 ps error at the detector: the deck is the final preset run's up to the
@@ -32,9 +32,9 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    20 ps before (+20 ps: DIV late) or after that DIV edge, less ref_buf's measured delay; preset
    mode ends 2 ns before. 64 reference cycles; lock is the first cycle after which the error stays
    within +-2.5 ps of its mean over the last 16, to the end.
-   Form `full` (and typ in form `ci`): both signs on transistors.
-   Form `ci` at slow and fast (the specification's two-run form, DR-8, DR-13): the settling run,
-   every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
+   Form `full` (make loop, make loop-corners): both signs on transistors.
+   Form `ci` at every corner (the specification's two-run form, DR-8, DR-13, DR-32): the settling
+   run, every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
    (frequency at the preset, fine gain, coarse step), ref_buf's delay, the chain's delay and the
    detector's tie from this run's transistor decks, both signs; then the transistor loop from the
    20 ps step of the sign that the settling run finds worse. lock_cycles is that transistor run's;
@@ -44,9 +44,10 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
 5. loop_params.json in the run folder (the model's inputs and the transistor runs), and, when
    model/run_model.py exists, the model's run of the same step: step_error_pct and code_match.
 cpu_minutes: user + system time of the bench's child processes (ngspice, Icarus, the model).
-Cost (doc/loop_corners.md): about 8.6 ms of CPU a time point of the transistor deck, so a closed
-run of 64 cycles takes 13 to 14 CPU-minutes, the tie run about 3, a preset run about 1; form ci
-took 35.3 (typ), 23.4 (slow) and 29.8 (fast) CPU-minutes.
+Cost (the project's tool notes; the CI budget's attempts): about 8.6 ms of CPU a time point of the
+transistor deck, so a closed run of 64 cycles takes 13 to 14 CPU-minutes, the tie run about 2.6,
+a preset run about 0.8, the settling run about 3.5; form ci at typ about 23 CPU-minutes (26.4 on a
+loaded machine), form full 34.1; slow at -40 C and 1.14 V, form ci, 21.4.
 """
 import copy
 import importlib.util
@@ -81,9 +82,10 @@ STEP = 20e-12              # the phase step of the lock rows
 N_CYCLES = 64              # closed-loop cycles (the lock rows: a run of at least 64)
 LOCK_WIN = 2.5e-12
 LAST = 16
-# the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-3 ps of 0
-# (where the ties of the detector's benches lie), coarser out to +-12 ps
-TIE_ERRS = [e * 1e-12 for e in (-12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 5, 8, 12)]
+# the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
+# (the loop deck's ties: -0.3 to +0.3 ps at the corners), coarser out to +-8 ps (13 cycles out to
+# +-12 ps gave the same tie at typ for 0.7 CPU-minute more a corner: the CI budget's attempts)
+TIE_ERRS = [e * 1e-12 for e in (-8, -4, -2, -1, 0, 1, 2, 4, 8)]
 
 # the stand-ins' own numbers (.param of a deck with any stand-in); the settling run sets them all
 # from this run's measurements, the quick loop (tb/behav_loop.py) uses these
@@ -255,6 +257,11 @@ def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
     lines += [
         xpll_line(codes, gains),
         ".option method=trap" + (" klu" if klu else ""),
+        # the TSPC stages' dynamic nodes have no DC path but leakage: at slow and -40 C the
+        # operating point failed (singular matrix, gmin and source stepping); 1e11 ohm on every
+        # node (10 pA a volt) finds it at every corner and loads no node measurably (1e12 and
+        # 1e13 hung the fast corner's operating point, 1e14 failed slow and cold: failures)
+        ".option rshunt=1e11",
         # only what is read: the whole deck's vectors over 100,000 steps take gigabytes
         ".save " + " ".join(dict.fromkeys(save)),
         ".control",
@@ -680,7 +687,7 @@ def run_all(s, c, form, log=print):
     s.vvp = compile_logic(s.dir)
     p = presets(s, log)
     mark("presets")
-    full = form == "full" or c["name"] == "typ"
+    full = form == "full"
     figs = {}
     if full:
         jobs = [("tie", None), ("closed", +1), ("closed", -1)]

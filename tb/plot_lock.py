@@ -12,7 +12,7 @@ import os
 import subprocess
 import sys
 
-RUN = "signoff sim signoff/pll.toml loop --corner typ"
+RUN = "make loop (signoff sim signoff/pll.toml loop --corner typ -D loopform=full)"
 
 
 def commit():
@@ -79,6 +79,7 @@ def main():
                  % (meta.get("coarse"), meta.get("fine"), beh), fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
+    # the run named by its command and commit, never by a path of the machine
     fig.text(0.01, 0.01, "bands: +-2.5 ps about the mean of the last 16 cycles (lock window). "
              "Made by tb/plot_lock.py from the run `%s` at commit %s." % (run, commit()), fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.03, 1, 1))

@@ -493,3 +493,18 @@ signoff sim signoff/pll.toml blocks --corner typ --samples 0 -D parts=cfixed_swe
 at d5d24da with the new part, uncommitted).
 Fix: SETTLE_ENDS before each A (ENDS_A); the same point then read 130.60 kHz (`make cfixed-sweep`
 at 808825d).
+
+## loop (bench): no operating point at slow process, -40 C and 1.14 V (DR-27)
+Cause: the TSPC stages' dynamic nodes have no DC path but leakage, which is least at slow and
+cold: the whole loop deck's first preset deck failed dynamic and true gmin stepping and source
+stepping (singular matrix at a node of xpll.xdiv.xd3, then at iref) and stopped before its first
+time point. A 1e14 ohm shunt on every node failed the same way.
+First fix, `.option rshunt=1e12` (1 pA a volt): slow and cold converged and its loop met every
+row, but the fast corner's deck (ff, -40 C, 1.26 V), which had converged by source stepping
+without a shunt, then failed gmin and source stepping (singular matrix at the SR latch) and hung
+in ngspice's transient operating point (12 CPU-minutes on its first preset deck, no time
+point); 1e13 ohm failed there too ("Transient op failed, timestep too small").
+Fix: `.option rshunt=1e11` (10 pA a volt) in the loop's decks and div_bench's: the first preset
+deck finds its operating point at typ, slow, fast and slow and cold, each by dynamic gmin
+stepping (20 ps of transient each, by hand); div_bench's decks at fast read the same edges with
+and without it (dco_buf's swing within 2 uV).
