@@ -51,7 +51,8 @@ of the smallest overlap, 0.15 % of a coarse step) and 1 kHz on a local step (1 %
 Runs (at most common.jobs() ngspice at once; within a run the bands rise in code, so that half the
 band changes only turn units on):
   locate  every 16th band and the top band at fine 32, in common.jobs() runs, to place the bands
-          in use;
+          in use; after band 0's segment band 0 at fine 63, after band 127's band 127 at fine 0
+          (the range ends, each after a fine change: SETTLE_FINE, about 12 ns more in all);
   bands   two runs, fine 0 and fine 63, of each band predicted in use (its fine-32 frequency,
           interpolated from locate, within HALF_RANGE coarse steps of 3.9-4.1 GHz) and one band
           beyond each side, to see the edge of the set; should the bands in use reach an edge of
@@ -72,7 +73,9 @@ ceff_step_af, desens_factor, and of its own dco_power_mw, dco_amp_vpk (different
 dco_tail_v (these three at fine 32 of the band nearest 4.0 GHz: the band whose fine range has its
 midpoint nearest), fine_gain_khz (signed: kHz a unit as the code rises, that band), fine_spread
 (largest over smallest mean step over the bands in use), mim_frac_low (cap_cmim plus wire load over
-the tank at band 127, from the netlist's sizes), bands_in_use.
+the tank at band 127, from the netlist's sizes), bands_in_use, band_top_ghz and band_bottom_ghz
+(bands 0 and 127 at fine 32), range_top_ghz and range_bottom_ghz (the bank's reach: band 0 at
+fine 63, band 127 at fine 0; DR-17).
 Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
 """
 import csv
@@ -505,6 +508,29 @@ def _mim_fraction(c, f_low):
     return capscale * (mim + wire) / ctank
 
 
+def _locate_segs(band):
+    """Segments of one band in the locate runs: fine 32, then for band 0 fine 63 (the range's top)
+    and for band 127 fine 0 (its bottom), each after a fine change of 31 or 32 units."""
+    segs = [(band, 32, 0.0)]
+    if band == 0:
+        segs.append((0, NFINE - 1, 0.0))
+    if band == 127:
+        segs.append((127, 0, 0.0))
+    return segs
+
+
+def _range_ends(loc):
+    """The range ends (Hz) from the locate segments: band 0 at fine 63 (top) and band 127 at fine 0
+    (bottom); each must be there once."""
+    ends = []
+    for code, fine in ((0, NFINE - 1), (127, 0)):
+        rows = [r for r in loc if r["coarse"] == code and r["fine"] == fine]
+        if len(rows) != 1 or not math.isfinite(rows[0]["f"]):
+            raise common.BenchError(f"locate: no single frequency of band {code} at fine {fine}")
+        ends.append(rows[0]["f"])
+    return ends[0], ends[1]
+
+
 def run(c):
     wd = common.workdir(c, "dco_tune")
     L = _coil_l(c)
@@ -522,12 +548,15 @@ def run(c):
                 r["f"] = _unwarp(r["f"], h)
         return res
 
-    # 1. locate: every 16th band and the top band at fine 32
+    # 1. locate: every 16th band and the top band at fine 32, with the range ends after their
+    # band's fine-32 segment: band 0 at fine 63 (the top) and band 127 at fine 0 (the bottom)
     loc_codes = list(range(0, 128, 16)) + [127]
     k = math.ceil(len(loc_codes) / common.jobs())
-    loc = sweep({f"locate{i}": [(b, 32, 0.0) for b in loc_codes[k * i:k * i + k]]
+    loc = sweep({f"locate{i}": [s for b in loc_codes[k * i:k * i + k] for s in _locate_segs(b)]
                  for i in range(math.ceil(len(loc_codes) / k))}, MEAS)
     loc = [r for run in loc.values() for r in run]
+    range_top, range_bottom = _range_ends(loc)
+    loc = [r for r in loc if r["fine"] == 32]
     fl = {r["coarse"]: r["f"] for r in loc}
     with open(os.path.join(wd, "locate.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
@@ -629,6 +658,8 @@ def run(c):
         "bands_in_use": float(len(inuse)),
         "band_top_ghz": freqs[0] / 1e9,
         "band_bottom_ghz": freqs[-1] / 1e9,
+        "range_top_ghz": range_top / 1e9,
+        "range_bottom_ghz": range_bottom / 1e9,
         "mim_frac_low": _mim_fraction(c, freqs[-1]),
     }
     with open(os.path.join(wd, "summary.txt"), "w") as fh:

@@ -15,12 +15,16 @@ two halves must agree within SETTLED (0.3 %), else the part fails (not settled).
 The devices are read from this run's dco_core netlist with their terminals (drain gate source
 bulk), and their nodes probed as v(xdco.xcore.NODE) (ports: the dco level's nets):
   pair  XM1, XM2            the cross-coupled pair (gate on one tank node, drain on the other)
-  cfix  XMCP, XMCN          the fixed MOS tank capacitance (gate on the tank node, the rest at vss)
+  cfix  XMCP, XMCN          the MOS half of the fixed tank capacitance: gate on its own node (cfp,
+                            cfn), in series with a cap_cmim from the tank node and biased through
+                            rhigh, the rest at vss; its gate node's peak is the oxide's stress
   fine  XMF[0], XMF[63]     fine units (source and drain on the tail); at code 32 unit 0's line is
                             high (gate low, unit off) and unit 63's low (gate high, unit on)
 Figures (V, the largest over both bands and both devices of a kind, absolute):
   vpk_pair_g_v, vpk_pair_gd_v, vpk_pair_gs_v, vpk_pair_ds_v, vpk_cfix_g_v, vpk_cfix_gd_v,
-  vpk_fine_g_v, vpk_fine_gd_v; and vmax_ds_kit_v, the kit's rating for sg13_lv devices, read from
+  vpk_fine_g_v, vpk_fine_gd_v; vmin_cfix_gs_v, the lowest gate-channel voltage of the fixed MOS
+  capacitors (signed, the lower of both bands and devices: their overdrive at the swing's trough,
+  which must hold them in inversion); and vmax_ds_kit_v, the kit's rating for sg13_lv devices, read from
   the header of its model file libs.tech/ngspice/models/sg13g2_moslv_parm.lib ("Maximum
   drain-source voltage: 1.5").  The kit's process specification (libs.doc/doc/
   SG13G2_os_process_spec.pdf, Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS) states VGS <= 1.65 V at
@@ -47,6 +51,8 @@ PORT_NET = {"outp": "outp", "outn": "outn", "vbias": "xdco.vbias", "vdd_dco": "v
 KINDS = {"pair": ["XM1", "XM2"], "cfix": ["XMCP", "XMCN"], "fine": ["XMF[0]", "XMF[63]"]}
 # voltages read for each kind: the capacitors' source is their drain, so gs = gd and ds = 0
 READ = {"pair": ("g", "gd", "gs", "ds"), "cfix": ("g", "gd"), "fine": ("g", "gd")}
+# signed lowest values read for each kind (vmin_KIND_KEY_v): the fixed MOS capacitors' overdrive
+READ_MIN = {"cfix": ("gs",)}
 
 
 def kit_vds_max(kit=common.KIT):
@@ -130,7 +136,8 @@ def peak(v):
 
 def stress(wave, devs, ports):
     """Peak |v| of each kind's gate, gate-drain (and for the pair gate-source and drain-source),
-    the largest over its devices.  wave: {net: samples} (the net '0' is ground)."""
+    the largest over its devices; and the lowest signed gate-source of the fixed MOS capacitors,
+    the lowest over its devices.  wave: {net: samples} (the net '0' is ground)."""
     def v(node):
         n = net(node, ports)
         return np.zeros_like(next(iter(wave.values()))) if n == "0" else wave[n]
@@ -143,6 +150,11 @@ def stress(wave, devs, ports):
                     continue
                 k = f"vpk_{kind}_{key}_v"
                 out[k] = max(out.get(k, 0.0), peak(np.abs(x)))
+            for key, x in (("gs", v(g) - v(s)),):
+                if key not in READ_MIN.get(kind, ()):
+                    continue
+                k = f"vmin_{kind}_{key}_v"
+                out[k] = min(out.get(k, np.inf), -peak(-x))
     return out
 
 
@@ -207,7 +219,7 @@ def run(c):
     waves = common.parallel(lambda b: _tran(c, wd, b, nets), bands)
     t1 = os.times()
     per = [stress(w, devs, ports) for w in waves]
-    figs = {k: max(p[k] for p in per) for k in per[0]}
+    figs = {k: (min if k.startswith("vmin_") else max)(p[k] for p in per) for k in per[0]}
     figs["vmax_ds_kit_v"] = kit_vds_max()
     # this part's CPU time: its ngspice runs, user plus system
     figs["stress_cpu_min"] = ((t1.children_user - t0.children_user)

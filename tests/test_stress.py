@@ -26,12 +26,18 @@ def netlist():
     return open(os.path.join(CASES, "dco_core_min.spice")).read()
 
 
+VB, X = 0.9, 0.75   # the fixed MOS capacitors' gate bias and their share of the tank node's swing
+
+
 def waves(vdd, a, vt, at, phase=0.3, ncyc=12, a2=None):
-    """Tank nodes vdd +- a sin (outn's amplitude a2 if given), tail vt + at cos(2 w t), fine unit
-    0's gate at 0 and unit 63's at vdd, sampled at the bench's step."""
+    """Tank nodes vdd +- a sin (outn's amplitude a2 if given), the fixed MOS capacitors' gate nodes
+    VB +- X times their tank node's swing, tail vt + at cos(2 w t), fine unit 0's gate at 0 and
+    unit 63's at vdd, sampled at the bench's step."""
     t = np.arange(0, ncyc / F0, H)
     s = np.sin(2 * math.pi * F0 * t + phase)
-    return {"outp": vdd + a * s, "outn": vdd - (a if a2 is None else a2) * s,
+    an = a if a2 is None else a2
+    return {"outp": vdd + a * s, "outn": vdd - an * s,
+            "xdco.xcore.cfp": VB + X * a * s, "xdco.xcore.cfn": VB - X * an * s,
             "xdco.xcore.tail": vt + at * np.cos(4 * math.pi * F0 * t + 2 * phase),
             "xdco.xcore.fg0": np.zeros_like(t), "xdco.xcore.fg63": np.full_like(t, vdd)}
 
@@ -61,14 +67,15 @@ def case_stress_known_amplitudes():
     # gate-source: vdd + a sin(x) - vt - at cos(2x), largest where sin x = 1 (cos 2x = -1)
     close(st["vpk_pair_gs_v"], vdd + a - vt + at, tol, "pair gate-source")
     close(st["vpk_pair_ds_v"], vdd + a - vt + at, tol, "pair drain-source")
-    close(st["vpk_cfix_g_v"], vdd + a, tol, "cfix gate")
-    close(st["vpk_cfix_gd_v"], vdd + a, tol, "cfix gate-drain (drain at vss)")
+    close(st["vpk_cfix_g_v"], VB + X * a, tol, "cfix gate (its own node)")
+    close(st["vpk_cfix_gd_v"], VB + X * a, tol, "cfix gate-drain (drain at vss)")
+    close(st["vmin_cfix_gs_v"], VB - X * a, tol, "cfix lowest gate-source (signed)")
     close(st["vpk_fine_g_v"], vdd, tol, "fine gate")
     # unit 63 (gate at vdd) sees vdd - (vt - at); unit 0 (gate at 0) sees vt + at: the larger
     close(st["vpk_fine_gd_v"], vdd - vt + at, tol, "fine gate-drain")
     assert abs(st["vpk_pair_gd_v"] - a) > 0.3, "gate-drain must be the differential, not single-ended"
     assert set(st) == {"vpk_pair_g_v", "vpk_pair_gd_v", "vpk_pair_gs_v", "vpk_pair_ds_v", "vpk_cfix_g_v",
-                       "vpk_cfix_gd_v", "vpk_fine_g_v", "vpk_fine_gd_v"}, sorted(st)
+                       "vpk_cfix_gd_v", "vmin_cfix_gs_v", "vpk_fine_g_v", "vpk_fine_gd_v"}, sorted(st)
 
 
 def case_stress_picks_worse_device_either_order():
@@ -79,7 +86,8 @@ def case_stress_picks_worse_device_either_order():
     for ap, an in ((0.6, 0.4), (0.4, 0.6)):
         st = stress.stress(waves(vdd, ap, vt, 0.0, a2=an), devs, ports)
         close(st["vpk_pair_g_v"], vdd + max(ap, an), 2e-4, f"pair gate, amplitudes {ap}, {an}")
-        close(st["vpk_cfix_g_v"], vdd + max(ap, an), 2e-4, f"cfix gate, amplitudes {ap}, {an}")
+        close(st["vpk_cfix_g_v"], VB + X * max(ap, an), 2e-4, f"cfix gate, amplitudes {ap}, {an}")
+        close(st["vmin_cfix_gs_v"], VB - X * max(ap, an), 2e-4, f"cfix trough, amplitudes {ap}, {an}")
         close(st["vpk_pair_gd_v"], ap + an, 2e-4, f"pair gate-drain, amplitudes {ap}, {an}")
     # fine units: unit 0 (gate 0) worse when the tail rides high, unit 63 (gate vdd) when low
     for vt, want in ((0.9, 0.9 + 0.05), (0.3, 1.2 - 0.3 + 0.05)):
@@ -113,7 +121,8 @@ def case_bands_in_use_bad_inputs():
 def case_devices_and_nets():
     devs, ports = stress.devices(netlist())
     assert devs["XM1"] == ("outp", "outn", "tail", "vss"), devs["XM1"]
-    assert devs["XMCP"] == ("vss", "outp", "vss", "vss"), devs["XMCP"]
+    assert devs["XMCP"] == ("vss", "cfp", "vss", "vss"), devs["XMCP"]
+    assert stress.net("cfp", ports) == "xdco.xcore.cfp"
     assert devs["XMF[63]"] == ("tail", "fg63", "tail", "vss"), devs["XMF[63]"]
     assert stress.net("outp", ports) == "outp"
     assert stress.net("vss", ports) == "0"

@@ -105,17 +105,38 @@ C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=CF model=cap_cmim w=8u l=8u m=1 spi
 C {devices/lab_pin.sym} 450 170 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 450 230 0 0 {name=l14 lab=vss}
 T {CF: Cfixed on the tail, 8u x 8u = 0.1 pF: with the fine bank's own 60-220 fF the tail sits where df/dC_tail is near its flat maximum, so the unit step holds over bands and corners (swept, first cut).} 430 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=1u w=74u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 600 -120 0 0 {name=CSP model=cap_cmim w=10u l=10u m=25 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -150 0 0 {name=l15 lab=outp}
+C {devices/lab_pin.sym} 600 -90 0 0 {name=lcs1 lab=cfp}
+C {sg13g2_pr/cap_cmim.sym} 800 -120 0 0 {name=CSN model=cap_cmim w=10u l=10u m=25 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -150 0 0 {name=l19 lab=outn}
+C {devices/lab_pin.sym} 800 -90 0 0 {name=lcs2 lab=cfn}
+T {CSP, CSN: series half of the fixed tank capacitance, cap_cmim 25 cells of 10u x 10u (3.8 pF) a node: takes a quarter of the swing, so the MOS half sees 0.75 of it; cells of 10u keep its plate resistance a sixth of one 50u plate's.} 560 -230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lcs3 lab=cfp}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCN l=1u w=74u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCN l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 0 0 0 {name=lcs4 lab=cfn}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l22 lab=vss}
-T {MCP, MCN: fixed tank capacitance, NMOS in strong inversion (gate at vdd +- A, channel at vss), 74u x 1u, about 0.85 pF a node: centres the bands on 4.05 GHz (4.26 GHz at the top band, with dco_buf) and keeps cap_cmim plus wire load under 40 % of the tank (DR-7).} 560 60 0 0 0.15 0.15 {}
+T {MCP, MCN: MOS half of the fixed tank capacitance, NMOS 200u x 0.5u in 40 fingers, gate on cfp (cfn) at 0.75 vdd, channel at vss: in inversion over its share of the swing (0.49 to 1.34 V from slow to fast), within the kit's 1.5 V. In series with CSP it gives about 0.92 pF a node that moves -2.5 % at slow and +1.7 % at fast, against cap_cmim's +-10 %: the bands' ends hold over corners. L 0.5u: a quarter of the 1u channel's L^2.} 560 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=RBP w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 270 0 1 {name=lcs5 lab=cfp}
+C {devices/lab_pin.sym} 600 330 0 1 {name=lcs6 lab=cfb}
+C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RBN w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 270 0 1 {name=lcs7 lab=cfn}
+C {devices/lab_pin.sym} 800 330 0 1 {name=lcs8 lab=cfb}
+T {RBP, RBN: rhigh 0.5u x 170u, 0.5 Mohm: DC path of the MOS gate from cfb; 0.9 Mohm seen at the tank node through the capacitive divider (0.03 % of the tank's loss); 2.3 us with the 4.7 pF on its node, so its noise at 1 MHz is filtered.} 560 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 700 420 0 0 {name=RD1 w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 390 0 1 {name=lcs9 lab=vdd_dco}
+C {devices/lab_pin.sym} 700 450 0 1 {name=lcs10 lab=cfb}
+C {sg13g2_pr/rhigh.sym} 800 480 0 0 {name=RD2 w=0.5e-6 l=25.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 450 0 1 {name=lcs11 lab=cfb}
+C {devices/lab_pin.sym} 800 510 0 1 {name=lcs12 lab=vss}
+T {RD1, RD2: rhigh 25 and 75 kohm, cfb = 0.75 vdd_dco (12 uA): the one ratio that sets the MOS gates' bias at every corner.} 560 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWP model=cparasitic C=40f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l24 lab=vss}
