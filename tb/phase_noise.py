@@ -49,8 +49,10 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    h_n(phi) = h_p(phi + pi) (DR-14).
 2. Noise at the cycle's bias points.  The last whole cycle of the same transient is frozen at
    N_PHASE phases: at each phase the tank nodes p and n and the tail node are held
-   by ideal sources at that phase's voltages, and the buffer's AC-coupled input gates (xbuf.ga,
-   xbuf.gb) are set to their voltages through 1 kH inductors (their DC state, free at AC); every
+   by ideal sources at that phase's voltages, and the nodes that only capacitors and gates meet at
+   the cycle's rate (HELD: the buffer's AC-coupled input gates xbuf.ga, xbuf.gb, and the gates of
+   the fixed tank capacitance's MOS half, cfp and cfn, behind their series cap_cmim and 0.5 Mohm
+   of bias) are set to their voltages through 1 kH inductors (their DC state, free at AC); every
    other node takes its .op.  The noise current into a held node is the current through its
    source (the node shorted, as a Norton source: the ISF's "current injected into the node").
    The output of each .noise is x = h_p i_p + h_n i_n + h_t i_t (noiseless controlled sources),
@@ -155,6 +157,11 @@ F_LO_CSV, F_HI_CSV = 1e4, 62.5e6
 NODES = ("p", "n", "t")
 KT = 1.380649e-23
 TAIL = "xdco.xcore.tail"
+# nodes that only capacitors and gates meet at the cycle's rate, held at each frozen phase's voltage
+# through 1 kH in the .noise decks: the buffer's AC-coupled input gates and the gates of the fixed
+# tank capacitance's MOS half (dco_core's cfp, cfn)
+HELD = (("ga", "xbuf.ga"), ("gb", "xbuf.gb"), ("cp", "xdco.xcore.cfp"), ("cn", "xdco.xcore.cfn"))
+HELD_V = " ".join(f"v({node})" for _, node in HELD)
 
 # source groups: first match of the device's instance path (lower case) wins
 GROUPS = [("pair", r"^xdco\.xcore\.xm[12]\."),
@@ -163,7 +170,7 @@ GROUPS = [("pair", r"^xdco\.xcore\.xm[12]\."),
           ("coil", r"^xdco\.xcoil\."),
           ("fine", r"^xdco\.xcore\.(xmf|xmdn|xmdp)"),
           ("coarse", r"^xdco\.xcore\.(xms|xma|xmb|xmu[ab]|xca|xcb)\d"),
-          ("cfix", r"^xdco\.xcore\.(xmc[pn]|xcf)\."),
+          ("cfix", r"^xdco\.xcore\.(xmc[pn]|xcs[pn]|xrb[pn]|xrd[12]|xcf)\."),
           ("buf", r"^xbuf\."),
           ("other", r".")]
 
@@ -267,11 +274,11 @@ Xdco {dco_tune._ports()} dco
 {load}{dco_tune._code_sources(segs, c['vdd'])}
 {src}.ic v(outp)={c['vdd'] + 0.05} v(outn)={c['vdd'] - 0.05}
 .option method=trap
-.save v(outp) v(outn) v({TAIL}) v(xbuf.ga) v(xbuf.gb)
+.save v(outp) v(outn) v({TAIL}) {HELD_V}
 .control
 set num_threads=1
 tran {h:.6e} {tstop:.6e} 0 {h:.6e}
-wrdata {data} v(outp) v(outn) v({TAIL}) v(xbuf.ga) v(xbuf.gb)
+wrdata {data} v(outp) v(outn) v({TAIL}) {HELD_V}
 .endc
 .end
 """
@@ -387,8 +394,8 @@ def noise_deck(c, band, fine, phases, f0):
     for i, (j, p) in enumerate(phases):
         if i:
             ctl += [f"alter Vhp dc = {p['p']:.6f}", f"alter Vhn dc = {p['n']:.6f}",
-                    f"alter Vht dc = {p['t']:.6f}", f"alter Vga dc = {p['ga']:.6f}",
-                    f"alter Vgb dc = {p['gb']:.6f}", f"alter Hxp gain = {p['h']['p']:.6e}",
+                    f"alter Vht dc = {p['t']:.6f}"] + [f"alter V{k} dc = {p[k]:.6f}" for k, _ in HELD] + [
+                    f"alter Hxp gain = {p['h']['p']:.6e}",
                     f"alter Hxn gain = {p['h']['n']:.6e}", f"alter Hxt gain = {p['h']['t']:.6e}"]
         # each noise analysis makes two plots (densities, then integrals): the k-th's densities are
         # noise(2k+1)
@@ -397,6 +404,7 @@ def noise_deck(c, band, fine, phases, f0):
                 f"noise v(x) Vin {F_BB} 1", f"setplot noise{2 * k + 3}", f"write bb_{j:02d}.raw"]
         k += 2
     ctl = "\n".join(ctl)
+    held_lines = "".join(f"V{k} f{k} 0 dc {vals[k]:.6f}\nL{k} f{k} {node} 1k\n" for k, node in HELD)
     return f"""* phase_noise frozen phases {', '.join(str(j) for j, _ in phases)} of band {band}
 {common.includes(c, 'coil.spice', 'dco.spice')}
 Vdd vdd_dco 0 {{vdd}}
@@ -407,12 +415,9 @@ Xdco {dco_tune._ports()} dco
 Vhp outp 0 dc {vals['p']:.6f}
 Vhn outn 0 dc {vals['n']:.6f}
 Vht {TAIL} 0 dc {vals['t']:.6f}
-* the buffer's AC-coupled input gates at this phase's voltage (DC only: 1 kH is open at AC)
-Vga fga 0 dc {vals['ga']:.6f}
-Lga fga xbuf.ga 1k
-Vgb fgb 0 dc {vals['gb']:.6f}
-Lgb fgb xbuf.gb 1k
-* x = hp i_p + hn i_n + ht i_t (rad/s per A: noiseless controlled sources)
+* the buffer's AC-coupled input gates and the fixed capacitance's MOS gates at this phase's
+* voltage (DC only: 1 kH is open at AC)
+{held_lines}* x = hp i_p + hn i_n + ht i_t (rad/s per A: noiseless controlled sources)
 Hxp x1 0 Vhp {hw['p']:.6e}
 Hxn x2 x1 Vhn {hw['n']:.6e}
 Hxt x x2 Vht {hw['t']:.6e}
@@ -636,12 +641,16 @@ def f_estimate(row, h):
 
 
 def _transient(c, wd, row, tag, h, tstop, kicks):
-    """Run one transient of a band; returns t, v_p, v_n, v_t, v_ga, v_gb (its data file removed)."""
+    """Run one transient of a band; returns t, v_p, v_n, v_t and {HELD name: v} (its data file
+    removed)."""
     data = f"{tag}.dat"
     common.ngspice(isf_deck(c, row[0], FINE, h, tstop, kicks, data), wd, f"{tag}.sp")
     raw = np.loadtxt(os.path.join(wd, data))
     os.remove(os.path.join(wd, data))              # waveforms are not kept
-    return raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5], raw[:, 7], raw[:, 9]
+    if raw.ndim != 2 or raw.shape[1] != 2 * (3 + len(HELD)):
+        raise common.BenchError(f"{tag}: wrdata gave {raw.shape}, not {3 + len(HELD)} vectors")
+    held = {k: raw[:, 7 + 2 * i] for i, (k, _) in enumerate(HELD)}
+    return raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5], held
 
 
 def _steps_min(t, tr):
@@ -668,7 +677,7 @@ def isf_band(c, wd, row, tag="isf"):
     f_est *= 1 + ((2 * math.pi * f_est * dco_tune.H) ** 2 - (2 * math.pi * f_est * h) ** 2) / 12
     qmax_est = 2.0 / ((2 * math.pi * f_est) ** 2 * L) * row[3] / 2
     kicks, tstop = kick_plan(1.0 / f_est, qmax_est)
-    t, vp, vn, vt, vga, vgb = _transient(c, wd, row, tag, h, tstop, kicks)
+    t, vp, vn, vt, held = _transient(c, wd, row, tag, h, tstop, kicks)
     samples, fit_rms, f, tc, kind = isf_from_run(t, vp - vn, kicks, f_est)
     tr = tc[kind > 0]
     steps_min = _steps_min(t, tr)
@@ -695,7 +704,7 @@ def isf_band(c, wd, row, tag="isf"):
         for s in samples:
             w.writerow([s[0], "%.6f" % s[1], "%.6e" % s[2], "%.6e" % s[3], "%.6e" % s[4],
                         "%.6f" % (s[4] * qmax)])
-    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, "ga": vga, "gb": vgb}, tc, kind)
+    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, **held}, tc, kind)
     return dict(band=row[0], row=row, f=f, h=h, qmax=qmax, a_p=a_p, frz=frz,
                 gp=lambda phi: hp_fn(phi) * qmax, gt=lambda phi: ht_fn(phi) * qmax,
                 figs=dict(fit_pct=fit_pct, gap=max(gap_p, gap_t), fit_rms=fit_rms,
@@ -712,7 +721,7 @@ def free_band(c, wd, row, tag, cycles=None, steps=None):
     L = dco_tune._coil_l(c)
     h = 1.0 / (steps * STEP_MARGIN * row[2])
     f_est = f_estimate(row, h)
-    t, vp, vn, vt, vga, vgb = _transient(c, wd, row, tag, h, cycles / f_est, [])
+    t, vp, vn, vt, held = _transient(c, wd, row, tag, h, cycles / f_est, [])
     tc, kind = crossings(t, vp - vn)
     tr = tc[kind > 0]
     if len(tr) < F_CYCLES + 2:
@@ -729,7 +738,7 @@ def free_band(c, wd, row, tag, cycles=None, steps=None):
         return 0.5 * (vp[w].max() - vp[w].min())
     drift = (amp(-1) - amp(-1 - F_CYCLES)) / amp(-1)
     qmax = 2.0 / ((2 * math.pi * f) ** 2 * L) * a_p
-    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, "ga": vga, "gb": vgb}, tc, kind)
+    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, **held}, tc, kind)
     return dict(band=row[0], row=row, f=f, h=h, qmax=qmax, a_p=a_p, frz=frz,
                 figs=dict(steps_min=steps_min, amp_drift=drift), t_end=float(t[-1]))
 
@@ -827,13 +836,14 @@ def write_band(b, wd):
                         "%.3f" % (10 * math.log10(max(b["lb"][i], 1e-30)))])
     with open(os.path.join(wd, f"frozen_{b['band']}.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["phase_rad", "v_p", "v_n", "v_t", "v_ga", "v_gb", "gamma_p", "gamma_n", "gamma_t"] +
+        w.writerow(["phase_rad", "v_p", "v_n", "v_t"] + [f"v_{k}" for k, _ in HELD] +
+                   ["gamma_p", "gamma_n", "gamma_t"] +
                    [f"white_{g}" for g in names])
         for p in b["frz"]:
             wg = {g: 0.0 for g in names}
             for d, v in p["white"].items():
                 wg[group_of(d)] = wg.get(group_of(d), 0.0) + v
-            w.writerow(["%.4f" % p["phi"]] + ["%.5f" % p[k] for k in ("p", "n", "t", "ga", "gb")] +
+            w.writerow(["%.4f" % p["phi"]] + ["%.5f" % p[k] for k in ("p", "n", "t") + tuple(k for k, _ in HELD)] +
                        ["%.4f" % (p["h"][k] * b["qmax"]) for k in NODES] + ["%.4e" % wg[g] for g in names])
     return path
 

@@ -316,10 +316,13 @@ def case_noise_deck_phases():
     phase's two files named by its index."""
     ph = []
     for j in (4, 5, 6):
-        ph.append((j, {"p": 1.0 + j / 10, "n": 1.4 - j / 10, "t": 0.5, "ga": 0.6, "gb": 0.61,
+        ph.append((j, {"p": 1.0 + j / 10, "n": 1.4 - j / 10, "t": 0.5, "ga": 0.6, "gb": 0.61, "cp": 0.9, "cn": 0.91,
                        "h": {"p": 1e11 * j, "n": -1e11 * j, "t": 2e10 * j}}))
     text = pn.noise_deck(_corner(), 56, 32, ph, 4.0e9)
     assert "Vhp outp 0 dc 1.400000" in text and "Hxp x1 0 Vhp 4.000000e+11" in text and "Xbuf outp outn" in text
+    # the held gates: the buffer's and the fixed capacitance's MOS gates, each through 1 kH
+    assert "Vcp fcp 0 dc 0.900000\nLcp fcp xdco.xcore.cfp 1k" in text and "Lga fga xbuf.ga 1k" in text
+    assert text.count("alter Vcn dc = 0.910000") == 2
     assert f"Iref vdd_dco iref {common.IREF}\n" in text
     assert text.count("alter Vhp dc") == 2 and "alter Vhp dc = 1.600000" in text
     assert "alter Hxn gain = -6.000000e+11" in text and "alter Hxt gain = 1.200000e+11" in text
@@ -337,7 +340,7 @@ def case_noise_deck_phases():
 def _fake_transient(amp_env, f_true, kicks_fn=None):
     """A stand-in for pn._transient: v_p, v_n = 1.2 +- (A(t)/2) sin(theta), theta = 2 pi f_true t
     plus each kick's phase shift (kicks_fn(node, phase, q) -> dphi), v_t = 0.5 + 0.1 cos(2 theta),
-    the buffer gates 0.6 and 0.62."""
+    the buffer gates 0.6 and 0.62, the fixed MOS gates 0.9 +- 0.35 sin(theta)."""
     def tr(c, wd, row, tag, h, tstop, kicks):
         t = np.arange(0, tstop, h)
         theta = 2 * math.pi * f_true * t
@@ -347,8 +350,9 @@ def _fake_transient(amp_env, f_true, kicks_fn=None):
             theta[t > tk] += kicks_fn(node, ph, q)
         a = amp_env(t)
         vd = a * np.sin(theta)
-        return t, 1.2 + vd / 2, 1.2 - vd / 2, 0.5 + 0.1 * np.cos(2 * theta), np.full(len(t), 0.6), \
-            np.full(len(t), 0.62)
+        return t, 1.2 + vd / 2, 1.2 - vd / 2, 0.5 + 0.1 * np.cos(2 * theta), \
+            {"ga": np.full(len(t), 0.6), "gb": np.full(len(t), 0.62), "cp": 0.9 + 0.35 * np.sin(theta),
+             "cn": 0.9 - 0.35 * np.sin(theta)}
     return tr
 
 
@@ -393,7 +397,8 @@ def real_coarse(h, tstop):
     """A transient sampled at twice the step asked (half the steps a cycle)."""
     t = np.arange(0, tstop, 2 * h)
     vd = 1.1 * np.sin(2 * math.pi * 4.1e9 * t)
-    return t, 1.2 + vd / 2, 1.2 - vd / 2, np.full(len(t), 0.5), np.full(len(t), 0.6), np.full(len(t), 0.6)
+    return t, 1.2 + vd / 2, 1.2 - vd / 2, np.full(len(t), 0.5), \
+        {k: np.full(len(t), 0.6) for k, _ in pn.HELD}
 
 
 def case_isf_band_synthetic():
@@ -444,7 +449,7 @@ def case_band_curve_and_csv():
     n = 4
     fbb = np.logspace(4, 8, 21)
     bb = 1e6 / fbb
-    frz = [dict(phi=2 * math.pi * j / n, p=1.2, n=1.2, t=0.5, ga=0.6, gb=0.6,
+    frz = [dict(phi=2 * math.pi * j / n, p=1.2, n=1.2, t=0.5, ga=0.6, gb=0.6, cp=0.9, cn=0.9,
                 h={"p": 1.0, "n": -1.0, "t": 0.5},
                 white={"xdco.xcore.xm1.nsg13_lv_nmos": 1.0},
                 bb={"xdco.xcore.xmt.nsg13_lv_nmos": bb}) for j in range(n)]

@@ -338,3 +338,22 @@ def case_local_steps_cancel_drift():
         for got, want in zip(local, steps):
             close(got, want, 1e-3, f"local step, sign {sign}")
     assert min(local) == 88e3 and max(local) == 123e3
+
+
+def case_range_ends_from_locate_segments():
+    # the locate plan: fine 32 of every band, band 0's fine 63 after it and band 127's fine 0
+    assert dt._locate_segs(0) == [(0, 32, 0.0), (0, 63, 0.0)]
+    assert dt._locate_segs(127) == [(127, 32, 0.0), (127, 0, 0.0)]
+    assert dt._locate_segs(16) == [(16, 32, 0.0)]
+    # segments in either order of the runs: the ends are picked by code and fine, not by place
+    loc = [dict(coarse=0, fine=32, f=4.18e9), dict(coarse=0, fine=63, f=4.185e9),
+           dict(coarse=64, fine=32, f=3.98e9), dict(coarse=127, fine=32, f=3.80e9),
+           dict(coarse=127, fine=0, f=3.797e9)]
+    for rows in (loc, loc[::-1]):
+        top, bottom = dt._range_ends(rows)
+        close(top, 4.185e9, 0, "range top: band 0 at fine 63")
+        close(bottom, 3.797e9, 0, "range bottom: band 127 at fine 0")
+    # an end missing, listed twice, or not a number fails
+    raises(common.BenchError, dt._range_ends, loc[:4])
+    raises(common.BenchError, dt._range_ends, loc + [dict(coarse=0, fine=63, f=4.19e9)])
+    raises(common.BenchError, dt._range_ends, loc[:1] + [dict(coarse=0, fine=63, f=float("nan"))] + loc[2:])

@@ -105,19 +105,19 @@ C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=CF model=cap_cmim w=8u l=8u m=1 spi
 C {devices/lab_pin.sym} 450 170 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 450 230 0 0 {name=l14 lab=vss}
 T {CF: Cfixed on the tail, 8u x 8u = 0.1 pF: with the fine bank's own 60-220 fF the tail sits where df/dC_tail is near its flat maximum, so the unit step holds over bands and corners (swept, first cut).} 430 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -120 0 0 {name=CSP model=cap_cmim w=10u l=10u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -120 0 0 {name=CSP model=cap_cmim w=10u l=10u m=23 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -150 0 0 {name=l15 lab=outp}
 C {devices/lab_pin.sym} 600 -90 0 0 {name=lcs1 lab=cfp}
-C {sg13g2_pr/cap_cmim.sym} 800 -120 0 0 {name=CSN model=cap_cmim w=10u l=10u m=25 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -120 0 0 {name=CSN model=cap_cmim w=10u l=10u m=23 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -150 0 0 {name=l19 lab=outn}
 C {devices/lab_pin.sym} 800 -90 0 0 {name=lcs2 lab=cfn}
 T {CSP, CSN: series half of the fixed tank capacitance, cap_cmim 25 cells of 10u x 10u (3.8 pF) a node: takes a quarter of the swing, so the MOS half sees 0.75 of it; cells of 10u keep its plate resistance a sixth of one 50u plate's.} 560 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=0.5u w=205u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lcs3 lab=cfp}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCN l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCN l=0.5u w=205u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=lcs4 lab=cfn}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l21 lab=vss}
@@ -130,10 +130,10 @@ C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RBN w=0.5e-6 l=170e-6 model=rhigh body
 C {devices/lab_pin.sym} 800 270 0 1 {name=lcs7 lab=cfn}
 C {devices/lab_pin.sym} 800 330 0 1 {name=lcs8 lab=cfb}
 T {RBP, RBN: rhigh 0.5u x 170u, 0.5 Mohm: DC path of the MOS gate from cfb; 0.9 Mohm seen at the tank node through the capacitive divider (0.03 % of the tank's loss); 2.3 us with the 4.7 pF on its node, so its noise at 1 MHz is filtered.} 560 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 700 420 0 0 {name=RD1 w=0.5e-6 l=8.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 700 420 0 0 {name=RD1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 390 0 1 {name=lcs9 lab=vdd_dco}
 C {devices/lab_pin.sym} 700 450 0 1 {name=lcs10 lab=cfb}
-C {sg13g2_pr/rhigh.sym} 800 480 0 0 {name=RD2 w=0.5e-6 l=25.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 480 0 0 {name=RD2 w=0.5e-6 l=27.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 450 0 1 {name=lcs11 lab=cfb}
 C {devices/lab_pin.sym} 800 510 0 1 {name=lcs12 lab=vss}
 T {RD1, RD2: rhigh 25 and 75 kohm, cfb = 0.75 vdd_dco (12 uA): the one ratio that sets the MOS gates' bias at every corner.} 560 540 0 0 0.15 0.15 {}
