@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 130 200 0 0 {name=l9 lab=vbias}
 C {devices/lab_pin.sym} 170 170 0 1 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 170 230 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=l12 lab=vss}
-T {MT: tail source, 96u/0.5u in 64 fingers of 1.5u, 4x the mirror's 16-finger diode: 3.2 mA from 800 uA; L 0.5u for output resistance and low flicker.} 130 260 0 0 0.15 0.15 {}
+T {MT: tail source, 96u/0.5u in 64 fingers of 1.5u, 4x the mirror's 16-finger diode: 3.2 mA from 800 uA; L 0.5u for output resistance and low flicker. Not trimmed for the series fixed capacitance: differential amplitude at the band nearest 4.0 GHz 1.04 (typ), 0.92 (slow), 1.12 V (fast), within 1 % of the MOS tank's, where one finger is 1.6 %.} 130 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=CF model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 170 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 450 230 0 0 {name=l14 lab=vss}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 600 -90 0 0 {name=lcs1 lab=cfp}
 C {sg13g2_pr/cap_cmim.sym} 800 -120 0 0 {name=CSN model=cap_cmim w=10u l=10u m=23 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -150 0 0 {name=l19 lab=outn}
 C {devices/lab_pin.sym} 800 -90 0 0 {name=lcs2 lab=cfn}
-T {CSP, CSN: series half of the fixed tank capacitance, cap_cmim 25 cells of 10u x 10u (3.8 pF) a node: takes a quarter of the swing, so the MOS half sees 0.75 of it; cells of 10u keep its plate resistance a sixth of one 50u plate's.} 560 -230 0 0 0.15 0.15 {}
+T {CSP, CSN: series half of the fixed tank capacitance, cap_cmim 23 cells of 10u x 10u (3.5 pF) a node: takes 0.3 of the tank node's swing, the MOS half 0.7; cells of 10u keep its plate resistance a 23rd of one plate of the same area.} 560 -230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=0.5u w=205u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 0 0 0 {name=lcs3 lab=cfp}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l16 lab=vss}
@@ -122,21 +122,21 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=lcs4 lab=cfn}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l22 lab=vss}
-T {MCP, MCN: MOS half of the fixed tank capacitance, NMOS 200u x 0.5u in 40 fingers, gate on cfp (cfn) at 0.75 vdd, channel at vss: in inversion over its share of the swing (0.49 to 1.34 V from slow to fast), within the kit's 1.5 V. In series with CSP it gives about 0.92 pF a node that moves -2.5 % at slow and +1.7 % at fast, against cap_cmim's +-10 %: the bands' ends hold over corners. L 0.5u: a quarter of the 1u channel's L^2.} 560 60 0 0 0.15 0.15 {}
+T {MCP, MCN: MOS half of the fixed tank capacitance, NMOS 205u x 0.5u in 40 fingers, gate on cfp (cfn) at 0.8 vdd, channel at vss: in inversion over its share of the swing (gate 0.47 V at the trough at slow, 1.42 V at the peak at fast, within the kit's 1.5 V). With CSP about 0.92 pF a node, -2 % at slow and +1 % at fast against cap_cmim's +-10 %: range ends 4.184 to 4.202 GHz (band 0, fine 63) and 3.736 to 3.867 GHz (band 127, fine 0) over the corners (doc/attempts/range_ends.md). Gate at 0.8 vdd, not lower: the MOS's curvature adds to the fine step (139 kHz at most). L 0.5u: a quarter of the 1u channel's L^2.} 560 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=RBP w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 270 0 1 {name=lcs5 lab=cfp}
 C {devices/lab_pin.sym} 600 330 0 1 {name=lcs6 lab=cfb}
 C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RBN w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 270 0 1 {name=lcs7 lab=cfn}
 C {devices/lab_pin.sym} 800 330 0 1 {name=lcs8 lab=cfb}
-T {RBP, RBN: rhigh 0.5u x 170u, 0.5 Mohm: DC path of the MOS gate from cfb; 0.9 Mohm seen at the tank node through the capacitive divider (0.03 % of the tank's loss); 2.3 us with the 4.7 pF on its node, so its noise at 1 MHz is filtered.} 560 360 0 0 0.15 0.15 {}
+T {RBP, RBN: rhigh 0.5u x 170u, 0.5 Mohm: DC path of the MOS gate from cfb; about 1 Mohm at the tank node through the capacitive divider (0.03 % of the tank's loss); 2.4 us with the 4.8 pF on its node: the gate's mean settles within BIAS_WAIT, and the resistor's noise at 1 MHz is filtered.} 560 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 700 420 0 0 {name=RD1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 390 0 1 {name=lcs9 lab=vdd_dco}
 C {devices/lab_pin.sym} 700 450 0 1 {name=lcs10 lab=cfb}
 C {sg13g2_pr/rhigh.sym} 800 480 0 0 {name=RD2 w=0.5e-6 l=27.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 450 0 1 {name=lcs11 lab=cfb}
 C {devices/lab_pin.sym} 800 510 0 1 {name=lcs12 lab=vss}
-T {RD1, RD2: rhigh 25 and 75 kohm, cfb = 0.75 vdd_dco (12 uA): the one ratio that sets the MOS gates' bias at every corner.} 560 540 0 0 0.15 0.15 {}
+T {RD1, RD2: rhigh 20 and 80 kohm, cfb = 0.8 vdd_dco (12 uA): one ratio of one material sets the MOS gates' bias at every corner.} 560 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWP model=cparasitic C=40f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l24 lab=vss}

@@ -484,3 +484,22 @@ sim` while designing keeps two). The same code then used 169.9 CPU-minutes (clea
 .ci/run` at a34056d: the transistor loop 11.7 at fast, phase_noise 5.2 at typ), with the same
 figures in every row but the divider's fmax, whose search was cut to 5 rounds in the same commit
 (slow 5.395 to 5.370 GHz).
+
+## dco_core: a MOS capacitor biased near threshold behind a series cap_cmim drifted for microseconds
+Cause: the fixed capacitance's MOS half, its gate at 0.6 vdd through 50 kohm, left inversion at the
+swing's trough; the curvature of its C(V) rectified the swing, so its gate node's mean moved off
+the bias at the start (and with any change of amplitude) and came back only through the resistor,
+R (Cm + Cs) = 0.3 us: the DCO's frequency fell 1.44 MHz in the 47 ns after the start at typ (band
+0, fine 63), 30 kHz a ns against the 0.5 kHz a ns that dco_tune's sweeps are built to take.
+Fix: the gate at 0.8 vdd (in inversion over its share of the swing: less curvature and a smaller
+dC/dV) and 0.5 Mohm (2.4 us, which BIAS_WAIT's 7.2 us covers three times): over the first 47 ns
+-0.3 (slow), +0.1 (typ) and +0.6 kHz a ns (fast).
+
+## dco_core: the series MOS capacitor's curvature raised the top band's fine step by 11 %
+Cause: the tail's 2 f0 swing reaches the tank nodes as a common-mode ripple, which a curved C(V) on
+the tank turns into a frequency shift that the fine units change too: with the MOS gate at
+0.75 vdd (0.40 V at the trough at slow) the local step 62 -> 63 at 4.106 GHz read 146.3 kHz at
+fast (blocks run at fc73ee1), against 131.4 kHz with the former MOS on the tank and 110.8 kHz with
+linear capacitors in the MOS's place (probes of dco_tune's decks, band 33).
+Fix: the gate at 0.8 vdd, where the MOS is flatter: 138.5 kHz in the same probe, for about 12 MHz
+less at the top of the range (doc/attempts/fixed_cap.md).
