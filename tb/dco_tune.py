@@ -72,10 +72,11 @@ step; a coarse step is the mean of the band-to-band steps at fine 0 and at fine 
 ceff_step_af, desens_factor, and of its own dco_power_mw, dco_amp_vpk (differential peak),
 dco_tail_v (these three at fine 32 of the band nearest 4.0 GHz: the band whose fine range has its
 midpoint nearest), fine_gain_khz (signed: kHz a unit as the code rises, that band), fine_spread
-(largest over smallest mean step over the bands in use), mim_frac_low (cap_cmim plus wire load over
-the tank at band 127, from the netlist's sizes), bands_in_use, band_top_ghz and band_bottom_ghz
-(bands 0 and 127 at fine 32), range_top_ghz and range_bottom_ghz (the bank's reach: band 0 at
-fine 63, band 127 at fine 0; DR-17).
+(largest over smallest mean step over the bands in use), mim_frac_low (the coarse cells' cap_cmim
+plus wire load over the tank at band 127, from the netlist's sizes; the fixed capacitance's
+series cap_cmim is not counted: its weight in the corner shift shows in the range ends),
+bands_in_use, band_top_ghz and band_bottom_ghz (bands 0 and 127 at fine 32), range_top_ghz and
+range_bottom_ghz (the bank's reach: band 0 at fine 63, band 127 at fine 0; DR-17).
 Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
 """
 import csv

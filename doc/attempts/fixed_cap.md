@@ -26,14 +26,15 @@ C 928 fF, -5.2 % / +5.3 %, AM -0.10 %, loss 10.1 kohm. Gate peak vdd + A: 1.61 (
 4.1859 / 4.2230 / 4.1450 GHz, bottom 3.7997 / 3.7641 / 3.8223 GHz. Local fine step 62 -> 63 near
 4.106 GHz: 130.4 kHz (typ, band 24), 131.4 kHz (fast, band 13).
 
-## 1. cap_cmim in series with a MOS whose gate is biased at vdd (missed the rating or the offset)
-One 30u x 30u cap_cmim (1.35 pF) in series with NMOS 100u to 200u x 0.5u, the gate at vdd through
-54 kohm. The gate rides at vdd + x A (x the MOS's share of the swing): 1.55 to 1.62 V at fast for
-x of 0.5 and more; with x about 0.4 (under 1.5 V at fast) the MOS stays in strong inversion, where
-its capacitance barely moves with the process, and cap_cmim's +10 % is no longer offset: 429 to
-651 fF, -0.9 to +1.5 % at slow, -0.1 to -2.6 % at fast. The probe also showed that one large plate
-is lossy: 0.055 ohm of series resistance for a 45u plate, 0.0034 ohm in sixteen cells of the same
-area; the series capacitor is built of 10u cells.
+## 1. cap_cmim in series with a MOS whose gate is biased at vdd (missed the rating and the offset)
+One 30u x 30u cap_cmim (1.35 pF) in series with NMOS 100u, 150u or 200u x 0.5u, the gate at vdd
+through 54 kohm: the gate rides at vdd + x A (x the MOS's share of the swing, 0.65 to 0.48 for
+these sizes), 1.52 to 1.62 V at fast, over the rating; and in strong inversion the MOS barely moves
+with the process, so cap_cmim's +10 % is not offset: 429 to 651 fF, -0.9 to +1.5 % at slow, -0.1
+to -2.6 % at fast.  A share small enough for the rating at fast (about 0.4, from vdd + x A <=
+1.5 V) would weaken the offset further.  The probe also showed that one large plate is lossy:
+0.055 ohm of series resistance for one 45u plate, 0.0034 ohm for sixteen cells of the same area;
+the series capacitor is built of 10u cells.
 
 ## 2. Gate at 0.6 vdd (met the rating, drifted)
 30 cells of 10u x 10u (4.6 pF) with NMOS 200u x 0.5u, gate at 0.6 vdd through 50 kohm: 921 fF,
@@ -71,3 +72,33 @@ C-V probe: 922 fF, -2.1 % / +1.2 %, AM -0.08 %, loss 13.6 kohm (today's 10.1), g
 1.38 V. DCO probe: top 4.1897 / 4.1838 / 4.2019,
 bottom 3.8027 / 3.7357 / 3.8664 GHz; drift over the first 47 ns -0.3 (slow), +0.1 (typ), +0.6 kHz
 a ns (fast). The blocks runs of this design are in doc/attempts/range_ends.md.
+
+## Phase noise of the chosen tank
+The part phase_noise (L at 1 MHz, dBc/Hz, the worst of its three bands, by source group) before,
+`BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner typ,slow -D parts=dco_tune,phase_noise
+--samples 0` at d5d24da, and after, `BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner
+typ,slow,fast -D parts=dco_tune,stress,phase_noise --samples 0` at 90a82fa (its phase_noise holds
+the new MOS gate nodes at each frozen phase and counts the series capacitor and the rhigh
+resistors in the group cfix):
+
+| source | typ before | typ after | slow before | slow after | fast after |
+|---|---|---|---|---|---|
+| total | -117.17 | -118.21 | -114.94 | -116.44 | -118.77 |
+| cfix (fixed capacitance) | -122.74 | -128.89 | -119.12 | -125.11 | -131.79 |
+| pair | -125.00 | -125.09 | -122.41 | -122.50 | -127.01 |
+| tail | -125.75 | -125.63 | -128.81 | -129.15 | -123.82 |
+| bias mirror | -130.84 | -130.62 | -137.65 | -138.58 | -127.26 |
+| coil | -124.53 | -124.58 | -122.37 | -122.40 | -126.25 |
+| coarse bank | -124.60 | -124.67 | -121.85 | -121.78 | -126.87 |
+| fine bank | -137.44 | -137.44 | -137.18 | -137.33 | -138.41 |
+| dco_buf | -143.56 | -143.63 | -141.64 | -141.73 | -145.18 |
+| white part | -117.71 | -118.95 | -115.01 | -116.53 | -120.61 |
+| flicker part | -126.47 | -126.26 | -132.68 | -133.36 | -123.37 |
+| worst band | 24 | 25 | 29 | 20 | 34 |
+| jitter (ps) | 0.308 | 0.308 | 0.284 | 0.280 | 0.316 |
+
+The fixed capacitance falls 6.2 dB (typ) and 6.0 dB (slow): the MOS carries 0.7 of the swing and
+its loss goes with its share (13.6 against 10.1 kohm a node in the C-V probe); the group holds the
+rhigh bias resistors too.  The totals improve by 1.0 dB (typ) and 1.5 dB (slow, the worst corner);
+every other group is within 1 dB of before, and the coil, the pair and the coarse bank's switches
+now set the figure.

@@ -53,14 +53,17 @@ parts=dco_tune,stress,phase_noise --samples 0` at 90a82fa:
 Margins: top 58.8 MHz (slow; 64.7 typ, 76.9 fast), bottom 8.5 MHz (fast; 72 typ, 139 slow).  The
 top's spread over corners is 18 MHz (78 MHz before), the bottom's 131 MHz (58 before): the
 offset now sits between the two ends.  DR-17 put the extracted core's tank at about 34 fF a node
-more than the schematic's estimate, about 49 MHz lower at the top (f = 1/(2 pi sqrt(L C)),
-1.44 pF a node at band 0): the top keeps about 11 MHz
-over 4.125 GHz after it, and the bottom gains as much.  fine_over_coarse at slow 1.274 (1.282
-before).  The CPU figures are of a shared machine (three corners at once beside other work); the
-same part at d5d24da took 10.09 CPU-minutes at typ in this session, where the clean-clone CI run
-had 8.9 (slow) to 11.4 (fast): the two added segments are 1.4 % of the part's simulated time.
+more than the schematic's estimate: by f = 1/(2 pi sqrt(L C)) (1.44 pF a node at band 0, 1.75 pF
+at band 127) about 49 MHz lower at the top, so the top would keep about 10 MHz over 4.125 GHz,
+and about 37 MHz lower at the bottom.  fine_over_coarse at slow 1.274 (1.282 before).
 
-Not done: the range cannot be centred on both ends at once by the fixed capacitance alone (it
-moves both ends alike: by the same estimate 14 MHz at the top and 11 MHz at the bottom for 10 fF
-a node);
-the bottom's spread is the coarse bank's cap_cmim, which is not this work's.
+The CPU figures are of a shared machine (several benches at once): the same part at d5d24da,
+without the two segments, took 12.46 (typ) and 11.74 CPU-minutes (slow) in a run beside this one
+(`BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner typ,slow -D
+parts=dco_tune,phase_noise --samples 0` at d5d24da), and 8.9 (slow) to 11.4 (fast) in the
+clean-clone CI run at a34056d; the two segments add 12.4 ns to the 670 (slow) to 812 ns (fast)
+of the part's transients, 1.5 to 1.9 %.
+
+Not done: the fixed capacitance moves both ends alike (by the same estimate 14 MHz at the top and
+11 MHz at the bottom for 10 fF a node), so it cannot widen the margins at both ends at once; the
+bottom's spread over corners is the coarse bank's cap_cmim, which this work leaves as it is.
