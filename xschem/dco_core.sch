@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 600 330 0 1 {name=lcs6 lab=cfb}
 C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RBN w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 270 0 1 {name=lcs7 lab=cfn}
 C {devices/lab_pin.sym} 800 330 0 1 {name=lcs8 lab=cfb}
-T {RBP, RBN: rhigh 0.5u x 170u, 0.5 Mohm: DC path of the MOS gate from cfb; about 1 Mohm at the tank node through the capacitive divider (0.03 % of the tank's loss); 2.4 us with the 4.8 pF on its node: the gate's mean settles within BIAS_WAIT, and the resistor's noise at 1 MHz is filtered.} 560 360 0 0 0.15 0.15 {}
+T {RBP, RBN: rhigh 0.5u x 170u, 0.5 Mohm: DC path of the MOS gate from cfb; about 1 Mohm at the tank node through the capacitive divider (0.03 % of the tank's loss); 2.4 us with the 4.8 pF on its node: the gate's mean settles within BIAS_WAIT after the start (and with that tau after a change of amplitude), and the resistor's noise at 1 MHz is filtered.} 560 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 700 420 0 0 {name=RD1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 390 0 1 {name=lcs9 lab=vdd_dco}
 C {devices/lab_pin.sym} 700 450 0 1 {name=lcs10 lab=cfb}

@@ -102,3 +102,17 @@ its loss goes with its share (13.6 against 10.1 kohm a node in the C-V probe); t
 rhigh bias resistors too.  The totals improve by 1.0 dB (typ) and 1.5 dB (slow, the worst corner);
 every other group is within 1 dB of before, and the coil, the pair and the coarse bank's switches
 now set the figure.
+
+## Settling of the MOS gates' mean (not met as before: a slow tail after large band changes)
+The MOS gates' DC comes through 0.5 Mohm onto about 4.8 pF (CSP and the MOS): tau about 2.4 us.
+Their mean over a cycle moves with the amplitude (the MOS's curvature rectifies a little of the
+swing), so after a change of amplitude the frequency settles with that tau.  DCO probe (the
+chosen netlist, dco_tune's settle times, windows of MEAS after band 0 -> 127 at fine 32, against
+the 30th window): slow +12, +6, +4, +2 kHz at 0, 10, 19, 29 ns after the change; fast -12, -9,
+-5, -2 kHz; the former tank at fast within 1 kHz throughout.  From 10 ns on the drift is 0.25
+(slow) to 0.37 kHz a ns (fast), which over tau is about 0.6 to 0.9 MHz still to come after the
+largest band change (6 to 9 fine units), falling to 5 % after three tau.  After the start-up
+it is within BIAS_WAIT (7.2 us, three tau); dco_tune's sweeps and local steps cancel a drift of
+this rate (their own rule), but the band search of the logic counts frequencies a few us after
+each band change, and the real-number model has no such tail: the loop's band search and its
+handover should be checked against it (the loop bench, not run in this work).
