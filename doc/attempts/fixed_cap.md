@@ -103,7 +103,7 @@ rhigh bias resistors too.  The totals improve by 1.0 dB (typ) and 1.5 dB (slow, 
 every other group is within 1 dB of before, and the coil, the pair and the coarse bank's switches
 now set the figure.
 
-## Settling of the MOS gates' mean (not met as before: a slow tail after large band changes)
+## Settling of the MOS gates' mean: a slow tail after large band changes
 The MOS gates' DC comes through 0.5 Mohm onto about 4.8 pF (CSP and the MOS): tau about 2.4 us.
 Their mean over a cycle moves with the amplitude (the MOS's curvature rectifies a little of the
 swing), so after a change of amplitude the frequency settles with that tau.  DCO probe (the
@@ -116,3 +116,15 @@ it is within BIAS_WAIT (7.2 us, three tau); dco_tune's sweeps and local steps ca
 this rate (their own rule), but the band search of the logic counts frequencies a few us after
 each band change, and the real-number model has no such tail: the loop's band search and its
 handover should be checked against it (the loop bench, not run in this work).
+
+## 7. A PMOS beside the NMOS to null dC/dV (probe only, not taken)
+A PMOS 25u x 0.5u on each MOS gate node (source, drain and well at vdd_dco, so only 0.6 V across
+its oxide), NMOS 193u, 23 cells, 0.8 vdd: in the C-V probe dC/dV of the gate's bias fell from
+83 / 111 / 56 fF/V to 3 / 27 / -20 fF/V (typ / slow / fast), AM +0.04 %, -2.1 % / +1.5 %.  In the
+DCO probe the tail after band 0 -> 127 shrank (slow within 1 kHz, fast +7 kHz at 0 ns), the range
+ends stayed within 2 MHz (top 4.1899 / 4.1830 / 4.2001, bottom 3.8037 / 3.7373 / 3.8652 GHz), but
+the PMOS's curvature, of the other sign, cut the fine units' gain: the local step 62 -> 63 at
+4.106 GHz at fast 138.5 -> 86.3 kHz, and band 0's range from fine 32 to 63 at slow 2.9 -> 2.4 MHz,
+which would take fine_over_coarse at slow from 1.27 to about 1.06, under its 1.2.  The fixed
+capacitance's curvature is a second handle on the fine step (the NMOS raises it, a PMOS lowers
+it); this work leaves the fine bank's gain as the NMOS form gives it.
