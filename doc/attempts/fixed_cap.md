@@ -73,6 +73,32 @@ C-V probe: 922 fF, -2.1 % / +1.2 %, AM -0.08 %, loss 13.6 kohm (today's 10.1), g
 bottom 3.8027 / 3.7357 / 3.8664 GHz; drift over the first 47 ns -0.3 (slow), +0.1 (typ), +0.6 kHz
 a ns (fast). The blocks runs of this design are in doc/attempts/range_ends.md.
 
+## Stress and amplitude of the chosen tank
+Part stress of `BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner typ,slow,fast -D
+parts=dco_tune,stress,phase_noise --samples 0` at 90a82fa (V, the larger of the lowest and the
+highest band in use at fine 32, both devices; the kit's rating 1.5 V):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| vpk_cfix_g_v (the MOS gate node against its channel at vss) | 1.374 | 1.306 | 1.416 |
+| vmin_cfix_gs_v (the gate at the swing's trough) | 0.491 | 0.469 | 0.530 |
+| vpk_pair_g_v / gd / gs | 1.730 / 1.090 / 1.204 | 1.615 / 0.983 / 1.162 | 1.826 / 1.154 / 1.243 |
+| vpk_fine_g_v / gd | 1.208 / 0.728 | 1.148 / 0.754 | 1.267 / 0.710 |
+| bands | 25, 93 | 20, 76 | 34, 115 |
+
+Before (d5d24da, the MOS gate on the tank): vpk_cfix_g_v 1.726 at typ (in this session's run),
+1.61 (slow) to 1.82 V (fast).  The MOS gate now keeps 84 mV (fast) to 194 mV (slow) under the
+rating; the series cap_cmim carries 0.2 vdd of DC and 0.3 of the node's swing.  The pair's gate
+against vss (vpk_pair_g_v) still reaches 1.83 V at fast; its oxide sees the gate against its
+conducting channel, 1.24 V at most (gate-source) and 1.15 V (gate-drain).
+
+Tank amplitude (dco_amp_vpk, differential, fine 32 of the band nearest 4.0 GHz): 1.044 / 0.924 /
+1.120 V, against 1.037 / 0.915 / 1.109 V in the clean-clone CI run at a34056d (and 1.037 / 0.915 at
+typ / slow in this session's run at d5d24da): 0.6 to 1.0 % more, from the lower loss of the fixed
+capacitance.  One tail finger is 1.6 % of the current, so MT keeps its 64 fingers and the 4:1
+mirror (63 fingers, probed on attempt 5's netlist at fast band 33: amplitude -1.2 %, the fine step
+unchanged).
+
 ## Phase noise of the chosen tank
 The part phase_noise (L at 1 MHz, dBc/Hz, the worst of its three bands, by source group) before,
 `BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner typ,slow -D parts=dco_tune,phase_noise
