@@ -394,9 +394,10 @@ def noise_deck(c, band, fine, phases, f0):
     for i, (j, p) in enumerate(phases):
         if i:
             ctl += [f"alter Vhp dc = {p['p']:.6f}", f"alter Vhn dc = {p['n']:.6f}",
-                    f"alter Vht dc = {p['t']:.6f}"] + [f"alter V{k} dc = {p[k]:.6f}" for k, _ in HELD] + [
-                    f"alter Hxp gain = {p['h']['p']:.6e}",
-                    f"alter Hxn gain = {p['h']['n']:.6e}", f"alter Hxt gain = {p['h']['t']:.6e}"]
+                    f"alter Vht dc = {p['t']:.6f}"]
+            ctl += [f"alter V{k} dc = {p[k]:.6f}" for k, _ in HELD]
+            ctl += [f"alter Hxp gain = {p['h']['p']:.6e}", f"alter Hxn gain = {p['h']['n']:.6e}",
+                    f"alter Hxt gain = {p['h']['t']:.6e}"]
         # each noise analysis makes two plots (densities, then integrals): the k-th's densities are
         # noise(2k+1)
         ctl += [f"noise v(x) Vin lin 2 {f0:.6e} {2 * f0:.6e} 1", f"setplot noise{2 * k + 1}",
@@ -843,7 +844,7 @@ def write_band(b, wd):
             wg = {g: 0.0 for g in names}
             for d, v in p["white"].items():
                 wg[group_of(d)] = wg.get(group_of(d), 0.0) + v
-            w.writerow(["%.4f" % p["phi"]] + ["%.5f" % p[k] for k in ("p", "n", "t") + tuple(k for k, _ in HELD)] +
+            w.writerow(["%.4f" % p["phi"]] + ["%.5f" % p[k] for k in NODES + tuple(k for k, _ in HELD)] +
                        ["%.4f" % (p["h"][k] * b["qmax"]) for k in NODES] + ["%.4e" % wg[g] for g in names])
     return path
 
