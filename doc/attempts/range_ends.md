@@ -67,3 +67,8 @@ of the part's transients, 1.5 to 1.9 %.
 Not done: the fixed capacitance moves both ends alike (by the same estimate 14 MHz at the top and
 11 MHz at the bottom for 10 fF a node), so it cannot widen the margins at both ends at once; the
 bottom's spread over corners is the coarse bank's cap_cmim, which this work leaves as it is.
+
+The core's own bench on the same schematic (`BENCH_JOBS=1 signoff sim signoff/dco_core.toml core
+--corner typ,slow,fast` at afbe187, the devices as at 90a82fa): row core_fine_step met, 36 values
+from 69.1 (slow) to 131.4 kHz (fast), against 71.7 to 125.4 kHz in the clean-clone CI run at a34056d; 1.60 to 1.61
+CPU-minutes a corner.
