@@ -86,15 +86,16 @@ highest band in use at fine 32, both devices; the kit's rating 1.5 V):
 | vpk_fine_g_v / gd | 1.208 / 0.728 | 1.148 / 0.754 | 1.267 / 0.710 |
 | bands | 25, 93 | 20, 76 | 34, 115 |
 
-Before (d5d24da, the MOS gate on the tank): vpk_cfix_g_v 1.726 at typ (in this session's run),
-1.61 (slow) to 1.82 V (fast).  The MOS gate now keeps 84 mV (fast) to 194 mV (slow) under the
+Before (d5d24da, the MOS gate on the tank): vpk_cfix_g_v 1.726 at typ (`BENCH_JOBS=1 signoff sim
+signoff/pll.toml blocks --corner typ -D parts=dco_tune,stress --samples 0` at d5d24da), 1.61
+(slow) to 1.82 V (fast).  The MOS gate now keeps 84 mV (fast) to 194 mV (slow) under the
 rating; the series cap_cmim carries 0.2 vdd of DC and 0.3 of the node's swing.  The pair's gate
 against vss (vpk_pair_g_v) still reaches 1.83 V at fast; its oxide sees the gate against its
 conducting channel, 1.24 V at most (gate-source) and 1.15 V (gate-drain).
 
 Tank amplitude (dco_amp_vpk, differential, fine 32 of the band nearest 4.0 GHz): 1.044 / 0.924 /
 1.120 V, against 1.037 / 0.915 / 1.109 V in the clean-clone CI run at a34056d (and 1.037 / 0.915 at
-typ / slow in this session's run at d5d24da): 0.6 to 1.0 % more, from the lower loss of the fixed
+typ / slow in the phase-noise run at d5d24da below): 0.6 to 1.0 % more, from the lower loss of the fixed
 capacitance.  One tail finger is 1.6 % of the current, so MT keeps its 64 fingers and the 4:1
 mirror (63 fingers, probed on attempt 5's netlist at fast band 33: amplitude -1.2 %, the fine step
 unchanged).

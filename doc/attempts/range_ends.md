@@ -70,5 +70,5 @@ bottom's spread over corners is the coarse bank's cap_cmim, which this work leav
 
 The core's own bench on the same schematic (`BENCH_JOBS=1 signoff sim signoff/dco_core.toml core
 --corner typ,slow,fast` at afbe187, the devices as at 90a82fa): row core_fine_step met, 36 values
-from 69.1 (slow) to 131.4 kHz (fast), against 71.7 to 125.4 kHz in the clean-clone CI run at a34056d; 1.60 to 1.61
-CPU-minutes a corner.
+from 69.1 (slow) to 131.4 kHz (fast), against 71.7 to 125.4 kHz in the clean-clone CI run at
+a34056d; 1.60 to 1.61 CPU-minutes a corner.
