@@ -63,7 +63,14 @@ band changes only turn units on):
           the highest band in use (A, B, A', each A SETTLE_ENDS longer); then, in ends63, fine 32 of
           the band nearest 4.0 GHz for power, amplitude, tail voltage and the frequency of ceff;
   tailc   small-signal capacitance of the tail node at 2 f0 with fine code 0 and 63, at the
-          tail's mean voltage from the transient (dco_core's copy with its tail made a port).
+          tail's mean voltage from the transient (dco_core's copy with its tail made a port);
+  bias_tail  the fixed capacitance's MOS gates (cfp, cfn through RBP, RBN) after a band change,
+          at fine 32: band 63 from the start, 63 -> 64, band 0, 0 -> 127, TAIL_N windows of
+          TAIL_WIN after each change; each change's windows from TAIL_FIT_FROM fitted by
+          a + b t + A exp(-t / tau) (the line: the tail mirror's start-up drift; the exponential:
+          the gates' mean returning to cfb after the change of amplitude), and what the
+          exponential still has to go at SEARCH_WAIT, the band search's wait (settle = 8 REF
+          cycles, 64 ns), and its rate there.
 Figures: cover_low_ghz, cover_high_ghz (the ends of the unbroken union of the measured bands' fine
 ranges that holds 4.0 GHz: the measured set ends one band beyond the bands in use, so these read at
 most a band past 3.9 and 4.1 GHz, not the reach of the whole bank), band_overlap_min_mhz,
@@ -76,8 +83,12 @@ midpoint nearest), fine_gain_khz (signed: kHz a unit as the code rises, that ban
 plus wire load over the tank at band 127, from the netlist's sizes; the fixed capacitance's
 series cap_cmim is not counted: its weight in the corner shift shows in the range ends),
 bands_in_use, band_top_ghz and band_bottom_ghz (bands 0 and 127 at fine 32), range_top_ghz and
-range_bottom_ghz (the bank's reach: band 0 at fine 63, band 127 at fine 0; DR-17).
-Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
+range_bottom_ghz (the bank's reach: band 0 at fine 63, band 127 at fine 0; DR-17); of bias_tail,
+for each change (63_64, 0_127): cfix_tail64_CHANGE_khz (the frequency still to settle 64 ns after
+the change, signed), cfix_rate64_CHANGE_khz_ns (its drift rate then), cfix_tau_CHANGE_ns,
+cfix_tail_fit_CHANGE_khz (the fit's rms), and cfix_tail64_khz (the larger of the two, absolute).
+Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py;
+bias_tail.csv (each window of bias_tail).
 """
 import csv
 import math
@@ -532,6 +543,86 @@ def _range_ends(loc):
     return ends[0], ends[1]
 
 
+# the bias tail of the fixed capacitance's MOS gates (dco_core's cfp, cfn through RBP, RBN): after a
+# band change their mean, moved by the change of amplitude, returns to cfb with RB's tau; the band
+# search counts from SEARCH_WAIT after each change (settle = 8 REF cycles, rtl/regs.sv)
+SEARCH_WAIT = 64e-9
+TAIL_WIN = 4e-9        # windows of the bias_tail run, back to back after each change
+TAIL_N = 20            # windows after each change (80 ns)
+TAIL_START = 50e-9     # band 63 from the start-up kick before the change 63 -> 64
+TAIL_MID = 40e-9       # band 0 before the change 0 -> 127
+TAIL_FIT_FROM = 8e-9   # the fit takes windows from here (the coarse switches' own settling before)
+TAIL_TAUS = np.geomspace(1e-9, 1e-6, 241)
+
+
+def _tail_fit(t, f):
+    """Fit f(t) = a + b t + A exp(-t / tau) by least squares: linear in a, b, A at each tau, the
+    best tau of TAIL_TAUS refined by a golden-section search in log tau between its neighbours.
+    Returns (a, b, A, tau, rms)."""
+    t, f = np.asarray(t, float), np.asarray(f, float)
+    scale = float(np.max(t))
+
+    def fit(tau):
+        m = np.stack([np.ones_like(t), t / scale, np.exp(-t / tau)], 1)
+        x, *_ = np.linalg.lstsq(m, f - f.mean(), rcond=None)
+        r = float(np.sqrt(np.mean((m @ x - (f - f.mean())) ** 2)))
+        return r, (float(x[0] + f.mean()), float(x[1] / scale), float(x[2]))
+    rs = [fit(tau)[0] for tau in TAIL_TAUS]
+    i = int(np.argmin(rs))
+    lo = math.log(TAIL_TAUS[max(i - 1, 0)])
+    hi = math.log(TAIL_TAUS[min(i + 1, len(TAIL_TAUS) - 1)])
+    g = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        x1, x2 = hi - g * (hi - lo), lo + g * (hi - lo)
+        if fit(math.exp(x1))[0] <= fit(math.exp(x2))[0]:
+            hi = x2
+        else:
+            lo = x1
+    tau = math.exp(0.5 * (lo + hi))
+    r, (a, b, A) = fit(tau)
+    return a, b, A, tau, r
+
+
+def _tail_figures(t, f, wait=SEARCH_WAIT):
+    """The bias tail of one change from its windows (t: centres after the change, f: Hz): the fit of
+    _tail_fit over t >= TAIL_FIT_FROM; the exponential's part still to come at wait (res, Hz), its
+    rate there (Hz/s), tau, the line's slope (the tail mirror's start-up drift, not this node's) and
+    the fit's rms."""
+    t, f = np.asarray(t, float), np.asarray(f, float)
+    sel = t >= TAIL_FIT_FROM
+    if np.count_nonzero(sel) < 6:
+        raise common.BenchError("bias_tail: fewer than 6 windows to fit")
+    a, b, A, tau, rms = _tail_fit(t[sel], f[sel])
+    e = math.exp(-wait / tau)
+    return dict(res=A * e, rate=-A / tau * e, tau=tau, line=b, rms=rms, amp=A)
+
+
+def _bias_tail(c, wd, h):
+    """One transient at fine 32: band 63 from the start, 63 -> 64, band 0, 0 -> 127, each change
+    followed by TAIL_N windows of TAIL_WIN back to back.  Returns {change: _tail_figures} and
+    writes bias_tail.csv (each window)."""
+    zero = {k: 0.0 for k in SETTLE_DEFAULT}
+    codes = ([(63, 32, TAIL_START)] + [(64, 32, 0.0)] * TAIL_N + [(0, 32, TAIL_MID - TAIL_WIN)]
+             + [(127, 32, 0.0)] * TAIL_N)
+    segs = _run_all(c, wd, {"bias_tail": codes}, h, zero, TAIL_WIN)["bias_tail"]
+    for r in segs:
+        r["f"] = _unwarp(r["f"], h)
+    out = {}
+    rows = []
+    for name, first in (("63_64", 1), ("0_127", TAIL_N + 2)):
+        w = segs[first:first + TAIL_N]
+        t0 = w[0]["t"]
+        tt = [r["t"] - t0 + 0.5 * TAIL_WIN for r in w]
+        ff = [r["f"] for r in w]
+        out[name] = _tail_figures(tt, ff)
+        rows += [(name, "%.2f" % (x * 1e9), "%.1f" % y) for x, y in zip(tt, ff)]
+    with open(os.path.join(wd, "bias_tail.csv"), "w", newline="") as fh:
+        wr = csv.writer(fh)
+        wr.writerow(["change", "t_ns", "f_hz"])
+        wr.writerows(rows)
+    return out
+
+
 def run(c):
     wd = common.workdir(c, "dco_tune")
     L = _coil_l(c)
@@ -640,6 +731,9 @@ def run(c):
     ct0, ct63 = _tail_cap(c, wd, mid["code"], m32["vtail"], 2 * f)
     dct = (ct0 - ct63) / (NFINE - 1)
 
+    # 5. the fixed capacitance's bias tail after a band change
+    tail = _bias_tail(c, wd, h)
+
     figs = {
         "cover_low_ghz": cover_low / 1e9,
         "cover_high_ghz": cover_high / 1e9,
@@ -663,6 +757,12 @@ def run(c):
         "range_bottom_ghz": range_bottom / 1e9,
         "mim_frac_low": _mim_fraction(c, freqs[-1]),
     }
+    for k, v in tail.items():
+        figs[f"cfix_tail64_{k}_khz"] = v["res"] / 1e3
+        figs[f"cfix_rate64_{k}_khz_ns"] = v["rate"] / 1e3 * 1e-9
+        figs[f"cfix_tau_{k}_ns"] = v["tau"] * 1e9
+        figs[f"cfix_tail_fit_{k}_khz"] = v["rms"] / 1e3
+    figs["cfix_tail64_khz"] = max(abs(v["res"]) for v in tail.values()) / 1e3
     with open(os.path.join(wd, "summary.txt"), "w") as fh:
         _, loadname = _load_lines(c)
         fh.write(f"corner {c['name']} load {loadname} bands measured {lo_b}..{hi_b} "

@@ -51,8 +51,8 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    N_PHASE phases: at each phase the tank nodes p and n and the tail node are held
    by ideal sources at that phase's voltages, and the nodes that only capacitors and gates meet at
    the cycle's rate (HELD: the buffer's AC-coupled input gates xbuf.ga, xbuf.gb, and the gates of
-   the fixed tank capacitance's MOS half, cfp and cfn, behind their series cap_cmim and 0.5 Mohm
-   of bias) are set to their voltages through 1 kH inductors (their DC state, free at AC); every
+   the fixed tank capacitance's MOS half, cfp and cfn, behind their series cap_cmim and their bias
+   resistors) are set to their voltages through 1 kH inductors (their DC state, free at AC); every
    other node takes its .op.  The noise current into a held node is the current through its
    source (the node shorted, as a Norton source: the ISF's "current injected into the node").
    The output of each .noise is x = h_p i_p + h_n i_n + h_t i_t (noiseless controlled sources),
@@ -80,6 +80,18 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    "A High-Resolution Tail-Capacitor Based Tuning Scheme for LC-DCO", section II.B: the tail
    capacitance keeps the tail device's noise from the tank while the pair conducts, and the tail's
    ISF here measures that.
+
+3a. The fixed capacitance's bias FM (tb/cfix_mod.py, group cfix_mod): the MOS half's capacitance
+   moves with its gate node's mean, so the noise on cfp and cfn at the offset frequency modulates
+   the DCO, L = S_df / (2 f^2) with S_df the density of K_p v(cfp) + K_n v(cfn); K from four
+   12 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
+   density from one .noise at the DC point (cfix_mod's docstring says why), in the band nearest
+   4.0 GHz, the same curve added to each band simulated (its white part to the white part, its
+   flicker to the baseband part).  Figures: pn_src_cfix_mod_dbc, pn_cfmod_kp_mhz_v and
+   pn_cfmod_kn_mhz_v (K of each node), pn_cfmod_vdd_khz_mv (the DCO's shift per mV of vdd_dco
+   at 1 MHz through cfb and RB), pn_cfmod_SHARE_dbc of each device share (rb, div, mcb, mos, cap)
+   and pn_cfmod_rest_dbc (the other devices' noise at cfp, already in their own groups: printed,
+   not added).
 
 4. The noise budget (model/noise_budget.py) from this L(f) and this run's fine gain (dco_tune's
    fine_gain_khz): jitter_ps over 10 kHz .. 62.5 MHz and each source's share (jit_*_ps).
@@ -124,6 +136,7 @@ import sys
 
 import numpy as np
 
+import cfix_mod
 import common
 import dco_tune
 
@@ -170,9 +183,12 @@ GROUPS = [("pair", r"^xdco\.xcore\.xm[12]\."),
           ("coil", r"^xdco\.xcoil\."),
           ("fine", r"^xdco\.xcore\.(xmf|xmdn|xmdp)"),
           ("coarse", r"^xdco\.xcore\.(xms|xma|xmb|xmu[ab]|xca|xcb)\d"),
-          ("cfix", r"^xdco\.xcore\.(xmc[pn]|xcs[pn]|xrb[pn]|xrd[12]|xcf)\."),
+          ("cfix", r"^xdco\.xcore\.(xmc[pnb]|xcs[pn]|xrb[pn]|xrd[12]|xcf)\."),
           ("buf", r"^xbuf\."),
           ("other", r".")]
+# groups of the figure: GROUPS, and the fixed capacitance's bias FM (tb/cfix_mod.py), not a device
+# group of the frozen phases
+GROUP_NAMES = [g for g, _ in GROUPS] + ["cfix_mod"]
 
 
 # ---------------------------------------------------------------- inputs from dco_tune
@@ -809,10 +825,14 @@ def noise_stage(c, wd, bands):
 F_OUT = np.unique(np.concatenate([np.logspace(4, math.log10(F_HI_CSV), 57), [1e6]]))
 
 
-def band_curve(b, signs, f_bb):
+def band_curve(b, signs, f_bb, mod=None):
     """L(f) of band b (section 3) at F_OUT: sets b's groups, white and baseband parts, total and
-    l1m (dBc/Hz at 1 MHz)."""
+    l1m (dBc/Hz at 1 MHz).  mod: (white, flicker) of the group cfix_mod at F_OUT, added to the
+    groups and to the white and baseband parts."""
     groups, lw, lb = phase_noise_curve(b["frz"], signs, f_bb, F_OUT)
+    if mod is not None:
+        groups["cfix_mod"] = mod[0] + mod[1]
+        lw, lb = lw + mod[0], lb + mod[1]
     b["groups"], b["lw"], b["lb"] = groups, lw, lb
     b["total"] = sum(groups.values())
     b["l1m"] = 10 * math.log10(b["total"][I1M])
@@ -825,7 +845,7 @@ I1M = int(np.argmin(np.abs(F_OUT - 1e6)))
 def write_band(b, wd):
     """pn_by_source_BAND.csv (offset, total, each group, white and baseband parts, dBc/Hz) and
     frozen_BAND.csv (each phase: voltages, Gamma, white density of each group) of band b."""
-    names = [g for g, _ in GROUPS if g in b["groups"]]
+    names = [g for g in GROUP_NAMES if g in b["groups"]]
     path = os.path.join(wd, f"pn_by_source_{b['band']}.csv")
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
@@ -835,6 +855,7 @@ def write_band(b, wd):
                        ["%.3f" % (10 * math.log10(max(b["groups"][g][i], 1e-30))) for g in names] +
                        ["%.3f" % (10 * math.log10(b["lw"][i])),
                         "%.3f" % (10 * math.log10(max(b["lb"][i], 1e-30)))])
+    names = [g for g, _ in GROUPS if g in b["groups"]]
     with open(os.path.join(wd, f"frozen_{b['band']}.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["phase_rad", "v_p", "v_n", "v_t"] + [f"v_{k}" for k, _ in HELD] +
@@ -853,7 +874,7 @@ def band_figures(b):
     """The figures of one band at 1 MHz: total, each group, baseband part, white part, the 1/f^3
     corner (the highest offset where the baseband part is the larger; 0 below 10 kHz)."""
     figs = {"pn_1mhz_dbc": b["l1m"]}
-    for g, _ in GROUPS:
+    for g in GROUP_NAMES:
         if g in b["groups"]:
             figs[f"pn_src_{g}_dbc"] = 10 * math.log10(max(b["groups"][g][I1M], 1e-30))
     figs["pn_flicker_1mhz_dbc"] = 10 * math.log10(max(b["lb"][I1M], 1e-30))
@@ -903,15 +924,19 @@ def run(c):
     # 2. frozen phases of each band simulated, .noise
     sim = [m] + [bands[k] for k, _ in ends]
     f_bb = noise_stage(c, wd, sim)
+    # the fixed capacitance's bias FM (tb/cfix_mod.py) in the band nearest 4.0 GHz; the end bands
+    # take the same curve (the same K: within a few % over the bands in use)
+    mod_w, mod_b, mod_figs = cfix_mod.run_group(c, wd, mid[0], FINE, F_BB, F_OUT)
 
     # 3. L(f) of each band, the worst
     for b in sim:
-        band_curve(b, signs, f_bb)
+        band_curve(b, signs, f_bb, (mod_w, mod_b))
         write_band(b, wd)
     worst, monotonic, mid_worst = worst_of(bands)
     shutil.copy(os.path.join(wd, f"pn_by_source_{worst['band']}.csv"), os.path.join(wd, "pn_by_source.csv"))
 
     figs = band_figures(worst)
+    figs.update(mod_figs)
     gp, gt = m["gp"], m["gt"]
     grid = np.linspace(0, 2 * math.pi, 720, endpoint=False)
     figs.update({

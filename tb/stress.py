@@ -17,7 +17,8 @@ bulk), and their nodes probed as v(xdco.xcore.NODE) (ports: the dco level's nets
   pair  XM1, XM2            the cross-coupled pair (gate on one tank node, drain on the other)
   cfix  XMCP, XMCN          the MOS half of the fixed tank capacitance: gate on its own node (cfp,
                             cfn), in series with a cap_cmim from the tank node and biased through
-                            rhigh, the rest at vss; its gate node's peak is the oxide's stress
+                            rppd, the rest at vss; its gate node's peak is the oxide's stress
+        XMCB                cfb's decoupling MOS (gate on cfb, the rest at vss)
   fine  XMF[0], XMF[63]     fine units (source and drain on the tail); at code 32 unit 0's line is
                             high (gate low, unit off) and unit 63's low (gate high, unit on)
 Figures (V, the largest over both bands and both devices of a kind, absolute):
@@ -48,7 +49,7 @@ FINE = 32          # both kinds of fine unit present: units 0..31 off (gate low)
 KIT_MODEL = os.path.join("libs.tech", "ngspice", "models", "sg13g2_moslv_parm.lib")
 # dco_core's ports and the nets they meet in spice/dco.spice (Xcore) and at the deck's top (Xdco)
 PORT_NET = {"outp": "outp", "outn": "outn", "vbias": "xdco.vbias", "vdd_dco": "vdd_dco", "vss": "0"}
-KINDS = {"pair": ["XM1", "XM2"], "cfix": ["XMCP", "XMCN"], "fine": ["XMF[0]", "XMF[63]"]}
+KINDS = {"pair": ["XM1", "XM2"], "cfix": ["XMCP", "XMCN", "XMCB"], "fine": ["XMF[0]", "XMF[63]"]}
 # voltages read for each kind: the capacitors' source is their drain, so gs = gd and ds = 0
 READ = {"pair": ("g", "gd", "gs", "ds"), "cfix": ("g", "gd"), "fine": ("g", "gd")}
 # signed lowest values read for each kind (vmin_KIND_KEY_v): the fixed MOS capacitors' overdrive

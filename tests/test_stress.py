@@ -31,13 +31,14 @@ VB, X = 0.9, 0.75   # the fixed MOS capacitors' gate bias and their share of the
 
 def waves(vdd, a, vt, at, phase=0.3, ncyc=12, a2=None):
     """Tank nodes vdd +- a sin (outn's amplitude a2 if given), the fixed MOS capacitors' gate nodes
-    VB +- X times their tank node's swing, tail vt + at cos(2 w t), fine unit 0's gate at 0 and
+    VB +- X times their tank node's swing, cfb at VB, tail vt + at cos(2 w t), fine unit 0's gate at 0 and
     unit 63's at vdd, sampled at the bench's step."""
     t = np.arange(0, ncyc / F0, H)
     s = np.sin(2 * math.pi * F0 * t + phase)
     an = a if a2 is None else a2
     return {"outp": vdd + a * s, "outn": vdd - an * s,
             "xdco.xcore.cfp": VB + X * a * s, "xdco.xcore.cfn": VB - X * an * s,
+            "xdco.xcore.cfb": np.full_like(t, VB),
             "xdco.xcore.tail": vt + at * np.cos(4 * math.pi * F0 * t + 2 * phase),
             "xdco.xcore.fg0": np.zeros_like(t), "xdco.xcore.fg63": np.full_like(t, vdd)}
 

@@ -123,13 +123,13 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l22 lab=vss}
 T {MCP, MCN: MOS half of the fixed tank capacitance, NMOS 205u x 0.5u in 40 fingers, gate on cfp (cfn) at 0.8 vdd, channel at vss: in inversion over its share of the swing (gate 0.47 V at the trough at slow, 1.42 V at the peak at fast, within the kit's 1.5 V). With CSP about 0.92 pF a node, -2 % at slow and +1 % at fast against cap_cmim's +-10 %: range ends 4.184 to 4.202 GHz (band 0, fine 63) and 3.736 to 3.867 GHz (band 127, fine 0) over the corners (doc/attempts/range_ends.md). Gate at 0.8 vdd, not lower: the MOS's curvature adds to the fine step (139 kHz at most). L 0.5u: a quarter of the 1u channel's L^2.} 560 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=RBP w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RBP w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 270 0 1 {name=lcs5 lab=cfp}
 C {devices/lab_pin.sym} 600 330 0 1 {name=lcs6 lab=cfb}
-C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RBN w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RBN w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 270 0 1 {name=lcs7 lab=cfn}
 C {devices/lab_pin.sym} 800 330 0 1 {name=lcs8 lab=cfb}
-T {RBP, RBN: rhigh 0.5u x 170u, 0.5 Mohm: DC path of the MOS gate from cfb; about 1 Mohm at the tank node through the capacitive divider (0.03 % of the tank's loss); 2.4 us with the 4.8 pF on its node: the gate's mean settles within BIAS_WAIT after the start (and with that tau after a change of amplitude), and the resistor's noise at 1 MHz is filtered.} 560 360 0 0 0.15 0.15 {}
+T {RBP, RBN: rppd 0.5u x 10u, about 4.5 kohm: DC path of the MOS gate from cfb; with the 4.6 pF on its node tau 17 to 26 ns, so the gate's mean, moved by a change of amplitude, has settled to a few kHz of the DCO's frequency by the band search's 64 ns; at the tank RB / 0.7^2, about 3 % of the tank's loss, and its noise at 1 MHz FM-modulates the DCO through the MOS's slope (its own group in the phase noise). 0.5 Mohm had settled with 2.4 us.} 560 360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 700 420 0 0 {name=RD1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 390 0 1 {name=lcs9 lab=vdd_dco}
 C {devices/lab_pin.sym} 700 450 0 1 {name=lcs10 lab=cfb}
@@ -137,6 +137,12 @@ C {sg13g2_pr/rhigh.sym} 800 480 0 0 {name=RD2 w=0.5e-6 l=27.2e-6 model=rhigh bod
 C {devices/lab_pin.sym} 800 450 0 1 {name=lcs11 lab=cfb}
 C {devices/lab_pin.sym} 800 510 0 1 {name=lcs12 lab=vss}
 T {RD1, RD2: rhigh 20 and 80 kohm, cfb = 0.8 vdd_dco (12 uA): one ratio of one material sets the MOS gates' bias at every corner.} 560 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 420 0 0 {name=MCB l=10u w=50u ng=5 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 930 420 0 0 {name=lcs13 lab=cfb}
+C {devices/lab_pin.sym} 970 390 0 1 {name=lcs14 lab=vss}
+C {devices/lab_pin.sym} 970 450 0 1 {name=lcs15 lab=vss}
+C {devices/lab_pin.sym} 970 420 0 1 {name=lcs16 lab=vss}
+T {MCB: decoupling of cfb, NMOS 16 x 50u x 10u (8000 um2, about 100 pF) to vss, in inversion at 0.95 V: with the divider's 16 kohm a pole near 0.1 MHz, so the divider's noise and the supply reach the MOS gates through RB 10x down at 1 MHz; L 10u: its channel's noise far below the divider's.} 910 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWP model=cparasitic C=40f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l24 lab=vss}
