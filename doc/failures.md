@@ -503,3 +503,13 @@ fast (blocks run at fc73ee1), against 131.4 kHz with the former MOS on the tank 
 linear capacitors in the MOS's place (probes of dco_tune's decks, band 33).
 Fix: the gate at 0.8 vdd, where the MOS is flatter: 138.5 kHz in the same probe, for about 12 MHz
 less at the top of the range (doc/attempts/fixed_cap.md).
+
+## dco_core: the series MOS capacitor's bias settled in microseconds after a band change
+Cause: the MOS gates (cfp, cfn) took their DC through 0.5 Mohm onto about 4.6 pF, tau 2.4 us; a
+band change moves the amplitude, the MOS's curvature moves the gates' mean with it, and the DCO
+drifted 0.25 to 0.37 kHz a ns long after the band search's 64 ns wait, a tail the model does not
+have.
+Fix: RB rppd 0.5u x 10u, about 4.5 kohm (tau 17 to 26 ns; 3 % of the tank's loss), and cfb
+decoupled by a 100 pF MOS, so the divider's noise and the supply no longer reach the gates
+unfiltered; the bias's FM noise is its own group of the phase noise (tb/cfix_mod.py), and the
+tail is measured by dco_tune's bias_tail run (doc/attempts/fixed_cap.md, section 8).

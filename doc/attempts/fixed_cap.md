@@ -155,3 +155,112 @@ the PMOS's curvature, of the other sign, cut the fine units' gain: the local ste
 which would take fine_over_coarse at slow from 1.27 to about 1.06, under its 1.2.  The fixed
 capacitance's curvature is a second handle on the fine step (the NMOS raises it, a PMOS lowers
 it); this work leaves the fine bank's gain as the NMOS form gives it.
+
+## 8. The bias's settling after a band change, and its FM noise (review: RB's 2.4 us tail)
+The review found that the MOS gates' mean, moved by a change of amplitude, returned to cfb through
+0.5 Mohm with tau about 2.4 us, while the band search counts from 64 ns after each band change
+(settle = 8 REF cycles); and that with a lower RB the divider's noise and the supply reach the
+gates unfiltered.  The node's steady state is cfb whatever RB (no DC current), so RB only sets the
+return's speed, at a cost in Q: RB loads the tank as RB / k^2 (k = 0.7, the node's share of the
+swing) against its 280 ohm a side.  Aim: within 20 kHz of the final frequency 64 ns after a band
+change 0 -> 127 and 63 -> 64, at every corner.
+
+Measured by the new run bias_tail of dco_tune (its docstring): fine 32, band 63 from the start,
+63 -> 64, band 0, 0 -> 127, 20 windows of 4 ns after each change, fitted by a + b t + A exp(-t /
+tau) from 8 ns on (the line is the tail mirror's start-up drift, which the loop has settled by
+BIAS_WAIT); "tail64" is what the exponential still has to go at 64 ns.  Probes of that run alone
+(a temporary part calling it, on the working tree, uncommitted), 4.1 CPU-minutes a corner:
+
+| RB (each) | decoupling of cfb | corner | 0 -> 127: A, tau, tail64 | 63 -> 64: A, tau, tail64 |
+|---|---|---|---|---|
+| rppd 0.5u x 5u (about 2.3 kohm) | MOS 8 x 50u x 10u (49 pF) | typ | -39.9 kHz, 10.6 ns, -0.09 kHz | -6.1 kHz, 9.2 ns, -0.006 kHz |
+| | | slow | -74.7 kHz, 12.6 ns, -0.46 kHz | -31.8 kHz, 4.3 ns, 0.00 kHz |
+| | | fast | -14.9 kHz, 9.4 ns, -0.02 kHz | -5.7 kHz, 7.7 ns, -0.001 kHz |
+| rppd 0.5u x 10u (about 4.5 kohm) | the same | typ | -33.4 kHz, 20.3 ns, -1.43 kHz | +21.2 kHz, 17.0 ns, +0.49 kHz |
+| | | slow | -66.7 kHz, 24.4 ns, -4.85 kHz | +46.9 kHz, 26.3 ns, +4.13 kHz |
+
+The fits' rms 18 to 34 Hz (0 -> 127) and 100 to 174 Hz (63 -> 64).  The exponential's size A is
+some 70 kHz, not the 0.6 to 0.9 MHz that 2.4 us would leave: with a tau of tens of ns the gates'
+mean returns while the amplitude is still settling.  The 63 -> 64 figure carries the start-up's
+own tail too (band 63 runs only 50 ns from the start), so it overstates that change.
+
+Both meet 20 kHz; 4.5 kohm is taken: half the Q cost (3 % against 5 % of the tank's loss) for a
+tail64 of 5 kHz at most.  RB's own noise then FM-modulates the DCO: its v_n = sqrt(4kT RB) at
+1 MHz, under RB's pole (about 8 MHz with 4.6 pF), and L goes with RB, so halving the Q cost costs
+3 dB in the group's RB share.
+
+cfb's decoupling: MCB, NMOS gate on cfb, the rest at vss (in inversion at 0.95 V).  The first cut,
+8 x 50u x 10u, read Cgg 49.3 pF at typ (.op of the cfix_mod deck; cfb 0.9500 V, the gates 36 uV
+below it from the MOS gates' leakage through RB); with RB 2.3 kohm the group cfix_mod read at typ,
+band 59 (a probe of tb/cfix_mod.py's run_group on the typ netlist of the probe above): -128.37
+dBc/Hz at 1 MHz, of it RB -130.30, the divider -133.38, MCB's channel -142.22, the MOS halves
+-153.21; K_p -57.4 and K_n -51.5 MHz/V; 15.6 kHz of DCO shift per mV of vdd_dco at 1 MHz through
+cfb.  The divider's share was 3 dB under RB's, so MCB was doubled to 16 x 50u x 10u (about
+100 pF, a pole near 0.1 MHz with the divider's 16 kohm).  In the loop's pushing band (20 to
+60 MHz) the supply reaches the gates 200x down or more (an estimate from the slope and the pole,
+not a run: 0.8 x 109 MHz/V at DC over 200 gives about 4 kHz of FM for a 10 mV sinusoid at 20 MHz,
+some 0.02 ps peak to peak, against the 4 ps of dj_supply).
+
+A lower k (a smaller series cap_cmim against a larger MOS) would cut the Q cost for the same tau,
+as k CSP; it moves the range ends and the corner offset of attempts 5 and 6 and was not tried here.
+
+### The chosen bias (RB 4.5 kohm, MCB 100 pF): blocks run at three corners
+`BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner typ,slow,fast -D
+parts=dco_tune,stress,phase_noise --samples 0` at 1d0e992 (before: the same command at 90a82fa,
+sections above):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| cfix_tail64_0_127_khz (still to settle 64 ns after 0 -> 127) | -2.16 | -7.28 | -0.55 |
+| cfix_rate64_0_127_khz_ns (its drift then) | +0.096 | +0.263 | +0.027 |
+| cfix_tau_0_127_ns | 22.5 | 27.7 | 20.5 |
+| cfix_tail64_63_64_khz (with the start-up's own tail) | +1.03 | +6.27 | +0.32 |
+| cfix_rate64_63_64_khz_ns | -0.054 | -0.227 | -0.018 |
+| cfix_tau_63_64_ns | 19.0 | 27.7 | 18.2 |
+| range_top_ghz / range_bottom_ghz | 4.1974 / 3.8084 | 4.1908 / 3.7402 | 4.2099 / 3.8731 |
+| cover_low_ghz / cover_high_ghz | 3.8914 / 4.1095 | 3.8908 / 4.1100 | 3.8915 / 4.1104 |
+| fine_over_coarse | 1.976 | 1.207 | 2.640 |
+| fine steps (kHz) | 73.4 to 117.9 | 53.0 to 87.7 | 78.8 to 128.8 |
+| band_overlap_min_mhz | 3.63 | 1.44 | 4.53 |
+| dco_amp_vpk (V, differential) | 1.018 | 0.900 | 1.096 |
+| vpk_cfix_g_v / vmin_cfix_gs_v | 1.350 / 0.501 | 1.287 / 0.484 | 1.385 / 0.534 |
+| vpk_pair_g_v / gd / gs | 1.717 / 1.065 / 1.186 | 1.602 / 0.958 / 1.148 | 1.813 / 1.128 / 1.223 |
+| vpk_fine_g_v / gd | 1.208 / 0.729 | 1.148 / 0.755 | 1.267 / 0.711 |
+
+Every fixed-capacitance device stays within the kit's 1.5 V (the MOS gates 1.385 V at most, MCB's
+gate at cfb, 0.95 V); the fit's rms 28 to 35 Hz (0 -> 127) and 102 to 188 Hz (63 -> 64).  The
+costs: amplitude 2.2 to 2.6 % lower than with 0.5 Mohm (1.044 / 0.924 / 1.120 V at 90a82fa), RB's
+load; fine_over_coarse at slow 1.274 -> 1.207, 0.6 % above its 1.2: the bias resistor now also
+loads the gates' 2 f0 common-mode ripple, which the MOS's curvature had turned into fine gain (a
+lower RB would take it under 1.2; the fine bank's gain is the lever for margin).  bias_tail costs
+3.7 to 4.1 CPU-minutes a corner (dco_tune 13.5 / 12.9 / 15.6 against about 9.6 before).
+
+Phase noise at 1 MHz (dBc/Hz, worst band of the three simulated):
+
+| source | typ | slow | fast | typ before | slow before | fast before |
+|---|---|---|---|---|---|---|
+| total | -117.38 | -115.13 | -118.39 | -118.21 | -116.44 | -118.77 |
+| cfix_mod (bias FM, new) | -126.16 | -122.34 | -130.53 | not counted | not counted | not counted |
+| of it RB / divider / MCB / MOS | -126.5 / -138.4 / -144.4 / -153.6 | -122.6 / -134.9 / -144.8 / -155.4 | -131.1 / -141.9 / -144.1 / -153.1 | | | |
+| cfix | -128.22 | -124.61 | -131.14 | -128.89 | -125.11 | -131.79 |
+| pair | -125.17 | -122.04 | -127.05 | -125.09 | -122.50 | -127.01 |
+| tail | -125.50 | -128.13 | -123.75 | -125.63 | -129.15 | -123.82 |
+| bias mirror | -131.04 | -139.32 | -127.41 | -130.62 | -138.58 | -127.26 |
+| coil | -124.31 | -121.30 | -126.09 | -124.58 | -122.40 | -126.25 |
+| coarse bank | -124.29 | -122.39 | -126.62 | -124.67 | -121.78 | -126.87 |
+| fine bank | -136.75 | -136.27 | -137.97 | -137.44 | -137.33 | -138.41 |
+| dco_buf | -143.29 | -141.05 | -144.93 | -143.63 | -141.73 | -145.18 |
+| worst band | 27 | 77 | 37 | 25 | 20 | 34 |
+| jitter (ps) | 0.310 | 0.280 | 0.320 | 0.308 | 0.280 | 0.316 |
+| K_p / K_n (MHz/V) | -60.6 / -51.6 | -80.9 / -68.2 | -42.0 / -36.4 | | | |
+| DCO shift per mV of vdd_dco at 1 MHz via cfb (kHz) | 9.2 | 15.3 | 5.1 | | | |
+
+The total is 0.8 (typ), 1.3 (slow) and 0.4 dB (fast) worse, nearly all of it the new group, whose
+RB share is its own thermal noise (4kT RB at the node, under its pole) through K.  The former
+0.5 Mohm had the same mechanism, uncounted: its noise at the node at 1 MHz is 4kT Re(Z), Re(Z) =
+RB / (1 + (w RB C)^2) = 2.2 kohm with 4.6 pF, half of today's 4.5 kohm, so by the same K it stood
+about 3 dB under today's RB share (an estimate, not a run: -125.7 at slow, total about -115.95,
+so the settling costs about 0.8 dB at slow against an honest former figure).  K differs 15 %
+between the nodes at each corner (p above n), in both ends' runs alike; not examined further.
+The end bands take the middle band's curve.  Ways down: a smaller K (a MOS flatter at its bias,
+against the fine gain, attempt 7) or a lower k (section 8's last paragraph).
