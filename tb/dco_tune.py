@@ -70,7 +70,7 @@ band changes only turn units on):
           a + b t + A exp(-t / tau) (the line: the tail mirror's start-up drift; the exponential:
           the gates' mean returning to cfb after the change of amplitude), and what the
           exponential still has to go at SEARCH_WAIT, the band search's wait (settle = 8 REF
-          cycles, 64 ns), and its rate there.
+          cycles, 64 ns), and its rate there (3.7 to 4.1 CPU-minutes a corner: 62 500 steps).
 Figures: cover_low_ghz, cover_high_ghz (the ends of the unbroken union of the measured bands' fine
 ranges that holds 4.0 GHz: the measured set ends one band beyond the bands in use, so these read at
 most a band past 3.9 and 4.1 GHz, not the reach of the whole bank), band_overlap_min_mhz,

@@ -118,7 +118,8 @@ Files in $SIGNOFF_DIR/phase_noise: pn_by_source_BAND.csv of each band simulated 
 each group, dBc/Hz, 10 kHz to 62.5 MHz) and pn_by_source.csv, the worst band's (read by
 model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: voltages, Gamma,
 white density of each group), isf.csv (each kick of the ISF run), summary.txt.
-CPU (user + system; "phase_noise: ... attempts", section 3): the ISF run about 4 CPU-minutes
+CPU (user + system; "phase_noise: ... attempts", section 3; the group cfix_mod's four 12 ns
+transients and one .noise add about 0.6): the ISF run about 4 CPU-minutes
 (75 000 steps), each free-running run 0.25 (4 000 steps), a band's 20 frozen phases in three
 decks 0.28; the part's ngspice 5.6 (typ), 5.0 (slow), 4.8 (fast) CPU-minutes, where the middle band
 alone took 4.3 to 4.9; this process's own Python 0.1 (it had taken 1.4 to split the noise files'
@@ -925,7 +926,7 @@ def run(c):
     sim = [m] + [bands[k] for k, _ in ends]
     f_bb = noise_stage(c, wd, sim)
     # the fixed capacitance's bias FM (tb/cfix_mod.py) in the band nearest 4.0 GHz; the end bands
-    # take the same curve (the same K: within a few % over the bands in use)
+    # take the same curve (the same K and node noise; neither is measured in the end bands)
     mod_w, mod_b, mod_figs = cfix_mod.run_group(c, wd, mid[0], FINE, F_BB, F_OUT)
 
     # 3. L(f) of each band, the worst

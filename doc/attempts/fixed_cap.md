@@ -233,7 +233,7 @@ costs: amplitude 2.2 to 2.6 % lower than with 0.5 Mohm (1.044 / 0.924 / 1.120 V 
 load; fine_over_coarse at slow 1.274 -> 1.207, 0.6 % above its 1.2: the bias resistor now also
 loads the gates' 2 f0 common-mode ripple, which the MOS's curvature had turned into fine gain (a
 lower RB would take it under 1.2; the fine bank's gain is the lever for margin).  bias_tail costs
-3.7 to 4.1 CPU-minutes a corner (dco_tune 13.5 / 12.9 / 15.6 against about 9.6 before).
+3.7 to 4.1 CPU-minutes a corner (dco_tune 13.5 / 12.9 / 15.6 against 11.1 / 10.6 / 13.1 in the range ends' run, doc/attempts/range_ends.md; a shared machine).
 
 Phase noise at 1 MHz (dBc/Hz, worst band of the three simulated):
 
@@ -262,5 +262,5 @@ RB / (1 + (w RB C)^2) = 2.2 kohm with 4.6 pF, half of today's 4.5 kohm, so by th
 about 3 dB under today's RB share (an estimate, not a run: -125.7 at slow, total about -115.95,
 so the settling costs about 0.8 dB at slow against an honest former figure).  K differs 15 %
 between the nodes at each corner (p above n), in both ends' runs alike; not examined further.
-The end bands take the middle band's curve.  Ways down: a smaller K (a MOS flatter at its bias,
+The end bands take the middle band's curve (K and the node noise are not measured there).  Ways down: a smaller K (a MOS flatter at its bias,
 against the fine gain, attempt 7) or a lower k (section 8's last paragraph).
