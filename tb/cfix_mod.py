@@ -31,7 +31,10 @@ import numpy as np
 import common
 
 DELTA = 5e-3            # offset of one node's bias, V
-T_MEAS = (6e-9, 12e-9)  # frequency window of the K transients, from the .ic kick
+# frequency window of the K transients, from the .ic kick: after the gates' own start-up tail
+# (tau 17 to 28 ns); at 6-12 ns K_p and K_n read -60.6 and -51.6 MHz/V at typ, at 30-40 ns -57.0
+# and -53.9 (their sum within 1 %)
+T_MEAS = (30e-9, 40e-9)
 H = 4.0e-12             # their fixed trap step (dco_tune's H_TUNE: 62 steps a cycle at 4 GHz)
 NODE = {"p": ("XRBP", "cfp"), "n": ("XRBN", "cfn")}
 CORE = "xdco.xcore"

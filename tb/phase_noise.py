@@ -84,7 +84,7 @@ below), and the lowest and the highest code in use (bands in use: the fine range
 3a. The fixed capacitance's bias FM (tb/cfix_mod.py, group cfix_mod): the MOS half's capacitance
    moves with its gate node's mean, so the noise on cfp and cfn at the offset frequency modulates
    the DCO, L = S_df / (2 f^2) with S_df the density of K_p v(cfp) + K_n v(cfn); K from four
-   12 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
+   40 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
    density from one .noise at the DC point (cfix_mod's docstring says why), in the band nearest
    4.0 GHz, the same curve added to each band simulated (its white part to the white part, its
    flicker to the baseband part).  Figures: pn_src_cfix_mod_dbc, pn_cfmod_kp_mhz_v and
@@ -118,8 +118,8 @@ Files in $SIGNOFF_DIR/phase_noise: pn_by_source_BAND.csv of each band simulated 
 each group, dBc/Hz, 10 kHz to 62.5 MHz) and pn_by_source.csv, the worst band's (read by
 model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: voltages, Gamma,
 white density of each group), isf.csv (each kick of the ISF run), summary.txt.
-CPU (user + system; "phase_noise: ... attempts", section 3; the group cfix_mod's four 12 ns
-transients and one .noise add about 0.6): the ISF run about 4 CPU-minutes
+CPU (user + system; "phase_noise: ... attempts", section 3; the group cfix_mod's four 40 ns
+transients and one .noise add about 2): the ISF run about 4 CPU-minutes
 (75 000 steps), each free-running run 0.25 (4 000 steps), a band's 20 frozen phases in three
 decks 0.28; the part's ngspice 5.6 (typ), 5.0 (slow), 4.8 (fast) CPU-minutes, where the middle band
 alone took 4.3 to 4.9; this process's own Python 0.1 (it had taken 1.4 to split the noise files'

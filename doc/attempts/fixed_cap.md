@@ -264,3 +264,11 @@ so the settling costs about 0.8 dB at slow against an honest former figure).  K 
 between the nodes at each corner (p above n), in both ends' runs alike; not examined further.
 The end bands take the middle band's curve (K and the node noise are not measured there).  Ways down: a smaller K (a MOS flatter at its bias,
 against the fine gain, attempt 7) or a lower k (section 8's last paragraph).
+
+K's window.  The run above read K over 6-12 ns after the start-up kick, while the gates' own
+start-up tail (tau 17 to 28 ns) was still going: a probe of tb/cfix_mod.py's K runs on the typ
+netlist of that run, band 60, read K_p / K_n -57.0 / -53.9 MHz/V over 30-40 ns against
+-60.6 / -51.6 over 6-12 ns; their sum, which cfb's noise meets, agrees within 1 %, and
+K_p^2 + K_n^2, which RB's meets, reads 0.12 dB lower.  cfix_mod now reads K over 30-40 ns (four
+40 ns transients, about 2 CPU-minutes a corner against 0.5); the three-corner figures above are
+of 6-12 ns and were not run again.
