@@ -272,3 +272,6 @@ netlist of that run, band 60, read K_p / K_n -57.0 / -53.9 MHz/V over 30-40 ns a
 K_p^2 + K_n^2, which RB's meets, reads 0.12 dB lower.  cfix_mod now reads K over 30-40 ns (four
 40 ns transients, about 2 CPU-minutes a corner against 0.5); the three-corner figures above are
 of 6-12 ns and were not run again.
+The group itself at typ, band 60, with the 30-40 ns window (tb/cfix_mod.py's run_group at 85c83ef
+on that run's typ netlist, outside signoff): -126.29 dBc/Hz at 1 MHz against -126.16 in the run;
+RB -126.64, divider -138.48, MCB -144.49, MOS halves -153.76; 9.1 kHz per mV of vdd_dco at 1 MHz.
