@@ -49,8 +49,10 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    h_n(phi) = h_p(phi + pi) (DR-14).
 2. Noise at the cycle's bias points.  The last whole cycle of the same transient is frozen at
    N_PHASE phases: at each phase the tank nodes p and n and the tail node are held
-   by ideal sources at that phase's voltages, and the buffer's AC-coupled input gates (xbuf.ga,
-   xbuf.gb) are set to their voltages through 1 kH inductors (their DC state, free at AC); every
+   by ideal sources at that phase's voltages, and the nodes that only capacitors and gates meet at
+   the cycle's rate (HELD: the buffer's AC-coupled input gates xbuf.ga, xbuf.gb, and the gates of
+   the fixed tank capacitance's MOS half, cfp and cfn, behind their series cap_cmim and their bias
+   resistors) are set to their voltages through 1 kH inductors (their DC state, free at AC); every
    other node takes its .op.  The noise current into a held node is the current through its
    source (the node shorted, as a Norton source: the ISF's "current injected into the node").
    The output of each .noise is x = h_p i_p + h_n i_n + h_t i_t (noiseless controlled sources),
@@ -79,6 +81,18 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    capacitance keeps the tail device's noise from the tank while the pair conducts, and the tail's
    ISF here measures that.
 
+3a. The fixed capacitance's bias FM (tb/cfix_mod.py, group cfix_mod): the MOS half's capacitance
+   moves with its gate node's mean, so the noise on cfp and cfn at the offset frequency modulates
+   the DCO, L = S_df / (2 f^2) with S_df the density of K_p v(cfp) + K_n v(cfn); K from four
+   40 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
+   density from one .noise at the DC point (cfix_mod's docstring says why), in the band nearest
+   4.0 GHz, the same curve added to each band simulated (its white part to the white part, its
+   flicker to the baseband part).  Figures: pn_src_cfix_mod_dbc, pn_cfmod_kp_mhz_v and
+   pn_cfmod_kn_mhz_v (K of each node), pn_cfmod_vdd_khz_mv (the DCO's shift per mV of vdd_dco
+   at 1 MHz through cfb and RB), pn_cfmod_SHARE_dbc of each device share (rb, div, mcb, mos, cap)
+   and pn_cfmod_rest_dbc (the other devices' noise at cfp, already in their own groups: printed,
+   not added).
+
 4. The noise budget (model/noise_budget.py) from this L(f) and this run's fine gain (dco_tune's
    fine_gain_khz): jitter_ps over 10 kHz .. 62.5 MHz and each source's share (jit_*_ps).
 
@@ -104,7 +118,8 @@ Files in $SIGNOFF_DIR/phase_noise: pn_by_source_BAND.csv of each band simulated 
 each group, dBc/Hz, 10 kHz to 62.5 MHz) and pn_by_source.csv, the worst band's (read by
 model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: voltages, Gamma,
 white density of each group), isf.csv (each kick of the ISF run), summary.txt.
-CPU (user + system; "phase_noise: ... attempts", section 3): the ISF run about 4 CPU-minutes
+CPU (user + system; "phase_noise: ... attempts", section 3; the group cfix_mod's four 40 ns
+transients and one .noise add about 2): the ISF run about 4 CPU-minutes
 (75 000 steps), each free-running run 0.25 (4 000 steps), a band's 20 frozen phases in three
 decks 0.28; the part's ngspice 5.6 (typ), 5.0 (slow), 4.8 (fast) CPU-minutes, where the middle band
 alone took 4.3 to 4.9; this process's own Python 0.1 (it had taken 1.4 to split the noise files'
@@ -122,6 +137,7 @@ import sys
 
 import numpy as np
 
+import cfix_mod
 import common
 import dco_tune
 
@@ -155,6 +171,11 @@ F_LO_CSV, F_HI_CSV = 1e4, 62.5e6
 NODES = ("p", "n", "t")
 KT = 1.380649e-23
 TAIL = "xdco.xcore.tail"
+# nodes that only capacitors and gates meet at the cycle's rate, held at each frozen phase's voltage
+# through 1 kH in the .noise decks: the buffer's AC-coupled input gates and the gates of the fixed
+# tank capacitance's MOS half (dco_core's cfp, cfn)
+HELD = (("ga", "xbuf.ga"), ("gb", "xbuf.gb"), ("cp", "xdco.xcore.cfp"), ("cn", "xdco.xcore.cfn"))
+HELD_V = " ".join(f"v({node})" for _, node in HELD)
 
 # source groups: first match of the device's instance path (lower case) wins
 GROUPS = [("pair", r"^xdco\.xcore\.xm[12]\."),
@@ -163,9 +184,12 @@ GROUPS = [("pair", r"^xdco\.xcore\.xm[12]\."),
           ("coil", r"^xdco\.xcoil\."),
           ("fine", r"^xdco\.xcore\.(xmf|xmdn|xmdp)"),
           ("coarse", r"^xdco\.xcore\.(xms|xma|xmb|xmu[ab]|xca|xcb)\d"),
-          ("cfix", r"^xdco\.xcore\.(xmc[pn]|xcf)\."),
+          ("cfix", r"^xdco\.xcore\.(xmc[pnb]|xcs[pn]|xrb[pn]|xrd[12]|xcf)\."),
           ("buf", r"^xbuf\."),
           ("other", r".")]
+# groups of the figure: GROUPS, and the fixed capacitance's bias FM (tb/cfix_mod.py), not a device
+# group of the frozen phases
+GROUP_NAMES = [g for g, _ in GROUPS] + ["cfix_mod"]
 
 
 # ---------------------------------------------------------------- inputs from dco_tune
@@ -267,11 +291,11 @@ Xdco {dco_tune._ports()} dco
 {load}{dco_tune._code_sources(segs, c['vdd'])}
 {src}.ic v(outp)={c['vdd'] + 0.05} v(outn)={c['vdd'] - 0.05}
 .option method=trap
-.save v(outp) v(outn) v({TAIL}) v(xbuf.ga) v(xbuf.gb)
+.save v(outp) v(outn) v({TAIL}) {HELD_V}
 .control
 set num_threads=1
 tran {h:.6e} {tstop:.6e} 0 {h:.6e}
-wrdata {data} v(outp) v(outn) v({TAIL}) v(xbuf.ga) v(xbuf.gb)
+wrdata {data} v(outp) v(outn) v({TAIL}) {HELD_V}
 .endc
 .end
 """
@@ -387,9 +411,10 @@ def noise_deck(c, band, fine, phases, f0):
     for i, (j, p) in enumerate(phases):
         if i:
             ctl += [f"alter Vhp dc = {p['p']:.6f}", f"alter Vhn dc = {p['n']:.6f}",
-                    f"alter Vht dc = {p['t']:.6f}", f"alter Vga dc = {p['ga']:.6f}",
-                    f"alter Vgb dc = {p['gb']:.6f}", f"alter Hxp gain = {p['h']['p']:.6e}",
-                    f"alter Hxn gain = {p['h']['n']:.6e}", f"alter Hxt gain = {p['h']['t']:.6e}"]
+                    f"alter Vht dc = {p['t']:.6f}"]
+            ctl += [f"alter V{k} dc = {p[k]:.6f}" for k, _ in HELD]
+            ctl += [f"alter Hxp gain = {p['h']['p']:.6e}", f"alter Hxn gain = {p['h']['n']:.6e}",
+                    f"alter Hxt gain = {p['h']['t']:.6e}"]
         # each noise analysis makes two plots (densities, then integrals): the k-th's densities are
         # noise(2k+1)
         ctl += [f"noise v(x) Vin lin 2 {f0:.6e} {2 * f0:.6e} 1", f"setplot noise{2 * k + 1}",
@@ -397,6 +422,7 @@ def noise_deck(c, band, fine, phases, f0):
                 f"noise v(x) Vin {F_BB} 1", f"setplot noise{2 * k + 3}", f"write bb_{j:02d}.raw"]
         k += 2
     ctl = "\n".join(ctl)
+    held_lines = "".join(f"V{k} f{k} 0 dc {vals[k]:.6f}\nL{k} f{k} {node} 1k\n" for k, node in HELD)
     return f"""* phase_noise frozen phases {', '.join(str(j) for j, _ in phases)} of band {band}
 {common.includes(c, 'coil.spice', 'dco.spice')}
 Vdd vdd_dco 0 {{vdd}}
@@ -407,12 +433,9 @@ Xdco {dco_tune._ports()} dco
 Vhp outp 0 dc {vals['p']:.6f}
 Vhn outn 0 dc {vals['n']:.6f}
 Vht {TAIL} 0 dc {vals['t']:.6f}
-* the buffer's AC-coupled input gates at this phase's voltage (DC only: 1 kH is open at AC)
-Vga fga 0 dc {vals['ga']:.6f}
-Lga fga xbuf.ga 1k
-Vgb fgb 0 dc {vals['gb']:.6f}
-Lgb fgb xbuf.gb 1k
-* x = hp i_p + hn i_n + ht i_t (rad/s per A: noiseless controlled sources)
+* the buffer's AC-coupled input gates and the fixed capacitance's MOS gates at this phase's
+* voltage (DC only: 1 kH is open at AC)
+{held_lines}* x = hp i_p + hn i_n + ht i_t (rad/s per A: noiseless controlled sources)
 Hxp x1 0 Vhp {hw['p']:.6e}
 Hxn x2 x1 Vhn {hw['n']:.6e}
 Hxt x x2 Vht {hw['t']:.6e}
@@ -636,12 +659,16 @@ def f_estimate(row, h):
 
 
 def _transient(c, wd, row, tag, h, tstop, kicks):
-    """Run one transient of a band; returns t, v_p, v_n, v_t, v_ga, v_gb (its data file removed)."""
+    """Run one transient of a band; returns t, v_p, v_n, v_t and {HELD name: v} (its data file
+    removed)."""
     data = f"{tag}.dat"
     common.ngspice(isf_deck(c, row[0], FINE, h, tstop, kicks, data), wd, f"{tag}.sp")
     raw = np.loadtxt(os.path.join(wd, data))
     os.remove(os.path.join(wd, data))              # waveforms are not kept
-    return raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5], raw[:, 7], raw[:, 9]
+    if raw.ndim != 2 or raw.shape[1] != 2 * (3 + len(HELD)):
+        raise common.BenchError(f"{tag}: wrdata gave {raw.shape}, not {3 + len(HELD)} vectors")
+    held = {k: raw[:, 7 + 2 * i] for i, (k, _) in enumerate(HELD)}
+    return raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5], held
 
 
 def _steps_min(t, tr):
@@ -668,7 +695,7 @@ def isf_band(c, wd, row, tag="isf"):
     f_est *= 1 + ((2 * math.pi * f_est * dco_tune.H) ** 2 - (2 * math.pi * f_est * h) ** 2) / 12
     qmax_est = 2.0 / ((2 * math.pi * f_est) ** 2 * L) * row[3] / 2
     kicks, tstop = kick_plan(1.0 / f_est, qmax_est)
-    t, vp, vn, vt, vga, vgb = _transient(c, wd, row, tag, h, tstop, kicks)
+    t, vp, vn, vt, held = _transient(c, wd, row, tag, h, tstop, kicks)
     samples, fit_rms, f, tc, kind = isf_from_run(t, vp - vn, kicks, f_est)
     tr = tc[kind > 0]
     steps_min = _steps_min(t, tr)
@@ -695,7 +722,7 @@ def isf_band(c, wd, row, tag="isf"):
         for s in samples:
             w.writerow([s[0], "%.6f" % s[1], "%.6e" % s[2], "%.6e" % s[3], "%.6e" % s[4],
                         "%.6f" % (s[4] * qmax)])
-    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, "ga": vga, "gb": vgb}, tc, kind)
+    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, **held}, tc, kind)
     return dict(band=row[0], row=row, f=f, h=h, qmax=qmax, a_p=a_p, frz=frz,
                 gp=lambda phi: hp_fn(phi) * qmax, gt=lambda phi: ht_fn(phi) * qmax,
                 figs=dict(fit_pct=fit_pct, gap=max(gap_p, gap_t), fit_rms=fit_rms,
@@ -712,7 +739,7 @@ def free_band(c, wd, row, tag, cycles=None, steps=None):
     L = dco_tune._coil_l(c)
     h = 1.0 / (steps * STEP_MARGIN * row[2])
     f_est = f_estimate(row, h)
-    t, vp, vn, vt, vga, vgb = _transient(c, wd, row, tag, h, cycles / f_est, [])
+    t, vp, vn, vt, held = _transient(c, wd, row, tag, h, cycles / f_est, [])
     tc, kind = crossings(t, vp - vn)
     tr = tc[kind > 0]
     if len(tr) < F_CYCLES + 2:
@@ -729,7 +756,7 @@ def free_band(c, wd, row, tag, cycles=None, steps=None):
         return 0.5 * (vp[w].max() - vp[w].min())
     drift = (amp(-1) - amp(-1 - F_CYCLES)) / amp(-1)
     qmax = 2.0 / ((2 * math.pi * f) ** 2 * L) * a_p
-    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, "ga": vga, "gb": vgb}, tc, kind)
+    frz = frozen_states(t, {"p": vp, "n": vn, "t": vt, **held}, tc, kind)
     return dict(band=row[0], row=row, f=f, h=h, qmax=qmax, a_p=a_p, frz=frz,
                 figs=dict(steps_min=steps_min, amp_drift=drift), t_end=float(t[-1]))
 
@@ -799,10 +826,14 @@ def noise_stage(c, wd, bands):
 F_OUT = np.unique(np.concatenate([np.logspace(4, math.log10(F_HI_CSV), 57), [1e6]]))
 
 
-def band_curve(b, signs, f_bb):
+def band_curve(b, signs, f_bb, mod=None):
     """L(f) of band b (section 3) at F_OUT: sets b's groups, white and baseband parts, total and
-    l1m (dBc/Hz at 1 MHz)."""
+    l1m (dBc/Hz at 1 MHz).  mod: (white, flicker) of the group cfix_mod at F_OUT, added to the
+    groups and to the white and baseband parts."""
     groups, lw, lb = phase_noise_curve(b["frz"], signs, f_bb, F_OUT)
+    if mod is not None:
+        groups["cfix_mod"] = mod[0] + mod[1]
+        lw, lb = lw + mod[0], lb + mod[1]
     b["groups"], b["lw"], b["lb"] = groups, lw, lb
     b["total"] = sum(groups.values())
     b["l1m"] = 10 * math.log10(b["total"][I1M])
@@ -815,7 +846,7 @@ I1M = int(np.argmin(np.abs(F_OUT - 1e6)))
 def write_band(b, wd):
     """pn_by_source_BAND.csv (offset, total, each group, white and baseband parts, dBc/Hz) and
     frozen_BAND.csv (each phase: voltages, Gamma, white density of each group) of band b."""
-    names = [g for g, _ in GROUPS if g in b["groups"]]
+    names = [g for g in GROUP_NAMES if g in b["groups"]]
     path = os.path.join(wd, f"pn_by_source_{b['band']}.csv")
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
@@ -825,15 +856,17 @@ def write_band(b, wd):
                        ["%.3f" % (10 * math.log10(max(b["groups"][g][i], 1e-30))) for g in names] +
                        ["%.3f" % (10 * math.log10(b["lw"][i])),
                         "%.3f" % (10 * math.log10(max(b["lb"][i], 1e-30)))])
+    names = [g for g, _ in GROUPS if g in b["groups"]]
     with open(os.path.join(wd, f"frozen_{b['band']}.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["phase_rad", "v_p", "v_n", "v_t", "v_ga", "v_gb", "gamma_p", "gamma_n", "gamma_t"] +
+        w.writerow(["phase_rad", "v_p", "v_n", "v_t"] + [f"v_{k}" for k, _ in HELD] +
+                   ["gamma_p", "gamma_n", "gamma_t"] +
                    [f"white_{g}" for g in names])
         for p in b["frz"]:
             wg = {g: 0.0 for g in names}
             for d, v in p["white"].items():
                 wg[group_of(d)] = wg.get(group_of(d), 0.0) + v
-            w.writerow(["%.4f" % p["phi"]] + ["%.5f" % p[k] for k in ("p", "n", "t", "ga", "gb")] +
+            w.writerow(["%.4f" % p["phi"]] + ["%.5f" % p[k] for k in NODES + tuple(k for k, _ in HELD)] +
                        ["%.4f" % (p["h"][k] * b["qmax"]) for k in NODES] + ["%.4e" % wg[g] for g in names])
     return path
 
@@ -842,7 +875,7 @@ def band_figures(b):
     """The figures of one band at 1 MHz: total, each group, baseband part, white part, the 1/f^3
     corner (the highest offset where the baseband part is the larger; 0 below 10 kHz)."""
     figs = {"pn_1mhz_dbc": b["l1m"]}
-    for g, _ in GROUPS:
+    for g in GROUP_NAMES:
         if g in b["groups"]:
             figs[f"pn_src_{g}_dbc"] = 10 * math.log10(max(b["groups"][g][I1M], 1e-30))
     figs["pn_flicker_1mhz_dbc"] = 10 * math.log10(max(b["lb"][I1M], 1e-30))
@@ -892,15 +925,19 @@ def run(c):
     # 2. frozen phases of each band simulated, .noise
     sim = [m] + [bands[k] for k, _ in ends]
     f_bb = noise_stage(c, wd, sim)
+    # the fixed capacitance's bias FM (tb/cfix_mod.py) in the band nearest 4.0 GHz; the end bands
+    # take the same curve (the same K and node noise; neither is measured in the end bands)
+    mod_w, mod_b, mod_figs = cfix_mod.run_group(c, wd, mid[0], FINE, F_BB, F_OUT)
 
     # 3. L(f) of each band, the worst
     for b in sim:
-        band_curve(b, signs, f_bb)
+        band_curve(b, signs, f_bb, (mod_w, mod_b))
         write_band(b, wd)
     worst, monotonic, mid_worst = worst_of(bands)
     shutil.copy(os.path.join(wd, f"pn_by_source_{worst['band']}.csv"), os.path.join(wd, "pn_by_source.csv"))
 
     figs = band_figures(worst)
+    figs.update(mod_figs)
     gp, gt = m["gp"], m["gt"]
     grid = np.linspace(0, 2 * math.pi, 720, endpoint=False)
     figs.update({

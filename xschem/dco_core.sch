@@ -100,22 +100,49 @@ C {devices/lab_pin.sym} 130 200 0 0 {name=l9 lab=vbias}
 C {devices/lab_pin.sym} 170 170 0 1 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 170 230 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 170 200 0 1 {name=l12 lab=vss}
-T {MT: tail source, 96u/0.5u in 64 fingers of 1.5u, 4x the mirror's 16-finger diode: 3.2 mA from 800 uA; L 0.5u for output resistance and low flicker.} 130 260 0 0 0.15 0.15 {}
+T {MT: tail source, 96u/0.5u in 64 fingers of 1.5u, 4x the mirror's 16-finger diode: 3.2 mA from 800 uA; L 0.5u for output resistance and low flicker. Not trimmed for the series fixed capacitance: differential amplitude at the band nearest 4.0 GHz 1.04 (typ), 0.92 (slow), 1.12 V (fast), within 1 % of the MOS tank's, where one finger is 1.6 %.} 130 260 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 450 200 0 0 {name=CF model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 170 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 450 230 0 0 {name=l14 lab=vss}
 T {CF: Cfixed on the tail, 8u x 8u = 0.1 pF: the Cfixed sweep's widest fine range and least desensitisation (0 to 0.4 pF, typ and slow: fine/coarse 1.28 at slow, 1.16 at 0.05 and 0.2 pF; at 0 the fine curve folds); phase noise moves under 0.4 dB over the sweep.} 430 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=1u w=74u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 600 -120 0 0 {name=CSP model=cap_cmim w=10u l=10u m=23 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -150 0 0 {name=l15 lab=outp}
+C {devices/lab_pin.sym} 600 -90 0 0 {name=lcs1 lab=cfp}
+C {sg13g2_pr/cap_cmim.sym} 800 -120 0 0 {name=CSN model=cap_cmim w=10u l=10u m=23 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -150 0 0 {name=l19 lab=outn}
+C {devices/lab_pin.sym} 800 -90 0 0 {name=lcs2 lab=cfn}
+T {CSP, CSN: series half of the fixed tank capacitance, cap_cmim 23 cells of 10u x 10u (3.5 pF) a node: takes 0.3 of the tank node's swing, the MOS half 0.7; cells of 10u keep its plate resistance a 23rd of one plate of the same area.} 560 -230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCP l=0.5u w=205u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 0 0 0 {name=lcs3 lab=cfp}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCN l=1u w=74u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCN l=0.5u w=205u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 0 0 0 {name=lcs4 lab=cfn}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l22 lab=vss}
-T {MCP, MCN: fixed tank capacitance, NMOS in strong inversion (gate at vdd +- A, channel at vss), 74u x 1u, about 0.85 pF a node: centres the bands on 4.05 GHz (4.26 GHz at the top band, with dco_buf) and keeps cap_cmim plus wire load under 40 % of the tank (DR-7).} 560 60 0 0 0.15 0.15 {}
+T {MCP, MCN: MOS half of the fixed tank capacitance, NMOS 205u x 0.5u in 40 fingers, gate on cfp (cfn) at 0.8 vdd, channel at vss: in inversion over its share of the swing (gate 0.47 V at the trough at slow, 1.42 V at the peak at fast, within the kit's 1.5 V). With CSP about 0.92 pF a node, -2 % at slow and +1 % at fast against cap_cmim's +-10 %: range ends 4.184 to 4.202 GHz (band 0, fine 63) and 3.736 to 3.867 GHz (band 127, fine 0) over the corners (doc/attempts/range_ends.md). Gate at 0.8 vdd, not lower: the MOS's curvature adds to the fine step (139 kHz at most). L 0.5u: a quarter of the 1u channel's L^2.} 560 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RBP w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 270 0 1 {name=lcs5 lab=cfp}
+C {devices/lab_pin.sym} 600 330 0 1 {name=lcs6 lab=cfb}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RBN w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 270 0 1 {name=lcs7 lab=cfn}
+C {devices/lab_pin.sym} 800 330 0 1 {name=lcs8 lab=cfb}
+T {RBP, RBN: rppd 0.5u x 10u, about 4.5 kohm: DC path of the MOS gate from cfb; with the 4.6 pF on its node tau 17 to 26 ns, so the gate's mean, moved by a change of amplitude, has settled to a few kHz of the DCO's frequency by the band search's 64 ns; at the tank RB / 0.7^2, about 3 % of the tank's loss, and its noise at 1 MHz FM-modulates the DCO through the MOS's slope (its own group in the phase noise). 0.5 Mohm had settled with 2.4 us.} 560 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 700 420 0 0 {name=RD1 w=0.5e-6 l=6.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 700 390 0 1 {name=lcs9 lab=vdd_dco}
+C {devices/lab_pin.sym} 700 450 0 1 {name=lcs10 lab=cfb}
+C {sg13g2_pr/rhigh.sym} 800 480 0 0 {name=RD2 w=0.5e-6 l=27.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 450 0 1 {name=lcs11 lab=cfb}
+C {devices/lab_pin.sym} 800 510 0 1 {name=lcs12 lab=vss}
+T {RD1, RD2: rhigh 20 and 80 kohm, cfb = 0.8 vdd_dco (12 uA): one ratio of one material sets the MOS gates' bias at every corner.} 560 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 420 0 0 {name=MCB l=10u w=50u ng=5 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 930 420 0 0 {name=lcs13 lab=cfb}
+C {devices/lab_pin.sym} 970 390 0 1 {name=lcs14 lab=vss}
+C {devices/lab_pin.sym} 970 450 0 1 {name=lcs15 lab=vss}
+C {devices/lab_pin.sym} 970 420 0 1 {name=lcs16 lab=vss}
+T {MCB: decoupling of cfb, NMOS 16 x 50u x 10u (8000 um2, about 100 pF) to vss, in inversion at 0.95 V: with the divider's 16 kohm a pole near 0.1 MHz, so the divider's noise and the supply reach the MOS gates through RB 10x down at 1 MHz; L 10u: its channel's noise far below the divider's.} 910 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CWP model=cparasitic C=40f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l23 lab=outp}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l24 lab=vss}
