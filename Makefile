@@ -7,6 +7,7 @@
 # make test     the tests of the project's own measurements (tests/run.py)
 # make logic    the logic bench: pll_ctrl around the real-number model at every corner (Icarus)
 # make cfixed-sweep  phase noise, fine step and desensitisation against Cfixed, typ and slow (outside CI)
+# make bias-tail  the fixed capacitance's bias tail after a band change, three corners (outside CI)
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -17,7 +18,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: netlist setup loop check test logic behav clean cfixed-sweep
+.PHONY: netlist setup loop check test logic behav clean cfixed-sweep bias-tail
 
 netlist: $(NETLISTS)
 
@@ -85,3 +86,13 @@ cfixed-sweep: setup netlist
 
 clean:
 	rm -rf build
+
+# The fixed capacitance's bias tail after a band change (outside CI): blocks part bias_tail at
+# typ, slow and fast, about 4 CPU-minutes a corner; writes doc/plots/bias_tail.png. Figures are
+# recorded in doc/attempts/fixed_cap.md.
+bias-tail: setup netlist
+	@mkdir -p build doc/plots
+	-BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner typ,slow,fast --samples 0 -j 3 \
+	  -D parts=bias_tail --out build/signoff/bias_tail > build/bias_tail.log 2>&1
+	$(PYTHON) tb/plot_bias_tail.py --run "make bias-tail at $$(git rev-parse --short HEAD)" \
+	  build/signoff/bias_tail/spec/blocks doc/plots/bias_tail.png

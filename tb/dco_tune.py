@@ -64,13 +64,6 @@ band changes only turn units on):
           the band nearest 4.0 GHz for power, amplitude, tail voltage and the frequency of ceff;
   tailc   small-signal capacitance of the tail node at 2 f0 with fine code 0 and 63, at the
           tail's mean voltage from the transient (dco_core's copy with its tail made a port);
-  bias_tail  the fixed capacitance's MOS gates (cfp, cfn through RBP, RBN) after a band change,
-          at fine 32: band 63 from the start, 63 -> 64, band 0, 0 -> 127, TAIL_N windows of
-          TAIL_WIN after each change; each change's windows from TAIL_FIT_FROM fitted by
-          a + b t + A exp(-t / tau) (the line: the tail mirror's start-up drift; the exponential:
-          the gates' mean returning to cfb after the change of amplitude), and what the
-          exponential still has to go at SEARCH_WAIT, the band search's wait (settle = 8 REF
-          cycles, 64 ns), and its rate there (3.7 to 4.1 CPU-minutes a corner: 62 500 steps).
 Figures: cover_low_ghz, cover_high_ghz (the ends of the unbroken union of the measured bands' fine
 ranges that holds 4.0 GHz: the measured set ends one band beyond the bands in use, so these read at
 most a band past 3.9 and 4.1 GHz, not the reach of the whole bank), band_overlap_min_mhz,
@@ -83,12 +76,10 @@ midpoint nearest), fine_gain_khz (signed: kHz a unit as the code rises, that ban
 plus wire load over the tank at band 127, from the netlist's sizes; the fixed capacitance's
 series cap_cmim is not counted: its weight in the corner shift shows in the range ends),
 bands_in_use, band_top_ghz and band_bottom_ghz (bands 0 and 127 at fine 32), range_top_ghz and
-range_bottom_ghz (the bank's reach: band 0 at fine 63, band 127 at fine 0; DR-17); of bias_tail,
-for each change (63_64, 0_127): cfix_tail64_CHANGE_khz (the frequency still to settle 64 ns after
-the change, signed), cfix_rate64_CHANGE_khz_ns (its drift rate then), cfix_tau_CHANGE_ns,
-cfix_tail_fit_CHANGE_khz (the fit's rms), and cfix_tail64_khz (the larger of the two, absolute).
-Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py;
-bias_tail.csv (each window of bias_tail).
+range_bottom_ghz (the bank's reach: band 0 at fine 63, band 127 at fine 0; DR-17).
+Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
+The fixed capacitance's bias tail after a band change is part bias_tail (tb/bias_tail.py, outside
+the default parts), which uses _bias_tail below.
 """
 import csv
 import math
@@ -742,9 +733,6 @@ def run(c):
     ceff, dct, ct0, ct63 = unit_capacitance(c, wd, mid["code"], mid["f0"], mid["f63"], m32["f"],
                                             m32["vtail"])
 
-    # 5. the fixed capacitance's bias tail after a band change
-    tail = _bias_tail(c, wd, h)
-
     figs = {
         "cover_low_ghz": cover_low / 1e9,
         "cover_high_ghz": cover_high / 1e9,
@@ -768,12 +756,6 @@ def run(c):
         "range_bottom_ghz": range_bottom / 1e9,
         "mim_frac_low": _mim_fraction(c, freqs[-1]),
     }
-    for k, v in tail.items():
-        figs[f"cfix_tail64_{k}_khz"] = v["res"] / 1e3
-        figs[f"cfix_rate64_{k}_khz_ns"] = v["rate"] / 1e3 * 1e-9
-        figs[f"cfix_tau_{k}_ns"] = v["tau"] * 1e9
-        figs[f"cfix_tail_fit_{k}_khz"] = v["rms"] / 1e3
-    figs["cfix_tail64_khz"] = max(abs(v["res"]) for v in tail.values()) / 1e3
     with open(os.path.join(wd, "summary.txt"), "w") as fh:
         _, loadname = _load_lines(c)
         fh.write(f"corner {c['name']} load {loadname} bands measured {lo_b}..{hi_b} "

@@ -3,7 +3,7 @@
 
     python3 tb/plot_bias_tail.py [--run "COMMAND"] SPEC_DIR [OUT.png]
 
-SPEC_DIR is a blocks run's spec folder holding CORNER/dco_tune/bias_tail.csv (dco_tune's bias_tail
+SPEC_DIR is a blocks run's spec folder holding CORNER/bias_tail/bias_tail.csv (part bias_tail's
 run), e.g. build/signoff/pll.sim.blocks/spec/blocks.  OUT defaults to doc/plots/bias_tail.png.
 Each change (63 -> 64, 0 -> 127) at each corner: the windows' frequency less the line a + b t of
 dco_tune's fit (the tail mirror's start-up drift), so what is left is the fixed capacitance's
@@ -64,7 +64,7 @@ def main():
     fig, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
     for ax, ch, title in zip(axes, ("0_127", "63_64"), ("band 0 -> 127", "band 63 -> 64")):
         for cn in CORNERS:
-            d = read(os.path.join(spec, cn, "dco_tune", "bias_tail.csv"))
+            d = read(os.path.join(spec, cn, "bias_tail", "bias_tail.csv"))
             if ch not in d:
                 sys.exit(f"plot_bias_tail: {cn}: no change {ch}")
             t, f = d[ch]
