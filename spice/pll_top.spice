@@ -27,7 +27,12 @@
 xrb ref_in ref vdd_ck vss ref_buf
 * the REF wire to the detector and the logic clock pin, as div32's on DIV
 xwref ref vss cparasitic C=5f
-xdco outp outn coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0
+* the coarse latch's clock: REF through its own copy of ref_buf, so that the detector's REF load is
+* unchanged (DR-29); the logic launches coarse on REF fall and the core's latch passes all seven
+* bits together at REF rise (DR-19, DR-30)
+xrbc ref_in cclk vdd_ck vss ref_buf
+xwcclk cclk vss cparasitic C=10f
+xdco outp outn coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 cclk
 + fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + iref vdd_dco vss dco
 xbuf outp outn dck dckb vdd_ck vss dco_buf

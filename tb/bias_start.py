@@ -71,7 +71,8 @@ def _deck(c, analysis):
 Vdd vdd_dco 0 {{vdd}}
 Vref vref 0 {{vdd}}
 {src}
-Xdco outp outn {cores} {fines} iref vdd_dco 0 dco
+Xdco outp outn {cores} cclk {fines} iref vdd_dco 0 dco
+Vcclk cclk 0 {{vdd}}
 Rdamp outp outn {DAMP:g}
 {codes}
 .option method=trap

@@ -193,8 +193,9 @@ def _pwl(points):
 
 
 def _code_sources(segs, vdd):
-    """Voltage sources of the 7 coarse and 64 fine lines for segments [(t0, coarse, fine)]."""
-    lines = []
+    """Voltage sources of the 7 coarse and 64 fine lines for segments [(t0, coarse, fine)], and
+    the coarse latch's clock cclk tied high (the latch transparent: the codes are the bench's own)."""
+    lines = ["Vcclk cclk 0 %g" % vdd]
     for k in range(7):
         pts = [(t0, vdd if (band >> k) & 1 else 0.0) for t0, band, _ in segs]
         lines.append("Vc%d coarse%d 0 PWL(%s)" % (k, k, _pwl(pts)))
@@ -205,7 +206,7 @@ def _code_sources(segs, vdd):
 
 
 def _ports():
-    return ("outp outn " + " ".join("coarse%d" % k for k in range(6, -1, -1)) + " "
+    return ("outp outn " + " ".join("coarse%d" % k for k in range(6, -1, -1)) + " cclk "
             + " ".join("fine%d" % k for k in range(NFINE - 1, -1, -1)) + " iref vdd_dco 0")
 
 
@@ -469,7 +470,7 @@ def _tail_cap(c, wd, band, vtail, f2):
 Vdd vdd_dco 0 {{vdd}}
 Iref vdd_dco iref {common.IREF}
 Xb iref vbias vdd_dco 0 bias_mirror
-Xc vdd_dco vdd_dco vbias {cores} {fines} vdd_dco 0 tail dco_core_tp
+Xc vdd_dco vdd_dco vbias {cores} vdd_dco {fines} vdd_dco 0 tail dco_core_tp
 Vt tail 0 dc {vtail:.6f} ac 1
 {chr(10).join(lines)}
 .control

@@ -26,11 +26,13 @@ def main():
 * voltages as fractions of vdd (the deck's .param), so a line moves f smoothly over its edge. The phase
 * beyond 4 GHz x time is integrated on a 1 nF capacitor (1 V = 1 cycle), kept small for precision.
 * The deck defines beh_f0, beh_kc, beh_kf, beh_div_td (.param). The tank swings 0.5 V about vdd_dco.
-.subckt dco outp outn {coarse}
+* cclk (the real core's coarse latch clock) only loads its line here: the codes act at once.
+.subckt dco outp outn {coarse} cclk
 + {fine}
 + iref vdd_dco vss
 * bias input: the 50 uA reference sinks into 10 kohm (in place of the bias mirror's diode)
 riref iref vss 10k
+ccclk cclk vss 5f
 * frequency offset from 4.0 GHz, in GHz: fine units on (0..64) and coarse code (0..127) from
 * the line voltages (one source: each source costs a few us a Newton iteration); its integral
 * in cycles on 1 nF (1 V = 1 cycle)
