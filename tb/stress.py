@@ -26,6 +26,18 @@ Figures (V, the largest over both bands and both devices of a kind, absolute):
   SG13G2_os_process_spec.pdf, Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS) states VGS <= 1.65 V at
   125 C for the thin-oxide devices; it is a PDF that this bench does not read, so that figure is
   not printed.  stress_cpu_min: this part's CPU time (its ngspice runs, user plus system).
+Coarse bank (DR-16), in the same runs: every bit's series switch XMSk (between its switch nodes
+sak and sbk), its shunts XMAk, XMBk (switch node to vss) and the bias elements of its switch nodes,
+the ties XMUAk, XMUBk (PMOS from sak to the follower node tpp, sbk to tpn, gate on the bit's driven
+line cgk, bulk on its source), each taken as "on" or "off" by the bit's state in that band; and the
+bias generator on the tank, the followers XMVFP, XMVFN (gate on a tank node) and their sinks XMVSP,
+XMVSN.  For each kind and state (sw_on, sw_off, shunt_on, shunt_off, tie_on, tie_off, vbias) the
+peak |gate-drain|, |gate-source| and |drain-source| (vpk_KIND_gd_v, _gs_v, _ds_v), and the junctions'
+forward bias, the largest over time of the drain's and source's bias against the bulk in the
+forward sense (vfwd_KIND_v: negative means reverse-biased throughout; NMOS bulk - node, PMOS node -
+bulk).  vpk_bank_max_v is the largest of the bank's gd, gs and ds; bank_margin_v the kit's rating
+less it (positive: every coarse-bank device within the rating); vfwd_bank_max_v the largest
+forward bias of the bank's junctions.
 Per-band figures go to stress/summary.txt in the run folder.
 """
 import csv
@@ -43,10 +55,37 @@ SETTLED = 3e-3     # largest relative difference of the differential peak betwee
 FINE = 32          # both kinds of fine unit present: units 0..31 off (gate low), 32..63 on
 KIT_MODEL = os.path.join("libs.tech", "ngspice", "models", "sg13g2_moslv_parm.lib")
 # dco_core's ports and the nets they meet in spice/dco.spice (Xcore) and at the deck's top (Xdco)
-PORT_NET = {"outp": "outp", "outn": "outn", "vbias": "xdco.vbias", "vdd_dco": "vdd_dco", "vss": "0"}
+PORT_NET = {"outp": "outp", "outn": "outn", "vbias": "xdco.vbias", "vdd_dco": "vdd_dco", "vss": "0",
+            "cclk": "cclk"}
 KINDS = {"pair": ["XM1", "XM2"], "cfix": ["XMCP", "XMCN"], "fine": ["XMF[0]", "XMF[63]"]}
 # voltages read for each kind: the capacitors' source is their drain, so gs = gd and ds = 0
 READ = {"pair": ("g", "gd", "gs", "ds"), "cfix": ("g", "gd"), "fine": ("g", "gd")}
+# the coarse bank: each bit's devices, read as on or off by the bit's state in the band
+NBITS = 7
+BANK = {"sw": ["XMS{k}"], "shunt": ["XMA{k}", "XMB{k}"], "tie": ["XMUA{k}", "XMUB{k}"]}
+BANK_BIAS = ["XMVFP", "XMVFN", "XMVSP", "XMVSN"]
+BANK_READ = ("gd", "gs", "ds")
+
+
+def bank_names():
+    """Every coarse-bank device the part reads: {kind: [[names of bit k] for k]} and the bias's."""
+    return {kind: [[n.format(k=k) for n in names] for k in range(NBITS)] for kind, names in BANK.items()}
+
+
+def bank_devices(netlist_text):
+    """{name: (drain, gate, source, bulk)} of the coarse bank's devices in dco_core (raises as
+    devices() does when one is missing)."""
+    names = [n for per in bank_names().values() for bit in per for n in bit] + BANK_BIAS
+    out, _ = devices(netlist_text, {"bank": names})
+    return out
+
+
+def pmos_names(netlist_text):
+    """Names of the sg13_lv_pmos devices in dco_core (their junctions are forward-biased when a
+    node rises above the bulk)."""
+    m = re.search(r"^\.subckt\s+dco_core\s(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    body = m.group(1) if m else ""
+    return {x.group(1) for x in re.finditer(r"^(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_pmos\s", body, re.M | re.I)}
 
 
 def kit_vds_max(kit=common.KIT):
@@ -146,6 +185,32 @@ def stress(wave, devs, ports):
     return out
 
 
+def bank_stress(wave, devs, ports, band, pmos):
+    """The coarse bank's peaks in one band: {figure: V}, each kind by the state of its bit (bit k
+    on when band has bit k set); pmos: the names of the PMOS devices."""
+    def v(node):
+        n = net(node, ports)
+        return np.zeros_like(next(iter(wave.values()))) if n == "0" else wave[n]
+    groups = []
+    for kind, per in bank_names().items():
+        for k, names in enumerate(per):
+            groups.append((f"{kind}_{'on' if (band >> k) & 1 else 'off'}", names))
+    groups.append(("vbias", BANK_BIAS))
+    out = {}
+    for kind, names in groups:
+        for name in names:
+            d, g, s, b = devs[name]
+            vd, vg, vs, vb = v(d), v(g), v(s), v(b)
+            for key, x in (("gd", vg - vd), ("gs", vg - vs), ("ds", vd - vs)):
+                k_ = f"vpk_{kind}_{key}_v"
+                out[k_] = max(out.get(k_, 0.0), peak(np.abs(x)))
+            sgn = 1.0 if name in pmos else -1.0
+            fwd = max(peak(sgn * (vd - vb)), peak(sgn * (vs - vb)))
+            k_ = f"vfwd_{kind}_v"
+            out[k_] = max(out.get(k_, -np.inf), fwd)
+    return out
+
+
 def _tran(c, wd, band, nets):
     """One transient of the DCO at (band, FINE); returns {net: samples} over the measuring window."""
     tstop = SETTLE + MEAS
@@ -201,14 +266,27 @@ def run(c):
         raise common.BenchError(f"stress: {len(use)} bands in use in bands.csv, dco_tune printed "
                                 f"{prior['bands_in_use']}")
     bands = sorted({use[0], use[-1]})
-    devs, ports = devices(open(c["netlist"]).read())
-    nets = sorted({net(n, ports) for d in devs.values() for n in d[:3]})
+    text = open(c["netlist"]).read()
+    devs, ports = devices(text)
+    bdevs = bank_devices(text)
+    pmos = pmos_names(text)
+    nets = sorted({net(n, ports) for d in devs.values() for n in d[:3]}
+                  | {net(n, ports) for d in bdevs.values() for n in d})
     t0 = os.times()
     waves = common.parallel(lambda b: _tran(c, wd, b, nets), bands)
     t1 = os.times()
-    per = [stress(w, devs, ports) for w in waves]
-    figs = {k: max(p[k] for p in per) for k in per[0]}
+    per = [dict(stress(w, devs, ports), **bank_stress(w, bdevs, ports, b, pmos))
+           for w, b in zip(waves, bands)]
+    keys = list(dict.fromkeys(k for p in per for k in p))
+    figs = {k: max(p[k] for p in per if k in p) for k in keys}
     figs["vmax_ds_kit_v"] = kit_vds_max()
+    bank = [v for k, v in figs.items() if k.startswith("vpk_") and k.split("_")[1] in
+            ("sw", "shunt", "tie", "vbias") and k.endswith(("_gd_v", "_gs_v", "_ds_v"))]
+    if not bank:
+        raise common.BenchError("stress: no coarse-bank device was read")
+    figs["vpk_bank_max_v"] = max(bank)
+    figs["bank_margin_v"] = figs["vmax_ds_kit_v"] - figs["vpk_bank_max_v"]
+    figs["vfwd_bank_max_v"] = max(v for k, v in figs.items() if k.startswith("vfwd_"))
     # this part's CPU time: its ngspice runs, user plus system
     figs["stress_cpu_min"] = ((t1.children_user - t0.children_user)
                               + (t1.children_system - t0.children_system)) / 60

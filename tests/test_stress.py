@@ -1,7 +1,9 @@
 """Measurements of the stress part (tb/stress.py), each on a signal or a table with a known answer:
 the refined peak of a sampled sine, the peak voltages of each kind of device from waveforms of
 known amplitude (the worst device picked in both orders), the bands in use from a band table,
-the devices and their terminals read from a netlist, and the kit's rating read from a model file.
+the devices and their terminals read from a netlist, and the kit's rating read from a model file;
+the coarse bank's peaks and junction bias, each bit on or off by the band, from waveforms of known
+amplitude (switch nodes of an off bit at a bias with the tank's divided swing, an on bit's at 0).
 Inputs: tests/cases/stress/ (bands.csv with bands.expect, dco_core_min.spice)."""
 import math
 import os
@@ -122,6 +124,7 @@ def case_devices_and_nets():
     # a device missing, a port unknown, no dco_core at all
     raises(common.BenchError, stress.devices, netlist().replace("XMCN ", "XMCQ "))
     raises(common.BenchError, stress.devices, netlist().replace(" vbias ", " vbias iref "))
+    assert stress.net("cclk", ports) == "cclk"
     raises(common.BenchError, stress.devices, "* nothing here\n")
 
 
@@ -149,3 +152,65 @@ def case_settled_check():
     stress.settled(1.1 * (1 + 0.001 * t / t[-1]) * s, "0.1 % growth")
     raises(common.BenchError, stress.settled, 1.1 * (1 + 0.01 * t / t[-1]) * s, "1 % growth")
     raises(common.BenchError, stress.settled, 1.1 * (1 - 0.01 * t / t[-1]) * s, "1 % decay")
+
+
+def bank_waves(band, vdd=1.2, amp=0.6, vb=0.7, a=0.3, vg=0.6, ncyc=12):
+    """The coarse bank's nodes: tank vdd +- amp sin, followers' nodes tpp/tpn vb +- a sin, an off
+    bit's switch nodes with them and its line at 0, an on bit's nodes at 0 and its line at vdd;
+    the bias line at vg."""
+    t = np.arange(0, ncyc / F0, H)
+    s = np.sin(2 * math.pi * F0 * t + 0.3)
+    w = {"outp": vdd + amp * s, "outn": vdd - amp * s, "vdd_dco": np.full_like(t, vdd),
+         "xdco.vbias": np.full_like(t, vg), "xdco.xcore.tpp": vb + a * s, "xdco.xcore.tpn": vb - a * s}
+    for k in range(7):
+        on = (band >> k) & 1
+        w[f"xdco.xcore.sa{k}"] = np.zeros_like(t) if on else vb + a * s
+        w[f"xdco.xcore.sb{k}"] = np.zeros_like(t) if on else vb - a * s
+        w[f"xdco.xcore.cg{k}"] = np.full_like(t, vdd if on else 0.0)
+    return w
+
+
+def case_bank_known_amplitudes():
+    text = netlist()
+    devs = stress.bank_devices(text)
+    _, ports = stress.devices(text)
+    pmos = stress.pmos_names(text)
+    assert pmos == {f"XMU{s}{k}" for s in "AB" for k in range(7)}, sorted(pmos)
+    vdd, vb, a = 1.2, 0.7, 0.3
+    st = stress.bank_stress(bank_waves(0b0100101), devs, ports, 0b0100101, pmos)
+    tol = 2e-4
+    want = {
+        # an off bit: its switch nodes at vb +- a, gate at 0
+        "vpk_sw_off_gd_v": vb + a, "vpk_sw_off_gs_v": vb + a, "vpk_sw_off_ds_v": 2 * a,
+        "vpk_shunt_off_gd_v": vb + a, "vpk_shunt_off_gs_v": 0.0, "vpk_shunt_off_ds_v": vb + a,
+        "vpk_tie_off_gd_v": vb + a, "vpk_tie_off_gs_v": vb + a, "vpk_tie_off_ds_v": 0.0,
+        # an on bit: switch nodes at 0, gate at vdd; the tie from the follower's node to 0
+        "vpk_sw_on_gd_v": vdd, "vpk_sw_on_gs_v": vdd, "vpk_sw_on_ds_v": 0.0,
+        "vpk_shunt_on_gd_v": vdd, "vpk_shunt_on_gs_v": vdd, "vpk_shunt_on_ds_v": 0.0,
+        "vpk_tie_on_gd_v": vdd, "vpk_tie_on_gs_v": vdd - (vb - a), "vpk_tie_on_ds_v": vb + a,
+        # followers (gate on the tank, source on tpp) and sinks (gate 0.6 V)
+        "vpk_vbias_gd_v": 0.6, "vpk_vbias_gs_v": 0.8, "vpk_vbias_ds_v": 1.0,
+        # junctions: an off switch's nodes sit vb - a above the bulk at their lowest; the ties'
+        # bulk is their source; the on switch's nodes at the bulk's 0
+        "vfwd_sw_off_v": -(vb - a), "vfwd_shunt_off_v": 0.0, "vfwd_tie_off_v": 0.0,
+        "vfwd_sw_on_v": 0.0, "vfwd_shunt_on_v": 0.0, "vfwd_tie_on_v": 0.0, "vfwd_vbias_v": 0.0,
+    }
+    assert set(st) == set(want), sorted(set(st) ^ set(want))
+    for k, v in want.items():
+        close(st[k], v, tol, k)
+
+
+def case_bank_forward_bias_and_states():
+    text = netlist()
+    devs = stress.bank_devices(text)
+    _, ports = stress.devices(text)
+    pmos = stress.pmos_names(text)
+    # the bias too low for the swing: an off bit's nodes dip 0.2 V under the bulk
+    st = stress.bank_stress(bank_waves(0, vb=0.3, a=0.5), devs, ports, 0, pmos)
+    close(st["vfwd_sw_off_v"], 0.2, 2e-4, "forward bias of an off switch's nodes")
+    assert not any(k.endswith(("_on_gd_v", "_on_v")) for k in st), "band 0 has no bit on"
+    # band 127: every bit on, so no off kinds
+    st = stress.bank_stress(bank_waves(127), devs, ports, 127, pmos)
+    assert not any("_off_" in k for k in st), sorted(st)
+    # a missing tie fails
+    raises(common.BenchError, stress.bank_devices, text.replace("XMUB3 ", "XMUQ3 "))

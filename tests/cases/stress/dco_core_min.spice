@@ -1,7 +1,8 @@
 * A cut-down dco_core for the stress tests: the devices the part reads, with the terminals of the
 * real cell (pair: drain on one tank node, gate on the other, source on the tail; MOS capacitors:
-* gate on the tank node, the rest at vss; fine units: source and drain on the tail).
-.subckt dco_core outp outn vbias coarse0 fine63
+* gate on the tank node, the rest at vss; fine units: source and drain on the tail; the coarse
+* bank: each bit's series switch, shunts and ties, the followers and their sinks).
+.subckt dco_core outp outn vbias coarse0 cclk fine63
 + fine0 vdd_dco vss
 XM1 outp outn tail vss sg13_lv_nmos w=24u l=0.13u ng=12 m=1
 XM2 outn outp tail vss sg13_lv_nmos w=24u l=0.13u ng=12 m=1
@@ -10,4 +11,43 @@ XMCP vss outp vss vss sg13_lv_nmos w=74u l=1u ng=16 m=1
 XMCN vss outn vss vss sg13_lv_nmos w=74u l=1u ng=16 m=1
 XMF[0] tail fg0 tail vss sg13_lv_nmos w=0.53u l=0.53u ng=1 m=1
 XMF[63] tail fg63 tail vss sg13_lv_nmos w=0.53u l=0.53u ng=1 m=1
+XMS0 sa0 cg0 sb0 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=1
+XMA0 sa0 cg0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMB0 sb0 cg0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMUA0 sa0 cg0 tpp tpp sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMUB0 sb0 cg0 tpn tpn sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMS1 sa1 cg1 sb1 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=2
+XMA1 sa1 cg1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
+XMB1 sb1 cg1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2
+XMUA1 sa1 cg1 tpp tpp sg13_lv_pmos w=1u l=0.13u ng=1 m=2
+XMUB1 sb1 cg1 tpn tpn sg13_lv_pmos w=1u l=0.13u ng=1 m=2
+XMS2 sa2 cg2 sb2 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=4
+XMA2 sa2 cg2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
+XMB2 sb2 cg2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4
+XMUA2 sa2 cg2 tpp tpp sg13_lv_pmos w=1u l=0.13u ng=1 m=4
+XMUB2 sb2 cg2 tpn tpn sg13_lv_pmos w=1u l=0.13u ng=1 m=4
+XMS3 sa3 cg3 sb3 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=8
+XMA3 sa3 cg3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
+XMB3 sb3 cg3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=8
+XMUA3 sa3 cg3 tpp tpp sg13_lv_pmos w=1u l=0.13u ng=1 m=8
+XMUB3 sb3 cg3 tpn tpn sg13_lv_pmos w=1u l=0.13u ng=1 m=8
+XMS4 sa4 cg4 sb4 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=16
+XMA4 sa4 cg4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
+XMB4 sb4 cg4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=16
+XMUA4 sa4 cg4 tpp tpp sg13_lv_pmos w=1u l=0.13u ng=1 m=16
+XMUB4 sb4 cg4 tpn tpn sg13_lv_pmos w=1u l=0.13u ng=1 m=16
+XMS5 sa5 cg5 sb5 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=32
+XMA5 sa5 cg5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
+XMB5 sb5 cg5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=32
+XMUA5 sa5 cg5 tpp tpp sg13_lv_pmos w=1u l=0.13u ng=1 m=32
+XMUB5 sb5 cg5 tpn tpn sg13_lv_pmos w=1u l=0.13u ng=1 m=32
+XMS6 sa6 cg6 sb6 vss sg13_lv_nmos w=5u l=0.13u ng=1 m=64
+XMA6 sa6 cg6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=64
+XMB6 sb6 cg6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=64
+XMUA6 sa6 cg6 tpp tpp sg13_lv_pmos w=1u l=0.13u ng=1 m=64
+XMUB6 sb6 cg6 tpn tpn sg13_lv_pmos w=1u l=0.13u ng=1 m=64
+XMVFP vdd_dco outp tpp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMVFN vdd_dco outn tpn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMVSP tpp vbias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 m=1
+XMVSN tpn vbias vss vss sg13_lv_nmos w=3u l=0.5u ng=1 m=1
 .ends
