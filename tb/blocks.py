@@ -5,11 +5,16 @@ Parts (each a module in tb/ with run(corner) -> {figure: value}), run in this or
 a later part may read what an earlier one measured in this same run: corner["prior"] holds the
 figures printed so far, and each part's run folder ($SIGNOFF_DIR/PART) its files:
   dco_tune   band and fine sweeps of the DCO (cover_*, band_overlap, fine_*, ceff, desens)
+  band_switch  one 63 to 64 band switch through the core's coarse latch and drivers at fine 32:
+             its phase step against an ideal step at the latch edge and its effective delay
+             (bsw_phase_step_ps, bsw_delay_ps, for the model), the bits' skew, the settling
   div_bench  highest frequency the divider chain divides (div_fmax_ghz)
   detector   the detector's decision delay (pd_delay_ps) and nominal tie (pd_tie_ps), REF through
              ref_buf and DIV through div_drv
   stress     peak gate, gate-drain, gate-source and drain-source voltages of the DCO core's pair,
-             fixed and fine MOS capacitors in the lowest and highest band in use (vpk_*; after dco_tune)
+             fixed and fine MOS capacitors, and of the coarse bank's switches, shunts, ties and
+             bias followers (each bit on and off, with the junctions' forward bias) in the lowest
+             and highest band in use (vpk_*, vfwd_*, bank_margin_v; after dco_tune)
   phase_noise  DCO phase noise from the ISF (charge kicks) and .noise at the cycle's bias points,
              the worst of the band nearest 4.0 GHz and the lowest and highest bands in use
              (pn_1mhz_dbc, pn_1mhz_lo/mid/hi_dbc, pn_src_*), and the noise budget (jitter_ps, jit_*;
@@ -20,7 +25,8 @@ figures printed so far, and each part's run folder ($SIGNOFF_DIR/PART) its files
              bias_wait_margin; fails unless BIAS_WAIT covers the settle time with margin)
   model_part the real-number model (model/) around the real logic, its parameters from the parts
              before it in this run: cold start sweep and assertions (cold_start_us,
-             model_assert_failures, model_*; after dco_tune, div_bench, detector, dco_temp)
+             model_assert_failures, model_*; after dco_tune, band_switch, div_bench, detector,
+             dco_temp)
   noise_budget  model/noise_budget.py: the model's seeded-noise run (model_part's) against the
              noise budget (jitter_model_ps, jitter_agree_pct; after phase_noise and model_part)
 --parts a,b narrows the run while designing (signoff sim ... -D parts=a,b); 'all', the default
@@ -36,8 +42,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
 sys.path.append(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 
-PARTS = ["dco_tune", "div_bench", "detector", "stress", "phase_noise", "dco_temp", "bias_start",
-         "model_part", "noise_budget"]
+PARTS = ["dco_tune", "band_switch", "div_bench", "detector", "stress", "phase_noise", "dco_temp",
+         "bias_start", "model_part", "noise_budget"]
 
 
 def _cpu():
