@@ -29,6 +29,10 @@ Divider (div_bench at 4.0 GHz): div_restart_cycles = div_restart_delay_cycles (r
 Detector: pd_tie_ps, pd_delay_ps; pd_meta_ps = pd_resolves_ps (the bench's decisions are right
   at |skew - tie| >= pd_resolves_ps; the model draws them at random inside half of that each
   side).
+Coarse latch (blocks part band_switch): coarse_delay_ps = bsw_delay_ps, the effective delay after
+  the latch edge (REF rise) of the instantaneous switch that gives a 63 to 64 switch's phase step
+  (the bits' skew and their edges included); the model takes every coarse change at REF rise plus
+  this delay.
 Noise: the phase_noise part's white-FM level at 1 MHz and 1/f^3 corner, reference and detector
   jitter, when that part ran in the same run; otherwise the limits of the noise budget (DCO
   -108 dBc/Hz at 1 MHz, the specification's row; reference floor -150 dBc/Hz over 62.5 MHz;
@@ -185,7 +189,8 @@ def params_from(dco_dir, figs, temp_points, t_nom):
              div_retime_cycles=need(figs, "div_restart_ext_ns") * 1e-9 * F_DIV - d_cyc,
              tap4_lead_cycles=need(figs, "tap4_lead_ps") * 1e-12 * F_DIV,
              pd_tie_ps=need(figs, "pd_tie_ps"), pd_delay_ps=need(figs, "pd_delay_ps"),
-             pd_meta_ps=need(figs, "pd_resolves_ps"))
+             pd_meta_ps=need(figs, "pd_resolves_ps"),
+             coarse_delay_ps=need(figs, "bsw_delay_ps"))
     nz, src = noise_levels(figs)
     p.update(nz)
     p["noise_src"] = src

@@ -31,7 +31,12 @@
 //
 //   codes    checked at each REF rise (the logic's codes have been steady since REF fall): known,
 //              a thermometer fine code of 0..63 lines, else code_errs counts it; a change of
-//              code that is not valid keeps the last frequency.
+//              code that is not valid keeps the last frequency.  The fine lines act as the logic
+//              sets them (REF fall); the coarse code passes the core's latch at REF rise, so the
+//              DCO takes it coarse_delay_ps after the REF rise that follows its change (the
+//              effective delay of a 63 to 64 switch through the latch and drivers, blocks part
+//              band_switch): the band in effect, coarse_eff, follows coarse by half a REF
+//              period plus coarse_delay_ps (a transport delay).
 //
 // Parameters: the file named by PARAMS or +params=FILE, lines "name value" ('#' comments),
 // names as the variables below (band table as f32_K, kf_K and nl_K, K = 0..127, all required;
@@ -66,6 +71,7 @@ module pll_analog #(parameter string PARAMS = "") (
     real    pd_tie_ps          = 0.0;
     real    pd_delay_ps        = 340.0;
     real    pd_meta_ps         = 0.05;
+    real    coarse_delay_ps    = 0.0;     // latch edge (REF rise) to the band's effective switch
     real    dco_l1m_dbc        = -300.0;   // white FM at 1 MHz; -300: none
     real    dco_fl_corner_hz   = 0.0;      // flicker FM corner; 0: none
     real    ref_jit_ps         = 0.0;
@@ -118,6 +124,7 @@ module pll_analog #(parameter string PARAMS = "") (
         else if (name == "pd_tie_ps")          pd_tie_ps = v;
         else if (name == "pd_delay_ps")        pd_delay_ps = v;
         else if (name == "pd_meta_ps")         pd_meta_ps = v;
+        else if (name == "coarse_delay_ps")    coarse_delay_ps = v;
         else if (name == "dco_l1m_dbc")        dco_l1m_dbc = v;
         else if (name == "dco_fl_corner_hz")   dco_fl_corner_hz = v;
         else if (name == "ref_jit_ps")         ref_jit_ps = v;
@@ -200,6 +207,11 @@ module pll_analog #(parameter string PARAMS = "") (
         return phi_a + f_now * ($realtime - t_a) * 1.0e-9;
     endfunction
 
+    // the band in effect: coarse through the core's latch (REF rise) and drivers
+    logic [6:0] coarse_eff;
+    real t_coarse = 0.0;                   // ns from a change of coarse to coarse_eff's
+    always @(coarse) coarse_eff <= #(t_coarse) coarse;
+
     task automatic reanchor();
         integer n;
         phi_a = phi_now();
@@ -207,11 +219,11 @@ module pll_analog #(parameter string PARAMS = "") (
         if (!loaded) return;
         // unknown or non-thermometer codes (also the delta-cycle mixes of a reset) keep the
         // frequency; check_codes() at each REF rise counts them where they persist
-        if (((^coarse) === 1'bx) || ((^fine) === 1'bx)) return;
+        if (((^coarse_eff) === 1'bx) || ((^fine) === 1'bx)) return;
         n = therm_code(fine);
         if (n < 0) return;
         fine_code = n;
-        f_now = f_of(coarse, n, temp_c);
+        f_now = f_of(coarse_eff, n, temp_c);
         f_dco_hz = f_now;
     endtask
 
@@ -222,7 +234,7 @@ module pll_analog #(parameter string PARAMS = "") (
             code_errs++;
     endtask
 
-    always @(coarse or fine or temp_c or force_units) reanchor();
+    always @(coarse_eff or fine or temp_c or force_units) reanchor();
 
     // ---------------------------------------------------------------- set-up at time 0
     initial begin
@@ -245,6 +257,10 @@ module pll_analog #(parameter string PARAMS = "") (
         if ($value$plusargs("ref_jit=%f", ref_jit_ps)) ;
         if ($value$plusargs("pd_jit=%f", pd_jit_ps)) ;
         if ($value$plusargs("pd_meta=%f", pd_meta_ps)) ;
+        if ($value$plusargs("coarse_delay=%f", coarse_delay_ps)) ;
+        // the logic sets coarse on REF fall; the latch passes it half a REF period later
+        t_coarse = 0.5e9 / f_ref_hz + coarse_delay_ps * 1.0e-3;
+        if (t_coarse < 0.0) $fatal(1, "pll_analog: coarse_delay_ps %.1f is earlier than the REF fall", coarse_delay_ps);
         rs = 64'h9E3779B97F4A7C15 ^ (64'(seed) * 64'hBF58476D1CE4E5B9);
         void'(urand()); void'(urand());
         // white FM: L(1 MHz) = f0^2 c / (1 MHz)^2

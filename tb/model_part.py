@@ -1,6 +1,6 @@
 """Part model of the `blocks` bench: the real-number model around the real logic at this corner.
 
-Runs after dco_tune, div_bench, detector and dco_temp (and phase_noise, when it is in the run) of
+Runs after dco_tune, div_bench, detector, band_switch and dco_temp (and phase_noise, when it is in the run) of
 the same bench run: model/fit_params.py turns their figures (corner["prior"]) and files
 ($SIGNOFF_DIR/dco_tune/{bands,locate,ends}.csv, dco_temp/temp.csv) into pll_analog's parameter
 file, model/params.txt in this part's run folder, and Icarus runs model/pll_model.sv (rtl/pll_ctrl
@@ -35,7 +35,9 @@ restarts that landed more than 300 ps from REF: DR-3's aim, measured, not assert
 model_step_drop_cycles, model_noise_err_rms_ps, model_noise_src (1: the phase_noise part's levels,
 0: the budget's limits), model_tc1_ppm_k (the slope the model used at this corner's
 temperature), model_nonmono_bands (bands of the table not below the band before: a coarse
-bank that is not monotonic, which the search must live with), model_cpu_min.
+bank that is not monotonic, which the search must live with), model_coarse_delay_ps (the
+effective delay after REF rise at which the model's DCO takes a coarse change, band_switch's
+bsw_delay_ps), model_cpu_min.
 """
 import csv
 import math
@@ -172,7 +174,7 @@ def run(c):
     try:
         p = fit_params.params_from(dco_dir, prior, fit_params.temp_points_from(temp_dir), c["temp"])
     except fit_params.ParamError as e:
-        raise common.BenchError(f"model: {e} (dco_tune, div_bench, detector and dco_temp run first)")
+        raise common.BenchError(f"model: {e} (dco_tune, div_bench, detector, band_switch and dco_temp run first)")
     pfile = os.path.join(wd, "params.txt")
     fit_params.write(pfile, p, [f"pll_analog parameters, corner {c['name']}, from this blocks run's "
                                 f"dco_tune, div_bench, detector, dco_temp (tb/model_part.py)"])
@@ -304,5 +306,6 @@ def run(c):
         "model_noise_src": p["noise_src"],
         "model_tc1_ppm_k": p["tc1_per_k"] * 1e6,
         "model_nonmono_bands": float(p["_nonmono"]),
+        "model_coarse_delay_ps": p["coarse_delay_ps"],
         "model_cpu_min": cpu / 60.0,
     }
