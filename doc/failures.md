@@ -484,3 +484,24 @@ sim` while designing keeps two). The same code then used 169.9 CPU-minutes (clea
 .ci/run` at a34056d: the transistor loop 11.7 at fast, phase_noise 5.2 at typ), with the same
 figures in every row but the divider's fmax, whose search was cut to 5 rounds in the same commit
 (slow 5.395 to 5.370 GHz).
+
+## dco_core: without the PMOS ties' gate capacitance the coarse range grew by 43 %
+Cause: the old ties (0.15u x 1u PMOS, channel on at the off bit) put about 1.4 fF of gate
+capacitance on each switch node and its tank node, which had set much of the off capacitance.
+With them replaced by ties to the follower nodes (DR-16), band 0 at fine 32 read 4.306 GHz at
+fast (4.140 before) and band 127 3.855 (3.825): the coarse step grew from 2.48 to 3.55 MHz, so
+fine_over_coarse (1.28 at slow) would have fallen under 1.2 (scratch transients of spice/dco.spice
+at fine 32, the kit's fast models, working tree at d5d24da with the new coarse cells, uncommitted).
+Fix: the series switch 2u to 5u: its junctions restore the off capacitance and its on resistance
+falls to 0.4 of the old (cell Q up); band 0 at fast 4.142 GHz, band 127 3.853 GHz.
+
+## dco_core: a 4u follower at 100 uA took 12 ns to recharge 63 switch nodes at slow
+Cause: after a switch turns off, its switch nodes sit 0.15 to 0.25 V below vss (the channel's
+charge), and the ties must raise them to the follower node's 0.55 to 0.75 V; that charge (63
+units, about 0.6 pF) comes through the follower's 1/gm.  With a 4u/0.13u follower at 100 uA the
+63 -> 64 switch came within 3 kHz only about 12 ns after the change at slow (a 1 ns tail; the old
+bank 7.7 ns), longer than the off settle times the tuning sweeps hold (8.5 ns for 63 units at slow),
+and ties of 0.3u x 0.3u were slower still (100 kHz off after 13.5 ns). Wider ties (2u) did not help.
+Fix: ties 1u/0.13u and the follower 8u/0.13u with a 200 uA sink: within 3 kHz about 6 ns after the
+change at slow (scratch 48 ns transients, bands 63 -> 64 -> 63 at fine 0, 1.2 ns windows, working
+tree as above).
