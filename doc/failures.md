@@ -505,3 +505,12 @@ and ties of 0.3u x 0.3u were slower still (100 kHz off after 13.5 ns). Wider tie
 Fix: ties 1u/0.13u and the follower 8u/0.13u with a 200 uA sink: within 3 kHz about 6 ns after the
 change at slow (scratch 48 ns transients, bands 63 -> 64 -> 63 at fine 0, 1.2 ns windows, working
 tree as above).
+
+## dco_core: the tuning sweep stalled where a code source met the latch's pass gate
+Cause: the first latch took each coarse line through a transmission gate, so the bench's ideal
+PWL source sat on MOS diffusion; the fixed-step trap run of dco_tune (bands0 at typ, 4 ps) stopped
+at a coarse0 breakpoint (33.35 ns) with "Timestep too small ... trouble with node vc5#branch".
+The same deck ran at 3.99 ps, with the old core, with 100 ohm in series with each code source, or
+without the latch and drivers: a fragile Newton step at the breakpoint, not a wrong circuit.
+Fix: the latch's input is a clocked inverter (the code on gates only), into the storage node that
+D1 reads; the deck then runs at 4 ps (scratch copies of the run's bands0 deck to 34 ns).
