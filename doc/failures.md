@@ -514,3 +514,14 @@ The same deck ran at 3.99 ps, with the old core, with 100 ohm in series with eac
 without the latch and drivers: a fragile Newton step at the breakpoint, not a wrong circuit.
 Fix: the latch's input is a clocked inverter (the code on gates only), into the storage node that
 D1 reads; the deck then runs at 4 ps (scratch copies of the run's bands0 deck to 34 ns).
+
+## model: with the coarse code at REF rise the logic bench's fast ramp raised loss of lock
+Cause: the model took a coarse change at REF rise (coarse_delay_ps 0, as a parameter file without
+the line read it): in the logic bench's ramp case at fast (1.25 fine units a lock window, of the
+2 a window allows) one window after a handover came out over 2 units and lol was raised
+(`python3 tb/rtl/run.py`, 361 passed, 1 failed, working tree at fb20fff). The case is marginal
+rather than broken: with the same seed it held at delays of -3000, -2500, -2000, -500 and +300 ps
+and dropped at -1322, -1000 and 0 ps; the largest |DIV - REF| stayed at 2.6 to 2.9 ps.
+Fix: the model's built-in coarse_delay_ps is the typical band_switch figure (-930 ps), which the
+committed parameter files take until they are generated again from a blocks run (that figure in
+them): 362 passed, 0 failed.
