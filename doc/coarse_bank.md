@@ -90,3 +90,7 @@ charge) and hold more capacitance until the ties raise them.
   is the budget's limits (DCO -108 dBc/Hz; phase_noise was not in the run): 6.13 ps. With the
   noise levels of model/params/typ.txt it held, and the latch's timing moved the worst hit by
   about 0.3 ps on average (doc/attempts/model_asserts.md).
+- The bank is less additive than before: tb/model_quick.py reads code 127 18.2 MHz from the
+  bits' superposition at typ (limit one mean coarse step, 2.76 MHz), so that command, and with it
+  the planted fault dco_coarse_bit5_half, fails on the clean tree (doc failures: the strong ties
+  make an off cell's capacitance depend on how many cells are off; the variants tried).

@@ -525,3 +525,21 @@ and dropped at -1322, -1000 and 0 ps; the largest |DIV - REF| stayed at 2.6 to 2
 Fix: the model's built-in coarse_delay_ps is the typical band_switch figure (-930 ps), which the
 committed parameter files take until they are generated again from a blocks run (that figure in
 them): 362 passed, 0 failed.
+
+## dco_core: strong ties make the off cells' capacitance depend on how many cells are off
+Cause: tb/model_quick.py (typical, the bit weights at fine 32) reads code 127 at 3.8195 GHz where
+the bits' superposition gives 3.8013: 18.2 MHz off, over its limit of one mean coarse step (2.76
+MHz; `python3 tb/model_quick.py` at 6c47ac1, "model_quick: FAILED"), so the planted fault
+dco_coarse_bit5_half, which that command judges, fails on the clean tree too. The 1u/0.13u ties
+(a few kohm) are stiffer than an off switch node at 4 GHz (about 4 kohm), so they pull each off
+node's swing toward tpp's; the follower's own swing at 4 GHz (about 0.25 of the tank's) is under
+the cells' division (about 0.4), and tpp follows the cells more the more of them are off.
+Tried (the same command on netlist variants, typ; not committed): ties 0.3u/0.5u with the series
+switch 6u: 0.55 MHz, passed, but the 63 -> 64 switch was still 66 kHz off 13.5 ns after the
+change at slow (the node still rising at 12 ns); ties 0.3u/0.3u, switch 6u: 2.90 MHz of a 2.70 MHz
+limit, failed; the 1u ties with 30 fF of cap_cmim from each tank node to its follower node (tpp's
+swing raised toward the cells'): 8.69 MHz, failed, every band 25 MHz lower.
+Not fixed: the committed bank keeps the 1u ties (fast settling, every tuning row and stress figure
+measured at three corners). A fix must make tpp swing as the cells' switch nodes do (a follower
+fast at 4 GHz, or a capacitive divider matched to the cells'), so that the ties carry no AC
+whatever their strength; then weaker ties would not be needed.
