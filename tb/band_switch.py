@@ -49,11 +49,10 @@ T_FALL = 9.0e-9        # latch closes (the start-up kick settles by 6.5 ns at ev
 T_DATA = 10.0e-9       # coarse inputs 63 -> 64 (the logic's launch on REF fall)
 T_RISE = 13.0e-9       # cclk rises: the latch edge (half a REF cycle after the fall, less 1 ns)
 BEFORE = (6.5e-9, 9.9e-9)           # band 63's window: after the start, before the inputs move
-AFTER = (40.0e-9, 52.0e-9)          # band 64's window, from t_L (the switch nodes settle first: the
-                                    # weak ties take 15 to 20 ns at slow; the band search waits 64 ns)
+AFTER = (14.0e-9, 21.0e-9)          # band 64's window, from t_L (the switch nodes settle first)
 T_STOP = T_RISE + AFTER[1] + 1.5e-9    # t_L comes after T_RISE by ref_buf's delay
 WIN = 1.2e-9           # frequency and node windows of the settle times
-SETTLE_TOL = 10e3      # Hz: 1/8 of a fine unit (80 kHz), under the band search's own resolution
+SETTLE_TOL = 3e3       # Hz: dco_tune's tolerance for a band change
 NODE_TOL = 1e-3        # V: the switch node's mean
 EDGE_IDEAL = 30e-12    # cclk's ramps without ref_buf
 REF_RAMP = 100e-12     # the reference source's ramps into ref_buf (as the loop deck's)

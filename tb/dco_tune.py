@@ -24,8 +24,8 @@ Settle times (SETTLE_AT, one set a corner; at any other condition the largest of
 1.2 ns windows after each kind of change against a line fitted over the last 5 ns of 16 ns holds
 (the drift fitted out), at fine 0 and at fine 63, bands 22 to 32, 63 and 64:
   off + tau_off ln(n) after a band change that turns n coarse units off: the switch nodes pump back
-    to their level through the weak ties (0.3u x 0.5u); within 3 kHz at slow: 1 unit 9.75 ns, 7 units
-    13.75 ns, 63 units 18.5 ns (fine 63); at typ 3.5, 8.0 and 11.25 ns; at fast 5.0, 7.0, 8.75 ns;
+    to their level through the weak pull-ups; within 3 kHz at slow: 1 unit 4.75 ns, 7 units 6.25
+    ns, 63 units 8.25 ns (fine 63); at typ 2.25, 4.75 and 6.25 ns; at fast 2.75, 4.5, 6.25 ns;
   on + tau_on ln(n) after one that turns n units on and none off: within 3 kHz 0.5 to 1.5 ns for
     one unit, 2.75 (slow) to 4.25 ns (fast, fine 63) for 31;
   fine after a fine change of many units: 0 to 63 units read -120 kHz at 2 ns, within 3 kHz at
@@ -110,25 +110,24 @@ SETTLE_DEFAULT = dict(start=SETTLE_START, on=SETTLE_ON, tau_on=TAU_ON, off=SETTL
                       fine=SETTLE_FINE, fine1=SETTLE_FINE1)   # _tran's default (tb/core.py, tb/dco_temp.py)
 # This part's settle times at each corner (name, temp, vdd, coil Q, coil L scale), in ns: the time
 # to within 3 kHz (1 kHz for start) read from 1.2 ns windows after each change against a line fitted
-# over 10-14.8 ns of a 16 ns hold (the off times of the weak ties: 30 ns holds, the line over their
-# last 5 ns, fine 63), at fine 0 and at fine 63 (both), plus at least 0.25 ns, on a
+# over 10-14.8 ns of a 16 ns hold, at fine 0 and at fine 63 (both), plus at least 0.25 ns, on a
 # 0.25 ns grid.  Band changes read: on 1, 3, 31 units; off 1, 3, 7, 31, 63 units (bands 22..32, 63,
 # 64); the line a + tau ln(n) lies above every reading.  fine (many units) and fine1 (one unit; the
 # local steps need 0.3 kHz, below this method's 0.3-0.5 kHz scatter) stay at least SETTLE_DEFAULT's.
 _ns = 1e-9
 SETTLE_AT = {
-    # typ: on 1 unit 1.25, 3: 1.75, 31: 3.5; off (0.3u x 0.5u ties, fine 63) 1: 3.5, 7: 8.0, 63: 11.25;
-    # start 5.0; fine 0->63 5.0, 63->0 4.5
-    ("typ", 27.0, 1.2, 11.0, 1.0): dict(start=5.25 * _ns, on=1.5 * _ns, tau_on=0.7 * _ns, off=3.75 * _ns,
-                                        tau_off=2.2 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
-    # slow: on 1: 0.5, 3: 0.5, 31: 2.75; off (0.3u x 0.5u ties, fine 63) 1: 9.75, 7: 13.75, 63: 18.5;
+    # typ: on 1 unit 1.25, 3: 1.75, 31: 3.5; off 1: 2.25, 3: 3.75 (fine 63), 7: 4.75, 31: 5.75,
+    # 63: 6.25; start 5.0; fine 0->63 5.0, 63->0 4.5
+    ("typ", 27.0, 1.2, 11.0, 1.0): dict(start=5.25 * _ns, on=1.5 * _ns, tau_on=0.7 * _ns, off=3.0 * _ns,
+                                        tau_off=1.05 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
+    # slow: on 1: 0.5, 3: 0.5, 31: 2.75; off 1: 4.75, 3: 5.75, 7: 6.25, 31: 7.5, 63: 8.25 (fine 63);
     # start 4.75; fine 3.25
-    ("slow", 110.0, 1.14, 10.0, 1.01): dict(start=5.0 * _ns, on=0.75 * _ns, tau_on=0.7 * _ns, off=10.0 * _ns,
-                                            tau_off=2.1 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
-    # fast: on 1: 1.5, 3: 2.75, 31: 4.25 (fine 63); off (0.3u x 0.5u ties, fine 63) 1: 5.0, 7: 7.0,
-    # 63: 8.75; start 6.25 (fine 63); fine 4.5
-    ("fast", -40.0, 1.26, 12.0, 0.99): dict(start=6.5 * _ns, on=1.75 * _ns, tau_on=1.15 * _ns, off=5.25 * _ns,
-                                            tau_off=1.0 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
+    ("slow", 110.0, 1.14, 10.0, 1.01): dict(start=5.0 * _ns, on=0.75 * _ns, tau_on=0.7 * _ns, off=5.0 * _ns,
+                                            tau_off=0.85 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
+    # fast: on 1: 1.5, 3: 2.75, 31: 4.25 (fine 63); off 1: 2.75, 3: 3.75, 7: 4.5, 31: 5.5, 63: 6.25;
+    # start 6.25 (fine 63); fine 4.5
+    ("fast", -40.0, 1.26, 12.0, 0.99): dict(start=6.5 * _ns, on=1.75 * _ns, tau_on=1.15 * _ns, off=3.0 * _ns,
+                                            tau_off=0.91 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
 }
 # any other condition: each time the largest of the corners' and SETTLE_DEFAULT's
 SETTLE_WORST = {k: max([SETTLE_DEFAULT[k]] + [v[k] for v in SETTLE_AT.values()]) for k in SETTLE_DEFAULT}

@@ -21,7 +21,7 @@ FA, FB = 3.9863e9, 3.9836e9     # bands 63 and 64 (typ, fine 63)
 T_L = 13.0e-9
 
 
-def crossings_of(phase, t_end=T_L + band_switch.AFTER[1] + 1e-9):
+def crossings_of(phase, t_end=T_L + 22e-9):
     """Times at which a phase (cycles, a rising function of time) passes each whole number."""
     t = np.linspace(0.0, t_end, 2_000_001)
     ph = phase(t)
