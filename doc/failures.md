@@ -539,7 +539,42 @@ switch 6u: 0.55 MHz, passed, but the 63 -> 64 switch was still 66 kHz off 13.5 n
 change at slow (the node still rising at 12 ns); ties 0.3u/0.3u, switch 6u: 2.90 MHz of a 2.70 MHz
 limit, failed; the 1u ties with 30 fF of cap_cmim from each tank node to its follower node (tpp's
 swing raised toward the cells'): 8.69 MHz, failed, every band 25 MHz lower.
-Not fixed: the committed bank keeps the 1u ties (fast settling, every tuning row and stress figure
-measured at three corners). A fix must make tpp swing as the cells' switch nodes do (a follower
-fast at 4 GHz, or a capacitive divider matched to the cells'), so that the ties carry no AC
-whatever their strength; then weaker ties would not be needed.
+Not fixed: weak ties (0.3u/0.5u, switch 6u) pass model_quick (code 127 0.55 MHz from the bits' sum,
+the planted fault fails it: 42 assertions, cold start 220 us) but put a 14 to 27 ps phase step on
+the 63 to 64 switch (the next notes but one), so the bank keeps the 1u ties. A fix must make tpp
+swing as the cells' switch nodes do (a follower fast at 4 GHz, or a capacitive divider matched to
+the cells'), so that the ties carry no AC whatever their strength.
+
+## dco_core: the coarse latch and drivers doubled the core's CPU
+Cause: one latch with a keeper, a shared first driver stage loaded by 64 units in every bit (pad
+dummies) and two scaled stages took the core from 232 to 364 MOS instances, and an ngspice
+transient costs about the same for each instance (a bare 8 ns DCO transient at typ, 4 ps: 6.6
+CPU-s for the core of d5d24da, 10.7 for this one; 6046 to 6049 Newton iterations in every variant
+measured);
+dco_tune took 18 to 23 CPU-minutes a corner where it had taken 9 to 11.
+Fix: each bit one clocked inverter and one inverter, every device scaled by 2^k (m = 2^k), so
+every bit has the same two stages at the same fan-out; no keeper (the storage node holds through
+REF low), no pad dummies, one cclk buffer pair: 282 instances (the 8 ns transient 7.8 to 9.4
+CPU-s beside the old core's 6.3 to 6.8 in the same runs, 1.22 to 1.37 times; scratch decks).
+
+## dco_core: weak ties put a 14 to 27 ps phase step on a band switch
+Cause: ties of 0.3u/0.5u in place of 1u/0.13u (tried for the superposition error above) are 13
+times weaker, and after a turn-off the switch nodes, left 0.15 to 0.25 V under vss by the switches'
+channel charge with their junctions forward-biased at the swing's troughs, rise to tpp's level
+through them: band_switch's 63 to 64 switch read -56 MHz over its first 1.2 ns window and -2 to
+-3 MHz for 2 ns more at typ, a phase step of -14.3 ps (typ) and -26.7 ps (slow) where the 1u ties
+give -0.7 to -1.0 ps; within 10 kHz after 9.3 ns (typ) and 16.8 ns (slow); dco_tune's off settle
+times grew to 3.5 to 9.75 ns for 1 unit and 8.75 to 18.5 ns for 63 (fine 63, 30 ns holds), and
+its CPU with them (`signoff sim signoff/pll.toml blocks --corner C --samples 0 -D
+parts=dco_tune,band_switch,stress` at commit a927884, C = typ, slow; fast not finished).
+Slower gate edges (the line inverter 0.25u/0.5u, then 0.15u/0.3u a unit) let the shunts drain
+part of the channel charge: -10.6 and -7.1 ps at typ (scratch 38 ns transients, ideal code edges,
+where the weak ties read -18.0 ps and the 1u ties -0.56 ps).
+Fix: none that keeps the superposition; the bank keeps the 1u ties (their -0.7 ps).
+
+## dco_core: the first two-stage latch's rising and falling lines 56 ps apart
+Cause: the NMOS stack of the clocked inverter takes ck, one buffer stage after ckb, so a bit whose
+line rises (bit 6 at the 63 to 64 switch, through cxK falling) left the edge 56 to 62 ps after the
+falling ones (bsw_skew_ps 62 at typ, 91 at slow at commit a927884; cclk buffers 4u/8u then 3u/6u).
+Fix: the ck stage 8u/16u and the ckb stage 6u/12u, the PMOS stack 0.8u: 196 to 201 ps from
+cclk at vdd/2 to every line (scratch deck of the latch and the bank's gates, typ).
