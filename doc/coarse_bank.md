@@ -75,6 +75,13 @@ bit 5's switch node within 1 mV in 2.8 to 4.8 ns. Its phase step is +0.25 ps (ty
 13.6 ps of each other. The model's built-in coarse_delay_ps (-930 ps) is the first latch's
 figure; parameter files generated from a blocks run carry this one.
 
+tb/model_quick.py at typ (BENCH_JOBS=1, commit 6d875e2, the netlist of 19bd40e): code 127 reads
+3.8195 GHz where the bits' sum gives 3.8013, 18.17 MHz off (limit 2.76 MHz): FAILED on the clean
+tree, as at f584a75 (its cold starts 76.7 us at most, no assertion failing; 2.57 CPU-minutes).
+With the bit-5 patch on a copy: FAILED (33 assertions, cold start 220 us, and the same
+superposition error, 16.2 MHz), so the fault is caught only together with the clean tree's
+failure.
+
 CPU: dco_tune 11.35 (typ), 11.84 (slow) and 13.36 (fast) CPU-minutes, where the first latch took
 18.2, 19.7 and 22.7 and the core before any latch 9 to 11; band_switch 0.6 and stress 0.4 a
 corner. A bare 8 ns DCO transient at typ (4 ps, trap, 30 fF loads, band 64 at fine 32) takes 7.50
