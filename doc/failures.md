@@ -537,3 +537,97 @@ Fix: RB rppd 0.5u x 10u, about 4.5 kohm (tau 17 to 26 ns; 3 % of the tank's loss
 decoupled by a 100 pF MOS, so the divider's noise and the supply no longer reach the gates
 unfiltered; the bias's FM noise is its own group of the phase noise (tb/cfix_mod.py), and the
 tail is measured by dco_tune's bias_tail run (doc/attempts/fixed_cap.md, section 8).
+
+## dco_core: without the PMOS ties' gate capacitance the coarse range grew by 43 %
+Cause: the old ties (0.15u x 1u PMOS, channel on at the off bit) put about 1.4 fF of gate
+capacitance on each switch node and its tank node, which had set much of the off capacitance.
+With them replaced by ties to the follower nodes (DR-16), band 0 at fine 32 read 4.306 GHz at
+fast (4.140 before) and band 127 3.855 (3.825): the coarse step grew from 2.48 to 3.55 MHz, so
+fine_over_coarse (1.28 at slow) would have fallen under 1.2 (scratch transients of spice/dco.spice
+at fine 32, the kit's fast models, working tree at d5d24da with the new coarse cells, uncommitted).
+Fix: the series switch 2u to 5u: its junctions restore the off capacitance and its on resistance
+falls to 0.4 of the old (cell Q up); band 0 at fast 4.142 GHz, band 127 3.853 GHz.
+
+## dco_core: a 4u follower at 100 uA took 12 ns to recharge 63 switch nodes at slow
+Cause: after a switch turns off, its switch nodes sit 0.15 to 0.25 V below vss (the channel's
+charge), and the ties must raise them to the follower node's 0.55 to 0.75 V; that charge (63
+units, about 0.6 pF) comes through the follower's 1/gm.  With a 4u/0.13u follower at 100 uA the
+63 -> 64 switch came within 3 kHz only about 12 ns after the change at slow (a 1 ns tail; the old
+bank 7.7 ns), longer than the off settle times the tuning sweeps hold (8.5 ns for 63 units at slow),
+and ties of 0.3u x 0.3u were slower still (100 kHz off after 13.5 ns). Wider ties (2u) did not help.
+Fix: ties 1u/0.13u and the follower 8u/0.13u with a 200 uA sink: within 3 kHz about 6 ns after the
+change at slow (scratch 48 ns transients, bands 63 -> 64 -> 63 at fine 0, 1.2 ns windows, working
+tree as above).
+
+## dco_core: the tuning sweep stalled where a code source met the latch's pass gate
+Cause: the first latch took each coarse line through a transmission gate, so the bench's ideal
+PWL source sat on MOS diffusion; the fixed-step trap run of dco_tune (bands0 at typ, 4 ps) stopped
+at a coarse0 breakpoint (33.35 ns) with "Timestep too small ... trouble with node vc5#branch".
+The same deck ran at 3.99 ps, with the old core, with 100 ohm in series with each code source, or
+without the latch and drivers: a fragile Newton step at the breakpoint, not a wrong circuit.
+Fix: the latch's input is a clocked inverter (the code on gates only), into the storage node that
+D1 reads; the deck then runs at 4 ps (scratch copies of the run's bands0 deck to 34 ns).
+
+## model: with the coarse code at REF rise the logic bench's fast ramp raised loss of lock
+Cause: the model took a coarse change at REF rise (coarse_delay_ps 0, as a parameter file without
+the line read it): in the logic bench's ramp case at fast (1.25 fine units a lock window, of the
+2 a window allows) one window after a handover came out over 2 units and lol was raised
+(`python3 tb/rtl/run.py`, 361 passed, 1 failed, working tree at fb20fff). The case is marginal
+rather than broken: with the same seed it held at delays of -3000, -2500, -2000, -500 and +300 ps
+and dropped at -1322, -1000 and 0 ps; the largest |DIV - REF| stayed at 2.6 to 2.9 ps.
+Fix: the model's built-in coarse_delay_ps is the typical band_switch figure (-930 ps), which the
+committed parameter files take until they are generated again from a blocks run (that figure in
+them): 362 passed, 0 failed.
+
+## dco_core: strong ties make the off cells' capacitance depend on how many cells are off
+Cause: tb/model_quick.py (typical, the bit weights at fine 32) reads code 127 at 3.8195 GHz where
+the bits' superposition gives 3.8013: 18.2 MHz off, over its limit of one mean coarse step (2.76
+MHz; `python3 tb/model_quick.py` at 6c47ac1, "model_quick: FAILED"), so the planted fault
+dco_coarse_bit5_half, which that command judges, fails on the clean tree too. The 1u/0.13u ties
+(a few kohm) are stiffer than an off switch node at 4 GHz (about 4 kohm), so they pull each off
+node's swing toward tpp's; the follower's own swing at 4 GHz (about 0.25 of the tank's) is under
+the cells' division (about 0.4), and tpp follows the cells more the more of them are off.
+Tried (the same command on netlist variants, typ; not committed): ties 0.3u/0.5u with the series
+switch 6u: 0.55 MHz, passed, but the 63 -> 64 switch was still 66 kHz off 13.5 ns after the
+change at slow (the node still rising at 12 ns); ties 0.3u/0.3u, switch 6u: 2.90 MHz of a 2.70 MHz
+limit, failed; the 1u ties with 30 fF of cap_cmim from each tank node to its follower node (tpp's
+swing raised toward the cells'): 8.69 MHz, failed, every band 25 MHz lower.
+Not fixed: weak ties (0.3u/0.5u, switch 6u) pass model_quick (code 127 0.55 MHz from the bits' sum,
+the planted fault fails it: 42 assertions, cold start 220 us) but put a 14 to 27 ps phase step on
+the 63 to 64 switch (the next notes but one), so the bank keeps the 1u ties. A fix must make tpp
+swing as the cells' switch nodes do (a follower fast at 4 GHz, or a capacitive divider matched to
+the cells'), so that the ties carry no AC whatever their strength.
+
+## dco_core: the coarse latch and drivers doubled the core's CPU
+Cause: one latch with a keeper, a shared first driver stage loaded by 64 units in every bit (pad
+dummies) and two scaled stages took the core from 232 to 364 MOS instances, and an ngspice
+transient costs about the same for each instance (a bare 8 ns DCO transient at typ, 4 ps: 6.6
+CPU-s for the core of d5d24da, 10.7 for this one; 6046 to 6049 Newton iterations in every variant
+measured);
+dco_tune took 18 to 23 CPU-minutes a corner where it had taken 9 to 11.
+Fix: each bit one clocked inverter and one inverter, every device scaled by 2^k (m = 2^k), so
+every bit has the same two stages at the same fan-out; no keeper (the storage node holds through
+REF low), no pad dummies, one cclk buffer pair: 282 instances (the 8 ns transient 7.8 to 9.4
+CPU-s beside the old core's 6.3 to 6.8 in the same runs, 1.22 to 1.37 times; scratch decks).
+
+## dco_core: weak ties put a 14 to 27 ps phase step on a band switch
+Cause: ties of 0.3u/0.5u in place of 1u/0.13u (tried for the superposition error above) are 13
+times weaker, and after a turn-off the switch nodes, left 0.15 to 0.25 V under vss by the switches'
+channel charge with their junctions forward-biased at the swing's troughs, rise to tpp's level
+through them: band_switch's 63 to 64 switch read -56 MHz over its first 1.2 ns window and -2 to
+-3 MHz for 2 ns more at typ, a phase step of -14.3 ps (typ) and -26.7 ps (slow) where the 1u ties
+give -0.7 to -1.0 ps; within 10 kHz after 9.3 ns (typ) and 16.8 ns (slow); dco_tune's off settle
+times grew to 3.5 to 9.75 ns for 1 unit and 8.75 to 18.5 ns for 63 (fine 63, 30 ns holds), and
+its CPU with them (`signoff sim signoff/pll.toml blocks --corner C --samples 0 -D
+parts=dco_tune,band_switch,stress` at commit a927884, C = typ, slow; fast not finished).
+Slower gate edges (the line inverter 0.25u/0.5u, then 0.15u/0.3u a unit) let the shunts drain
+part of the channel charge: -10.6 and -7.1 ps at typ (scratch 38 ns transients, ideal code edges,
+where the weak ties read -18.0 ps and the 1u ties -0.56 ps).
+Fix: none that keeps the superposition; the bank keeps the 1u ties (their -0.7 ps).
+
+## dco_core: the first two-stage latch's rising and falling lines 56 ps apart
+Cause: the NMOS stack of the clocked inverter takes ck, one buffer stage after ckb, so a bit whose
+line rises (bit 6 at the 63 to 64 switch, through cxK falling) left the edge 56 to 62 ps after the
+falling ones (bsw_skew_ps 62 at typ, 91 at slow at commit a927884; cclk buffers 4u/8u then 3u/6u).
+Fix: the ck stage 8u/16u and the ckb stage 6u/12u, the PMOS stack 0.8u: 196 to 201 ps from
+cclk at vdd/2 to every line (scratch deck of the latch and the bank's gates, typ).
