@@ -183,7 +183,7 @@ GROUPS = [("pair", r"^xdco\.xcore\.xm[12]\."),
           ("bias", r"^xdco\.xbias\."),
           ("coil", r"^xdco\.xcoil\."),
           ("fine", r"^xdco\.xcore\.(xmf|xmdn|xmdp)"),
-          ("coarse", r"^xdco\.xcore\.((xms|xma|xmb|xmu[ab]|xca|xcb)\d|xmv[fs][pn]\.|xml|xmd[123x]|xmck)"),
+          ("coarse", r"^xdco\.xcore\.((xms|xma|xmb|xmu[ab]|xca|xcb)\d|xmv[fs][pn]\d|xml|xmd[123x]|xmck)"),
           ("cfix", r"^xdco\.xcore\.(xmc[pnb]|xcs[pn]|xrb[pn]|xrd[12]|xcf)\."),
           ("buf", r"^xbuf\."),
           ("other", r".")]

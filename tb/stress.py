@@ -33,10 +33,10 @@ Figures (V, the largest over both bands and both devices of a kind, absolute):
   not printed.  stress_cpu_min: this part's CPU time (its ngspice runs, user plus system).
 Coarse bank (DR-16), in the same runs: every bit's series switch XMSk (between its switch nodes
 sak and sbk), its shunts XMAk, XMBk (switch node to vss) and the bias elements of its switch nodes,
-the ties XMUAk, XMUBk (PMOS from sak to the follower node tpp, sbk to tpn, gate on the bit's driven
+the ties XMUAk, XMUBk (PMOS from sak to the bit's follower node tppk, sbk to tpnk, gate on its driven
 line cgk, bulk on its source), each taken as "on" or "off" by the bit's state in that band; and the
-bias generator on the tank, the followers XMVFP, XMVFN (gate on a tank node) and their sinks XMVSP,
-XMVSN.  For each kind and state (sw_on, sw_off, shunt_on, shunt_off, tie_on, tie_off, vbias) the
+bias generators on the tank, each bit's followers XMVFPk, XMVFNk (gate on a tank node) and sinks XMVSPk,
+XMVSNk.  For each kind and state (sw_on, sw_off, shunt_on, shunt_off, tie_on, tie_off, vbias) the
 peak |gate-drain|, |gate-source| and |drain-source| (vpk_KIND_gd_v, _gs_v, _ds_v), and the junctions'
 forward bias, the largest over time of the drain's and source's bias against the bulk in the
 forward sense (vfwd_KIND_v: negative means reverse-biased throughout; NMOS bulk - node, PMOS node -
@@ -74,7 +74,8 @@ READ = {"pair": ("g", "gd", "gs", "ds"), "cfix": ("g", "gd"), "fine": ("g", "gd"
 # the coarse bank: each bit's devices, read as on or off by the bit's state in the band
 NBITS = 7
 BANK = {"sw": ["XMS{k}"], "shunt": ["XMA{k}", "XMB{k}"], "tie": ["XMUA{k}", "XMUB{k}"]}
-BANK_BIAS = ["XMVFP", "XMVFN", "XMVSP", "XMVSN"]
+# each bit's followers and sinks (tppk, tpnk)
+BANK_BIAS = [f"XMV{x}{s}{k}" for k in range(NBITS) for x in "FS" for s in "PN"]
 BANK_READ = ("gd", "gs", "ds")
 
 

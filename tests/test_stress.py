@@ -165,14 +165,16 @@ def case_settled_check():
 
 
 def bank_waves(band, vdd=1.2, amp=0.6, vb=0.7, a=0.3, vg=0.6, ncyc=12):
-    """The coarse bank's nodes: tank vdd +- amp sin, followers' nodes tpp/tpn vb +- a sin, an off
+    """The coarse bank's nodes: tank vdd +- amp sin, followers' nodes tppk/tpnk vb +- a sin, an off
     bit's switch nodes with them and its line at 0, an on bit's nodes at 0 and its line at vdd;
     the bias line at vg."""
     t = np.arange(0, ncyc / F0, H)
     s = np.sin(2 * math.pi * F0 * t + 0.3)
     w = {"outp": vdd + amp * s, "outn": vdd - amp * s, "vdd_dco": np.full_like(t, vdd),
-         "xdco.vbias": np.full_like(t, vg), "xdco.xcore.tpp": vb + a * s, "xdco.xcore.tpn": vb - a * s}
+         "xdco.vbias": np.full_like(t, vg)}
     for k in range(7):
+        w[f"xdco.xcore.tpp{k}"] = vb + a * s
+        w[f"xdco.xcore.tpn{k}"] = vb - a * s
         on = (band >> k) & 1
         w[f"xdco.xcore.sa{k}"] = np.zeros_like(t) if on else vb + a * s
         w[f"xdco.xcore.sb{k}"] = np.zeros_like(t) if on else vb - a * s
