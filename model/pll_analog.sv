@@ -71,7 +71,7 @@ module pll_analog #(parameter string PARAMS = "") (
     real    pd_tie_ps          = 0.0;
     real    pd_delay_ps        = 340.0;
     real    pd_meta_ps         = 0.05;
-    real    coarse_delay_ps    = -930.0;  // latch edge (REF rise) to the band's effective switch
+    real    coarse_delay_ps    = -2000.0; // latch edge (REF rise) to the band's effective switch
                                           // (placeholder: band_switch at typ, rounded)
     real    dco_l1m_dbc        = -300.0;   // white FM at 1 MHz; -300: none
     real    dco_fl_corner_hz   = 0.0;      // flicker FM corner; 0: none

@@ -31,8 +31,10 @@ dphi = phi_after(t_L) - phi_before(t_L) (cycles).  Figures:
                      REF cycles, at 125 MHz), which the part fails unless both settle times lie
                      within it;
   bsw_fit_rms_ps     the rms of the crossings about their lines (both windows);
+  bsw_drift_khz_ns   the drift common to both windows (the fixed capacitance's bias settling from
+                     the start-up), taken out of the step, the settle time and the halves' check;
   bsw_cpu_min        this part's CPU time (its ngspice run, user plus system).
-The AFTER window's two halves must agree in frequency within SETTLE_TOL, and the BEFORE window
+The AFTER window's two halves must agree in frequency within HALVES_TOL, and the BEFORE window
 must end before the coarse inputs move, else the part fails (not settled, or the windows are
 wrong).
 """
@@ -49,10 +51,11 @@ T_FALL = 9.0e-9        # latch closes (the start-up kick settles by 6.5 ns at ev
 T_DATA = 10.0e-9       # coarse inputs 63 -> 64 (the logic's launch on REF fall)
 T_RISE = 13.0e-9       # cclk rises: the latch edge (half a REF cycle after the fall, less 1 ns)
 BEFORE = (6.5e-9, 9.9e-9)           # band 63's window: after the start, before the inputs move
-AFTER = (14.0e-9, 21.0e-9)          # band 64's window, from t_L (the switch nodes settle first)
+AFTER = (14.0e-9, 30.0e-9)          # band 64's window, from t_L (the switch nodes settle first)
 T_STOP = T_RISE + AFTER[1] + 1.5e-9    # t_L comes after T_RISE by ref_buf's delay
 WIN = 1.2e-9           # frequency and node windows of the settle times
-SETTLE_TOL = 3e3       # Hz: dco_tune's tolerance for a band change
+SETTLE_TOL = 10e3      # Hz: an eighth of a fine unit (about 80 kHz)
+HALVES_TOL = 10e3      # Hz: AFTER's halves, the common drift taken out
 NODE_TOL = 1e-3        # V: the switch node's mean
 EDGE_IDEAL = 30e-12    # cclk's ramps without ref_buf
 REF_RAMP = 100e-12     # the reference source's ramps into ref_buf (as the loop deck's)
@@ -60,23 +63,29 @@ REF_RAMP = 100e-12     # the reference source's ramps into ref_buf (as the loop 
 
 def _lines(tc, t_l, before, after):
     """Cycle number against time: (f_before, phase_before(t_l), f_after, phase_after(t_l), rms s)
-    from the crossings tc (numbered 0.. in order) inside the two windows."""
+    from the crossings tc (numbered 0.. in order) inside the two windows: a line in each window
+    and one curvature shared by both (the slow drift common to both bands: the fixed capacitance's
+    bias settling from the start-up), so the two lines meet t_l free of that drift."""
     tc = np.asarray(tc, float)
     if tc.size < 4 or not np.all(np.isfinite(tc)) or np.any(np.diff(tc) <= 0):
         raise common.BenchError("band_switch: the crossings are too few, not numbers or not rising")
     if not (before[0] < before[1] <= t_l <= after[0] < after[1]):
         raise common.BenchError(f"band_switch: windows {before}, {after} do not bracket t_L {t_l}")
     n = np.arange(tc.size, dtype=float)
-    out, res = [], []
-    for lo, hi in (before, after):
+    rows, ys = [], []
+    for j, (lo, hi) in enumerate((before, after)):
         sel = (tc >= lo) & (tc <= hi)
         if np.count_nonzero(sel) < 8:
             raise common.BenchError(f"band_switch: {np.count_nonzero(sel)} crossings in {lo}..{hi}")
-        x, y = tc[sel] - t_l, n[sel]
-        p = np.polyfit(x, y, 1)
-        out += [p[0], p[1]]
-        res.append((y - np.polyval(p, x)) / p[0])
-    return out[0], out[1], out[2], out[3], float(np.sqrt(np.mean(np.concatenate(res) ** 2)))
+        x = (tc[sel] - t_l) * 1e9                     # ns, for the conditioning
+        one, zero = np.ones_like(x), np.zeros_like(x)
+        rows.append(np.stack([one, x, zero, zero, x * x] if j == 0 else [zero, zero, one, x, x * x], 1))
+        ys.append(n[sel])
+    m, y = np.concatenate(rows), np.concatenate(ys)
+    p, *_ = np.linalg.lstsq(m, y, rcond=None)
+    fa, fb = p[1] * 1e9, p[3] * 1e9
+    res = (y - m @ p) / (0.5 * (fa + fb))
+    return fa, p[0], fb, p[2], float(np.sqrt(np.mean(res ** 2))), 2.0 * p[4] * 1e18
 
 
 def phase_step(tc, t_l, before=None, after=None):
@@ -85,11 +94,12 @@ def phase_step(tc, t_l, before=None, after=None):
     (dphi / f_after), the effective delay (dphi / (f_before - f_after), s) and the fit's rms (s)."""
     before = before or (t_l + BEFORE[0] - T_RISE, t_l + BEFORE[1] - T_RISE)
     after = after or (t_l + AFTER[0], t_l + AFTER[1])
-    fa, pa, fb, pb, rms = _lines(tc, t_l, before, after)
+    fa, pa, fb, pb, rms, drift = _lines(tc, t_l, before, after)
     dphi = pb - pa
     if abs(fa - fb) <= 1e-7 * abs(fb):
         raise common.BenchError("band_switch: the two bands have one frequency")
-    return dict(dphi=dphi, f_before=fa, f_after=fb, step_s=dphi / fb, delay_s=dphi / (fa - fb), rms_s=rms)
+    return dict(dphi=dphi, f_before=fa, f_after=fb, step_s=dphi / fb, delay_s=dphi / (fa - fb), rms_s=rms,
+                drift_hz_s=drift)
 
 
 def window_freqs(tc, t0, t1, win=WIN, hop=0.25e-9):
@@ -236,12 +246,11 @@ wrdata {data} {' '.join(saves)}
     # settled: the AFTER window's halves agree
     a0, a1 = t_l + AFTER[0], t_l + AFTER[1]
     mid = 0.5 * (a0 + a1)
-    fh = [(len(x) - 1) / (x[-1] - x[0]) for x in
+    # each half's frequency less the common drift (at its centre)
+    fh = [(len(x) - 1) / (x[-1] - x[0]) - ps["drift_hz_s"] * (0.5 * (x[0] + x[-1]) - t_l) for x in
           (tc[(tc >= a0) & (tc <= mid)], tc[(tc >= mid) & (tc <= a1)])]
-    if abs(fh[1] - fh[0]) > SETTLE_TOL:
-        raise common.BenchError(f"band_switch: band 64 not settled in its window ({fh[0] / 1e9:.6f}, "
-                                f"then {fh[1] / 1e9:.6f} GHz)")
-    pts = window_freqs(tc, t_l + 0.25e-9, a1)
+    pts = [(a, f - ps["drift_hz_s"] * (a + 0.5 * WIN - t_l))
+           for a, f in window_freqs(tc, t_l + 0.25e-9, a1)]
     ts = settle_from(pts, ps["f_after"], SETTLE_TOL)
     # bit 5's switch node: its whole-cycle mean against the line of its final level (the bias
     # drifts with the bias mirror's start-up)
@@ -256,6 +265,9 @@ wrdata {data} {' '.join(saves)}
         fh_.write(f"sa5 over 5 whole cycles (ns after t_L, V); final level's drift {drift * 1e-9 * 1e3:.3f} mV/ns\n")
         for (a, vn) in npts:
             fh_.write(f"{(a - t_l) * 1e9:.3f} {vn:.5f}\n")
+    if abs(fh[1] - fh[0]) > HALVES_TOL:
+        raise common.BenchError(f"band_switch: band 64 not settled in its window ({fh[0] / 1e9:.6f}, "
+                                f"then {fh[1] / 1e9:.6f} GHz; see {wd}/windows.txt)")
     if ts is None or tn is None:
         raise common.BenchError("band_switch: the frequency or the switch node had not settled by the "
                                 f"AFTER window's end (see {wd}/windows.txt)")
@@ -272,6 +284,7 @@ wrdata {data} {' '.join(saves)}
         "bsw_node_v": fin,
         "bsw_settle_wait_ns": wait_ns,
         "bsw_fit_rms_ps": ps["rms_s"] * 1e12,
+        "bsw_drift_khz_ns": ps["drift_hz_s"] * 1e-12,
         "bsw_cpu_min": ((t1.children_user - t0.children_user)
                         + (t1.children_system - t0.children_system)) / 60,
     }

@@ -63,6 +63,17 @@ def case_pulse_of_known_area():
     close(r["delay_s"], area / (FA - FB), 3e-12, "its effective delay")
 
 
+def case_common_drift_removed():
+    # both bands drifting alike (a phase curvature of 5 kHz a ns, the fixed capacitance's bias
+    # settling): the step and the two frequencies at T_L come out as without it
+    d, r0 = 150e-12, 5e3 * 1e9
+    base = step_phase(d)
+    r = band_switch.phase_step(crossings_of(lambda t: base(t) + 0.5 * r0 * (t - T_L) ** 2), T_L)
+    close(r["delay_s"], d, 2e-12, "effective delay under a common drift")
+    close(r["f_before"], FA, 1e-7 * FA, "f_before at T_L under a common drift")
+    close(r["f_after"], FB, 1e-7 * FB, "f_after at T_L under a common drift")
+
+
 def case_bad_inputs():
     tc = crossings_of(step_phase(0.0))
     raises(common.BenchError, band_switch.phase_step, tc[:3], T_L)
