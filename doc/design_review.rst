@@ -3,8 +3,9 @@ Design review table
 
 The project's record of each finding of the design review of the plan (DR-1 to DR-7), of the
 review of the first loop and the revised plan (DR-8 to DR-15), and of the second review's case
-R2-1 (Design review of the plan; Review of the first loop and of the revised plan), and R3-1,
-found by the device-stress bench: the failing
+R2-1 (Design review of the plan; Review of the first loop and of the revised plan), R3-1,
+found by the device-stress bench, and the review of the landed circuits and logic and of the
+revised plan (DR-16 to DR-32; Review of the revised plan): the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity: **high**, the case breaks lock (or the start that leads to it); **medium**, it breaks a
@@ -168,12 +169,39 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        1.82 V (fast) peak, over the 1.5 V that the kit's sg13_lv model files state
        (blocks part ``stress``)
      - medium
-     - Not fixed yet: it changes the tank, which must be re-centred before the core is drawn;
-       the candidates are the capacitors' channel on a bias near the tank's mean, a stack of two,
-       or a larger share of MIM within DR-7's 40 % (doc/failures.md)
+     - A cap_cmim (23 cells of 10u x 10u a node) in series with the MOS (205u x 0.5u), whose gate
+       node sits at 0.8 vdd through rppd 4.5 kohm from a divider decoupled by 100 pF: the MOS
+       takes 0.7 of the swing and stays in inversion over it, within the rating; its corner shift
+       offsets part of cap_cmim's (DR-31); the bias's settling and its noise through the MOS's
+       slope are measured (part bias_tail, phase-noise group cfix_mod)
      - Blocks part ``stress``: peak gate, gate-drain, gate-source and drain-source voltages of the
        pair and of the fixed and fine MOS capacitors at every corner, printed beside the kit's
-       rating; open in ``signoff/pending`` (R3-1)
+       rating (``vpk_cfix_g_v``, ``vmin_cfix_gs_v``): built
+   * - DR-16
+     - Fast corner, tank peaking at vdd + 0.58 V: with a bit on, the PMOS tie from the tank node
+       to the grounded switch node had 1.83 V drain-source and a forward-biased drain junction;
+       with a bit off, the switch nodes sat at vdd_dco and peaked near 1.65 V, the gate-drain of
+       the series switch and the shunts
+     - medium
+     - Each off switch node is tied by a PMOS (gate on the bit's driven line, bulk on its source)
+       to a source-follower copy of its own tank node (tpp, tpn: the tank node's swing one VGS
+       under vdd_dco), so the off node sits near 0.6 V and swings with the cell's divided-off
+       part; with the bit on the tie is off between a grounded node and tpp
+     - Blocks part ``stress``: the series switch, the shunts, the ties and the followers of every
+       bit, on and off, in the lowest and highest band in use, with the junctions' forward bias,
+       printed against the kit's rating at every corner (``vpk_bank_max_v``, ``bank_margin_v``,
+       ``vfwd_bank_max_v``): built
+   * - DR-17
+     - Fast corner: band 0 at fine 32 reached 4.141 GHz, 1 % over 4.1 GHz, and the coverage rows
+       could not show the bank's reach; a comment claimed a 4.26 GHz top band
+     - medium
+     - The range ends printed at every corner (``range_top_ghz``: band 0 at fine 63;
+       ``range_bottom_ghz``: band 127 at fine 0); the fixed capacitance sized so that they reach
+       at least 25 MHz beyond 4.1 and 3.9 GHz at every corner on the schematic, with
+       fine_over_coarse kept at slow
+     - Blocks part ``dco_tune`` (``range_top_ghz``, ``range_bottom_ghz``) and rows cover_low,
+       cover_high and fine_over_coarse at every corner: built; re-centred again on the extracted
+       core once it is drawn
    * - DR-18
      - Slow process, -40 C, 1.14 V: the divider chain divides up to 4.494 GHz, 2 % over the
        4.4 GHz row and 7 % over the top band, with dco_buf's duty at 60 %; CI's slow corner
@@ -183,6 +211,23 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        5.0 GHz there
      - A project row on the divider part alone at slow and -40 C (min 4.4 GHz): not built; open
        in ``signoff/pending`` (DR-18)
+   * - DR-19
+     - Bit 6 carries about 0.55 pF of switch gate, driven in every deck by an ideal bridge with
+       10 ps edges
+     - medium
+     - A driver for each coarse bit inside the core on vdd_dco, scaled with its load
+     - The core's netlist with the drivers in every deck; blocks part ``band_switch`` (the bits'
+       edges and skew through the latch and drivers); the band search's settle wait against the
+       measured settling: built; the core's LVS once it is drawn
+   * - DR-20
+     - dco_buf's C1 was said to pass 0.8 of the swing, its last stage to have ng=2 (MP4A/B have
+       4); MCP's comment named a band centre and top band that the run did not measure
+     - low
+     - Each comment says what its device is: C1 passes 0.67 of the swing (37.5 fF against the
+       first gate's 17.6 fF and 2 fF of wire; a 4 GHz, 0.55 V sine through the cell at typ read
+       0.674); stage 4's PMOS has four fingers; the fixed capacitance's comments name the devices,
+       and the run figures stand in ``doc/attempts/fixed_cap.md``
+     - Read at the next review
    * - DR-21
      - Slow library: each EVAL cycle of the band search does a 22-bit subtract, saturation, a mux
        and a 13 x 17 signed multiply, about 9.7 ns against 7.8 ns
@@ -228,6 +273,14 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        80 us or less at the worst corner
      - Row cold_start and its printed parts: the parts not built; open in ``signoff/pending``
        (DR-26)
+   * - DR-27
+     - Slow process, -40 C, 1.14 V: the loop deck found no operating point (singular matrix at a
+       TSPC dynamic node, then at iref)
+     - medium
+     - ``.option rshunt=1e11`` (10 pA a volt on every node) in the loop's decks and div_bench's;
+       1e12 hung the fast corner's operating point (``doc/failures.md``)
+     - The loop bench at slow, -40 C, 1.14 V, run once outside CI and recorded in
+       ``doc/crossings.md``
    * - DR-28
      - The loop bench and the model program the gains and the band step's scale from each
        corner's measured unit gain, which a die does not know
@@ -244,3 +297,36 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Not fixed yet: the logic takes REF from its own branch
      - pd_offset and the loop's tie with the branch in ``pll_top``; the flow's input delays: not
        built; open in ``signoff/pending`` (DR-29)
+   * - DR-30
+     - Slow corner, TRACK, band 63 to 64: six bits fall and one rises; separate flops, routes and
+       drivers of unequal depth skew the bits, each 50 ps adding about 2.8 ps to a handover
+     - medium
+     - The seven bits pass one latch in the core, transparent while ``cclk`` is high (``cclk``
+       from its own copy of ref_buf in ``pll_top``, so the detector's REF load is unchanged): the
+       logic launches on REF fall, the latch passes all seven bits together at REF rise into
+       drivers of equal depth and fan-out; the model takes the coarse code at REF rise plus the
+       measured effective delay
+     - Blocks part ``band_switch``: one 63 to 64 switch through the latch at every corner, its
+       phase step, effective delay, skew and settling printed, the delay given to the model;
+       the model's handover assertion (ramp scenario, at most 5 ps): built; repeated on the
+       extracted core once it is drawn
+   * - DR-31
+     - An all-MIM fixed tank capacitance would move about 85 fF a node with the capacitor
+       corner, with nothing to offset it, widening the bands' spread past what coverage and
+       fine_over_coarse allow
+     - medium
+     - The fixed capacitance is a cap_cmim in series with a MOS whose gate node is biased in
+       inversion (0.8 vdd, decoupled): the MOS takes 0.7 of the swing and so 0.7 of the corner
+       shift, which offsets cap_cmim's; the range ends are printed at three corners
+     - Blocks part ``dco_tune`` (range ends) and rows cover_low, cover_high and
+       fine_over_coarse at every corner: built
+   * - DR-32
+     - The CI run of d5d24da took 169.9 and 201.0 CPU-minutes on two machines of this kind, with
+       nothing left for the extracted core, the flow and the pushing bench
+     - medium
+     - The loop at typ in the two-run form like slow and fast (``make loop`` keeps the full form),
+       a 9-cycle tie sweep, pd_offset's second search bracketed by the first, div_bench's fmax
+       runs over 2 DIV periods; the coarse latch and drivers a few devices a bit; the bias-tail
+       and Cfixed runs outside CI (``make bias-tail``, ``make cfixed-sweep``);
+       ``doc/attempts/ci_budget.md``
+     - ``.ci/run`` prints each step's and each bench's CPU-minutes and the total
