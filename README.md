@@ -70,7 +70,7 @@ reason, in `signoff/pending`; CI prints that list.
 | Block | First cut (reasons beside each device in its schematic) |
 |---|---|
 | coil (spice/coil.spice) | 2.0 nH differential pi model, series R for Q = `coil_q` at 4 GHz, 35 fF substrate C to a 25 ohm shield at each end; the one network of ideal elements |
-| dco_core | cross-coupled NMOS pair, 3.2 mA tail mirrored 4:1 from the bias, fixed tank capacitance of cap_cmim in series with a MOS capacitor whose gate sits at 0.8 vdd through rhigh (within the kit's 1.5 V; its corner shift offsets part of cap_cmim's), 7-bit binary cap_cmim coarse bank of unit cells with per-bit switches, Cfixed and 64 MOS fine units on the tail node, each with its own line driver |
+| dco_core | cross-coupled NMOS pair, tail mirrored from the bias, fixed tank capacitance of cap_cmim in series with a MOS capacitor whose gate sits at 0.8 vdd through rppd from a decoupled divider (within the kit's 1.5 V; its corner shift offsets part of cap_cmim's), 7-bit binary cap_cmim coarse bank of unit cells whose off switch nodes are tied by PMOS to each bit's own source-follower copy of its tank node (every bank device within the rating), the seven bits through one latch on `cclk` (REF rise, its own ref_buf copy) into drivers of equal depth, Cfixed 0.1 pF (the Cfixed sweep's widest fine range) and 64 MOS fine units on the tail node, each with its own line driver |
 | bias_mirror | 800 uA into a 16-finger diode (the tail's finger), 2.3 kohm and 280 pF (120 MOS units, 24000 um2) to the tail gate: the filter's noise at 1 MHz 20 dB below the first cut's (200 kohm, 2 pF), the tail current within 0.1 % in 6 us, which BIAS_WAIT (896 REF cycles, 7.2 us) covers (blocks part bias_start) |
 | dco_buf | AC-coupled self-biased inverter chain, tapered for the divider's load |
 | div2_tspc, div_retime, div_drv, div32 | five TSPC stages in ripple with an asynchronous reset to one state, the release retimed by two flops on the DCO clock (DR-3); /4 tap after the second stage; div_drv gives DIV an edge like REF's at the detector (a slow DIV edge had put the detector's tie 23 ps early) |
@@ -101,7 +101,10 @@ phases of the cycle, in the band nearest 4.0 GHz at fine 32; the lowest and high
 take a short free-running run of their own (bias points, amplitude, q_max) with that band's ISF in
 normalised form, and the row's figure is the worst of the three (the approximation's cost,
 measured against full ISF runs in both end bands at typical, is in the part's docstring and in
-"phase_noise: ... attempts", section 3). Random jitter (row jitter) is an estimate from these simulated
+"phase_noise: ... attempts", section 3). The fixed capacitance's bias (its MOS gates through rppd)
+frequency-modulates the DCO through the MOS's slope, which frozen phases do not see: that group
+(cfix_mod, tb/cfix_mod.py) is each node's slope from two short transients times its noise voltage
+from one .noise, added to the total. Random jitter (row jitter) is an estimate from these simulated
 sensitivities and device noise, through the loop linearised around the bang-bang detector
 (model/noise_budget.py).
 
@@ -136,7 +139,11 @@ On a fresh machine of this kind, two commands do all the set-up and the work:
     make loop     # the main job: the whole loop on transistors at typical; prints lock_cycles, writes doc/plots/lock_transient.png (about 35 CPU-minutes, 2 at once)
     make check    # the tests: netlists, measurement tests, signoff run of signoff/pll.toml and signoff/dco_core.toml, pending list, CPU-minutes of each step and bench (169.9 CPU-minutes, about 37 minutes on 8 cores, at a34056d; one ngspice a command bench, BENCH_JOBS=1)
 
-`make netlist` writes the leaf cells' SPICE from xschem into build/netlist/.
+`make netlist` writes the leaf cells' SPICE from xschem into build/netlist/. Outside CI, with
+their results recorded in doc/: `make loop-corners` (the full transistor loop at every corner),
+`make cfixed-sweep` (phase noise, fine step and desensitisation against Cfixed at typ and slow:
+doc/cfixed_sweep.csv, doc/plots/cfixed_sweep.png) and `make bias-tail` (the fixed capacitance's
+bias tail after a band change at three corners).
 
 ## Where things are
 
