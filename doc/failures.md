@@ -592,11 +592,14 @@ switch 6u: 0.55 MHz, passed, but the 63 -> 64 switch was still 66 kHz off 13.5 n
 change at slow (the node still rising at 12 ns); ties 0.3u/0.3u, switch 6u: 2.90 MHz of a 2.70 MHz
 limit, failed; the 1u ties with 30 fF of cap_cmim from each tank node to its follower node (tpp's
 swing raised toward the cells'): 8.69 MHz, failed, every band 25 MHz lower.
-Not fixed: weak ties (0.3u/0.5u, switch 6u) pass model_quick (code 127 0.55 MHz from the bits' sum,
-the planted fault fails it: 42 assertions, cold start 220 us) but put a 14 to 27 ps phase step on
-the 63 to 64 switch (the next notes but one), so the bank keeps the 1u ties. A fix must make tpp
-swing as the cells' switch nodes do (a follower fast at 4 GHz, or a capacitive divider matched to
-the cells'), so that the ties carry no AC whatever their strength.
+Weak ties (0.3u/0.5u, switch 6u) pass model_quick (code 127 0.55 MHz from the bits' sum, the
+planted fault fails it: 42 assertions, cold start 220 us) but put a 14 to 27 ps phase step on the
+63 to 64 switch (the next notes but one), so the bank keeps the 1u ties.
+Fix: each bit its own followers and sinks (0.3u/0.13u and 0.15u/0.8u a unit cell, m = 2^k), so
+each bit's follower carries only that bit's off cells and an off cell's capacitance no longer
+depends on the other bits: code 127 0.69 MHz from the bits' sum (`python3 tb/model_quick.py` at
+d056b52, passed); with tests/faults/dco_coarse_bit5_half.patch on a copy it fails (35 assertions,
+cold start 220 us).
 
 ## dco_core: the coarse latch and drivers doubled the core's CPU
 Cause: one latch with a keeper, a shared first driver stage loaded by 64 units in every bit (pad
@@ -631,3 +634,23 @@ line rises (bit 6 at the 63 to 64 switch, through cxK falling) left the edge 56 
 falling ones (bsw_skew_ps 62 at typ, 91 at slow at commit a927884; cclk buffers 4u/8u then 3u/6u).
 Fix: the ck stage 8u/16u and the ckb stage 6u/12u, the PMOS stack 0.8u: 196 to 201 ps from
 cclk at vdd/2 to every line (scratch deck of the latch and the bank's gates, typ).
+
+## dco_core: the repaired tank swung 11 to 17 % more and the top band's fine step fell to 17 kHz
+Cause: with the coarse bank's ties on follower nodes (no longer a PMOS to the tank node) and the
+series fixed capacitance, the tank's loss fell: the differential amplitude at the band nearest
+4.0 GHz read 1.165 (typ), 1.019 (slow) and 1.281 V (fast) with the tail's 64 fingers, against
+1.037, 0.915 and 1.109 before. At fast the fine curve of the top band in use flattened at code 0
+(the local step 0 -> 1 16.7 kHz, under the 40 kHz row), fine_over_coarse fell to 1.19 at slow and
+the fixed MOS capacitor's gate reached 1.49 V (`BENCH_JOBS=1 signoff sim signoff/pll.toml blocks
+--corner typ,slow,fast --samples 0 -D parts=dco_tune,band_switch,stress,phase_noise` at d056b52).
+Fix: the tail trimmed (doc/attempts/range_ends.md, the tail's fingers against the fast corner's
+smallest local step and fine_over_coarse at slow).
+
+## band_switch: the start-up's drift read as an unsettled band
+Cause: the part switches 63 to 64 at 13 ns, while the fixed capacitance's bias is still settling
+from the start-up (tau 20 to 28 ns): both bands drift alike by 2.6 (fast) to 7.1 kHz a ns (slow),
+so band 64 never settled within 3 kHz and the lines' crossing at the edge took the drift as phase.
+Fix: one curvature shared by the two windows' lines (the drift common to both), settling judged
+against the drifting line within an eighth of a fine unit, AFTER to 30 ns; a test on crossings
+with a known common drift.
+

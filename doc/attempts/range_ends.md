@@ -72,3 +72,27 @@ The core's own bench on the same schematic (`BENCH_JOBS=1 signoff sim signoff/dc
 --corner typ,slow,fast` at afbe187, the devices as at 90a82fa): row core_fine_step met, 36 values
 from 69.1 (slow) to 131.4 kHz (fast), against 71.7 to 125.4 kHz in the clean-clone CI run at
 a34056d; 1.60 to 1.61 CPU-minutes a corner.
+
+## The tail trimmed for the repaired coarse bank
+With the coarse bank's ties on each bit's follower and the series fixed capacitance, the tank
+swung 11 to 17 % more than before and the fast corner's top band lost its fine step at code 0
+(doc/failures.md). Each row below is `BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner
+fast,slow --samples 0 -D parts=dco_tune` on the tree of d056b52 with MT's fingers changed
+(uncommitted; 64 is `... --corner typ,slow,fast ... -D parts=dco_tune,band_switch,stress,
+phase_noise` at d056b52). Amplitude: differential peak at the band nearest 4.0 GHz, fine 32.
+
+| MT fingers (tail) | fast: amplitude, fine step least (kHz), range bottom (GHz) | slow: amplitude, fine_over_coarse, fine step least, range top |
+|---|---|---|
+| 64 (3.2 mA) | 1.281 V, 16.7, 3.8579 | 1.019 V, 1.190, 40.6, 4.1222 |
+| 58 (2.9 mA) | 1.195 V, 30.1, 3.8621 | 0.937 V, 1.247, 47.4, 4.1253 |
+| 56 (2.8 mA) | 1.164 V, 34.3, 3.8634 | 0.909 V, 1.241, 49.5, 4.1263 |
+| 54 (2.7 mA) | 1.133 V, 39.1, 3.8647 | 0.877 V, 1.236, 51.4, 4.1272 |
+| 50 (2.5 mA) | 1.070 V, 48.6, 3.8672 | 0.816 V, 1.205, 54.1, 4.1288 |
+| 46 (2.3 mA) | 1.003 V, 58.4, 3.8694 | 0.752 V, 1.137, 55.1, 4.1300 |
+
+The fast corner's smallest step (the top band in use, fine 0 to 1) wants less swing, slow's
+fine_over_coarse more: 50 fingers (2.5 mA) meets both, with 22 % over the 40 kHz row at fast and
+0.4 % over 1.2 at slow, the tightest margin of the tuning rows. The range bottom at fast (3.867 GHz)
+keeps 8 MHz under 3.875 GHz, the top at slow (4.129) 4 MHz over 4.125: the 25 MHz aimed beyond
+3.9 and 4.1 GHz holds at both ends only by these few MHz, and the corner spread of the bank's
+cap_cmim (bottom 3.718 slow, 3.867 fast) sets it.
