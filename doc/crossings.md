@@ -191,6 +191,11 @@ read band 56 at fine 16 111 kHz apart (3.979822 and 3.979711 GHz) and the preset
 0.323 and 0.166 unit. At typ the same decks differ by 1 kHz. A longer open-loop settling at
 cold would take that out of the presets (not run).
 
+Both runs are of the tank before its repair (MOS fixed capacitance on the tank, PMOS ties to the
+tank nodes, 3.2 mA tail). The repaired core (series fixed capacitance with its decoupled bias,
+the coarse bank's ties on each bit's followers, the latch on cclk, 2.5 mA tail, at 3106e8c) has
+not been run at this crossing.
+
 ## Cost
 
 CPU-minutes (user plus system of signoff and its ngspice runs, `/usr/bin/time`) a crossing, slow
