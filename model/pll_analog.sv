@@ -259,9 +259,17 @@ module pll_analog #(parameter string PARAMS = "") (
         if ($value$plusargs("pd_jit=%f", pd_jit_ps)) ;
         if ($value$plusargs("pd_meta=%f", pd_meta_ps)) ;
         if ($value$plusargs("coarse_delay=%f", coarse_delay_ps)) ;
-        // the logic sets coarse on REF fall; the latch passes it half a REF period later
+        // the logic sets coarse on REF fall; the latch passes it half a REF period later. An
+        // effective delay that puts the step before the logic's own change (the switch's phase
+        // loss larger than half a REF period of the band step) is held at that change: the part
+        // of the phase before it, (0 - t_coarse) x (band step) / f, is left out (0.04 ps for
+        // -59 ps at typ)
         t_coarse = 0.5e9 / f_ref_hz + coarse_delay_ps * 1.0e-3;
-        if (t_coarse < 0.0) $fatal(1, "pll_analog: coarse_delay_ps %.1f is earlier than the REF fall", coarse_delay_ps);
+        if (t_coarse < 0.0) begin
+            $display("pll_analog: coarse_delay_ps %.1f is before the REF fall; held at it (%.1f ps left out)",
+                     coarse_delay_ps, -t_coarse * 1.0e3);
+            t_coarse = 0.0;
+        end
         rs = 64'h9E3779B97F4A7C15 ^ (64'(seed) * 64'hBF58476D1CE4E5B9);
         void'(urand()); void'(urand());
         // white FM: L(1 MHz) = f0^2 c / (1 MHz)^2
