@@ -22,7 +22,8 @@ import common
 import dco_tune
 
 TEMPS = (-40.0, 27.0, 110.0)
-HOLD = 4.0e-9          # more than dco_tune's SETTLE_START before the first window
+HOLD = 24.0e-9         # more than dco_tune's SETTLE_START before the first window: the fixed
+                       # capacitance's bias settles from the start-up with tau 20 to 28 ns
 DRIFT_MAX = 20e3       # Hz between the two windows: a run that has not settled fails the part
 
 
