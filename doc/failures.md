@@ -654,3 +654,40 @@ Fix: one curvature shared by the two windows' lines (the drift common to both), 
 against the drifting line within an eighth of a fine unit, AFTER to 30 ns; a test on crossings
 with a known common drift.
 
+
+## model: a coarse switch whose effective delay fell before the logic's change stopped the model
+Cause: band_switch at typ on the 2.5 mA tank read -2.92 ps for the 63 to 64 switch, an effective
+delay of -4.06 ns after the latch edge, half a REF period (4.0 ns) after the logic's change: the
+model's coarse path took that as a fatal error and the blocks bench stopped at typ (`bash .ci/run`
+on a clean clone at 3106e8c).
+Fix: such a delay is held at the logic's own change and the phase left out printed (59 ps of
+delay, about 0.04 ps of phase at typ); model_part at typ then read cold start 87.9 us, no failed
+assertion, handover hit 4.49 ps (`signoff sim signoff/pll.toml blocks --corner typ -D
+parts=dco_tune,band_switch,div_bench,detector,dco_temp,model_part` at 520b973).
+
+## dco_temp: the first window still inside the fixed capacitance's start-up settling
+Cause: at slow and -40 C the two windows, 4 ns after dco_tune's start settle, read 24.6 kHz apart
+(the limit 20 kHz): the series MOS's bias settles from the start-up with tau 20 to 28 ns (the
+clean-clone run at 3106e8c).
+Fix: the first window 24 ns after the start settle; the same run folder's slow corner then read
+the three temperatures settled (12.66 ppm/K, 1.82 CPU-minutes; dco_temp's run on that folder's
+netlist at 520b973 with the change).
+
+## Cold start at fast over 100 us on the trimmed tank
+Cause not found yet: the model's cold start at fast read 114.5 us (0 failed assertions) on the
+2.5 mA tank (the clean-clone run at 3106e8c), 95.0 before the tank's repair; typ reads 87.9.
+Not fixed: row cold_start stands in signoff/pending with this figure.
+
+## model_quick: the bank's superposition at 2.5 mA
+Cause: with each bit's own followers the bank's code 127 read 0.69 MHz from the bits' sum at the
+3.2 mA tail, but 2.81 MHz (over its 2.74 MHz limit) once the tail was trimmed to 2.5 mA (the
+clean run of the planted fault dco_coarse_bit5_half in the clean-clone run at 3106e8c): with less
+swing the off cells' capacitance depends more on their followers' operating point.
+Not fixed: the fault stands in signoff/pending, since its check fails on the clean tree.
+
+## core (bench): 4.1 GHz beyond band 0 at fine 32 at slow
+Cause: the core bench (the core with the coil and the bias mirror, its own load) reads band 0 at
+fine 32 at 4.0952 GHz at slow, where dco_tune (with dco_buf) reads 4.1260 and the range top 4.1288;
+its locate needs each target within half a step of a band's fine-32 frequency, so it stops (the
+clean-clone run at 3106e8c; 80 ns more settling before its first segment read 4.0947, the same).
+Not fixed: row core_fine_step stands in signoff/pending (the core is not drawn yet in any case).
