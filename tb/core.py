@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Command bench `core` of signoff/dco_core.toml: the fine step of the DCO core alone, per interval.
 
-The core (this run's dco_core: the schematic until the core is drawn, then its extraction) with
-the coil's pi model (spice/coil.spice) and the bias mirror (build/netlist/bias_mirror.spice; the
-coil and the mirror are not drawn cells of this block), through spice/dco.spice; the tank nodes
-carry dco_tune's 30 fF cparasitic stand-ins for the buffer (dco_buf is not in this configuration).
+The core (the schematic until it is drawn, then its extraction) with the coil's pi model
+(spice/coil.spice), the bias mirror and the tank's real load, dco_buf (build/netlist; neither is a
+drawn cell of this block), through spice/dco.spice: the load dco_tune puts on the tank.
 The transient and the frequency measurement are dco_tune's own (_tran: trap at dco_tune's fixed
 H_TUNE = 4 ps step, each frequency unwarped as dco_tune's are (_unwarp; at 4 ps a local fine step
 reads 0.65 % lower than at 2.5 ps after unwarping, dco_tune's docstring; 4 ps takes 62 % of
@@ -39,6 +38,7 @@ TARGETS = (3.9e9, 4.0e9, 4.1e9)
 LOC_CODES = (0, 64, 127)
 FINE_CODES = (0, 16, 32, 48, 63)
 NBANDS = 128
+NEIGHBOURS = ("bias_mirror", "dco_buf")   # beside the core, not drawn in it
 
 
 def bands_for(codes, freqs, targets, nbands=NBANDS):
@@ -84,20 +84,23 @@ def interval_steps(codes, freqs):
     return [sign * (fb - fa) / (b - a) for a, b, fa, fb in zip(codes, codes[1:], freqs, freqs[1:])]
 
 
-def _with_bias_mirror(c, wd):
-    """This run's netlist with the bias mirror's netlist beside it (unless signoff already gave it),
-    as a file in the run folder; returns the corner with its netlist pointing there."""
+def _with_neighbours(c, wd):
+    """This run's netlist with the bias mirror's and the buffer's netlists beside it (unless signoff
+    already gave them), as a file in the run folder; returns the corner with its netlist pointing
+    there.  Neither is a drawn cell of dco_core; the buffer is the tank's real load (dco_tune's)."""
     text = open(c["netlist"]).read()
     if not re.search(r"^\.subckt\s+dco_core\s", text, re.M | re.I):
         raise common.BenchError("dco_core is not in this run's netlist")
-    if not re.search(r"^\.subckt\s+bias_mirror\s", text, re.M | re.I):
-        bm = os.path.join(common.ROOT, "build", "netlist", "bias_mirror.spice")
-        if not os.path.isfile(bm):
-            raise common.BenchError(f"{bm} is missing: run 'make netlist'")
-        body = open(bm).read()
-        if not re.search(r"^\.subckt\s+bias_mirror\s", body, re.M):
-            raise common.BenchError(f"{bm} has no .subckt bias_mirror line")
-        text += "\n* bias_mirror (not a drawn cell of dco_core): build/netlist/bias_mirror.spice\n" + body
+    for cell in NEIGHBOURS:
+        if re.search(r"^\.subckt\s+%s\s" % cell, text, re.M | re.I):
+            continue
+        path = os.path.join(common.ROOT, "build", "netlist", cell + ".spice")
+        if not os.path.isfile(path):
+            raise common.BenchError(f"{path} is missing: run 'make netlist'")
+        body = open(path).read()
+        if not re.search(r"^\.subckt\s+%s\s" % cell, body, re.M):
+            raise common.BenchError(f"{path} has no .subckt {cell} line")
+        text += f"\n* {cell} (not a drawn cell of dco_core): build/netlist/{cell}.spice\n" + body
     path = os.path.join(wd, "cells_core.spice")
     with open(path, "w") as fh:
         fh.write(text)
@@ -115,7 +118,7 @@ def unwarped(segs, h):
 
 def run(c):
     wd = common.workdir(c, "core")
-    c = _with_bias_mirror(c, wd)
+    c = _with_neighbours(c, wd)
     t0 = os.times()
 
     h = dco_tune.H_TUNE

@@ -691,3 +691,11 @@ fine 32 at 4.0952 GHz at slow, where dco_tune (with dco_buf) reads 4.1260 and th
 its locate needs each target within half a step of a band's fine-32 frequency, so it stops (the
 clean-clone run at 3106e8c; 80 ns more settling before its first segment read 4.0947, the same).
 Not fixed: row core_fine_step stands in signoff/pending (the core is not drawn yet in any case).
+
+## Core bench: a buffer stand-in heavier than the buffer
+The core bench (`core`) loaded the tank with 30 fF a node of cparasitic for dco_buf, which is
+not in the core's configuration. The buffer's real load is about 7 fF a node (band 0 at fine 32,
+slow: 4.0916 GHz with 30 fF, 4.1371 with none, 4.1260 with dco_buf), so at slow the bench found
+4.1 GHz beyond band 0's reach (4.0952 GHz) and stopped, while dco_tune, with the buffer, reached
+4.126 GHz. Fix: the core bench puts the buffer's own netlist beside the core, as it does the bias
+mirror: at slow 4.1 GHz now lies in band 7 (fine steps 57.3 to 97.8 kHz).
