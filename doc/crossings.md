@@ -191,10 +191,27 @@ read band 56 at fine 16 111 kHz apart (3.979822 and 3.979711 GHz) and the preset
 0.323 and 0.166 unit. At typ the same decks differ by 1 kHz. A longer open-loop settling at
 cold would take that out of the presets (not run).
 
-Both runs are of the tank before its repair (MOS fixed capacitance on the tank, PMOS ties to the
-tank nodes, 3.2 mA tail). The repaired core (series fixed capacitance with its decoupled bias,
-the coarse bank's ties on each bit's followers, the latch on cclk, 2.5 mA tail, at 3106e8c) has
-not been run at this crossing.
+Both runs above are of the tank before its repair (MOS fixed capacitance on the tank, PMOS ties
+to the tank nodes, 3.2 mA tail). The repaired core (series fixed capacitance with its decoupled
+bias, the coarse bank's ties on each bit's followers, the latch on cclk, 2.5 mA tail) at this
+crossing, same command and form, at commit f447ebf (BENCH_JOBS=1):
+
+| Figure | Limit | f447ebf (repaired core) |
+|---|---|---|
+| lock_cycles (transistors, -20 ps, the sign the settling run found worse) | at most 40 | 19 |
+| Settling run: lock +20 / -20 ps (cycles) | none | 18 / 21 |
+| Initial error of the transistor run (ps); final mean | none | -19.80; +0.47 |
+| preset_residual_units (band 32, fine 33; 7 preset runs) | at most 0.5 | 0.264 |
+| Fine gain at band 56 (kHz/unit); mean coarse step (MHz/LSB) | none | 125.3; -3.35 |
+| Detector tie in the loop deck (ps); the settling run's stand-in tie | none | +0.33; +1.81 |
+| ref_buf delay; tank to DIV (ps) | none | 207.0; 1276.6 |
+| step_error_pct (model, -20 ps), code_match | at most 20; 1 | 4.80; 1 |
+| power_mw; duty_pct | at most 35; 48 to 52 | 6.97; 50.33 |
+| cpu_minutes (presets 6.00, tie run 2.22, settling run 3.56) | none | 25.3 |
+
+Every loop row is met at this crossing on the repaired core. Its open-loop presets read period
+drifts of -232 to -255 ppm between segments (the fixed capacitance's bias still settling after
+the start, tau 20 to 28 ns), which the preset's residual of 0.264 unit carries.
 
 ## Cost
 
