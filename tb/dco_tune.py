@@ -4,10 +4,11 @@ One deck is one transient of spice/dco.spice (dco_core + coil + bias_mirror) wit
 the real dco_buf when that cell is in this run's netlist (its vdd_ck through 1 ohm and 20 pF; else a
 30 fF cparasitic a node), the codes held per segment (settle, then measure).  Frequency comes from
 the rising zero crossings of v(outp)-v(outn), each the root of the cubic through the four samples
-around it, averaged over the segment's measuring window.  Trap at a fixed step H_TUNE = 4.0 ps
-(T/62 at 4.0 GHz, T/50 at 5.0 GHz; every window is checked for 1/(h F_CHECK) = 50 steps a cycle,
-the tool notes' least for frequency; _tran's default H = 2.5 ps, checked for 80, serves tb/core.py
-and tb/dco_temp.py).  The step is the cost of this part: nine tenths of each run's time is the
+around it, averaged over the segment's measuring window.  Trap at a fixed step H_SWEEP = 4.5 ps
+(T/55 at 4.0 GHz, T/52.6 at 4.22 GHz, the highest frequency any of this part's runs reads; every
+window is checked for MIN_STEPS = 50 steps a cycle, the tool notes' least for frequency; H_TUNE =
+4.0 ps serves band_switch, dco_temp, tb/core.py and tb/model_quick.py, and _tran's default H =
+2.5 ps, checked for 80, the callers that ask no step).  The step is the cost of this part: nine tenths of each run's time is the
 devices' evaluation (three Newton iterations a step whatever reltol, abstol or vntol; KLU reads the
 same figures in the same time), so the time goes with the number of steps.  The trapezoidal rule
 turns an LC tone of w into one of (2/h) atan(w h/2), about (w h)^2/12 lower: 0.084 % (3.4 MHz) at
@@ -17,7 +18,8 @@ run of two bands (typ) read 547 and 498 ppm below a 2.5 ps run, the relation 539
 the unwarped figures of the two steps agree within 12 ppm (50 kHz).  Differences of frequencies
 keep a part of the warp that the relation does not hold: the fine units sit on the tail, at 2 f0,
 and the local fine step read 0.9 % lower at 4 ps than at 2.5 ps (82.56 -> 81.81 kHz a unit), 0.65 %
-after unwarping.  Figures of the former runs (2.5 ps, not unwarped) read 0.033 % (1.3 MHz) lower in
+after unwarping; 4.5 ps in place of 4 ps (11 % fewer steps) moves it by about 0.3 % more (the CPU
+budget's record, doc/cpu_budget.md, has the figures of both steps).  Figures of the former runs (2.5 ps, not unwarped) read 0.033 % (1.3 MHz) lower in
 cover_low and cover_high than these.
 
 Settle times (SETTLE_AT, one set a corner; at any other condition the largest of each): from
@@ -91,9 +93,13 @@ import numpy as np
 import common
 
 H = 2.5e-12            # fixed trap step of _tran by default (tb/core.py, tb/dco_temp.py): 100 a cycle at 4 GHz
-H_TUNE = 4.0e-12       # fixed trap step of this part's own sweeps: 62 a cycle at 4.0 GHz, 50 at 5 GHz
-F_CHECK = 5.0e9        # every window holds at least the steps of a 5 GHz cycle at its run's step:
-                       # 80 at H; 50 at H_TUNE, the tool notes' least for frequency (_min_steps)
+H_TUNE = 4.0e-12       # fixed trap step of the other parts' DCO runs (band_switch, dco_temp, core.py,
+                       # model_quick.py): 62 a cycle at 4.0 GHz, 50 at 5 GHz
+H_SWEEP = 4.5e-12      # fixed trap step of this part's own sweeps: 55 a cycle at 4.0 GHz, 52.6 at 4.22
+                       # GHz (the highest any of its runs reads: band 0 at fine 63, slow)
+F_CHECK = 5.0e9        # every window holds at least the steps of a 5 GHz cycle at its run's step, and
+MIN_STEPS = 50         # at least MIN_STEPS, the tool notes' least for frequency (_min_steps): 80 at H,
+                       # 50 at H_TUNE and H_SWEEP
 MIN_CYCLES = 3         # whole cycles every measuring window must hold
 NFINE = 64
 F_LO, F_HI, F_MID = 3.9e9, 4.1e9, 4.0e9
@@ -154,8 +160,9 @@ def _unwarp(f, h):
 
 
 def _min_steps(h):
-    """Least steps a cycle a window at the step h must hold: those of a cycle at F_CHECK."""
-    return int(round(1.0 / (h * F_CHECK)))
+    """Least steps a cycle a window at the step h must hold: those of a cycle at F_CHECK, and at
+    least MIN_STEPS."""
+    return max(MIN_STEPS, int(round(1.0 / (h * F_CHECK))))
 
 
 def _coil_l(c):
@@ -634,7 +641,7 @@ def run(c):
     L = _coil_l(c)
     vdd = c["vdd"]
     st = settle_times(c)
-    h = H_TUNE
+    h = H_SWEEP
 
     def sweep(runs, meas):
         """_run_all at this part's step, settle times and window; each segment's f unwarped
