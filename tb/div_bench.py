@@ -17,8 +17,12 @@ restart and edges one after another):
            round runs its lower third point a first and its upper one b only when a divides (a
            failing a settles the round); F_LO and F_HI are run only when the search ends at one of
            them.  Above its limit the chain stops dividing altogether (no DIV edge at all); near
-           it the first DIV edge comes late (23 periods after the release at 7.148 GHz, typical,
-           against 18), which the run's 1.5 spare DIV periods allow;
+           it the first DIV edge comes late (24 periods after the release at 7.148 GHz, typical,
+           against 18), which the run's SPARE = 0.5 spare DIV period (16 input periods) allows: the
+           first edge may come up to 32 periods after the release.  Every fmax run of the three
+           corners (the clean-clone run at 3106e8c, 1.5 spare periods then) gives the same verdict
+           when its waveform is cut at 0.5: the latest first edge of a run that divides came 24.0
+           periods after the release (typical, 7.148 GHz; slow 23.9, fast 20.2);
   power    4.0 GHz: supplies averaged over NPOW whole DIV periods with clk_en high (the chain is
            periodic from its first DIV period after the release: 20 periods gave the same power to
            0.1 uW and the same duty to 0.001 %); clk_buf's duty and edges at its 0.5 pF load; the
@@ -52,6 +56,8 @@ NSPLIT = 5             # trisection rounds: (F_HI - F_LO) / 3**5 = 37 MHz (0.5 %
                        # sixth round, 12 MHz, cost 0.4 CPU-minutes a corner)
 NDIV = 2               # DIV periods checked in an fmax run (3 gave the same fmax at typ and at
                        # slow and cold, 20 % longer runs: the CI budget's attempts)
+SPARE = 0.5            # spare DIV periods of an fmax run beyond its 16 input periods and the NDIV
+                       # DIV periods checked (1.5 before: the same verdicts, 33 % more steps)
 NPOW = 3               # DIV periods averaged in the power run (1 moved div_power_mw by 0.36 %)
 F0 = 4.0e9
 F_EDGE = 4.4e9
@@ -138,14 +144,25 @@ def _fmax_run(c, f):
     vdd = c["vdd"]
     T = 1.0 / f
     t_rel = 1.0e-9
-    tstop = t_rel + (16 + 32 * (NDIV + 1.5)) * T
+    tstop = fmax_tstop(f, t_rel)
     body = f"Vr rst 0 PWL({_pwl([(0.0, 1), (t_rel, 0)], vdd)})\nVen en 0 {{vdd}}\n"
     nodes = ["v(div)", "v(tap4)"]
     t, v = _sim(c, f"fmax_{f / 1e9:.4f}", _deck(c, f, body, tstop, nodes), nodes)
+    return _divides(t, v["v(div)"], v["v(tap4)"], f, vdd, t_rel)
+
+
+def fmax_tstop(f, t_rel):
+    """The length of an fmax run at the input frequency f, reset released at t_rel."""
+    return t_rel + (16 + 32 * (NDIV + SPARE)) / f
+
+
+def _divides(t, div, tap4, f, vdd, t_rel):
+    """An fmax run's verdict: after the release at t_rel, at least NDIV DIV periods of 32 input
+    periods and 8 NDIV tap4 periods of 4 (each within 0.25 of a period)."""
     th = vdd / 2
-    dv = _cross(t, v["v(div)"], th)
+    dv = _cross(t, div, th)
     dv = dv[dv > t_rel]
-    tp = _cross(t, v["v(tap4)"], th)
+    tp = _cross(t, tap4, th)
     tp = tp[tp > (dv[0] if len(dv) else t_rel)]
     if len(dv) < NDIV + 1 or len(tp) < 8 * NDIV:
         return False
