@@ -33,9 +33,12 @@ import common
 DELTA = 5e-3            # offset of one node's bias, V
 # frequency window of the K transients, from the .ic kick: after the gates' own start-up tail
 # (tau 17 to 28 ns); at 6-12 ns K_p and K_n read -60.6 and -51.6 MHz/V at typ, at 30-40 ns -57.0
-# and -53.9 (their sum within 1 %)
-T_MEAS = (30e-9, 40e-9)
-H = 4.0e-12             # their fixed trap step (dco_tune's H_TUNE: 62 steps a cycle at 4 GHz)
+# and -53.9 (their sum within 1 %).  The tail is still there at 35 ns: K_p at typ (the core of
+# 3106e8c) read -54.66 MHz/V over 30-40 ns, -54.66 over 32-38, -55.50 over 20-30, -53.55 over
+# 60-70 (tau about 23 ns, -53.1 at its end), so a window centred on 35 ns reads the 30-40 ns
+# figure; 33-37 ns (16 cycles) ends the runs 3 ns sooner
+T_MEAS = (33e-9, 37e-9)
+H = 4.5e-12             # their fixed trap step (dco_tune's H_SWEEP: 55 steps a cycle at 4 GHz)
 NODE = {"p": ("XRBP", "cfp"), "n": ("XRBN", "cfn")}
 CORE = "xdco.xcore"
 # the fixed capacitance's bias devices and their share names

@@ -30,7 +30,9 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    Oscillators for Millimeter-Wave Radar", section 2.4, after Hajimiri and Lee).  One transient,
    trap, at least STEPS steps a cycle (the tool notes ask 200 for jitter), a fixed length counted
    in cycles: after START the oscillator gets N_KICK kicks of charge at the p tank node, one every
-   SPACE_P cycles, then N_KICK at the tail node, one every SPACE_T cycles.  Each kick is a
+   SPACE_P cycles, then N_KICK at the tail node, one every SPACE_T cycles (16 and 16: the tool
+   notes ask 20 to 50 kicks a run; 20 and 20 read L(1 MHz) 0.07 dB higher at fast, each group within
+   0.22 dB, 25 % more steps: "CPU budget of the blocks bench").  Each kick is a
    triangle of current KICK_W wide, of charge Q_P (Q_T) times q_max, alternately positive and
    negative in the pattern + - - + (so that a kick's second-order response averages out over the
    fit and no charge builds up), at phases in bit-reversed order (kick_plan); the fit needs them
@@ -84,7 +86,7 @@ below), and the lowest and the highest code in use (bands in use: the fine range
 3a. The fixed capacitance's bias FM (tb/cfix_mod.py, group cfix_mod): the MOS half's capacitance
    moves with its gate node's mean, so the noise on cfp and cfn at the offset frequency modulates
    the DCO, L = S_df / (2 f^2) with S_df the density of K_p v(cfp) + K_n v(cfn); K from four
-   40 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
+   37 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
    density from one .noise at the DC point (cfix_mod's docstring says why), in the band nearest
    4.0 GHz, the same curve added to each band simulated (its white part to the white part, its
    flicker to the baseband part).  Figures: pn_src_cfix_mod_dbc, pn_cfmod_kp_mhz_v and
@@ -118,14 +120,12 @@ Files in $SIGNOFF_DIR/phase_noise: pn_by_source_BAND.csv of each band simulated 
 each group, dBc/Hz, 10 kHz to 62.5 MHz) and pn_by_source.csv, the worst band's (read by
 model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: voltages, Gamma,
 white density of each group), isf.csv (each kick of the ISF run), summary.txt.
-CPU (user + system; "phase_noise: ... attempts", section 3; the group cfix_mod's four 40 ns
-transients and one .noise add about 2): the ISF run about 4 CPU-minutes
-(75 000 steps), each free-running run 0.25 (4 000 steps), a band's 20 frozen phases in three
-decks 0.28; the part's ngspice 5.6 (typ), 5.0 (slow), 4.8 (fast) CPU-minutes, where the middle band
-alone took 4.3 to 4.9; this process's own Python 0.1 (it had taken 1.4 to split the noise files'
-sources by a scan, now a sorted search).  In make check (one ngspice a bench, BENCH_JOBS=1: a
-band's phases in one deck) the part took 5.2 (typ), 5.0 (slow) and 5.0 (fast) CPU-minutes (the
-clean-clone run of .ci/run at a34056d).
+CPU (user + system; "CPU budget of the blocks bench"): at fast, one ngspice at a time, the ISF run
+about 4 CPU-minutes (300 cycles, 61 000 steps; 5.3 with 20 kicks at each node, 75 000 steps), each
+free-running run 0.3 (4 000 steps), a band's 20 frozen phases in one deck 0.4, the group cfix_mod's
+four 37 ns transients (at 4.5 ps, 8 200 steps each) and one .noise about 2.4 (3.2 with 40 ns at
+4 ps); the part 8.5 CPU-minutes (10.6 before, the clean-clone run of .ci/run at 3106e8c), this
+process's own Python 0.1 of them.
 """
 import bisect
 import csv
@@ -147,7 +147,7 @@ import noise_budget  # noqa: E402
 STEPS = 200            # steps a cycle at least (tool notes: 200 for jitter)
 STEP_MARGIN = 1.015    # the step is set from the band's highest fine-end frequency, with margin
 START = 18             # cycles from the .ic kick to the first kick (4.5 ns; its fit window from 14)
-N_KICK = 20            # kicks at each node
+N_KICK = 16            # kicks at each node
 SPACE_P, SETTLE_P = 8, 3      # cycles between p kicks; cycles after a kick before its fit window
 SPACE_T, SETTLE_T = 9, 6      # the same at the tail, whose disturbance dies away more slowly
 END = 4                # cycles after the last kick's settling, the last of them frozen for .noise
@@ -158,7 +158,7 @@ SIGNS = (1, -1, -1, 1)  # kick signs by i mod 4: each tail phase (u, u + 1/2) an
 MAX_GAP = 0.2          # largest gap between the kicks' phases (of a cycle; of half a cycle at the
                        # tail) that the Fourier fits accept
 MAX_COND = 10.0        # largest condition number of a Fourier fit's basis at the kicks' phases
-HARM_P = 4             # Fourier fit of h_p: dc and harmonics 1..4 (9 terms, 20 kicks)
+HARM_P = 4             # Fourier fit of h_p: dc and harmonics 1..4 (9 terms, 16 kicks)
 HARM_T = (2, 4, 6)     # of h_t: dc and the even harmonics (7 terms)
 POLY = 3               # the smooth part of the crossing fit
 N_PHASE = 20           # frozen phases of the cycle

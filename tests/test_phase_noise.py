@@ -263,7 +263,7 @@ def case_kick_phases_spread():
     raises(common.BenchError, pn.fourier_fit, clusters, np.ones(len(clusters)), pn.HARM_T)
     # and the planned phases are well-conditioned
     kicks, _ = pn.kick_plan(t_est, QMAX)
-    pn.fourier_fit([2 * math.pi * ((k[1] / t_est) % 1) for k in kicks if k[0] == "t"], np.ones(20), pn.HARM_T)
+    pn.fourier_fit([2 * math.pi * ((k[1] / t_est) % 1) for k in kicks if k[0] == "t"], np.ones(pn.N_KICK), pn.HARM_T)
     # both signs at each tail phase pair and in each half cycle at p
     kicks, _ = pn.kick_plan(t_est, QMAX)
     qp = [k[2] for k in kicks if k[0] == "p"]
