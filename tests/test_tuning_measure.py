@@ -357,3 +357,12 @@ def case_range_ends_from_locate_segments():
     raises(common.BenchError, dt._range_ends, loc[:4])
     raises(common.BenchError, dt._range_ends, loc + [dict(coarse=0, fine=63, f=4.19e9)])
     raises(common.BenchError, dt._range_ends, loc[:1] + [dict(coarse=0, fine=63, f=float("nan"))] + loc[2:])
+
+
+def case_min_steps_at_each_step():
+    """Each window's least steps a cycle: 80 at 2.5 ps (a 5 GHz cycle), and never under the tool
+    notes' 50 for frequency: 50 at 4 ps and at the sweeps' 4.5 ps (a 5 GHz cycle would be 44)."""
+    assert dt._min_steps(dt.H) == 80
+    assert dt._min_steps(dt.H_TUNE) == 50
+    assert dt._min_steps(dt.H_SWEEP) == 50
+    assert dt._min_steps(6e-12) == 50
