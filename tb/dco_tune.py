@@ -18,8 +18,9 @@ run of two bands (typ) read 547 and 498 ppm below a 2.5 ps run, the relation 539
 the unwarped figures of the two steps agree within 12 ppm (50 kHz).  Differences of frequencies
 keep a part of the warp that the relation does not hold: the fine units sit on the tail, at 2 f0,
 and the local fine step read 0.9 % lower at 4 ps than at 2.5 ps (82.56 -> 81.81 kHz a unit), 0.65 %
-after unwarping; 4.5 ps in place of 4 ps (11 % fewer steps) moves it by about 0.3 % more ("CPU budget of the
-blocks bench" has the figures of both steps).  Figures of the former runs (2.5 ps, not unwarped) read 0.033 % (1.3 MHz) lower in
+after unwarping; 4.5 ps in place of 4 ps (11 % fewer steps) lowers the local steps by up to 0.6 kHz
+more (0.8 %, within the 1 kHz a local step needs, below; "CPU budget of the blocks bench" has the
+figures of both steps).  Figures of the former runs (2.5 ps, not unwarped) read 0.033 % (1.3 MHz) lower in
 cover_low and cover_high than these.
 
 Settle times (SETTLE_AT, one set a corner; at any other condition the largest of each): from

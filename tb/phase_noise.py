@@ -30,9 +30,12 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    Oscillators for Millimeter-Wave Radar", section 2.4, after Hajimiri and Lee).  One transient,
    trap, at least STEPS steps a cycle (the tool notes ask 200 for jitter), a fixed length counted
    in cycles: after START the oscillator gets N_KICK kicks of charge at the p tank node, one every
-   SPACE_P cycles, then N_KICK at the tail node, one every SPACE_T cycles (16 and 16: the tool
-   notes ask 20 to 50 kicks a run; 20 and 20 read L(1 MHz) 0.07 dB higher at fast, each group within
-   0.22 dB, 25 % more steps: "CPU budget of the blocks bench").  Each kick is a
+   SPACE_P cycles, then N_KICK at the tail node, one every SPACE_T cycles (16 and 16; the tool
+   notes ask 20 to 50 kicks a run.  20 and 20, 23 % more steps, read L(1 MHz) 0.07 dB higher at
+   fast and 0.15 dB at slow, the jitter 0.1 and 0.2 % higher; groups 15 dB or more below the total
+   moved up to 0.9 dB at slow, where the tail's Gamma_dc is 0.006 and moved by 0.0007, less than a
+   mere shift of the kicks' phases moved it at typical (0.0016, isf_band): "CPU budget of the
+   blocks bench").  Each kick is a
    triangle of current KICK_W wide, of charge Q_P (Q_T) times q_max, alternately positive and
    negative in the pattern + - - + (so that a kick's second-order response averages out over the
    fit and no charge builds up), at phases in bit-reversed order (kick_plan); the fit needs them
@@ -126,10 +129,10 @@ model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: 
 white density of each group), isf.csv (each kick of the ISF run), summary.txt.
 CPU (user + system; "CPU budget of the blocks bench"): at fast, one ngspice at a time, the ISF run
 about 4 CPU-minutes (300 cycles, 61 000 steps; 5.3 with 20 kicks at each node, 75 000 steps), each
-free-running run 0.3 (4 000 steps), a band's 20 frozen phases in one deck 0.4, the group cfix_mod's
-four 37 ns transients (at 4.5 ps, 8 200 steps each) and one .noise about 2.4 (3.2 with 40 ns at
-4 ps); the part 8.5 CPU-minutes (10.6 before, the clean-clone run of .ci/run at 3106e8c), this
-process's own Python 0.1 of them.
+free-running run 0.3 (4 000 steps), a band's 20 frozen phases in one deck 0.3 (0.4 before
+noopiter), the group cfix_mod's four 37 ns transients (at 4.5 ps, 8 200 steps each) and one .noise
+about 2.4 (3.2 with 40 ns at 4 ps); the part 8.1 CPU-minutes at fast and 8.2 at slow (10.7 and
+10.2 in the clean-clone run of .ci/run at 3106e8c), this process's own Python 0.1 of them.
 """
 import bisect
 import csv
