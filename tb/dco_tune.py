@@ -5,7 +5,7 @@ the real dco_buf when that cell is in this run's netlist (its vdd_ck through 1 o
 30 fF cparasitic a node), the codes held per segment (settle, then measure).  Frequency comes from
 the rising zero crossings of v(outp)-v(outn), each the root of the cubic through the four samples
 around it, averaged over the segment's measuring window.  Trap at a fixed step H_SWEEP = 4.5 ps
-(T/55 at 4.0 GHz, T/52.6 at 4.22 GHz, the highest frequency any of this part's runs reads; every
+(T/55 at 4.0 GHz, T/53.3 at 4.17 GHz, the highest frequency any of this part's runs reads; every
 window is checked for MIN_STEPS = 50 steps a cycle, the tool notes' least for frequency; H_TUNE =
 4.0 ps serves band_switch, dco_temp, tb/core.py and tb/model_quick.py, and _tran's default H =
 2.5 ps, checked for 80, the callers that ask no step).  The step is the cost of this part: nine tenths of each run's time is the
@@ -96,8 +96,8 @@ import common
 H = 2.5e-12            # fixed trap step of _tran by default (tb/core.py, tb/dco_temp.py): 100 a cycle at 4 GHz
 H_TUNE = 4.0e-12       # fixed trap step of the other parts' DCO runs (band_switch, dco_temp, core.py,
                        # model_quick.py): 62 a cycle at 4.0 GHz, 50 at 5 GHz
-H_SWEEP = 4.5e-12      # fixed trap step of this part's own sweeps: 55 a cycle at 4.0 GHz, 52.6 at 4.22
-                       # GHz (the highest any of its runs reads: band 0 at fine 63, slow)
+H_SWEEP = 4.5e-12      # fixed trap step of this part's own sweeps: 55 a cycle at 4.0 GHz, 53.3 at 4.17
+                       # GHz (the highest any of its runs reads: band 0 at fine 63, fast)
 F_CHECK = 5.0e9        # every window holds at least the steps of a 5 GHz cycle at its run's step, and
 MIN_STEPS = 50         # at least MIN_STEPS, the tool notes' least for frequency (_min_steps): 80 at H,
                        # 50 at H_TUNE and H_SWEEP

@@ -131,7 +131,7 @@ CPU (user + system; "CPU budget of the blocks bench"): at fast, one ngspice at a
 about 4 CPU-minutes (300 cycles, 61 000 steps; 5.3 with 20 kicks at each node, 75 000 steps), each
 free-running run 0.3 (4 000 steps), a band's 20 frozen phases in one deck 0.3 (0.4 before
 noopiter), the group cfix_mod's four 37 ns transients (at 4.5 ps, 8 200 steps each) and one .noise
-about 2.4 (3.2 with 40 ns at 4 ps); the part 8.1 CPU-minutes at fast and 8.2 at slow (10.7 and
+about 2.5 (3.2 with 40 ns at 4 ps); the part 8.1 CPU-minutes at fast and 8.2 at slow (10.7 and
 10.2 in the clean-clone run of .ci/run at 3106e8c), this process's own Python 0.1 of them.
 """
 import bisect

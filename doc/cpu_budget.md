@@ -30,7 +30,8 @@ rows is tightest (fine_over_coarse 1.205 against at least 1.2, pn_1mhz_dbc -115.
 
 1. dco_tune's own sweeps at a 4.5 ps step (4.0 before; commit 90d4668): 11 % fewer steps (fast:
    217,962 to 193,609).  Every window still holds at least 50 steps a cycle (the tool notes'
-   least for frequency; the highest frequency any of its runs reads is 4.22 GHz, 52.6 steps).
+   least for frequency; the highest frequency any of its runs reads is 4.17 GHz, band 0 at fine
+   63 at fast: 53.3 steps).
    The frequencies are unwarped as before; the fine steps keep a little more of the warp (0.1 to
    0.6 kHz lower, within the 1 kHz a local step needs).  H_TUNE stays 4 ps for band_switch,
    dco_temp, tb/core.py and tb/model_quick.py.
