@@ -128,7 +128,7 @@ What the figures' changes are against what the docstrings state:
 
 ## Where it stands
 
-The blocks parts other than model_part, CPU-minutes a corner (the parts not cut at the
+The blocks parts other than model_part, CPU-minutes a corner (the parts not cut taken at the
 reference's figures):
 
 | | dco_tune | div_bench | phase_noise | band_switch, detector, stress, dco_temp, bias_start | together |
@@ -140,8 +140,8 @@ reference's figures):
 
 The same code read 11.19 and 12.42 CPU-minutes for dco_tune at slow in two runs 25 minutes apart
 (the machine's load): the time steps above are the firmer measure (11 % fewer in dco_tune, 18.5 %
-in the ISF run, 18 % in each K run, 25 % in each fmax run).  At that rate the cuts take about 4 to
-4.5 CPU-minutes a corner, 12 to 14 over the three: the aim of 24 a corner is not reached (about
+in the ISF run, 18 % in each K run, 25 % in each fmax run).  The cuts took 4.9 CPU-minutes at fast
+and 4.1 at slow, about 13 over the three corners: the aim of 24 a corner is not reached (about
 28 at fast, 26 at typ by the same fractions, 24.4 at slow).  dco_temp's runs have grown since the
 reference (24 ns of hold in place of 4 since 39ee4d3: about 2.6 times the steps, so some 1.2
 CPU-minutes a corner more than its 0.5 to 0.8 above; not measured here).
