@@ -30,7 +30,12 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    Oscillators for Millimeter-Wave Radar", section 2.4, after Hajimiri and Lee).  One transient,
    trap, at least STEPS steps a cycle (the tool notes ask 200 for jitter), a fixed length counted
    in cycles: after START the oscillator gets N_KICK kicks of charge at the p tank node, one every
-   SPACE_P cycles, then N_KICK at the tail node, one every SPACE_T cycles.  Each kick is a
+   SPACE_P cycles, then N_KICK at the tail node, one every SPACE_T cycles (16 and 16; the tool
+   notes ask 20 to 50 kicks a run.  20 and 20, 23 % more steps, read L(1 MHz) 0.07 dB higher at
+   fast and 0.15 dB at slow, the jitter 0.1 and 0.2 % higher; groups 15 dB or more below the total
+   moved up to 0.9 dB at slow, where the tail's Gamma_dc is 0.006 and moved by 0.0007, less than a
+   mere shift of the kicks' phases moved it at typical (0.0016, isf_band): "CPU budget of the
+   blocks bench").  Each kick is a
    triangle of current KICK_W wide, of charge Q_P (Q_T) times q_max, alternately positive and
    negative in the pattern + - - + (so that a kick's second-order response averages out over the
    fit and no charge builds up), at phases in bit-reversed order (kick_plan); the fit needs them
@@ -66,6 +71,10 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    A band's phases go into common.jobs() decks, each phase after a deck's first set by `alter` of
    the held sources and the weights (noise_deck): the same densities to the last digit as a deck a
    phase, and the deck's loading (0.6 of the 1.1 CPU-seconds of a one-phase deck) paid once.
+   Each .noise's operating point goes straight to gmin stepping (`.option noopiter`): the direct
+   Newton attempt failed on every phase, and skipping it left every device's density the same
+   within 1e-9 (relative, of the total) and took 40 % less CPU (fast, three phases: 2.6 against
+   3.8 CPU-seconds).
 3. L(f) = sum_d [ <S_x,d>_phi + ( <s_d(phi) sqrt(S_bb,d(phi, f))>_phi )^2 ] / (2 (2 pi f)^2)
    (Hajimiri's L = Gamma_rms^2 i_n^2/df / (2 q_max^2 w^2) with Gamma_eff, and for the flicker
    Gamma_dc: the mean of the ISF through the baseband noise; s_d = the sign of sum_k h_k t_dk,
@@ -84,7 +93,7 @@ below), and the lowest and the highest code in use (bands in use: the fine range
 3a. The fixed capacitance's bias FM (tb/cfix_mod.py, group cfix_mod): the MOS half's capacitance
    moves with its gate node's mean, so the noise on cfp and cfn at the offset frequency modulates
    the DCO, L = S_df / (2 f^2) with S_df the density of K_p v(cfp) + K_n v(cfn); K from four
-   40 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
+   37 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
    density from one .noise at the DC point (cfix_mod's docstring says why), in the band nearest
    4.0 GHz, the same curve added to each band simulated (its white part to the white part, its
    flicker to the baseband part).  Figures: pn_src_cfix_mod_dbc, pn_cfmod_kp_mhz_v and
@@ -118,14 +127,12 @@ Files in $SIGNOFF_DIR/phase_noise: pn_by_source_BAND.csv of each band simulated 
 each group, dBc/Hz, 10 kHz to 62.5 MHz) and pn_by_source.csv, the worst band's (read by
 model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: voltages, Gamma,
 white density of each group), isf.csv (each kick of the ISF run), summary.txt.
-CPU (user + system; "phase_noise: ... attempts", section 3; the group cfix_mod's four 40 ns
-transients and one .noise add about 2): the ISF run about 4 CPU-minutes
-(75 000 steps), each free-running run 0.25 (4 000 steps), a band's 20 frozen phases in three
-decks 0.28; the part's ngspice 5.6 (typ), 5.0 (slow), 4.8 (fast) CPU-minutes, where the middle band
-alone took 4.3 to 4.9; this process's own Python 0.1 (it had taken 1.4 to split the noise files'
-sources by a scan, now a sorted search).  In make check (one ngspice a bench, BENCH_JOBS=1: a
-band's phases in one deck) the part took 5.2 (typ), 5.0 (slow) and 5.0 (fast) CPU-minutes (the
-clean-clone run of .ci/run at a34056d).
+CPU (user + system; "CPU budget of the blocks bench"): at fast, one ngspice at a time, the ISF run
+about 4 CPU-minutes (300 cycles, 61 000 steps; 5.3 with 20 kicks at each node, 75 000 steps), each
+free-running run 0.3 (4 000 steps), a band's 20 frozen phases in one deck 0.3 (0.4 before
+noopiter), the group cfix_mod's four 37 ns transients (at 4.5 ps, 8 200 steps each) and one .noise
+about 2.5 (3.2 with 40 ns at 4 ps); the part 8.1 CPU-minutes at fast and 8.2 at slow (10.7 and
+10.2 in the clean-clone run of .ci/run at 3106e8c), this process's own Python 0.1 of them.
 """
 import bisect
 import csv
@@ -147,7 +154,7 @@ import noise_budget  # noqa: E402
 STEPS = 200            # steps a cycle at least (tool notes: 200 for jitter)
 STEP_MARGIN = 1.015    # the step is set from the band's highest fine-end frequency, with margin
 START = 18             # cycles from the .ic kick to the first kick (4.5 ns; its fit window from 14)
-N_KICK = 20            # kicks at each node
+N_KICK = 16            # kicks at each node
 SPACE_P, SETTLE_P = 8, 3      # cycles between p kicks; cycles after a kick before its fit window
 SPACE_T, SETTLE_T = 9, 6      # the same at the tail, whose disturbance dies away more slowly
 END = 4                # cycles after the last kick's settling, the last of them frozen for .noise
@@ -158,7 +165,7 @@ SIGNS = (1, -1, -1, 1)  # kick signs by i mod 4: each tail phase (u, u + 1/2) an
 MAX_GAP = 0.2          # largest gap between the kicks' phases (of a cycle; of half a cycle at the
                        # tail) that the Fourier fits accept
 MAX_COND = 10.0        # largest condition number of a Fourier fit's basis at the kicks' phases
-HARM_P = 4             # Fourier fit of h_p: dc and harmonics 1..4 (9 terms, 20 kicks)
+HARM_P = 4             # Fourier fit of h_p: dc and harmonics 1..4 (9 terms, 16 kicks)
 HARM_T = (2, 4, 6)     # of h_t: dc and the even harmonics (7 terms)
 POLY = 3               # the smooth part of the crossing fit
 N_PHASE = 20           # frozen phases of the cycle
@@ -442,6 +449,10 @@ Hxt x x2 Vht {hw['t']:.6e}
 * the input source .noise needs (it reaches nothing)
 Vin nin 0 dc 0 ac 1
 Rin nin 0 1k
+* each .noise solves its operating point afresh; the direct Newton attempt never converged on
+* these held decks (every one went on to gmin stepping), so it is skipped: the same densities
+* within 1e-9, 40 % less CPU a phase
+.option noopiter
 .control
 set num_threads=1
 set filetype=ascii
