@@ -8,6 +8,7 @@
 # make logic    the logic bench: pll_ctrl around the real-number model at every corner (Icarus)
 # make cfixed-sweep  phase noise, fine step and desensitisation against Cfixed, typ and slow (outside CI)
 # make bias-tail  the fixed capacitance's bias tail after a band change, three corners (outside CI)
+# make layout   the DCO core's layout (Magic, batch): build/layout/dco_core.gds
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -18,7 +19,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: netlist setup loop check test logic behav clean cfixed-sweep bias-tail
+.PHONY: netlist setup loop check test logic behav clean cfixed-sweep bias-tail layout
 
 netlist: $(NETLISTS)
 
@@ -96,3 +97,18 @@ bias-tail: setup netlist
 	  -D parts=bias_tail --out build/signoff/bias_tail > build/bias_tail.log 2>&1
 	$(PYTHON) tb/plot_bias_tail.py --run "make bias-tail at $$(git rev-parse --short HEAD)" \
 	  build/signoff/bias_tail/spec/blocks doc/plots/bias_tail.png
+
+# The DCO core's layout: Magic in batch on layout/dco_core.tcl (the kit's Magic tech), then the
+# resistors' missing EXTBlock/nSD added (layout/gdsfix.py, KLayout's Python). DRC and LVS:
+# signoff extract signoff/dco_core.toml dco_core; the kit's KLayout deck run_drc.py.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/dco_core.gds
+
+build/layout/dco_core.gds: layout/dco_core.tcl layout/gdsfix.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco_core.tcl </dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^dco_core:' build/layout/magic.log
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+	$(PYTHON_EXE) layout/gdsfix.py $@
