@@ -12,7 +12,14 @@ set BITS [expr {[info exists env(DCO_BITS)] ? $env(DCO_BITS) : {0 1 2 3 4 5 6}}]
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc bx {x0 y0 x1 y1} { box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um }
 set DRY 0   ;# 1: measure a unit cell without drawing it
-proc R {layer x0 y0 x1 y1} { global DRY; if {$DRY} return; bx $x0 $y0 $x1 $y1; paint $layer }
+set FL 0    ;# 1: the current row is drawn mirrored about y = FY (coarse rows in pairs)
+set FY 0.0
+proc fy {y} { global FL FY; return [expr {$FL ? 2.0 * $FY - $y : $y}] }
+proc R {layer x0 y0 x1 y1} {
+  global DRY; if {$DRY} return
+  set a [fy $y0]; set b [fy $y1]
+  bx $x0 [expr {min($a, $b)}] $x1 [expr {max($a, $b)}]; paint $layer
+}
 # a via centred at x y: lower metal grown in y, upper in x (one-direction overlap rules)
 proc V {t x y {h 0.15}} {
   array set lo {via1 m1 via2 m2 via3 m3 via4 m4 via5 m5 via6 m6}
@@ -32,7 +39,8 @@ proc S {a b x y} { for {set i $a} {$i < $b} {incr i} { V via$i $x $y } }
 # a port: label on metal in the top cell
 proc P {net layer x0 y0 x1 y1} {
   global DRY; if {$DRY} return
-  bx $x0 $y0 $x1 $y1
+  set a [fy $y0]; set b [fy $y1]
+  bx $x0 [expr {min($a, $b)}] $x1 [expr {max($a, $b)}]
   paint $layer
   label $net c $layer
   port make
@@ -50,9 +58,13 @@ proc pcell {dev args} {
   return [dict get $CELLS $key]
 }
 proc place {c x y} {
-  global DRY; if {$DRY} return
+  global DRY FL; if {$DRY} return
   box 0 0 0 0
-  getcell $c child 0 0 parent [snap $x]um [snap $y]um
+  if {$FL} {
+    getcell $c v child 0 0 parent [snap $x]um [snap [fy $y]]um
+  } else {
+    getcell $c child 0 0 parent [snap $x]um [snap $y]um
+  }
 }
 
 # Rails of the current row: net -> y (bottom rails take S/D and taps, top rails gates)
@@ -65,8 +77,25 @@ proc stub {x ytop net {hw 0.13}} {
   R m1 [expr {$x-$hw}] [expr {$y-0.15}] [expr {$x+$hw}] $ytop
   V via1 $x $y 0.15
 }
+set TANK [dict create]   ;# tank gates of the current row: net -> y of its TopMetal1 strip
 proc gstub {x ybot net} {
-  global RT
+  global RT TANK
+  if {[dict exists $TANK $net]} {
+    # a follower's gate straight to its own TopMetal1 strip (no M2 tank rail): above the
+    # device (CB's strip) by M1, below it (CA's strip) by M3 from just over the gate
+    set y [dict get $TANK $net]
+    if {$y > $ybot} {
+      R m1 [expr {$x-0.1}] $ybot [expr {$x+0.1}] [expr {$y+0.2}]
+      S 1 6 $x $y
+    } else {
+      set ym [expr {$ybot + 0.6}]
+      R m1 [expr {$x-0.1}] $ybot [expr {$x+0.1}] [expr {$ym+0.2}]
+      S 1 3 $x $ym
+      R m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$ym+0.2}]
+      S 3 6 $x $y
+    }
+    return
+  }
   set y [dict get $RT $net]
   R m1 [expr {$x-0.1}] $ybot [expr {$x+0.1}] [expr {$y+0.15}]
   V via1 $x $y 0.15
@@ -125,11 +154,16 @@ proc jump {x net} {
   V via2 $x $y0; V via2 $x $y1
 }
 # rails of the current row: bottom nets downward from yb, top nets upward from yt
+# (a bottom net written NET:G stands G um further from its neighbour: the switch nodes)
 proc rails {yb yt bot top {pitch 0.6}} {
   global RB RT
   set RB [dict create]; set RT [dict create]
-  set i 0
-  foreach n $bot { incr i; dict set RB $n [expr {$yb - 0.35 - $pitch * $i}] }
+  set y [expr {$yb - 0.35}]
+  foreach n $bot {
+    lassign [split $n :] n g
+    set y [expr {$y - $pitch - ($g eq "" ? 0 : $g)}]
+    dict set RB $n $y
+  }
   set i 0
   foreach n $top { dict set RT $n [expr {$yt + $pitch * $i}]; incr i }
 }
@@ -151,8 +185,10 @@ set FPR 32                  ;# fine units a row (two rows)
 # their own (tpp/tpn), the source followers and sinks, the bit's latch (clocked inverter) and
 # driver: every node of the unit shared with its bit's other units by the rails (LVS merges
 # them into the schematic's m = 2^k devices; DR-32).
-set CBOT {vss vdd sa sb tpp tpn cni cpi cx cg}
-set CTOP {cg outp outn vbias coarse ck ckb cx}
+# bottom rails: the switch nodes and the followers' nodes (sa sb tpp tpn) outermost, 1.5 um apart
+# (their wiring capacitance to ground shrinks the bank's on/off ratio)
+set CBOT {vss vdd cni cpi cx cg sa:1.0 sb:1.5 tpp:1.5 tpn:1.5}
+set CTOP {cg vbias coarse ck ckb cx}
 proc ndx {e gap w l nf} {         ;# centre of the next NMOS after edge e
   set p [expr {$l + 0.38}]; if {$nf == 1 && $w < 0.3} { set p [expr {$l + 0.44}] }
   return [expr {$e + $gap + $nf * $p / 2.0 + 0.15}]
@@ -161,7 +197,7 @@ proc pdx {e gap w l nf} {         ;# centre of the next PMOS (its well's left ed
   set p [expr {$l + 0.38}]
   return [expr {$e + $gap + $nf * $p / 2.0 + 0.46}]
 }
-proc cunit {x0 yb yA yB} {
+proc cunit {x0 yb yA yB {alt 0}} {
   ptap [expr {$x0 + 0.4}] $yb
   set e [expr {$x0 + 0.55}]
   # shunts and switch: sa and sb symmetric about MS
@@ -189,16 +225,18 @@ proc cunit {x0 yb yA yB} {
   jump $xj cg
   jump [expr {$xj + 0.8}] cx
   global RB
-  set xa [expr {$xj + 1.6}]; set xb [expr {$xj + 2.4}]
+  # a mirrored row's jumpers and MIMs sit 4.6 um further right: the two rows of a pair share
+  # their TopMetal1 strips, and their MIMs interleave under them
+  set xa [expr {$xj + 1.6 + 4.6 * $alt}]; set xb [expr {$xa + 0.8}]
   foreach {x net yc} [list $xa sa $yA $xb sb $yB] {
     set y0 [dict get $RB $net]
-    R m3 [expr {$x-0.2}] [expr {$y0-0.2}] [expr {$x+0.2}] [expr {$yc+0.2}]
+    R m3 [expr {$x-0.2}] [expr {min($y0, $yc)-0.2}] [expr {$x+0.2}] [expr {max($y0, $yc)+0.2}]
     V via2 $x $y0
     S 3 5 $x $yc
     R m5 [expr {$x-0.3}] [expr {$yc-0.3}] [expr {$x+2.4}] [expr {$yc+0.3}]
     place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x + 2.4}] $yc
   }
-  return [expr {$xb + 2.4 + 1.49 + 0.6}]
+  return [expr {$xj + 2.4 + 4.6 + 2.4 + 1.49 + 0.6}]
 }
 
 # ================= fine unit (one of 64): its line driver and the MOS capacitor on the tail ====
@@ -224,10 +262,12 @@ proc funit {x0 yb i} {
 # ================= measure the unit cells =================
 set DRY 1
 rails 0 3.6 $CBOT $CTOP
-set UW [cunit 0 0 10.4 14.0]
+set TANK [dict create outp 9.2 outn 15.8]
+set UW [cunit 0 0 9.2 15.8]
 rails 0 3.1 {vss vdd tail fg} {fin fg}
 set FUW [funit 0 0 0]
 set DRY 0
+set TANK [dict create]
 
 set BW [expr {$UPR * $UW}]                 ;# coarse bank width
 set FW [expr {$FPR * $FUW}]                ;# fine row width
@@ -235,9 +275,9 @@ set XL [expr {-$BW / 2.0 - 2.0}]           ;# shared M3 buses, leftwards from he
 set XR [expr {$BW / 2.0 + 1.5}]            ;# the bits' M3 joins, rightwards from here
 set XB [expr {$BW / 2.0 + 14.0}]           ;# tank TopMetal2 buses at -XB (outp) and +XB (outn)
 set BUSN {vss vdd vbias ck ckb}
-set JOIN {sa sb tpp tpn cni cpi cx cg coarse}
+set JOIN {sa 0 sb 2.0 tpp 4.0 tpn 6.0 cni 7.0 cpi 7.8 cx 8.6 cg 9.4 coarse 10.2}
 proc busx {net} { global XL BUSN; return [expr {$XL - 1.6 * [lsearch $BUSN $net]}] }
-proc joinx {net} { global XR JOIN; return [expr {$XR + 0.8 * [lsearch $JOIN $net]}] }
+proc joinx {net} { global XR JOIN; return [expr {$XR + [dict get $JOIN $net]}] }
 # a shared net's rail of the current row, out to its bus
 proc brail {net side x1 {w 0.3}} {
   set x [busx $net]
@@ -256,7 +296,9 @@ set YTOP 8.0
 # ================= core: pair and tail, common centroid =================
 # MTa | M1a M2a M2b M1b | MTb: each device split in halves mirrored about x = 0, so the pair
 # (ABBA) and the tail share one centroid; drains on bottom rails, cross-coupled gates on top.
-rails 0 3.0 {vss tail outp outn} {outp outn vbias} 1.0
+# outp and outn rails apart (vss, vbias between them), each only where its drains and gates are,
+# then up to TopMetal1 at the core's ends and straight out to its bus (mirror images)
+rails 0 3.0 {outp vss outn tail} {outp vbias outn} 1.0
 foreach sx {-1 1} {
   mos nmos 2 0.13 6 [expr {$sx * 6.24}] 0 outp outn tail   ;# M1 half: 6 of 12 fingers
   mos nmos 2 0.13 6 [expr {$sx * 2.38}] 0 outn outp tail   ;# M2 half
@@ -266,7 +308,14 @@ foreach sx {-1 1} {
 ptap 0 0                                                    ;# the pair's centre (LU.b)
 brail vss b 32.2 0.5
 brail vbias t 32.2 0.5
-foreach side {b t} { trail outp $side -32.2 32.2 0.5; trail outn $side -32.2 32.2 0.5 }
+foreach side {b t} {
+  foreach sx {-1 1} net {outp outn} {
+    set y [rail $net $side [expr {$sx < 0 ? -34.0 : -8.5}] [expr {$sx < 0 ? 8.5 : 34.0}] 0.5]
+    S 2 6 [expr {$sx * 33.5}] $y
+    R m6 [expr {$sx < 0 ? -$XB : 33.5}] [expr {$y - 1.0}] [expr {$sx < 0 ? -33.5 : $XB}] [expr {$y + 1.0}]
+    V via6 [expr {$sx * $XB}] $y
+  }
+}
 set ytail [rail tail b [expr {-$FW / 2.0 - 1.0}] [expr {$FW / 2.0 + 1.0}] 0.5]
 
 # Cfixed on the tail (top plate tail on TopMetal1, bottom plate vss on M5 to the vss rail)
@@ -307,36 +356,44 @@ foreach k [lsort -integer -decreasing $BITS] {
     lappend rows [list $k $r [expr {min($UPR, $n - $r * $UPR)}]]
   }
 }
-set RH 22.5
+# Rows come in pairs: the second of a pair is the first mirrored about the CA strip (FY), so
+# every TopMetal1 strip but the end ones serves the MIMs of two rows (the tank's wiring halved).
 set ri 0
 set JY [dict create]
 set x0 [expr {-$BW / 2.0}]
 set x1 [expr {$BW / 2.0}]
+set ybank 0.0
 foreach row $rows {
   lassign $row k r n
-  set yb [expr {-50.0 - $RH * $ri}]
+  set alt [expr {$ri % 2}]
+  set yb [expr {-49.0 - 46.4 * ($ri / 2)}]
+  set yA [expr {$yb - 14.0}]; set yB [expr {$yb + 9.2}]   ;# CA's strip below, CB's above
+  # a row of fewer units is centred: its outp and outn strips stay of one length
+  set FL $alt; set FY $yA
   rails $yb [expr {$yb + 3.6}] $CBOT $CTOP
-  set yA [expr {$yb + 10.4}]; set yB [expr {$yb + 14.0}]
-  for {set u 0} {$u < $n} {incr u} { cunit [expr {$x0 + $u * $UW}] $yb $yA $yB }
+  set TANK [dict create outp $yA outn $yB]
+  set xs [expr {-$n * $UW / 2.0}]; set xe [expr {-$xs}]
+  for {set u 0} {$u < $n} {incr u} { cunit [expr {$xs + $u * $UW}] $yb $yA $yB $alt }
   # shared nets to the left buses
-  foreach net {vss vdd} { brail $net b $x1 }
-  foreach net {vbias ck ckb} { brail $net t $x1 }
+  foreach net {vss vdd} { brail $net b $xe }
+  foreach net {vbias ck ckb} { brail $net t $xe }
   # the bit's own nets, out to its joins on the right
   foreach net {sa sb tpp tpn cni cpi cx cg} {
-    set y [rail $net b $x0 [expr {[joinx $net] + 0.5}]]
-    dict set JY $k $net $r $y
+    set y [rail $net b $xs [expr {[joinx $net] + 0.5}]]
+    dict set JY $k $net $r [fy $y]
   }
-  foreach net {cg cx coarse} { set y [rail $net t $x0 $x1] }
-  set y [rail coarse t $x0 [expr {[joinx coarse] + 0.5}]]
-  dict set JY $k coarse $r $y
-  if {$r == 0} { P coarse$k m2 $x0 [expr {$y - 0.15}] [expr {$x0 + 1.0}] [expr {$y + 0.15}] }
-  # the tank: follower gates (M2) and the capacitors' top plates (TopMetal1 strips)
-  trail outp t $x0 $x1
-  trail outn t $x0 $x1
-  R m6 -$XB [expr {$yA - 0.82}] $x1 [expr {$yA + 0.82}]
+  foreach net {cg cx} { rail $net t $xs $xe }
+  set y [rail coarse t $xs [expr {[joinx coarse] + 0.5}]]
+  dict set JY $k coarse $r [fy $y]
+  if {$r == 0} { P coarse$k m2 $xs [expr {$y - 0.15}] [expr {$xs + 1.0}] [expr {$y + 0.15}] }
+  # the tank: the MIMs' top plates and the followers' gates on TopMetal1 strips, each strip out to
+  # its own bus only (outp left, outn right)
+  R m6 -$XB [expr {$yA - 0.82}] $xe [expr {$yA + 0.82}]
   V via6 -$XB $yA
-  R m6 $x0 [expr {$yB - 0.82}] $XB [expr {$yB + 0.82}]
+  R m6 $xs [expr {$yB - 0.82}] $XB [expr {$yB + 0.82}]
   V via6 $XB $yB
+  set ybank [expr {min($ybank, [fy [expr {$yA - 1.6}]], [fy [expr {$yB + 1.6}]])}]
+  set FL 0
   incr ri
 }
 # joins of a bit's rows (M3, one per net)
@@ -349,10 +406,10 @@ dict for {k nets} $JY {
     foreach y $yl { V via2 $x $y }
   }
 }
-set ybank [expr {-50.0 - $RH * ($ri - 1)}]
+set TANK [dict create]
 
 # ================= clock buffer (cclk -> ckb -> ck), below the bank =================
-set yb [expr {$ybank - 13.0}]
+set yb [expr {$ybank - 9.0}]
 rails $yb [expr {$yb + 5.1}] {vss vdd ckb ck} {cclk ckb}
 ptap [expr {$x0 + 0.4}] $yb
 set e [mos nmos 3 0.13 2 [ndx [expr {$x0 + 0.55}] 0.5 3 0.13 2] $yb ckb cclk vss]
@@ -380,6 +437,7 @@ foreach sx {-1 1} {
   }
   set xe [expr {$xs - $sx * 11.2 * 11}]
   R m5 [expr {min($xs, $xe) - 5.6}] [expr {$ytm - 1.25}] [expr {max($xs, $xe) + 5.6}] [expr {$yc1 + 5.6}]
+  R m5 [expr {$sx > 0 ? 20.0 : -60.0}] [expr {$ytm - 1.25}] [expr {$sx > 0 ? 60.0 : -20.0}] [expr {$yc2 - 5.6}]
   foreach y [list $yc1 $yc2] {
     R m6 [expr {$sx > 0 ? $xe - 4.8 : -$XB - 1.0}] [expr {$y - 4.8}] \
          [expr {$sx > 0 ? $XB + 1.0 : $xe + 4.8}] [expr {$y + 4.8}]
