@@ -185,9 +185,9 @@ set FPR 32                  ;# fine units a row (two rows)
 # their own (tpp/tpn), the source followers and sinks, the bit's latch (clocked inverter) and
 # driver: every node of the unit shared with its bit's other units by the rails (LVS merges
 # them into the schematic's m = 2^k devices; DR-32).
-# bottom rails: the switch nodes and the followers' nodes (sa sb tpp tpn) outermost, 1.5 um apart
-# (their wiring capacitance to ground shrinks the bank's on/off ratio)
-set CBOT {vss vdd cni cpi cx cg sa:1.0 sb:1.5 tpp:1.5 tpn:1.5}
+# bottom rails: the switch nodes and the followers' nodes (sa sb tpp tpn) nearest the devices
+# (short stubs) and 1 um apart: their wiring capacitance to ground shrinks the bank's on/off ratio
+set CBOT {sa sb:1.0 tpp:1.0 tpn:1.0 vss:1.0 vdd cni cpi cx cg}
 set CTOP {cg vbias coarse ck ckb cx}
 proc ndx {e gap w l nf} {         ;# centre of the next NMOS after edge e
   set p [expr {$l + 0.38}]; if {$nf == 1 && $w < 0.3} { set p [expr {$l + 0.44}] }
@@ -378,12 +378,14 @@ foreach row $rows {
   foreach net {vss vdd} { brail $net b $xe }
   foreach net {vbias ck ckb} { brail $net t $xe }
   # the bit's own nets, out to its joins on the right
+  # (a bit of one row needs no join: its rails end with its units)
+  set one [expr {(1 << $k) <= $UPR}]
   foreach net {sa sb tpp tpn cni cpi cx cg} {
-    set y [rail $net b $xs [expr {[joinx $net] + 0.5}]]
+    set y [rail $net b $xs [expr {$one ? $xe : [joinx $net] + 0.5}]]
     dict set JY $k $net $r [fy $y]
   }
   foreach net {cg cx} { rail $net t $xs $xe }
-  set y [rail coarse t $xs [expr {[joinx coarse] + 0.5}]]
+  set y [rail coarse t $xs [expr {$one ? $xe : [joinx coarse] + 0.5}]]
   dict set JY $k coarse $r [fy $y]
   if {$r == 0} { P coarse$k m2 $xs [expr {$y - 0.15}] [expr {$xs + 1.0}] [expr {$y + 0.15}] }
   # the tank: the MIMs' top plates and the followers' gates on TopMetal1 strips, each strip out to
