@@ -12,9 +12,9 @@ set BITS [expr {[info exists env(DCO_BITS)] ? $env(DCO_BITS) : {0 1 2 3 4 5 6}}]
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc bx {x0 y0 x1 y1} { box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um }
 set DRY 0   ;# 1: measure a unit cell without drawing it
-set FL 0    ;# 1: the current row is drawn mirrored about y = FY (coarse rows in pairs)
-set FY 0.0
-proc fy {y} { global FL FY; return [expr {$FL ? 2.0 * $FY - $y : $y}] }
+set FLS {}  ;# mirrors (y = axis) applied to what is drawn, innermost first: a coarse row's
+            ;# upper tier, then the second row of a pair
+proc fy {y} { global FLS; foreach a $FLS { set y [expr {2.0 * $a - $y}] }; return $y }
 proc R {layer x0 y0 x1 y1} {
   global DRY; if {$DRY} return
   set a [fy $y0]; set b [fy $y1]
@@ -58,12 +58,12 @@ proc pcell {dev args} {
   return [dict get $CELLS $key]
 }
 proc place {c x y} {
-  global DRY FL; if {$DRY} return
+  global DRY FLS; if {$DRY} return
   box 0 0 0 0
-  if {$FL} {
+  if {[llength $FLS] % 2} {
     getcell $c v child 0 0 parent [snap $x]um [snap [fy $y]]um
   } else {
-    getcell $c child 0 0 parent [snap $x]um [snap $y]um
+    getcell $c child 0 0 parent [snap $x]um [snap [fy $y]]um
   }
 }
 
@@ -181,14 +181,17 @@ set UPR 8                   ;# coarse unit cells a row (bit k takes ceil(2^k/8) 
 set FPR 32                  ;# fine units a row (two rows)
 
 # ================= coarse unit cell (one of 2^k of bit k) =================
-# CA/CB with the switch MS between them, the shunts MA/MB, the PMOS ties MUA/MUB in wells of
-# their own (tpp/tpn), the source followers and sinks, the bit's latch (clocked inverter) and
-# driver: every node of the unit shared with its bit's other units by the rails (LVS merges
-# them into the schematic's m = 2^k devices; DR-32).
-# bottom rails: the switch nodes and the followers' nodes (sa sb tpp tpn) nearest the devices
-# (short stubs) and 1 um apart: their wiring capacitance to ground shrinks the bank's on/off ratio
-set CBOT {sa sb:1.0 tpp:1.0 tpn:1.0 vss:1.0 vdd cni cpi cx cg}
-set CTOP {cg vbias coarse ck ckb cx}
+# Two tiers facing one stack of gate rails: tier A (the switch MS between CA and CB, the shunts
+# MA/MB, the PMOS ties MUA/MUB in wells on their followers' nodes, the followers and sinks) over
+# its S/D rails; tier B (the bit's latch, a clocked inverter on ck/ckb, and its driver) mirrored
+# above, its S/D rails on top. Every node of the unit is shared with its bit's other units by the
+# rails (LVS merges them into the schematic's m = 2^k devices; DR-32). The switch and follower
+# nodes (sa sb tpp tpn) lie nearest tier A, 1 um apart: their capacitance to ground shrinks the
+# bank's on/off ratio. The MIMs lie below on two TopMetal1 strips (outp, outn).
+set ABOT {sa sb:2.0 tpp:1.0 tpn:1.0 vss:1.0 vdd}
+set MID {cg vbias cx ckb ck coarse}           ;# gate rails, bottom up (A's nearest A)
+set BBOT {cni cpi cx cg vss vdd}
+set TAX 5.4                                   ;# tier B's mirror axis above tier A's baseline
 proc ndx {e gap w l nf} {         ;# centre of the next NMOS after edge e
   set p [expr {$l + 0.38}]; if {$nf == 1 && $w < 0.3} { set p [expr {$l + 0.44}] }
   return [expr {$e + $gap + $nf * $p / 2.0 + 0.15}]
@@ -197,46 +200,81 @@ proc pdx {e gap w l nf} {         ;# centre of the next PMOS (its well's left ed
   set p [expr {$l + 0.38}]
   return [expr {$e + $gap + $nf * $p / 2.0 + 0.46}]
 }
-proc cunit {x0 yb yA yB {alt 0}} {
+# the rails of a coarse row, in the row's own y: dict A:net / M:net / B:net -> y
+proc crails {yb} {
+  global ABOT MID BBOT TAX RB RT
+  set yt [expr {$yb + 3.6}]
+  set rr [dict create]
+  rails $yb $yt $ABOT $MID
+  dict for {n y} $RB { dict set rr A:$n $y }
+  dict for {n y} $RT { dict set rr M:$n $y }
+  rails $yb $yt $BBOT {}
+  dict for {n y} $RB { dict set rr B:$n [expr {2.0 * ($yb + $TAX) - $y}] }
+  return $rr
+}
+# rails dicts of one tier (RB, RT in that tier's own y)
+proc tier {rr t yb} {
+  global RB RT TAX
+  set RB [dict create]; set RT [dict create]
+  set m [expr {2.0 * ($yb + $TAX)}]
+  dict for {k y} $rr {
+    lassign [split $k :] s n
+    if {$t eq "A"} {
+      if {$s eq "A"} { dict set RB $n $y } elseif {$s eq "M"} { dict set RT $n $y }
+    } else {
+      if {$s eq "B"} { dict set RB $n [expr {$m - $y}] } elseif {$s eq "M"} { dict set RT $n [expr {$m - $y}] }
+    }
+  }
+}
+proc cunit {x0 yb rr alt} {
+  global FLS TAX TANK
+  # tier A: shunts and switch (sa | sb), the ties, followers and sinks mirrored p | n
+  tier $rr A $yb
   ptap [expr {$x0 + 0.4}] $yb
   set e [expr {$x0 + 0.55}]
-  # shunts and switch: sa and sb symmetric about MS
   set e [mos nmos 0.3 0.13 1 [ndx $e 0.5 0.3 0.13 1] $yb sa cg vss]
   set e [mos nmos 2.5 0.13 2 [ndx $e 0.5 2.5 0.13 2] $yb sa cg sb]
   set e [mos nmos 0.3 0.13 1 [ndx $e 0.5 0.3 0.13 1] $yb sb cg vss]
-  # source followers from the tank and their sinks, mirrored p | n
   set e [mos nmos 0.3 0.13 1 [ndx $e 0.5 0.3 0.13 1] $yb vdd outp tpp]
   set e [mos nmos 0.15 0.8 1 [ndx $e 0.5 0.15 0.8 1] $yb tpp vbias vss]
   set e [mos nmos 0.15 0.8 1 [ndx $e 0.5 0.15 0.8 1] $yb tpn vbias vss]
   set e [mos nmos 0.3 0.13 1 [ndx $e 0.5 0.3 0.13 1] $yb vdd outn tpn]
-  # latch (clocked inverter on ck/ckb) and driver, NMOS side
+  set e [mos pmos 1 0.13 1 [pdx $e 0.5 1 0.13 1] $yb sa cg tpp tpp]
+  set ea [mos pmos 1 0.13 1 [pdx $e 0.8 1 0.13 1] $yb sb cg tpn tpn]
+  # tier B (mirrored about yb + TAX): latch and driver
+  set save $FLS
+  set FLS [linsert $FLS 0 [expr {$yb + $TAX}]]
+  tier $rr B $yb
+  ptap [expr {$x0 + 0.4}] $yb
+  set e [expr {$x0 + 0.55}]
   set e [mos nmos 0.5 0.13 1 [ndx $e 0.5 0.5 0.13 1] $yb cni coarse vss]
   set e [mos nmos 0.5 0.13 1 [ndx $e 0.5 0.5 0.13 1] $yb cx ck cni]
   set e [mos nmos 1 0.13 1 [ndx $e 0.5 1 0.13 1] $yb cg cx vss]
-  # PMOS ties, each in a well on its own follower's node
-  set e [mos pmos 1 0.13 1 [pdx $e 0.5 1 0.13 1] $yb sa cg tpp tpp]
-  set e [mos pmos 1 0.13 1 [pdx $e 0.8 1 0.13 1] $yb sb cg tpn tpn]
-  # latch and driver, PMOS side (one vdd well)
-  set e [mos pmos 0.8 0.13 1 [pdx $e 0.8 0.8 0.13 1] $yb cpi coarse vdd vdd]
+  set e [mos pmos 0.8 0.13 1 [pdx $e 0.5 0.8 0.13 1] $yb cpi coarse vdd vdd]
   set e [mos pmos 0.8 0.13 1 [pdx $e 0.0 0.8 0.13 1] $yb cx ckb cpi vdd]
   set e [mos pmos 2 0.13 1 [pdx $e 0.0 2 0.13 1] $yb cg cx vdd vdd]
-  # jumpers: cg and cx bottom to top; sa and sb up to their MIM plates (M5)
-  set xj [expr {$e + 0.6}]
-  jump $xj cg
-  jump [expr {$xj + 0.8}] cx
-  global RB
-  # a mirrored row's jumpers and MIMs sit 4.6 um further right: the two rows of a pair share
-  # their TopMetal1 strips, and their MIMs interleave under them
-  set xa [expr {$xj + 1.6 + 4.6 * $alt}]; set xb [expr {$xa + 0.8}]
-  foreach {x net yc} [list $xa sa $yA $xb sb $yB] {
-    set y0 [dict get $RB $net]
+  set FLS $save
+  # jumpers: cg and cx, gate rail to tier B's S/D rail
+  set xj [expr {max($e, $ea) + 0.6}]
+  foreach {x n} [list $xj cg [expr {$xj + 0.8}] cx] {
+    set y0 [dict get $rr M:$n]; set y1 [dict get $rr B:$n]
+    R m3 [expr {$x-0.2}] [expr {$y0-0.2}] [expr {$x+0.2}] [expr {$y1+0.2}]
+    V via2 $x $y0; V via2 $x $y1
+  }
+  # sa and sb down to their MIMs (M5 bottom plates) on the strips, 3 um apart (their coupling
+  # adds to the switch's off capacitance): a row's MIMs left of its jumpers, the mirrored row's
+  # right of its own, so that a pair's MIMs interleave
+  set xa [expr {$xj + 1.6 + 1.5 * $alt}]
+  foreach {x net t} [list $xa sa outp [expr {$xa + 3.0}] sb outn] {
+    set y0 [dict get $rr A:$net]; set yc [dict get $TANK $t]
+    set xc [expr {$alt ? $x + 2.4 : $x - 2.4}]
     R m3 [expr {$x-0.2}] [expr {min($y0, $yc)-0.2}] [expr {$x+0.2}] [expr {max($y0, $yc)+0.2}]
     V via2 $x $y0
     S 3 5 $x $yc
-    R m5 [expr {$x-0.3}] [expr {$yc-0.3}] [expr {$x+2.4}] [expr {$yc+0.3}]
-    place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x + 2.4}] $yc
+    R m5 [expr {min($x, $xc)-0.3}] [expr {$yc-0.3}] [expr {max($x, $xc)+0.3}] [expr {$yc+0.3}]
+    place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] $xc $yc
   }
-  return [expr {$xj + 2.4 + 4.6 + 2.4 + 1.49 + 0.6}]
+  return [expr {$xj + 1.6 + 1.5 + 3.0 + 2.4 + 1.49 + 0.6}]
 }
 
 # ================= fine unit (one of 64): its line driver and the MOS capacitor on the tail ====
@@ -261,9 +299,8 @@ proc funit {x0 yb i} {
 
 # ================= measure the unit cells =================
 set DRY 1
-rails 0 3.6 $CBOT $CTOP
-set TANK [dict create outp 9.2 outn 15.8]
-set UW [cunit 0 0 9.2 15.8]
+set TANK [dict create outp -21.1 outn -11.1]
+set UW [cunit 0 0 [crails 0] 0]
 rails 0 3.1 {vss vdd tail fg} {fin fg}
 set FUW [funit 0 0 0]
 set DRY 0
@@ -271,9 +308,9 @@ set TANK [dict create]
 
 set BW [expr {$UPR * $UW}]                 ;# coarse bank width
 set FW [expr {$FPR * $FUW}]                ;# fine row width
-set XL [expr {-$BW / 2.0 - 2.0}]           ;# shared M3 buses, leftwards from here
+set XL [expr {-max($BW / 2.0, $FW / 2.0 + 1.5, 113.5) - 2.0}]   ;# shared M3 buses, leftwards from here (clear of every row)
 set XR [expr {$BW / 2.0 + 1.5}]            ;# the bits' M3 joins, rightwards from here
-set XB [expr {$BW / 2.0 + 14.0}]           ;# tank TopMetal2 buses at -XB (outp) and +XB (outn)
+set XB [expr {-$XL + 12.0}]                ;# tank TopMetal2 buses at -XB (outp) and +XB (outn)
 set BUSN {vss vdd vbias ck ckb}
 set JOIN {sa 0 sb 2.0 tpp 4.0 tpn 6.0 cni 7.0 cpi 7.8 cx 8.6 cg 9.4 coarse 10.2}
 proc busx {net} { global XL BUSN; return [expr {$XL - 1.6 * [lsearch $BUSN $net]}] }
@@ -360,42 +397,52 @@ foreach k [lsort -integer -decreasing $BITS] {
 # every TopMetal1 strip but the end ones serves the MIMs of two rows (the tank's wiring halved).
 set ri 0
 set JY [dict create]
-set x0 [expr {-$BW / 2.0}]
-set x1 [expr {$BW / 2.0}]
 set ybank 0.0
+set x0 [expr {-$BW / 2.0}]
+proc hr {y x0 x1} { R m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
 foreach row $rows {
   lassign $row k r n
   set alt [expr {$ri % 2}]
-  set yb [expr {-49.0 - 46.4 * ($ri / 2)}]
-  set yA [expr {$yb - 14.0}]; set yB [expr {$yb + 9.2}]   ;# CA's strip below, CB's above
-  # a row of fewer units is centred: its outp and outn strips stay of one length
-  set FL $alt; set FY $yA
-  rails $yb [expr {$yb + 3.6}] $CBOT $CTOP
-  set TANK [dict create outp $yA outn $yB]
-  set xs [expr {-$n * $UW / 2.0}]; set xe [expr {-$xs}]
-  for {set u 0} {$u < $n} {incr u} { cunit [expr {$xs + $u * $UW}] $yb $yA $yB $alt }
-  # shared nets to the left buses
-  foreach net {vss vdd} { brail $net b $xe }
-  foreach net {vbias ck ckb} { brail $net t $xe }
-  # the bit's own nets, out to its joins on the right
-  # (a bit of one row needs no join: its rails end with its units)
+  set yb [expr {-49.0 - 62.8 * ($ri / 2)}]
+  # the strips below tier A: the far one outp, the near one outn; a pair's second row is its
+  # first mirrored about their midpoint (the roles of near and far swapped before the mirror)
+  # (10 um apart: their coupling is differential)
+  set yn [expr {$yb - 11.1}]; set yf [expr {$yb - 21.1}]
+  set FLS [expr {$alt ? [list [expr {$yb - 16.1}]] : {}}]
+  set TANK [expr {$alt ? [dict create outp $yn outn $yf] : [dict create outp $yf outn $yn]}]
+  set rr [crails $yb]
+  # a row of fewer units is centred on the units' grid (the single unit of bit 0 left of x = 0);
+  # its strips reach both ways alike (sym), so outp and outn stay of one length
+  set xs [expr {-$UW * (($n + 1) / 2)}]; set xe [expr {$xs + $n * $UW}]
+  set sym [expr {max($n, 2) * $UW / 2.0}]
+  for {set u 0} {$u < $n} {incr u} { cunit [expr {$xs + $u * $UW}] $yb $rr $alt }
   set one [expr {(1 << $k) <= $UPR}]
-  foreach net {sa sb tpp tpn cni cpi cx cg} {
-    set y [rail $net b $xs [expr {$one ? $xe : [joinx $net] + 0.5}]]
-    dict set JY $k $net $r [fy $y]
+  dict for {key y} $rr {
+    lassign [split $key :] t net
+    if {$net in {vss vdd vbias ck ckb}} {
+      # shared nets out to their buses on the left
+      hr $y [expr {[busx $net] - 0.5}] $xe
+      V via2 [busx $net] $y
+    } elseif {"$t:$net" in {M:cg M:cx}} {
+      hr $y $xs $xe
+    } else {
+      # the bit's own nets out to its joins on the right (a bit of one row needs none)
+      hr $y $xs [expr {$one ? $xe : [joinx $net] + 0.5}]
+      dict set JY $k $net $r [fy $y]
+      if {$net eq "coarse" && $r == 0} {
+        P coarse$k m2 $xs [expr {$y - 0.15}] [expr {$xs + 1.0}] [expr {$y + 0.15}]
+      }
+    }
   }
-  foreach net {cg cx} { rail $net t $xs $xe }
-  set y [rail coarse t $xs [expr {$one ? $xe : [joinx coarse] + 0.5}]]
-  dict set JY $k coarse $r [fy $y]
-  if {$r == 0} { P coarse$k m2 $xs [expr {$y - 0.15}] [expr {$xs + 1.0}] [expr {$y + 0.15}] }
   # the tank: the MIMs' top plates and the followers' gates on TopMetal1 strips, each strip out to
   # its own bus only (outp left, outn right)
-  R m6 -$XB [expr {$yA - 0.82}] $xe [expr {$yA + 0.82}]
+  set yA [dict get $TANK outp]; set yB [dict get $TANK outn]
+  R m6 -$XB [expr {$yA - 0.82}] $sym [expr {$yA + 0.82}]
   V via6 -$XB $yA
-  R m6 $xs [expr {$yB - 0.82}] $XB [expr {$yB + 0.82}]
+  R m6 -$sym [expr {$yB - 0.82}] $XB [expr {$yB + 0.82}]
   V via6 $XB $yB
-  set ybank [expr {min($ybank, [fy [expr {$yA - 1.6}]], [fy [expr {$yB + 1.6}]])}]
-  set FL 0
+  foreach yy [list [expr {$yf - 1.6}] [expr {$yb + 15.0}]] { set ybank [expr {min($ybank, [fy $yy])}] }
+  set FLS {}
   incr ri
 }
 # joins of a bit's rows (M3, one per net)
@@ -425,22 +472,26 @@ set y [rail cclk t $x0 [expr {$e + 1.0}]]
 P cclk m2 $x0 [expr {$y - 0.15}] [expr {$x0 + 1.0}] [expr {$y + 0.15}]
 
 # ================= fixed tank capacitance =================
-# CSP/CSN: 23 MIM units a side (two rows), top plates on TopMetal1 strips to the tank buses,
-# bottom plates (cfp/cfn) one M5 region a side, mirrored about x = 0
+# CSP/CSN: 23 MIM units a side (three rows of 8, from the tank buses inwards), top plates on
+# TopMetal1 strips to the buses, bottom plates (cfp/cfn) one M5 region a side (under 35 um: Slt.i),
+# with an M5 strip below for the MOS capacitors' gates; mirrored about x = 0
 set yc1 [expr {$yb - 3.5 - 7.0}]
-set yc2 [expr {$yc1 - 11.6}]
-set ytm [expr {$yc2 - 5.6 - 1.25}]
+set ycs [list $yc1 [expr {$yc1 - 11.6}] [expr {$yc1 - 23.2}]]
+set yc3 [lindex $ycs 2]
+set ytm [expr {$yc3 - 5.6 - 2.0 - 1.25}]
 foreach sx {-1 1} {
   set xs [expr {$sx * ($XB - 8.0)}]
   for {set i 0} {$i < 23} {incr i} {
-    set x [expr {$xs - $sx * 11.2 * ($i % 12)}]
-    set y [expr {$i < 12 ? $yc1 : $yc2}]
-    place [pcell cap_cmim w 10 l 10] $x $y
+    place [pcell cap_cmim w 10 l 10] [expr {$xs - $sx * 11.2 * ($i % 8)}] [lindex $ycs [expr {$i / 8}]]
   }
-  set xe [expr {$xs - $sx * 11.2 * 11}]
-  R m5 [expr {min($xs, $xe) - 5.6}] [expr {$ytm - 1.25}] [expr {max($xs, $xe) + 5.6}] [expr {$yc1 + 5.6}]
-  R m5 [expr {$sx > 0 ? 20.0 : -60.0}] [expr {$ytm - 1.25}] [expr {$sx > 0 ? 60.0 : -20.0}] [expr {$yc2 - 5.6}]
-  foreach y [list $yc1 $yc2] {
+  set xe [expr {$xs - $sx * 11.2 * 7}]
+  set xl [expr {min($xs, $xe) - 5.6}]; set xr [expr {max($xs, $xe) + 5.6}]
+  R m5 $xl [expr {$yc3 - 5.6}] $xr [expr {$yc1 + 5.6}]
+  R m5 [expr {min($xl, $sx * 20.0)}] [expr {$ytm - 1.25}] [expr {max($xr, $sx * 20.0)}] [expr {$ytm + 1.25}]
+  foreach x [list $xl [expr {($xl + $xr) / 2.0 - 1.0}] [expr {$xr - 2.0}]] {
+    R m5 $x [expr {$ytm + 1.0}] [expr {$x + 2.0}] [expr {$yc3 - 5.5}]
+  }
+  foreach y $ycs {
     R m6 [expr {$sx > 0 ? $xe - 4.8 : -$XB - 1.0}] [expr {$y - 4.8}] \
          [expr {$sx > 0 ? $XB + 1.0 : $xe + 4.8}] [expr {$y + 4.8}]
     V via6 [expr {$sx * $XB}] $y
@@ -521,7 +572,7 @@ P vdd_dco m3 [expr {[busx vdd] - 0.5}] [expr {$YTOP - 1.0}] [expr {[busx vdd] + 
 P vbias m3 [expr {[busx vbias] - 0.5}] [expr {$YTOP - 1.0}] [expr {[busx vbias] + 0.5}] $YTOP
 foreach sx {-1 1} net {outp outn} {
   set x [expr {$sx * $XB}]
-  R m7 [expr {$x - 2.0}] [expr {$yc2 - 1.5}] [expr {$x + 2.0}] [expr {$YTOP + 4.0}]
+  R m7 [expr {$x - 2.0}] [expr {$yc3 - 1.5}] [expr {$x + 2.0}] [expr {$YTOP + 4.0}]
   P $net m7 [expr {$x - 2.0}] $YTOP [expr {$x + 2.0}] [expr {$YTOP + 4.0}]
 }
 
