@@ -691,3 +691,42 @@ fine 32 at 4.0952 GHz at slow, where dco_tune (with dco_buf) reads 4.1260 and th
 its locate needs each target within half a step of a band's fine-32 frequency, so it stops (the
 clean-clone run at 3106e8c; 80 ns more settling before its first segment read 4.0947, the same).
 Not fixed: row core_fine_step stands in signoff/pending (the core is not drawn yet in any case).
+
+## dco_core layout: the PCell's gate contact on a 0.15 um device broke M1.b
+Cause: the kit's Magic generator puts the gate contact of the followers' sinks (0.15u x 0.8u) 0.145 um
+from the S/D metal (M1.b asks 0.18).
+Fix: those two devices are generated without a gate contact; their poly is taken up to a contact
+of the layout's own, 0.47 um from the S/D metal.
+
+## dco_core layout: taps, vias and latch-up
+Cause: the kit's KLayout deck found 0.3 um substrate taps under the minimum active and pSD areas
+(Act.d, pSD.k), 0.5 um via2 pads on rails 0.6 um apart (M2.b), and NMOS more than 20 um from a tap
+(LU.b): the decoupling MCB as 5-finger devices 52 um wide, and the pair's centre.
+Fix: taps 0.4u x 0.7u, 0.3 um vias, MCB as 40 devices of 2 fingers with a tap beside each, a tap at
+the pair's centre.
+
+## dco_core layout: 2.65 pF of wiring a tank node in the first draw
+Cause: the followers' gates took outp and outn on M2 rails along every coarse row, beside other
+rails at 0.3 um; the extraction gave 2.65 pF a tank node, 1.17 pF of it between outp and outn. On
+that core the locate run of the core bench at typ read 3.34, 3.29 and 3.25 GHz in bands 0, 64 and
+127 at fine 32 (4.18 to 3.79 GHz on the schematic) and its window found no oscillation.
+Fix: each follower's gate goes straight to its own TopMetal1 strip (a via stack, no M2 tank rail),
+the rows come in mirrored pairs that share both strips (10 um apart), the core's tank rails leave
+on TopMetal1: 0.60 pF a node (outp to outn 28 fF).
+
+## dco_core layout: the switch nodes carried 19 fF a unit
+Cause: each bit's sa and sb rails ran 0.3 um from other rails over every row of the bit and out to
+the joins, with the sa and sb jumpers 0.4 um apart: 1.2 pF on sa6 (19 fF a unit against a 6.1 fF
+unit MIM), which shrinks the bank's on/off ratio.
+Fix: the switch and follower nodes' rails nearest the devices, 1 to 2 um apart, a one-row bit's
+rails end with its units, jumpers 3 um apart, and the unit in two tiers facing one stack of gate
+rails (26 um wide, was 40): 7.4 fF a unit on sa6. Not fixed: still above the schematic's
+junction-only node; the bank's range must be measured on the extracted core.
+
+## dco_core layout: shorts that LVS found while compacting the bank
+Cause: (a) the upper tier placed unmirrored under two nested mirrors, (b) the narrower bank let the
+two sides' fixed-capacitance rows run into each other (outp shorted to outn) and the shared M3
+buses cross the fine units' jumpers (fg to vbias), (c) a one-unit row centred half a unit off the
+grid put its sa stack on a neighbour's outp stack.
+Fix: every placement through the same mirror list, the fixed capacitance in three rows a side,
+the buses left of every row, partial rows on the units' grid (their strips kept of one length).
