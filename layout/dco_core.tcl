@@ -301,7 +301,7 @@ proc funit {x0 yb i} {
 set DRY 1
 set TANK [dict create outp -21.1 outn -11.1]
 set UW [cunit 0 0 [crails 0] 0]
-rails 0 3.1 {vss vdd tail fg} {fin fg}
+rails 0 3.1 {vss vdd tail:0.6 fg:0.6} {fin fg}
 set FUW [funit 0 0 0]
 set DRY 0
 set TANK [dict create]
@@ -353,13 +353,14 @@ foreach side {b t} {
     V via6 [expr {$sx * $XB}] $y
   }
 }
-set ytail [rail tail b [expr {-$FW / 2.0 - 1.0}] [expr {$FW / 2.0 + 1.0}] 0.5]
+set ytail [rail tail b -32.2 32.2 0.5]
+set XT 0.3                                  ;# the tail's one link down to the fine rows
 
 # Cfixed on the tail (top plate tail on TopMetal1, bottom plate vss on M5 to the vss rail)
 set ycf -11.0
 place [pcell cap_cmim w 8 l 8] 0 $ycf
-S 2 6 0 $ytail
-R m6 -1.0 $ycf 1.0 $ytail
+S 2 6 -1.5 $ytail
+R m6 -2.5 $ycf -0.5 $ytail
 R m5 -7.9 [expr {$ycf - 0.5}] -4.0 [expr {$ycf + 0.5}]
 S 3 5 -7.5 $ycf
 R m3 -7.7 $ycf -7.3 [dict get $RB vss]
@@ -367,23 +368,20 @@ V via2 -7.5 [dict get $RB vss]
 
 # ================= fine units: two rows of 32 below the core =================
 for {set fr 0} {$fr < 2} {incr fr} {
-  set yb [expr {-22.0 - 8.0 * $fr}]
-  rails $yb [expr {$yb + 3.1}] {vss vdd tail fg} {fin fg}
+  set yb [expr {-22.0 - 9.0 * $fr}]
+  rails $yb [expr {$yb + 3.1}] {vss vdd tail:0.6 fg:0.6} {fin fg}
   for {set u 0} {$u < $FPR} {incr u} {
     set i [expr {$fr * $FPR + $u}]
     if {$i < $NFINE} { funit [expr {-$FW / 2.0 + $u * $FUW}] $yb $i }
   }
   brail vss b [expr {$FW / 2.0}]
   brail vdd b [expr {$FW / 2.0}]
-  set y [rail tail b [expr {-$FW / 2.0 - 1.2}] [expr {$FW / 2.0 + 1.2}]]
-  foreach sx {-1 1} { V via2 [expr {$sx * ($FW / 2.0 + 1.0)}] $y }
+  set y [rail tail b [expr {-$FW / 2.0}] [expr {$FW / 2.0}]]
+  V via2 $XT $y
 }
-# tail links from the core's tail rail to both fine rows, one each side
-foreach sx {-1 1} {
-  set x [expr {$sx * ($FW / 2.0 + 1.0)}]
-  R m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ytail + 0.2}]
-  V via2 $x $ytail
-}
+# the tail's link from the core down to both fine rows, at the centre (x = 0 is a units' boundary)
+R m3 [expr {$XT - 0.2}] [expr {$y - 0.2}] [expr {$XT + 0.2}] [expr {$ytail + 0.2}]
+V via2 $XT $ytail
 
 # ================= coarse bank: rows of 8 unit cells, bit 6 at the top =================
 set rows {}
@@ -403,7 +401,7 @@ proc hr {y x0 x1} { R m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
 foreach row $rows {
   lassign $row k r n
   set alt [expr {$ri % 2}]
-  set yb [expr {-49.0 - 62.8 * ($ri / 2)}]
+  set yb [expr {-51.0 - 62.8 * ($ri / 2)}]
   # the strips below tier A: the far one outp, the near one outn; a pair's second row is its
   # first mirrored about their midpoint (the roles of near and far swapped before the mirror)
   # (10 um apart: their coupling is differential)
