@@ -4,6 +4,7 @@
 # M1 stubs and via1 to M2 rails; M3 jumpers and buses; M5/TopMetal1 for the MIM plates;
 # TopMetal2 for the tank buses to the coil's ports outp (left) and outn (right).
 
+# (DCO_NFINE and DCO_BITS draw a subset, as for a first DRC and LVS of one fine unit and one bit)
 set OUT [expr {[info exists env(DCO_OUT)] ? $env(DCO_OUT) : "build/layout"}]
 set NFINE [expr {[info exists env(DCO_NFINE)] ? $env(DCO_NFINE) : 64}]
 set BITS [expr {[info exists env(DCO_BITS)] ? $env(DCO_BITS) : {0 1 2 3 4 5 6}}]
@@ -299,7 +300,7 @@ proc funit {x0 yb i} {
 
 # ================= measure the unit cells =================
 set DRY 1
-set TANK [dict create outp -21.1 outn -11.1]
+set TANK [dict create outp -15.0 outn -5.0]
 set UW [cunit 0 0 [crails 0] 0]
 rails 0 3.1 {vss vdd tail:0.6 fg:0.6} {fin fg}
 set FUW [funit 0 0 0]
@@ -320,13 +321,6 @@ proc brail {net side x1 {w 0.3}} {
   set x [busx $net]
   set y [rail $net $side [expr {$x - 0.5}] $x1 $w]
   V via2 $x $y
-}
-# a tank rail out to its TopMetal2 bus (stack M2 .. TM2)
-proc trail {net side x0 x1 {w 0.3}} {
-  global XB
-  set xb [expr {$net eq "outp" ? -$XB : $XB}]
-  set y [rail $net $side [expr {min($x0, $xb)}] [expr {max($x1, $xb)}] $w]
-  S 2 7 $xb $y
 }
 set YTOP 8.0
 
@@ -401,12 +395,13 @@ proc hr {y x0 x1} { R m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
 foreach row $rows {
   lassign $row k r n
   set alt [expr {$ri % 2}]
-  set yb [expr {-51.0 - 62.8 * ($ri / 2)}]
+  set yb [expr {-51.0 - 50.6 * ($ri / 2)}]
   # the strips below tier A: the far one outp, the near one outn; a pair's second row is its
   # first mirrored about their midpoint (the roles of near and far swapped before the mirror)
-  # (10 um apart: their coupling is differential)
-  set yn [expr {$yb - 11.1}]; set yf [expr {$yb - 21.1}]
-  set FLS [expr {$alt ? [list [expr {$yb - 16.1}]] : {}}]
+  # (10 um apart: their coupling is differential), the near one over tier A's rails, the far
+  # one over the mirrored row's: the followers' gate lines and the MIMs' jumpers stay short
+  set yn [expr {$yb - 5.0}]; set yf [expr {$yb - 15.0}]
+  set FLS [expr {$alt ? [list [expr {$yb - 10.0}]] : {}}]
   set TANK [expr {$alt ? [dict create outp $yn outn $yf] : [dict create outp $yf outn $yn]}]
   set rr [crails $yb]
   # a row of fewer units is centred on the units' grid (the single unit of bit 0 left of x = 0);
