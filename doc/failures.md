@@ -720,13 +720,14 @@ the joins, with the sa and sb jumpers 0.4 um apart: 1.2 pF on sa6 (19 fF a unit 
 unit MIM), which shrinks the bank's on/off ratio.
 Fix: the switch and follower nodes' rails nearest the devices, 1 to 2 um apart, a one-row bit's
 rails end with its units, jumpers 3 um apart, and the unit in two tiers facing one stack of gate
-rails (26 um wide, was 40): 7.4 fF a unit on sa6 (2.2 fF of it to sb6). Not fixed: the core bench
-at typ on that extraction (commit 6e6b9a1) finds the bank's reach at fine 32 to be 3.2689 to
-3.3827 GHz (3.79 to 4.18 on the schematic): the tank's 0.6 pF a node of wiring lowers every band,
-and the switch nodes' wiring halves the unit's on/off step (about CA^2/(CA + Cp + 2 Cc): 3.5 fF
-with junctions alone, 1.8 fF with the wiring). A bit's units sharing rails at a 28 um pitch leave
-about 2 fF a unit of rail alone; the bank needs a re-centre and fewer, larger units, or units
-that abut on their switch nodes, which is a change of the circuit.
+rails (28 um wide, was 40): 7.4 fF a unit on sa6 (2.2 fF of it to sb6).
+Not fixed: the core bench at typ on that extraction (commit 6e6b9a1) finds the bank's reach at
+fine 32 to be 3.2689 to 3.3827 GHz (3.79 to 4.18 on the schematic): the tank's 0.6 pF a node of
+wiring lowers every band, and the switch nodes' wiring halves the unit's on/off step (about
+CA^2/(CA + Cp + 2 Cc): 3.5 fF with junctions alone, 1.8 fF with the wiring). At commit 4dad076
+(7.1 fF a unit on sa6, 550 fF a tank node) it reads 3.3080 to 3.4284 GHz. A bit's units sharing
+rails at a 28 um pitch leave about 2 fF a unit of rail alone: holding 3.9 to 4.1 GHz needs a
+re-centre and a bank less sensitive to its switch nodes' wiring, a change of the circuit.
 
 ## dco_core layout: shorts that LVS found while compacting the bank
 Cause: (a) the upper tier placed unmirrored under two nested mirrors, (b) the narrower bank let the
