@@ -71,9 +71,8 @@ proc place {c x y} {
 # Rails of the current row: net -> y (bottom rails take S/D and taps, top rails gates)
 set RB [dict create]
 set RT [dict create]
-set RW 0.3
 proc stub {x ytop net {hw 0.13}} {
-  global RB RW
+  global RB
   set y [dict get $RB $net]
   R m1 [expr {$x-$hw}] [expr {$y-0.15}] [expr {$x+$hw}] $ytop
   V via1 $x $y 0.15
@@ -82,8 +81,8 @@ set TANK [dict create]   ;# tank gates of the current row: net -> y of its TopMe
 proc gstub {x ybot net} {
   global RT TANK
   if {[dict exists $TANK $net]} {
-    # a follower's gate straight to its own TopMetal1 strip (no M2 tank rail): above the
-    # device (CB's strip) by M1, below it (CA's strip) by M3 from just over the gate
+    # a follower's gate straight to its own TopMetal1 strip (no M2 tank rail): a strip above
+    # the device by M1, one below it by M3 from just over the gate
     set y [dict get $TANK $net]
     if {$y > $ybot} {
       R m1 [expr {$x-0.1}] $ybot [expr {$x+0.1}] [expr {$y+0.2}]
@@ -187,7 +186,7 @@ set FPR 32                  ;# fine units a row (two rows)
 # its S/D rails; tier B (the bit's latch, a clocked inverter on ck/ckb, and its driver) mirrored
 # above, its S/D rails on top. Every node of the unit is shared with its bit's other units by the
 # rails (LVS merges them into the schematic's m = 2^k devices; DR-32). The switch and follower
-# nodes (sa sb tpp tpn) lie nearest tier A, 1 um apart: their capacitance to ground shrinks the
+# nodes (sa sb tpp tpn) lie nearest tier A, 1 to 2 um apart: their capacitance shrinks the
 # bank's on/off ratio. The MIMs lie below on two TopMetal1 strips (outp, outn).
 set ABOT {sa sb:2.0 tpp:1.0 tpn:1.0 vss:1.0 vdd}
 set MID {cg vbias cx ckb ck coarse}           ;# gate rails, bottom up (A's nearest A)
