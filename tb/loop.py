@@ -79,13 +79,21 @@ REF_EDGE = 100e-12         # REF ramps, 0 to 100 %, at the source: a CMOS refere
 R_SRC = 50                 # (an LVCMOS oscillator or an on-chip receiver) into 50 ohm
 T_PRE0 = 2e-9              # REF's first rise, after the logic's reset (released at 1 ns)
 STEP = 20e-12              # the phase step of the lock rows
-N_CYCLES = 64              # closed-loop cycles (the lock rows: a run of at least 64)
+N_CYCLES = 64              # closed-loop cycles at most (form full, the settling run: all 64)
+N_MIN = 40                 # the transistor loop of form ci runs at least the 40 cycles of step_match,
+LOCK_MORE = 4              # then stops at the first cycle count n with n >= lock + LAST + LOCK_MORE
+                           # (lock read on those n cycles): the lock cycle and the settled error in
+                           # hand (typ read lock 26 at 42 cycles, 27 from 44 on: the CI budget's loop)
 LOCK_WIN = 2.5e-12
 LAST = 16
 # the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
 # (the loop deck's ties: -0.3 to +0.3 ps at the corners), coarser out to +-8 ps (13 cycles out to
 # +-12 ps gave the same tie at typ for 0.7 CPU-minute more a corner: the CI budget's attempts)
 TIE_ERRS = [e * 1e-12 for e in (-8, -4, -2, -1, 0, 1, 2, 4, 8)]
+# the transistor deck's own sweep (every block the real cell): out to +-4 ps, ten times its ties
+# (-0.17 to +0.37 ps at 3106e8c); the stand-in detector ties about 3.5 ps late before the settling
+# run calibrates it, so the stand-in decks (tb/behav_loop.py) keep the sweep out to +-8 ps
+TIE_ERRS_DECK = [e * 1e-12 for e in (-4, -2, -1, 0, 1, 2, 4)]
 
 # the stand-ins' own numbers (.param of a deck with any stand-in); the settling run sets them all
 # from this run's measurements, the quick loop (tb/behav_loop.py) uses these
@@ -229,8 +237,9 @@ CHAIN = ["v(xpll.div)", "v(xpll.xdiv.q4)", "v(xpll.xdiv.qb3)", "v(xpll.xdiv.q2)"
          "v(xpll.xdiv.qb0)", "v(xpll.dck)"]
 
 
-def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
-    """The one deck: the same text up to the REF moves for every run with the same codes."""
+def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None, staged=False):
+    """The one deck: the same text up to the REF moves for every run with the same codes.
+    staged: no tran in the deck; run_staged gives it, with its stops, through ngspice's pipe."""
     klu = s.klu if klu is None else klu
     lines = [f"* pll_top loop deck: coarse {codes[0]}, fine {codes[1]}", s.pre.rstrip("\n")]
     if s.behav:
@@ -268,9 +277,11 @@ def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
         "set num_threads=1",
         # XSPICE devices otherwise cut trtol from 7 to 1 for the whole circuit (tool notes)
         "set xtrtol=7",
-        "set filetype=binary",
-        f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}",
-        "write wave.raw " + " ".join(dict.fromkeys(save)),
+        "set filetype=binary"]
+    if not staged:
+        lines += [f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}",
+                  "write wave.raw " + " ".join(dict.fromkeys(save))]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -296,7 +307,63 @@ def ngspice_timed(text, cwd):
     return out, ru.ru_utime + ru.ru_stime
 
 
-def run_deck(s, text, name, codes, gains, klu=None):
+def staged_timed(text, cwd, tran, save, first, decide):
+    """One ngspice run in pipe mode, paused by count: it stops at the first time point past
+    `first`, writes wave.raw, and decide(waveforms) gives the next stop (the run resumes to it) or
+    None (the run ends there). A stop leaves the points before it as an unbroken run has them
+    (ngspice's stop and resume: the same time points). Its output and its own CPU seconds."""
+    path = os.path.join(cwd, "deck.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=common.PDK_ROOT)
+    write = "write wave.raw " + " ".join(dict.fromkeys(save))
+    log = open(path + ".log", "w")
+    p = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=cwd, env=env, stdin=subprocess.PIPE,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    k = 0
+
+    def send(cmds):
+        nonlocal k
+        k += 1
+        mark = f"@@loop_stage_{k}"
+        p.stdin.write("\n".join(cmds + [f"echo {mark}"]) + "\n")
+        p.stdin.flush()
+        for line in p.stdout:
+            log.write(line)
+            if line.strip() == mark:
+                return
+        raise common.BenchError(f"ngspice ended before stage {k} in {path}; see {path}.log")
+
+    try:
+        send([f"stop when time > {first:.15g}", tran, write])
+        while True:
+            nxt = decide(ms.read_raw(os.path.join(cwd, "wave.raw")))
+            if nxt is None:
+                break
+            send(["delete all", f"stop when time > {nxt:.15g}", "resume", write])
+        p.stdin.write("quit\n")
+        p.stdin.close()
+        log.write(p.stdout.read())
+    except BaseException:
+        p.kill()            # the process this run started, by its own id
+        os.wait4(p.pid, 0)
+        log.close()
+        raise
+    _, status, ru = os.wait4(p.pid, 0)
+    log.close()
+    rc = os.waitstatus_to_exitcode(status)
+    out = open(path + ".log").read()
+    # a stop prints 'tran simulation interrupted' after 'pause requested': each is ours
+    pauses = out.count("doAnalyses: pause requested")
+    bad = [m.group(0) for m in common._ERR.finditer(out)
+           if not (m.group(0).lower() == "simulation interrupted"
+                   and "pause requested" in out[max(0, m.start() - 80):m.start()])]
+    if rc != 0 or bad or out.lower().count("simulation interrupted") != pauses:
+        raise common.BenchError(f"ngspice failed in {path} (exit {rc}): {bad[:3]}; see {path}.log")
+    return out, ru.ru_utime + ru.ru_stime
+
+
+def run_deck(s, text, name, codes, gains, klu=None, stages=None):
     """Run a deck in its own folder; the waveforms it wrote, and the run's CPU seconds."""
     klu = s.klu if klu is None else klu
     d = os.path.join(s.dir, name)
@@ -304,7 +371,10 @@ def run_deck(s, text, name, codes, gains, klu=None):
     common.shutil.copy(common.SPICEINIT, os.path.join(d, ".spiceinit"))
     common.shutil.copy(s.vvp, os.path.join(d, "pll_ctrl_cosim.vvp"))
     write_regs(d, codes, gains)
-    out, cpu = ngspice_timed(text, d)
+    if stages:          # (tran, save, first stop, decide): staged_timed
+        out, cpu = staged_timed(text, d, *stages)
+    else:
+        out, cpu = ngspice_timed(text, d)
     solver = "Using KLU as Direct Linear Solver" if klu else "Using SPARSE 1.3 as Direct Linear Solver"
     if solver not in out:
         raise common.BenchError(f"{name}: the log does not say '{solver}'")
@@ -400,10 +470,10 @@ def presets(s, log):
     def f_of(c, n):
         return meas[(c, n)]["freq"]
 
-    # 1. one band at fine 16 and 48 (its fine gain and centre) and a band 8 below at fine 32 (the
-    #    mean coarse step), at once: they place the band for 4.0 GHz at this corner
+    # 1. two bands 8 apart at fine 32, at once: the mean coarse step, which places the band for
+    #    4.0 GHz at this corner
     b0, b1 = 56, 48
-    measure([(b0, 16), (b0, 48), (b1, 32)], g0)
+    measure([(b0, 32), (b1, 32)], g0)
     slows = fine_slows()
 
     def gain(b):
@@ -417,26 +487,27 @@ def presets(s, log):
                                     f"logic's differ")
         return raw, kf, 0.5 * (f_of(b, 16) + f_of(b, 48))
 
-    kf_raw, kf, f_mid = gain(b0)
-    kb = b0
-    kc = (f_mid - f_of(b1, 32)) / (b0 - b1)
+    kc = (f_of(b0, 32) - f_of(b1, 32)) / (b0 - b1)
     if kc == 0:
         raise common.BenchError(f"bands {b1} and {b0} give the same frequency")
-    cand = int(min(127, max(0, round(b0 + (F_TARGET - f_mid) / kc))))
-    # 2. a band more than 6 away, or one whose code for 4.0 GHz would lie outside 0..63 by the
-    #    first band's fine gain: its own fine gain and centre (at most twice); within 6 bands the
-    #    first band's fine gain holds (fast: 115.6 kHz a unit at band 56, 113.0 at 51)
-    for _ in range(2):
-        f_c = f_mid + (cand - kb) * kc
-        if abs(cand - kb) <= 6 and 0 <= 32 + (F_TARGET - f_c) / kf_raw <= 63:
-            break
+    cand = int(min(127, max(0, round(b0 + (F_TARGET - f_of(b0, 32)) / kc))))
+    # 2. that band at fine 16 and 48: its own fine gain and centre; again (at most twice more) for
+    #    a band that then lies more than 6 away, or whose code for 4.0 GHz would lie outside 0..63
+    #    by this fine gain (within 6 bands one band's fine gain holds: fast 115.6 kHz a unit at
+    #    band 56, 113.0 at 51)
+    kb = None
+    for _ in range(3):
+        if kb is not None:
+            f_c = f_mid + (cand - kb) * kc
+            if abs(cand - kb) <= 6 and 0 <= 32 + (F_TARGET - f_c) / kf_raw <= 63:
+                break
         measure([(cand, 16), (cand, 48)], g0)
         kf_raw, kf, f_mid = gain(cand)
         kb = cand
         cand = int(min(127, max(0, cand + round((F_TARGET - f_mid) / kc))))
     f32 = {c: f_mid + (c - kb) * kc for c in (cand - 1, cand, cand + 1) if 0 <= c <= 127}
     log(f"band {kb}: fine gain {kf / 1e3:.2f} kHz/unit; mean coarse step {kc / 1e6:+.3f} MHz/LSB "
-        f"(bands {b1}..{b0}); band {cand} predicted for 4.0 GHz")
+        f"(bands {b1}..{b0} at fine 32); band {cand} predicted for 4.0 GHz")
 
     def fine_for(c):
         return 32 + (F_TARGET - f32[c]) / kf_raw
@@ -497,6 +568,12 @@ def chain_delay(s, w, t_div, where):
     return t_div - tank[-1]
 
 
+def tie_errs(s):
+    """The sweep of a run_all tie run: the transistor deck's own (every block the real cell), else
+    the stand-ins' wider one."""
+    return TIE_ERRS if s.behav else TIE_ERRS_DECK
+
+
 def tie_run(s, p, name="tie", errs=TIE_ERRS):
     """The detector's tie in this deck: codes held, REF placed so that DIV - REF at the detector
     takes the values errs in turn (each DIV rise from the one at t_next, at the DIV period
@@ -530,19 +607,52 @@ def tie_run(s, p, name="tie", errs=TIE_ERRS):
 
 # ---------------------------------------------------------------- closed loop
 
-def closed_loop(s, p, sign, name=None, klu=None):
-    """One closed-loop run from a +-20 ps phase error at the detector; per-cycle DIV - REF."""
+def closed_loop(s, p, sign, name=None, klu=None, by_lock=False):
+    """One closed-loop run from a +-20 ps phase error at the detector; per-cycle DIV - REF.
+    The deck holds REF's rises for s.n_cycles cycles; by_lock (form ci's transistor loop) stops it
+    by count: at N_MIN cycles, then each cycle after, the first count n with n >= lock + LAST +
+    LOCK_MORE (lock read on those n cycles), at most s.n_cycles. The figures are those of a run of
+    n cycles: the points before the stop are the unbroken run's."""
     t_first = p["t_next"] - sign * STEP - p["d_ref"]      # +20 ps: DIV 20 ps after REF
-    n = s.n_cycles
-    t_end = t_first + n * T_REF
-    tstop = t_end + 0.5e-9
+    n_max = s.n_cycles
+    tstop = t_first + n_max * T_REF + 0.5e-9
     rises = ref_rises(t_first, T_REF, tstop)
+    mine = [r for r in rises if r >= t_first - 1e-15][:n_max]
     name = name or f"closed_{'pos' if sign > 0 else 'neg'}"
-    w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop,
-                         pm_release=t_first - 2e-9, klu=klu), name,
-                 (p["coarse"], p["fine"]), p["gains"], klu=klu)
+    codes_pre = (p["coarse"], p["fine"])
+    text = deck(s, codes_pre, p["gains"], rises, tstop, pm_release=t_first - 2e-9, klu=klu,
+                staged=by_lock)
+    if not by_lock:
+        w = run_deck(s, text, name, codes_pre, p["gains"], klu=klu)
+        r = closed_figures(s, w, mine, t_first, n_max, name)
+        r.update(sign=sign, cpu=w["_cpu"])
+        return r
+    n_min = min(N_MIN, n_max)
+    got = {}
+
+    def decide(w):
+        n = got["n"] = got.get("n", n_min - 1) + 1
+        r = got["r"] = closed_figures(s, w, mine, t_first, n, name)
+        if n >= n_max or n >= r["lock"] + LAST + LOCK_MORE:
+            return None
+        return t_first + (n + 1) * T_REF + 0.5e-9
+
+    tran = f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}"
+    w = run_deck(s, text, name, codes_pre, p["gains"], klu=klu,
+                 stages=(tran, SAVE, t_first + n_min * T_REF + 0.5e-9, decide))
+    r = got["r"]
+    r.update(sign=sign, cpu=w["_cpu"], cycles=got["n"])
+    return r
+
+
+def closed_figures(s, w, mine, t_first, n, name):
+    """The figures of the first n closed-loop cycles (REF's source rises mine[:n]) of a run that
+    reaches at least 0.5 ns past the n-th cycle's end."""
     t = w["time"]
-    mine = [r for r in rises if r >= t_first - 1e-15][:n]
+    t_end = t_first + n * T_REF
+    if t[-1] < t_end + 0.5e-9 - 1e-15:
+        raise common.BenchError(f"{name}: the run ends at {t[-1]:.6e} s, before {n} cycles")
+    mine = mine[:n]
     det = rises_of(s, w, "v(xpll.ref)", name)
     ref = []
     for r in mine:
@@ -565,12 +675,12 @@ def closed_loop(s, p, sign, name=None, klu=None):
     duty = ms.duty(fr, ff)
     lk = ms.lock_cycle(err, LOCK_WIN, LAST)
     tail = err[-LAST:]
-    return dict(sign=sign, err=err, codes=codes, power=power, duty=duty, lock=lk,
-                final_mean=sum(tail) / LAST, pkpk=max(tail) - min(tail), cpu=w["_cpu"])
+    return dict(err=err, codes=codes, power=power, duty=duty, lock=lk, cycles=n,
+                final_mean=sum(tail) / LAST, pkpk=max(tail) - min(tail))
 
 
 def describe(log, what, r):
-    log(f"{what} {r['sign']:+d}: initial error {r['err'][0] * 1e12:+.3f} ps, lock at cycle "
+    log(f"{what} {r['sign']:+d}: {len(r['err'])} cycles, initial error {r['err'][0] * 1e12:+.3f} ps, lock at cycle "
         f"{r['lock']}, final mean {r['final_mean'] * 1e12:+.3f} ps, pk-pk over the last {LAST} "
         f"{r['pkpk'] * 1e12:.3f} ps ({r['cpu'] / 60:.2f} CPU-min)")
 
@@ -691,7 +801,7 @@ def run_all(s, c, form, log=print):
     figs = {}
     if full:
         jobs = [("tie", None), ("closed", +1), ("closed", -1)]
-        tie, pos, neg = common.parallel(lambda j: tie_run(s, p) if j[0] == "tie"
+        tie, pos, neg = common.parallel(lambda j: tie_run(s, p, errs=tie_errs(s)) if j[0] == "tie"
                                         else closed_loop(s, p, j[1]), jobs, s.jobs)
         mark("tie run and the transistor loop, both signs")
         runs = [pos, neg]
@@ -702,17 +812,18 @@ def run_all(s, c, form, log=print):
                     init_err_neg_ps=neg["err"][0] * 1e12)
         log(f"lock_cycles: the transistor loop, worse of both signs ({form} form)")
     else:
-        tie = tie_run(s, p)
+        tie = tie_run(s, p, errs=tie_errs(s))
         mark("tie run")
         st = settling_run(s, p, tie, c, log)
         mark("settling run (behavioural)")
         sg = worse(st["pos"], st["neg"])
         log(f"the settling run finds sign {sg:+d} worse: the transistor loop runs from that step")
-        r = closed_loop(s, p, sg)
+        r = closed_loop(s, p, sg, by_lock=True)
         mark("transistor loop, one sign")
         describe(log, "transistor loop, sign", r)
         runs = [r]
         figs.update(lock_cycles=r["lock"], lock_sign=sg, init_err_ps=r["err"][0] * 1e12,
+                    closed_cycles=r["cycles"],
                     settle_lock_pos=st["pos"]["lock"], settle_lock_neg=st["neg"]["lock"],
                     settle_init_err_pos_ps=st["pos"]["err"][0] * 1e12,
                     settle_init_err_neg_ps=st["neg"]["err"][0] * 1e12,
@@ -771,9 +882,14 @@ def write_transient(s, p, runs):
         nm = {+1: "pos", -1: "neg"}
         fh.write("cycle," + ",".join(f"err_{nm[sg]}_ps" for sg in cols) + ","
                  + ",".join(f"code_{nm[sg]}" for sg in cols) + "\n")
-        for k in range(s.n_cycles):
-            fh.write(f"{k}," + ",".join(f"{by[sg]['err'][k] * 1e12:.4f}" for sg in cols) + ","
-                     + ",".join(f"{by[sg]['codes'][k]:.2f}" for sg in cols) + "\n")
+        n = max(len(by[sg]["err"]) for sg in cols)      # a run stopped by count is shorter
+
+        def cell(sg, key, k, fmt):
+            v = by[sg][key]
+            return fmt.format(v[k] * (1e12 if key == "err" else 1)) if k < len(v) else ""
+        for k in range(n):
+            fh.write(f"{k}," + ",".join(cell(sg, "err", k, "{:.4f}") for sg in cols) + ","
+                     + ",".join(cell(sg, "codes", k, "{:.2f}") for sg in cols) + "\n")
 
 
 def klu_compare(s, log):
