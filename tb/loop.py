@@ -83,7 +83,7 @@ N_CYCLES = 64              # closed-loop cycles at most (form full, the settling
 N_MIN = 40                 # the transistor loop of form ci runs at least the 40 cycles of step_match,
 LOCK_MORE = 4              # then stops at the first cycle count n with n >= lock + LAST + LOCK_MORE
                            # (lock read on those n cycles): the lock cycle and the settled error in
-                           # hand (typ read lock 26 at 42 cycles, 27 from 44 on: the CI budget's loop)
+                           # hand (typ read lock 26 on 40 to 42 cycles, 27 from 43: tests/cases/loop)
 LOCK_WIN = 2.5e-12
 LAST = 16
 # the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
@@ -633,7 +633,7 @@ def closed_loop(s, p, sign, name=None, klu=None, by_lock=False):
     def decide(w):
         n = got["n"] = got.get("n", n_min - 1) + 1
         r = got["r"] = closed_figures(s, w, mine, t_first, n, name)
-        if n >= n_max or n >= r["lock"] + LAST + LOCK_MORE:
+        if lock_in_hand(r["err"], n_max):
             return None
         return t_first + (n + 1) * T_REF + 0.5e-9
 
@@ -643,6 +643,13 @@ def closed_loop(s, p, sign, name=None, klu=None, by_lock=False):
     r = got["r"]
     r.update(sign=sign, cpu=w["_cpu"], cycles=got["n"])
     return r
+
+
+def lock_in_hand(err, n_max=N_CYCLES):
+    """The stop rule of a closed run by count: True once the run's n = len(err) cycles hold the
+    lock cycle and LAST + LOCK_MORE cycles after it (lock read on those n cycles), or n_max."""
+    n = len(err)
+    return n >= n_max or n >= ms.lock_cycle(err, LOCK_WIN, LAST) + LAST + LOCK_MORE
 
 
 def closed_figures(s, w, mine, t_first, n, name):

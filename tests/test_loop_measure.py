@@ -195,6 +195,70 @@ def case_tie_sweep_of_the_loop_deck():
     raises(ms.tie_from_sweep, errs, [e > 0.25 * PS for e in errs])      # swapped detector
 
 
+def case_tie_sweep_of_the_transistor_deck():
+    # the transistor deck's own sweep (tb/loop.py TIE_ERRS_DECK): a tie within +-2 ps found to
+    # 0.5 ps as by the wider sweep, one out to +-4 ps to 1 ps; beyond +-4 ps, or swapped, it fails
+    sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop
+    errs = list(loop.TIE_ERRS_DECK)
+    assert errs == sorted(errs) and len(errs) == 7 and set(errs) <= set(loop.TIE_ERRS), errs
+    for t, want, hw in ((0.25, 0.5, 0.5), (-0.3, -0.5, 0.5), (-1.7, -1.5, 0.5), (1.4, 1.5, 0.5),
+                        (3.0, 3.0, 1.0), (-3.5, -3.0, 1.0)):
+        tie, half = ms.tie_from_sweep(errs, [e < t * PS for e in errs])
+        close(tie, want * PS, 1e-18, f"tie of a detector that ties at {t} ps")
+        close(half, hw * PS, 1e-18, f"half step at {t} ps")
+        wide = ms.tie_from_sweep(loop.TIE_ERRS, [e < t * PS for e in loop.TIE_ERRS])
+        if abs(t) < 2:
+            close(tie, wide[0], 1e-18, f"the same tie as the wider sweep at {t} ps")
+    raises(ms.tie_from_sweep, errs, [e < 4.5 * PS for e in errs])       # beyond +4 ps: no flip
+    raises(ms.tie_from_sweep, errs, [e > 0.25 * PS for e in errs])      # swapped detector
+
+
+def read_case(name):
+    """A recorded run in tests/cases/loop/: its '# expect' values and per-cycle err (s), code."""
+    expect, rows = {}, []
+    for line in open(os.path.join(CASES, name)):
+        if line.startswith("# expect"):
+            k, v = line.split()[2].split("=")
+            expect[k] = float(v)
+        elif not line.startswith("#") and not line.startswith("cycle"):
+            rows.append([float(x) for x in line.split(",")])
+    return expect, [r[1] * PS for r in rows], [r[2] for r in rows]
+
+
+def stop_walk(err, n_max=64):
+    """tb/loop.py's closed run stopped by count: the cycle count at which it stops, its lock."""
+    sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop
+    for n in range(loop.N_MIN, n_max + 1):
+        if loop.lock_in_hand(err[:n], n_max):
+            return n, ms.lock_cycle(err[:n])
+    raise AssertionError("lock_in_hand never stopped the run")
+
+
+def case_closed_run_stopped_by_count():
+    # the typ transistor run of a clean-clone CI (tests/cases/loop/tran_typ_3106e8c.csv): run
+    # unbroken it locks at 27; stopped by count it stops at 47 cycles, lock 27 (with no cycles beyond
+    # the 16 after lock it would stop at 42 and read 26)
+    expect, err, code = read_case("tran_typ_3106e8c.csv")
+    assert len(err) == 64 and len(code) == 64
+    assert ms.lock_cycle(err) == expect["lock"], ms.lock_cycle(err)
+    n, lk = stop_walk(err)
+    assert (n, lk) == (expect["stop"], expect["stop_lock"]), (n, lk)
+    assert ms.lock_cycle(err[:42]) == 26
+    # a loop that settles late runs on: lock at 45 needs all 64 cycles, and the figure is then the
+    # unbroken run's; one that never settles also runs all 64 and reads a lock past the row's 40
+    late = [(20 + 3 * (-1) ** k) * PS if k < 45 else 0.3 * PS * (-1) ** k for k in range(64)]
+    assert stop_walk(late) == (64, ms.lock_cycle(late)) and ms.lock_cycle(late) == 45
+    wander = [6 * PS * math.sin(k / 3) for k in range(64)]
+    assert stop_walk(wander)[0] == 64 and stop_walk(wander)[1] > 40
+    # an early lock stops at the 40 cycles step_match needs
+    quick = [20 * PS * math.exp(-k / 3) for k in range(64)]
+    assert stop_walk(quick)[0] == 40, stop_walk(quick)
+
+
 def case_worse_sign_both_orders():
     slow = (30, [20 * PS * math.exp(-k / 12) for k in range(64)])
     quick = (12, [20 * PS * math.exp(-k / 4) for k in range(64)])
