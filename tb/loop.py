@@ -22,16 +22,28 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
 
 1. Presets (DR-6): open-loop runs, codes held (preset mode); the DCO frequency from the DIV
    period after t_settle (20 ns), ref_buf's delay from REF's source to the detector in the same
-   run. presets() says how the band and code are found (residual <= 0.5 unit).
+   run. presets() says how the band and code are found (residual <= 0.5 unit). The DCO starts at
+   0 and takes its codes at about 2.6 ns; the fixed capacitance's bias then settles (tau 20 to
+   28 ns): the DIV period that ends near t_settle reads 200 to 300 ppm off the one measured (the
+   log's period drift), while the measured one and the seven after it (the tie run's, codes
+   held) lie within 100 kHz, about one unit, of each other at typ (3106e8c). The residual is
+   the frequency the closed loop starts from (its step is placed at that period's first edge).
 2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
-   so that DIV - REF at the detector steps from -8 to +8 ps (1 ps apart within +-2 ps); the
+   so that DIV - REF at the detector steps from -4 to +4 ps (1 ps apart within +-2 ps; decks
+   with stand-ins -8 to +8, their detector tying about 3.5 ps late before calibration); the
    tie is where `early` (read before each REF fall) flips. The same run gives the delay from the
    tank's rising zero crossing to DIV (dco_buf, the divider, div_drv), for the stand-in divider.
 3. Closed loop from a 20 ps error at the detector: the deck is the final preset run's up to the
    REF cycle before the step, so the first DIV edge is known; REF's first rise after it is placed
    20 ps before (+20 ps: DIV late) or after that DIV edge, less ref_buf's measured delay; preset
-   mode ends 2 ns before. 64 reference cycles; lock is the first cycle after which the error stays
-   within +-2.5 ps of its mean over the last 16, to the end.
+   mode ends 2 ns before. Lock is the first cycle after which the error stays within +-2.5 ps of
+   its mean over the last 16, to the end of the run. The deck holds 64 reference cycles; form
+   full runs all 64. Form ci's closed runs (the transistor loop and the settling run's) stop by
+   count (ngspice in pipe mode, paused and resumed: the points before a stop are the unbroken
+   run's): after 40 cycles (step_match's), then each cycle, at the first count n with n >= lock +
+   16 + 2 on those n cycles (the lock cycle, 16 settled cycles after it and 2 more), at most 64;
+   lock, power, duty and the final mean are those of the n cycles (closed_cycles = n). By cycle
+   40 the run is 340 ns past the DCO's start, over 12 time constants of the bias.
    Form `full` (make loop, make loop-corners): both signs on transistors.
    Form `ci` at every corner (the specification's two-run form, DR-8, DR-13, DR-32): the settling
    run, every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
@@ -79,11 +91,11 @@ REF_EDGE = 100e-12         # REF ramps, 0 to 100 %, at the source: a CMOS refere
 R_SRC = 50                 # (an LVCMOS oscillator or an on-chip receiver) into 50 ohm
 T_PRE0 = 2e-9              # REF's first rise, after the logic's reset (released at 1 ns)
 STEP = 20e-12              # the phase step of the lock rows
-N_CYCLES = 64              # closed-loop cycles at most (form full, the settling run: all 64)
-N_MIN = 40                 # the transistor loop of form ci runs at least the 40 cycles of step_match,
-LOCK_MORE = 4              # then stops at the first cycle count n with n >= lock + LAST + LOCK_MORE
-                           # (lock read on those n cycles): the lock cycle and the settled error in
-                           # hand (typ read lock 26 on 40 to 42 cycles, 27 from 43: tests/cases/loop)
+N_CYCLES = 64              # closed-loop cycles at most (form full: all 64)
+N_MIN = 40                 # form ci's closed runs run at least the 40 cycles of step_match, then
+LOCK_MORE = 2              # stop at the first cycle count n with n >= lock + LAST + LOCK_MORE (lock
+                           # read on those n cycles): the lock cycle and the settled error in hand
+                           # (typ read lock 26 on 40 to 42 cycles, 27 from 43: tests/cases/loop)
 LOCK_WIN = 2.5e-12
 LAST = 16
 # the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
@@ -444,16 +456,18 @@ def open_loop(s, codes, gains):
 def presets(s, log):
     """Band and fine code for 4.0 GHz, from open-loop runs of this deck (DR-6).
 
-    1. Band 56 at fine 16 and 48, and band 48 at fine 32 (at once): band 56's fine gain kf and
-       centre, and the mean coarse step from 48 to 56, which place the band for 4.0 GHz.
-    2. Only if that band lies more than 6 from 56, or its code for 4.0 GHz would leave 0..63: that
-       band at fine 16 and 48, for its own fine gain and centre.
+    1. Bands 56 and 48 at fine 32 (at once): the mean coarse step kc from 48 to 56, which places
+       the band for 4.0 GHz.
+    2. That band at fine 16 and 48: its fine gain kf and centre; again (at most twice more) if
+       the band then predicted lies more than 6 from it, or its code for 4.0 GHz would leave 0..63.
     3. The band whose fine code for 4.0 GHz lies nearest 32 (its centre predicted from the
        measured band and the mean step), at the rounded code; then the code one unit toward the
        target while the residual is over 0.5 unit and that code is new; then, if still over, the
        next bands in order at their own codes. The code with the smallest measured residual is
-       kept (a code is never measured twice). At typ this takes 4 runs.
-    The residual is in units of kf, the fine gain measured in step 1 (or 2).
+       kept (a code is never measured twice). At least 5 runs (typ 5, slow and fast 6 at
+       3106e8c's core); before, step 1 took band 56 at fine 16 and 48 for kc (their mean in place
+       of fine 32), whose fine gain no band at 4.0 GHz used: one run more, kc 0.3 % apart.
+    The residual is in units of kf, the fine gain measured in step 2.
 """
     g0 = loop_gains.gains_for(loop_gains.KF_BASE)
     meas = {}
@@ -609,7 +623,7 @@ def tie_run(s, p, name="tie", errs=TIE_ERRS):
 
 def closed_loop(s, p, sign, name=None, klu=None, by_lock=False):
     """One closed-loop run from a +-20 ps phase error at the detector; per-cycle DIV - REF.
-    The deck holds REF's rises for s.n_cycles cycles; by_lock (form ci's transistor loop) stops it
+    The deck holds REF's rises for s.n_cycles cycles; by_lock (form ci's closed runs) stops it
     by count: at N_MIN cycles, then each cycle after, the first count n with n >= lock + LAST +
     LOCK_MORE (lock read on those n cycles), at most s.n_cycles. The figures are those of a run of
     n cycles: the points before the stop are the unbroken run's."""
@@ -743,7 +757,7 @@ def settling_run(s, p, tie, c, log):
         f"{b.beh['beh_tie'] * 1e12:+.2f} ps")
     jobs = [("tie", None)] + [("closed", sg) for sg in (+1, -1)]
     res = common.parallel(lambda j: tie_run(b, q, "tie_beh", fine) if j[0] == "tie"
-                          else closed_loop(b, q, j[1]), jobs, s.jobs)
+                          else closed_loop(b, q, j[1], by_lock=True), jobs, s.jobs)
     bt, pos, neg = res
     for r in (pos, neg):
         describe(log, "settling run (behavioural), sign", r)

@@ -240,7 +240,7 @@ def stop_walk(err, n_max=64):
 
 def case_closed_run_stopped_by_count():
     # the typ transistor run of a clean-clone CI (tests/cases/loop/tran_typ_3106e8c.csv): run
-    # unbroken it locks at 27; stopped by count it stops at 47 cycles, lock 27 (with no cycles beyond
+    # unbroken it locks at 27; stopped by count it stops at 45 cycles, lock 27 (with no cycles beyond
     # the 16 after lock it would stop at 42 and read 26)
     expect, err, code = read_case("tran_typ_3106e8c.csv")
     assert len(err) == 64 and len(code) == 64
@@ -248,10 +248,10 @@ def case_closed_run_stopped_by_count():
     n, lk = stop_walk(err)
     assert (n, lk) == (expect["stop"], expect["stop_lock"]), (n, lk)
     assert ms.lock_cycle(err[:42]) == 26
-    # a loop that settles late runs on: lock at 45 needs all 64 cycles, and the figure is then the
+    # a loop that settles late runs on: lock at 47 needs all 64 cycles, and the figure is then the
     # unbroken run's; one that never settles also runs all 64 and reads a lock past the row's 40
-    late = [(20 + 3 * (-1) ** k) * PS if k < 45 else 0.3 * PS * (-1) ** k for k in range(64)]
-    assert stop_walk(late) == (64, ms.lock_cycle(late)) and ms.lock_cycle(late) == 45
+    late = [(20 + 3 * (-1) ** k) * PS if k < 47 else 0.3 * PS * (-1) ** k for k in range(64)]
+    assert stop_walk(late) == (64, ms.lock_cycle(late)) and ms.lock_cycle(late) == 47
     wander = [6 * PS * math.sin(k / 3) for k in range(64)]
     assert stop_walk(wander)[0] == 64 and stop_walk(wander)[1] > 40
     # an early lock stops at the 40 cycles step_match needs
