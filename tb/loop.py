@@ -365,12 +365,14 @@ def staged_timed(text, cwd, tran, save, first, decide):
     log.close()
     rc = os.waitstatus_to_exitcode(status)
     out = open(path + ".log").read()
-    # a stop prints 'tran simulation interrupted' after 'pause requested': each is ours
-    pauses = out.count("doAnalyses: pause requested")
+    # each stop prints 'condition met: stop ...', a 'doAnalyses:' line (its text the solver's
+    # last message, which may be an old one: 'pause requested', 'Too many iterations without
+    # convergence') and 'tran simulation interrupted': those are ours, one of each a stop
+    stops = out.count("condition met: stop")
     bad = [m.group(0) for m in common._ERR.finditer(out)
            if not (m.group(0).lower() == "simulation interrupted"
-                   and "pause requested" in out[max(0, m.start() - 80):m.start()])]
-    if rc != 0 or bad or out.lower().count("simulation interrupted") != pauses:
+                   and "condition met: stop" in out[max(0, m.start() - 300):m.start()])]
+    if rc != 0 or bad or out.lower().count("simulation interrupted") != stops:
         raise common.BenchError(f"ngspice failed in {path} (exit {rc}): {bad[:3]}; see {path}.log")
     return out, ru.ru_utime + ru.ru_stime
 
