@@ -29,9 +29,10 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    held) lie within 100 kHz, about one unit, of each other at typ (3106e8c). The residual is
    the frequency the closed loop starts from (its step is placed at that period's first edge).
 2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
-   so that DIV - REF at the detector steps from -4 to +4 ps (1 ps apart within +-2 ps; decks
-   with stand-ins -8 to +8, their detector tying about 3.5 ps late before calibration); the
-   tie is where `early` (read before each REF fall) flips. The same run gives the delay from the
+   so that DIV - REF at the detector steps from -8 to +8 ps (1 ps apart within +-2 ps); the
+   tie is where `early` (read before each REF fall) flips. Form ci stops its tie runs (this one
+   and the settling run's) by count once the decision has flipped from early to late and held
+   late 3 cycles (a swapped detector runs the whole sweep, and fails it). The same run gives the delay from the
    tank's rising zero crossing to DIV (dco_buf, the divider, div_drv), for the stand-in divider.
 3. Closed loop from a 20 ps error at the detector: the deck is the final preset run's up to the
    REF cycle before the step, so the first DIV edge is known; REF's first rise after it is placed
@@ -97,15 +98,16 @@ LOCK_MORE = 2              # stop at the first cycle count n with n >= lock + LA
                            # read on those n cycles): the lock cycle and the settled error in hand
                            # (typ read lock 26 on 40 to 42 cycles, 27 from 43: tests/cases/loop)
 LOCK_WIN = 2.5e-12
+STAGE_TMAX = T_STEP           # a staged run's first pause: a point count of its time at one point a
+STAGE_POINTS = 800           # max step (it takes more); then pauses 800 points apart (about 4 ns)
 LAST = 16
 # the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
 # (the loop deck's ties: -0.3 to +0.3 ps at the corners), coarser out to +-8 ps (13 cycles out to
 # +-12 ps gave the same tie at typ for 0.7 CPU-minute more a corner: the CI budget's attempts)
 TIE_ERRS = [e * 1e-12 for e in (-8, -4, -2, -1, 0, 1, 2, 4, 8)]
-# the transistor deck's own sweep (every block the real cell): out to +-4 ps, ten times its ties
-# (-0.17 to +0.37 ps at 3106e8c); the stand-in detector ties about 3.5 ps late before the settling
-# run calibrates it, so the stand-in decks (tb/behav_loop.py) keep the sweep out to +-8 ps
-TIE_ERRS_DECK = [e * 1e-12 for e in (-4, -2, -1, 0, 1, 2, 4)]
+# form ci's tie runs stop by count once the decision has flipped from early to late and held late
+# for TIE_LATE cycles (tie_in_hand); the sweep's later cycles only repeat that decision
+TIE_LATE = 3
 
 # the stand-ins' own numbers (.param of a deck with any stand-in); the settling run sets them all
 # from this run's measurements, the quick loop (tb/behav_loop.py) uses these
@@ -319,11 +321,13 @@ def ngspice_timed(text, cwd):
     return out, ru.ru_utime + ru.ru_stime
 
 
-def staged_timed(text, cwd, tran, save, first, decide):
-    """One ngspice run in pipe mode, paused by count: it stops at the first time point past
-    `first`, writes wave.raw, and decide(waveforms) gives the next stop (the run resumes to it) or
-    None (the run ends there). A stop leaves the points before it as an unbroken run has them
-    (ngspice's stop and resume: the same time points). Its output and its own CPU seconds."""
+def staged_timed(text, cwd, tran, save, tstop, first, decide):
+    """One ngspice run in pipe mode, paused by count of time points: it stops after the first
+    point count that reaches `first` seconds at one point a max step (fewer than the run takes
+    there), writes wave.raw, and decide(waveforms) says whether to go on (True: STAGE_POINTS
+    points more) or end there (None). A pause by point count ('stop after N') leaves every time
+    point as the unbroken run has it; a pause by time ('stop when time > t') would set a
+    breakpoint and move the steps after it. Its output and its own CPU seconds."""
     path = os.path.join(cwd, "deck.sp")
     with open(path, "w") as f:
         f.write(text)
@@ -347,12 +351,14 @@ def staged_timed(text, cwd, tran, save, first, decide):
         raise common.BenchError(f"ngspice ended before stage {k} in {path}; see {path}.log")
 
     try:
-        send([f"stop when time > {first:.15g}", tran, write])
+        send([f"stop after {max(1, int(first / STAGE_TMAX))}", tran, write])
         while True:
-            nxt = decide(ms.read_raw(os.path.join(cwd, "wave.raw")))
-            if nxt is None:
+            w = ms.read_raw(os.path.join(cwd, "wave.raw"))
+            if decide(w) is None:
                 break
-            send(["delete all", f"stop when time > {nxt:.15g}", "resume", write])
+            if w["time"][-1] >= tstop * (1 - 1e-12):
+                raise common.BenchError(f"{path}: the run ended and its figures are not in hand")
+            send(["delete all", f"stop after {len(w['time']) + STAGE_POINTS}", "resume", write])
         p.stdin.write("quit\n")
         p.stdin.close()
         log.write(p.stdout.read())
@@ -365,7 +371,7 @@ def staged_timed(text, cwd, tran, save, first, decide):
     log.close()
     rc = os.waitstatus_to_exitcode(status)
     out = open(path + ".log").read()
-    # each stop prints 'condition met: stop ...', a 'doAnalyses:' line (its text the solver's
+    # each pause prints 'condition met: stop ...', a 'doAnalyses:' line (its text the solver's
     # last message, which may be an old one: 'pause requested', 'Too many iterations without
     # convergence') and 'tran simulation interrupted': those are ours, one of each a stop
     stops = out.count("condition met: stop")
@@ -385,7 +391,7 @@ def run_deck(s, text, name, codes, gains, klu=None, stages=None):
     common.shutil.copy(common.SPICEINIT, os.path.join(d, ".spiceinit"))
     common.shutil.copy(s.vvp, os.path.join(d, "pll_ctrl_cosim.vvp"))
     write_regs(d, codes, gains)
-    if stages:          # (tran, save, first stop, decide): staged_timed
+    if stages:          # (tran, save, tstop, first, decide): staged_timed
         out, cpu = staged_timed(text, d, *stages)
     else:
         out, cpu = ngspice_timed(text, d)
@@ -458,18 +464,16 @@ def open_loop(s, codes, gains):
 def presets(s, log):
     """Band and fine code for 4.0 GHz, from open-loop runs of this deck (DR-6).
 
-    1. Bands 56 and 48 at fine 32 (at once): the mean coarse step kc from 48 to 56, which places
-       the band for 4.0 GHz.
-    2. That band at fine 16 and 48: its fine gain kf and centre; again (at most twice more) if
-       the band then predicted lies more than 6 from it, or its code for 4.0 GHz would leave 0..63.
+    1. Band 56 at fine 16 and 48, and band 48 at fine 32 (at once): band 56's fine gain kf and
+       centre, and the mean coarse step from 48 to 56, which place the band for 4.0 GHz.
+    2. Only if that band lies more than 6 from 56, or its code for 4.0 GHz would leave 0..63: that
+       band at fine 16 and 48, for its own fine gain and centre.
     3. The band whose fine code for 4.0 GHz lies nearest 32 (its centre predicted from the
        measured band and the mean step), at the rounded code; then the code one unit toward the
        target while the residual is over 0.5 unit and that code is new; then, if still over, the
        next bands in order at their own codes. The code with the smallest measured residual is
-       kept (a code is never measured twice). At least 5 runs (typ 5, slow and fast 6 at
-       3106e8c's core); before, step 1 took band 56 at fine 16 and 48 for kc (their mean in place
-       of fine 32), whose fine gain no band at 4.0 GHz used: one run more, kc 0.3 % apart.
-    The residual is in units of kf, the fine gain measured in step 2.
+       kept (a code is never measured twice). At typ this takes 4 runs.
+    The residual is in units of kf, the fine gain measured in step 1 (or 2).
 """
     g0 = loop_gains.gains_for(loop_gains.KF_BASE)
     meas = {}
@@ -486,10 +490,10 @@ def presets(s, log):
     def f_of(c, n):
         return meas[(c, n)]["freq"]
 
-    # 1. two bands 8 apart at fine 32, at once: the mean coarse step, which places the band for
-    #    4.0 GHz at this corner
+    # 1. one band at fine 16 and 48 (its fine gain and centre) and a band 8 below at fine 32 (the
+    #    mean coarse step), at once: they place the band for 4.0 GHz at this corner
     b0, b1 = 56, 48
-    measure([(b0, 32), (b1, 32)], g0)
+    measure([(b0, 16), (b0, 48), (b1, 32)], g0)
     slows = fine_slows()
 
     def gain(b):
@@ -503,27 +507,26 @@ def presets(s, log):
                                     f"logic's differ")
         return raw, kf, 0.5 * (f_of(b, 16) + f_of(b, 48))
 
-    kc = (f_of(b0, 32) - f_of(b1, 32)) / (b0 - b1)
+    kf_raw, kf, f_mid = gain(b0)
+    kb = b0
+    kc = (f_mid - f_of(b1, 32)) / (b0 - b1)
     if kc == 0:
         raise common.BenchError(f"bands {b1} and {b0} give the same frequency")
-    cand = int(min(127, max(0, round(b0 + (F_TARGET - f_of(b0, 32)) / kc))))
-    # 2. that band at fine 16 and 48: its own fine gain and centre; again (at most twice more) for
-    #    a band that then lies more than 6 away, or whose code for 4.0 GHz would lie outside 0..63
-    #    by this fine gain (within 6 bands one band's fine gain holds: fast 115.6 kHz a unit at
-    #    band 56, 113.0 at 51)
-    kb = None
-    for _ in range(3):
-        if kb is not None:
-            f_c = f_mid + (cand - kb) * kc
-            if abs(cand - kb) <= 6 and 0 <= 32 + (F_TARGET - f_c) / kf_raw <= 63:
-                break
+    cand = int(min(127, max(0, round(b0 + (F_TARGET - f_mid) / kc))))
+    # 2. a band more than 6 away, or one whose code for 4.0 GHz would lie outside 0..63 by the
+    #    first band's fine gain: its own fine gain and centre (at most twice); within 6 bands the
+    #    first band's fine gain holds (fast: 115.6 kHz a unit at band 56, 113.0 at 51)
+    for _ in range(2):
+        f_c = f_mid + (cand - kb) * kc
+        if abs(cand - kb) <= 6 and 0 <= 32 + (F_TARGET - f_c) / kf_raw <= 63:
+            break
         measure([(cand, 16), (cand, 48)], g0)
         kf_raw, kf, f_mid = gain(cand)
         kb = cand
         cand = int(min(127, max(0, cand + round((F_TARGET - f_mid) / kc))))
     f32 = {c: f_mid + (c - kb) * kc for c in (cand - 1, cand, cand + 1) if 0 <= c <= 127}
     log(f"band {kb}: fine gain {kf / 1e3:.2f} kHz/unit; mean coarse step {kc / 1e6:+.3f} MHz/LSB "
-        f"(bands {b1}..{b0} at fine 32); band {cand} predicted for 4.0 GHz")
+        f"(bands {b1}..{b0}); band {cand} predicted for 4.0 GHz")
 
     def fine_for(c):
         return 32 + (F_TARGET - f32[c]) / kf_raw
@@ -584,33 +587,56 @@ def chain_delay(s, w, t_div, where):
     return t_div - tank[-1]
 
 
-def tie_errs(s):
-    """The sweep of a run_all tie run: the transistor deck's own (every block the real cell), else
-    the stand-ins' wider one."""
-    return TIE_ERRS if s.behav else TIE_ERRS_DECK
+def tie_in_hand(early):
+    """The stop rule of a tie run by count: True once the decisions so far end in an early one
+    followed by TIE_LATE late ones (a swapped detector, late then early, never stops early)."""
+    k = len(early)
+    return k > TIE_LATE and bool(early[-TIE_LATE - 1]) and not any(early[-TIE_LATE:])
 
 
-def tie_run(s, p, name="tie", errs=TIE_ERRS):
+def tie_run(s, p, name="tie", errs=TIE_ERRS, by_count=False):
     """The detector's tie in this deck: codes held, REF placed so that DIV - REF at the detector
     takes the values errs in turn (each DIV rise from the one at t_next, at the DIV period
-    measured at these codes); `early` read 0.2 ns before each REF fall."""
+    measured at these codes); `early` read 0.2 ns before each REF fall. by_count (form ci) stops
+    the run at the first cycle where tie_in_hand holds; the cycles before are the unbroken run's."""
     t_divs = [p["t_next"] + k * p["t_div"] for k in range(len(errs))]
     mine = [t - e - p["d_ref"] for t, e in zip(t_divs, errs)]
     tstop = mine[-1] + T_REF / 2 + 0.5e-9
     rises = pre_rises(mine[0] - T_REF) + mine
     chain = not ({"dco", "dco_buf", "div32"} & s.behav)
     save = SAVE + (CHAIN + ["v(xpll.outp)", "v(xpll.outn)"] if chain else [])
-    w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop, save=save), name,
-                 (p["coarse"], p["fine"]), p["gains"])
-    t = w["time"]
-    det = rises_of(s, w, "v(xpll.ref)", name)
-    ref = [float(det[(det > r) & (det < r + 1e-9)][0]) for r in mine
-           if len(det[(det > r) & (det < r + 1e-9)]) == 1]
-    if len(ref) != len(mine):
-        raise common.BenchError(f"{name}: {len(ref)} REF rises at the detector, {len(mine)} placed")
-    err = ms.pair_edges(ref, rises_of(s, w, "v(xpll.div)", name), T_REF / 4)
-    early = [v > 0.5 * s.vdd for v in ms.sample(t, wave(w, "v(xpll.early)", name),
-                                                 [r + T_REF / 2 - 0.2e-9 for r in mine])]
+    codes = (p["coarse"], p["fine"])
+    text = deck(s, codes, p["gains"], rises, tstop, save=save, staged=by_count)
+
+    def read(w, n):
+        det = rises_of(s, w, "v(xpll.ref)", name)
+        ref = [float(det[(det > r) & (det < r + 1e-9)][0]) for r in mine[:n]
+               if len(det[(det > r) & (det < r + 1e-9)]) == 1]
+        if len(ref) != n:
+            raise common.BenchError(f"{name}: {len(ref)} REF rises at the detector, {n} placed")
+        err = ms.pair_edges(ref, rises_of(s, w, "v(xpll.div)", name), T_REF / 4)
+        early = [v > 0.5 * s.vdd for v in ms.sample(w["time"], wave(w, "v(xpll.early)", name),
+                                                     [r + T_REF / 2 - 0.2e-9 for r in mine[:n]])]
+        return err, early
+
+    if by_count:
+        got = {"n": TIE_LATE}
+
+        def decide(w):
+            while mine[got["n"]] + T_REF / 2 + 0.5e-9 <= w["time"][-1]:
+                n = got["n"] = got["n"] + 1
+                got["r"] = read(w, n)
+                if n >= len(mine) or tie_in_hand(got["r"][1]):
+                    return None
+            return True
+
+        tran = f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}"
+        w = run_deck(s, text, name, codes, p["gains"],
+                     stages=(tran, save, tstop, mine[TIE_LATE] + T_REF / 2 + 0.5e-9, decide))
+        err, early = got["r"]
+    else:
+        w = run_deck(s, text, name, codes, p["gains"])
+        err, early = read(w, len(mine))
     tie, half = ms.tie_from_sweep(err, early)
     out = dict(tie=tie, tie_half=half, err=err, early=early, cpu=w["_cpu"],
                d_ref=ref_delay(s, w, rises, s.t_settle - T_REF, name))
@@ -644,18 +670,20 @@ def closed_loop(s, p, sign, name=None, klu=None, by_lock=False):
         r.update(sign=sign, cpu=w["_cpu"])
         return r
     n_min = min(N_MIN, n_max)
-    got = {}
+    got = {"n": n_min - 1}
 
     def decide(w):
-        n = got["n"] = got.get("n", n_min - 1) + 1
-        r = got["r"] = closed_figures(s, w, mine, t_first, n, name)
-        if lock_in_hand(r["err"], n_max):
-            return None
-        return t_first + (n + 1) * T_REF + 0.5e-9
+        # each count n whose cycles the waveform holds, as an unbroken run of n cycles would
+        while t_first + (got["n"] + 1) * T_REF + 0.5e-9 <= w["time"][-1]:
+            n = got["n"] = got["n"] + 1
+            r = got["r"] = closed_figures(s, w, mine, t_first, n, name)
+            if lock_in_hand(r["err"], n_max):
+                return None
+        return True
 
     tran = f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}"
     w = run_deck(s, text, name, codes_pre, p["gains"], klu=klu,
-                 stages=(tran, SAVE, t_first + n_min * T_REF + 0.5e-9, decide))
+                 stages=(tran, SAVE, tstop, t_first + n_min * T_REF + 0.5e-9, decide))
     r = got["r"]
     r.update(sign=sign, cpu=w["_cpu"], cycles=got["n"])
     return r
@@ -748,7 +776,8 @@ def settling_run(s, p, tie, c, log):
         bx = copy.copy(b)
         bx.beh = dict(b.beh, beh_tie=x)
         cal.append(bx)
-    ra, rb = common.parallel(lambda j: tie_run(cal[j], q, f"tie_beh_cal{j}", fine), [0, 1], s.jobs)
+    ra, rb = common.parallel(lambda j: tie_run(cal[j], q, f"tie_beh_cal{j}", fine, by_count=True),
+                             [0, 1], s.jobs)
     gain = (rb["tie"] - ra["tie"]) / x1
     if gain < 0.3:
         raise common.BenchError(f"settling run: the stand-in's tie moves {gain:.2f} ps a ps of "
@@ -758,7 +787,7 @@ def settling_run(s, p, tie, c, log):
         f"{rb['tie'] * 1e12:+.2f} ps with {x1 * 1e12:+.2f}; beh_tie set to "
         f"{b.beh['beh_tie'] * 1e12:+.2f} ps")
     jobs = [("tie", None)] + [("closed", sg) for sg in (+1, -1)]
-    res = common.parallel(lambda j: tie_run(b, q, "tie_beh", fine) if j[0] == "tie"
+    res = common.parallel(lambda j: tie_run(b, q, "tie_beh", fine, by_count=True) if j[0] == "tie"
                           else closed_loop(b, q, j[1], by_lock=True), jobs, s.jobs)
     bt, pos, neg = res
     for r in (pos, neg):
@@ -824,7 +853,7 @@ def run_all(s, c, form, log=print):
     figs = {}
     if full:
         jobs = [("tie", None), ("closed", +1), ("closed", -1)]
-        tie, pos, neg = common.parallel(lambda j: tie_run(s, p, errs=tie_errs(s)) if j[0] == "tie"
+        tie, pos, neg = common.parallel(lambda j: tie_run(s, p) if j[0] == "tie"
                                         else closed_loop(s, p, j[1]), jobs, s.jobs)
         mark("tie run and the transistor loop, both signs")
         runs = [pos, neg]
@@ -835,7 +864,7 @@ def run_all(s, c, form, log=print):
                     init_err_neg_ps=neg["err"][0] * 1e12)
         log(f"lock_cycles: the transistor loop, worse of both signs ({form} form)")
     else:
-        tie = tie_run(s, p, errs=tie_errs(s))
+        tie = tie_run(s, p, by_count=True)
         mark("tie run")
         st = settling_run(s, p, tie, c, log)
         mark("settling run (behavioural)")

@@ -195,24 +195,24 @@ def case_tie_sweep_of_the_loop_deck():
     raises(ms.tie_from_sweep, errs, [e > 0.25 * PS for e in errs])      # swapped detector
 
 
-def case_tie_sweep_of_the_transistor_deck():
-    # the transistor deck's own sweep (tb/loop.py TIE_ERRS_DECK): a tie within +-2 ps found to
-    # 0.5 ps as by the wider sweep, one out to +-4 ps to 1 ps; beyond +-4 ps, or swapped, it fails
+def case_tie_run_stopped_by_count():
+    # tb/loop.py's tie run of form ci stops once an early decision is followed by 3 late ones;
+    # on the loop deck's sweep the tie read on the cycles run is the whole sweep's
     sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
     sys.path.insert(0, os.path.join(ROOT, "model"))
     import loop
-    errs = list(loop.TIE_ERRS_DECK)
-    assert errs == sorted(errs) and len(errs) == 7 and set(errs) <= set(loop.TIE_ERRS), errs
-    for t, want, hw in ((0.25, 0.5, 0.5), (-0.3, -0.5, 0.5), (-1.7, -1.5, 0.5), (1.4, 1.5, 0.5),
-                        (3.0, 3.0, 1.0), (-3.5, -3.0, 1.0)):
-        tie, half = ms.tie_from_sweep(errs, [e < t * PS for e in errs])
-        close(tie, want * PS, 1e-18, f"tie of a detector that ties at {t} ps")
-        close(half, hw * PS, 1e-18, f"half step at {t} ps")
-        wide = ms.tie_from_sweep(loop.TIE_ERRS, [e < t * PS for e in loop.TIE_ERRS])
-        if abs(t) < 2:
-            close(tie, wide[0], 1e-18, f"the same tie as the wider sweep at {t} ps")
-    raises(ms.tie_from_sweep, errs, [e < 4.5 * PS for e in errs])       # beyond +4 ps: no flip
-    raises(ms.tie_from_sweep, errs, [e > 0.25 * PS for e in errs])      # swapped detector
+    errs = list(loop.TIE_ERRS)
+    for t, stop in ((-0.17, 7), (0.37, 8), (3.0, 9), (-6.0, 4), (7.0, 9)):
+        early = [e < t * PS for e in errs]
+        n = next((k for k in range(loop.TIE_LATE + 1, len(errs) + 1)
+                  if loop.tie_in_hand(early[:k])), len(errs))
+        assert n == stop, (t, n)
+        assert ms.tie_from_sweep(errs[:n], early[:n]) == ms.tie_from_sweep(errs, early), t
+    # a swapped detector (late, then early) never stops early, and the whole sweep fails
+    swapped = [e > 0.25 * PS for e in errs]
+    assert not any(loop.tie_in_hand(swapped[:k]) for k in range(1, len(errs) + 1))
+    raises(ms.tie_from_sweep, errs, swapped)
+    assert not loop.tie_in_hand([True, False, False]) and loop.tie_in_hand([True] + [False] * 3)
 
 
 def read_case(name):
