@@ -25,26 +25,28 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    run. presets() says how the band and code are found (residual <= 0.5 unit). The DCO starts at
    0 and takes its codes at about 2.6 ns; the fixed capacitance's bias then settles (tau 20 to
    28 ns): the DIV period that ends near t_settle reads 200 to 300 ppm off the one measured (the
-   log's period drift), while the measured one and the seven after it (the tie run's, codes
-   held) lie within 100 kHz, about one unit, of each other at typ (3106e8c). The residual is
+   log's period drift), while the measured one and the seven after it (the tie run's at
+   3106e8c, codes held) lie within 100 kHz of each other at typ, about one unit. The residual is
    the frequency the closed loop starts from (its step is placed at that period's first edge).
 2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
    so that DIV - REF at the detector steps from -8 to +8 ps (1 ps apart within +-2 ps); the
-   tie is where `early` (read before each REF fall) flips. Form ci stops its tie runs (this one
-   and the settling run's) by count once the decision has flipped from early to late and held
-   late 3 cycles (a swapped detector runs the whole sweep, and fails it). The same run gives the delay from the
+   tie is where `early` (read before each REF fall) flips. The same run gives the delay from the
    tank's rising zero crossing to DIV (dco_buf, the divider, div_drv), for the stand-in divider.
+   Form ci stops its tie runs (this one and the settling run's) by count once the decision has
+   flipped from early to late and held late 3 cycles: the tie is the whole sweep's (a swapped
+   detector, late then early, runs the whole sweep and fails it).
 3. Closed loop from a 20 ps error at the detector: the deck is the final preset run's up to the
    REF cycle before the step, so the first DIV edge is known; REF's first rise after it is placed
    20 ps before (+20 ps: DIV late) or after that DIV edge, less ref_buf's measured delay; preset
    mode ends 2 ns before. Lock is the first cycle after which the error stays within +-2.5 ps of
    its mean over the last 16, to the end of the run. The deck holds 64 reference cycles; form
    full runs all 64. Form ci's closed runs (the transistor loop and the settling run's) stop by
-   count (ngspice in pipe mode, paused and resumed: the points before a stop are the unbroken
-   run's): after 40 cycles (step_match's), then each cycle, at the first count n with n >= lock +
+   count: after 40 cycles (step_match's), then each cycle, at the first count n with n >= lock +
    16 + 2 on those n cycles (the lock cycle, 16 settled cycles after it and 2 more), at most 64;
-   lock, power, duty and the final mean are those of the n cycles (closed_cycles = n). By cycle
-   40 the run is 340 ns past the DCO's start, over 12 time constants of the bias.
+   lock, power, duty and the final mean are those of the n cycles (closed_cycles = n). A staged
+   run is ngspice in pipe mode, paused by count of time points and resumed (staged_timed): every
+   point is the unbroken run's, so a stopped run's cycles are the 64-cycle run's. By cycle 40
+   the run is 340 ns past the DCO's start, over 12 time constants of the bias.
    Form `full` (make loop, make loop-corners): both signs on transistors.
    Form `ci` at every corner (the specification's two-run form, DR-8, DR-13, DR-32): the settling
    run, every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
@@ -909,7 +911,7 @@ def run_all(s, c, form, log=print):
         div_delay_ps=tie.get("div_delay", float("nan")) * 1e12, gains=p["gains"],
         fine_slows=fine_slows(), lock_window_ps=LOCK_WIN * 1e12, lock_last=LAST,
         blocks_behavioural=sorted(s.behav), logic="pll_ctrl",     # the deck's logic, for the model
-        runs=[dict(sign=r["sign"], init_err_ps=r["err"][0] * 1e12,
+        runs=[dict(sign=r["sign"], init_err_ps=r["err"][0] * 1e12, cycles=len(r["err"]),
                    err_ps=[e * 1e12 for e in r["err"]], code=r["codes"], lock=r["lock"])
               for r in runs])
     with open(os.path.join(s.dir, "loop_params.json"), "w") as fh:
