@@ -33,7 +33,7 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    tie is where `early` (read before each REF fall) flips. The same run gives the delay from the
    tank's rising zero crossing to DIV (dco_buf, the divider, div_drv), for the stand-in divider.
    Form ci stops its tie runs (this one and the settling run's) by count once the decision has
-   flipped from early to late and held late 3 cycles: the tie is the whole sweep's (a swapped
+   flipped from early to late and held late 2 cycles: the tie is the whole sweep's (a swapped
    detector, late then early, runs the whole sweep and fails it).
 3. Closed loop from a 20 ps error at the detector: the deck is the final preset run's up to the
    REF cycle before the step, so the first DIV edge is known; REF's first rise after it is placed
@@ -101,7 +101,8 @@ LOCK_MORE = 2              # stop at the first cycle count n with n >= lock + LA
                            # (typ read lock 26 on 40 to 42 cycles, 27 from 43: tests/cases/loop)
 LOCK_WIN = 2.5e-12
 STAGE_TMAX = T_STEP           # a staged run's first pause: a point count of its time at one point a
-STAGE_POINTS = 800           # max step (it takes more); then pauses 800 points apart (about 4 ns)
+STAGE_POINTS = 800           # max step (it takes more); then pauses 800 points apart (about 4 ns),
+OPEN_POINTS = 100            # 100 in an open-loop preset run (about 0.5 ns: it stops 1 to 2 ns early)
 LAST = 16
 # the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
 # (the loop deck's ties: -0.3 to +0.3 ps at the corners), coarser out to +-8 ps (13 cycles out to
@@ -109,7 +110,7 @@ LAST = 16
 TIE_ERRS = [e * 1e-12 for e in (-8, -4, -2, -1, 0, 1, 2, 4, 8)]
 # form ci's tie runs stop by count once the decision has flipped from early to late and held late
 # for TIE_LATE cycles (tie_in_hand); the sweep's later cycles only repeat that decision
-TIE_LATE = 3
+TIE_LATE = 2
 
 # the stand-ins' own numbers (.param of a deck with any stand-in); the settling run sets them all
 # from this run's measurements, the quick loop (tb/behav_loop.py) uses these
@@ -323,7 +324,7 @@ def ngspice_timed(text, cwd):
     return out, ru.ru_utime + ru.ru_stime
 
 
-def staged_timed(text, cwd, tran, save, tstop, first, decide):
+def staged_timed(text, cwd, tran, save, tstop, first, decide, chunk=None):
     """One ngspice run in pipe mode, paused by count of time points: it stops after the first
     point count that reaches `first` seconds at one point a max step (fewer than the run takes
     there), writes wave.raw, and decide(waveforms) says whether to go on (True: STAGE_POINTS
@@ -360,7 +361,8 @@ def staged_timed(text, cwd, tran, save, tstop, first, decide):
                 break
             if w["time"][-1] >= tstop * (1 - 1e-12):
                 raise common.BenchError(f"{path}: the run ended and its figures are not in hand")
-            send(["delete all", f"stop after {len(w['time']) + STAGE_POINTS}", "resume", write])
+            send(["delete all", f"stop after {len(w['time']) + (chunk or STAGE_POINTS)}", "resume",
+                  write])
         p.stdin.write("quit\n")
         p.stdin.close()
         log.write(p.stdout.read())
@@ -393,7 +395,7 @@ def run_deck(s, text, name, codes, gains, klu=None, stages=None):
     common.shutil.copy(common.SPICEINIT, os.path.join(d, ".spiceinit"))
     common.shutil.copy(s.vvp, os.path.join(d, "pll_ctrl_cosim.vvp"))
     write_regs(d, codes, gains)
-    if stages:          # (tran, save, tstop, first, decide): staged_timed
+    if stages:          # (tran, save, tstop, first, decide[, chunk]): staged_timed
         out, cpu = staged_timed(text, d, *stages)
     else:
         out, cpu = ngspice_timed(text, d)
@@ -442,11 +444,24 @@ def ref_delay(s, w, src_rises, t_from, where):
 
 def open_loop(s, codes, gains):
     """DCO frequency at held codes from the first n_meas + 1 DIV rises after t_settle (the first
-    of them is where the closed loop's step is placed: t_next), and ref_buf's delay."""
+    of them is where the closed loop's step is placed: t_next), and ref_buf's delay. The run
+    stops by count (staged_timed) once both are in hand: the same figures as the whole run's."""
     tstop = s.t_settle + (s.n_meas + 1) * T_REF * 1.02 + 0.5e-9
     name = f"open_c{codes[0]}_f{codes[1]}"
     rises = pre_rises(tstop)
-    w = run_deck(s, deck(s, codes, gains, rises, tstop), name, codes, gains)
+    # stopped by count once its figures are in hand: the DIV rises, and ref_buf's delay over the
+    # REF rises that the whole run would time (each up to 1 ns before its end)
+    r_last = max(r for r in rises if r <= tstop - 1e-9)
+
+    def decide(w):
+        dv = rises_of(s, w, "v(xpll.div)", name)
+        if len(dv[dv > s.t_settle]) > s.n_meas and w["time"][-1] >= r_last + 1e-9:
+            return None
+        return True
+
+    tran = f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}"
+    w = run_deck(s, deck(s, codes, gains, rises, tstop, staged=True), name, codes, gains,
+                 stages=(tran, SAVE, tstop, r_last + 1e-9, decide, OPEN_POINTS))
     dv = rises_of(s, w, "v(xpll.div)", name)
     t = dv[dv > s.t_settle][:s.n_meas + 1]
     if len(t) < s.n_meas + 1:

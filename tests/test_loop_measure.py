@@ -196,13 +196,14 @@ def case_tie_sweep_of_the_loop_deck():
 
 
 def case_tie_run_stopped_by_count():
-    # tb/loop.py's tie run of form ci stops once an early decision is followed by 3 late ones;
+    # tb/loop.py's tie run of form ci stops once an early decision is followed by 2 late ones;
     # on the loop deck's sweep the tie read on the cycles run is the whole sweep's
     sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
     sys.path.insert(0, os.path.join(ROOT, "model"))
     import loop
     errs = list(loop.TIE_ERRS)
-    for t, stop in ((-0.17, 7), (0.37, 8), (3.0, 9), (-6.0, 4), (7.0, 9)):
+    assert loop.TIE_LATE == 2
+    for t, stop in ((-0.17, 6), (0.37, 7), (3.0, 9), (-6.0, 3), (7.0, 9)):
         early = [e < t * PS for e in errs]
         n = next((k for k in range(loop.TIE_LATE + 1, len(errs) + 1)
                   if loop.tie_in_hand(early[:k])), len(errs))
@@ -212,7 +213,8 @@ def case_tie_run_stopped_by_count():
     swapped = [e > 0.25 * PS for e in errs]
     assert not any(loop.tie_in_hand(swapped[:k]) for k in range(1, len(errs) + 1))
     raises(ms.tie_from_sweep, errs, swapped)
-    assert not loop.tie_in_hand([True, False, False]) and loop.tie_in_hand([True] + [False] * 3)
+    assert not loop.tie_in_hand([True, False]) and loop.tie_in_hand([True, False, False])
+    assert not loop.tie_in_hand([False, False, False]) and not loop.tie_in_hand([True, False, True])
 
 
 def read_case(name):
