@@ -111,6 +111,7 @@ TIE_ERRS = [e * 1e-12 for e in (-8, -4, -2, -1, 0, 1, 2, 4, 8)]
 # form ci's tie runs stop by count once the decision has flipped from early to late and held late
 # for TIE_LATE cycles (tie_in_hand); the sweep's later cycles only repeat that decision
 TIE_LATE = 2
+SAG = 0.5                  # the first fine code tried: the chord's, half a unit up (first_code)
 
 # the stand-ins' own numbers (.param of a deck with any stand-in); the settling run sets them all
 # from this run's measurements, the quick loop (tb/behav_loop.py) uses these
@@ -478,6 +479,15 @@ def open_loop(s, codes, gains):
                 d_ref=ref_delay(s, w, rises, s.t_settle - T_REF, name), cpu=w["_cpu"])
 
 
+def first_code(x):
+    """The first fine code tried for a band: the code x that its chord (fine 16 to 48) puts at
+    4.0 GHz, moved SAG units up and rounded, within 0..63. The fine characteristic sags below its
+    chord, so that 4.0 GHz lies above the chord's code: by 0.68, 0.55 and 1.15 units at typ, slow
+    and fast (bash .ci/run on a clean clone at 3106e8c: chord codes 36.78, 24.35, 35.05, codes
+    37, 25, 36 kept), where the rounded chord's code cost slow and fast a second run."""
+    return int(min(63, max(0, round(x + SAG))))
+
+
 def presets(s, log):
     """Band and fine code for 4.0 GHz, from open-loop runs of this deck (DR-6).
 
@@ -486,10 +496,11 @@ def presets(s, log):
     2. Only if that band lies more than 6 from 56, or its code for 4.0 GHz would leave 0..63: that
        band at fine 16 and 48, for its own fine gain and centre.
     3. The band whose fine code for 4.0 GHz lies nearest 32 (its centre predicted from the
-       measured band and the mean step), at the rounded code; then the code one unit toward the
-       target while the residual is over 0.5 unit and that code is new; then, if still over, the
-       next bands in order at their own codes. The code with the smallest measured residual is
-       kept (a code is never measured twice). At typ this takes 4 runs.
+       measured band and the mean step), at that code half a unit up, rounded (first_code);
+       then the code one unit toward the target while the residual is over 0.5 unit and that
+       code is new; then, if still over, the next bands in order at their own codes. The code
+       with the smallest measured residual is kept (a code is never measured twice). At
+       3106e8c's core 6 runs at every corner (7 at slow and fast with the code unmoved).
     The residual is in units of kf, the fine gain measured in step 1 (or 2).
 """
     g0 = loop_gains.gains_for(loop_gains.KF_BASE)
@@ -560,7 +571,7 @@ def presets(s, log):
 
     tried = []
     for band in order:
-        fine = int(min(63, max(0, round(fine_for(band)))))
+        fine = first_code(fine_for(band))
         for _ in range(2):
             if (band, fine) in tried:
                 break

@@ -217,6 +217,16 @@ def case_tie_run_stopped_by_count():
     assert not loop.tie_in_hand([False, False, False]) and not loop.tie_in_hand([True, False, True])
 
 
+def case_first_preset_code():
+    # tb/loop.py's first fine code tried: the chord's code half a unit up, rounded; the clean-clone
+    # run at 3106e8c (chord codes 36.78, 24.35, 35.05 at typ, slow, fast) kept 37, 25 and 36
+    sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop
+    assert [loop.first_code(x) for x in (36.78, 24.35, 35.05)] == [37, 25, 36]
+    assert [loop.first_code(x) for x in (-3.0, 0.2, 62.9, 70.0)] == [0, 1, 63, 63]
+
+
 def read_case(name):
     """A recorded run in tests/cases/loop/: its '# expect' values and per-cycle err (s), code."""
     expect, rows = {}, []
