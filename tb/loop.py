@@ -59,10 +59,11 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
 5. loop_params.json in the run folder (the model's inputs and the transistor runs), and, when
    model/run_model.py exists, the model's run of the same step: step_error_pct and code_match.
 cpu_minutes: user + system time of the bench's child processes (ngspice, Icarus, the model).
-Cost (the project's tool notes; the CI budget's attempts): about 8.6 ms of CPU a time point of the
-transistor deck, so a closed run of 64 cycles takes 13 to 14 CPU-minutes, the tie run about 2.6,
-a preset run about 0.8, the settling run about 3.5; form ci at typ about 23 CPU-minutes (26.4 on a
-loaded machine), form full 34.1; slow at -40 C and 1.14 V, form ci, 21.4.
+Cost (the project's tool notes; doc/cpu_budget.md): about 8.6 ms of CPU a time point of the
+transistor deck (a time point about every 5 ps), so a closed run of 64 cycles takes 13 to 15
+CPU-minutes and one stopped at 40 to 45 cycles 9.6 to 10; a preset run about 0.9, the tie run
+1.7 to 2.3, the settling run about 2.6; form ci at typ 19.4 CPU-minutes (25.7 with whole runs),
+form full about 34.
 """
 import copy
 import importlib.util
