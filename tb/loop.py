@@ -101,10 +101,13 @@ LOCK_MORE = 2              # stop at the first cycle count n with n >= lock + LA
                            # read on those n cycles): the lock cycle and the settled error in hand
                            # (typ read lock 26 on 40 to 42 cycles, 27 from 43: tests/cases/loop)
 LOCK_WIN = 2.5e-12
-STAGE_TMAX = T_STEP           # a staged run's first pause: a point count of its time at one point a
-STAGE_POINTS = 800           # max step (it takes more); then pauses 800 points apart (about 4 ns),
-OPEN_POINTS = 100            # 100 in an open-loop preset run (about 0.5 ns: it stops 1 to 2 ns early)
 LAST = 16
+# a staged run (staged_timed) first pauses at a count of time points: its time at one point a max
+# step (it takes more points); then every STAGE_POINTS points (about 4 ns), OPEN_POINTS in an
+# open-loop preset run (about 0.5 ns: it ends 1 to 2 ns before the whole run)
+STAGE_TMAX = T_STEP
+STAGE_POINTS = 800
+OPEN_POINTS = 100
 # the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
 # (the loop deck's ties: -0.3 to +0.3 ps at the corners), coarser out to +-8 ps (13 cycles out to
 # +-12 ps gave the same tie at typ for 0.7 CPU-minute more a corner: the CI budget's attempts)
@@ -258,7 +261,7 @@ CHAIN = ["v(xpll.div)", "v(xpll.xdiv.q4)", "v(xpll.xdiv.qb3)", "v(xpll.xdiv.q2)"
 
 def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None, staged=False):
     """The one deck: the same text up to the REF moves for every run with the same codes.
-    staged: no tran in the deck; run_staged gives it, with its stops, through ngspice's pipe."""
+    staged: no tran in the deck; staged_timed gives it, with its pauses, through ngspice's pipe."""
     klu = s.klu if klu is None else klu
     lines = [f"* pll_top loop deck: coarse {codes[0]}, fine {codes[1]}", s.pre.rstrip("\n")]
     if s.behav:
