@@ -51,20 +51,21 @@ cycles after the flip; the preset runs whole, 7), slow at 41a358c (every cut). T
 CPU moves with the load: fast's seven preset runs, the same decks as before, took 8.31
 CPU-minutes against 6.89.
 
-| Part | typ before | typ after | slow before | fast before | fast after |
-|---|---|---|---|---|---|
-| Presets (runs) | 5.54 (6) | 5.19 (6) | 6.09 (7) | 6.89 (7) | 8.31 (7, whole runs, loaded) |
-| Tie run (cycles) | 2.28 (9) | 1.72 (6) | 2.22 (9) | 2.70 (9) | 2.31 (8) |
-| Settling run | 3.69 | 2.57 | 3.74 | 3.65 | 2.80 |
-| Transistor loop (cycles) | 14.20 (64) | 9.96 (45) | 13.02 (64) | 15.01 (64) | 9.60 (40) |
-| Whole bench | 25.71 | 19.43 | 25.08 | 28.25 | 23.01 |
+| Part | typ before | typ after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| Presets (runs) | 5.54 (6) | 5.19 (6) | 6.09 (7) | 5.10 (6) | 6.89 (7) | 8.31 (7, whole runs, loaded) |
+| Tie run (cycles) | 2.28 (9) | 1.72 (6) | 2.22 (9) | 1.89 (7) | 2.70 (9) | 2.31 (8) |
+| Settling run | 3.69 | 2.57 | 3.74 | 2.76 | 3.65 | 2.80 |
+| Transistor loop (cycles) | 14.20 (64) | 9.96 (45) | 13.02 (64) | 8.31 (40) | 15.01 (64) | 9.60 (40) |
+| Whole bench | 25.71 | 19.43 | 25.08 | 18.06 | 28.25 | 23.01 |
 
 Simulated time, which sets a deck's cost: the transistor loop 534.6 to 384.6 ns at typ (45
 cycles), 540.5 to 348.5 ns at slow and fast (40); the tie run 90.8 to about 68 ns at typ (6
 cycles), 96.2 to about 82 ns at slow and fast (7); a preset run 36.8 to about 35.2 ns at typ and
 35.8 at slow and fast, and 6 preset runs in place of 7 at slow and fast. The before figures
 scaled by simulated time and run count (the settling run as measured, about 2.6): typ 19.8
-(19.43 measured), slow 18.0, fast 20.3; about 58 CPU-minutes in all against 79.1. Within the 60
+(19.43 measured), slow 18.0 (18.06 measured), fast 20.3 (23.01 measured before cuts 3 and 4,
+its presets loaded); about 58 CPU-minutes in all against 79.1. Within the 60
 in all; fast stays about 0.3 over its 20 at that load.
 
 ### Figures, before and after
@@ -72,24 +73,23 @@ in all; fast stays about 0.3 over its 20 at that load.
 Before: the clean-clone run at 3106e8c. After: the runs above. Every figure of cycles 0 to 39
 is the same (they are the same time points); what moves is what is read over the last 16 cycles.
 
-| Figure | typ before | typ after | fast before | fast after | slow before | slow after (computed) |
+| Figure | typ before | typ after | fast before | fast after | slow before | slow after |
 |---|---|---|---|---|---|---|
 | lock_cycles (lock_typ at typ) | 27 | 27 | 22 | 22 | 20 | 21 |
 | closed_cycles | 64 | 45 | 64 | 40 | 64 | 40 |
 | init_err_ps | +20.6093 | +20.6093 | +21.1286 | +21.1286 | -19.7213 | -19.7213 |
 | step_error_pct, code_match | 5.51238, 1 | 5.51238, 1 | 2.54884, 1 | 2.54884, 1 | 3.90627, 1 | 3.90627, 1 |
-| power_mw | 8.05034 | 8.04982 | 9.17128 | 9.17212 | 7.0795 | 7.0790 |
+| power_mw | 8.05034 | 8.04982 | 9.17128 | 9.17212 | 7.0795 | 7.07902 |
 | duty_pct | 50.3997 | 50.3998 | 50.4829 | 50.4849 | 50.732 | 50.7322 |
-| final_mean_ps | -0.0716 | -0.2420 | +0.1749 | -0.3493 | +0.4470 | +0.875 |
-| preset coarse, fine, residual, runs | 47, 37, 0.462385, 6 | the same | 66, 36, 0.24982, 7 | the same | 34, 25, 0.094293, 7 | the same |
+| final_mean_ps | -0.0716 | -0.2420 | +0.1749 | -0.3493 | +0.4470 | +0.8754 |
+| preset coarse, fine, residual, runs | 47, 37, 0.462385, 6 | the same | 66, 36, 0.24982, 7 | the same | 34, 25, 0.094293, 7 | the same, 6 runs |
 | fine_gain_khz, coarse_step_mhz, ref_buf_delay_ps | 104.801, -2.7696, 160.706 | the same | 91.8588, -2.36192, 125.492 | the same | 81.341, -3.24514, 212.071 | the same |
 | tie_ps, tie_step_ps, div_delay_ps | -0.169221, 1.06205, 931.329 | the same | 0.234196, 1.11873, 681.755 | the same | 0.374451, 1.13248, 1290.14 | the same |
 | settle_lock_pos / neg, sign | 23 / 20, +1 | 24 / 20, +1 | 21 / 20, +1 | 21 / 19, +1 | 20 / 23, -1 | 20 / 22, -1 |
 | settle_tie_ps | 0.491135 | 0.491135 | 0.371462 | 0.371462 | 1.85337 | 1.85337 |
 
-Slow after: computed, not run, with tb/loop.py's closed_figures and lock_in_hand on the
-clean-clone run's waveforms (its transistor run and the settling run's, each the first n cycles
-of the whole run, as the stopped runs are).
+Slow after: run at 41a358c; its figures are the ones computed beforehand from the clean-clone
+run's waveforms (the first n cycles of its whole runs) with tb/loop.py's closed_figures.
 
 What moves, and how far:
 - lock_cycles at slow, 20 to 21: cycle 20's error, -1.976 ps, lies 2.42 ps from the mean of
