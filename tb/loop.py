@@ -22,16 +22,31 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
 
 1. Presets (DR-6): open-loop runs, codes held (preset mode); the DCO frequency from the DIV
    period after t_settle (20 ns), ref_buf's delay from REF's source to the detector in the same
-   run. presets() says how the band and code are found (residual <= 0.5 unit).
+   run. presets() says how the band and code are found (residual <= 0.5 unit). The DCO starts at
+   0 and takes its codes at about 2.6 ns; the fixed capacitance's bias then settles (tau 20 to
+   28 ns): the DIV period that ends near t_settle reads 200 to 300 ppm off the one measured (the
+   log's period drift), while the measured one and the seven after it (the tie run's at
+   3106e8c, codes held) lie within 100 kHz of each other at typ, about one unit. The residual is
+   the frequency the closed loop starts from (its step is placed at that period's first edge).
 2. The detector's tie (DR-13), one open-loop run at the preset codes: REF placed cycle by cycle
    so that DIV - REF at the detector steps from -8 to +8 ps (1 ps apart within +-2 ps); the
    tie is where `early` (read before each REF fall) flips. The same run gives the delay from the
    tank's rising zero crossing to DIV (dco_buf, the divider, div_drv), for the stand-in divider.
+   Form ci stops its tie runs (this one and the settling run's) by count once the decision has
+   flipped from early to late and held late 2 cycles: the tie is the whole sweep's (a swapped
+   detector, late then early, runs the whole sweep and fails it).
 3. Closed loop from a 20 ps error at the detector: the deck is the final preset run's up to the
    REF cycle before the step, so the first DIV edge is known; REF's first rise after it is placed
    20 ps before (+20 ps: DIV late) or after that DIV edge, less ref_buf's measured delay; preset
-   mode ends 2 ns before. 64 reference cycles; lock is the first cycle after which the error stays
-   within +-2.5 ps of its mean over the last 16, to the end.
+   mode ends 2 ns before. Lock is the first cycle after which the error stays within +-2.5 ps of
+   its mean over the last 16, to the end of the run. The deck holds 64 reference cycles; form
+   full runs all 64. Form ci's closed runs (the transistor loop and the settling run's) stop by
+   count: after 40 cycles (step_match's), then each cycle, at the first count n with n >= lock +
+   16 + 2 on those n cycles (the lock cycle, 16 settled cycles after it and 2 more), at most 64;
+   lock, power, duty and the final mean are those of the n cycles (closed_cycles = n). A staged
+   run is ngspice in pipe mode, paused by count of time points and resumed (staged_timed): every
+   point is the unbroken run's, so a stopped run's cycles are the 64-cycle run's. By cycle 40
+   the run is 340 ns past the DCO's start, over 12 time constants of the bias.
    Form `full` (make loop, make loop-corners): both signs on transistors.
    Form `ci` at every corner (the specification's two-run form, DR-8, DR-13, DR-32): the settling
    run, every block behavioural (tb/behav) with the DCO fitted from this run's preset measurements
@@ -44,10 +59,11 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
 5. loop_params.json in the run folder (the model's inputs and the transistor runs), and, when
    model/run_model.py exists, the model's run of the same step: step_error_pct and code_match.
 cpu_minutes: user + system time of the bench's child processes (ngspice, Icarus, the model).
-Cost (the project's tool notes; the CI budget's attempts): about 8.6 ms of CPU a time point of the
-transistor deck, so a closed run of 64 cycles takes 13 to 14 CPU-minutes, the tie run about 2.6,
-a preset run about 0.8, the settling run about 3.5; form ci at typ about 23 CPU-minutes (26.4 on a
-loaded machine), form full 34.1; slow at -40 C and 1.14 V, form ci, 21.4.
+Cost (the project's tool notes; doc/cpu_budget.md): about 8.6 ms of CPU a time point of the
+transistor deck (a time point about every 5 ps), so a closed run of 64 cycles takes 13 to 15
+CPU-minutes and one stopped at 40 to 45 cycles 9.6 to 10; a preset run about 0.9, the tie run
+1.7 to 2.3, the settling run about 2.6; form ci at typ 19.4 CPU-minutes (25.7 with whole runs),
+form full about 34.
 """
 import copy
 import importlib.util
@@ -79,13 +95,27 @@ REF_EDGE = 100e-12         # REF ramps, 0 to 100 %, at the source: a CMOS refere
 R_SRC = 50                 # (an LVCMOS oscillator or an on-chip receiver) into 50 ohm
 T_PRE0 = 2e-9              # REF's first rise, after the logic's reset (released at 1 ns)
 STEP = 20e-12              # the phase step of the lock rows
-N_CYCLES = 64              # closed-loop cycles (the lock rows: a run of at least 64)
+N_CYCLES = 64              # closed-loop cycles at most (form full: all 64)
+N_MIN = 40                 # form ci's closed runs run at least the 40 cycles of step_match, then
+LOCK_MORE = 2              # stop at the first cycle count n with n >= lock + LAST + LOCK_MORE (lock
+                           # read on those n cycles): the lock cycle and the settled error in hand
+                           # (typ read lock 26 on 40 to 42 cycles, 27 from 43: tests/cases/loop)
 LOCK_WIN = 2.5e-12
 LAST = 16
+# a staged run (staged_timed) first pauses at a count of time points: its time at one point a max
+# step (it takes more points); then every STAGE_POINTS points (about 4 ns), OPEN_POINTS in an
+# open-loop preset run (about 0.5 ns: it ends 1 to 2 ns before the whole run)
+STAGE_TMAX = T_STEP
+STAGE_POINTS = 800
+OPEN_POINTS = 100
 # the tie sweep: DIV - REF at the detector, one value a cycle, 1 ps apart within +-2 ps of 0
 # (the loop deck's ties: -0.3 to +0.3 ps at the corners), coarser out to +-8 ps (13 cycles out to
 # +-12 ps gave the same tie at typ for 0.7 CPU-minute more a corner: the CI budget's attempts)
 TIE_ERRS = [e * 1e-12 for e in (-8, -4, -2, -1, 0, 1, 2, 4, 8)]
+# form ci's tie runs stop by count once the decision has flipped from early to late and held late
+# for TIE_LATE cycles (tie_in_hand); the sweep's later cycles only repeat that decision
+TIE_LATE = 2
+SAG = 0.5                  # the first fine code tried: the chord's, half a unit up (first_code)
 
 # the stand-ins' own numbers (.param of a deck with any stand-in); the settling run sets them all
 # from this run's measurements, the quick loop (tb/behav_loop.py) uses these
@@ -229,8 +259,9 @@ CHAIN = ["v(xpll.div)", "v(xpll.xdiv.q4)", "v(xpll.xdiv.qb3)", "v(xpll.xdiv.q2)"
          "v(xpll.xdiv.qb0)", "v(xpll.dck)"]
 
 
-def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
-    """The one deck: the same text up to the REF moves for every run with the same codes."""
+def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None, staged=False):
+    """The one deck: the same text up to the REF moves for every run with the same codes.
+    staged: no tran in the deck; staged_timed gives it, with its pauses, through ngspice's pipe."""
     klu = s.klu if klu is None else klu
     lines = [f"* pll_top loop deck: coarse {codes[0]}, fine {codes[1]}", s.pre.rstrip("\n")]
     if s.behav:
@@ -268,9 +299,11 @@ def deck(s, codes, gains, rises, tstop, pm_release=None, save=SAVE, klu=None):
         "set num_threads=1",
         # XSPICE devices otherwise cut trtol from 7 to 1 for the whole circuit (tool notes)
         "set xtrtol=7",
-        "set filetype=binary",
-        f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}",
-        "write wave.raw " + " ".join(dict.fromkeys(save)),
+        "set filetype=binary"]
+    if not staged:
+        lines += [f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}",
+                  "write wave.raw " + " ".join(dict.fromkeys(save))]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -296,7 +329,70 @@ def ngspice_timed(text, cwd):
     return out, ru.ru_utime + ru.ru_stime
 
 
-def run_deck(s, text, name, codes, gains, klu=None):
+def staged_timed(text, cwd, tran, save, tstop, first, decide, chunk=None):
+    """One ngspice run in pipe mode, paused by count of time points: it stops after the first
+    point count that reaches `first` seconds at one point a max step (fewer than the run takes
+    there), writes wave.raw, and decide(waveforms) says whether to go on (True: STAGE_POINTS
+    points more) or end there (None). A pause by point count ('stop after N') leaves every time
+    point as the unbroken run has it; a pause by time ('stop when time > t') would set a
+    breakpoint and move the steps after it. Its output and its own CPU seconds."""
+    path = os.path.join(cwd, "deck.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=common.PDK_ROOT)
+    write = "write wave.raw " + " ".join(dict.fromkeys(save))
+    log = open(path + ".log", "w")
+    p = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=cwd, env=env, stdin=subprocess.PIPE,
+                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    k = 0
+
+    def send(cmds):
+        nonlocal k
+        k += 1
+        mark = f"@@loop_stage_{k}"
+        p.stdin.write("\n".join(cmds + [f"echo {mark}"]) + "\n")
+        p.stdin.flush()
+        for line in p.stdout:
+            log.write(line)
+            if line.strip() == mark:
+                return
+        raise common.BenchError(f"ngspice ended before stage {k} in {path}; see {path}.log")
+
+    try:
+        send([f"stop after {max(1, int(first / STAGE_TMAX))}", tran, write])
+        while True:
+            w = ms.read_raw(os.path.join(cwd, "wave.raw"))
+            if decide(w) is None:
+                break
+            if w["time"][-1] >= tstop * (1 - 1e-12):
+                raise common.BenchError(f"{path}: the run ended and its figures are not in hand")
+            send(["delete all", f"stop after {len(w['time']) + (chunk or STAGE_POINTS)}", "resume",
+                  write])
+        p.stdin.write("quit\n")
+        p.stdin.close()
+        log.write(p.stdout.read())
+    except BaseException:
+        p.kill()            # the process this run started, by its own id
+        os.wait4(p.pid, 0)
+        log.close()
+        raise
+    _, status, ru = os.wait4(p.pid, 0)
+    log.close()
+    rc = os.waitstatus_to_exitcode(status)
+    out = open(path + ".log").read()
+    # each pause prints 'condition met: stop ...', a 'doAnalyses:' line (its text the solver's
+    # last message, which may be an old one: 'pause requested', 'Too many iterations without
+    # convergence') and 'tran simulation interrupted': those are ours, one of each a stop
+    stops = out.count("condition met: stop")
+    bad = [m.group(0) for m in common._ERR.finditer(out)
+           if not (m.group(0).lower() == "simulation interrupted"
+                   and "condition met: stop" in out[max(0, m.start() - 300):m.start()])]
+    if rc != 0 or bad or out.lower().count("simulation interrupted") != stops:
+        raise common.BenchError(f"ngspice failed in {path} (exit {rc}): {bad[:3]}; see {path}.log")
+    return out, ru.ru_utime + ru.ru_stime
+
+
+def run_deck(s, text, name, codes, gains, klu=None, stages=None):
     """Run a deck in its own folder; the waveforms it wrote, and the run's CPU seconds."""
     klu = s.klu if klu is None else klu
     d = os.path.join(s.dir, name)
@@ -304,7 +400,10 @@ def run_deck(s, text, name, codes, gains, klu=None):
     common.shutil.copy(common.SPICEINIT, os.path.join(d, ".spiceinit"))
     common.shutil.copy(s.vvp, os.path.join(d, "pll_ctrl_cosim.vvp"))
     write_regs(d, codes, gains)
-    out, cpu = ngspice_timed(text, d)
+    if stages:          # (tran, save, tstop, first, decide[, chunk]): staged_timed
+        out, cpu = staged_timed(text, d, *stages)
+    else:
+        out, cpu = ngspice_timed(text, d)
     solver = "Using KLU as Direct Linear Solver" if klu else "Using SPARSE 1.3 as Direct Linear Solver"
     if solver not in out:
         raise common.BenchError(f"{name}: the log does not say '{solver}'")
@@ -350,11 +449,24 @@ def ref_delay(s, w, src_rises, t_from, where):
 
 def open_loop(s, codes, gains):
     """DCO frequency at held codes from the first n_meas + 1 DIV rises after t_settle (the first
-    of them is where the closed loop's step is placed: t_next), and ref_buf's delay."""
+    of them is where the closed loop's step is placed: t_next), and ref_buf's delay. The run
+    stops by count (staged_timed) once both are in hand: the same figures as the whole run's."""
     tstop = s.t_settle + (s.n_meas + 1) * T_REF * 1.02 + 0.5e-9
     name = f"open_c{codes[0]}_f{codes[1]}"
     rises = pre_rises(tstop)
-    w = run_deck(s, deck(s, codes, gains, rises, tstop), name, codes, gains)
+    # stopped by count once its figures are in hand: the DIV rises, and ref_buf's delay over the
+    # REF rises that the whole run would time (each up to 1 ns before its end)
+    r_last = max(r for r in rises if r <= tstop - 1e-9)
+
+    def decide(w):
+        dv = rises_of(s, w, "v(xpll.div)", name)
+        if len(dv[dv > s.t_settle]) > s.n_meas and w["time"][-1] >= r_last + 1e-9:
+            return None
+        return True
+
+    tran = f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}"
+    w = run_deck(s, deck(s, codes, gains, rises, tstop, staged=True), name, codes, gains,
+                 stages=(tran, SAVE, tstop, r_last + 1e-9, decide, OPEN_POINTS))
     dv = rises_of(s, w, "v(xpll.div)", name)
     t = dv[dv > s.t_settle][:s.n_meas + 1]
     if len(t) < s.n_meas + 1:
@@ -371,6 +483,15 @@ def open_loop(s, codes, gains):
                 d_ref=ref_delay(s, w, rises, s.t_settle - T_REF, name), cpu=w["_cpu"])
 
 
+def first_code(x):
+    """The first fine code tried for a band: the code x that its chord (fine 16 to 48) puts at
+    4.0 GHz, moved SAG units up and rounded, within 0..63. The fine characteristic sags below its
+    chord, so that 4.0 GHz lies above the chord's code: by 0.68, 0.55 and 1.15 units at typ, slow
+    and fast (bash .ci/run on a clean clone at 3106e8c: chord codes 36.78, 24.35, 35.05, codes
+    37, 25, 36 kept), where the rounded chord's code cost slow and fast a second run."""
+    return int(min(63, max(0, round(x + SAG))))
+
+
 def presets(s, log):
     """Band and fine code for 4.0 GHz, from open-loop runs of this deck (DR-6).
 
@@ -379,10 +500,11 @@ def presets(s, log):
     2. Only if that band lies more than 6 from 56, or its code for 4.0 GHz would leave 0..63: that
        band at fine 16 and 48, for its own fine gain and centre.
     3. The band whose fine code for 4.0 GHz lies nearest 32 (its centre predicted from the
-       measured band and the mean step), at the rounded code; then the code one unit toward the
-       target while the residual is over 0.5 unit and that code is new; then, if still over, the
-       next bands in order at their own codes. The code with the smallest measured residual is
-       kept (a code is never measured twice). At typ this takes 4 runs.
+       measured band and the mean step), at that code half a unit up, rounded (first_code);
+       then the code one unit toward the target while the residual is over 0.5 unit and that
+       code is new; then, if still over, the next bands in order at their own codes. The code
+       with the smallest measured residual is kept (a code is never measured twice). At
+       3106e8c's core 6 runs at every corner (7 at slow and fast with the code unmoved).
     The residual is in units of kf, the fine gain measured in step 1 (or 2).
 """
     g0 = loop_gains.gains_for(loop_gains.KF_BASE)
@@ -453,7 +575,7 @@ def presets(s, log):
 
     tried = []
     for band in order:
-        fine = int(min(63, max(0, round(fine_for(band)))))
+        fine = first_code(fine_for(band))
         for _ in range(2):
             if (band, fine) in tried:
                 break
@@ -497,27 +619,56 @@ def chain_delay(s, w, t_div, where):
     return t_div - tank[-1]
 
 
-def tie_run(s, p, name="tie", errs=TIE_ERRS):
+def tie_in_hand(early):
+    """The stop rule of a tie run by count: True once the decisions so far end in an early one
+    followed by TIE_LATE late ones (a swapped detector, late then early, never stops early)."""
+    k = len(early)
+    return k > TIE_LATE and bool(early[-TIE_LATE - 1]) and not any(early[-TIE_LATE:])
+
+
+def tie_run(s, p, name="tie", errs=TIE_ERRS, by_count=False):
     """The detector's tie in this deck: codes held, REF placed so that DIV - REF at the detector
     takes the values errs in turn (each DIV rise from the one at t_next, at the DIV period
-    measured at these codes); `early` read 0.2 ns before each REF fall."""
+    measured at these codes); `early` read 0.2 ns before each REF fall. by_count (form ci) stops
+    the run at the first cycle where tie_in_hand holds; the cycles before are the unbroken run's."""
     t_divs = [p["t_next"] + k * p["t_div"] for k in range(len(errs))]
     mine = [t - e - p["d_ref"] for t, e in zip(t_divs, errs)]
     tstop = mine[-1] + T_REF / 2 + 0.5e-9
     rises = pre_rises(mine[0] - T_REF) + mine
     chain = not ({"dco", "dco_buf", "div32"} & s.behav)
     save = SAVE + (CHAIN + ["v(xpll.outp)", "v(xpll.outn)"] if chain else [])
-    w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop, save=save), name,
-                 (p["coarse"], p["fine"]), p["gains"])
-    t = w["time"]
-    det = rises_of(s, w, "v(xpll.ref)", name)
-    ref = [float(det[(det > r) & (det < r + 1e-9)][0]) for r in mine
-           if len(det[(det > r) & (det < r + 1e-9)]) == 1]
-    if len(ref) != len(mine):
-        raise common.BenchError(f"{name}: {len(ref)} REF rises at the detector, {len(mine)} placed")
-    err = ms.pair_edges(ref, rises_of(s, w, "v(xpll.div)", name), T_REF / 4)
-    early = [v > 0.5 * s.vdd for v in ms.sample(t, wave(w, "v(xpll.early)", name),
-                                                 [r + T_REF / 2 - 0.2e-9 for r in mine])]
+    codes = (p["coarse"], p["fine"])
+    text = deck(s, codes, p["gains"], rises, tstop, save=save, staged=by_count)
+
+    def read(w, n):
+        det = rises_of(s, w, "v(xpll.ref)", name)
+        ref = [float(det[(det > r) & (det < r + 1e-9)][0]) for r in mine[:n]
+               if len(det[(det > r) & (det < r + 1e-9)]) == 1]
+        if len(ref) != n:
+            raise common.BenchError(f"{name}: {len(ref)} REF rises at the detector, {n} placed")
+        err = ms.pair_edges(ref, rises_of(s, w, "v(xpll.div)", name), T_REF / 4)
+        early = [v > 0.5 * s.vdd for v in ms.sample(w["time"], wave(w, "v(xpll.early)", name),
+                                                     [r + T_REF / 2 - 0.2e-9 for r in mine[:n]])]
+        return err, early
+
+    if by_count:
+        got = {"n": TIE_LATE}
+
+        def decide(w):
+            while mine[got["n"]] + T_REF / 2 + 0.5e-9 <= w["time"][-1]:
+                n = got["n"] = got["n"] + 1
+                got["r"] = read(w, n)
+                if n >= len(mine) or tie_in_hand(got["r"][1]):
+                    return None
+            return True
+
+        tran = f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}"
+        w = run_deck(s, text, name, codes, p["gains"],
+                     stages=(tran, save, tstop, mine[TIE_LATE] + T_REF / 2 + 0.5e-9, decide))
+        err, early = got["r"]
+    else:
+        w = run_deck(s, text, name, codes, p["gains"])
+        err, early = read(w, len(mine))
     tie, half = ms.tie_from_sweep(err, early)
     out = dict(tie=tie, tie_half=half, err=err, early=early, cpu=w["_cpu"],
                d_ref=ref_delay(s, w, rises, s.t_settle - T_REF, name))
@@ -530,19 +681,61 @@ def tie_run(s, p, name="tie", errs=TIE_ERRS):
 
 # ---------------------------------------------------------------- closed loop
 
-def closed_loop(s, p, sign, name=None, klu=None):
-    """One closed-loop run from a +-20 ps phase error at the detector; per-cycle DIV - REF."""
+def closed_loop(s, p, sign, name=None, klu=None, by_lock=False):
+    """One closed-loop run from a +-20 ps phase error at the detector; per-cycle DIV - REF.
+    The deck holds REF's rises for s.n_cycles cycles; by_lock (form ci's closed runs) stops it
+    by count: at N_MIN cycles, then each cycle after, the first count n with n >= lock + LAST +
+    LOCK_MORE (lock read on those n cycles), at most s.n_cycles. The figures are those of a run of
+    n cycles: the points before the stop are the unbroken run's."""
     t_first = p["t_next"] - sign * STEP - p["d_ref"]      # +20 ps: DIV 20 ps after REF
-    n = s.n_cycles
-    t_end = t_first + n * T_REF
-    tstop = t_end + 0.5e-9
+    n_max = s.n_cycles
+    tstop = t_first + n_max * T_REF + 0.5e-9
     rises = ref_rises(t_first, T_REF, tstop)
+    mine = [r for r in rises if r >= t_first - 1e-15][:n_max]
     name = name or f"closed_{'pos' if sign > 0 else 'neg'}"
-    w = run_deck(s, deck(s, (p["coarse"], p["fine"]), p["gains"], rises, tstop,
-                         pm_release=t_first - 2e-9, klu=klu), name,
-                 (p["coarse"], p["fine"]), p["gains"], klu=klu)
+    codes_pre = (p["coarse"], p["fine"])
+    text = deck(s, codes_pre, p["gains"], rises, tstop, pm_release=t_first - 2e-9, klu=klu,
+                staged=by_lock)
+    if not by_lock:
+        w = run_deck(s, text, name, codes_pre, p["gains"], klu=klu)
+        r = closed_figures(s, w, mine, t_first, n_max, name)
+        r.update(sign=sign, cpu=w["_cpu"])
+        return r
+    n_min = min(N_MIN, n_max)
+    got = {"n": n_min - 1}
+
+    def decide(w):
+        # each count n whose cycles the waveform holds, as an unbroken run of n cycles would
+        while t_first + (got["n"] + 1) * T_REF + 0.5e-9 <= w["time"][-1]:
+            n = got["n"] = got["n"] + 1
+            r = got["r"] = closed_figures(s, w, mine, t_first, n, name)
+            if lock_in_hand(r["err"], n_max):
+                return None
+        return True
+
+    tran = f"tran {s.tmax:g} {tstop:.15g} 0 {s.tmax:g}"
+    w = run_deck(s, text, name, codes_pre, p["gains"], klu=klu,
+                 stages=(tran, SAVE, tstop, t_first + n_min * T_REF + 0.5e-9, decide))
+    r = got["r"]
+    r.update(sign=sign, cpu=w["_cpu"], cycles=got["n"])
+    return r
+
+
+def lock_in_hand(err, n_max=N_CYCLES):
+    """The stop rule of a closed run by count: True once the run's n = len(err) cycles hold the
+    lock cycle and LAST + LOCK_MORE cycles after it (lock read on those n cycles), or n_max."""
+    n = len(err)
+    return n >= n_max or n >= ms.lock_cycle(err, LOCK_WIN, LAST) + LAST + LOCK_MORE
+
+
+def closed_figures(s, w, mine, t_first, n, name):
+    """The figures of the first n closed-loop cycles (REF's source rises mine[:n]) of a run that
+    reaches at least 0.5 ns past the n-th cycle's end."""
     t = w["time"]
-    mine = [r for r in rises if r >= t_first - 1e-15][:n]
+    t_end = t_first + n * T_REF
+    if t[-1] < t_end + 0.5e-9 - 1e-15:
+        raise common.BenchError(f"{name}: the run ends at {t[-1]:.6e} s, before {n} cycles")
+    mine = mine[:n]
     det = rises_of(s, w, "v(xpll.ref)", name)
     ref = []
     for r in mine:
@@ -565,12 +758,12 @@ def closed_loop(s, p, sign, name=None, klu=None):
     duty = ms.duty(fr, ff)
     lk = ms.lock_cycle(err, LOCK_WIN, LAST)
     tail = err[-LAST:]
-    return dict(sign=sign, err=err, codes=codes, power=power, duty=duty, lock=lk,
-                final_mean=sum(tail) / LAST, pkpk=max(tail) - min(tail), cpu=w["_cpu"])
+    return dict(err=err, codes=codes, power=power, duty=duty, lock=lk, cycles=n,
+                final_mean=sum(tail) / LAST, pkpk=max(tail) - min(tail))
 
 
 def describe(log, what, r):
-    log(f"{what} {r['sign']:+d}: initial error {r['err'][0] * 1e12:+.3f} ps, lock at cycle "
+    log(f"{what} {r['sign']:+d}: {len(r['err'])} cycles, initial error {r['err'][0] * 1e12:+.3f} ps, lock at cycle "
         f"{r['lock']}, final mean {r['final_mean'] * 1e12:+.3f} ps, pk-pk over the last {LAST} "
         f"{r['pkpk'] * 1e12:.3f} ps ({r['cpu'] / 60:.2f} CPU-min)")
 
@@ -615,7 +808,8 @@ def settling_run(s, p, tie, c, log):
         bx = copy.copy(b)
         bx.beh = dict(b.beh, beh_tie=x)
         cal.append(bx)
-    ra, rb = common.parallel(lambda j: tie_run(cal[j], q, f"tie_beh_cal{j}", fine), [0, 1], s.jobs)
+    ra, rb = common.parallel(lambda j: tie_run(cal[j], q, f"tie_beh_cal{j}", fine, by_count=True),
+                             [0, 1], s.jobs)
     gain = (rb["tie"] - ra["tie"]) / x1
     if gain < 0.3:
         raise common.BenchError(f"settling run: the stand-in's tie moves {gain:.2f} ps a ps of "
@@ -625,8 +819,8 @@ def settling_run(s, p, tie, c, log):
         f"{rb['tie'] * 1e12:+.2f} ps with {x1 * 1e12:+.2f}; beh_tie set to "
         f"{b.beh['beh_tie'] * 1e12:+.2f} ps")
     jobs = [("tie", None)] + [("closed", sg) for sg in (+1, -1)]
-    res = common.parallel(lambda j: tie_run(b, q, "tie_beh", fine) if j[0] == "tie"
-                          else closed_loop(b, q, j[1]), jobs, s.jobs)
+    res = common.parallel(lambda j: tie_run(b, q, "tie_beh", fine, by_count=True) if j[0] == "tie"
+                          else closed_loop(b, q, j[1], by_lock=True), jobs, s.jobs)
     bt, pos, neg = res
     for r in (pos, neg):
         describe(log, "settling run (behavioural), sign", r)
@@ -702,17 +896,18 @@ def run_all(s, c, form, log=print):
                     init_err_neg_ps=neg["err"][0] * 1e12)
         log(f"lock_cycles: the transistor loop, worse of both signs ({form} form)")
     else:
-        tie = tie_run(s, p)
+        tie = tie_run(s, p, by_count=True)
         mark("tie run")
         st = settling_run(s, p, tie, c, log)
         mark("settling run (behavioural)")
         sg = worse(st["pos"], st["neg"])
         log(f"the settling run finds sign {sg:+d} worse: the transistor loop runs from that step")
-        r = closed_loop(s, p, sg)
+        r = closed_loop(s, p, sg, by_lock=True)
         mark("transistor loop, one sign")
         describe(log, "transistor loop, sign", r)
         runs = [r]
         figs.update(lock_cycles=r["lock"], lock_sign=sg, init_err_ps=r["err"][0] * 1e12,
+                    closed_cycles=r["cycles"],
                     settle_lock_pos=st["pos"]["lock"], settle_lock_neg=st["neg"]["lock"],
                     settle_init_err_pos_ps=st["pos"]["err"][0] * 1e12,
                     settle_init_err_neg_ps=st["neg"]["err"][0] * 1e12,
@@ -746,7 +941,7 @@ def run_all(s, c, form, log=print):
         div_delay_ps=tie.get("div_delay", float("nan")) * 1e12, gains=p["gains"],
         fine_slows=fine_slows(), lock_window_ps=LOCK_WIN * 1e12, lock_last=LAST,
         blocks_behavioural=sorted(s.behav), logic="pll_ctrl",     # the deck's logic, for the model
-        runs=[dict(sign=r["sign"], init_err_ps=r["err"][0] * 1e12,
+        runs=[dict(sign=r["sign"], init_err_ps=r["err"][0] * 1e12, cycles=len(r["err"]),
                    err_ps=[e * 1e12 for e in r["err"]], code=r["codes"], lock=r["lock"])
               for r in runs])
     with open(os.path.join(s.dir, "loop_params.json"), "w") as fh:
@@ -771,9 +966,14 @@ def write_transient(s, p, runs):
         nm = {+1: "pos", -1: "neg"}
         fh.write("cycle," + ",".join(f"err_{nm[sg]}_ps" for sg in cols) + ","
                  + ",".join(f"code_{nm[sg]}" for sg in cols) + "\n")
-        for k in range(s.n_cycles):
-            fh.write(f"{k}," + ",".join(f"{by[sg]['err'][k] * 1e12:.4f}" for sg in cols) + ","
-                     + ",".join(f"{by[sg]['codes'][k]:.2f}" for sg in cols) + "\n")
+        n = max(len(by[sg]["err"]) for sg in cols)      # a run stopped by count is shorter
+
+        def cell(sg, key, k, fmt):
+            v = by[sg][key]
+            return fmt.format(v[k] * (1e12 if key == "err" else 1)) if k < len(v) else ""
+        for k in range(n):
+            fh.write(f"{k}," + ",".join(cell(sg, "err", k, "{:.4f}") for sg in cols) + ","
+                     + ",".join(cell(sg, "codes", k, "{:.2f}") for sg in cols) + "\n")
 
 
 def klu_compare(s, log):

@@ -195,6 +195,82 @@ def case_tie_sweep_of_the_loop_deck():
     raises(ms.tie_from_sweep, errs, [e > 0.25 * PS for e in errs])      # swapped detector
 
 
+def case_tie_run_stopped_by_count():
+    # tb/loop.py's tie run of form ci stops once an early decision is followed by 2 late ones;
+    # on the loop deck's sweep the tie read on the cycles run is the whole sweep's
+    sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop
+    errs = list(loop.TIE_ERRS)
+    assert loop.TIE_LATE == 2
+    for t, stop in ((-0.17, 6), (0.37, 7), (3.0, 9), (-6.0, 3), (7.0, 9)):
+        early = [e < t * PS for e in errs]
+        n = next((k for k in range(loop.TIE_LATE + 1, len(errs) + 1)
+                  if loop.tie_in_hand(early[:k])), len(errs))
+        assert n == stop, (t, n)
+        assert ms.tie_from_sweep(errs[:n], early[:n]) == ms.tie_from_sweep(errs, early), t
+    # a swapped detector (late, then early) never stops early, and the whole sweep fails
+    swapped = [e > 0.25 * PS for e in errs]
+    assert not any(loop.tie_in_hand(swapped[:k]) for k in range(1, len(errs) + 1))
+    raises(ms.tie_from_sweep, errs, swapped)
+    assert not loop.tie_in_hand([True, False]) and loop.tie_in_hand([True, False, False])
+    assert not loop.tie_in_hand([False, False, False]) and not loop.tie_in_hand([True, False, True])
+
+
+def case_first_preset_code():
+    # tb/loop.py's first fine code tried: the chord's code half a unit up, rounded; the clean-clone
+    # run at 3106e8c (chord codes 36.78, 24.35, 35.05 at typ, slow, fast) kept 37, 25 and 36
+    sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop
+    assert [loop.first_code(x) for x in (36.78, 24.35, 35.05)] == [37, 25, 36]
+    assert [loop.first_code(x) for x in (-3.0, 0.2, 62.9, 70.0)] == [0, 1, 63, 63]
+
+
+def read_case(name):
+    """A recorded run in tests/cases/loop/: its '# expect' values and per-cycle err (s), code."""
+    expect, rows = {}, []
+    for line in open(os.path.join(CASES, name)):
+        if line.startswith("# expect"):
+            k, v = line.split()[2].split("=")
+            expect[k] = float(v)
+        elif not line.startswith("#") and not line.startswith("cycle"):
+            rows.append([float(x) for x in line.split(",")])
+    return expect, [r[1] * PS for r in rows], [r[2] for r in rows]
+
+
+def stop_walk(err, n_max=64):
+    """tb/loop.py's closed run stopped by count: the cycle count at which it stops, its lock."""
+    sys.path.insert(0, os.path.join(ROOT, "tb", "cosim"))
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import loop
+    for n in range(loop.N_MIN, n_max + 1):
+        if loop.lock_in_hand(err[:n], n_max):
+            return n, ms.lock_cycle(err[:n])
+    raise AssertionError("lock_in_hand never stopped the run")
+
+
+def case_closed_run_stopped_by_count():
+    # the typ transistor run of a clean-clone CI (tests/cases/loop/tran_typ_3106e8c.csv): run
+    # unbroken it locks at 27; stopped by count it stops at 45 cycles, lock 27 (with no cycles beyond
+    # the 16 after lock it would stop at 42 and read 26)
+    expect, err, code = read_case("tran_typ_3106e8c.csv")
+    assert len(err) == 64 and len(code) == 64
+    assert ms.lock_cycle(err) == expect["lock"], ms.lock_cycle(err)
+    n, lk = stop_walk(err)
+    assert (n, lk) == (expect["stop"], expect["stop_lock"]), (n, lk)
+    assert ms.lock_cycle(err[:42]) == 26
+    # a loop that settles late runs on: lock at 47 needs all 64 cycles, and the figure is then the
+    # unbroken run's; one that never settles also runs all 64 and reads a lock past the row's 40
+    late = [(20 + 3 * (-1) ** k) * PS if k < 47 else 0.3 * PS * (-1) ** k for k in range(64)]
+    assert stop_walk(late) == (64, ms.lock_cycle(late)) and ms.lock_cycle(late) == 47
+    wander = [6 * PS * math.sin(k / 3) for k in range(64)]
+    assert stop_walk(wander)[0] == 64 and stop_walk(wander)[1] > 40
+    # an early lock stops at the 40 cycles step_match needs
+    quick = [20 * PS * math.exp(-k / 3) for k in range(64)]
+    assert stop_walk(quick)[0] == 40, stop_walk(quick)
+
+
 def case_worse_sign_both_orders():
     slow = (30, [20 * PS * math.exp(-k / 12) for k in range(64)])
     quick = (12, [20 * PS * math.exp(-k / 4) for k in range(64)])
