@@ -28,7 +28,7 @@ fast is the corner of the most CPU (the most bands in use); slow is where each o
 rows is tightest (fine_over_coarse 1.205 against at least 1.2, pn_1mhz_dbc -115.3 against at most
 -108, div_fmax_ghz 5.37 against at least 4.4).
 
-## The cuts
+### The cuts
 
 1. dco_tune's own sweeps at a 4.5 ps step (4.0 before; commit 90d4668): 11 % fewer steps (fast:
    217,962 to 193,609).  Every window still holds at least 50 steps a cycle (the tool notes'
@@ -57,13 +57,13 @@ rows is tightest (fine_over_coarse 1.205 against at least 1.2, pn_1mhz_dbc -115.
    phases of the fast mid band's deck (hand run at 3485aa1), with and without it: every device's
    density the same within 4e-10 of the total, 2.6 against 3.8 CPU-seconds.
 
-## Figures and CPU, before and after
+### Figures and CPU, before and after
 
 CPU-minutes are each part's `[cpu]` line (user + system of the process and its ngspice runs).
 Before: the clean-clone `.ci/run` at 3106e8c.  After: the command above at 3485aa1 (cuts 1 to 4),
 then at f1e22aa (cut 5, the .noise decks' operating points; `-D parts=dco_tune,phase_noise`).
 
-### fast (the most CPU)
+#### fast (the most CPU)
 
 | part | CPU before | CPU after | figure | before | after |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ then at f1e22aa (cut 5, the .noise decks' operating points; `-D parts=dco_tune,p
 | | | | jitter_ps | 0.276619 | 0.276362 |
 | phase_noise, cut 5 | 9.06 | 8.11 | every figure | at 3485aa1 | the same to every printed digit |
 
-### slow (each part's rows tightest)
+#### slow (each part's rows tightest)
 
 | part | CPU before | CPU after | figure | before | after |
 |---|---|---|---|---|---|
@@ -128,7 +128,7 @@ What the figures' changes are against what the docstrings state:
   the fits accept up to 0.2).  cfix_mod's K moved by 0.06 % at most.
 - div_bench: no figure moved.
 
-## Where it stands
+### Where it stands
 
 The blocks parts other than model_part, CPU-minutes a corner (the parts not cut taken at the
 reference's figures):
@@ -148,7 +148,7 @@ and 4.1 at slow, about 13 over the three corners: the aim of 24 a corner is not 
 reference (24 ns of hold in place of 4 since 39ee4d3: about 2.6 times the steps, so some 1.2
 CPU-minutes a corner more than its 0.5 to 0.8 above; not measured here).
 
-## Measured and not cut
+### Measured and not cut
 
 - cfix_mod's K: its 30-40 ns reading is itself 2.9 % off the settled K (typ: -54.66 against about
   -53.1 MHz/V, from windows to 70 ns); a start that settles the gate bias at once would read the
