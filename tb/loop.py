@@ -39,7 +39,8 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
    REF cycle before the step, so the first DIV edge is known; REF's first rise after it is placed
    20 ps before (+20 ps: DIV late) or after that DIV edge, less ref_buf's measured delay; preset
    mode ends 2 ns before. Lock is the first cycle after which the error stays within +-2.5 ps of
-   its mean over the last 16, to the end of the run. The deck holds 64 reference cycles; form
+   its mean over the last 16, to the end of the run (a mean beyond +-5 ps, a loop held at an
+   error, never locked: lock reads the run's cycle count). The deck holds 64 reference cycles; form
    full runs all 64. Form ci's closed runs (the transistor loop and the settling run's) stop by
    count: after 40 cycles (step_match's), then each cycle, at the first count n with n >= lock +
    16 + 2 on those n cycles (the lock cycle, 16 settled cycles after it and 2 more), at most 64;

@@ -8,7 +8,7 @@ a sweep that never flips); a figure is never guessed.  Tested in tests/test_loop
     pair_edges(ref, div, span)        DIV - REF for each REF rise, with its own DIV rise
     sample(t, v, at)                  v at given times (linear between points)
     mean_over(t, v, a, b)             time average of v over [a, b] (trapezoids)
-    lock_cycle(err, win, last)        first cycle after which err stays within win of its mean
+    lock_cycle(err, win, last, centre) first cycle after which err stays within win of its mean
     duty(rises, falls)                high time over period, percent, whole periods only
     preset_residual(f, f_t, kf)       frequency residual in fine units
     tie_from_sweep(err, early)        the detector's tie from a sweep across it
@@ -85,13 +85,16 @@ def mean_over(t, v, a, b):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (b - a))
 
 
-def lock_cycle(err, win=2.5e-12, last=16):
+def lock_cycle(err, win=2.5e-12, last=16, centre=5e-12):
     """The first cycle after which the error stays within +-win of its mean over the last `last`
-    cycles, to the end of the run (0 if it always does)."""
+    cycles, to the end of the run (0 if it always does).  A mean beyond +-centre (a loop held at
+    an error, not at the detector's tie) never locked: len(err)."""
     err = list(err)
     if len(err) < 2 * last:
         raise MeasureError(f"lock_cycle: {len(err)} cycles, fewer than twice the last {last}")
     m = sum(err[-last:]) / last
+    if abs(m) > centre:
+        return len(err)
     bad = [i for i, e in enumerate(err) if abs(e - m) > win]
     return 0 if not bad else bad[-1] + 1
 

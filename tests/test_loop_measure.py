@@ -144,6 +144,14 @@ def case_lock_cycle_known():
     raises(ms.lock_cycle, err[:20])
 
 
+def case_lock_cycle_held_error():
+    # a loop held at a 20 ps error (a stuck code) is steady but never locked: all 64 cycles
+    assert ms.lock_cycle([20 * PS] * 64) == 64
+    assert ms.lock_cycle([-6 * PS] * 40) == 40
+    # within the centre (a detector's tie of a few ps) it still locks
+    assert ms.lock_cycle([4 * PS] * 64) == 0
+
+
 def case_preset_residual_sign_and_scale():
     close(ms.preset_residual(4.0001e9, 4.0e9, 100e3), 1.0, 1e-9, "+1 unit")
     close(ms.preset_residual(3.99995e9, 4.0e9, 100e3), -0.5, 1e-9, "-0.5 unit")
