@@ -132,7 +132,8 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        extra latency passes; at slow and fast the figure compares a model with a model
      - medium
      - The detector's tie measured in the loop's own deck and given to the model; at slow and fast
-       the transistor loop from the worse sign's 20 ps step, 64 cycles; row code_match
+       the transistor loop from the worse sign's 20 ps step, 40 to 64 cycles (stopped by count);
+       row code_match
      - Rows step_match and code_match (bench ``loop``, every corner) and the step-error and
        code-match measurements in ``tests/``: built
    * - DR-14

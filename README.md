@@ -89,7 +89,8 @@ reason, in `signoff/pending`; CI prints that list.
 CI runs the loop bench at every corner in the specification's two-run form: presets, a settling
 run with the behavioural DCO and dividers fitted at that corner from this run's own measurements
 (both signs), then the transistor loop from the 20 ps step of the sign the settling run found
-worse, 64 reference cycles; lock_typ, lock_cycles and the other loop rows come from that
+worse, stopped by count once the lock and the 16 settled cycles after it are in hand (40 to
+64 reference cycles); lock_typ, lock_cycles and the other loop rows come from that
 transistor run, at typ as at slow and fast (DR-32). `make loop` runs the whole transistor loop
 at typ, both signs; `make loop-corners` at every corner (outside CI; figures in
 doc/loop_corners.md).
