@@ -18,7 +18,9 @@
 //                 itself (DR-12): settle in band b (a lock_det window within its limits: mean
 //                 I_b); for the faster, then the slower neighbour, if the counted estimate puts
 //                 the target inside that band's handover thresholds: switch to it with the
-//                 integrator moved by the estimate, re-lock (a good window: mean I_n), store
+//                 integrator moved by the estimate (a band that does not reach the target,
+//                 the integrator at a rail with one sign held past the run limit, is left at
+//                 once, as at ACQ_TIMEOUT), re-lock (a good window: mean I_n), store
 //                 |I_n - I_b|, and switch back by the measured step (TRACK's first window judges
 //                 the return). A neighbour that cannot hold the target (the bands overlap by a
 //                 fraction of a step) keeps the counted estimate, taken again here from the
@@ -282,7 +284,10 @@ module seq (
                                     jump(band_b, $signed({2'b00, avg}) - $signed({2'b00, absdiff(avg, i_b)}));
                                 end
                                 lsub <= L_BK;
-                            end else if (timeout) begin
+                            end else if (timeout || (rail && run_long)) begin
+                                // not held: the timeout, or the integrator at a rail while
+                                // the detector keeps one sign (the band does not reach the
+                                // target): back to b at once
                                 jump(band_b, $signed({2'b00, i_b})); lsub <= L_BK;
                             end
                             // back in b (the reload lands at this fall): the other

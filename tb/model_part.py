@@ -25,8 +25,9 @@ does not lock or ends without its figures counts as a failure and, in the sweep,
 limit into cold_start_us.
 
 Figures: cold_start_us (the worst of the sweep and the grid, reset release to lock),
-model_worst_{bias,search,acq,learn,track}_us (where the sweep's slowest run spent its time
-before lock, by the sequencer's state),
+model_worst_{bias,search,acq,learn,track}_us (where the slowest run of the sweep and the grid
+spent its time before lock, by the sequencer's state), model_cold_worst_seed and
+model_cold_worst_grid (that run's seed, and 1 when it is a grid run, at the sweep's worst target),
 model_assert_failures, and of its own: model_cold_runs, model_cold_best_us, model_cold_worst_target_mhz
 (the worst run's 32 f_ref offset from the pair's overlap centre), model_pair (the pair's lower
 code), model_pair_overlap_mhz, model_restart_err_ps (DIV - REF at the first REF rise after the
@@ -235,7 +236,7 @@ def run(c):
     for name, args, ft in runs:
         f = res[name]
         fails += int(f["assert_failures"])
-        cold.append((cold_time(f), ft, args, f))
+        cold.append((cold_time(f), ft, args, f, 100 + len(cold), 0))
     worst = max(cold, key=lambda x: x[0])
 
     # the phase grid at the worst target
@@ -247,10 +248,10 @@ def run(c):
                                          f"div_phase0={4 * (start + gate):.6f}", f"seed={200 + GRID * a + b}",
                                          f"tmax_us={TMAX_US}"]))
     gres = dict(zip([g_[0] for g_ in grid], common.parallel(one, grid)))
-    for name, _ in grid:
+    for k, (name, _) in enumerate(grid):
         f = gres[name]
         fails += int(f["assert_failures"])
-        cold.append((cold_time(f), worst[1], None, f))
+        cold.append((cold_time(f), worst[1], None, f, 200 + k, 1))
     for name, _ in others:
         fails += int(res[name]["assert_failures"])
     figs_of = {name: res[name] for name, _ in others}
@@ -281,7 +282,7 @@ def run(c):
     with open(os.path.join(wd, "cold_start.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["target_hz", "cold_start_us", "plusargs"])
-        for us, ft, args, _ in cold:
+        for us, ft, args, _, _, _ in cold:
             w.writerow([f"{ft:.1f}", f"{us:.4f}", " ".join(args) if args else "grid"])
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
@@ -292,6 +293,8 @@ def run(c):
         "model_cold_runs": float(len(cold)),
         "model_cold_best_us": min(x[0] for x in cold),
         "model_cold_worst_target_mhz": (worst[1] - 0.5 * (plo + phi)) / 1e6,
+        "model_cold_worst_seed": float(slowest[4]),
+        "model_cold_worst_grid": float(slowest[5]),
         "model_pair": float(pc),
         "model_pair_overlap_mhz": (phi - plo) / 1e6,
         "model_restart_err_ps": max(landing, key=abs),

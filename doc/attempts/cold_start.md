@@ -1,0 +1,52 @@
+# cold_start (at most 100 us, the model part of the `blocks` bench): attempts
+
+Each figure is tb/model_part.py (the real-number model around the real logic) run again on a copy
+of the blocks folders of the clean-clone `bash .ci/run` at commit 3106e8c (its dco_tune,
+band_switch, div_bench, detector and dco_temp figures and files; the core has not changed since).
+At slow that run's dco_temp had failed, so slow's dco_temp was run again alone on the same run's
+header and netlist with tb/dco_temp.py at commit 004587e (band 36: 3.991607, 3.997889, 3.999201
+GHz at -40, 27, 110 C).
+
+## The cause
+
+The clean-clone run at 3106e8c: fast 114.5 us (typ 87.8 us, slow 94.6 us when run again as
+above at commit 004587e). The slowest run at fast (grid run at the sweep's worst target, 4.10152
+GHz, 1.08 MHz above the centre of the overlap of bands 26 and 27, seed 203) spent 7.0 us in
+BIAS_WAIT, 55.8 us in SEARCH, 1.7 us in ACQUIRE, 20.0 us in LEARN and 29.8 us in TRACK before lock.
+Its trace:
+
+- SEARCH counts bands 25 and 26, band 26 is found (the target needs fine 33.6 there), and the
+  loop locks in it (ACQUIRE, LEARN's first window).
+- LEARN tries the faster neighbour, band 25, at the code the counts predict (about 5 to 11). The
+  target lies 0.26 MHz below band 25's fine-0 frequency: band 25 cannot hold it. The prediction
+  is linear in the programmed fine gain (88.8 kHz a unit, the mean step of the band nearest
+  4.0 GHz), while at the top of the range at fast the repaired tank's fine step is 78.6 kHz on
+  average and 48.6 kHz at the bottom of the fine range (dco_tune's local steps 48.6 and 91.4 kHz
+  in band 26): the code is predicted 10 to 16 units too high. Before the tank's repair (commit
+  a34056d) the fine step was more even and the prediction held.
+- The integrator sits at 0 for the rest of ACQ_TIMEOUT (2048 REF cycles, 16.4 us) while the phase
+  slips 1030 ps; then back to band 26. Pulling in that phase drives the integrator to the lower
+  handover threshold, so TRACK hands over to band 27 with 425 ps of phase error left, rails at 63
+  there while the phase comes in at 0.25 ps a cycle, times out again (16.4 us) and returns to
+  band 26, where it locks.
+
+So the time is lost in the logic's reaction to a trial band that cannot hold the target, not in
+the model: the table's fine-0 and fine-63 frequencies are dco_tune's measurements, and its
+fine-32 frequencies agree with dco_tune's locate runs within 12 kHz at band 32 at fast.
+
+## Attempts
+
+1. LEARN gives up a trial band at once when the integrator is at a rail and the detector has
+   held one sign longer than the run limit (lock_det's `rail` and `run_long`, 100 cycles by
+   default), as well as at ACQ_TIMEOUT (rtl/seq.sv). A band the loop can hold never keeps one sign
+   that long with the integrator pinned; one that cannot is left after about 130 cycles with
+   about 60 ps of phase slipped instead of 2048 cycles and 1 ns. Logic bench (`python3
+   tb/rtl/run.py`): failures = 0, 362 passed.
+   Model part run again as above: cold_start_us fast 75.2 (bias 7.0, search 55.9, acquire 2.2,
+   learn 8.0, track 2.0 us; worst target -0.02 MHz from the overlap centre), typ 75.5 (acquire
+   4.4, learn 6.1), slow 83.4 (bias 7.4, search 58.7, acquire 6.6, learn 8.5, track 2.1). No
+   assertion failed; the other figures (limit cycle, handovers and their hits, the 5-unit step's drop, the noise run, the restart landings) as before the change. Met, under 85 us at every corner.
+
+Left: slow's 83.4 us is mostly the fixed part (BIAS_WAIT and the search: 66.1 us) and ACQUIRE's
+pull-in from a predicted code that the uneven fine step still misplaces by several units
+(DR-28: the logic does not measure its own fine gain yet).
