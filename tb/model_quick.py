@@ -11,11 +11,18 @@ outside signoff, on this tree's netlists (build/netlist, `make netlist`):
    code 64 (fine 0 and 63).  One run each on two cores.
 2. The band table from those bit weights: the tank's capacitance is the sum of the bits', and
    1/f^2 goes with it, so
-       1/f32(c)^2 = 1/f(0)^2 + sum over the bits k set in c of (1/f(2^k)^2 - 1/f(0)^2),
-   checked against the measured code 127 (prints bank_superposition_khz, the difference; more
-   than the mean coarse step (f(0) - f(127)) / 127 fails: the table would misplace a band; 2.1
-   MHz of 3.0 at typ, the switches' and the pair's capacitance not quite linear); the fine gain scales as f^3 from code 64's (df = f dC / 2C with
-   C ~ 1/f^2).
+       the bits' capacitances add, and 1/f^2 bows a little with the sum (the switches' and the
+   pair's capacitance are not quite linear in it):
+       1/f32(c)^2 = 1/f(0)^2 (1 + X(c) + kappa X(c)^2),  X(c) = sum over the bits k set in c of x_k,
+   each bit's x_k from its own measurement (u_k = x_k + kappa x_k^2, u_k = f(0)^2/f(2^k)^2 - 1),
+   kappa (bank_kappa) from the measured code 63 (bits 0 to 5 together) and checked against the
+   measured code 127, a measurement the fit does not use (prints bank_superposition_khz, the
+   difference; more than the mean coarse step (f(0) - f(127)) / 127 fails: the table would
+   misplace a band).  With kappa = 0, the plain sum, code 127 lies 2.81 MHz off at typ with the
+   2.5 mA tail, over the 2.74 MHz step; with the bow from code 63 (kappa 0.030) 1.63 MHz.  The
+   bow takes up only part of code 127's offset (bit 6 adds a little more than the lower bits'
+   bow gives), so the check keeps its margin from the step, not from the bow; the fine gain scales as f^3 from code 64's (df = f dC / 2C
+   with C ~ 1/f^2).
 3. The real-number model (model/pll_model.sv around the real rtl/pll_ctrl.sv) on that table, the
    other parameters (divider, detector, temperature, noise, the fine curve's bow nl) from the
    committed typical file model/params/typ.txt: a cold start at each of TARGETS (32 f_ref from
@@ -46,6 +53,7 @@ TYP = dict(name="typ", process="typ", vdd=1.2, temp=27.0, coil_q=11.0, coil_lsca
 LIBS = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
         ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 BITS = [1 << k for k in range(7)]
+FIT_CODE = 63           # the multi-bit code that gives the bank's bow (kappa); 127 checks it
 FINE_AT = 64            # the band whose fine gain is measured (a single bit, near 4.0 GHz)
 # the targets: 32 f_ref across the specification's coverage, 3.9 to 4.1 GHz (the bands move
 # with process and temperature, so the loop must start anywhere there), every 5 MHz: under the
@@ -107,24 +115,72 @@ def read_params(path):
     return p
 
 
-def band_table(f0, fbit, kf_at, f_at):
-    """f32 and kf of every code from code 0's frequency, the single bits' and one fine gain."""
-    inv0 = 1.0 / f0 ** 2
-    dinv = [1.0 / f ** 2 - inv0 for f in fbit]
+def bit_x(f0, fbit, kappa):
+    """Each bit's capacitance x_k (of the tank's at code 0) from its measured band: the root of
+    x + kappa x^2 = u_k, u_k = (f0 / f_k)^2 - 1."""
+    out = []
+    for f in fbit:
+        u = (f0 / f) ** 2 - 1.0
+        disc = 1.0 + 4.0 * kappa * u
+        if not disc > 0:
+            raise common.BenchError(f"bank bow {kappa:.4g}: no capacitance for a bit of u = {u:.4g}")
+        out.append(2.0 * u / (1.0 + math.sqrt(disc)))
+    return out
+
+
+def f_code(f0, xs, kappa, c):
+    """The band frequency of code c at fine 32: 1/f^2 = (1 + X + kappa X^2) / f0^2."""
+    x = sum(v for k, v in enumerate(xs) if (c >> k) & 1)
+    return f0 / math.sqrt(1.0 + x + kappa * x * x)
+
+
+def fit_kappa(f0, fbit, code, f_meas):
+    """The bank's bow kappa that puts code `code` (more than one bit) at its measured frequency:
+    bisection, f(code) falls as kappa rises."""
+    if bin(code).count("1") < 2:
+        raise common.BenchError(f"code {code}: one bit alone cannot give the bank's bow")
+    def err(k):
+        return f_code(f0, bit_x(f0, fbit, k), k, code) - f_meas
+    lo, hi = -1.0, 1.0
+    if not (err(lo) > 0 > err(hi)):
+        raise common.BenchError(f"code {code} at {f_meas / 1e9:.6f} GHz lies outside the bows "
+                                f"{lo:g} to {hi:g}")
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if err(mid) > 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def band_table(f0, fbit, kf_at, f_at, kappa=0.0):
+    """f32 and kf of every code from code 0's frequency, the single bits', the bank's bow kappa
+    and one fine gain."""
+    xs = bit_x(f0, fbit, kappa)
     f32, kf = [], []
     for c in range(NB):
-        f = 1.0 / math.sqrt(inv0 + sum(d for k, d in enumerate(dinv) if (c >> k) & 1))
+        f = f_code(f0, xs, kappa, c)
         f32.append(f)
         kf.append(kf_at * (f / f_at) ** 3)
     return f32, kf
 
 
+def bank_check(f0, fbit, f_fit, f127):
+    """kappa from code FIT_CODE, then code 127 from the table against its measurement: (kappa,
+    table's f(127) - measured (Hz), mean coarse step (Hz), within one step)."""
+    kappa = fit_kappa(f0, fbit, FIT_CODE, f_fit)
+    sup = f_code(f0, bit_x(f0, fbit, kappa), kappa, NB - 1) - f127
+    lsb = (f0 - f127) / (NB - 1)
+    return kappa, sup, lsb, abs(sup) <= lsb
+
+
 def measure(c, wd):
-    """The DCO's band frequencies (Hz, unwarped) of code 0, each bit and 127 at fine 32, and the
-    fine gain (Hz a unit) at FINE_AT: two transients at once."""
+    """The DCO's band frequencies (Hz, unwarped) of code 0, each bit, FIT_CODE and 127 at fine 32,
+    and the fine gain (Hz a unit) at FINE_AT: two transients at once."""
     h, st, meas = dco_tune.H_TUNE, dco_tune.settle_times(c), dco_tune.MEAS_TUNE
     runs = {"bits_lo": [(b, 32, 0.0) for b in (0, 1, 2, 4, 8, 127)],
-            "bits_hi": [(b, 32, 0.0) for b in (16, 32, 64)] + [(FINE_AT, 0, 0.0), (FINE_AT, 63, 0.0)]}
+            "bits_hi": [(b, 32, 0.0) for b in (16, 32, FIT_CODE, 64)] + [(FINE_AT, 0, 0.0), (FINE_AT, 63, 0.0)]}
     res = dco_tune._run_all(c, wd, runs, h, st, meas)
     f = {}
     for segs in res.values():
@@ -186,9 +242,12 @@ def main():
     for b, fb in zip(BITS, fbit):
         print(f"band {b:3d}: {fb / 1e9:.6f} GHz, bit weight {(f0 - fb) / 1e6:8.3f} MHz "
               f"({(f0 - fb) / b / 1e6:.3f} MHz a unit)")
-    f32, kfs = band_table(f0, fbit, kf, f[(FINE_AT, 32)])
-    sup = f32[NB - 1] - f[(NB - 1, 32)]
-    print(f"band 127: {f[(NB - 1, 32)] / 1e9:.6f} GHz measured, {f32[NB - 1] / 1e9:.6f} GHz from the bits")
+    kappa, sup, lsb, sup_ok = bank_check(f0, fbit, f[(FIT_CODE, 32)], f[(NB - 1, 32)])
+    f32, kfs = band_table(f0, fbit, kf, f[(FINE_AT, 32)], kappa)
+    plain = f_code(f0, bit_x(f0, fbit, 0.0), 0.0, NB - 1)
+    print(f"band {FIT_CODE}: {f[(FIT_CODE, 32)] / 1e9:.6f} GHz measured: the bank's bow kappa {kappa:.5f}")
+    print(f"band 127: {f[(NB - 1, 32)] / 1e9:.6f} GHz measured, {f32[NB - 1] / 1e9:.6f} GHz from the "
+          f"bits and the bow ({plain / 1e9:.6f} GHz from the bits alone)")
     print(f"fine gain at band {FINE_AT}: {kf / 1e3:.2f} kHz a unit")
     if not kf > 0:
         raise common.BenchError(f"fine gain {kf / 1e3:.2f} kHz a unit at band {FINE_AT}: not positive")
@@ -207,7 +266,7 @@ def main():
     t1 = os.times()
     cpu = (t1.children_user + t1.children_system + t1.user + t1.system
            - t0.children_user - t0.children_system - t0.user - t0.system) / 60.0
-    common.emit({"bank_superposition_khz": sup / 1e3, "fine_gain_khz": kf / 1e3,
+    common.emit({"bank_superposition_khz": sup / 1e3, "bank_kappa": kappa, "fine_gain_khz": kf / 1e3,
                  "cold_start_us": worst, "model_assert_failures": float(fails),
                  "model_quick_cpu_min": cpu})
     why = []
@@ -215,8 +274,7 @@ def main():
         why.append(f"{fails} model assertions failed")
     if worst > COLD_MAX:
         why.append(f"cold start {worst:.1f} us > {COLD_MAX:.0f} us")
-    lsb = (f0 - f[(NB - 1, 32)]) / (NB - 1)
-    if not abs(sup) <= lsb:
+    if not sup_ok:
         why.append(f"code 127 off its bits by {sup / 1e6:.2f} MHz, over the mean coarse step "
                    f"{lsb / 1e6:.2f} MHz")
     print("model_quick: " + (f"FAILED ({'; '.join(why)})" if why else "passed"))

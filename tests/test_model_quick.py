@@ -78,3 +78,54 @@ def case_read_params():
     with open(short, "w") as fh:
         fh.write("f_ref_hz 125e6\npd_tie_ps 0\n")
     raises(lambda: mq.read_params(short), common.BenchError)
+
+
+def bowed_bank(kappa, units=(1, 2, 4, 8, 16, 32, 64), cu=0.0022):
+    """A bank whose 1/f^2 bows with its capacitance: f(c) = f0 / sqrt(1 + X + kappa X^2), X the
+    sum of the bits' capacitances (cu of the tank's a unit): f0, the bits', code 63's, 127's."""
+    f0 = 4.15e9
+
+    def f(c):
+        x = sum(u * cu for k, u in enumerate(units) if (c >> k) & 1)
+        return f0 / math.sqrt(1.0 + x + kappa * x * x)
+    return f0, [f(1 << k) for k in range(7)], f(63), f(127), f
+
+
+def case_bank_bow_fit():
+    """The bow taken from code 63 puts every code of a bowed bank in place, 127 too."""
+    k0 = 0.8
+    f0, fbit, f63, f127, f = bowed_bank(k0)
+    kappa, sup, lsb, ok = mq.bank_check(f0, fbit, f63, f127)
+    assert abs(kappa - k0) < 1e-6, f"kappa {kappa} against {k0}"
+    assert abs(sup) < 1.0 and ok, f"code 127 {sup} Hz off"
+    f32, _ = mq.band_table(f0, fbit, 100e3, f(64), kappa)
+    for c in (3, 37, 63, 64, 96, 127):
+        assert abs(f32[c] - f(c)) < 1.0, f"code {c}: {f32[c]} against {f(c)}"
+    # the plain sum misplaces code 127 on the same bank
+    plain, _ = mq.band_table(f0, fbit, 100e3, f(64))
+    assert plain[127] - f127 > 0.5 * lsb, "a bowed bank lies below the plain sum of its bits"
+
+
+def case_bank_check_mismeasured():
+    """A table from a mis-measured bit fails the check on code 127 (bit 6 read 3 units light),
+    and one from a mis-measured code 63 too; a bow from a single bit is refused."""
+    f0, fbit, f63, f127, f = bowed_bank(0.8)
+    bad = list(fbit)
+    bad[6] = bowed_bank(0.8, units=(1, 2, 4, 8, 16, 32, 61))[1][6]
+    assert not mq.bank_check(f0, bad, f63, f127)[3], "a light bit 6 passed"
+    f63_bad = bowed_bank(0.8, units=(1, 2, 4, 8, 16, 29, 64))[2]
+    assert not mq.bank_check(f0, fbit, f63_bad, f127)[3], "a mis-measured code 63 passed"
+    raises(lambda: mq.fit_kappa(f0, fbit, 64, f(64)), common.BenchError)
+
+
+def case_bank_check_typ_figures():
+    """The transistor figures of the clean bank at typ (tb/model_quick.py at commit 88191d9, with
+    the 2.5 mA tail): the bow from code 63 puts code 127 within the step, the plain sum does not."""
+    f0 = 4.142951e9
+    fbit = [4.139828e9, 4.136690e9, 4.130518e9, 4.118327e9, 4.094584e9, 4.047582e9, 3.957854e9]
+    f63, f127 = 3.960638e9, 3.795495e9
+    kappa, sup, lsb, ok = mq.bank_check(f0, fbit, f63, f127)
+    assert ok and 1.5e6 < sup < 1.8e6, f"code 127 {sup / 1e6:.3f} MHz off, kappa {kappa:.4f}"
+    assert 0.025 < kappa < 0.035
+    plain = mq.f_code(f0, mq.bit_x(f0, fbit, 0.0), 0.0, 127) - f127
+    assert plain > lsb, f"the plain sum {plain / 1e6:.3f} MHz within the step {lsb / 1e6:.3f} MHz"
