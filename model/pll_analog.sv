@@ -1,4 +1,4 @@
-// pll_analog: real-number model of everything analog in the PLL (Icarus, event-driven).
+// pll_analog: real-number model of everything analog in the PLL (event-driven; Icarus and Verilator).
 //
 // What it stands for, and the equation each part follows:
 //
@@ -109,11 +109,15 @@ module pll_analog #(parameter string PARAMS = "") (
     integer n_f32 = 0, n_kf = 0, n_nl = 0, k_rd;
     // the parameter names: a reg vector (Icarus compares string variables unreliably here)
     typedef reg [8*64:1] name_t;
+    // the indexed names are scanned from a string copy (Verilator scans a wide vector from its
+    // leading zero bytes)
     task automatic set_param(input name_t name, input real v);
         int k;
-        if ($sscanf(name, "f32_%d", k) == 1) f32[k] = v;
-        else if ($sscanf(name, "kf_%d", k) == 1) kf[k] = v;
-        else if ($sscanf(name, "nl_%d", k) == 1) nl[k] = v;
+        string sn;
+        sn = $sformatf("%0s", name);
+        if ($sscanf(sn, "f32_%d", k) == 1) f32[k] = v;
+        else if ($sscanf(sn, "kf_%d", k) == 1) kf[k] = v;
+        else if ($sscanf(sn, "nl_%d", k) == 1) nl[k] = v;
         else if (name == "f_ref_hz")           f_ref_hz = v;
         else if (name == "div_ratio")          div_ratio = $rtoi(v);
         else if (name == "t_nom_c")            t_nom_c = v;
@@ -145,20 +149,20 @@ module pll_analog #(parameter string PARAMS = "") (
 
     task automatic read_params(input string path);
         integer fd, n;
-        reg [8*1024:1] line;
+        string line, sn;
         name_t nm;
         real v;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "pll_analog: cannot open parameter file %0s", path);
         while ($fgets(line, fd)) begin
-            if (line[8*1024 -: 8] != 8'd0) $fatal(1, "pll_analog: a line longer than 1023 characters in %0s", path);
             nm = '0;
             n = $sscanf(line, "%s %f", nm, v);
             if (n < 1 || first_char(nm) == "#" || first_char(nm) == 8'd0) continue;   // blank, comment
             if (n != 2) $fatal(1, "pll_analog: unparsed line in %0s: %0s", path, line);
-            if ($sscanf(nm, "f32_%d", k_rd) == 1) n_f32++;
-            if ($sscanf(nm, "kf_%d", k_rd) == 1) n_kf++;
-            if ($sscanf(nm, "nl_%d", k_rd) == 1) n_nl++;
+            sn = $sformatf("%0s", nm);
+            if ($sscanf(sn, "f32_%d", k_rd) == 1) n_f32++;
+            if ($sscanf(sn, "kf_%d", k_rd) == 1) n_kf++;
+            if ($sscanf(sn, "nl_%d", k_rd) == 1) n_nl++;
             set_param(nm, v);
         end
         $fclose(fd);
@@ -209,15 +213,25 @@ module pll_analog #(parameter string PARAMS = "") (
     endfunction
 
     // the band in effect: coarse through the core's latch (REF rise) and drivers
+    // eff_ok: from the first REF rise, when the core's latch first passes a code, the band the
+    // logic set at its reset is in effect; before it the DCO runs at its start frequency (the
+    // same in a 4-state simulator, codes X, and a 2-state one, codes 0).  A change of coarse
+    // comes at a REF fall, at most one a REF period, and t_coarse is less than a period: the
+    // process waits t_coarse and takes the code then (no intra-assignment delay, which not
+    // every simulator schedules)
     logic [6:0] coarse_eff;
+    bit  eff_ok = 1'b0;
     real t_coarse = 0.0;                   // ns from a change of coarse to coarse_eff's
-    always @(coarse) coarse_eff <= #(t_coarse) coarse;
+    always @(coarse) begin
+        #(t_coarse);
+        coarse_eff = coarse;
+    end
 
     task automatic reanchor();
         integer n;
         phi_a = phi_now();
         t_a = $realtime;
-        if (!loaded) return;
+        if (!loaded || !eff_ok) return;
         // unknown or non-thermometer codes (also the delta-cycle mixes of a reset) keep the
         // frequency; check_codes() at each REF rise counts them where they persist
         if (((^coarse_eff) === 1'bx) || ((^fine) === 1'bx)) return;
@@ -235,7 +249,7 @@ module pll_analog #(parameter string PARAMS = "") (
             code_errs++;
     endtask
 
-    always @(coarse_eff or fine or temp_c or force_units) reanchor();
+    always @(coarse_eff or eff_ok or fine or temp_c or force_units) reanchor();
 
     // ---------------------------------------------------------------- set-up at time 0
     initial begin
@@ -348,6 +362,14 @@ module pll_analog #(parameter string PARAMS = "") (
     end
 
     // ---------------------------------------------------------------- REF and the detector
+    // the SR latch's output: the decision pd_delay_ps after its REF rise (less than a period)
+    bit   d_pend = 1'b0;
+    event dec_ev;
+    always @(dec_ev) begin
+        #(pd_delay_ps * 1.0e-3);
+        early = d_pend;
+    end
+
     initial begin
         real tk, jk, ph, x, skew, s;
         bit d;
@@ -358,8 +380,14 @@ module pll_analog #(parameter string PARAMS = "") (
             jk = (ref_jit_ps > 0.0) ? ref_jit_ps * 1.0e-3 * gauss() : 0.0;
             tk = ref_t0_ns + n_ref * 1.0e9 / f_ref_hz + jk;
             if (tk > $realtime) #(tk - $realtime);
-            ref_clk = 1'b1;
+            // REF rises once this edge's decision, count and noise are done, so that whatever
+            // wakes on it reads them the same in any simulator
             check_codes();
+            if (!eff_ok) begin
+                eff_ok = 1'b1;
+                coarse_eff = coarse;
+                reanchor();
+            end
             // the DIV edge that sets the latch
             ph = phi_now();
             if (div_rst === 1'b1) skew = 1.0e6;                          // DIV held low: late
@@ -378,7 +406,8 @@ module pll_analog #(parameter string PARAMS = "") (
                 d = (urand() < 0.5);
                 n_meta++;
             end else d = (s < pd_tie_ps);
-            early <= #(pd_delay_ps * 1.0e-3) d;
+            d_pend = d;
+            -> dec_ev;
             n_ref++;
             // the DCO's noise for the next cycle
             if (sig_fm > 0.0 || dco_fl_corner_hz > 0.0) begin
@@ -393,6 +422,7 @@ module pll_analog #(parameter string PARAMS = "") (
                     reanchor();
                 end
             end
+            ref_clk = 1'b1;
             #(0.5e9 / f_ref_hz);
             ref_clk = 1'b0;
         end

@@ -19,8 +19,11 @@ run_noise(params_file, workdir, n_cycles, seed, levels) -> dict(err_ps=[...], fi
     The model locked with seeded noise (pll_analog's white FM, flicker FM, reference and detector
     jitter, from the file or overridden), for the noise budget's comparison.
 
-compile_top(workdir, top) and run_vvp(vvp, workdir, plusargs) serve tb/model_part.py's
-scenarios (model/pll_model.sv around the real rtl/pll_ctrl.sv).
+compile_top(workdir, top) and run_vvp(exe, workdir, plusargs) serve tb/model_part.py's
+scenarios (model/pll_model.sv around the real rtl/pll_ctrl.sv).  pll_model is built by Verilator
+(--binary --timing, its C++ at -O2, never -march=native): the same figures as Icarus, about 50
+times less CPU; step_top_ctrl (one short run) by Icarus.  MODEL_SIM=icarus builds pll_model in
+Icarus too (the comparison of the two).
 
     python3 model/run_model.py --selftest      one step from made-up numbers, printed
 """
@@ -53,8 +56,33 @@ def sources(top):
     return files
 
 
+VL_FLAGS = ["--binary", "--timing", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-INITIALDLY",
+            "-Wno-ZERODLY", "-Wno-MULTIDRIVEN", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2"]
+
+
+def simulator(top):
+    """verilator for pll_model (unless MODEL_SIM=icarus), icarus for step_top_ctrl."""
+    sim = os.environ.get("MODEL_SIM", "verilator") if top == "pll_model" else "icarus"
+    if sim not in ("verilator", "icarus"):
+        raise ModelError(f"MODEL_SIM={sim}: not verilator or icarus")
+    return sim
+
+
 def compile_top(workdir, top):
     os.makedirs(workdir, exist_ok=True)
+    if simulator(top) == "verilator":
+        mdir = os.path.join(workdir, f"obj_{top}")
+        exe = os.path.join(mdir, top)
+        try:
+            p = subprocess.run(["verilator"] + VL_FLAGS + ["--Mdir", mdir, "--top-module", top, "-o", top]
+                               + sources(top), stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError:
+            raise ModelError("verilator is not installed (.ci/run installs it)")
+        with open(os.path.join(workdir, f"{top}.verilator.log"), "w") as fh:
+            fh.write(p.stdout)
+        if p.returncode != 0 or not os.path.isfile(exe) or "-march=native" in p.stdout:
+            raise ModelError(f"verilator failed for {top}: {p.stdout[-2000:]}")
+        return exe
     vvp = os.path.join(workdir, f"{top}.vvp")
     p = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", vvp] + sources(top),
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -65,9 +93,10 @@ def compile_top(workdir, top):
 
 
 def run_vvp(vvp, workdir, plusargs, log_name):
-    """One vvp run; its output (also written to workdir/log_name). A $fatal, an error or a
-    non-zero exit fails."""
-    p = subprocess.run(["vvp", "-N", vvp] + [f"+{a}" for a in plusargs], cwd=workdir,
+    """One run of a built model (a .vvp in Icarus' vvp, else Verilator's executable); its output
+    (also written to workdir/log_name). A $fatal, an error or a non-zero exit fails."""
+    cmd = ["vvp", "-N", vvp] if vvp.endswith(".vvp") else [vvp]
+    p = subprocess.run(cmd + [f"+{a}" for a in plusargs], cwd=workdir,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(os.path.join(workdir, log_name), "w") as fh:
         fh.write(p.stdout)

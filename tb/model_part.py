@@ -3,9 +3,9 @@
 Runs after dco_tune, div_bench, detector, band_switch and dco_temp (and phase_noise, when it is in the run) of
 the same bench run: model/fit_params.py turns their figures (corner["prior"]) and files
 ($SIGNOFF_DIR/dco_tune/{bands,locate,ends}.csv, dco_temp/temp.csv) into pll_analog's parameter
-file, model/params.txt in this part's run folder, and Icarus runs model/pll_model.sv (rtl/pll_ctrl
-and model/pll_analog.sv) on it, one scenario a run, at most common.jobs() at once, every run from
-the same compiled model with its own seed:
+file, model/params.txt in this part's run folder, and Verilator (model/run_model.py) runs
+model/pll_model.sv (rtl/pll_ctrl and model/pll_analog.sv) on it, one scenario a run, at most
+common.jobs() at once, every run from the same compiled model with its own seed:
 
   cold    the target (32 f_ref) swept in TARGET_STEP steps across the overlap of the band pair
           in use that overlaps least (bands.csv), each run at its own start phase (the divider's

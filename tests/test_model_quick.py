@@ -119,7 +119,7 @@ def case_bank_check_mismeasured():
 
 
 def case_bank_check_typ_figures():
-    """The transistor figures of the clean bank at typ (tb/model_quick.py at commit 88191d9, with
+    """The transistor figures of the clean bank at typ (tb/model_quick.py at commit 4740bf3, with
     the 2.5 mA tail): the bow from code 63 puts code 127 within the step, the plain sum does not."""
     f0 = 4.142951e9
     fbit = [4.139828e9, 4.136690e9, 4.130518e9, 4.118327e9, 4.094584e9, 4.047582e9, 3.957854e9]

@@ -176,3 +176,33 @@ left: the three transistor loops (about 41 CPU-minutes), the
 DCO tuning part (about 29), phase noise (about 17), the loop's presets, tie and settling runs
 (about 29), the model's cold-start sweeps (about 15). Not measured here: a whole `.ci/run` with
 these cuts.
+
+## The model part in Verilator
+
+The model part (tb/model_part.py) took 3.8 to 4.2 CPU-minutes a corner in Icarus (about 1.1
+million REF cycles: the sweep and the grid, the ramp, the noise run). model/run_model.py now
+builds model/pll_model.sv in Verilator (`--binary --timing -O2`, its C++ at -O2, never
+-march=native; Verilator 5.046 is on this machine, and .ci/run installs Debian's when there is
+none); the loop bench's short step (step_top_ctrl) and the logic bench stay in Icarus.
+Three things the two simulators did differently were taken out of the model first (none changes
+its equations):
+
+1. `x <= #(d) y` (the detector's `early`, the coarse code's transport delay) suspends the process
+   for d in Verilator instead of scheduling the update: each is now a process of its own that
+   waits and assigns (both delays are less than a REF period, one change a period at most).
+2. Verilator is 2-state: the codes read band 64 from t = 0 where Icarus reads X until the logic's
+   reset, which moved the DCO's phase at the divider's restart by a fraction of a cycle. The
+   band now takes effect at the first REF rise (the core's latch) in both.
+3. REF now rises after the edge's decision, count and noise are computed, so a process woken by
+   it reads them the same in both. Verilator also scans a wide vector from its leading zero
+   bytes, so the parameter names are scanned from a string copy.
+
+Measured on copies of the blocks folders of the clean-clone `.ci/run` at 3106e8c, the part run by
+itself (BENCH_JOBS=2), Icarus (MODEL_SIM=icarus) against Verilator at the same commit: every figure
+and every run of cold_start.csv the same at typ, slow and fast (the ramp's dump differs in the
+fifth decimal of 647 of its printed errors, the two simulators' rounding of %.5f; the handovers
+measured from it are the same); model_cpu_min 4.15 / 0.31 at typ, 2.73 / 0.28 at slow, 3.79 / 0.29
+at fast (the compile included). Verilator 5.032 (Debian) gave the same cold start as 5.046 on the
+trace of fast's slowest run. The loop bench's step (run_model.py --selftest) gives the same errors and
+codes as before, and the logic bench (`python3 tb/rtl/run.py`, Icarus) passes: failures = 0, 362
+passed.

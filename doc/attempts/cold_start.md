@@ -45,8 +45,21 @@ fine-32 frequencies agree with dco_tune's locate runs within 12 kHz at band 32 a
    Model part run again as above: cold_start_us fast 75.2 (bias 7.0, search 55.9, acquire 2.2,
    learn 8.0, track 2.0 us; worst target -0.02 MHz from the overlap centre), typ 75.5 (acquire
    4.4, learn 6.1), slow 83.4 (bias 7.4, search 58.7, acquire 6.6, learn 8.5, track 2.1). No
-   assertion failed; the other figures (limit cycle, handovers and their hits, the 5-unit step's drop, the noise run, the restart landings) as before the change. Met, under 85 us at every corner.
+   assertion failed; the other figures (limit cycle, handovers and their hits, the 5-unit
+   step's drop, the noise run, the restart landings) as before the change. Met, under 85 us at
+   every corner (commit 88191d9).
 
-Left: slow's 83.4 us is mostly the fixed part (BIAS_WAIT and the search: 66.1 us) and ACQUIRE's
+2. The same logic; the model's band now takes effect from the first REF rise (the core's latch)
+   and its two delayed assignments are processes of their own, so that Icarus and Verilator give
+   the same figures (the CI budget's attempts; this moves the DCO's phase at the divider's restart
+   by a fraction of a cycle). Model part run again as above, in Verilator, the same figures in
+   Icarus: cold_start_us fast 75.0 (bias 7.0, search 55.9, acquire 2.1, learn 8.0, track 2.0 us;
+   grid run, seed 207, 0.33 MHz above the overlap centre of bands 26 and 27), typ 75.5 (acquire
+   4.4, learn 6.1; grid, seed 203), slow 83.5 (bias 7.4, search 58.7, acquire 6.8, learn 8.5,
+   track 2.1; seed 114). No assertion failed; limit cycle 1.74 / 1.72 / 1.43 ps, handover hit
+   2.32 / 2.36 / 2.07 ps, the 5-unit step's drop 105 / 104 / 102 cycles (fast / typ / slow).
+   Met.
+
+Left: slow's 83.5 us is mostly the fixed part (BIAS_WAIT and the search: 66.1 us) and ACQUIRE's
 pull-in from a predicted code that the uneven fine step still misplaces by several units
 (DR-28: the logic does not measure its own fine gain yet).
