@@ -2,7 +2,7 @@
 # The tools the project needs; a missing one fails (never a silent skip).
 set -u
 ok=1
-for t in ngspice xschem iverilog vvp signoff python3 make; do
+for t in ngspice xschem iverilog vvp verilator signoff python3 make; do
   if command -v "$t" >/dev/null 2>&1; then echo "tool $t: $(command -v "$t")"
   else echo "tool $t: MISSING"; ok=0; fi
 done
