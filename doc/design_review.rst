@@ -328,6 +328,9 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - The loop at typ in the two-run form like slow and fast (``make loop`` keeps the full form),
        a 9-cycle tie sweep, pd_offset's second search bracketed by the first, div_bench's fmax
        runs over 2 DIV periods; the coarse latch and drivers a few devices a bit; the bias-tail
-       and Cfixed runs outside CI (``make bias-tail``, ``make cfixed-sweep``);
-       ``doc/attempts/ci_budget.md``
-     - ``.ci/run`` prints each step's and each bench's CPU-minutes and the total
+       and Cfixed runs outside CI (``make bias-tail``, ``make cfixed-sweep``); the loop's closed,
+       tie and preset runs stopped by count once their figures are in hand; dco_tune's sweeps at
+       4.5 ps, 16 ISF kicks a node, the .noise decks without the direct Newton attempt; the model
+       in Verilator; ``doc/attempts/ci_budget.md``, ``doc/cpu_budget.md``
+     - ``.ci/run`` prints each step's and each bench's CPU-minutes and the total: 170.0 on a
+       clean clone at 7e5ee8b (8 cores), against 194.6 at 3106e8c
