@@ -204,16 +204,17 @@ proc funit {x0 yb i} {
 # Each of a bit's devices is one PCell of 2^k fingers (the schematic's m = 2^k units; LVS merges
 # the fingers), one device a row, the rows shared by all bits (a bit's own nets on rail segments
 # in its column, the shared nets on rails out to the buses). Rows top down: the switch, shunts
-# and ties nearest the MIMs (sa, sb short), then followers and sinks, then latch and driver.
+# The followers nearest the MIMs (the tank's gate lines short), then the switch, shunts and ties
+# (sa, sb short), the sinks, the latch and the driver.
 # name type w l fingers(n: 2^k, a/b: a half) S/D columns gate body bottom-rails
 set ROWS {
-  {MS   nmos 5    0.13 n {sa sb}   cg     {}  {sa sb:1.0 vss}}
-  {MA   nmos 0.3  0.13 n {sa vss}  cg     {}  {sa vss}}
-  {MB   nmos 0.3  0.13 n {sb vss}  cg     {}  {sb vss}}
-  {MUA  pmos 1    0.13 n {sa tpp}  cg     tpp {sa tpp}}
-  {MUB  pmos 1    0.13 n {sb tpn}  cg     tpn {sb tpn}}
   {MVFP nmos 0.3  0.13 n {vdd tpp} outp   {}  {tpp vdd vss}}
   {MVFN nmos 0.3  0.13 n {vdd tpn} outn   {}  {tpn vdd vss}}
+  {MS   nmos 5    0.13 n {sa sb}   cg     {}  {sa sb:1.0 vss}}
+  {MA   nmos 0.3  0.13 n {sa vss}  cg     {}  {sa vss:0.6}}
+  {MB   nmos 0.3  0.13 n {sb vss}  cg     {}  {sb vss:0.6}}
+  {MUA  pmos 1    0.13 n {sa tpp}  cg     tpp {sa tpp}}
+  {MUB  pmos 1    0.13 n {sb tpn}  cg     tpn {sb tpn}}
   {MVSP nmos 0.15 0.8  a {tpp vss} vbias  {}  {tpp vss}}
   {MVSP nmos 0.15 0.8  b {tpp vss} vbias  {}  {tpp vss}}
   {MVSN nmos 0.15 0.8  a {tpn vss} vbias  {}  {tpn vss}}
@@ -226,8 +227,9 @@ set ROWS {
   {MDP  pmos 2    0.13 n {cg vdd}  cx     vdd {cg vdd}}
 }
 set GLOB {vss vdd vbias ck ckb}
-# M3 jumper columns right of a bit's devices (nets whose rails lie apart share one)
-set JCOL {sa 0 cni 0 sb 1 cpi 1 cg 2 tpp 3 coarse 3 tpn 4 cx 4}
+# M3 jumper columns right of a bit's devices (nets whose rails lie apart share one): tpp | sa |
+# cg | sb | tpn, so that sa and sb lie apart and beside nothing but their ties' and gate's nets
+set JCOL {tpp 0 coarse 0 sa 1 cni 1 cg 2 sb 3 cpi 3 tpn 4 cx 4}
 proc bnet {n k} { global GLOB; return [expr {$n in $GLOB ? $n : "$n$k"}] }
 proc nfin {f n} { return [expr {$f eq "n" ? $n : ($f eq "a" ? ($n + 1) / 2 : $n / 2)}] }
 set MP 2.4           ;# MIM unit pitch (1.78 um MIMs 0.6 apart, one M5 plate a bit)
@@ -251,7 +253,7 @@ foreach k $BITS {
   }
   set ncol [expr {($n + $MR - 1) / $MR}]
   set xj0 [expr {$LM + $dmax + 0.6}]
-  set xm [expr {$LM + 2.98 + ($ncol - 1) * $MP}]
+  set xm [expr {$LM + 2.98 + ($ncol - 1) * $MP + 1.0}]
   set wcol [expr {max($xm, $xj0 + 3.2 + 0.45) + 0.6}]
   dict set BCOL $k [list $BW $xj0 $wcol $ncol]
   set BW [expr {$BW + $wcol}]
@@ -334,7 +336,7 @@ set XU [dict create]
 # MIM bands: CA (outp) on top, CB (outn) under it; a bit's units in MR rows from its column's
 # margin, on one M5 plate (sa, sb); one TopMetal1 plate a band, out to its own bus only
 set YCA -57.0
-set YCB [expr {$YCA - 3 * $MP - 2.98 - 3.0}]
+set YCB [expr {$YCA - 3 * $MP - 2.98 - 5.0}]
 set yrow [expr {$YCB - 3 * $MP - 2.98 - 1.6}]     ;# the first row's top rail
 set RY [dict create]                               ;# bit -> net -> rail y
 set yb 0
@@ -380,10 +382,10 @@ foreach k $BITS {
     set x [expr {$x0 + $xj0 + 0.8 * $col}]
     jumper $x $net$k [dict get $ys $net] [expr {[dict exists $ext $net] ? [dict get $ext $net] : ""}]
   }
-  S 3 5 [expr {$x0 + $xj0}] $ya
-  S 3 5 [expr {$x0 + $xj0 + 0.8}] $yc
+  S 3 5 [expr {$x0 + $xj0 + 0.8}] $ya
+  S 3 5 [expr {$x0 + $xj0 + 2.4}] $yc
   # the followers' gates up to their band's TopMetal1 plate, in the margin (no M5 plate there)
-  foreach net {outp outn} dx {0.7 1.9} yt [list $ya $yc] {
+  foreach net {outp outn} dx {0.5 1.95} yt [list $ya $yc] {
     set x [expr {$x0 + $dx}]
     set yg [lindex [dict get $ys $net] 0]
     jumper $x $net$k [list $yg] $yt
@@ -391,9 +393,11 @@ foreach k $BITS {
   }
   # the MIMs: CA under outp's plate, CB under outn's
   set xd [expr {$x0 + $LM}]
-  set xpe [expr {max($xd + 2.98 + ($ncol - 1) * $MP, $x0 + $xj0 + 0.8 + 0.45)}]
+  set xpe [expr {max($xd + 2.98 + ($ncol - 1) * $MP, $x0 + $xj0 + 2.4 + 0.45)}]
   foreach yt [list $YCA $YCB] {
     R m5 $xd $yt $xpe [expr {$yt - 2.98 - ($nrow - 1) * $MP}]
+    R m6 [expr {$xd + 0.67}] [expr {$yt - 0.6}] [expr {$xd + 2.31 + ($ncol - 1) * $MP}] \
+      [expr {$yt - 2.31 - ($nrow - 1) * $MP}]
     for {set i 0} {$i < $n} {incr i} {
       set cx [expr {$xd + 1.49 + ($i / $nrow) * $MP}]
       set cy [expr {$yt - 1.49 - ($i % $nrow) * $MP}]
@@ -402,16 +406,14 @@ foreach k $BITS {
   }
   # the bit's input
   set y [lindex [dict get $ys coarse] 0]
-  P coarse$k m2 [expr {$x0 + $xj0 + 2.4 - 0.3}] [expr {$y - 0.15}] [expr {$x0 + $xj0 + 2.4 + 0.3}] [expr {$y + 0.15}]
+  P coarse$k m2 [expr {$x0 + $xj0 - 0.3}] [expr {$y - 0.15}] [expr {$x0 + $xj0 + 0.3}] [expr {$y + 0.15}]
 }
-# the bands' TopMetal1 plates, outp out to the left bus, outn to the right
-set hb [expr {3 * $MP + 2.98}]
-R m6 -$XB $YCA $xbe [expr {$YCA - $hb}]
+# the bands' TopMetal1 strips along their first MIM rows, outp out to the left bus, outn to the
+# right (each strip over its MIM row, the risers' pads and nothing else)
+R m6 -$XB [expr {$YCA - 0.6}] $xbe [expr {$YCA - 2.4}]
 V via6 -$XB [expr {$YCA - 1.49}]
-V via6 -$XB [expr {$YCA - $hb + 1.49}]
-R m6 $XBK $YCB $XB [expr {$YCB - $hb}]
+R m6 $XBK [expr {$YCB - 0.6}] $XB [expr {$YCB - 2.4}]
 V via6 $XB [expr {$YCB - 1.49}]
-V via6 $XB [expr {$YCB - $hb + 1.49}]
 
 # ================= clock buffer (cclk -> ckb -> ck), below the bank =================
 set yb [expr {$ybank - 6.0}]
@@ -438,20 +440,22 @@ set XUs $XU
 foreach sx {-1 1} net {cfp cfn} {
   set xin [expr {$sx * ($XB + 8.0)}]
   for {set i 0} {$i < 23} {incr i} {
-    place [pcell cap_cmim w 10 l 10] [expr {$xin + $sx * 11.2 * ($i % 3)}] [expr {$ycs0 - 11.6 * ($i / 3)}]
+    place [pcell cap_cmim w 10 l 10] [expr {$xin + $sx * 11.3 * ($i % 3)}] [expr {$ycs0 - 11.6 * ($i / 3)}]
   }
-  set xo [expr {$xin + $sx * 22.4}]
+  set xo [expr {$xin + $sx * 22.6}]
   R m5 [expr {$xin - $sx * 5.6}] [expr {$ycs0 + 5.6}] [expr {$xo + $sx * 5.6}] [expr {$ycs0 - 11.6 * 7 - 5.6}]
-  # each row's strip 1.75 um clear of the bands' and the pair's plates at the bus (TM1.b), and
-  # a TopMetal2 stub from the bus over it
+  # each row's units joined by TopMetal1 bars 1.64 um high (the units' plates 1.7 um apart: no
+  # TopMetal1 over the M5 plate between them), 1.75 um clear of the bands' and the pair's plates
+  # at the bus (TM1.b), and a TopMetal2 stub from the bus
   for {set r 0} {$r < 8} {incr r} {
     set y [expr {$ycs0 - 11.6 * $r}]
-    R m6 [expr {$sx * ($XB + 2.8)}] [expr {$y - 4.8}] [expr {$xo + $sx * 4.8}] [expr {$y + 4.8}]
+    R m6 [expr {$sx * ($XB + 2.8)}] [expr {$y - 0.82}] [expr {$xo}] [expr {$y + 0.82}]
+    R m6 [expr {$sx * ($XB + 2.8)}] [expr {$y - 1.05}] [expr {$sx * ($XB + 5.0)}] [expr {$y + 1.05}]
     V via6 [expr {$sx * ($XB + 3.9)}] $y
     R m7 [expr {$sx * $XB}] [expr {$y - 1.1}] [expr {$sx * ($XB + 5.0)}] [expr {$y + 1.1}]
   }
   # MCP/MCN under the plate, at the bank's MIM bands (no rails there)
-  set xm [expr {$xin + $sx * 11.2}]
+  set xm [expr {$xin + $sx * 11.3}]
   set yb -66.0
   rails $yb [expr {$yb + 6.225}] {vss} [list $net] 0.6
   mos nmos 5.125 0.5 40 $xm $yb [list vss vss] $net
