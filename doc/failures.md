@@ -744,3 +744,40 @@ buses cross the fine units' jumpers (fg to vbias), (c) a one-unit row centred ha
 grid put its sa stack on a neighbour's outp stack.
 Fix: every placement through the same mirror list, the fixed capacitance in three rows a side,
 the buses left of every row, partial rows on the units' grid (their strips kept of one length).
+
+## dco_core layout redrawn: the bank as unit cells spread the tank and the switch nodes
+Cause: 127 coarse unit cells (28 um wide, eight a row over 16 rows) put every bit's rails and the
+tank's TopMetal1 strips across the whole 224 um bank: 550 fF a tank node, 7 fF a unit on sa6.
+Fix: one multi-finger device a bit a row (MS6 as 64 fingers of 5u; LVS merges them with the
+schematic's m = 64), a bit's MIM units in a 0.6 um grid on one M5 plate in its own column, two MIM
+bands (CA, CB) right under the fine rows, the fixed capacitance beside the buses: 156 and 158 fF a
+tank node, sa6 145 fF (2.3 fF a unit), the block 244 x 279 um (was 268 x 650).
+
+## dco_core layout: sa and sb jumpers side by side
+Cause: in the first compact draw each bit's sa and sb M3 jumpers ran 0.4 um apart from the MS row
+to the MIM bands, and sb beside tpp: sa0-sb0 4.6 fF, sb0-tpp0 3.6 fF (the unit MIM is 6.1 fF).
+Fix: jumper columns tpp | sa | cg | sb | tpn (sa, sb apart, each beside its tie's node, which
+follows it when off, and the gate line): sa0-sb0 1.9 fF.
+
+## dco_core layout: a riser's M5 pad 0.19 um from a MIM plate
+Cause: the outn riser's via stack in the CB band came 0.19 um from the bit's M5 plate (M5.b 0.21).
+Fix: the riser 0.1 um further into the margin.
+
+## dco_core layout: the TopMetal1 over the fixed capacitance's gaps was not its fringe
+Cause: CSP's TopMetal1 strips covered the 1.2 um gaps between its 10 um units, over the cfp plate;
+the extraction read 34 fF cfp-outp, taken for wiring over the gaps.
+Fix: the units 1.7 um apart joined by 1.64 um bars (TM1.b): 31.5 fF remain, the TopMetal1 edge's
+fringe over the M5 plate around the 23 units (about 0.036 fF a um of edge), across CSP itself.
+
+## dco_core layout: the aims of 100 fF a tank node and 20 % on the switch nodes not met
+Cause: after the redraw a tank node carries 156 fF, of which 31.5 fF is CSP's edge fringe and 19
+fF the coarse MIMs' (both across their own capacitors), 40 fF the followers' gates (127 fingers of
+0.3u: poly and M1 gate bars, gate rails, risers; about 40 fF came off with the follower rows
+removed in a trial), the rest the pair's rails, the TopMetal1 strips and TopMetal2 buses. On the
+switch nodes the interdigitated fingers of MS couple sa to sb (62 fF in bit 6, about 1 fF a
+finger of 5u) and MA, MUA theirs to vss and tpp; the jumpers and plates add a few fF a bit, which
+is most of bits 0 to 2 (a 6.1 fF unit MIM leaves 1.2 fF).
+Not fixed: the switch nodes of bits 3 to 6 read 29 to 43 % of their MIM without the couplings
+across the MIM and the tie (bits 0 to 2: 60 to 141 %). Less would need a switch drawn with its
+sa and sb contacts apart (a finger pitch wider than the PCell's) or fewer, wider follower fingers
+(a change of the followers' W a finger).
