@@ -86,24 +86,27 @@ proc fp {w l} { return [expr {$w < 0.3 ? $l + 0.44 : $l + 0.38}] }
 # Its S/D columns take the nets of cols in turn (D S D ... for {D S}); each column's stub runs
 # down to its rail, the gate's up. A PMOS gets its well and an n-tap on its right to net b (and
 # one on its left too if it is wide: lt). Returns the right edge.
+set OWNBAR 0   ;# 1: every MOS gets the poly bar below (the followers: no M1 gate bar on the tank)
 proc mos {type w l nf x yb cols g {b ""} {lt 0}} {
   set weff [expr {$w < 0.3 ? 0.3 : $w}]
   set ac [expr {$yb + $weff / 2.0}]
   set p [fp $w $l]
-  if {$w < 0.3} {
+  set own [expr {$w < 0.3 || $::OWNBAR}]
+  if {$own} {
     # the PCell's own gate contact of a 0.15 um device sits 0.145 from its S/D metal (M1.b):
-    # its fingers' poly is taken up to a bar with a contact of ours instead
+    # its fingers' poly is taken up to a bar with one contact of ours instead
+    set at [expr {$ac + $weff / 2.0}]
     set c [pcell sg13_lv_$type w $w l $l nf $nf topc 0 botc 0 viasrc 0 viadrn 0 viagate 0]
     place $c $x $ac
     set hl [expr {$l / 2.0}]
     for {set j 0} {$j < $nf} {incr j} {
       set gx [expr {$x + ($j + 0.5 - $nf / 2.0) * $p}]
-      R poly [expr {$gx-$hl}] [expr {$ac+0.2}] [expr {$gx+$hl}] [expr {$ac+0.8}]
+      R poly [expr {$gx-$hl}] [expr {$at+0.05}] [expr {$gx+$hl}] [expr {$at+0.65}]
     }
-    set g0 [expr {$x + (0.5 - $nf / 2.0) * $p - $hl}]
-    R poly $g0 [expr {$ac+0.45}] [expr {2.0 * $x - $g0}] [expr {$ac+0.8}]
-    R pc [expr {$x-0.08}] [expr {$ac+0.55}] [expr {$x+0.08}] [expr {$ac+0.71}]
-    R m1 [expr {$x-0.13}] [expr {$ac+0.55}] [expr {$x+0.13}] [expr {$ac+0.71}]
+    set g0 [expr {min($x + (0.5 - $nf / 2.0) * $p - $hl, $x - 0.15)}]
+    R poly $g0 [expr {$at+0.3}] [expr {2.0 * $x - $g0}] [expr {$at+0.65}]
+    R pc [expr {$x-0.08}] [expr {$at+0.4}] [expr {$x+0.08}] [expr {$at+0.56}]
+    R m1 [expr {$x-0.13}] [expr {$at+0.4}] [expr {$x+0.13}] [expr {$at+0.56}]
   } else {
     set c [pcell sg13_lv_$type w $w l $l nf $nf topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
     place $c $x [expr {$ac + 0.095}]
@@ -113,7 +116,7 @@ proc mos {type w l nf x yb cols g {b ""} {lt 0}} {
     set cx [expr {$x + ($j - $nf / 2.0) * $p}]
     stub $cx [expr {$yb + 0.2}] [lindex $cols [expr {$j % $nc}]]
   }
-  gstub $x [expr {$ac + ($w < 0.3 ? 0.6 : $w / 2.0 + 0.24)}] $g
+  gstub $x [expr {$own ? $ac + $weff / 2.0 + 0.45 : $ac + $w / 2.0 + 0.24}] $g
   set xr [expr {$x + $nf * $p / 2.0 + 0.15}]
   if {$type eq "pmos"} {
     set xw [expr {$x - $nf * $p / 2.0 - 0.46}]
@@ -357,7 +360,9 @@ foreach r $ROWS {
     dict for {net y} $rt { dict set RT [bnet $net $k] $y; dict set RY $k $net $y [bnet $net $k] }
     set bcols {}
     foreach c $cols { lappend bcols [bnet $c $k] }
+    set OWNBAR [expr {$g in {outp outn}}]
     dev $type $w $l $nf [expr {$x0 + $LM}] $yb $bcols [bnet $g $k] [expr {$b eq "" ? "" : [bnet $b $k]}]
+    set OWNBAR 0
     set RB $rb; set RT $rt
   }
   set ylo [lindex [lsort -real [dict values $RB]] 0]
