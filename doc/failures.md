@@ -750,8 +750,11 @@ Cause: 127 coarse unit cells (28 um wide, eight a row over 16 rows) put every bi
 tank's TopMetal1 strips across the whole 224 um bank: 550 fF a tank node, 7 fF a unit on sa6.
 Fix: one multi-finger device a bit a row (MS6 as 64 fingers of 5u; LVS merges them with the
 schematic's m = 64), a bit's MIM units in a 0.6 um grid on one M5 plate in its own column, two MIM
-bands (CA, CB) right under the fine rows, the fixed capacitance beside the buses: 156 and 158 fF a
-tank node, sa6 145 fF (2.3 fF a unit), the block 244 x 279 um (was 268 x 650).
+bands (CA, CB) right under the fine rows, the fixed capacitance beside the buses: 150 and 153 fF a
+tank node, sa6 145 fF (2.3 fF a unit), the block 244 x 279 um (was 268 x 650). The core bench at
+typ on it (commit a28d3d6) reaches 3.6703 to 3.9570 GHz at fine 32 (the first layout 3.31 to
+3.43, the schematic 3.79 to 4.18): 4.0 GHz lies beyond band 0.
+Not fixed: the re-centre (less fixed capacitance for the drawn wiring) is the core's next step.
 
 ## dco_core layout: sa and sb jumpers side by side
 Cause: in the first compact draw each bit's sa and sb M3 jumpers ran 0.4 um apart from the MS row
@@ -770,10 +773,11 @@ Fix: the units 1.7 um apart joined by 1.64 um bars (TM1.b): 31.5 fF remain, the 
 fringe over the M5 plate around the 23 units (about 0.036 fF a um of edge), across CSP itself.
 
 ## dco_core layout: the aims of 100 fF a tank node and 20 % on the switch nodes not met
-Cause: after the redraw a tank node carries 156 fF, of which 31.5 fF is CSP's edge fringe and 19
-fF the coarse MIMs' (both across their own capacitors), 40 fF the followers' gates (127 fingers of
-0.3u: poly and M1 gate bars, gate rails, risers; about 40 fF came off with the follower rows
-removed in a trial), the rest the pair's rails, the TopMetal1 strips and TopMetal2 buses. On the
+Cause: after the redraw a tank node carries 150 fF, of which 31.5 fF is CSP's edge fringe and 26
+fF the coarse MIMs' (both across their own capacitors), about 35 fF the followers' gates (127
+fingers of 0.3u: poly gate bars, gate rails, risers; 40 fF came off with the follower rows removed
+in a trial, 6 fF with their M1 gate bars replaced by a poly bar), the rest the pair's rails, the
+TopMetal1 strips and TopMetal2 buses. On the
 switch nodes the interdigitated fingers of MS couple sa to sb (62 fF in bit 6, about 1 fF a
 finger of 5u) and MA, MUA theirs to vss and tpp; the jumpers and plates add a few fF a bit, which
 is most of bits 0 to 2 (a 6.1 fF unit MIM leaves 1.2 fF).

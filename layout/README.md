@@ -34,26 +34,27 @@ that GDS. GDS, `.mag` and extraction output are never committed.
 - Coarse unit MIMs are 1.78 x 1.78 um as in the schematic: Magic's cap_cmim generator stops at
   2 um (its lmin/wmin), so the script lowers its limit to the kit's MIM.a (1.14 um).
 - The 0.15 um sinks get no PCell gate contact (it breaks M1.b): their fingers' poly runs up to a bar
-  with one contact of the script's own.
+  with one contact of the script's own; so do the followers (their gates on the tank: a poly bar
+  and no M1 gate bar beside their drains).
 - MCB (schematic 16 x 5 fingers of 10u/10u) is drawn as 40 devices of 2 fingers, the same W and L,
   for latch-up taps; the pair and the tail are split in halves.
 - The schematic is unchanged: its m = 2^k units match the drawn multi-finger devices and the 2^k
   MIM units of a bit, LVS merging parallel devices (MOS fingers of the unit's W and L, MIMs of
   the unit's W and L).
 
-## Checks at commit 6841927
+## Checks at commit a28d3d6
 
 - DRC: the kit's KLayout deck (`run_drc.py --no_density`; density is a finished tile's check):
   no violation.
 - LVS: `signoff extract signoff/dco_core.toml dco_core`: the circuits match uniquely. The extracted
   netlist holds 2650 devices (1638 sg13_lv_nmos, 707 sg13_lv_pmos, 301 cap_cmim, 2 rppd, 2 rhigh;
   Magic extracts every finger and MIM unit) and 1369 wiring capacitors; 207 nodes.
-- Wiring capacitance, extracted (the sum of each node's capacitors):
+- Wiring capacitance, extracted (the sum of each node's capacitors in build/extracted/dco_core.spice):
 
   | node | wiring fF | of which |
   |---|---|---|
-  | outp | 156.0 | vss 64.4, cfp 31.5, sa4..sa6 18.9, tail 8.0, outn 7.9, vbias 5.0, vdd 4.7 |
-  | outn | 158.5 | vss 63.5, cfn 31.5, sb4..sb6 18.9, tail 14.8, outp 7.9, vdd 5.0, vbias 3.7 |
+  | outp | 150.2 | vss 64.5, cfp 31.5, sa0..sa6 25.9, tail 8.0, outn 7.7, vbias 5.0 |
+  | outn | 153.1 | vss 64.3, cfn 31.5, sb0..sb6 25.8, tail 14.8, outp 7.7, vbias 3.7 |
   | tail | 155.9 | vss 61.1, vdd 31.2, outn 14.8, outp 8.0 |
 
   | bit | MIM fF (a side) | sa fF | sb fF | sa-sb fF | sa, sb without outp/outn and tpp/tpn | of the MIM |
@@ -72,5 +73,12 @@ that GDS. GDS, `.mag` and extraction output are never committed.
   together when the bit is off: neither changes the bit's on/off step, so the last two columns
   leave them out. cfp-outp (cfn-outn) is the same edge fringe of the 23 CSP (CSN) units.
   The first layout had 550 fF a tank node and 455 to 514 fF on sa6, sb6 (7.1 to 8.0 fF a unit).
+  Neither aim is met: the tank carries 150 fF (100 fF aimed), 57 fF of it across CSP and the
+  coarse MIMs; bits 3 to 6 read 29 to 43 % of their MIM, bits 0 to 2 60 to 141 % (20 % aimed).
+  The causes are in doc/failures.md.
 - The core bench at typ on this extraction (`signoff sim signoff/dco_core.toml core --corner typ`):
-  BENCH_RESULT
+  the bank reaches 3.6703 to 3.9570 GHz at fine 32 (band 127 to band 0; the schematic 3.79 to
+  4.18, the first layout 3.31 to 3.43), a range of 7.8 % (10 % on the schematic). 4.0 GHz lies
+  beyond band 0, so the bench stops after its locate run (3.6 CPU-minutes); 3.9 GHz lies inside.
+  Band 0 reads 5 % under the schematic's, band 127 3 %: the bank needs a re-centre (less fixed
+  capacitance) before the loop can use the drawn core.
