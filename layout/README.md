@@ -75,7 +75,8 @@ that GDS. GDS, `.mag` and extraction output are never committed.
   The first layout had 550 fF a tank node and 455 to 514 fF on sa6, sb6 (7.1 to 8.0 fF a unit).
   Neither aim is met: the tank carries 150 fF (100 fF aimed), 57 fF of it across CSP and the
   coarse MIMs; bits 3 to 6 read 29 to 43 % of their MIM, bits 0 to 2 60 to 141 % (20 % aimed).
-  The causes are in doc/failures.md.
+  The causes are in Design failures, "dco_core layout: the aims of 100 fF a tank node and 20 % on
+  the switch nodes not met".
 - The core bench at typ on this extraction (`signoff sim signoff/dco_core.toml core --corner typ`):
   the bank reaches 3.6703 to 3.9570 GHz at fine 32 (band 127 to band 0; the schematic 3.79 to
   4.18, the first layout 3.31 to 3.43), a range of 7.8 % (10 % on the schematic). 4.0 GHz lies
