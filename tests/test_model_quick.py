@@ -1,8 +1,10 @@
 """Tests of tb/model_quick.py's own derivations (the planted coarse-bit fault's check): the band
 table from the single bits' frequencies, the target sweep, and the parameter file it reads.
 Inputs are made here from a known LC formula (in a temporary folder)."""
+import atexit
 import math
 import os
+import shutil
 import sys
 import tempfile
 
@@ -63,6 +65,7 @@ def case_targets():
 
 def case_read_params():
     d = tempfile.mkdtemp(prefix="mq_")
+    atexit.register(shutil.rmtree, d, True)
     good = os.path.join(d, "p.txt")
     with open(good, "w") as fh:
         fh.write("# header\nf_ref_hz 125000000\npd_tie_ps -1.5\ndiv_restart_cycles 15.2\n"

@@ -434,8 +434,12 @@ def case_isf_band_synthetic():
 
 
 def CASES_TMP():
+    import atexit
+    import shutil
     import tempfile
-    return tempfile.mkdtemp(prefix="pn_isf_")
+    d = tempfile.mkdtemp(prefix="pn_isf_")
+    atexit.register(shutil.rmtree, d, True)
+    return d
 
 
 def case_band_curve_and_csv():
