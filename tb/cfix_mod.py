@@ -52,17 +52,11 @@ def offset_netlist(text, node, delta):
     terminal moved to a new node, a source of delta from cfb to it.  The resistor must appear once
     in dco_core, its second terminal cfb."""
     inst, _ = NODE[node]
-    m = re.search(r"^\.subckt\s+dco_core\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise common.BenchError("cfix_mod: dco_core is not in the netlist")
-    body = m.group(0)
     rx = re.compile(rf"^({inst}\s+\S+\s+)cfb(\s.*)$", re.M | re.I)
-    hits = rx.findall(body)
-    if len(hits) != 1:
-        raise common.BenchError(f"cfix_mod: {inst} with its second terminal on cfb found {len(hits)} times")
     new = f"cfb_off{node}"
-    body2 = rx.sub(lambda mm: f"{mm.group(1)}{new}{mm.group(2)}\nVoff{node} {new} cfb dc {delta:.6e}", body)
-    return text[:m.start()] + body2 + text[m.end():]
+    return common.sub_one_line(text, "dco_core", rx,
+                               lambda mm: f"{mm.group(1)}{new}{mm.group(2)}\nVoff{node} {new} cfb dc {delta:.6e}",
+                               f"'{inst} with its second terminal on cfb' (cfix_mod)")
 
 
 def k_of(f_minus, f_plus, delta=DELTA):

@@ -99,20 +99,14 @@ def with_cfixed(text, c_pf):
     """The netlist text with dco_core's CF (the one cap_cmim from tail to vss) resized to a square
     of cmim_side(c_pf), or taken out at 0.  Returns (text, side in um or 0).  A dco_core without
     exactly one such CF line fails."""
-    m = re.search(r"^\.subckt\s+dco_core\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise common.BenchError("dco_core is not in this run's netlist")
-    body = m.group(0)
     rx = re.compile(r"^(XCF\s+tail\s+vss\s+cap_cmim\s+)w=\S+\s+l=\S+(\s+m=)(\S+)(.*)$", re.M | re.I)
-    hits = rx.findall(body)
-    if len(hits) != 1:
-        raise common.BenchError(f"dco_core: {len(hits)} lines 'XCF tail vss cap_cmim w= l= m=', not one")
+    what = "'XCF tail vss cap_cmim w= l= m='"
     if c_pf == 0:
-        new, side = rx.sub(r"* Cfixed swept to 0: \g<0>", body), 0.0
-    else:
-        side = cmim_side(c_pf * 1000)
-        new = rx.sub(lambda g: f"{g.group(1)}w={side:.3f}u l={side:.3f}u{g.group(2)}1{g.group(4)}", body)
-    return text[:m.start()] + new + text[m.end():], side
+        return common.sub_one_line(text, "dco_core", rx, r"* Cfixed swept to 0: \g<0>", what), 0.0
+    side = cmim_side(c_pf * 1000)
+    return common.sub_one_line(
+        text, "dco_core", rx,
+        lambda g: f"{g.group(1)}w={side:.3f}u l={side:.3f}u{g.group(2)}1{g.group(4)}", what), side
 
 
 def coarse_step_est(fpred, bands):

@@ -135,3 +135,16 @@ def emit(figs):
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     sys.stdout.flush()
+
+
+def sub_one_line(text, cell, rx, repl, what):
+    """The netlist text with the one line of subcircuit `cell` that the compiled regex rx matches
+    replaced by repl (a string or a function of the match, as re.sub takes).  A cell missing, or
+    other than one such line, raises BenchError naming `what`."""
+    m = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"{cell} is not in this run's netlist")
+    hits = rx.findall(m.group(0))
+    if len(hits) != 1:
+        raise BenchError(f"{cell}: {len(hits)} lines {what}, not one")
+    return text[:m.start()] + rx.sub(repl, m.group(0)) + text[m.end():]
