@@ -83,3 +83,14 @@ that GDS. GDS, `.mag` and extraction output are never committed.
   beyond band 0, so the bench stops after its locate run (3.6 CPU-minutes); 3.9 GHz lies inside.
   Band 0 reads 5 % under the schematic's, band 127 3 %: the bank needs a re-centre (less fixed
   capacitance) before the loop can use the drawn core.
+
+## The simulated netlist (CPU)
+
+Magic's extraction holds every finger and unit (2650 instances against the schematic's 417 lines),
+which costs a DCO deck about 7.7 times the CPU. `layout/merge_parallel.py` writes each group of
+equal parallel instances (same terminals and parameters; a MOS turned round counts) as one with
+m = its count, which the kit's models multiply exactly: 2666 instances of the core bench's
+netlist (core, bias mirror, buffer) into 428. The core bench's locate deck at typ on the
+extraction of a28d3d6, by hand with `ngspice -b`, read 3.953737, 3.799823 and 3.667727 GHz at
+bands 0, 64 and 127, the same to 1 kHz merged and not, in 38.8 CPU-s against 298.6 (merge_parallel
+at 3e4401d). Not yet used by any bench: signoff's `extracted` key would name the merged netlist.
