@@ -93,4 +93,4 @@ m = its count, which the kit's models multiply exactly: 2666 instances of the co
 netlist (core, bias mirror, buffer) into 428. The core bench's locate deck at typ on the
 extraction of a28d3d6, by hand with `ngspice -b`, read 3.953737, 3.799823 and 3.667727 GHz at
 bands 0, 64 and 127, the same to 1 kHz merged and not, in 38.8 CPU-s against 298.6 (merge_parallel
-at 3e4401d). Not yet used by any bench: signoff's `extracted` key would name the merged netlist.
+at 3e4401d). Not yet used by CI: with signoff/dco_core.toml's `layout` set and `extracted = "build/extracted_m/{cell}.spice"` (the merged copy of `signoff extract`'s netlist), `signoff sim signoff/dco_core.toml core --corner typ` simulated the merged netlist (408 instances) and read the same reach, 3.6703 to 3.9570 GHz (layout of a28d3d6).
