@@ -674,23 +674,30 @@ the three temperatures settled (12.66 ppm/K, 1.82 CPU-minutes; dco_temp's run on
 netlist at 520b973 with the change).
 
 ## Cold start at fast over 100 us on the trimmed tank
-Cause not found yet: the model's cold start at fast read 114.5 us (0 failed assertions) on the
-2.5 mA tank (the clean-clone run at 3106e8c), 95.0 before the tank's repair; typ reads 87.9.
-Not fixed: row cold_start stands in signoff/pending with this figure.
+Cause: the model's cold start at fast read 114.5 us (0 failed assertions) on the 2.5 mA tank (the
+clean-clone run at 3106e8c), 95.0 before the tank's repair. In LEARN the logic set a neighbour band
+from one programmed fine gain, 10 to 16 units too high where the top bands' fine step is uneven;
+that band could not reach the target, and the integrator sat at its rail for the whole timeout
+(16.4 us) while the phase slipped 1 ns (doc/attempts/cold_start.md).
+Fix: LEARN leaves a trial band at once when the integrator is at a rail with one sign held past
+the run limit (rtl/seq.sv): 75.3 / 82.3 / 74.7 us at typ / slow / fast (bash .ci/run on a clean
+clone at 7e5ee8b).
 
 ## model_quick: the bank's superposition at 2.5 mA
 Cause: with each bit's own followers the bank's code 127 read 0.69 MHz from the bits' sum at the
 3.2 mA tail, but 2.81 MHz (over its 2.74 MHz limit) once the tail was trimmed to 2.5 mA (the
 clean run of the planted fault dco_coarse_bit5_half in the clean-clone run at 3106e8c): with less
 swing the off cells' capacitance depends more on their followers' operating point.
-Not fixed: the fault stands in signoff/pending, since its check fails on the clean tree.
+Fix: the band table carries the bank's bow in 1/f^2 (one curvature, from a measured code 63),
+checked on code 127 against the same limit: 1.63 MHz of 2.74 at typ; the fault's check passes on
+the clean tree and fails on the fault (faults 3 of 3, bash .ci/run on a clean clone at 7e5ee8b).
 
 ## core (bench): 4.1 GHz beyond band 0 at fine 32 at slow
 Cause: the core bench (the core with the coil and the bias mirror, its own load) reads band 0 at
 fine 32 at 4.0952 GHz at slow, where dco_tune (with dco_buf) reads 4.1260 and the range top 4.1288;
 its locate needs each target within half a step of a band's fine-32 frequency, so it stops (the
 clean-clone run at 3106e8c; 80 ns more settling before its first segment read 4.0947, the same).
-Not fixed: row core_fine_step stands in signoff/pending (the core is not drawn yet in any case).
+Fix: the next entry (the stand-in was the cause, not the settling).
 
 ## Core bench: a buffer stand-in heavier than the buffer
 The core bench (`core`) loaded the tank with 30 fF a node of cparasitic for dco_buf, which is
