@@ -436,23 +436,26 @@ use cclk $y $x0
 set ybuf [expr {$yb - 3.5}]
 
 # ================= fixed tank capacitance =================
-# CSP/CSN: 23 MIM units a side in three columns beside the tank buses, outwards; top plates on
+# CSP/CSN: NCS MIM units a side in three columns beside the tank buses, outwards; top plates on
 # TopMetal1 strips to the buses, bottom plates (cfp/cfn) one M5 region a side (33.6 um wide),
-# over the MOS capacitors MCP/MCN (40 fingers each, source-drain-body vss), whose gates reach
-# the plate by via stacks
+# over the MOS capacitors MCP/MCN (NGC fingers of 5.125u each, source-drain-body vss), whose
+# gates reach the plate by via stacks; the schematic's m of CSP and ng of MCP
+set NCS 19
+set NGC 33
+set NRCS [expr {($NCS + 2) / 3}]
 set ycs0 -6.0
 set XUs $XU
 foreach sx {-1 1} net {cfp cfn} {
   set xin [expr {$sx * ($XB + 8.0)}]
-  for {set i 0} {$i < 23} {incr i} {
+  for {set i 0} {$i < $NCS} {incr i} {
     place [pcell cap_cmim w 10 l 10] [expr {$xin + $sx * 11.3 * ($i % 3)}] [expr {$ycs0 - 11.6 * ($i / 3)}]
   }
   set xo [expr {$xin + $sx * 22.6}]
-  R m5 [expr {$xin - $sx * 5.6}] [expr {$ycs0 + 5.6}] [expr {$xo + $sx * 5.6}] [expr {$ycs0 - 11.6 * 7 - 5.6}]
+  R m5 [expr {$xin - $sx * 5.6}] [expr {$ycs0 + 5.6}] [expr {$xo + $sx * 5.6}] [expr {$ycs0 - 11.6 * ($NRCS - 1) - 5.6}]
   # each row's units joined by TopMetal1 bars 1.64 um high (the units' plates 1.7 um apart: no
   # TopMetal1 over the M5 plate between them), 1.75 um clear of the bands' and the pair's plates
   # at the bus (TM1.b), and a TopMetal2 stub from the bus
-  for {set r 0} {$r < 8} {incr r} {
+  for {set r 0} {$r < $NRCS} {incr r} {
     set y [expr {$ycs0 - 11.6 * $r}]
     R m6 [expr {$sx * ($XB + 2.8)}] [expr {$y - 0.82}] [expr {$xo}] [expr {$y + 0.82}]
     R m6 [expr {$sx * ($XB + 2.8)}] [expr {$y - 1.05}] [expr {$sx * ($XB + 5.0)}] [expr {$y + 1.05}]
@@ -463,7 +466,7 @@ foreach sx {-1 1} net {cfp cfn} {
   set xm [expr {$xin + $sx * 11.3}]
   set yb -66.0
   rails $yb [expr {$yb + 6.225}] {vss} [list $net] 0.6
-  mos nmos 5.125 0.5 40 $xm $yb [list vss vss] $net
+  mos nmos 5.125 0.5 $NGC $xm $yb [list vss vss] $net
   ptap [expr {$xm - 18.4}] $yb
   ptap [expr {$xm + 18.4}] $yb
   set y [dict get $RT $net]
