@@ -61,12 +61,28 @@ the series pair's 922 fF at 23 cells (doc/attempts/fixed_cap.md, section 6) give
   bench's quadratic of 1/f^2 through bands 0, 64 and 127 puts band 62 at 4.0 GHz for the same
   reason; the sweep found its fine 32 about 6 MHz above 4.0 GHz.
 
+- A second probe of the same extraction (two runs of three segments, 13.9 CPU-minutes) finds
+  holes at the carries of bits 4 and 5 too (the lower band's top at fine 63, the upper band's
+  bottom at fine 0):
+
+  | carry | band b+1, fine 63 (GHz) | band b, fine 0 (GHz) | hole (MHz) |
+  |---|---|---|---|
+  | 31/32 (bit 5) | 4.0843 | 4.0889 | 4.6 |
+  | 47/48 (bit 4) | 4.0414 | 4.0440 | 2.6 |
+  | 63/64 (bit 6) | 3.9968 | 4.0022 | 5.4 |
+  | 95/96 (bit 5) | 3.9158 | 3.9189 | 3.1 |
+
+  So the extracted bank does not cover its reach without gaps at typ. 3.9 GHz was held by band
+  102; 4.1 GHz lies between the 15/16 and 31/32 carries (band 25 was swept but not judged, the
+  bench stopping at 4.0 GHz); 4.0 GHz is reached by no code.
+- DRC of this GDS: the kit's KLayout deck (`run_drc.py --no_density`), no violation.
+
 ## Not done
 - A second point (18 or 20 cells) was not run: one point with the bench and the probe took the
   time. Near 19 cells one cell moves the bank about 40 fF a node, about 1.1 % (17 bands).
 - The slow and fast corners, fine_over_coarse at slow, the stress part and the phase noise.
-- What the result asks before the loop can use the drawn core: the hole at band 63/64 (and
-  whether the carries of bits 4 and 5 leave holes too) must be closed in the bank (its LSB
-  side's switch-node wiring, or bit 6 trimmed) or the fine range widened over the largest carry
-  step; with 4.0 GHz at the middle carry, a re-centre by the fixed capacitance alone cannot make
+- What the result asks before the loop can use the drawn core: the holes at the carries of bits
+  4 to 6 must be closed in the bank (its small bits' switch-node wiring, or the large bits
+  trimmed to the small bits' measured sum) or the fine range widened over the largest carry
+  step (9.2 MHz, against 3.7 MHz); with 4.0 GHz at the middle carry, a re-centre by the fixed capacitance alone cannot make
   the core bench pass.
