@@ -792,3 +792,15 @@ Not fixed: the switch nodes of bits 3 to 6 read 29 to 43 % of their MIM without 
 across the MIM and the tie (bits 0 to 2: 60 to 141 %). Less would need a switch drawn with its
 sa and sb contacts apart (a finger pitch wider than the PCell's) or fewer, wider follower fingers
 (a change of the followers' W a finger).
+
+## dco_core layout: the extracted bank is not binary
+Cause: in the compact floorplan each bit is one multi-finger device a row, so the switch nodes'
+wiring is not in proportion to the bit: 60 to 141 % of the MIM on bits 0 to 2, 29 to 43 % on bits
+3 to 6 (layout/README.md). With the fixed capacitance re-centred to 19 cells (commit 37253aa, the
+re-centre trial, kept in history but not in this tree) the extraction reaches 3.8434 to 4.1737 GHz
+at fine 32 at typ, but the step from band 63 to 64 is 9.2 MHz against a fine range of 3.7 MHz:
+holes of 5.4 MHz at 63/64 (4.0 GHz falls in it), 4.6 at 31/32, 3.1 at 95/96, 2.6 at 47/48
+(`signoff sim signoff/dco_core.toml core --corner typ`, which stops at 4.0 GHz, and a probe of the
+same deck).
+Not fixed: every bit must be built of the same unit cell with the same wiring per unit, in a
+compact array, before the re-centre; the layout key stays empty (signoff/pending).
