@@ -1,6 +1,7 @@
 """Parallel devices of an extracted netlist merged (layout/merge_parallel.py), on a netlist with a
 known answer: equal fingers, drain and source swapped (with ad/as swapped), an edge finger, an m
-already given, MIM plates the other way round (not merged), resistors (kept).
+already given, MIM plates the other way round (not merged), resistors (kept), a MOS capacitor
+whose tied source carries its node's metal area (set to 0, then merged with its sibling).
 Inputs: tests/cases/layout/ (fingers.spice with fingers.expect)."""
 import os
 import sys
@@ -13,8 +14,8 @@ CASES = os.path.join(ROOT, "tests", "cases", "layout")
 
 
 def case_fingers_known():
-    lines, (n_in, n_out) = mp.merge(open(os.path.join(CASES, "fingers.spice")).readlines())
-    assert (n_in, n_out) == (10, 6), (n_in, n_out)
+    lines, (n_in, n_out, n_tied) = mp.merge(open(os.path.join(CASES, "fingers.spice")).readlines())
+    assert (n_in, n_out, n_tied) == (12, 7, 1), (n_in, n_out, n_tied)
     got = {}
     for line in lines:
         if line[:1] == "X":
