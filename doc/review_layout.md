@@ -48,7 +48,8 @@ schematic's fine_over_coarse of 1.203 becomes about 0.58. The brief's 0.42 LSB (
 range less 2.6 MHz of step) is this artefact's figure.
 Severity: high. On the extracted core at slow the fine range is about half the step, so every band
 has a hole, half the axis is out of reach and the loop holds 4.0 GHz only where it falls inside a
-band; the redraw and the re-centre cannot be judged on it, and a fixed capacitance or fine unit re-sized on it is sized for a tail the chip does not have.
+band; the redraw and the re-centre cannot be judged on it, and a fixed capacitance or fine unit
+re-sized on it is sized for a tail the chip does not have.
 Fix: in the extraction, which is signoff's and not this project's to change (reported to the
 lead): a tied source and drain must take the node's diffusion, never its metal. Nothing in the
 design works round it; the trial's fine-step figures stand void until then.
@@ -98,7 +99,8 @@ a unit, 0.3 % of a unit MIM, about 1 % of today's 1.6 to 1.9 fF a unit of switch
 - The array's edges: an exposed Metal5 plate edge (about 2.4 um at 27.5 aF/um) is 0.066 fF,
   0.0054 LSB. It cancels at 63/64 only if bit 6 holds as many exposed edges as bits 0 to 5 together
   (a 4 x 16 block at one end of an 8 x 16 array: 24 of 48); bit 6 in the middle rows (8 of 48)
-  costs 0.17 LSB. A dummy tied to vss makes the edge unit's plate face vss (about 0.1 fF at 0.6 um, twice the edge
+  costs 0.17 LSB. A dummy tied to vss makes the edge unit's plate face vss (about 0.1 fF at 0.6 um,
+  twice the edge
   fringe), not what an interior unit faces (its own bit's plate, no capacitance): it does not
   mend the edge.
 - Boundaries between bits: two bits' Metal5 plates 0.6 um apart couple about 0.1 fF an edge
@@ -155,7 +157,8 @@ MHz, 13 MHz to spare, but centred on 4.009 GHz, so its bottom at fast comes near
 Severity: medium (cover_low at fast with the trial's centring, and the ends at slow and fast short
 by the wiring's corner, which no extracted run measures).
 Fix: re-centre on about 3.97 GHz at typ, not 4.0 (which also moves 4.0 GHz off the 63/64 carry to
-about band 52, about 12 MHz from the 47/48 carry); hold the unit's switch-node wiring at or under today's
+about band 52, about 12 MHz from the 47/48 carry); hold the unit's switch-node wiring at or under
+today's
 bits 5 and 6; widen the bank's span by about 4.2 % (347 / 333), for example a 1.80 um unit MIM
 (+2.7 % of area: the step grows 1.59 times as fast as CA), and the fine range by as much (LR-2's
 unit), so that fine_over_coarse at slow holds. Until the extraction moves its wiring with the cap
@@ -168,12 +171,13 @@ wiring's corner held), printed with their margins.
 ## LR-5 The tank's series resistance is not in a capacitance-only extraction
 Failing case: as drawn today (and kept by an array fed from one bus), band CB's TopMetal1 strip
 (outn), 1.8 um wide, runs from the right bus across the 143 um bank to bit 6 at its left, about 115
-to 155 um: 1.15 to 1.55 ohm at 18 mohm/sq, where outp's strip meets bit 6 a few um from its bus. In series with bit 6's 64 unit MIMs (322 fF a side) it loads
-outn by w^2 C^2 R = 9e-5 S, 2.3 % of the coil's 4.0e-3 S a side at Q 10 (slow); the TopMetal2 buses
-(4 um at 11 mohm/sq, 60 to 90 um from the ports to the bank and CSP: about 0.15 to 0.2 ohm in
-series with about 1.2 pF) add about 2.7 %. About 4 % of Q in all, about 0.35 dB of phase noise and
-of start-up margin at slow, unequal between outp and outn, and not simulated (the tool notes:
-extract capacitance only). The phase-noise row keeps 7 dB (-115.4 against -108 dBc/Hz at slow).
+to 155 um: 1.15 to 1.55 ohm at 18 mohm/sq, where outp's strip meets bit 6 a few um from its bus. In
+series with bit 6's 64 unit MIMs (322 fF a side) it loads outn by w^2 C^2 R = 9e-5 S, 2.3 % of the
+coil's 4.0e-3 S a side at Q 10 (slow); the TopMetal2 buses (4 um at 11 mohm/sq, 60 to 90 um from the
+ports to the bank and CSP: about 0.15 to 0.2 ohm in series with about 1.2 pF) add about 2.7 %. About
+4 % of Q in all, about 0.35 dB of phase noise and of start-up margin at slow, unequal between outp
+and outn, and not simulated (the tool notes: extract capacitance only). The phase-noise row keeps 7
+dB (-115.4 against -108 dBc/Hz at slow).
 Severity: low.
 Fix: feed each MIM band at its middle, mirrored for outp and outn, so both sides see the same
 resistance and the longest run is halved (a quarter of the resistance).
