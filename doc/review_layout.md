@@ -55,9 +55,9 @@ ps=1.44568m`: 178.1 um^2 and 1445.7 um, exactly the tail node's Metal1 area and 
 Magic's `flat.ext` (resist class 2, metal1: 7124448 and 289136 units of 0.005 um). The other 63
 fine units get `as=0`. The vss node gets the same on X49 (930.5 um^2, its Metal1; harmless there).
 The pattern is a device whose source and drain are one node: the shared terminal has no area of
-its own and receives a class total, and the kit's tech file has its ndiff and pdiff resist classes
-commented out (a known family: RTimothyEdwards/magic#237, areas wrong for a tied source and
-drain). At the tail's 0.53 V that device reads 180.4 fF against 0.99 fF with `as=0 ps=0` (one
+its own and receives a node's class total; the kit's tech file has its ndiff and pdiff resist
+classes commented out, which is likely why metal1's total is the one taken (a known family:
+RTimothyEdwards/magic#237, areas wrong for a tied source and drain). At the tail's 0.53 V that device reads 180.4 fF against 0.99 fF with `as=0 ps=0` (one
 `sg13_lv_nmos` 0.53u x 0.53u, source = drain, gate at 0, AC at 2 f0, typ): 179 fF more on the tail
 beside its 156 fF of wiring and CF's 100 fF. The runs above: the fine range of band 64 goes from
 3.77 to 5.42 MHz at typ and from 2.29 to 3.39 MHz at slow when X15 has its drawn area. As written,
