@@ -193,6 +193,12 @@ proc funit {x0 yb i} {
   set e [mos pmos 2 0.13 1 $xp $yb {fg vdd} fin vdd]
   set xf [expr {$e + 0.5 + [fp 0.53 0.53] / 2.0 + 0.15}]
   set e [mos nmos 0.53 0.53 1 $xf $yb {tail tail} fg]
+  # its two S/D columns straight up to the row's M4 tail rail over it
+  set hp [expr {[fp 0.53 0.53] / 2.0}]
+  foreach cx [list [expr {$xf - $hp}] [expr {$xf + $hp}]] {
+    S 2 4 $cx [dict get $RB tail]
+    lappend ::TX $cx
+  }
   set xj [expr {$e + 0.5}]
   jumper $xj fg [list [dict get $RB fg] [dict get $RT fg]]
   # local segments: fg (bottom, top) and the input fine<i> (top, labelled)
@@ -314,10 +320,15 @@ R m3 -7.7 $ycf -7.3 $yvss
 V via2 -7.5 $yvss
 
 # ================= fine units: four rows of 16 below the core, on the tail =================
+# the tail on one M4 rail a row, over the MOS capacitors, only as long as they need
+# (doc/attempts/tail_wiring.md)
 set XU [dict create]
 for {set fr 0} {$fr < 4} {incr fr} {
   set yb [expr {-22.0 - 9.0 * $fr}]
-  rails $yb [expr {$yb + 3.1}] {vss vdd tail:0.6 fg:0.6} {fin fg}
+  rails $yb [expr {$yb + 3.1}] {vss vdd fg} {fin fg}
+  set yt4 [expr {$yb + 0.265}]              ;# M4 tail rail over the 0.53 um MOS capacitors
+  dict set RB tail $yt4
+  set TX {}
   for {set u 0} {$u < $FPR} {incr u} {
     set i [expr {$fr * $FPR + $u}]
     if {$i < $NFINE} { funit [expr {-$FW / 2.0 + $u * $FUW}] $yb $i }
@@ -327,12 +338,13 @@ for {set fr 0} {$fr < 4} {incr fr} {
     set y [rail $net b [expr {$x - 0.5}] [expr {$FW / 2.0}]]
     V via2 $x $y
   }
-  set y [rail tail b [expr {-$FW / 2.0}] [expr {$FW / 2.0}]]
-  V via2 $XT $y
+  set TX [lsort -real [concat $TX $XT]]
+  R m4 [expr {[lindex $TX 0] - 0.2}] [expr {$yt4 - 0.15}] [expr {[lindex $TX end] + 0.2}] [expr {$yt4 + 0.15}]
 }
-# the tail's link from the core down to the fine rows, at the centre (x = 0 is a units' boundary)
-R m3 [expr {$XT - 0.2}] [expr {$y - 0.2}] [expr {$XT + 0.2}] [expr {$ytail + 0.2}]
-V via2 $XT $ytail
+# the tail's link from the core down to the fine rows' M4 rails, at the centre (x = 0 is a
+# units' boundary), up to the core's M2 rail
+R m4 [expr {$XT - 0.2}] [expr {$yt4 - 0.15}] [expr {$XT + 0.2}] [expr {$ytail + 0.2}]
+S 2 4 $XT $ytail
 set XU [dict create]
 
 # ================= coarse bank =================
