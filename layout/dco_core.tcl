@@ -309,12 +309,15 @@ set ytail [rail tail b -32.2 32.2 0.5]
 set yvss [dict get $RB vss]
 set XT 0.3                                  ;# the tail's one link down to the fine rows
 
-# Cfixed on the tail (top plate tail on TopMetal1, bottom plate vss on M5 to the vss rail)
+# Cfixed on the tail (top plate tail on TopMetal1, bottom plate vss on M5 to the vss rail): the
+# drawn wiring's remainder of the 120 fF the tail was sized for (doc/attempts/tail_wiring.md)
 set ycf -11.0
-place [pcell cap_cmim w 8 l 8] 0 $ycf
+set CFS 2.44                                ;# CF's side: 9.3 fF
+set xcf -1.5                                ;# under the TopMetal1 strip
+place [pcell cap_cmim w $CFS l $CFS] $xcf $ycf
 S 2 6 -1.5 $ytail
 R m6 -2.5 $ycf -0.5 $ytail
-R m5 -7.9 [expr {$ycf - 0.5}] -4.0 [expr {$ycf + 0.5}]
+R m5 -7.9 [expr {$ycf - 0.5}] [expr {$xcf - $CFS / 2.0}] [expr {$ycf + 0.5}]
 S 3 5 -7.5 $ycf
 R m3 -7.7 $ycf -7.3 $yvss
 V via2 -7.5 $yvss
