@@ -804,3 +804,12 @@ holes of 5.4 MHz at 63/64 (4.0 GHz falls in it), 4.6 at 31/32, 3.1 at 95/96, 2.6
 same deck).
 Not fixed: every bit must be built of the same unit cell with the same wiring per unit, in a
 compact array, before the re-centre; the layout key stays empty (signoff/pending).
+
+## dco_core layout: the tail carried 156 fF of wiring on top of CF's 100 fF (LR-2)
+Cause: each fine row's tail was an M2 rail the row's length, 0.9 um from vdd and the units' fg
+segments, fed by 3 um M1 stubs across the vss and vdd rails: 466 um of rail whose fringe and
+neighbours, with the core's own 54 fF, made 256 fF on a node sized for 120 fF (fine range at
+3.9 GHz 0.93 of the schematic's at typ, 0.77 to 0.71 at fast near 4.0 GHz).
+Fix: one M4 rail a row straight over the MOS capacitors, no stubs, fg's rail moved beside vdd:
+110.8 fF of wiring; CF cut to 2.44 um (9.3 fF) and the schematic's CWT set to the drawn 111 fF,
+so that both tails hold 120 fF (doc/attempts/tail_wiring.md).

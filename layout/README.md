@@ -11,8 +11,9 @@ that GDS. GDS, `.mag` and extraction output are never committed.
   halves outside it, one centroid for all; a substrate tap at the centre. Drains on bottom rails,
   cross-coupled gates on top rails; each tank rail leaves on TopMetal1 to its TopMetal2 bus
   (outp at x = -83.6, outn at +83.6), the coil's ports labelled at the buses' tops.
-- Cfixed (8 x 8 MIM) under the core on the tail; the 64 fine units (driver and tail MOS capacitor)
-  in four rows of 16 below it, the tail's one M3 link at the centre.
+- CF (2.44 x 2.44 MIM) under the core on the tail; the 64 fine units (driver and tail MOS capacitor)
+  in four rows of 16 below it, the tail on one M4 rail a row over the MOS capacitors, its one M4
+  link at the centre (doc/attempts/tail_wiring.md).
 - Coarse bank (143 x 111 um) under the fine rows: one column a bit (bit 6 left), one device a row.
   Each of a bit's devices is one PCell of 2^k fingers of the schematic's unit (MS6: 64 fingers of
   5u), the sinks (0.15u x 0.8u) in two rows of 2^(k-1). Rows top down: followers MVFP, MVFN (their
