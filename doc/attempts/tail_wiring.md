@@ -116,7 +116,9 @@ clear of the fold is to be measured then (fine_step_min's row is 40 kHz).
 ## The schematic after the change (6d5c732)
 `BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner slow --samples 0 -D parts=dco_tune`:
 fine_over_coarse 1.2065 (1.203 before, the row at least 1.2), fine_step_min 53.3, max 91.2 kHz,
-cover 3.8926 to 4.1107 GHz, overlap 1.34 MHz, 13.7 CPU-minutes. The same at fast: FASTROW.
+cover 3.8926 to 4.1107 GHz, overlap 1.34 MHz, 13.7 CPU-minutes. The same at fast:
+fine_step_min 48.26 kHz (48.62 before; the row at least 40), max 94.13 kHz, fine_over_coarse 1.945,
+cover 3.8927 to 4.1066 GHz, overlap 2.41 MHz, 16.1 CPU-minutes.
 (The narrowed run's verdict fails on the rows it leaves unmeasured, as it does before the change.)
 
 ## Left
