@@ -35,8 +35,8 @@ vdd; the link from the core's tail rail is M4 at x = 0.3. 112.6 fF. DRC clean (`
 A cut of the layout with no fine units (DCO_NFINE=0, extracted by Magic outside signoff, which
 gave 112.6 fF on the full layout too) leaves 54.1 fF on the tail: the core's own tail rail, the
 pair's and MT's stubs and the link (vss 28.4, outn 14.8, outp 7.9, vbias 3.0). The four fine
-rows hold the other 58.5 fF (about 27 fF the M4 rails, 17 fF the units' gate-to-S/D coupling
-within each capacitor's drawing, the rest the via stacks).
+rows hold the other 58.5 fF: 17.2 fF of it to the 64 gate lines, and by Magic's coefficients
+about 27 fF the M4 rails' area and fringe (not measured apart), the rest the via stacks.
 
 ## 3. The same rail on M2 (trial, not committed)
 117.5 fF: the M2 rail crosses the drivers' M1 and has more fringe than M4's saved vias. The rail
@@ -119,7 +119,7 @@ fine_over_coarse 1.2065 (1.203 before, the row at least 1.2), fine_step_min 53.3
 cover 3.8926 to 4.1107 GHz, overlap 1.34 MHz, 13.7 CPU-minutes. The same at fast:
 fine_step_min 48.26 kHz (48.62 before; the row at least 40), max 94.13 kHz, fine_over_coarse 1.945,
 cover 3.8927 to 4.1066 GHz, overlap 2.41 MHz, 16.1 CPU-minutes.
-(The narrowed run's verdict fails on the rows it leaves unmeasured, as it does before the change.)
+(The narrowed run's verdict fails on the rows it leaves unmeasured, div_restart among them.)
 
 ## Left
 - The core's own share, 54 fF (its tail rail 0.5 um from outn's, the stubs of the pair and MT), is
