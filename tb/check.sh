@@ -16,6 +16,9 @@ step() {  # step NAME COMMAND...
 }
 step tools     bash tb/tools.sh
 step netlist   make -s netlist
+# the drawn DCO core: layout, LVS and extraction (C only), merged and named; its device and node
+# counts printed. Every bench on signoff/pll.toml and signoff/dco_core.toml simulates it.
+step extract   make -s extract
 # the logic bench (tb/rtl/run.py) runs once, as signoff's bench `logic`; the quick behavioural loop's
 # presets and tie sweep (tb/behav_loop.py --tie-only) once, as the own check of the planted fault in
 # spice/pll_top.spice: not again here
