@@ -42,9 +42,9 @@ H = 4.5e-12             # their fixed trap step (dco_tune's H_SWEEP: 55 steps a 
 NODE = {"p": ("XRBP", "cfp"), "n": ("XRBN", "cfn")}
 CORE = "xdco.xcore"
 # the fixed capacitance's bias devices and their share names
-SHARE = [("rb", r"^xdco\.xcore\.xrb[pn]\."), ("div", r"^xdco\.xcore\.xrd[12]\."),
-         ("mcb", r"^xdco\.xcore\.xmcb\."), ("mos", r"^xdco\.xcore\.xmc[pn]\."),
-         ("cap", r"^xdco\.xcore\.xcs[pn]\.")]
+SHARE = [("rb", r"^xdco\.xcore\.xrb[pn](__\d+)?\."), ("div", r"^xdco\.xcore\.xrd[12](__\d+)?\."),
+         ("mcb", r"^xdco\.xcore\.xmcb(__\d+)?\."), ("mos", r"^xdco\.xcore\.xmc[pn](__\d+)?\."),
+         ("cap", r"^xdco\.xcore\.xcs[pn](__\d+)?\.")]
 
 
 def offset_netlist(text, node, delta):

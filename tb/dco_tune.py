@@ -76,8 +76,9 @@ ceff_step_af, desens_factor, and of its own dco_power_mw, dco_amp_vpk (different
 dco_tail_v (these three at fine 32 of the band nearest 4.0 GHz: the band whose fine range has its
 midpoint nearest), fine_gain_khz (signed: kHz a unit as the code rises, that band), fine_spread
 (largest over smallest mean step over the bands in use), mim_frac_low (the coarse cells' cap_cmim
-plus wire load over the tank at band 127, from the netlist's sizes; the fixed capacitance's
-series cap_cmim is not counted: its weight in the corner shift shows in the range ends),
+plus wire load over the tank at band 127, from the simulated netlist's sizes and wiring capacitors
+(tank_loads); the fixed capacitance's series cap_cmim is not counted: its weight in the corner
+shift shows in the range ends),
 bands_in_use, band_top_ghz and band_bottom_ghz (bands 0 and 127 at fine 32), range_top_ghz and
 range_bottom_ghz (the bank's reach: band 0 at fine 63, band 127 at fine 0; DR-17).
 Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
@@ -516,22 +517,48 @@ def unit_capacitance(c, wd, band, f0, f63, f32, vtail):
 
 
 def _mim_fraction(c, f_low):
-    """cap_cmim plus wire load over the tank capacitance (a node) at band 127, from the netlist's
-    device sizes (cap_cmim 1.5 fF/um2 + 40 aF/um at typical, scaled as the kit's cap corner) and
-    the measured frequency there.  An estimate for the DR-7 budget, not a simulation figure."""
-    text = _netlist_text(c)
-    m = re.search(r"^\.subckt\s+dco_core\s(.*?)^\.ends", text, re.M | re.S | re.I)
-    body = m.group(1) if m else ""
-    mim = 0.0
-    for w, l, mm in re.findall(r"^XCA\d+\s+outp\s+\S+\s+cap_cmim\s+w=([0-9.e-]+)u?\s+l=([0-9.e-]+)u?\s+m=(\d+)", body, re.M):
-        w, l = float(w), float(l)
-        mim += int(mm) * (1.5 * w * l + 0.04 * 2 * (w + l)) * 1e-15
-    wire = 0.0
-    for val in re.findall(r"^XCW[PN]?\s+outp\s+\S+\s+cparasitic\s+C=([0-9.]+)f", body, re.M):
-        wire += float(val) * 1e-15
+    """cap_cmim plus wire load over the tank capacitance (a node) at band 127, from this run's
+    netlist (the extracted core once drawn) and the measured frequency there."""
     capscale = {"typ": 1.0, "slow": 1.1, "fast": 0.9}.get(c["name"], 1.0)
     ctank = 2.0 / ((2 * math.pi * f_low) ** 2 * _coil_l(c))
+    mim, wire = tank_loads(_netlist_text(c))
     return capscale * (mim + wire) / ctank
+
+
+def _value(v):
+    """A SPICE value in SI units (4.49e-18, 1.78u, 40f)."""
+    m = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", v.strip().lower())
+    if not m:
+        raise common.BenchError(f"not a value: {v}")
+    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}.get(m.group(2), 1.0)
+
+
+def tank_loads(text, node="outp"):
+    """(coarse MIM, wire) in farads on one tank node of dco_core, from the netlist's sizes: the
+    coarse cells' cap_cmim (node to a switch node saK; 1.5 fF/um2 + 40 aF/um at typical, before
+    the cap corner's scale), and the wiring: every C line (an extraction's) and cparasitic (an
+    estimate) with a terminal on node, to whatever node, each counted once as if to ground (a
+    coupling to the other tank node, which swings the other way, counts once, not twice).  The
+    fixed capacitance's series cap_cmim (to cfp) is not counted."""
+    m = re.search(r"^\.subckt\s+dco_core\s(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise common.BenchError("dco_core is not in this run's netlist")
+    mim = wire = 0.0
+    for line in re.sub(r"\n\+", " ", m.group(1)).split("\n")[1:]:
+        t = line.split()
+        if len(t) < 4 or t[0][0] not in "XxCc":
+            continue
+        p = {k.lower(): v for k, v in (w.split("=", 1) for w in t if "=" in w)}
+        if t[0][0] in "Xx" and t[3] == "cap_cmim" and t[1] == node and re.fullmatch(r"sa\d+", t[2]):
+            w, l = _value(p["w"]) * 1e6, _value(p["l"]) * 1e6
+            mim += float(p.get("m", "1")) * (1.5 * w * l + 0.04 * 2 * (w + l)) * 1e-15
+        elif t[0][0] in "Xx" and t[3] == "cparasitic" and node in t[1:3]:
+            wire += _value(p["c"]) * float(p.get("m", "1"))
+        elif t[0][0] in "Cc" and node in t[1:3]:
+            wire += _value(t[3])
+    if mim == 0.0:
+        raise common.BenchError(f"dco_core: no coarse cap_cmim from {node} to a switch node saK")
+    return mim, wire
 
 
 def _locate_segs(band):

@@ -185,13 +185,13 @@ HELD = (("ga", "xbuf.ga"), ("gb", "xbuf.gb"), ("cp", "xdco.xcore.cfp"), ("cn", "
 HELD_V = " ".join(f"v({node})" for _, node in HELD)
 
 # source groups: first match of the device's instance path (lower case) wins
-GROUPS = [("pair", r"^xdco\.xcore\.xm[12]\."),
-          ("tail", r"^xdco\.xcore\.xmt\."),
+GROUPS = [("pair", r"^xdco\.xcore\.xm[12](__\d+)?\."),
+          ("tail", r"^xdco\.xcore\.xmt(__\d+)?\."),
           ("bias", r"^xdco\.xbias\."),
           ("coil", r"^xdco\.xcoil\."),
           ("fine", r"^xdco\.xcore\.(xmf|xmdn|xmdp)"),
           ("coarse", r"^xdco\.xcore\.((xms|xma|xmb|xmu[ab]|xca|xcb)\d|xmv[fs][pn]\d|xml|xmd[123x]|xmck)"),
-          ("cfix", r"^xdco\.xcore\.(xmc[pnb]|xcs[pn]|xrb[pn]|xrd[12]|xcf)\."),
+          ("cfix", r"^xdco\.xcore\.(xmc[pnb]|xcs[pn]|xrb[pn]|xrd[12]|xcf)(__\d+)?\."),
           ("buf", r"^xbuf\."),
           ("other", r".")]
 # groups of the figure: GROUPS, and the fixed capacitance's bias FM (tb/cfix_mod.py), not a device
