@@ -4,8 +4,8 @@
     python3 tb/devconf.py NAME CELL [CELL ...]
     signoff sim build/dev/NAME.toml blocks --corner typ -D parts=dco_tune
 
-It includes the locked limits and the same bench commands as signoff/pll.toml, but lists only
-the given leaf cells and names its runs dev-NAME, so that designers working at once keep to
+It includes the locked limits and the same bench commands as signoff/pll.toml (and, with dco_core,
+its drawn core's extraction: make extract), but lists only the given leaf cells and names its runs dev-NAME, so that designers working at once keep to
 their own run folders (build/signoff/dev-NAME.sim.BENCH). It is a designer's aid, not sign-off.
 """
 import os
@@ -19,6 +19,9 @@ def main():
         sys.exit(__doc__)
     name, cells = sys.argv[1], sys.argv[2:]
     lst = ", ".join(f'"{c}"' for c in cells)
+    # the drawn core as signoff/pll.toml has it (make extract)
+    core = ('\n[[cell]]\nname = "dco_core"\nlayout = "build/layout/{cell}.gds"\n'
+            'extracted = "build/extracted_m/{cell}.spice"\n' if "dco_core" in cells else "")
     text = f'''# written by tb/devconf.py: a designer's private configuration, not sign-off
 include = "signoff/pll.limits.toml"
 name = "dev-{name}"
@@ -30,7 +33,7 @@ loopform = "ci"
 [library]
 cells = [{lst}]
 schematic = "build/netlist/{{cell}}.spice"
-
+{core}
 [[bench]]
 name = "blocks"
 command = "python3 tb/blocks.py --parts $parts"
