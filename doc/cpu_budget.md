@@ -274,3 +274,94 @@ What moves, and how far:
   19 for 22, so both were undone (8908cff). At fast the settling run's two signs lie within a
   cycle (21 / 20), so its choice there turns on noise of this size.
 - Closed runs stopped at lock + 16 with nothing more: typ reads 26 for 27 (above).
+
+## The extracted core (DR-32, issue 14)
+
+Every bench on `signoff/pll.toml` and `signoff/dco_core.toml` now simulates the drawn core:
+`make extract` (a counted step of `make check`) draws it, runs LVS and Magic's extraction with
+capacitance only (`signoff extract`), merges parallel fingers and units (layout/merge_parallel.py)
+and puts the schematic's device names on the merged instances (tb/extracted_names.py), which the
+benches read (stress, phase_noise's groups, cfix_mod).
+
+### Extracted device and node counts (printed by make extract)
+
+| layout | Magic's netlist | merged (simulated) | wiring C | nodes |
+|---|---|---|---|---|
+| main's layout (at s8b d099ef3) | 2650 instances: 1638 sg13_lv_nmos, 707 sg13_lv_pmos, 301 cap_cmim, 2 rppd, 2 rhigh | 412: 263 nmos, 128 pmos, 17 cap_cmim, 4 resistors | 1369 | 207 |
+| re-centre trial 37253aa | 2628: 1624 nmos, 707 pmos, 293 cap_cmim, 2 rppd, 2 rhigh | 412: 263, 128, 17, 4 | 1369 | 207 |
+
+The schematic (build/netlist/dco_core.spice, its estimated wire loads removed) has 328
+instances and 203 nodes. Of the 1369 wiring capacitors 970 join two signal nodes (607 of them
+under 0.1 fF); the merged netlist keeps 412 instances, not 328, because fingers of one device
+with other drain and source areas (edge fingers) stay apart.
+
+### CPU at typ, extracted against schematic
+
+Extracted: a scratch copy of s8b at b2a3928 with 37253aa's layout/dco_core.tcl and
+xschem/dco_core.sch (its XCW* removed as in ed08454), `make extract`, then `BENCH_JOBS=3 signoff
+sim signoff/pll.toml blocks --corner typ` and `... loop --corner typ`. Schematic: the tree of
+3ec9f7d (main before this work: the schematic with its estimated wire loads, no layout key), run
+afterwards on the same machine, blocks with BENCH_JOBS=2 beside loop with BENCH_JOBS=1. The
+machine (8 cores) was shared with other runs (load 3 to 7); the `detector` part, which holds no
+DCO, read 0.39 and 0.62 CPU-minutes in the two runs, so a part's ratio carries some of the load.
+
+One deck under equal load: dco_tune's locate0.sp of the extracted run (4 segments, 26 ns, fixed
+4.5 ps step), run twice at once by hand (`ngspice -b`, one thread each), once with the extracted
+merged core and once with 37253aa's schematic (its wire loads in): 5794 time points each,
+41.8 against 28.4 CPU-seconds, 1.47 times.
+
+| part (CPU-minutes) | schematic | extracted | ratio |
+|---|---|---|---|
+| blocks: dco_tune | 14.17 | 18.92 | 1.34 |
+| band_switch | 0.88 | 1.28 | 1.45 |
+| div_bench | 3.17 | 3.39 | 1.07 |
+| detector | 0.39 | 0.62 | (no DCO) |
+| stress | 0.50 | 1.07 | 2.1 |
+| phase_noise | 8.90 | 15.88 | 1.78 |
+| dco_temp | 1.95 | 3.15 | 1.62 |
+| bias_start | 0.27 | 0.30 | 1.1 |
+| model_part, noise_budget | 0.47, 0.00 | 0.26, 0.00 (failed: the trial's hole) | |
+| blocks, whole | 30.70 | 44.87 (about 45.1 with model_part) | 1.47 |
+| loop: presets (runs) | 6.59 (6) | 9.50 (6) | 1.44 |
+| tie run | 1.90 | 3.36 | 1.77 |
+| settling run (behavioural) | 2.76 | stopped: its first calibration tie run ended without the flip | |
+| transistor loop, one sign | 11.46 (45 cycles) | not reached | (1.47 expected) |
+| loop, whole | 22.71 | 13.97 until it stopped | |
+
+The extracted runs show the trial bank's holes, as expected: band_overlap_min_mhz -5.53 (cover
+4.0021 to 4.0212 GHz), fine_over_coarse 0.36, 77 bands in use (73 on the schematic); model_part
+stops on the worst pair that does not overlap (-5534.8 kHz); the presets end at band 62 fine 24,
+residual -2.445 units (bands 61 and 62 do not meet 4.0 GHz within one fine range), so the
+settling run's calibration never sees its flip. Figures, not the CPU, are the layout's to mend
+(task s8a).
+
+### Whole CI
+
+The clean-clone run at 7e5ee8b: 170.0 of 200 CPU-minutes, blocks about 27 a corner, loop 18.8
+at typ. Scaled by the ratios above (blocks 1.47, loop 1.43 from presets and tie run as measured,
+settling run unchanged, transistor loop at the deck's 1.47), with the new steps measured here
+(make extract 0.23 CPU-minutes; signoff/dco_core.toml's drc, lvs, pex and faults 0.65):
+
+| | at 7e5ee8b | extracted, expected |
+|---|---|---|
+| blocks, three corners | about 81 | about 119 |
+| loop, three corners | about 58 | about 83 |
+| dco_core core bench, three corners | as measured then | about 1.47 times that |
+| new steps (extract, drawn checks, layout fault) | 0 | about 1 |
+| whole .ci/run | 170.0 | about 235 to 245 |
+
+So the whole CI is not expected within 200 (nor the aim of 180) with the extracted core as it
+stands: about 55 to 65 CPU-minutes over the aim. Where to trim, by count and never coverage, in
+order of what it gains:
+1. phase_noise (15.9 a corner, 1.78 times): its .noise frozen phases (20 a band) and the ISF
+   run's kicks (16 a node, 32 a run, the tool notes' least is 20 to 50 a run: no room there).
+2. The simulated netlist itself, which every deck pays: the merged core's 412 instances against
+   the schematic's 328 (edge fingers with other S/D areas kept apart; joining them with their
+   areas summed is exact where the kit's junctions scale with area and perimeter, to be shown
+   on a deck before use), and 607 signal couplings under 0.1 fF. Not tried here.
+3. dco_tune (18.9 a corner): its sweeps run every band in use (77 at typ on the trial); the
+   re-centred bank of s8a changes that count.
+4. The transistor loop (about 17 a corner expected): it already stops by count at lock + 18.
+Each cut needs its own before/after figures as in the sections above; the budget should be taken
+again from one measured extracted corner once s8a's layout lands (this trial's holes cut the
+loop short and changed the number of preset runs and bands in use).
