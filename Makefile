@@ -119,7 +119,8 @@ build/layout/dco_core.gds: layout/dco_core.tcl layout/gdsfix.py
 # simulates: LVS and Magic's netlist (C only) by signoff extract, its `merged` var set empty so that
 # it writes Magic's own netlist (the merged copy is made from it), then layout/merge_parallel.py
 # (parallel fingers and units as one instance with m) and tb/extracted_names.py (the schematic's
-# device names, which the benches read, on the extracted instances); prints both netlists' counts.
+# device names, which the benches read, on the extracted instances; a device's edge fingers joined
+# to it, area sums kept); prints both netlists' counts.
 extract: netlist layout
 	@mkdir -p build/extracted_m
 	signoff extract -D merged= signoff/dco_core.toml dco_core

@@ -73,3 +73,21 @@ def case_tank_loads_schematic_estimate():
     text = _read("schematic.spice").replace(".ends", "XCWP outp vss cparasitic C=40f\n.ends")
     mim, wire = dco_tune.tank_loads(text)
     assert abs(wire * 1e15 - 40.0) < 1e-9, wire
+
+
+def case_join_keeps_area_sums():
+    text, _, _ = en.rename(_read("schematic.spice"), _read("extracted.spice"), "dco_core")
+    joined, gone = en.join(text, "dco_core")
+    assert gone == 1, gone                      # XM1__2 into XM1; the others stand alone
+    xm1 = [ln.split() for ln in joined.splitlines() if ln.startswith("XM1 ")]
+    assert len(xm1) == 1 and not any(ln.startswith("XM1__2") for ln in joined.splitlines())
+    t = xm1[0]
+    assert t[1:6] == ["outp", "outn", "tail", "vss", "sg13_lv_nmos"], t
+    p = dict(w.split("=", 1) for w in t[6:])
+    assert float(p["m"]) == 12
+    # X0 (turned round, m=8: ad 0.38p, pd 2.38u) and X1 (m=4: ad 0.68p, pd 4.68u): sums kept
+    assert abs(12 * float(p["ad"]) - (8 * 0.38e-12 + 4 * 0.68e-12)) < 1e-18, p
+    assert abs(12 * float(p["as"]) - 12 * 0.38e-12) < 1e-18, p
+    assert abs(12 * float(p["pd"]) - (8 * 2.38e-6 + 4 * 4.68e-6)) < 1e-12, p
+    # XMW1 and XMW2 differ in w: never joined
+    assert sum(ln.startswith(("XMW1 ", "XMW2 ")) for ln in joined.splitlines()) == 2
