@@ -281,23 +281,26 @@ Every bench on `signoff/pll.toml` and `signoff/dco_core.toml` now simulates the 
 `make extract` (a counted step of `make check`) draws it, runs LVS and Magic's extraction with
 capacitance only (`signoff extract`), merges parallel fingers and units (layout/merge_parallel.py)
 and puts the schematic's device names on the merged instances (tb/extracted_names.py), which the
-benches read (stress, phase_noise's groups, cfix_mod).
+benches read (stress, phase_noise's groups, cfix_mod), joining a device's edge fingers to it with
+their area sums kept (see the join below).
 
 ### Extracted device and node counts (printed by make extract)
 
 | layout | Magic's netlist | merged (simulated) | wiring C | nodes |
 |---|---|---|---|---|
-| main's layout (at s8b d099ef3) | 2650 instances: 1638 sg13_lv_nmos, 707 sg13_lv_pmos, 301 cap_cmim, 2 rppd, 2 rhigh | 412: 263 nmos, 128 pmos, 17 cap_cmim, 4 resistors | 1369 | 207 |
-| re-centre trial 37253aa | 2628: 1624 nmos, 707 pmos, 293 cap_cmim, 2 rppd, 2 rhigh | 412: 263, 128, 17, 4 | 1369 | 207 |
+| main's layout (at s8b d099ef3) | 2650 instances: 1638 sg13_lv_nmos, 707 sg13_lv_pmos, 301 cap_cmim, 2 rppd, 2 rhigh | 412: 263 nmos, 128 pmos, 17 cap_cmim, 4 resistors; joined 328: 206, 101, 17, 4 | 1369 | 207 |
+| re-centre trial 37253aa | 2628: 1624 nmos, 707 pmos, 293 cap_cmim, 2 rppd, 2 rhigh | 412: 263, 128, 17, 4; joined 328 | 1369 | 207 |
 
 The schematic (build/netlist/dco_core.spice, its estimated wire loads removed) has 328
 instances and 203 nodes. Of the 1369 wiring capacitors 970 join two signal nodes (607 of them
-under 0.1 fF); the merged netlist keeps 412 instances, not 328, because fingers of one device
-with other drain and source areas (edge fingers) stay apart.
+under 0.1 fF). merge_parallel keeps 412 instances, not 328, because fingers of one device with
+other drain and source areas (edge fingers) stay apart; tb/extracted_names.py joins them (m
+summed, ad, as, pd, ps the m-weighted means, so their sums are the extraction's), 328.
 
 ### CPU at typ, extracted against schematic
 
-Extracted: a scratch copy of s8b at b2a3928 with 37253aa's layout/dco_core.tcl and
+The runs below are of the 412-instance netlist (before the join). Extracted: a scratch copy of
+s8b at b2a3928 with 37253aa's layout/dco_core.tcl and
 xschem/dco_core.sch (its XCW* removed as in ed08454), `make extract`, then `BENCH_JOBS=3 signoff
 sim signoff/pll.toml blocks --corner typ` and `... loop --corner typ`. Schematic: the tree of
 3ec9f7d (main before this work: the schematic with its estimated wire loads, no layout key), run
@@ -309,6 +312,12 @@ One deck under equal load: dco_tune's locate0.sp of the extracted run (4 segment
 4.5 ps step), run twice at once by hand (`ngspice -b`, one thread each), once with the extracted
 merged core and once with 37253aa's schematic (its wire loads in): 5794 time points each,
 41.8 against 28.4 CPU-seconds, 1.47 times.
+
+The join (s8b at the commit "extracted_names: a device's edge fingers joined"), the same deck, the
+412- and the 328-instance netlists of the trial run at once: 5794 time points each, 36.9 against
+28.8 CPU-seconds (22 % less; a first hand-made join read 41.8 against 31.8), the tank voltage the
+same within 31 nV and every zero crossing within 1e-6 ps. Against the schematic the joined core
+is then about 1.15 times a deck (1.47 x 28.8 / 36.9).
 
 | part (CPU-minutes) | schematic | extracted | ratio |
 |---|---|---|---|
@@ -338,30 +347,29 @@ settling run's calibration never sees its flip. Figures, not the CPU, are the la
 ### Whole CI
 
 The clean-clone run at 7e5ee8b: 170.0 of 200 CPU-minutes, blocks about 27 a corner, loop 18.8
-at typ. Scaled by the ratios above (blocks 1.47, loop 1.43 from presets and tie run as measured,
-settling run unchanged, transistor loop at the deck's 1.47), with the new steps measured here
-(make extract 0.23 CPU-minutes; signoff/dco_core.toml's drc, lvs, pex and faults 0.65):
+at typ. Before the join, scaled by the ratios above (blocks 1.47; loop 1.43 from presets and tie
+run as measured, the behavioural settling run unchanged, the transistor loop at the deck's 1.47),
+with the new steps measured here (make extract 0.23 CPU-minutes; signoff/dco_core.toml's drc,
+lvs, pex and faults 0.65): about 235 to 245 CPU-minutes, over the 200. With the join, at about
+1.15 a transistor deck (one deck measured, not a whole bench):
 
-| | at 7e5ee8b | extracted, expected |
-|---|---|---|
-| blocks, three corners | about 81 | about 119 |
-| loop, three corners | about 58 | about 83 |
-| dco_core core bench, three corners | as measured then | about 1.47 times that |
-| new steps (extract, drawn checks, layout fault) | 0 | about 1 |
-| whole .ci/run | 170.0 | about 235 to 245 |
+| | at 7e5ee8b | extracted, 412 instances | extracted, joined (328) |
+|---|---|---|---|
+| blocks, three corners | about 81 | about 119 | about 93 |
+| loop, three corners | about 58 | about 83 | about 65 |
+| dco_core core bench, three corners | as then | about 1.47 times | about 1.15 times |
+| new steps (extract, drawn checks, layout fault) | 0 | about 1 | about 1 |
+| whole .ci/run | 170.0 | about 235 to 245 | about 190 to 195 |
 
-So the whole CI is not expected within 200 (nor the aim of 180) with the extracted core as it
-stands: about 55 to 65 CPU-minutes over the aim. Where to trim, by count and never coverage, in
-order of what it gains:
-1. phase_noise (15.9 a corner, 1.78 times): its .noise frozen phases (20 a band) and the ISF
-   run's kicks (16 a node, 32 a run, the tool notes' least is 20 to 50 a run: no room there).
-2. The simulated netlist itself, which every deck pays: the merged core's 412 instances against
-   the schematic's 328 (edge fingers with other S/D areas kept apart; joining them with their
-   areas summed is exact where the kit's junctions scale with area and perimeter, to be shown
-   on a deck before use), and 607 signal couplings under 0.1 fF. Not tried here.
-3. dco_tune (18.9 a corner): its sweeps run every band in use (77 at typ on the trial); the
-   re-centred bank of s8a changes that count.
-4. The transistor loop (about 17 a corner expected): it already stops by count at lock + 18.
-Each cut needs its own before/after figures as in the sections above; the budget should be taken
-again from one measured extracted corner once s8a's layout lands (this trial's holes cut the
-loop short and changed the number of preset runs and bands in use).
+So with the join the whole CI is expected just within 200 but not within the aim of 180; this
+rests on one deck's ratio and on this trial's runs, so it must be measured again on a whole
+extracted corner once s8a's layout lands (this trial's holes cut the loop short and changed the
+number of preset runs and bands in use). To reach 180, trim by count, never coverage, where the
+extracted core costs most:
+1. phase_noise (15.9 a corner before the join, 1.78 times the schematic's): its .noise frozen
+   phases (20 a band); the ISF run's kicks are at the tool notes' least (32 a run) already.
+2. The 607 signal couplings under 0.1 fF of the extraction (not tried; each would need its own
+   before/after figures).
+3. dco_tune (18.9 a corner before the join): its sweeps run every band in use (77 at typ on the
+   trial, 73 on the schematic); s8a's re-centred bank sets that count.
+4. The transistor loop (about 13 a corner expected): it already stops by count at lock + 18.
