@@ -313,7 +313,7 @@ One deck under equal load: dco_tune's locate0.sp of the extracted run (4 segment
 merged core and once with 37253aa's schematic (its wire loads in): 5794 time points each,
 41.8 against 28.4 CPU-seconds, 1.47 times.
 
-The join (s8b at the commit "extracted_names: a device's edge fingers joined"), the same deck, the
+The join (s8b at 66ae23f), the same deck, the
 412- and the 328-instance netlists of the trial run at once: 5794 time points each, 36.9 against
 28.8 CPU-seconds (22 % less; a first hand-made join read 41.8 against 31.8), the tank voltage the
 same within 31 nV and every zero crossing within 1e-6 ps. Against the schematic the joined core
