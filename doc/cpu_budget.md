@@ -317,7 +317,10 @@ The join (s8b at 66ae23f), the same deck, the
 412- and the 328-instance netlists of the trial run at once: 5794 time points each, 36.9 against
 28.8 CPU-seconds (22 % less; a first hand-made join read 41.8 against 31.8), the tank voltage the
 same within 31 nV and every zero crossing within 1e-6 ps. Against the schematic the joined core
-is then about 1.15 times a deck (1.47 x 28.8 / 36.9).
+is then about 1.15 times a deck (1.47 x 28.8 / 36.9). On main's layout, the joined netlist read the bank's reach at
+typ as before, 3.6703 to 3.9570 GHz at fine 32 (`signoff sim signoff/dco_core.toml core --corner
+typ` at a1d7559, BENCH_JOBS=2: its locate run, 0.5 CPU-minutes; layout/README.md read the same on
+the unjoined netlists).
 
 | part (CPU-minutes) | schematic | extracted | ratio |
 |---|---|---|---|
