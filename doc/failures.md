@@ -811,5 +811,6 @@ segments, fed by 3 um M1 stubs across the vss and vdd rails: 466 um of rail whos
 neighbours, with the core's own 54 fF, made 256 fF on a node sized for 120 fF (fine range at
 3.9 GHz 0.93 of the schematic's at typ, 0.77 to 0.71 at fast near 4.0 GHz).
 Fix: one M4 rail a row straight over the MOS capacitors, no stubs, fg's rail moved beside vdd:
-110.8 fF of wiring; CF cut to 2.44 um (9.3 fF) and the schematic's CWT set to the drawn 111 fF,
-so that both tails hold 120 fF (doc/attempts/tail_wiring.md).
+110.8 fF of wiring; CF cut to 2.44 um (9.3 fF), so that the drawn tail holds 120 fF
+(doc/attempts/tail_wiring.md). The schematic's wire estimates (CWT among them) then left it: every
+bench simulates the extraction.
