@@ -64,7 +64,13 @@ proc place {c x y} {
 set RB [dict create]
 set RT [dict create]
 set XU [dict create]
-proc use {net y x} { global XU DRY; if {!$DRY} { dict lappend XU "$net|$y" $x } }
+set LOC [dict create]   ;# "net|y" -> tag: a rail local to one unit (drawn apart from its neighbours')
+proc use {net y x} {
+  global XU DRY LOC
+  if {$DRY} return
+  if {[dict exists $LOC "$net|$y"]} { set net "$net#[dict get $LOC "$net|$y"]" }
+  dict lappend XU "$net|$y" $x
+}
 proc stub {x ytop net {hw 0.13}} {
   global RB
   set y [dict get $RB $net]
@@ -116,7 +122,7 @@ proc mos {type w l nf x yb cols g {b ""} {lt 0}} {
     set cx [expr {$x + ($j - $nf / 2.0) * $p}]
     stub $cx [expr {$yb + 0.2}] [lindex $cols [expr {$j % $nc}]]
   }
-  gstub $x [expr {$own ? $ac + $weff / 2.0 + 0.45 : $ac + $w / 2.0 + 0.24}] $g
+  if {$g ne ""} { gstub $x [expr {$own ? $ac + $weff / 2.0 + 0.45 : $ac + $w / 2.0 + 0.24}] $g }
   set xr [expr {$x + $nf * $p / 2.0 + 0.15}]
   if {$type eq "pmos"} {
     set xw [expr {$x - $nf * $p / 2.0 - 0.46}]
@@ -203,43 +209,42 @@ proc funit {x0 yb i} {
   return [expr {$xj + 0.6}]
 }
 
-# ================= coarse bank: one column a bit, one device a row =================
-# Each of a bit's devices is one PCell of 2^k fingers (the schematic's m = 2^k units; LVS merges
-# the fingers), one device a row, the rows shared by all bits (a bit's own nets on rail segments
-# in its column, the shared nets on rails out to the buses). Rows top down: the switch, shunts
-# The followers nearest the MIMs (the tank's gate lines short), then the switch, shunts and ties
-# (sa, sb short), the sinks, the latch and the driver.
-# name type w l fingers(n: 2^k, a/b: a half) S/D columns gate body bottom-rails
+# ================= coarse bank: an array of identical unit cells =================
+# 127 units (bit k: 2^k of them) and one empty end slot, NU a row in NA rows. A unit holds one of
+# each bank device of the schematic's m = 2^k (CA, CB, MS, MA, MB, MUA, MUB, MVFP, MVFN, MVSP,
+# MVSN), drawn by one procedure (cunit) with the same wiring, so that every unit's switch nodes
+# carry the same capacitance. A bit's units share its nets (sa, sb, cg, tpp, tpn) on rails that
+# run unit to unit along a row; the rows of bits 6 and 5 join at the array's left edge. The latch
+# and drivers (one column a bit) lie below the array, off the tank strips.
+set UW 8.0           ;# unit pitch: row P's two wells (tpp, tpn) 1.8 apart (NW.b1) and from the next
+set NU 16            ;# units a row
+set NA 8             ;# rows: bit 6 in rows 0-3, bit 5 in 4-5, bit 4 in 6, bits 3 to 0 in 7
+set XA [expr {-$NU * $UW / 2.0}]            ;# the array's left edge
+set SLOT {}
+foreach k {6 5 4 3 2 1 0} { for {set i 0} {$i < (1 << $k)} {incr i} { lappend SLOT $k } }
+lappend SLOT -1                              ;# the last slot: no devices, the shared rails only
+# join columns left of the array: a bit's rows joined, the drivers' lines in
+set JX [dict create sa [expr {$XA - 0.6}] sb [expr {$XA - 1.4}] tpp [expr {$XA - 2.2}] \
+  tpn [expr {$XA - 3.0}] cg4 [expr {$XA - 3.8}] cg5 [expr {$XA - 4.6}] cg6 [expr {$XA - 5.4}]]
+
+# Latch and driver of each bit, below the array: one column a bit (bit 6 left), one device a row,
+# each device one PCell of 2^k fingers (the schematic's m = 2^k; LVS merges the fingers).
+# name type w l S/D columns gate body bottom-rails
 set ROWS {
-  {MVFP nmos 0.3  0.13 n {vdd tpp} outp   {}  {tpp vdd vss}}
-  {MVFN nmos 0.3  0.13 n {vdd tpn} outn   {}  {tpn vdd vss}}
-  {MS   nmos 5    0.13 n {sa sb}   cg     {}  {sa sb:1.0 vss}}
-  {MA   nmos 0.3  0.13 n {sa vss}  cg     {}  {sa vss:0.6}}
-  {MB   nmos 0.3  0.13 n {sb vss}  cg     {}  {sb vss:0.6}}
-  {MUA  pmos 1    0.13 n {sa tpp}  cg     tpp {sa tpp}}
-  {MUB  pmos 1    0.13 n {sb tpn}  cg     tpn {sb tpn}}
-  {MVSP nmos 0.15 0.8  a {tpp vss} vbias  {}  {tpp vss}}
-  {MVSP nmos 0.15 0.8  b {tpp vss} vbias  {}  {tpp vss}}
-  {MVSN nmos 0.15 0.8  a {tpn vss} vbias  {}  {tpn vss}}
-  {MVSN nmos 0.15 0.8  b {tpn vss} vbias  {}  {tpn vss}}
-  {MLN1 nmos 0.5  0.13 n {cni vss} coarse {}  {cni vss}}
-  {MLN2 nmos 0.5  0.13 n {cx cni}  ck     {}  {cx cni vss}}
-  {MDN  nmos 1    0.13 n {cg vss}  cx     {}  {cg vss}}
-  {MLP1 pmos 0.8  0.13 n {cpi vdd} coarse vdd {cpi vdd}}
-  {MLP2 pmos 0.8  0.13 n {cx cpi}  ckb    vdd {cx cpi vdd}}
-  {MDP  pmos 2    0.13 n {cg vdd}  cx     vdd {cg vdd}}
+  {MLN1 nmos 0.5  0.13 {cni vss} coarse {}  {cni vss}}
+  {MLN2 nmos 0.5  0.13 {cx cni}  ck     {}  {cx cni vss}}
+  {MDN  nmos 1    0.13 {cg vss}  cx     {}  {cg vss}}
+  {MLP1 pmos 0.8  0.13 {cpi vdd} coarse vdd {cpi vdd}}
+  {MLP2 pmos 0.8  0.13 {cx cpi}  ckb    vdd {cx cpi vdd}}
+  {MDP  pmos 2    0.13 {cg vdd}  cx     vdd {cg vdd}}
 }
 set GLOB {vss vdd vbias ck ckb}
-# M3 jumper columns right of a bit's devices (nets whose rails lie apart share one): tpp | sa |
-# cg | sb | tpn, so that sa and sb lie apart and beside nothing but their ties' and gate's nets
-set JCOL {tpp 0 coarse 0 sa 1 cni 1 cg 2 sb 3 cpi 3 tpn 4 cx 4}
+# M3 jumper columns right of a bit's devices
+set JCOL {coarse 0 cni 1 cg 2 cpi 3 cx 4}
 proc bnet {n k} { global GLOB; return [expr {$n in $GLOB ? $n : "$n$k"}] }
-proc nfin {f n} { return [expr {$f eq "n" ? $n : ($f eq "a" ? ($n + 1) / 2 : $n / 2)}] }
-set MP 2.4           ;# MIM unit pitch (1.78 um MIMs 0.6 apart, one M5 plate a bit)
-set MR 4             ;# MIM rows a band
 
-# bit columns: left margin (the tank gate risers), devices, jumpers; the MIMs above
-set LM 2.6
+# latch columns: margin, devices, jumpers
+set LM 0.6
 set DRY 1
 set BW 0.0
 set BCOL [dict create]
@@ -247,22 +252,18 @@ foreach k $BITS {
   set n [expr {1 << $k}]
   set dmax 0.0
   foreach r $ROWS {
-    lassign $r nm type w l f cols g b
-    set nf [nfin $f $n]
-    if {$nf == 0} continue
-    rails 0 3 {vss vdd sa sb tpp tpn cx cni cpi cg} {cg outp outn vbias coarse ck ckb cx}
+    lassign $r nm type w l cols g b
+    rails 0 3 {vss vdd cx cni cpi cg} {vbias coarse ck ckb cx}
     set RB [dict merge $RB $RT]; set RT $RB
-    set dmax [expr {max($dmax, [dev $type $w $l $nf 0 0 $cols $g $b])}]
+    set dmax [expr {max($dmax, [dev $type $w $l $n 0 0 $cols $g $b])}]
   }
-  set ncol [expr {($n + $MR - 1) / $MR}]
   set xj0 [expr {$LM + $dmax + 0.6}]
-  set xm [expr {$LM + 2.98 + ($ncol - 1) * $MP + 1.0}]
-  set wcol [expr {max($xm, $xj0 + 3.2 + 0.45) + 0.6}]
-  dict set BCOL $k [list $BW $xj0 $wcol $ncol]
+  set wcol [expr {$xj0 + 3.2 + 0.45 + 0.6}]
+  dict set BCOL $k [list $BW $xj0 $wcol]
   set BW [expr {$BW + $wcol}]
 }
 set DRY 0
-set XBK [expr {-$BW / 2.0}]                  ;# the bank's left edge
+set XBK [expr {$XA - 6.0}]                   ;# the bank's left edge (join columns)
 set FUW 7.29                                  ;# fine unit width (funit)
 set FPR 16                                    ;# fine units a row (four rows)
 set FW [expr {$FPR * $FUW}]
@@ -336,89 +337,214 @@ V via2 $XT $ytail
 set XU [dict create]
 
 # ================= coarse bank =================
-# MIM bands: CA (outp) on top, CB (outn) under it; a bit's units in MR rows from its column's
-# margin, on one M5 plate (sa, sb); one TopMetal1 plate a band, out to its own bus only
-set YCA -57.0
-set YCB [expr {$YCA - 3 * $MP - 2.98 - 5.0}]
-set yrow [expr {$YCB - 3 * $MP - 2.98 - 1.6}]     ;# the first row's top rail
+set YA -55.0                                  ;# the array's top
+set UH 23.2                                   ;# unit height (rows M, P, F)
+# Rails of a unit's row, renamed for bit k; a rail drawn over the unit's width (a bit's rails run
+# on unit to unit), or, for a net written NET*, only between its own stubs and jumper. The rails'
+# ys go to UY (net -> ys) for the unit's jumpers.
+proc urails {x0 yb yt bot top k tag} {
+  global RB RT UY UW LOC
+  set b {}; set loc {}
+  foreach n $bot {
+    if {[string match {*\**} $n]} { set n [string map {* ""} $n]; lappend loc [lindex [split $n :] 0] }
+    lappend b $n
+  }
+  rails $yb $yt $b $top
+  foreach d {RB RT} {
+    set o [set $d]; set $d [dict create]
+    dict for {net y} $o {
+      set bn [bnet $net $k]
+      dict set $d $bn $y
+      dict lappend UY $net $y
+      if {$net in $loc} { dict set LOC "$bn|$y" $tag; continue }
+      use $bn $y [expr {$x0 + 0.45}]
+      use $bn $y [expr {$x0 + $UW - 0.45}]
+    }
+  }
+}
+# One unit cell of bit k, its top left at x0 yu (x from x0, um). Rows top down:
+#   M: MA 1.655, MS 2.815, MB 3.975 (sa left of MS, sb right); rails sa, sb, vss 1.6 apart
+#   P: MUA 1.615 (well tpp), MVFP 3.92 (between the wells), MUB 5.535 (well tpn); sa, sb local
+#   F: MVSP 2.02, MVSN 3.91, MVFN 5.435
+# CA (centre 6.5, its M5 plate sa) between rows M and P, by MVFP's gate; CB (2.6, plate sb) under
+# row F, by MVFN's gate: the followers' risers 1.8 and 3.5 um, the tank strips UH/2 apart.
+# M3 in every unit: sa 5.2 (rails M, P, CA's plate), sb 4.2 (rails M, P, CB's plate). tpp, tpn
+# and cg (rails in two rows each; no switch node's step depends on them) join once a bit: at the
+# left edge, or in a bit's first unit (first = 1) at 6.2, 7.2 and 2.3, where the driver's line
+# comes up.
+proc cunit {x0 yu k tag {first 0}} {
+  global RB RT UY OWNBAR LOC UW
+  set UY [dict create]
+  set yca [expr {$yu - 11.0}]
+  set ycb [expr {$yu - 22.6}]
+  # row M
+  set yt [expr {$yu - 0.45}]; set yb [expr {$yt - 5.9}]
+  urails $x0 $yb $yt {sa sb:1.0 vss:1.0} {cg} $k $tag
+  dev nmos 0.3 0.13 1 [expr {$x0 + 0.2}] $yb [list vss sa$k] cg$k
+  mos nmos 5 0.13 1 [expr {$x0 + 2.815}] $yb [list sa$k sb$k] cg$k
+  mos nmos 0.3 0.13 1 [expr {$x0 + 3.975}] $yb [list sb$k vss] cg$k
+  # row P
+  set yt [expr {[lindex [lsort -real [dict values $RB]] 0] - 1.2}]; set yb [expr {$yt - 1.9}]
+  urails $x0 $yb $yt {sa* tpp sb* tpn vdd} {cg} $k $tag
+  mos pmos 1 0.13 1 [expr {$x0 + 1.615}] $yb [list sa$k tpp$k] cg$k tpp$k
+  set OWNBAR 1
+  mos nmos 0.3 0.13 1 [expr {$x0 + 3.92}] $yb [list vdd tpp$k] ""
+  set OWNBAR 0
+  mos pmos 1 0.13 1 [expr {$x0 + 5.535}] $yb [list sb$k tpn$k] cg$k tpn$k
+  # MVFP's gate: pad, M2 jog left of its drain, riser to outp's strip
+  set yg [expr {$yb + 0.78}]
+  V via1 [expr {$x0 + 3.92}] $yg
+  R m2 [expr {$x0 + 3.1}] [expr {$yg - 0.15}] [expr {$x0 + 4.12}] [expr {$yg + 0.15}]
+  V via2 [expr {$x0 + 3.3}] $yg
+  R m3 [expr {$x0 + 3.1}] [expr {$yg - 0.2}] [expr {$x0 + 3.5}] [expr {$yca + 0.2}]
+  S 3 6 [expr {$x0 + 3.3}] $yca
+  # row F
+  set yt [expr {[lindex [lsort -real [dict values $RB]] 0] - 1.2}]; set yb [expr {$yt - 1.7}]
+  urails $x0 $yb $yt {tpp tpn vdd vss} {vbias} $k $tag
+  dev nmos 0.15 0.8 1 [expr {$x0 + 0.2}] $yb [list tpp$k vss] vbias
+  mos nmos 0.15 0.8 1 [expr {$x0 + 3.91}] $yb [list tpn$k vss] vbias
+  set OWNBAR 1
+  mos nmos 0.3 0.13 1 [expr {$x0 + 5.435}] $yb [list vdd tpn$k] ""
+  set OWNBAR 0
+  # MVFN's gate: pad and riser down to outn's strip
+  set yg [expr {$yb + 0.78}]
+  V via1 [expr {$x0 + 5.435}] $yg; V via2 [expr {$x0 + 5.435}] $yg
+  R m3 [expr {$x0 + 5.235}] [expr {$ycb - 0.2}] [expr {$x0 + 5.635}] [expr {$yg + 0.2}]
+  S 3 6 [expr {$x0 + 5.435}] $ycb
+  # the switch nodes' jumpers, on to their MIM plates
+  foreach {net dx ye} [list sa 5.2 $yca sb 4.2 $ycb] {
+    set x [expr {$x0 + $dx}]
+    set ys [dict get $UY $net]
+    jumper $x $net$k $ys $ye
+    S 3 5 $x $ye
+  }
+  # a bit's first unit in the last row: tpp, tpn, cg joined across the unit's rows
+  if {$first} {
+    foreach {net dx} {tpp 6.2 tpn 7.2 cg 2.3} { jumper [expr {$x0 + $dx}] $net$k [dict get $UY $net] }
+  }
+  # the MIMs (1.78 um, top plate on the tank strip) on their M5 plates
+  R m5 [expr {$x0 + 5.01}] [expr {$yca - 1.49}] [expr {$x0 + 7.99}] [expr {$yca + 1.49}]
+  R m5 [expr {$x0 + 1.11}] [expr {$ycb - 1.49}] [expr {$x0 + 4.6}] [expr {$ycb + 1.49}]
+  place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x0 + 6.5}] $yca
+  place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x0 + 2.6}] $ycb
+  set LOC [dict create]
+}
+# the last slot: the shared rails run on over it (the last unit sees the others' surroundings)
+proc cempty {x0 yu} {
+  global UW SHY
+  foreach {net dy} $SHY {
+    set y [expr {$yu + $dy}]
+    use $net $y [expr {$x0 + 0.45}]; use $net $y [expr {$x0 + $UW - 0.45}]
+  }
+}
+
+# the array; the rail ys of each row's first unit, for the joins
+set RYA [dict create]
+for {set s 0} {$s < $NU * $NA} {incr s} {
+  set a [expr {$s / $NU}]; set i [expr {$s % $NU}]
+  set k [lindex $SLOT $s]
+  set x0 [expr {$XA + $i * $UW}]; set yu [expr {$YA - $a * $UH}]
+  if {$k < 0} { cempty $x0 $yu; continue }
+  cunit $x0 $yu $k u$s [expr {$a == $NA - 1 && $s == [lsearch $SLOT $k]}]
+  if {$i == 0} { dict set RYA $a $UY }
+  if {$s == 0} {
+    set SHY {}
+    foreach net {vss vdd vbias} { foreach y [dict get $UY $net] { lappend SHY $net [expr {$y - $yu}] } }
+  }
+}
+# the tank strips on TopMetal1 along each row's MIMs: outp to the left bus, outn to the right
+set xae [expr {$XA + $NU * $UW}]
+for {set a 0} {$a < $NA} {incr a} {
+  set yca [expr {$YA - $a * $UH - 11.0}]; set ycb [expr {$YA - $a * $UH - 22.6}]
+  R m6 -$XB [expr {$yca - 0.9}] $xae [expr {$yca + 0.9}]
+  V via6 -$XB $yca
+  R m6 $XA [expr {$ycb - 0.9}] $XB [expr {$ycb + 0.9}]
+  V via6 $XB $ycb
+}
+set YSTRIP [expr {$YA - ($NA - 1) * $UH - 22.6}]   ;# the lowest strip
+set yarr [expr {$YA - $NA * $UH}]                   ;# the array's bottom
+# joins at the left edge: bit 6's rows 0-3, bit 5's rows 4-5 (sa, sb on row M's rails), and for
+# bits 6, 5, 4 tpp, tpn and cg on both their rails a row; cg4, cg5, cg6 on down to the channel
+set YCH [dict create]
+foreach k {6 5 4 3 2 1 0} i {0 1 2 3 4 5 6} { dict set YCH $k [expr {$yarr - 1.0 - 0.8 * $i}] }
+foreach k {6 5 4} rows {{0 1 2 3} {4 5} {6}} {
+  foreach {net idxs} {sa 0 sb 0 tpp {0 1} tpn {0 1} cg {0 1}} {
+    if {$k == 4 && $net in {sa sb}} continue
+    set xj [dict get $JX [expr {$net eq "cg" ? "cg$k" : $net}]]
+    set ys {}
+    foreach a $rows {
+      foreach idx $idxs {
+        set y [lindex [dict get [dict get $RYA $a] $net] $idx]
+        lappend ys $y
+        use $net$k $y $xj
+      }
+    }
+    jumper $xj $net$k $ys [expr {$net eq "cg" ? [dict get $YCH $k] : ""}]
+  }
+}
+# feed points of the drivers' lines: bits 4-6 their join column, bits 0-3 their first unit's cg jumper
+set XFEED [dict create]
+set YFEED [dict create]
+foreach k {6 5 4} { dict set XFEED $k [dict get $JX cg$k] }
+foreach k {3 2 1 0} {
+  set s [lsearch $SLOT $k]
+  set a [expr {$s / $NU}]; set i [expr {$s % $NU}]
+  dict set XFEED $k [expr {$XA + $i * $UW + 2.3}]
+  dict set YFEED $k [lindex [dict get [dict get $RYA 7] cg] 1]
+}
+
+# ---- latch and drivers: one column a bit, below the array and its channel ----
+set yrow [expr {$yarr - 1.0 - 0.8 * 7 - 1.2}]      ;# the first row's top rail
 set RY [dict create]                               ;# bit -> net -> rail y
 set yb 0
 foreach r $ROWS {
-  lassign $r nm type w l f cols g b bot
+  lassign $r nm type w l cols g b bot
   set wt [expr {max($w, 0.35) + 0.9}]
   set yb [expr {$yrow - $wt}]
   rails $yb $yrow $bot [list $g]
   foreach k $BITS {
     set n [expr {1 << $k}]
-    set nf [nfin $f $n]
-    if {$nf == 0} continue
     lassign [dict get $BCOL $k] xc xj0
-    set x0 [expr {$XBK + $xc}]
+    set x0 [expr {$XA + $xc}]
     set rb $RB; set rt $RT
     set RB [dict create]; set RT [dict create]
     dict for {net y} $rb { dict set RB [bnet $net $k] $y; dict set RY $k $net $y [bnet $net $k] }
     dict for {net y} $rt { dict set RT [bnet $net $k] $y; dict set RY $k $net $y [bnet $net $k] }
     set bcols {}
     foreach c $cols { lappend bcols [bnet $c $k] }
-    set OWNBAR [expr {$g in {outp outn}}]
-    dev $type $w $l $nf [expr {$x0 + $LM}] $yb $bcols [bnet $g $k] [expr {$b eq "" ? "" : [bnet $b $k]}]
-    set OWNBAR 0
+    dev $type $w $l $n [expr {$x0 + $LM}] $yb $bcols [bnet $g $k] [expr {$b eq "" ? "" : [bnet $b $k]}]
     set RB $rb; set RT $rt
   }
   set ylo [lindex [lsort -real [dict values $RB]] 0]
   set yrow [expr {$ylo - 1.2}]
 }
 set ybank [expr {$yrow - 1.0}]
-# each bit: jumpers, the tank gates' risers, the MIMs and their plates
-set xbe [expr {$XBK + $BW}]
 foreach k $BITS {
-  set n [expr {1 << $k}]
-  lassign [dict get $BCOL $k] xc xj0 wcol ncol
-  set x0 [expr {$XBK + $xc}]
-  set nrow [expr {min($n, $MR)}]
+  lassign [dict get $BCOL $k] xc xj0 wcol
+  set x0 [expr {$XA + $xc}]
   set ys [dict create]
   dict for {net yy} [dict get $RY $k] {
     dict for {y bn} $yy { dict lappend ys $net $y }
   }
-  set ya [expr {$YCA - 1.49}]; set yc [expr {$YCB - 1.49}]
-  set ext [dict create sa $ya sb $yc]
+  set ych [dict get $YCH $k]
   dict for {net col} $JCOL {
     if {![dict exists $ys $net]} continue
     set x [expr {$x0 + $xj0 + 0.8 * $col}]
-    jumper $x $net$k [dict get $ys $net] [expr {[dict exists $ext $net] ? [dict get $ext $net] : ""}]
+    jumper $x $net$k [dict get $ys $net] [expr {$net eq "cg" ? $ych : ""}]
   }
-  S 3 5 [expr {$x0 + $xj0 + 0.8}] $ya
-  S 3 5 [expr {$x0 + $xj0 + 2.4}] $yc
-  # the followers' gates up to their band's TopMetal1 plate, in the margin (no M5 plate there)
-  foreach net {outp outn} dx {0.5 1.95} yt [list $ya $yc] {
-    set x [expr {$x0 + $dx}]
-    set yg [lindex [dict get $ys $net] 0]
-    jumper $x $net$k [list $yg] $yt
-    S 3 6 $x $yt
-  }
-  # the MIMs: CA under outp's plate, CB under outn's
-  set xd [expr {$x0 + $LM}]
-  set xpe [expr {max($xd + 2.98 + ($ncol - 1) * $MP, $x0 + $xj0 + 2.4 + 0.45)}]
-  foreach yt [list $YCA $YCB] {
-    R m5 $xd $yt $xpe [expr {$yt - 2.98 - ($nrow - 1) * $MP}]
-    R m6 [expr {$xd + 0.67}] [expr {$yt - 0.6}] [expr {$xd + 2.31 + ($ncol - 1) * $MP}] \
-      [expr {$yt - 2.31 - ($nrow - 1) * $MP}]
-    for {set i 0} {$i < $n} {incr i} {
-      set cx [expr {$xd + 1.49 + ($i / $nrow) * $MP}]
-      set cy [expr {$yt - 1.49 - ($i % $nrow) * $MP}]
-      place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] $cx $cy
-    }
+  # the driver's line cg up the channel on M4 to its feed point
+  set xd [expr {$x0 + $xj0 + 1.6}]
+  set xf [dict get $XFEED $k]
+  V via3 $xd $ych
+  V via3 $xf $ych
+  R m4 [expr {min($xd, $xf) - 0.2}] [expr {$ych - 0.2}] [expr {max($xd, $xf) + 0.2}] [expr {$ych + 0.2}]
+  if {[dict exists $YFEED $k]} {
+    R m3 [expr {$xf - 0.2}] [expr {$ych - 0.2}] [expr {$xf + 0.2}] [expr {[dict get $YFEED $k] + 0.2}]
   }
   # the bit's input
   set y [lindex [dict get $ys coarse] 0]
   P coarse$k m2 [expr {$x0 + $xj0 - 0.3}] [expr {$y - 0.15}] [expr {$x0 + $xj0 + 0.3}] [expr {$y + 0.15}]
 }
-# the bands' TopMetal1 strips along their first MIM rows, outp out to the left bus, outn to the
-# right (each strip over its MIM row, the risers' pads and nothing else)
-R m6 -$XB [expr {$YCA - 0.6}] $xbe [expr {$YCA - 2.4}]
-V via6 -$XB [expr {$YCA - 1.49}]
-R m6 $XBK [expr {$YCB - 0.6}] $XB [expr {$YCB - 2.4}]
-V via6 $XB [expr {$YCB - 1.49}]
 
 # ================= clock buffer (cclk -> ckb -> ck), below the bank =================
 set yb [expr {$ybank - 6.0}]
@@ -563,13 +689,13 @@ P vdd_dco m3 [expr {[busx vdd] - 0.5}] [expr {$YTOP - 1.0}] [expr {[busx vdd] + 
 P vbias m3 [expr {[busx vbias] - 0.5}] [expr {$YTOP - 1.0}] [expr {[busx vbias] + 0.5}] $YTOP
 foreach sx {-1 1} net {outp outn} {
   set x [expr {$sx * $XB}]
-  R m7 [expr {$x - 2.0}] [expr {$ycs0 - 11.6 * 7 - 1.5}] [expr {$x + 2.0}] [expr {$YTOP + 4.0}]
+  R m7 [expr {$x - 2.0}] [expr {min($ycs0 - 11.6 * 7, $YSTRIP) - 1.5}] [expr {$x + 2.0}] [expr {$YTOP + 4.0}]
   P $net m7 [expr {$x - 2.0}] $YTOP [expr {$x + 2.0}] [expr {$YTOP + 4.0}]
 }
 
 # ================= out =================
 select top cell
-puts "dco_core: [box values] (um), bank $BW x [expr {$YCA - $ybank}], XB $XB"
+puts "dco_core: [box values] (um), bank [expr {$NU * $UW}] x [expr {$YA - $ybank}], XB $XB"
 file mkdir $OUT
 gds write $OUT/dco_core.gds
 quit -noprompt
