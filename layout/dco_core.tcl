@@ -216,7 +216,7 @@ proc funit {x0 yb i} {
 # carry the same capacitance. A bit's units share its nets (sa, sb, cg, tpp, tpn) on rails that
 # run unit to unit along a row; the rows of bits 6 and 5 join at the array's left edge. The latch
 # and drivers (one column a bit) lie below the array, off the tank strips.
-set UW 8.0           ;# unit pitch: row P's two wells (tpp, tpn) 1.8 apart (NW.b1) and from the next
+set UW 10.0          ;# unit pitch: row M's wells (tpp, tpn) 1.8 from the next unit's (NW.b1)
 set NU 16            ;# units a row
 set NA 8             ;# rows: bit 6 in rows 0-3, bit 5 in 4-5, bit 4 in 6, bits 3 to 0 in 7
 set XA [expr {-$NU * $UW / 2.0}]            ;# the array's left edge
@@ -338,7 +338,7 @@ set XU [dict create]
 
 # ================= coarse bank =================
 set YA -55.0                                  ;# the array's top
-set UH 23.2                                   ;# unit height (rows M, P, F)
+set UH 16.0                                   ;# unit height (rows M, F)
 # Rails of a unit's row, renamed for bit k; a rail drawn over the unit's width (a bit's rails run
 # on unit to unit), or, for a net written NET*, only between its own stubs and jumper. The rails'
 # ys go to UY (net -> ys) for the unit's jumpers.
@@ -357,76 +357,73 @@ proc urails {x0 yb yt bot top k tag} {
       dict set $d $bn $y
       dict lappend UY $net $y
       if {$net in $loc} { dict set LOC "$bn|$y" $tag; continue }
-      use $bn $y [expr {$x0 + 0.45}]
+      use $bn $y [expr {$x0 + 0.5}]
       use $bn $y [expr {$x0 + $UW - 0.45}]
     }
   }
 }
-# One unit cell of bit k, its top left at x0 yu (x from x0, um). Rows top down:
-#   M: MA 1.655, MS 2.815, MB 3.975 (sa left of MS, sb right); rails sa, sb, vss 1.6 apart
-#   P: MUA 1.615 (well tpp), MVFP 3.92 (between the wells), MUB 5.535 (well tpn); sa, sb local
-#   F: MVSP 2.02, MVSN 3.91, MVFN 5.435
-# CA (centre 6.5, its M5 plate sa) between rows M and P, by MVFP's gate; CB (2.6, plate sb) under
-# row F, by MVFN's gate: the followers' risers 1.8 and 3.5 um, the tank strips UH/2 apart.
-# M3 in every unit: sa 5.2 (rails M, P, CA's plate), sb 4.2 (rails M, P, CB's plate). tpp, tpn
-# and cg (rails in two rows each; no switch node's step depends on them) join once a bit: at the
-# left edge, or in a bit's first unit (first = 1) at 6.2, 7.2 and 2.3, where the driver's line
-# comes up.
-proc cunit {x0 yu k tag {first 0}} {
+# One unit cell of bit k, its top left at x0 yu (x from x0, um), two rows:
+#   M: MUA 1.615 (well tpp), MA 3.75, MS 4.91, MB 6.07, MUB 7.5 (well tpn): sa's devices left of
+#      MS's gate, sb's right, each side joined by a short local M2 segment (no rail), whose via
+#      stack rises to its MIM's M5 plate; cg on the top rail, vss, tpp, tpn on rails below
+#   F: MVSP 2.02, MVFP 4.6, MVSN 6.13, MVFN 9.5 (the followers' gates on own poly bars)
+# CA (1.6, on sa's segment's y) and CB (7.2, 3.6 um lower) lie over the rows; their TopMetal1
+# strips (outp, outn) run along the row 1.8 apart; MVFP rises 4.5 um to outp's strip between the
+# plates, MVFN 0.9 um to outn's beyond CB. A bit's units join sa and sb on M5 (a strip from each
+# CA plate rightwards, from each CB plate leftwards, bridged to a neighbour of the same bit), so
+# that the switch nodes have no long rail or jumper; tpp, tpn, cg run on rails and join once a
+# bit (the left edge, or a bit's first unit, first = 1: tpp 3.6, tpn 7.0, the driver's line 0.5).
+proc cunit {x0 yu k tag {first 0} {prev 0} {next 0}} {
   global RB RT UY OWNBAR LOC UW
   set UY [dict create]
-  set yca [expr {$yu - 11.0}]
-  set ycb [expr {$yu - 22.6}]
   # row M
   set yt [expr {$yu - 0.45}]; set yb [expr {$yt - 5.9}]
-  urails $x0 $yb $yt {sa sb:1.0 vss:1.0} {cg} $k $tag
-  dev nmos 0.3 0.13 1 [expr {$x0 + 0.2}] $yb [list vss sa$k] cg$k
-  mos nmos 5 0.13 1 [expr {$x0 + 2.815}] $yb [list sa$k sb$k] cg$k
-  mos nmos 0.3 0.13 1 [expr {$x0 + 3.975}] $yb [list sb$k vss] cg$k
-  # row P
-  set yt [expr {[lindex [lsort -real [dict values $RB]] 0] - 1.2}]; set yb [expr {$yt - 1.9}]
-  urails $x0 $yb $yt {sa* tpp sb* tpn vdd} {cg} $k $tag
-  mos pmos 1 0.13 1 [expr {$x0 + 1.615}] $yb [list sa$k tpp$k] cg$k tpp$k
-  set OWNBAR 1
-  mos nmos 0.3 0.13 1 [expr {$x0 + 3.92}] $yb [list vdd tpp$k] ""
-  set OWNBAR 0
-  mos pmos 1 0.13 1 [expr {$x0 + 5.535}] $yb [list sb$k tpn$k] cg$k tpn$k
-  # MVFP's gate: pad, M2 jog left of its drain, riser to outp's strip
-  set yg [expr {$yb + 0.78}]
-  V via1 [expr {$x0 + 3.92}] $yg
-  R m2 [expr {$x0 + 3.1}] [expr {$yg - 0.15}] [expr {$x0 + 4.12}] [expr {$yg + 0.15}]
-  V via2 [expr {$x0 + 3.3}] $yg
-  R m3 [expr {$x0 + 3.1}] [expr {$yg - 0.2}] [expr {$x0 + 3.5}] [expr {$yca + 0.2}]
-  S 3 6 [expr {$x0 + 3.3}] $yca
+  urails $x0 $yb $yt {sa* sb* vss tpp tpn} {cg} $k $tag
+  set yca [dict get $RB sa$k]
+  set ysb [dict get $RB sb$k]
+  set ycb [expr {$yca - 3.6}]
+  mos pmos 1 0.13 1 [expr {$x0 + 1.615}] $yb [list tpp$k sa$k] cg$k tpp$k
+  mos nmos 0.3 0.13 1 [expr {$x0 + 3.75}] $yb [list sa$k vss] cg$k
+  mos nmos 5 0.13 1 [expr {$x0 + 4.91}] $yb [list sa$k sb$k] cg$k
+  mos nmos 0.3 0.13 1 [expr {$x0 + 6.07}] $yb [list sb$k vss] cg$k
+  mos pmos 1 0.13 1 [expr {$x0 + 7.5}] $yb [list sb$k tpn$k] cg$k tpn$k
+  S 2 5 [expr {$x0 + 2.9}] $yca
+  use sa$k $yca [expr {$x0 + 2.9}]
+  S 2 5 [expr {$x0 + 5.5}] $ysb
+  use sb$k $ysb [expr {$x0 + 5.5}]
   # row F
   set yt [expr {[lindex [lsort -real [dict values $RB]] 0] - 1.2}]; set yb [expr {$yt - 1.7}]
   urails $x0 $yb $yt {tpp tpn vdd vss} {vbias} $k $tag
   dev nmos 0.15 0.8 1 [expr {$x0 + 0.2}] $yb [list tpp$k vss] vbias
-  mos nmos 0.15 0.8 1 [expr {$x0 + 3.91}] $yb [list tpn$k vss] vbias
+  mos nmos 0.15 0.8 1 [expr {$x0 + 6.13}] $yb [list tpn$k vss] vbias
   set OWNBAR 1
-  mos nmos 0.3 0.13 1 [expr {$x0 + 5.435}] $yb [list vdd tpn$k] ""
+  mos nmos 0.3 0.13 1 [expr {$x0 + 4.6}] $yb [list vdd tpp$k] ""
+  mos nmos 0.3 0.13 1 [expr {$x0 + 9.5}] $yb [list vdd tpn$k] ""
   set OWNBAR 0
-  # MVFN's gate: pad and riser down to outn's strip
+  # the followers' risers: gate pad, M3 up to the strip, via stack to TopMetal1
   set yg [expr {$yb + 0.78}]
-  V via1 [expr {$x0 + 5.435}] $yg; V via2 [expr {$x0 + 5.435}] $yg
-  R m3 [expr {$x0 + 5.235}] [expr {$ycb - 0.2}] [expr {$x0 + 5.635}] [expr {$yg + 0.2}]
-  S 3 6 [expr {$x0 + 5.435}] $ycb
-  # the switch nodes' jumpers, on to their MIM plates
-  foreach {net dx ye} [list sa 5.2 $yca sb 4.2 $ycb] {
+  foreach dx {4.6 9.5} ys [list $yca $ycb] {
     set x [expr {$x0 + $dx}]
-    set ys [dict get $UY $net]
-    jumper $x $net$k $ys $ye
-    S 3 5 $x $ye
+    V via1 $x $yg; V via2 $x $yg
+    R m3 [expr {$x - 0.2}] [expr {$yg - 0.2}] [expr {$x + 0.2}] [expr {$ys + 0.2}]
+    S 3 6 $x $ys
   }
-  # a bit's first unit in the last row: tpp, tpn, cg joined across the unit's rows
+  # a bit's first unit in the last row: tpp, tpn joined across the rows
   if {$first} {
-    foreach {net dx} {tpp 6.2 tpn 7.2 cg 2.3} { jumper [expr {$x0 + $dx}] $net$k [dict get $UY $net] }
+    foreach {net dx} {tpp 3.6 tpn 7.0} { jumper [expr {$x0 + $dx}] $net$k [dict get $UY $net] }
   }
-  # the MIMs (1.78 um, top plate on the tank strip) on their M5 plates
-  R m5 [expr {$x0 + 5.01}] [expr {$yca - 1.49}] [expr {$x0 + 7.99}] [expr {$yca + 1.49}]
-  R m5 [expr {$x0 + 1.11}] [expr {$ycb - 1.49}] [expr {$x0 + 4.6}] [expr {$ycb + 1.49}]
-  place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x0 + 6.5}] $yca
-  place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x0 + 2.6}] $ycb
+  # the MIMs (1.78 um, top plate on the tank strip) on their M5 plates; CB's plate up to sb's stack
+  R m5 [expr {$x0 + 0.11}] [expr {$yca - 1.49}] [expr {$x0 + 3.3}] [expr {$yca + 1.49}]
+  R m5 [expr {$x0 + 5.71}] [expr {$ycb - 1.49}] [expr {$x0 + 8.69}] [expr {$ycb + 1.49}]
+  R m5 [expr {$x0 + 5.2}] [expr {$ycb}] [expr {$x0 + 5.9}] [expr {$ysb + 0.35}]
+  place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x0 + 1.6}] $yca
+  place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x0 + 7.2}] $ycb
+  # sa's and sb's M5 strips, bridged to a neighbour of the same bit
+  set ysa [expr {$yca + 1.1}]; set ysbs [expr {$ycb - 1.1}]
+  R m5 [expr {$x0 + 3.0}] [expr {$ysa - 0.25}] [expr {$x0 + $UW - 0.2}] [expr {$ysa + 0.25}]
+  if {$next} { R m5 [expr {$x0 + $UW - 0.3}] [expr {$ysa - 0.25}] [expr {$x0 + $UW + 0.3}] [expr {$ysa + 0.25}] }
+  R m5 [expr {$x0 + 0.2}] [expr {$ysbs - 0.25}] [expr {$x0 + 6.0}] [expr {$ysbs + 0.25}]
+  if {$prev} { R m5 [expr {$x0 - 1.4}] [expr {$ysbs - 0.25}] [expr {$x0 + 0.3}] [expr {$ysbs + 0.25}] }
   set LOC [dict create]
 }
 # the last slot: the shared rails run on over it (the last unit sees the others' surroundings)
@@ -445,7 +442,9 @@ for {set s 0} {$s < $NU * $NA} {incr s} {
   set k [lindex $SLOT $s]
   set x0 [expr {$XA + $i * $UW}]; set yu [expr {$YA - $a * $UH}]
   if {$k < 0} { cempty $x0 $yu; continue }
-  cunit $x0 $yu $k u$s [expr {$a == $NA - 1 && $s == [lsearch $SLOT $k]}]
+  set pv [expr {$i > 0 && [lindex $SLOT [expr {$s - 1}]] == $k}]
+  set nx [expr {$i < $NU - 1 && [lindex $SLOT [expr {$s + 1}]] == $k}]
+  cunit $x0 $yu $k u$s [expr {$a == $NA - 1 && $s == [lsearch $SLOT $k]}] $pv $nx
   if {$i == 0} { dict set RYA $a $UY }
   if {$s == 0} {
     set SHY {}
@@ -455,21 +454,34 @@ for {set s 0} {$s < $NU * $NA} {incr s} {
 # the tank strips on TopMetal1 along each row's MIMs: outp to the left bus, outn to the right
 set xae [expr {$XA + $NU * $UW}]
 for {set a 0} {$a < $NA} {incr a} {
-  set yca [expr {$YA - $a * $UH - 11.0}]; set ycb [expr {$YA - $a * $UH - 22.6}]
+  set yca [expr {$YA - $a * $UH - 7.3}]; set ycb [expr {$YA - $a * $UH - 10.9}]
   R m6 -$XB [expr {$yca - 0.9}] $xae [expr {$yca + 0.9}]
   V via6 -$XB $yca
   R m6 $XA [expr {$ycb - 0.9}] $XB [expr {$ycb + 0.9}]
   V via6 $XB $ycb
 }
-set YSTRIP [expr {$YA - ($NA - 1) * $UH - 22.6}]   ;# the lowest strip
+set YSTRIP [expr {$YA - ($NA - 1) * $UH - 10.9}]   ;# the lowest strip
 set yarr [expr {$YA - $NA * $UH}]                   ;# the array's bottom
-# joins at the left edge: bit 6's rows 0-3, bit 5's rows 4-5 (sa, sb on row M's rails), and for
-# bits 6, 5, 4 tpp, tpn and cg on both their rails a row; cg4, cg5, cg6 on down to the channel
+# joins at the left edge: bits 6 (rows 0-3) and 5 (rows 4-5) join sa and sb by M5 from the rows'
+# first plates to an M3 column; bits 6, 5, 4 join tpp, tpn (both rails a row) and cg, which goes
+# on down to the drivers' channel
 set YCH [dict create]
 foreach k {6 5 4 3 2 1 0} i {0 1 2 3 4 5 6} { dict set YCH $k [expr {$yarr - 1.0 - 0.8 * $i}] }
+foreach k {6 5} rows {{0 1 2 3} {4 5}} {
+  foreach net {sa sb} dy {-6.2 -12.0} x1 {0.11 0.2} {
+    set xj [dict get $JX $net]
+    set ys {}
+    foreach a $rows {
+      set y [expr {$YA - $a * $UH + $dy}]
+      lappend ys $y
+      R m5 [expr {$xj - 0.4}] [expr {$y - 0.25}] [expr {$XA + $x1 + 0.3}] [expr {$y + 0.25}]
+      S 3 5 $xj $y
+    }
+    R m3 [expr {$xj - 0.2}] [expr {[lindex $ys end] - 0.2}] [expr {$xj + 0.2}] [expr {[lindex $ys 0] + 0.2}]
+  }
+}
 foreach k {6 5 4} rows {{0 1 2 3} {4 5} {6}} {
-  foreach {net idxs} {sa 0 sb 0 tpp {0 1} tpn {0 1} cg {0 1}} {
-    if {$k == 4 && $net in {sa sb}} continue
+  foreach {net idxs} {tpp {0 1} tpn {0 1} cg 0} {
     set xj [dict get $JX [expr {$net eq "cg" ? "cg$k" : $net}]]
     set ys {}
     foreach a $rows {
@@ -489,8 +501,8 @@ foreach k {6 5 4} { dict set XFEED $k [dict get $JX cg$k] }
 foreach k {3 2 1 0} {
   set s [lsearch $SLOT $k]
   set a [expr {$s / $NU}]; set i [expr {$s % $NU}]
-  dict set XFEED $k [expr {$XA + $i * $UW + 2.3}]
-  dict set YFEED $k [lindex [dict get [dict get $RYA 7] cg] 1]
+  dict set XFEED $k [expr {$XA + $i * $UW + 0.5}]
+  dict set YFEED $k [lindex [dict get [dict get $RYA 7] cg] 0]
 }
 
 # ---- latch and drivers: one column a bit, below the array and its channel ----
@@ -540,6 +552,7 @@ foreach k $BITS {
   R m4 [expr {min($xd, $xf) - 0.2}] [expr {$ych - 0.2}] [expr {max($xd, $xf) + 0.2}] [expr {$ych + 0.2}]
   if {[dict exists $YFEED $k]} {
     R m3 [expr {$xf - 0.2}] [expr {$ych - 0.2}] [expr {$xf + 0.2}] [expr {[dict get $YFEED $k] + 0.2}]
+    V via2 $xf [dict get $YFEED $k]
   }
   # the bit's input
   set y [lindex [dict get $ys coarse] 0]
@@ -562,23 +575,26 @@ use cclk $y $x0
 set ybuf [expr {$yb - 3.5}]
 
 # ================= fixed tank capacitance =================
-# CSP/CSN: 23 MIM units a side in three columns beside the tank buses, outwards; top plates on
+# CSP/CSN: NCS MIM units a side in three columns beside the tank buses, outwards; top plates on
 # TopMetal1 strips to the buses, bottom plates (cfp/cfn) one M5 region a side (33.6 um wide),
-# over the MOS capacitors MCP/MCN (40 fingers each, source-drain-body vss), whose gates reach
-# the plate by via stacks
+# over the MOS capacitors MCP/MCN (NGC fingers of 5.125u each, source-drain-body vss), whose
+# gates reach the plate by via stacks; the schematic's m of CSP and ng of MCP
+set NCS 8
+set NGC 14
+set NRCS [expr {($NCS + 2) / 3}]
 set ycs0 -6.0
 set XUs $XU
 foreach sx {-1 1} net {cfp cfn} {
   set xin [expr {$sx * ($XB + 8.0)}]
-  for {set i 0} {$i < 23} {incr i} {
+  for {set i 0} {$i < $NCS} {incr i} {
     place [pcell cap_cmim w 10 l 10] [expr {$xin + $sx * 11.3 * ($i % 3)}] [expr {$ycs0 - 11.6 * ($i / 3)}]
   }
   set xo [expr {$xin + $sx * 22.6}]
-  R m5 [expr {$xin - $sx * 5.6}] [expr {$ycs0 + 5.6}] [expr {$xo + $sx * 5.6}] [expr {$ycs0 - 11.6 * 7 - 5.6}]
+  R m5 [expr {$xin - $sx * 5.6}] [expr {$ycs0 + 5.6}] [expr {$xo + $sx * 5.6}] [expr {$ycs0 - 11.6 * ($NRCS - 1) - 5.6}]
   # each row's units joined by TopMetal1 bars 1.64 um high (the units' plates 1.7 um apart: no
   # TopMetal1 over the M5 plate between them), 1.75 um clear of the bands' and the pair's plates
   # at the bus (TM1.b), and a TopMetal2 stub from the bus
-  for {set r 0} {$r < 8} {incr r} {
+  for {set r 0} {$r < $NRCS} {incr r} {
     set y [expr {$ycs0 - 11.6 * $r}]
     R m6 [expr {$sx * ($XB + 2.8)}] [expr {$y - 0.82}] [expr {$xo}] [expr {$y + 0.82}]
     R m6 [expr {$sx * ($XB + 2.8)}] [expr {$y - 1.05}] [expr {$sx * ($XB + 5.0)}] [expr {$y + 1.05}]
@@ -587,9 +603,10 @@ foreach sx {-1 1} net {cfp cfn} {
   }
   # MCP/MCN under the plate, at the bank's MIM bands (no rails there)
   set xm [expr {$xin + $sx * 11.3}]
-  set yb -66.0
+  set yb [expr {max(-66.0, $ycs0 - 11.6 * ($NRCS - 1) - 10.0)}]
+  set YMC $yb
   rails $yb [expr {$yb + 6.225}] {vss} [list $net] 0.6
-  mos nmos 5.125 0.5 40 $xm $yb [list vss vss] $net
+  mos nmos 5.125 0.5 $NGC $xm $yb [list vss vss] $net
   ptap [expr {$xm - 18.4}] $yb
   ptap [expr {$xm + 18.4}] $yb
   set y [dict get $RT $net]
@@ -683,7 +700,7 @@ foreach net $BUSN {
   R m3 [expr {$x - 0.5}] $YBOT [expr {$x + 0.5}] $YTOP
 }
 set x [expr {-[busx vss]}]
-R m3 [expr {$x - 0.5}] $YBOT [expr {$x + 0.5}] -60.0     ;# vss on the right, for MCN
+R m3 [expr {$x - 0.5}] $YBOT [expr {$x + 0.5}] [expr {$YMC + 6.0}]     ;# vss on the right, for MCN
 P vss m3 [expr {[busx vss] - 0.5}] [expr {$YTOP - 1.0}] [expr {[busx vss] + 0.5}] $YTOP
 P vdd_dco m3 [expr {[busx vdd] - 0.5}] [expr {$YTOP - 1.0}] [expr {[busx vdd] + 0.5}] $YTOP
 P vbias m3 [expr {[busx vbias] - 0.5}] [expr {$YTOP - 1.0}] [expr {[busx vbias] + 0.5}] $YTOP
