@@ -601,7 +601,7 @@ foreach sx {-1 1} net {cfp cfn} {
     V via6 [expr {$sx * ($XB + 3.9)}] $y
     R m7 [expr {$sx * $XB}] [expr {$y - 1.1}] [expr {$sx * ($XB + 5.0)}] [expr {$y + 1.1}]
   }
-  # MCP/MCN under the plate, at the bank's MIM bands (no rails there)
+  # MCP/MCN under the plate (its last row: no rails there), at -66 or higher
   set xm [expr {$xin + $sx * 11.3}]
   set yb [expr {max(-66.0, $ycs0 - 11.6 * ($NRCS - 1) - 10.0)}]
   set YMC $yb

@@ -804,3 +804,23 @@ holes of 5.4 MHz at 63/64 (4.0 GHz falls in it), 4.6 at 31/32, 3.1 at 95/96, 2.6
 same deck).
 Not fixed: every bit must be built of the same unit cell with the same wiring per unit, in a
 compact array, before the re-centre; the layout key stays empty (signoff/pending).
+
+## dco_core layout: a unit-cell bank's own wiring costs range
+Cause: the bank redrawn as 127 identical unit cells (branch s8a) is binary, but each unit has
+single-finger devices with their own full diffusions (as the schematic's m = 2^k devices) and 3
+to 4 fF of its own switch-node wiring, where the large bits' shared fingers carried 1.6 to 1.8 fF:
+band 0 over band 127 reads 4.9 % at 23 cells (7.8 % drawn before, 10 % on the schematic). A first
+unit of three rows with M3 jumpers on every net read 6.2 to 6.9 fF a unit (sa-tpn and sb-tpn
+beside each other, an outn riser beside cg: 1.3 fF a unit outn-cg).
+Fix (part): units of two rows, sa and sb on local M2 segments and M5 strips (no rail, no jumper),
+tpp, tpn, cg joined once a bit: 2.9 to 3.95 fF a unit. Not enough for the reach at every corner
+(doc/attempts/recentre.md, section 4).
+
+## dco_core layout: the re-centred fixed capacitance leaves too little MOS for the corners
+Cause: the unit-cell bank's tank wiring (16 TopMetal1 strips, 254 follower risers: 434 to 496 fF
+a node, 150 before) takes the place of fixed capacitance: 8 cells a side (and MCP 71.75u) where
+the schematic has 23 (205u). MCP's MOS, whose capacitance moves against cap_cmim's over the
+corners, is then too small to hold the range ends: at slow the reach is 3.7613 to 4.0907 GHz
+(typ 3.8480 to 4.1161), 4.1 GHz is not covered, and fine_over_coarse falls to 0.97 (fine steps
+32.8 to 54.8 kHz).
+Not fixed: see doc/attempts/recentre.md, "Not done".
