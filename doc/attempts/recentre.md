@@ -111,7 +111,7 @@ multi-finger drawing and 10 % of the schematic: each unit has its own full sourc
 diffusions (as the schematic's m = 2^k devices have: ad = 1.7p for MS's 5u) and a few fF of its
 own wiring, where the multi-finger devices of the large bits shared both.
 
-## 3. 7 cells, 61.5u in 12 fingers (commit d08f1ef's parent tree, uncommitted point)
+## 3. 7 cells, 61.5u in 12 fingers (uncommitted: d08f1ef's bank, 7 cells)
 Estimate from section 2 (0.64 pF a node less for 4.0 GHz at the middle, 40 fF a cell): 16 cells
 off. Measured at typ: band 0 4.1757, band 127 3.9016 GHz at fine 32 (range_top 4.1791,
 range_bottom 3.8994): 42 fF a cell. dco_tune at typ (23.4 CPU-minutes): band_overlap_min 2.875 MHz,
@@ -149,7 +149,7 @@ fast at d08f1ef (signoff/pll.toml's [library] with `layout = ""` and a [[cell]] 
 | fine_step_min/max_khz | 63.9 / 113.8 | 32.8 / 54.8 | 64.4 / 123.3 |
 | CPU-minutes | 19.8 | 17.3 | 24.9 |
 
-Carries (tmp analysis of each run's dco_tune/bands.csv: step = mean of the fine-0 and fine-63
+Carries, from each run's dco_tune/bands.csv (step = mean of the fine-0 and fine-63
 steps; overlap = the lower band's top against the upper band's bottom), in mean steps and MHz:
 
 | carry | typ step, overlap | slow step, overlap | fast step, overlap |
@@ -167,7 +167,7 @@ The bank has no hole at any corner: every carry steps less than a band's fine ra
 short of 4.125 GHz; at slow the whole range falls (top 4.0907: 4.1 GHz not covered) and the fine
 range with it (fine_over_coarse 0.97, fine steps under 40 kHz); at fast it rises and narrows
 (bottom 3.9330: 3.9 GHz not covered). At 7 cells (section 3) the top is held at typ but not the
-bottom; one cell moves the range about 29 MHz at the bottom and 59 MHz at the top.
+bottom; one cell (7 to 8) moved the top 63 MHz and the bottom 51 MHz down.
 
 ## Not done
 - The reach at every corner. What it would need, from sections 2 to 4: the corner spread of the
