@@ -77,7 +77,7 @@ the series pair's 922 fF at 23 cells (doc/attempts/fixed_cap.md, section 6) give
   bench stopping at 4.0 GHz); 4.0 GHz is reached by no code.
 - DRC of this GDS: the kit's KLayout deck (`run_drc.py --no_density`), no violation.
 
-## Not done
+## Not done at point 1
 - A second point (18 or 20 cells) was not run: one point with the bench and the probe took the
   time. Near 19 cells one cell moves the bank about 40 fF a node, about 1.1 % (17 bands).
 - The slow and fast corners, fine_over_coarse at slow, the stress part and the phase noise.
