@@ -12,3 +12,10 @@ lowest and highest band in use. Command of each: `signoff sim build/dev/dco.toml
    under 150 kHz): mean steps 99-106 kHz, local steps 88 and 131 kHz (band 24), 96 and 107 kHz
    (band 91); fine_step_max 130.8 kHz at typ: met. With the final bench timing (1.5 ns fine settle,
    2.5 ns windows): slow 105.1 kHz, fast 132.5 kHz: met at the three corners.
+3. The drawn core (extracted, merged; commit 2e3be16: unit-cell bank, 8 fixed cells, tail wiring
+   110.8 fF with CF 2.44 um; `BENCH_JOBS=2 signoff sim signoff/pll.toml blocks --corner C
+   --samples 0 -D parts=dco_tune`): fine_step_max 152.5 kHz at typ (the top band in use, near
+   4.11 GHz; local steps 137.5 and 122.3 kHz at band 10), 98.9 at slow, 141.4 at fast: missed at
+   typ. The schematic read 111.4 kHz at typ: the drawn tail (120 fF, as sized) holds, but the
+   drawn bank's fine step rises faster with frequency (fine_spread 1.65 at typ over 98 bands in
+   use). A larger CF lowers it but takes fine_over_coarse at slow (1.278) under 1.2 about as fast.

@@ -77,6 +77,30 @@ the series pair's 922 fF at 23 cells (doc/attempts/fixed_cap.md, section 6) give
   bench stopping at 4.0 GHz); 4.0 GHz is reached by no code.
 - DRC of this GDS: the kit's KLayout deck (`run_drc.py --no_density`), no violation.
 
+## 5. 8 cells with the tail mended (commit 2e3be16: d08f1ef's bank, s8c's tail, d5e01a9's extraction fix)
+The same bank and fixed capacitance; the tail's wiring 110.8 fF and CF 2.44 um (doc/attempts/
+tail_wiring.md), and the extraction's false tail junction (179 fF, LR-1) set to 0 by
+layout/merge_parallel.py. `make extract`, then `BENCH_JOBS=2 signoff sim signoff/pll.toml blocks
+--corner C --samples 0 -D parts=dco_tune` at typ, slow and fast at once:
+
+| | typ | slow | fast |
+|---|---|---|---|
+| range_bottom / range_top (GHz) | 3.8560 / 4.1317 | 3.7662 / 4.1017 | 3.9403 / 4.1574 |
+| cover_low / cover_high (GHz) | 3.8923 / 4.1102 | 3.8918 / 4.1017 | 3.9403 / 4.1105 |
+| band_overlap_min (MHz) | 3.88 | 1.29 | 4.78 |
+| fine_over_coarse | 2.41 | 1.278 | 3.50 |
+| fine step min / max (kHz) | 50.2 / 152.5 | 43.3 / 98.9 | 61.2 / 141.4 |
+| coarse_step_max (MHz) | 2.41 | 3.04 | 1.80 |
+| bands in use | 98 | 74 | 101 |
+
+The tail's repair brings the fine range back (slow fine_over_coarse 0.97 to 1.278, fine step at
+slow 32.8 to 43.3 kHz) and lifts the range by about 15 MHz. Met: band_overlap and
+fine_over_coarse at every corner, cover_high at slow by 1.7 MHz. Missed: cover_low at fast
+(3.9403 GHz, the bank's bottom: 3.9 GHz is not reached) and fine_step_max at typ (152.5 kHz, the
+top band in use, against at most 150); the 25 MHz aim of DR-17 at slow (top) and fast (bottom).
+The span at fast is 217 MHz against 336 at slow: the bank's MIMs move with the cap corner and the
+8 cells' MOS no longer offsets it.
+
 ## Not done at point 1
 - A second point (18 or 20 cells) was not run: one point with the bench and the probe took the
   time. Near 19 cells one cell moves the bank about 40 fF a node, about 1.1 % (17 bands).
