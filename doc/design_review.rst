@@ -5,8 +5,9 @@ The project's record of each finding of the design review of the plan (DR-1 to D
 review of the first loop and the revised plan (DR-8 to DR-15), and of the second review's case
 R2-1 (Design review of the plan; Review of the first loop and of the revised plan), R3-1,
 found by the device-stress bench, and the review of the landed circuits and logic and of the
-revised plan (DR-16 to DR-32; Review of the revised plan): the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it.
+revised plan (DR-16 to DR-32; Review of the revised plan), and of this project's own review of
+the DCO core's layout plan (LR-1 to LR-5; doc/review_layout.md): the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it.
 
 Severity: **high**, the case breaks lock (or the start that leads to it); **medium**, it breaks a
 binding row of the specification, or lets one go unmeasured; **low**, it costs only a margin.
@@ -334,3 +335,51 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        in Verilator; ``doc/attempts/ci_budget.md``, ``doc/cpu_budget.md``
      - ``.ci/run`` prints each step's and each bench's CPU-minutes and the total: 170.0 on a
        clean clone at 7e5ee8b (8 cores), against 194.6 at 3106e8c
+   * - LR-1
+     - The extraction writes the tail's whole Metal1 area and perimeter (178.1 um2, 1445.7 um) as the
+       source area of the first fine MOS capacitor (source and drain both on the tail): a 179 fF
+       junction that the layout does not have, which halved the fine range at slow
+     - high
+     - The project's merged netlist (``layout/merge_parallel.py``) sets a tied source's area to 0,
+       as Magic writes it on the 63 other units, and every bench simulates that netlist; the
+       extraction itself is signoff's (``signoff/pending``, a ``tool:`` row)
+     - ``tests/test_merge_parallel.py`` (case: a tied source with its node's area): built;
+       ``make extract`` prints "2 tied source/drain areas set to 0" (the tail's and vss's)
+   * - LR-2
+     - The drawn tail carried 156 fF of wiring (the fine rows' M2 rails beside vdd and the gate
+       lines) on top of CF's 100 fF, where the schematic was sized for 120 fF: fine_over_coarse
+       at slow about 1.10 even without LR-1
+     - high
+     - One M4 rail a row over the MOS capacitors, no stubs: 110.8 fF of wiring; CF cut to 2.44 um
+       (9.3 fF): 120 fF drawn (``doc/attempts/tail_wiring.md``)
+     - Blocks part ``dco_tune`` on the extracted core, rows fine_over_coarse (1.278 at slow) and
+       fine_step_min (43.3 kHz at slow) at 2e3be16: built; fine_step_max missed at typ
+       (152.5 kHz; ``signoff/pending``)
+   * - LR-3
+     - The budget at a carry is set at slow: about 0.09 LSB of systematic error (1.1 fF on each of
+       sa6, sb6) after the MIMs' own mismatch (3 sigma 0.21 LSB at 63/64); the multi-finger bank
+       left holes of 2.6 to 5.4 MHz at the carries
+     - medium
+     - The bank as 127 identical unit cells (one procedure, ``cunit``), 2.9 to 3.95 fF of
+       switch-node wiring a unit on every bit within 0.2 fF; an empty end slot drawn like a unit's
+       neighbour. Not yet: a symmetric row order about bit 6's centroid
+     - Blocks part ``dco_tune`` on the extracted core (band_overlap_min 3.88, 1.29, 4.78 MHz at
+       typ, slow, fast at 2e3be16; carries 0.29 to 1.12 mean steps at d08f1ef,
+       ``doc/attempts/recentre.md``): built; the
+       carries with the kit's MIM mismatch: not built (``signoff/pending``)
+   * - LR-4
+     - The reach must span about 3.811 to 4.131 GHz at typ for 3.875 to 4.125 at every corner, and
+       the extracted wiring does not move with the cap corner (about 15 and 12 MHz left out)
+     - medium
+     - Re-centred on the extracted core (8 fixed cells): 3.856 to 4.132 GHz at typ, but the
+       span at fast is 217 MHz: cover_low missed at fast (3.9403 GHz). The extraction's corner is
+       signoff's (``tool:`` row)
+     - Blocks part ``dco_tune`` (range_top_ghz, range_bottom_ghz) at every corner on the extracted
+       core; rows cover_low, cover_high: built, cover_low in ``signoff/pending``
+   * - LR-5
+     - The tank strips' and buses' series resistance (about 4 % of Q at slow, unequal between outp
+       and outn) is not in a capacitance-only extraction
+     - low
+     - Not yet: feed each MIM band from its middle, mirrored; the resistance in the phase-noise
+       deck
+     - Not built (``signoff/pending``)

@@ -834,3 +834,19 @@ corners, is then too small to hold the range ends: at slow the reach is 3.7613 t
 (typ 3.8480 to 4.1161), 4.1 GHz is not covered, and fine_over_coarse falls to 0.97 (fine steps
 32.8 to 54.8 kHz).
 Not fixed: see doc/attempts/recentre.md, "Not done".
+
+## dco_core extraction: a 179 fF junction on the tail that the layout does not have (LR-1)
+Cause: Magic writes a node's diffusion once, under a device's ad/pd; for a MOS capacitor whose
+source and drain are one node the first such device of the node got as/ps equal to the node's
+whole Metal1 area and perimeter (the tail: 178.1 um2, 1445.7 um on fine unit X15; the kit's
+extraction style has no diffusion resist class). At 0.53 V that is 180 fF against 1 fF: the fine
+range at slow about halved, and the first re-centre trials' fine figures with it.
+Fix: layout/merge_parallel.py sets a tied source's as/ps to 0, as on the 63 other units (a test
+case in tests/cases/layout/); every bench simulates that netlist. The extraction itself is
+signoff's: a `tool:` row in signoff/pending.
+
+## The extracted core cost 1.47 times the schematic's CPU a DCO deck
+Cause: fingers of one device whose edge fingers have other drain and source areas stayed apart
+after merging (412 instances against the schematic's 328), and 1369 wiring capacitors.
+Fix: tb/extracted_names.py joins a device's edge fingers to it with their area sums kept (328
+instances; the same waveform to 31 nV): 1.15 times (doc/cpu_budget.md, "The extracted core").
