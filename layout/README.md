@@ -69,6 +69,7 @@ that GDS. GDS, `.mag` and extraction output are never committed.
   | outp | 150.2 | vss 64.5, cfp 31.5, sa0..sa6 25.9, tail 8.0, outn 7.7 | 496.2 | vss 154.1, outn 109.1, sa0..sa6 110.0, sb0..sb6 47.6, vbias 20.8, cfp 11.5 |
   | outn | 153.1 | vss 64.3, cfn 31.5, sb0..sb6 25.8, tail 14.8, outp 7.7 | 433.7 | vss 137.8, outp 109.1, sb0..sb6 107.2, sa0..sa6 9.5, vbias 23.7, tail 14.8, cfn 11.5 |
   | tail | 155.9 | vss 61.1, vdd 31.2, outn 14.8, outp 8.0 | 155.6 | vss 60.7, vdd 31.2, outn 14.8, outp 7.9 |
+  | tail, with the fine rows redrawn (2e3be16) | | | 110.8 | vss 62.5, fg 17.2, outn 14.8, outp 7.9, vdd 4.6 |
 
   | bit | MIM fF (a side) | before: sa, sb without outp/outn and tpp/tpn (of the MIM) | after: sa, sb without them | after, a unit | after, of the MIM |
   |---|---|---|---|---|---|
@@ -95,6 +96,11 @@ that GDS. GDS, `.mag` and extraction output are never committed.
   [[cell]] with layout and extracted keys; doc/attempts/recentre.md, section 4): every carry in use
   overlaps (band_overlap_min 3.04 MHz, carries 15/16 to 95/96 at 0.36 to 1.12 mean steps), but the
   reach is 3.8480 to 4.1161 GHz: 4.125 GHz is not reached.
+- At 2e3be16 (d08f1ef's bank, the fine rows' tail on M4 and CF 2.44 um, doc/attempts/tail_wiring.md):
+  `make extract` reads 2568 devices, 1471 wiring capacitors and 207 nodes; merged and joined, 328
+  instances (2568 devices with m). dco_tune at typ, slow and fast (doc/attempts/recentre.md,
+  section 5): range 3.8560 to 4.1317, 3.7662 to 4.1017 and 3.9403 to 4.1574 GHz; band_overlap_min
+  3.88, 1.29 and 4.78 MHz; fine_over_coarse 2.41, 1.278 and 3.50.
 
 ## The simulated netlist (CPU)
 
@@ -105,4 +111,7 @@ m = its count, which the kit's models multiply exactly: 2666 instances of the co
 netlist (core, bias mirror, buffer) into 428. The core bench's locate deck at typ on the
 extraction of a28d3d6, by hand with `ngspice -b`, read 3.953737, 3.799823 and 3.667727 GHz at
 bands 0, 64 and 127, the same to 1 kHz merged and not, in 38.8 CPU-s against 298.6 (merge_parallel
-at 3e4401d). Not yet used by CI: with signoff/dco_core.toml's `layout` set and `extracted = "build/extracted_m/{cell}.spice"` (the merged copy of `signoff extract`'s netlist), `signoff sim signoff/dco_core.toml core --corner typ` simulated the merged netlist (408 instances) and read the same reach, 3.6703 to 3.9570 GHz (layout of a28d3d6).
+at 3e4401d). `make extract` (a step of `make check`) writes that merged copy, sets a tied source's
+false metal area to 0 (LR-1, doc/failures.md), and tb/extracted_names.py gives the instances the
+schematic's names and joins each device's edge fingers (328 instances at 2e3be16); both
+signoff/pll.toml and signoff/dco_core.toml simulate it (`extracted = "build/extracted_m/{cell}.spice"`).
