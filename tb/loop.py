@@ -797,20 +797,24 @@ def settling_run(s, p, tie, c, log):
         f"{p['freq'] / 1e9:.6f}), ref_buf stand-in {o['d_ref'] * 1e12:.2f} ps")
     q = dict(p, t_next=o["t_next"], t_div=o["t_div"], d_ref=o["d_ref"], freq=o["freq"])
     # the stand-in detector ties at an offset and a gain of its own in beh_tie (its two inputs'
-    # edges differ): two tie runs at once, beh_tie 0 and the transistor deck's tie (5 ps if that
-    # is under 2 ps), 1 ps apart from -10 to +10 ps, give both; beh_tie is then set so that the
-    # stand-in ties where the transistor deck does, and a third tie run beside the closed runs
-    # checks it (settle_tie_ps)
+    # edges differ): two tie runs, beh_tie 0 and then the transistor deck's tie (5 ps if that is
+    # under 2 ps) signed towards the sweep's middle from the first run's tie (the stand-in's own
+    # offset, +4 ps at typ on the extracted core, would put a +5 ps run's tie at the sweep's end),
+    # 1 ps apart from -10 to +10 ps, give both; beh_tie is then set so that the stand-in ties
+    # where the transistor deck does, and a third tie run beside the closed runs checks it
+    # (settle_tie_ps)
     t_tr = tie["tie"]
-    x1 = t_tr if abs(t_tr) >= 2e-12 else 5e-12
     fine = [k * 1e-12 for k in range(-10, 11)]
-    cal = []
-    for x in (0.0, x1):
+
+    def cal(j, x):
         bx = copy.copy(b)
         bx.beh = dict(b.beh, beh_tie=x)
-        cal.append(bx)
-    ra, rb = common.parallel(lambda j: tie_run(cal[j], q, f"tie_beh_cal{j}", fine, by_count=True),
-                             [0, 1], s.jobs)
+        return tie_run(bx, q, f"tie_beh_cal{j}", fine, by_count=True)
+
+    ra = cal(0, 0.0)
+    x1 = abs(t_tr) if abs(t_tr) >= 2e-12 else 5e-12
+    x1 = -x1 if ra["tie"] > 0 else x1
+    rb = cal(1, x1)
     gain = (rb["tie"] - ra["tie"]) / x1
     if gain < 0.3:
         raise common.BenchError(f"settling run: the stand-in's tie moves {gain:.2f} ps a ps of "
