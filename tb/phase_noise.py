@@ -21,7 +21,8 @@ below), and the lowest and the highest code in use (bands in use: the fine range
   against -110.91), nearly all of it the ISF reuse, in the baseband part: the tail's Gamma_dc is
   0.057, 0.062 and 0.064 in bands 24, 56 and 91, and the end bands take band 56's (with the kick
   plan kept here, 0.063: +0.64 and -0.10 dB).  The 100 steps a cycle cost 0.004 dB against 200,
-  the 40 cycles 0.01 dB against a run as long as the ISF run; q_max within 0.13 %.  The end bands'
+  40 cycles 0.01 dB against a run as long as the ISF run (30 since: "CPU budget of the blocks
+  bench", the phase_noise cut on the extracted core); q_max within 0.13 %.  The end bands'
   figures are so good to about 0.6 dB, either way; the ISF method's own spread between two kick
   plans in one band is about 0.2 dB.
   The bands in use spanned 3.90 to 4.10 GHz (2.5 % of the frequency) and 1.01 to 1.10 V of
@@ -127,12 +128,11 @@ Files in $SIGNOFF_DIR/phase_noise: pn_by_source_BAND.csv of each band simulated 
 each group, dBc/Hz, 10 kHz to 62.5 MHz) and pn_by_source.csv, the worst band's (read by
 model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: voltages, Gamma,
 white density of each group), isf.csv (each kick of the ISF run), summary.txt.
-CPU (user + system; "CPU budget of the blocks bench"): at fast, one ngspice at a time, the ISF run
-about 4 CPU-minutes (300 cycles, 61 000 steps; 5.3 with 20 kicks at each node, 75 000 steps), each
-free-running run 0.3 (4 000 steps), a band's 20 frozen phases in one deck 0.3 (0.4 before
-noopiter), the group cfix_mod's four 37 ns transients (at 4.5 ps, 8 200 steps each) and one .noise
-about 2.5 (3.2 with 40 ns at 4 ps); the part 8.1 CPU-minutes at fast and 8.2 at slow (10.7 and
-10.2 in the clean-clone run of .ci/run at 3106e8c), this process's own Python 0.1 of them.
+CPU (user + system; "CPU budget of the blocks bench", the phase_noise cut on the extracted core):
+at typical on the schematic core, one ngspice at a time, the ISF run 5.0 CPU-minutes (300 cycles,
+61 000 steps), each free-running run 0.3 (30 cycles; 0.3 to 0.5 with 40), a band's 10 frozen
+phases in one deck 0.15 (20 phases in two decks 0.4), the group cfix_mod's four 37 ns transients
+(at 4.5 ps, 8 200 steps each) and one .noise about 3.2; the part 10.4 CPU-minutes before that cut.
 """
 import bisect
 import csv
@@ -168,10 +168,10 @@ MAX_COND = 10.0        # largest condition number of a Fourier fit's basis at th
 HARM_P = 4             # Fourier fit of h_p: dc and harmonics 1..4 (9 terms, 16 kicks)
 HARM_T = (2, 4, 6)     # of h_t: dc and the even harmonics (7 terms)
 POLY = 3               # the smooth part of the crossing fit
-N_PHASE = 20           # frozen phases of the cycle
+N_PHASE = 10           # frozen phases of the cycle (20 read L(1 MHz) within 0.02 dB)
 FINE = 32              # the fine code of every band simulated
 STEPS_FREE = 100       # steps a cycle at least in an end band's free-running run (no kicks)
-FREE_CYCLES = 40       # that run's length, in cycles from its .ic kick (the last whole one frozen)
+FREE_CYCLES = 30       # that run's length, in cycles from its .ic kick (the last whole one frozen)
 F_CYCLES = 8           # its frequency from its last F_CYCLES cycles
 F_BB = "dec 5 10k 100meg"   # baseband offsets of the .noise (21 points)
 F_LO_CSV, F_HI_CSV = 1e4, 62.5e6

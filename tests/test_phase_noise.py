@@ -360,8 +360,8 @@ def case_free_band_synthetic():
     """free_band on a stand-in transient of 4.1 GHz, 1.1 V differential peak: the frequency within
     1e-6, a_p 0.55 V, q_max = C_node a_p with C_node = 2 / ((2 pi f)^2 L) (L 2.0 nH at coil_lscale
     1), N_PHASE frozen phases of the last cycle (phase 0 at the rising crossing: v_p = v_n, the tail
-    at its peak 0.6 V; a quarter cycle on, v_p at 1.2 + 0.55), the amplitude's drift; a run of fewer
-    steps a cycle than asked fails."""
+    at its peak 0.6 V; phase j at 2 pi j / N_PHASE, v_p at 1.2 + 0.55 sin of it), the amplitude's
+    drift; a run of fewer steps a cycle than asked fails."""
     real = pn._transient
     try:
         f0 = 4.1e9
@@ -377,9 +377,13 @@ def case_free_band_synthetic():
         L = 2.0e-9
         assert abs(b["qmax"] / (2 / ((2 * math.pi * f0) ** 2 * L) * b["a_p"]) - 1) < 1e-6, b["qmax"]
         assert len(b["frz"]) == pn.N_PHASE
-        p0, p5 = b["frz"][0], b["frz"][pn.N_PHASE // 4]
+        p0 = b["frz"][0]
         assert abs(p0["p"] - p0["n"]) < 2e-3 and abs(p0["t"] - 0.6) < 1e-3, p0
-        assert abs(p5["p"] - 1.2 - b["a_p"]) < 2e-3 and abs(p5["phi"] - math.pi / 2) < 1e-12, p5
+        # phase j at 2 pi j / N_PHASE of the cycle: v_p = 1.2 + a_p sin(phase)
+        for j, p in enumerate(b["frz"]):
+            ph = 2 * math.pi * j / pn.N_PHASE
+            assert abs(p["phi"] - ph) < 1e-12, p
+            assert abs(p["p"] - 1.2 - b["a_p"] * math.sin(ph)) < 2e-3, (j, p)
         assert b["figs"]["steps_min"] >= pn.STEPS_FREE
         # the drift over F_CYCLES cycles: k F_CYCLES / f0 over 1 + k t at the end (0.0178), within the
         # error of a peak read from samples at 100 a cycle (1 - cos(pi / 100) = 4.9e-4, twice)
