@@ -376,3 +376,86 @@ extracted core costs most:
 3. dco_tune (18.9 a corner before the join): its sweeps run every band in use (77 at typ on the
    trial, 73 on the schematic); s8a's re-centred bank sets that count.
 4. The transistor loop (about 13 a corner expected): it already stops by count at lock + 18.
+
+## phase_noise on the extracted core (DR-32)
+
+### Where its CPU goes
+
+Run: `make extract`, then `BENCH_JOBS=2 signoff sim signoff/pll.toml blocks --corner typ --samples
+0 -D parts=dco_tune,phase_noise` at 44e4775 on the schematic core (main's layout puts its bands at
+3.68-3.97 GHz, so its dco_tune was not used; signoff refuses `layout = ""` in the core's
+`[[cell]]` ("dco_core has no layout"), so the block was taken out of signoff/pll.toml
+for these runs, not committed). Each ngspice's user + system CPU from `/usr/bin/time`:
+
+| deck (typ, schematic) | CPU-s | share |
+|---|---|---|
+| ISF run (300 cycles, 16 + 16 kicks, 200 steps a cycle) | 300.0 | 49 % |
+| free-running runs of the end bands (40 cycles each) | 51.2 | 8 % |
+| .noise decks (3 bands x 20 phases, 6 decks) | 73.0 | 12 % |
+| cfix_mod (tb/cfix_mod.py): four K transients, one .noise | 188.2 | 31 % |
+| the part (`[cpu] phase_noise`) | 622 (10.36 CPU-min) | |
+
+On the extracted core (main's layout, joined: 328 instances, 1423 wiring capacitors), hand runs
+of the same decks with build/extracted_m/dco_core.spice in place of the schematic's dco_core: the
+two .noise decks of band 104 (20 phases) 18.0 CPU-s against 17.9 on the schematic, run at once;
+the 30-cycle free run of band 34 15.9 against 12.7 CPU-s, one after the other (1.25 times). So the
+.noise decks cost the same on the extracted core; its extra cost is in the transients.
+
+### The cut (counts only)
+
+1. 10 frozen phases a cycle in place of 20 (N_PHASE).
+2. The end bands' free runs 30 cycles in place of 40 (F_CYCLES stays 8).
+Three bands, every corner, every row and figure as before. Tried and dropped: the ISF run's p
+kicks every 6 cycles in place of 8 (268 cycles in place of 300; see the table).
+
+N_PHASE alone, by hand: the two .noise decks of the typ run's band 104 run again with every
+phase's densities kept, and L(f) read by the part's own phase_noise_curve from all 20 phases and
+from every second one (the 10 that N_PHASE = 10 freezes, and the other 10): L(1 MHz) -118.014
+(the run's figure to 0.0005 dB), -118.034 and -117.993; the pair group -124.51, -124.61 and
+-124.41, buf within 0.09 dB, the other groups above -140 dBc/Hz within 0.02 dB; jitter_ps 0.305764, 0.305752, 0.305775. Five phases (every
+fourth) read L(1 MHz) 0.06 to 0.43 dB high: not taken. The same on the extracted core's decks: -118.091 against -118.112
+and -118.070.
+
+### Figures and CPU, before and after
+
+Before: typ, the signoff run above (44e4775); slow, a hand run of the part's run() at 44e4775 on
+the slow corner's bands.csv, header and netlist from `BENCH_JOBS=1 signoff sim signoff/pll.toml
+blocks --corner slow --samples 0 -D parts=dco_tune` (fine_gain_khz 45.8108), one ngspice at a
+time. Tried: hand runs of run() with the two counts and the p kicks every 6 cycles, on the same
+bands.csv, header and netlist (typ: fine_gain_khz 57.4164), one ngspice at a time (BENCH_JOBS=1, as make check). After:
+the same hand run at typ at 27b43e2 (the two counts kept), BENCH_JOBS=2; slow after not run.
+Schematic core. The hand runs: a script calling tb/phase_noise.py's run() with the corner's
+values (not committed).
+
+"Tried" is the run with all three counts (p kicks every 6 cycles too); its ISF moved Gamma_p's
+rms up at both corners (+1.7 % at typ, +3.5 % at slow), L(1 MHz) +0.15 and +0.26 dB, beyond the
+method's spread of about 0.2 dB: that count was dropped. The end bands moved as the middle band
+within 0.02 dB at both corners (typ lo, mid, hi +0.177, +0.158, +0.145; slow +0.239, +0.247,
++0.261), so the 30-cycle free runs' own share is within 0.02 dB; pn_free_amp_drift_pct rose from
+0.008 to 0.046 % (typ) and from 0.020 to 0.128 % (slow).
+
+| figure | typ before | typ tried | typ after (kept) | slow before | slow tried |
+|---|---|---|---|---|---|
+| pn_1mhz_dbc (lo, mid, hi) | -118.014 (-118.482, -118.274, -118.014) | -117.869 (-118.305, -118.116, -117.869) | -118.034 (-118.470, -118.280, -118.034) | -115.066 (-115.661, -115.393, -115.066) | -114.805 (-115.422, -115.146, -114.805) |
+| pn_white_1mhz_dbc, pn_flicker_1mhz_dbc | -118.238, -130.993 | -118.084, -131.045 | -118.257, -131.036 | -115.096, -136.752 | -114.851, -134.555 |
+| groups: pair, coil, cfix, tail, coarse | -124.509, -123.130, -127.704, -126.964, -130.653 | -124.283, -122.952, -127.564, -126.876, -130.490 | -124.607, -123.130, -127.703, -126.955, -130.654 | -121.125, -120.275, -123.385, -127.924, -127.139 | -120.754, -119.932, -123.093, -127.942, -126.820 |
+| pn_isf_p_rms, pn_isf_t_dc | 0.35767, 0.03697 | 0.36362, 0.03701 | 0.35767, 0.03697 | 0.37103, 0.00329 | 0.38386, 0.00341 |
+| jitter_ps | 0.305764 | 0.305857 | 0.305752 | 0.337819 | 0.338075 |
+| pn_cpu_min (ngspice) | 10.21 (BENCH_JOBS=2) | 8.70 | 8.13 (BENCH_JOBS=2) | 8.59 | 7.36 |
+
+Per deck, tried against before (CPU-s, one ngspice at a time): typ ISF 300.0 to 265.4, free runs
+51.2 to 36.5, .noise 73.0 to 27.7 (3 decks of 10 phases against 6 of 10: a deck's loading paid
+once a band); slow ISF 264.2 to 234.5, .noise 57.0 to 23.1. The saving kept (phases and free
+runs) is about 1.2 CPU-minutes a corner (typ after: .noise 73.0 to 24.8
+CPU-s, free runs 51.2 to 30.1; the ISF run, unchanged, read 300.0 and 271.7 with the load) at typ and slow on the schematic (about the same
+on the extracted core, whose .noise decks cost as the schematic's and whose free runs 1.25 times):
+short of the 5 asked.
+
+### Left
+
+- The ISF run (5.0 CPU-minutes at typ, half the part) is at the tool notes' least steps a cycle
+  (200) and near its least kicks (32 of 20 to 50); its spacing was tried above and dropped. 12
+  kicks a node (24 a run, 208 cycles with the present spacing) is not tried.
+- cfix_mod (tb/cfix_mod.py, 3.1 CPU-minutes, 31 %; not this task's file): a start that settles
+  the gate bias at once would shorten its four K runs ("Measured and not cut" above).
+- The whole extracted corner is still to be measured once the layout's bands are re-centred.
