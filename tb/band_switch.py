@@ -53,6 +53,8 @@ T_RISE = 13.0e-9       # cclk rises: the latch edge (half a REF cycle after the 
 BEFORE = (6.5e-9, 9.9e-9)           # band 63's window: after the start, before the inputs move
 AFTER = (14.0e-9, 30.0e-9)          # band 64's window, from t_L (the switch nodes settle first)
 T_STOP = T_RISE + AFTER[1] + 1.5e-9    # t_L comes after T_RISE by ref_buf's delay
+# (the run ends half a step later: a stop on the step grid left a 5e-24 s last step at fast on the
+# extracted core, 'Timestep too small' at the stop itself)
 WIN = 1.2e-9           # frequency and node windows of the settle times
 SETTLE_TOL = 10e3      # Hz: an eighth of a fine unit (about 80 kHz)
 HALVES_TOL = 10e3      # Hz: AFTER's halves, the common drift taken out
@@ -219,7 +221,7 @@ Xdco {dco_tune._ports()} dco
 .save {' '.join(saves)}
 .control
 set num_threads=1
-tran {h} {T_STOP} 0 {h}
+tran {h} {T_STOP + h / 2:.15g} 0 {h}
 wrdata {data} {' '.join(saves)}
 .endc
 .end

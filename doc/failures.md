@@ -850,3 +850,16 @@ Cause: fingers of one device whose edge fingers have other drain and source area
 after merging (412 instances against the schematic's 328), and 1369 wiring capacitors.
 Fix: tb/extracted_names.py joins a device's edge fingers to it with their area sums kept (328
 instances; the same waveform to 31 nV): 1.15 times (doc/cpu_budget.md, "The extracted core").
+
+## band_switch (blk): 'Timestep too small' at the stop itself, fast, extracted core
+Cause: the run's stop lay on its fixed step's grid; at fast on the extracted core the last step
+came to 5e-24 s (the float residue of 11125 steps of 4 ps) and ngspice aborted at t = tstop.
+Fix: the run ends half a step after T_STOP (the points before it are the same).
+
+## loop (settling run): the stand-in's calibration tie ran off the sweep's end
+Cause: the second calibration run sets beh_tie to 5 ps when the transistor tie is under 2 ps; on
+the extracted core the stand-in detector ties at +3.7 to +4.5 ps by itself, so that run's tie lay
+at 9 to 10 ps, at the end of the -10 to +10 ps sweep (typ, fast: no late decisions after it; slow:
+no flip at all), and the loop bench stopped at every corner (bash .ci/run at 88e01cf).
+Fix: the first run goes first, and the second's beh_tie is signed towards the sweep's middle from
+its tie: at slow, ties +4.45 and -0.43 ps, beh_tie -4.83 ps, the loop's rows met (lock 23 cycles).

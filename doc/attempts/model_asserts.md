@@ -20,3 +20,13 @@ band_switch's effective delay (bsw_delay_ps), while the fine lines act at REF fa
    adds about 0.35 ps to the worst hit on average; the assertion holds there.
 Open: a full blocks run (phase_noise in it, noise_src 1) at every corner has not been made on the
 new bank; the ramp's hit is a noisy statistic with about 1.5 ps of margin at typ.
+
+## On the drawn core (extracted; issue 14)
+- bash .ci/run on a clean clone of 88e01cf (the unit-cell bank, 8 fixed cells, tail mended):
+  model_assert_failures 1 at typ and at slow, the ramp scenario's "a handover's phase hit 21.63 ps
+  > 5 ps" (typ, t = 746.6 us) and 24.52 ps (slow, t = 1751.5 us); fast's model part did not run
+  (band_switch stopped first). On the schematic every corner read 0 (7e5ee8b). The drawn bank's
+  carries step 0.29 to 1.12 of the mean step (doc/attempts/recentre.md, section 4), where the
+  schematic's were within a few %: a handover across such a carry leaves the fine code's
+  re-centring (one band step's scale) off by up to 0.7 of a step. Not yet mended: a bank whose
+  carries match (LR-3), or handover learning by carry.
