@@ -70,7 +70,7 @@ reason, in `signoff/pending`; CI prints that list.
 | Block | First cut (reasons beside each device in its schematic) |
 |---|---|
 | coil (spice/coil.spice) | 2.0 nH differential pi model, series R for Q = `coil_q` at 4 GHz, 35 fF substrate C to a 25 ohm shield at each end; the one network of ideal elements |
-| dco_core | cross-coupled NMOS pair, tail mirrored from the bias, fixed tank capacitance of cap_cmim in series with a MOS capacitor whose gate sits at 0.8 vdd through rppd from a decoupled divider (within the kit's 1.5 V; its corner shift offsets part of cap_cmim's), 7-bit binary cap_cmim coarse bank of unit cells whose off switch nodes are tied by PMOS to each bit's own source-follower copy of its tank node (every bank device within the rating), the seven bits through one latch on `cclk` (REF rise, its own ref_buf copy) into drivers of equal depth, Cfixed 0.1 pF (the Cfixed sweep's widest fine range) and 64 MOS fine units on the tail node, each with its own line driver |
+| dco_core | cross-coupled NMOS pair, tail mirrored from the bias, fixed tank capacitance of cap_cmim in series with a MOS capacitor whose gate sits at 0.8 vdd through rppd from a decoupled divider (within the kit's 1.5 V; its corner shift offsets part of cap_cmim's), 7-bit binary cap_cmim coarse bank of 127 identical unit cells (drawn so: `layout/dco_core.tcl`) whose off switch nodes are tied by PMOS to each bit's own source-follower copy of its tank node (every bank device within the rating), the seven bits through one latch on `cclk` (REF rise, its own ref_buf copy) into drivers of equal depth, the tail's 120 fF of the Cfixed sweep's widest fine range (drawn: 110.8 fF of wiring and CF 9.3 fF) and 64 MOS fine units on the tail node, each with its own line driver |
 | bias_mirror | 800 uA into a 16-finger diode (the tail's finger), 2.3 kohm and 280 pF (120 MOS units, 24000 um2) to the tail gate: the filter's noise at 1 MHz 20 dB below the first cut's (200 kohm, 2 pF), the tail current within 0.1 % in 6 us, which BIAS_WAIT (896 REF cycles, 7.2 us) covers (blocks part bias_start) |
 | dco_buf | AC-coupled self-biased inverter chain, tapered for the divider's load |
 | div2_tspc, div_retime, div_drv, div32 | five TSPC stages in ripple with an asynchronous reset to one state, the release retimed by two flops on the DCO clock (DR-3); /4 tap after the second stage; div_drv gives DIV an edge like REF's at the detector (a slow DIV edge had put the detector's tie 23 ps early) |
@@ -96,8 +96,8 @@ the last 16 cycles. REF comes from a 50 ohm source with 100 ps edges through ref
 real-number model, run from the same run's presets, tie and open-loop measurements, gives
 step_error_pct (row step_match) and code_match (the project's row).
 
-The DCO's phase noise (blocks part phase_noise) comes from the ISF of 20 charge kicks at the p tank
-node and 20 at the tail in one transient, and each device's noise from `.noise` at 20 frozen
+The DCO's phase noise (blocks part phase_noise) comes from the ISF of 16 charge kicks at the p tank
+node and 16 at the tail in one transient, and each device's noise from `.noise` at 10 frozen
 phases of the cycle, in the band nearest 4.0 GHz at fine 32; the lowest and highest bands in use
 take a short free-running run of their own (bias points, amplitude, q_max) with that band's ISF in
 normalised form, and the row's figure is the worst of the three (the approximation's cost,
@@ -125,14 +125,24 @@ specification (the locked limits in `signoff/pll.limits.toml`, included by `sign
 every corner. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list, which is not a sign-off.
 
-Three planted faults (`[[fault]]` in `signoff/pll.toml`, patches in `tests/faults/`, each a
-designer's slip marked as a deliberate test bug) prove that the checks catch what they are for:
-lock_det's run rule never firing (the logic bench), coarse bit 5 of the DCO's bank at half its
-capacitors (`tb/model_quick.py`: the bit weights on transistors at typical, then the real-number
-model's cold start from 3.9 to 4.1 GHz on their band table), and the detector's outputs crossed
-into the SR latch in `spice/pll_top.spice` (the quick behavioural loop's presets and tie sweep,
-`tb/behav_loop.py --tie-only`). signoff applies each to a copy of the project and runs each
-command on a clean copy too; about 10 CPU-minutes together.
+Four planted faults (`[[fault]]` in `signoff/pll.toml` and `signoff/dco_core.toml`, patches in
+`tests/faults/`, each a designer's slip marked as a deliberate test bug) prove that the checks
+catch what they are for: lock_det's run rule never firing (the logic bench), coarse bit 5 of the
+DCO's bank at half its capacitors in the schematic (`tb/model_quick.py --schematic`: the bit
+weights on transistors at typical, then the real-number model's cold start from 3.9 to 4.1 GHz on
+their band table), the detector's outputs crossed into the SR latch in `spice/pll_top.spice` (the
+quick behavioural loop's presets and tie sweep, `tb/behav_loop.py --tie-only`), and, in the
+core's layout, fine unit 0's gate line without its via (LVS). signoff applies each to a copy of
+the project and runs each command on a clean copy too.
+
+The drawn DCO core: `make extract` (a step of `make check`, and a prerequisite of `make loop`)
+draws it (`make layout`), runs LVS and Magic's extraction with capacitance only (`signoff
+extract`), merges parallel fingers and units and gives the instances the schematic's names
+(`layout/merge_parallel.py`, `tb/extracted_names.py`), and prints the netlists' device and node
+counts. Every bench of both configurations simulates that extracted core; the other leaf cells are
+simulated as schematics (signoff's "on the schematic" in the table says that not every cell is
+drawn). `signoff run signoff/dco_core.toml` signs off the drawn core alone: DRC (the kit's KLayout
+deck), LVS, extraction and its row core_fine_step.
 
 ## Use
 
@@ -156,6 +166,7 @@ bias tail after a band change at three corners).
 | rtl/ | product logic in SystemVerilog: pll_ctrl (seq, band_search, band_counter, lock_det, regs, pi_filter, therm_dec, sync2) |
 | tb/ | benches and their scripts (blocks, loop, logic bench tb/rtl, behavioural loop); tb/cosim: pll_ctrl's d_cosim shell and its register file writer; tb/rtl/ctrl_cosim.sv, the first loop's wrapper of the filter, kept as the harness of the filter's own bench |
 | model/ | real-number model (pll_analog, pll_model, the step top), its runner and parameter fits, the noise budget, and the loop gains |
+| layout/ | the DCO core's layout (Magic Tcl, `make layout`), the GDS's resistor fix, its plot, the extraction's merge (`make extract`); layout/README.md: floorplan and checks |
 | signoff/ | configuration, locked limits, pending list |
 | doc/ | review table (design_review.rst), design failures, attempts, crossings, tool notes, loop at every corner, plots |
 | tests/ | tests of the project's own measurements, each on a signal with a known answer (`make test`; a step of `make check`) |
