@@ -53,8 +53,10 @@ T_RISE = 13.0e-9       # cclk rises: the latch edge (half a REF cycle after the 
 BEFORE = (6.5e-9, 9.9e-9)           # band 63's window: after the start, before the inputs move
 AFTER = (14.0e-9, 30.0e-9)          # band 64's window, from t_L (the switch nodes settle first)
 T_STOP = T_RISE + AFTER[1] + 1.5e-9    # t_L comes after T_RISE by ref_buf's delay
-# (the run ends half a step later: a stop on the step grid left a 5e-24 s last step at fast on the
-# extracted core, 'Timestep too small' at the stop itself)
+# the run ends 0.37 of a step after T_STOP: the steps run on a grid from the REF source's
+# breakpoints (multiples of 50 ps, 2 ps off a 4 ps grid), and a stop on that grid (4.45e-8 at fast,
+# 4.4502e-8 at typ and slow on the extracted core) left a 5e-24 s last step: 'Timestep too small'
+STOP_PAST = 0.37
 WIN = 1.2e-9           # frequency and node windows of the settle times
 SETTLE_TOL = 10e3      # Hz: an eighth of a fine unit (about 80 kHz)
 HALVES_TOL = 10e3      # Hz: AFTER's halves, the common drift taken out
@@ -221,7 +223,7 @@ Xdco {dco_tune._ports()} dco
 .save {' '.join(saves)}
 .control
 set num_threads=1
-tran {h} {T_STOP + h / 2:.15g} 0 {h}
+tran {h} {T_STOP + STOP_PAST * h:.15g} 0 {h}
 wrdata {data} {' '.join(saves)}
 .endc
 .end
