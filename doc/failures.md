@@ -854,7 +854,11 @@ instances; the same waveform to 31 nV): 1.15 times (doc/cpu_budget.md, "The extr
 ## band_switch (blk): 'Timestep too small' at the stop itself, fast, extracted core
 Cause: the run's stop lay on its fixed step's grid; at fast on the extracted core the last step
 came to 5e-24 s (the float residue of 11125 steps of 4 ps) and ngspice aborted at t = tstop.
-Fix: the run ends half a step after T_STOP (the points before it are the same).
+A stop half a step later (4.4502e-8) then did the same at typ and slow (bash .ci/run at 9f65a47):
+the steps run on a grid set by the REF source's breakpoints (multiples of 50 ps, 2 ps off a 4 ps
+grid), not from zero.
+Fix: the run ends 0.37 of a step after T_STOP, off both grids (the points before it are the same):
+band_switch ran at typ, slow and fast (doc/extracted_core.md).
 
 ## loop (settling run): the stand-in's calibration tie ran off the sweep's end
 Cause: the second calibration run sets beh_tie to 5 ps when the transistor tie is under 2 ps; on
