@@ -202,8 +202,11 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        at least 25 MHz beyond 4.1 and 3.9 GHz at every corner on the schematic, with
        fine_over_coarse kept at slow
      - Blocks part ``dco_tune`` (``range_top_ghz``, ``range_bottom_ghz``) and rows cover_low,
-       cover_high and fine_over_coarse at every corner: built; re-centred again on the extracted
-       core once it is drawn
+       cover_high and fine_over_coarse at every corner: built. On the extracted core (8 fixed
+       cells, 2e3be16): range 3.8560 to 4.1317 (typ), 3.7662 to 4.1017 (slow), 3.9403 to 4.1574
+       GHz (fast); fine_over_coarse 1.278 at slow; cover_low missed at fast and the 25 MHz
+       missed at slow and fast (``signoff/pending``; ``doc/attempts/recentre.md``,
+       ``doc/attempts/cover_low.md``)
    * - DR-18
      - Slow process, -40 C, 1.14 V: the divider chain divides up to 4.494 GHz, 2 % over the
        4.4 GHz row and 7 % over the top band, with dco_buf's duty at 60 %; CI's slow corner
@@ -310,8 +313,10 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        measured effective delay
      - Blocks part ``band_switch``: one 63 to 64 switch through the latch at every corner, its
        phase step, effective delay, skew and settling printed, the delay given to the model;
-       the model's handover assertion (ramp scenario, at most 5 ps): built; repeated on the
-       extracted core once it is drawn
+       the model's handover assertion (ramp scenario, at most 5 ps): built. On the extracted core:
+       phase step 8.28, 11.08, 5.98 ps, skew 79, 115, 56 ps (typ, slow, fast;
+       ``doc/extracted_core.md``); the ramp assertion fails at typ and slow (21.6, 24.5 ps: the
+       drawn bank's 63/64 carry steps 0.3 to 0.46 of the mean; ``signoff/pending``)
    * - DR-31
      - An all-MIM fixed tank capacitance would move about 85 fF a node with the capacitor
        corner, with nothing to offset it, widening the bands' spread past what coverage and
@@ -334,7 +339,11 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        4.5 ps, 16 ISF kicks a node, the .noise decks without the direct Newton attempt; the model
        in Verilator; ``doc/attempts/ci_budget.md``, ``doc/cpu_budget.md``
      - ``.ci/run`` prints each step's and each bench's CPU-minutes and the total: 170.0 on a
-       clean clone at 7e5ee8b (8 cores), against 194.6 at 3106e8c
+       clean clone at 7e5ee8b (8 cores), against 194.6 at 3106e8c. The extracted core:
+       ``make extract`` prints its counts (2568 devices, 1471 wiring capacitors, 207 nodes; 328
+       instances simulated, edge fingers joined, a deck 1.15 times the schematic's); phase_noise
+       at 10 frozen phases; the loop 20.9 to 25.1 CPU-minutes a corner and dco_tune over 33 at
+       fast: the whole not yet measured in one run (``signoff/pending``, DR-32)
    * - LR-1
      - The extraction writes the tail's whole Metal1 area and perimeter (178.1 um2, 1445.7 um) as the
        source area of the first fine MOS capacitor (source and drain both on the tail): a 179 fF
