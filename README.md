@@ -62,6 +62,12 @@ From `bash .ci/run on a clean clone (its signoff step: signoff run signoff/pll.t
 | Model against transistors: fine code within one unit of the transistor run's over cycles 0 to 15 of the 20 ps step (1 = yes) | at least 1 | 1 |  | typ | 1 | 1 | met on the schematic |
 <!-- results:end -->
 
+That table is the last whole CI run, with the DCO core as its schematic (7e5ee8b). Since then every
+bench simulates the drawn core's extraction (`make extract`); its figures so far, each with its
+run, are in doc/extracted_core.md: the loop rows met at every corner (lock in 21 to 23 cycles);
+cover_low at fast (3.9403 GHz), fine_step_max at typ (152.5 kHz), model_asserts at typ and slow
+and core_fine_step missed; a whole CI run on it is still to come (DR-32 in `signoff/pending`).
+
 Open items (rows not met, and parts of the specification not built yet) are listed, each with its
 reason, in `signoff/pending`; CI prints that list.
 
