@@ -288,7 +288,7 @@ their area sums kept (see the join below).
 
 | layout | Magic's netlist | merged (simulated) | wiring C | nodes |
 |---|---|---|---|---|
-| main's layout (at s8b d099ef3) | 2650 instances: 1638 sg13_lv_nmos, 707 sg13_lv_pmos, 301 cap_cmim, 2 rppd, 2 rhigh | 412: 263 nmos, 128 pmos, 17 cap_cmim, 4 resistors; joined 328: 206, 101, 17, 4 | 1369 | 207 |
+| main's layout (at d099ef3) | 2650 instances: 1638 sg13_lv_nmos, 707 sg13_lv_pmos, 301 cap_cmim, 2 rppd, 2 rhigh | 412: 263 nmos, 128 pmos, 17 cap_cmim, 4 resistors; joined 328: 206, 101, 17, 4 | 1369 | 207 |
 | re-centre trial 37253aa | 2628: 1624 nmos, 707 pmos, 293 cap_cmim, 2 rppd, 2 rhigh | 412: 263, 128, 17, 4; joined 328 | 1369 | 207 |
 
 The schematic (build/netlist/dco_core.spice, its estimated wire loads removed) has 328
@@ -300,7 +300,7 @@ summed, ad, as, pd, ps the m-weighted means, so their sums are the extraction's)
 ### CPU at typ, extracted against schematic
 
 The runs below are of the 412-instance netlist (before the join). Extracted: a scratch copy of
-s8b at b2a3928 with 37253aa's layout/dco_core.tcl and
+the tree of b2a3928 with 37253aa's layout/dco_core.tcl and
 xschem/dco_core.sch (its XCW* removed as in ed08454), `make extract`, then `BENCH_JOBS=3 signoff
 sim signoff/pll.toml blocks --corner typ` and `... loop --corner typ`. Schematic: the tree of
 3ec9f7d (main before this work: the schematic with its estimated wire loads, no layout key), run
@@ -313,7 +313,7 @@ One deck under equal load: dco_tune's locate0.sp of the extracted run (4 segment
 merged core and once with 37253aa's schematic (its wire loads in): 5794 time points each,
 41.8 against 28.4 CPU-seconds, 1.47 times.
 
-The join (s8b at 66ae23f), the same deck, the
+The join (at 66ae23f), the same deck, the
 412- and the 328-instance netlists of the trial run at once: 5794 time points each, 36.9 against
 28.8 CPU-seconds (22 % less; a first hand-made join read 41.8 against 31.8), the tank voltage the
 same within 31 nV and every zero crossing within 1e-6 ps. Against the schematic the joined core
@@ -345,7 +345,7 @@ The extracted runs show the trial bank's holes, as expected: band_overlap_min_mh
 stops on the worst pair that does not overlap (-5534.8 kHz); the presets end at band 62 fine 24,
 residual -2.445 units (bands 61 and 62 do not meet 4.0 GHz within one fine range), so the
 settling run's calibration never sees its flip. Figures, not the CPU, are the layout's to mend
-(task s8a).
+(the unit-cell redraw).
 
 ### Whole CI
 
@@ -366,7 +366,7 @@ lvs, pex and faults 0.65): about 235 to 245 CPU-minutes, over the 200. With the 
 
 So with the join the whole CI is expected just within 200 but not within the aim of 180; this
 rests on one deck's ratio and on this trial's runs, so it must be measured again on a whole
-extracted corner once s8a's layout lands (this trial's holes cut the loop short and changed the
+extracted corner once the unit-cell layout lands (this trial's holes cut the loop short and changed the
 number of preset runs and bands in use). To reach 180, trim by count, never coverage, where the
 extracted core costs most:
 1. phase_noise (15.9 a corner before the join, 1.78 times the schematic's): its .noise frozen
@@ -374,7 +374,7 @@ extracted core costs most:
 2. The 607 signal couplings under 0.1 fF of the extraction (not tried; each would need its own
    before/after figures).
 3. dco_tune (18.9 a corner before the join): its sweeps run every band in use (77 at typ on the
-   trial, 73 on the schematic); s8a's re-centred bank sets that count.
+   trial, 73 on the schematic); the re-centred unit-cell bank sets that count.
 4. The transistor loop (about 13 a corner expected): it already stops by count at lock + 18.
 
 ## phase_noise on the extracted core (DR-32)

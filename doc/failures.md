@@ -816,7 +816,7 @@ Fix: one M4 rail a row straight over the MOS capacitors, no stubs, fg's rail mov
 bench simulates the extraction.
 
 ## dco_core layout: a unit-cell bank's own wiring costs range
-Cause: the bank redrawn as 127 identical unit cells (branch s8a) is binary, but each unit has
+Cause: the bank redrawn as 127 identical unit cells (d08f1ef) is binary, but each unit has
 single-finger devices with their own full diffusions (as the schematic's m = 2^k devices) and 3
 to 4 fF of its own switch-node wiring, where the large bits' shared fingers carried 1.6 to 1.8 fF:
 band 0 over band 127 reads 4.9 % at 23 cells (7.8 % drawn before, 10 % on the schematic). A first

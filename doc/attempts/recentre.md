@@ -77,7 +77,7 @@ the series pair's 922 fF at 23 cells (doc/attempts/fixed_cap.md, section 6) give
   bench stopping at 4.0 GHz); 4.0 GHz is reached by no code.
 - DRC of this GDS: the kit's KLayout deck (`run_drc.py --no_density`), no violation.
 
-## 5. 8 cells with the tail mended (commit 2e3be16: d08f1ef's bank, s8c's tail, d5e01a9's extraction fix)
+## 5. 8 cells with the tail mended (commit 2e3be16: d08f1ef's bank, the tail of 6d5c732, d5e01a9's extraction fix)
 The same bank and fixed capacitance; the tail's wiring 110.8 fF and CF 2.44 um (doc/attempts/
 tail_wiring.md), and the extraction's false tail junction (179 fF, LR-1) set to 0 by
 layout/merge_parallel.py. `make extract`, then `BENCH_JOBS=2 signoff sim signoff/pll.toml blocks
@@ -111,7 +111,7 @@ The span at fast is 217 MHz against 336 at slow: the bank's MIMs move with the c
   step (9.2 MHz, against 3.7 MHz); with 4.0 GHz at the middle carry, a re-centre by the fixed capacitance alone cannot make
   the core bench pass.
 
-## 2. The bank redrawn from identical unit cells (layout/dco_core.tcl, branch s8a)
+## 2. The bank redrawn from identical unit cells (layout/dco_core.tcl)
 The holes of point 1 came from the bank's drawing, so the bank was redrawn before a second point:
 127 unit cells (bit k: 2^k units) and an empty end slot, 16 a row in 8 rows, each unit one of
 every bank device (CA, CB, MS, MA, MB, MUA, MUB, MVFP, MVFN, MVSP, MVSN) drawn by one procedure
