@@ -57,3 +57,18 @@ parts=band_switch` at the commit that mends it (STOP_PAST in tb/band_switch.py),
 
 The 63/64 carry steps 0.30 to 0.46 of the mean step: bit 6's units switch less than bits 0 to 5
 together plus one (their row joins, LR-3), which the model's ramp handover sees (model_asserts).
+
+The blocks bench whole at typ and slow on a clean clone of f855759 (after both mends):
+`make netlist; make extract; BENCH_JOBS=4 signoff sim signoff/pll.toml blocks --corner C --samples 0`,
+typ and slow at once. Every part ran; rows missed: fine_step_max at typ (152.482 kHz) and
+model_asserts at typ and slow (1 each: the ramp scenario's handover 22.36 ps at typ, 25.53 ps at
+slow, against 5), besides dj_supply (not built). Other figures:
+
+| figure | typ | slow |
+|---|---|---|
+| cold_start_us | 85.94 | 87.07 |
+| pn_1mhz_dbc | -117.158 | -114.681 |
+| jitter_ps | 0.326 | 0.276 |
+| CPU-minutes: dco_tune, band_switch, phase_noise | 17.3, 0.94, (not read) | 15.0, 0.90, 10.2 |
+
+The fast corner's whole blocks run on the final code was not made.
