@@ -275,7 +275,7 @@ What moves, and how far:
   cycle (21 / 20), so its choice there turns on noise of this size.
 - Closed runs stopped at lock + 16 with nothing more: typ reads 26 for 27 (above).
 
-## The extracted core (DR-32, issue 14)
+## The extracted core (DR-32)
 
 Every bench on `signoff/pll.toml` and `signoff/dco_core.toml` now simulates the drawn core:
 `make extract` (a counted step of `make check`) draws it, runs LVS and Magic's extraction with

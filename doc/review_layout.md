@@ -68,7 +68,7 @@ Severity: high. On the extracted core at slow most of the axis between bands is 
 loop holds 4.0 GHz only where it falls inside a band; neither the redraw nor the re-centre can be
 judged on it, and a capacitance or fine unit re-sized on it is sized for a tail the chip does not
 have.
-Fix: in the extraction, which is signoff's and not this project's to change (reported to the lead):
+Fix: in the extraction, which is signoff's and not this project's to change (a `tool:` row in signoff/pending):
 a tied source and drain must take the node's diffusion, never its metal. Nothing in the design works
 round it; the trial's fine figures stand void until then.
 Test: the core bench's fine step on the extracted core at typ, about 86 kHz a unit in band 64 of
@@ -171,7 +171,7 @@ about band 54, 16 MHz from the 47/48 carry); widen the bank's span by 5 % (350 /
 with the fine range raised in the same ratio so that fine_over_coarse holds (LR-2's unit): for
 example a 1.81 um unit MIM (1.86 um for 13 %; the step grows 1.59 times as fast as CA), and the
 unit's switch-node wiring held at today's bits 5 and 6. Until the extraction moves its wiring with
-the cap corner (reported to the lead: the command does not serve this), hold 15 MHz more at the top
+the cap corner (a `tool:` row in signoff/pending: the command does not serve this), hold 15 MHz more at the top
 and 12 MHz more at the bottom than the extracted runs show.
 Test: dco_tune at typ, slow and fast on the extracted, re-centred core: range_top_ghz at least 4.14
 at slow and range_bottom_ghz at most 3.863 at fast (the aim's 4.125 and 3.875 with the wiring's

@@ -21,7 +21,7 @@ band_switch's effective delay (bsw_delay_ps), while the fine lines act at REF fa
 Open: a full blocks run (phase_noise in it, noise_src 1) at every corner has not been made on the
 new bank; the ramp's hit is a noisy statistic with about 1.5 ps of margin at typ.
 
-## On the drawn core (extracted; issue 14)
+## On the drawn core (extracted)
 - bash .ci/run on a clean clone of 88e01cf (the unit-cell bank, 8 fixed cells, tail mended):
   model_assert_failures 1 at typ and at slow, the ramp scenario's "a handover's phase hit 21.63 ps
   > 5 ps" (typ, t = 746.6 us) and 24.52 ps (slow, t = 1751.5 us); fast's model part did not run
