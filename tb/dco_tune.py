@@ -93,6 +93,7 @@ import re
 import numpy as np
 
 import common
+import extracted_names
 
 H = 2.5e-12            # fixed trap step of _tran by default (tb/core.py, tb/dco_temp.py): 100 a cycle at 4 GHz
 H_TUNE = 4.0e-12       # fixed trap step of the other parts' DCO runs (band_switch, dco_temp, core.py,
@@ -525,14 +526,6 @@ def _mim_fraction(c, f_low):
     return capscale * (mim + wire) / ctank
 
 
-def _value(v):
-    """A SPICE value in SI units (4.49e-18, 1.78u, 40f)."""
-    m = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", v.strip().lower())
-    if not m:
-        raise common.BenchError(f"not a value: {v}")
-    return float(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}.get(m.group(2), 1.0)
-
-
 def tank_loads(text, node="outp"):
     """(coarse MIM, wire) in farads on one tank node of dco_core, from the netlist's sizes: the
     coarse cells' cap_cmim (node to a switch node saK; 1.5 fF/um2 + 40 aF/um at typical, before
@@ -540,11 +533,13 @@ def tank_loads(text, node="outp"):
     estimate) with a terminal on node, to whatever node, each counted once as if to ground (a
     coupling to the other tank node, which swings the other way, counts once, not twice).  The
     fixed capacitance's series cap_cmim (to cfp) is not counted."""
-    m = re.search(r"^\.subckt\s+dco_core\s(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise common.BenchError("dco_core is not in this run's netlist")
+    try:
+        _, lines = extracted_names.body(text, "dco_core")
+    except ValueError as e:
+        raise common.BenchError(f"this run's netlist: {e}")
+    _value = extracted_names.value
     mim = wire = 0.0
-    for line in re.sub(r"\n\+", " ", m.group(1)).split("\n")[1:]:
+    for line in lines:
         t = line.split()
         if len(t) < 4 or t[0][0] not in "XxCc":
             continue

@@ -23,7 +23,7 @@ CAPS = ("cap_cmim",)
 RES = ("rppd", "rhigh", "rsil")
 
 
-def _num(v):
+def value(v):
     """A SPICE value in SI units (1.78u, 0.5e-6, 10u)."""
     sc = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     m = re.fullmatch(r"([-+0-9.eE]+?)([fpnumk]?)", v.strip().lower())
@@ -51,7 +51,7 @@ def key(line):
         return None
     model, nodes = t[i], t[1:i]
     p = dict(w.lower().split("=", 1) for w in t[i + 1:] if "=" in w)
-    w, l = _num(p["w"]), _num(p["l"])
+    w, l = value(p["w"]), value(p["l"])
     if model in MOS:
         w /= float(p.get("ng", "1"))
         d, g, s, b = nodes
@@ -149,7 +149,7 @@ def join(text, cell):
             out.append(k)
         gp["m"] += m
         for a in AREAS:
-            gp["sum"][a] += m * _num(p.get(a, "0"))
+            gp["sum"][a] += m * value(p.get(a, "0"))
     res = []
     for item in out:
         if isinstance(item, tuple):
