@@ -57,7 +57,8 @@ band changes only turn units on):
           in use; after band 0's segment band 0 at fine 63, after band 127's band 127 at fine 0
           (the range ends, each after a fine change: SETTLE_FINE, about 12 ns more in all);
   bands   two runs, fine 0 and fine 63, of each band predicted in use (its fine-32 frequency,
-          interpolated from locate, within HALF_RANGE coarse steps of 3.9-4.1 GHz) and one band
+          interpolated from locate, within the predicted half fine range of 3.9-4.1 GHz: _predict)
+          and one band
           beyond each side, to see the edge of the set; should the bands in use reach an edge of
           the measured set, both runs are made again with EXTEND more bands on that side (a run of
           the new bands alone would start fresh, 60 kHz of drift away from their neighbours at
@@ -106,7 +107,7 @@ MIN_STEPS = 50         # at least MIN_STEPS, the tool notes' least for frequency
 MIN_CYCLES = 3         # whole cycles every measuring window must hold
 NFINE = 64
 F_LO, F_HI, F_MID = 3.9e9, 4.1e9, 4.0e9
-HALF_RANGE = 1.4       # predicted half fine range in coarse steps (fine_over_coarse 1.2-2.2 measured)
+HALF_MARGIN = 1.2      # the predicted half fine range: the larger of locate's two halves, 20 % more
 EXTEND = 2             # bands added on a side whose edge the bands in use reach
 EDGE = 20e-12          # rise/fall of the code sources
 MEAS = 1.2e-9          # measuring window: 4.5 to 5 cycles, so at least 3 whole ones (down to 3.33 GHz)
@@ -556,6 +557,22 @@ def tank_loads(text, node="outp"):
     return mim, wire
 
 
+def _predict(codes, freqs, range_top, range_bottom):
+    """The bands to measure (lo_b, hi_b): those whose fine-32 frequency (interpolated from locate)
+    lies within the predicted half fine range of 3.9-4.1 GHz, and one band beyond each side.  The
+    half range is the larger of the two that locate reads (band 0's fine 32 to 63, band 127's
+    fine 0 to 32), HALF_MARGIN more: the fine step rises with frequency, so band 0's upper half is
+    about the largest anywhere.  (A guess in coarse steps fell short where the fine range spans 3.5
+    of them, at fast, and the bands ran twice.)"""
+    fgrid = np.interp(np.arange(128), codes, freqs)
+    half = HALF_MARGIN * max(abs(range_top - freqs[0]), abs(freqs[-1] - range_bottom))
+    near = [k for k in range(128) if F_LO - half <= fgrid[k] <= F_HI + half]
+    if not near:
+        raise common.BenchError(f"locate: no band near 3.9-4.1 GHz (band 0 {freqs[0]/1e9:.3f}, "
+                                f"band 127 {freqs[-1]/1e9:.3f} GHz)")
+    return max(0, min(near) - 1), min(127, max(near) + 1)
+
+
 def _locate_segs(band):
     """Segments of one band in the locate runs: fine 32, then for band 0 fine 63 (the range's top)
     and for band 127 fine 0 (its bottom), each after a fine change of 31 or 32 units."""
@@ -695,15 +712,7 @@ def run(c):
     freqs = np.array([fl[k] for k in codes])
     if np.any(np.diff(freqs) >= 0):
         raise common.BenchError(f"locate: frequency does not fall with the band code: {freqs}")
-    # predicted in use: fine-32 frequency within HALF_RANGE local coarse steps of 3.9-4.1 GHz
-    fgrid = np.interp(np.arange(128), codes, freqs)
-    cstep = np.abs(np.gradient(fgrid))
-    near = [k for k in range(128)
-            if F_LO - HALF_RANGE * cstep[k] <= fgrid[k] <= F_HI + HALF_RANGE * cstep[k]]
-    if not near:
-        raise common.BenchError(f"locate: no band near 3.9-4.1 GHz (band 0 {freqs[0]/1e9:.3f}, "
-                                f"band 127 {freqs[-1]/1e9:.3f} GHz)")
-    lo_b, hi_b = max(0, min(near) - 1), min(127, max(near) + 1)
+    lo_b, hi_b = _predict(codes, freqs, range_top, range_bottom)
 
     # 2. bands: fine 0 and 63 of each band lo_b..hi_b; again, wider, if the bands in use reach an edge
     extended = []

@@ -366,3 +366,19 @@ def case_min_steps_at_each_step():
     assert dt._min_steps(dt.H_TUNE) == 50
     assert dt._min_steps(dt.H_SWEEP) == 50
     assert dt._min_steps(6e-12) == 50
+
+
+def case_predict_bands():
+    """The bands to measure: fine 32 within 1.2 times the larger locate half range (band 0's
+    upper half 6 MHz here, so 7.2 MHz) of 3.9-4.1 GHz, one band beyond each side.  A linear bank of
+    2 MHz a band from 4.2 GHz: 3.8928 to 4.1072 GHz are bands 47 to 153, so 46 to 127."""
+    codes = np.array(list(range(0, 128, 16)) + [127])
+    freqs = 4.2e9 - 2e6 * codes
+    lo, hi = dt._predict(codes, freqs, 4.2e9 + 6e6, freqs[-1] - 2e6)
+    assert (lo, hi) == (46, 127), (lo, hi)
+    # band 127's lower half larger (10 MHz): it sets the range, 3.888 to 4.112 GHz: bands 44 to
+    # 156, so 43..127
+    lo, hi = dt._predict(codes, freqs, 4.2e9 + 1e6, freqs[-1] - 1e7)
+    assert (lo, hi) == (43, 127), (lo, hi)
+    # no band near: fails
+    raises(common.BenchError, dt._predict, codes, freqs + 1e9, 5.2e9 + 6e6, freqs[-1] + 1e9 - 2e6)
