@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-"""Quick check of the coarse bank through the real-number model (the planted fault's own test).
+"""Quick check of the coarse bank through the real-number model.
 
-    python3 tb/model_quick.py [--schematic]
+    python3 tb/model_quick.py
 
 At the typical corner (models of the kit's typical libraries, 1.2 V, 27 C, coil Q 11, L x 1.0),
 outside signoff, on this tree's netlists: the drawn core's extraction as every bench simulates it
-(build/extracted_m/dco_core.spice, `make extract`), the other cells' schematics (build/netlist);
-with --schematic the core's schematic (build/netlist/dco_core.spice, without wiring: the planted
-schematic fault's own test, signoff/pll.toml):
+(build/extracted_m/dco_core.spice, `make extract`), the other cells' schematics (build/netlist):
 1. Two transients of spice/dco.spice (dco_core + coil + bias_mirror, loaded by dco_buf), through
    tb/dco_tune.py's own deck, step (4 ps), settle times and windows: the band frequency at fine 32
    of code 0, of each single coarse bit (1, 2, 4 ... 64) and of code 127, and the fine gain at
@@ -82,12 +80,12 @@ def kit_header(path):
         fh.write("\n".join(lines) + "\n")
 
 
-def cell_netlist(path, schematic=False):
-    """This tree's netlists of the DCO's cells, one file: the core's extraction (or schematic),
-    the others' schematics."""
+def cell_netlist(path):
+    """This tree's netlists of the DCO's cells, one file: the core's extraction, the others'
+    schematics."""
     parts = []
     for cell in CELLS:
-        if cell == "dco_core" and not schematic:
+        if cell == "dco_core":
             f = os.path.join(common.ROOT, "build", "extracted_m", f"{cell}.spice")
             how = "run make extract"
         else:
@@ -242,7 +240,7 @@ def main():
     shutil.copy(common.SPICEINIT, os.path.join(wd, ".spiceinit"))
     c = dict(TYP, header=os.path.join(wd, "header.spice"), netlist=os.path.join(wd, "cells.spice"), dir=wd)
     kit_header(c["header"])
-    cell_netlist(c["netlist"], schematic="--schematic" in sys.argv[1:])
+    cell_netlist(c["netlist"])
     base = read_params(os.path.join(common.ROOT, "model", "params", "typ.txt"))
 
     f = measure(c, wd)

@@ -134,9 +134,8 @@ that failed is on the pending list, which is not a sign-off.
 Four planted faults (`[[fault]]` in `signoff/pll.toml` and `signoff/dco_core.toml`, patches in
 `tests/faults/`, each a designer's slip marked as a deliberate test bug) prove that the checks
 catch what they are for: lock_det's run rule never firing (the logic bench), coarse bit 5 of the
-DCO's bank at half its capacitors in the schematic (`tb/model_quick.py --schematic`: the bit
-weights on transistors at typical, then the real-number model's cold start from 3.9 to 4.1 GHz on
-their band table), the detector's outputs crossed into the SR latch in `spice/pll_top.spice` (the
+DCO's bank at half its capacitors in the schematic (LVS against the drawn core, which keeps the
+bit's 32 unit cells), the detector's outputs crossed into the SR latch in `spice/pll_top.spice` (the
 quick behavioural loop's presets and tie sweep, `tb/behav_loop.py --tie-only`), and, in the
 core's layout, fine unit 0's gate line without its via (LVS). signoff applies each to a copy of
 the project and runs each command on a clean copy too.

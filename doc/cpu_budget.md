@@ -459,3 +459,35 @@ short of the 5 asked.
 - cfix_mod (tb/cfix_mod.py, 3.1 CPU-minutes, 31 %; not this task's file): a start that settles
   the gate bias at once would shorten its four K runs ("Measured and not cut" above).
 - The whole extracted corner is still to be measured once the layout's bands are re-centred.
+
+## The whole CI on the extracted core (DR-32)
+
+`HOME= CI=true bash .ci/run` on a clean clone of 1c2709c (8 cores, with four helpers' runs beside
+it): make check 200.3 CPU-minutes, over the 200 by 0.3, and its signoff step failed (exit 1) on the
+fault dco_coarse_bit5_half, whose clean copy could not run (below). Bench by bench (cpu_report):
+
+| bench | typ | slow | fast |
+|---|---|---|---|
+| blocks | 34.8 | 31.6 | 54.6 |
+| loop | 18.6 | 20.0 | 22.2 |
+
+The rest of signoff's step (pd_offset, logic, faults, spec) 13.5; signoff_dco_core 4.4; tests,
+netlist, extract 0.6. In blocks at fast, dco_tune took 34.62 CPU-minutes against 13.82 (slow) and
+16.59 (typ): its bands ran twice (`bands measured 26..127 (extended by [26, 27])`).
+
+Cuts at 2c8f0d4 and the commit after it:
+1. dco_tune predicts the bands to measure from locate's own half fine range (band 0's fine 32 to 63,
+   band 127's fine 0 to 32, the larger, 20 % more: `_predict`), where it took 1.4 coarse steps:
+   at fast the fine range spans 3.5 coarse steps, so the first bands run fell short and all ran
+   again. From that run's locate.csv and range ends, `_predict` gives 26..127 at fast (the wider
+   run's set, at once), 8..109 at typ (9..108 before) and 0..75 at slow (the same): about 14
+   CPU-minutes less at fast, about 0.6 more at typ.
+2. The planted fault dco_coarse_bit5_half (coarse bit 5's capacitors at half their multiplier in
+   the schematic) ran `tb/model_quick.py --schematic`, the core's schematic without its wiring:
+   since the wire-load estimates left the schematic, its band 0 reads about 5.4 GHz, so the clean
+   copy stopped (46 steps a cycle at 4 ps, fewer than the 50 checked) and no bank of it reaches
+   3.9 to 4.1 GHz. With the core drawn, a schematic that no longer matches it is what LVS stops:
+   the fault moved to signoff/dco_core.toml, fails = "lvs" (`signoff run signoff/dco_core.toml
+   --only faults` on that clone: both faults caught, 16 s). model_quick stays a designer's check
+   of the extracted bank (3.1 to 3.6 CPU-minutes a run, two runs less in CI).
+Expected after both: about 179 CPU-minutes; the next whole run gives the figure.
