@@ -475,7 +475,7 @@ The rest of signoff's step (pd_offset, logic, faults, spec) 13.5; signoff_dco_co
 netlist, extract 0.6. In blocks at fast, dco_tune took 34.62 CPU-minutes against 13.82 (slow) and
 16.59 (typ): its bands ran twice (`bands measured 26..127 (extended by [26, 27])`).
 
-Cuts at 2c8f0d4 and the commit after it:
+Cuts (1 at 70a1d51, 2 at the commit that adds this section):
 1. dco_tune predicts the bands to measure from locate's own half fine range (band 0's fine 32 to 63,
    band 127's fine 0 to 32, the larger, 20 % more: `_predict`), where it took 1.4 coarse steps:
    at fast the fine range spans 3.5 coarse steps, so the first bands run fell short and all ran
