@@ -342,8 +342,11 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        clean clone at 7e5ee8b (8 cores), against 194.6 at 3106e8c. The extracted core:
        ``make extract`` prints its counts (2568 devices, 1471 wiring capacitors, 207 nodes; 328
        instances simulated, edge fingers joined, a deck 1.15 times the schematic's); phase_noise
-       at 10 frozen phases; the loop 20.9 to 25.1 CPU-minutes a corner and dco_tune over 33 at
-       fast: the whole not yet measured in one run (``signoff/pending``, DR-32)
+       at 10 frozen phases. The whole on the extracted core: 200.3 at 1c2709c (dco_tune's bands
+       run twice at fast, and a fault whose clean copy could not run); with dco_tune's bands
+       predicted from locate's own fine range and that fault moved to LVS, 182.9 on a clean clone
+       of ad7c7ae (blocks 35.4 / 31.8 / 36.4, loop 19.2 / 20.6 / 22.8 at typ / slow / fast;
+       ``doc/cpu_budget.md``): within 200, 2.9 over the 180 aimed
    * - LR-1
      - The extraction writes the tail's whole Metal1 area and perimeter (178.1 um2, 1445.7 um) as the
        source area of the first fine MOS capacitor (source and drain both on the tail): a 179 fF

@@ -490,4 +490,4 @@ Cuts (1 at 70a1d51, 2 at the commit that adds this section):
    the fault moved to signoff/dco_core.toml, fails = "lvs" (`signoff run signoff/dco_core.toml
    --only faults` on that clone: both faults caught, 16 s). model_quick stays a designer's check
    of the extracted bank (3.1 to 3.6 CPU-minutes a run, two runs less in CI).
-Expected after both: about 179 CPU-minutes; the next whole run gives the figure.
+Measured after both: 182.9 CPU-minutes of make check on a clean clone of ad7c7ae (blocks 35.4, 31.8, 36.4 and loop 19.2, 20.6, 22.8 at typ, slow, fast; dco_tune at fast 18.29, its bands 26..127 at once).

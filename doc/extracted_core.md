@@ -72,3 +72,31 @@ slow, against 5), besides dj_supply (not built). Other figures:
 | CPU-minutes: dco_tune, band_switch, phase_noise | 17.3, 0.94, (not read) | 15.0, 0.90, 10.2 |
 
 The fast corner's whole blocks run on the final code was not made.
+
+## The whole CI on the extracted core
+
+`HOME= CI=true bash .ci/run` on a clean clone of ad7c7ae (8 cores): 6 passed, 0 failed, 182.9
+CPU-minutes of make check; `signoff run signoff/pll.toml` SIGNOFF OPEN (faults 2 of 2 passed),
+`signoff run signoff/dco_core.toml` SIGNOFF OPEN (drc, lvs, pex, faults 2 of 2 passed;
+core_fine_step pending). Every figure of this table is from that run (signoff's run folders).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| cover_low / cover_high, GHz | 3.8904 / 4.1125 | 3.8918 / 4.1017 | 3.9403 / 4.1105 |
+| range_bottom / range_top, GHz | 3.8560 / 4.1317 | 3.7662 / 4.1017 | 3.9403 / 4.1574 |
+| band_overlap_min, MHz | 3.88 | 1.29 | 4.78 |
+| fine_step_max, kHz | 152.5 | 98.9 | 141.4 |
+| fine_over_coarse | 2.41 | 1.278 | 3.50 |
+| fine_gain_khz (oscillator gain a fine unit) | 121.0 | 80.0 | 113.0 |
+| ceff_step_af (unit_ceff), desens_factor | 47.9, 56.2 | 31.4, 79.1 | 45.1, 65.4 |
+| bands_in_use | 98 | 74 | 101 |
+| bsw_phase_step_ps, bsw_skew_ps | 8.28, 79.5 | 11.08, 115.0 | 5.98, 56.1 |
+| pn_1mhz_dbc, jitter_ps | -117.16, 0.326 | -114.68, 0.276 | -119.48, 0.311 |
+| cold_start_us (model) | 86.14 | 84.62 | 81.97 |
+| model_handover_hit_ps (ramp; at most 5) | 22.37 | 25.53 | 17.32 |
+| loop: lock_cycles, step_error_pct, preset_residual | 21, 2.46, 0.300 | 23, 2.64, 0.188 | 23, 2.24, 0.418 |
+| blocks / loop CPU-minutes | 35.4 / 19.2 | 31.8 / 20.6 | 36.4 / 22.8 |
+
+Missed (each in signoff/pending with its attempts): cover_low at fast, fine_step_max at typ,
+model_asserts at every corner (the ramp's handover hit), core_fine_step; dj_supply and the flow
+rows are not built yet.
