@@ -867,3 +867,21 @@ at 9 to 10 ps, at the end of the -10 to +10 ps sweep (typ, fast: no late decisio
 no flip at all), and the loop bench stopped at every corner (bash .ci/run at 88e01cf).
 Fix: the first run goes first, and the second's beh_tie is signed towards the sweep's middle from
 its tie: at slow, ties +4.45 and -0.43 ps, beh_tie -4.83 ps, the loop's rows met (lock 23 cycles).
+
+## Planted fault dco_coarse_bit5_half: its clean copy could not run on the drawn core
+Cause: its command (`tb/model_quick.py --schematic`) simulated the core's schematic, which lost its
+wire-load estimates when the drawn core's extraction replaced them: band 0 read about 5.4 GHz, so
+the clean copy stopped (46 steps a cycle at 4 ps, fewer than the 50 checked) and signoff failed the
+faults check (bash .ci/run on a clean clone of 1c2709c).
+Fix: the schematic slip is caught where a drawn core catches it, by LVS (signoff/dco_core.toml,
+fails = "lvs"; the drawn bank keeps bit 5's 32 unit cells); `--schematic` left model_quick
+(a0d818f).
+
+## dco_tune: the bands ran twice at fast
+Cause: the bands to measure were predicted as those within 1.4 coarse steps of 3.9-4.1 GHz; on the
+drawn bank at fast the fine range spans 3.5 coarse steps, so the bands in use reached the measured
+set's edge and both bands runs were made again, wider (34.6 CPU-minutes at fast, bash .ci/run on a
+clean clone of 1c2709c).
+Fix: the half fine range is taken from locate's own segments (band 0's fine 32 to 63, band 127's
+fine 0 to 32, the larger, 20 % more; `_predict`, 70a1d51): 26..127 at once at fast, 18.3
+CPU-minutes (clean clone of ad7c7ae).
