@@ -25,6 +25,7 @@ module pll_ctrl (
     output logic [6:0]  coarse,     // binary band code
     output logic [63:0] fine,       // thermometer lines, code n = fine[n-1:0] high
     output logic        div_rst,    // divider restart, high = held; released on ref_clk fall (DR-3)
+    output logic [2:0]  div_sel,    // divider stages 0..2 reset to q = 1 (first DIV edge -1, -2, +4 DCO cycles)
     output logic        clk_en,     // fabric clock enable
     output logic        lock,
     output logic        lol         // loss of lock (sticky until lol_clear or CTRL.restart)
@@ -117,4 +118,5 @@ module pll_ctrl (
     therm_dec u_th (.code, .fine);
 
     assign clk_en = clk_en_q | clk_en_force;
+    assign div_sel = 3'b000;       // the restart landing (DR-25) is not built yet
 endmodule
