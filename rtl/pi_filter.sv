@@ -1,10 +1,13 @@
 // pi_filter: bang-bang proportional-integral loop filter of the ADPLL (REF-fall domain).
 //
-// Timing (DR-4): the detector decides at REF rise; this filter takes `early` in ONE flop on
-// REF fall (4 ns later, so the sample never meets the SR latch's transition) and the fine code
-// follows that flop combinationally, so the fine lines move about 0.5 cycle after the decision.
-// The integrator is updated from the same flop one edge later (its latency is 1.5 cycles; the
-// integral path is slow, so this costs nothing in the loop and keeps `early` in one flop).
+// Timing (DR-4, DR-23, DR-24): the detector decides at REF rise; this filter takes `early` in ONE
+// flop (sign_q) on REF fall, 4 ns later, so the sample never meets the SR latch's transition.
+// Nothing else reads `early`. Whatever depends on the new decision is registered on the same
+// fall twice, once for each sign (the code, the gear and the reversal count), and the sign
+// flop chooses: after the fall only the sign mux (and the preset mux) and therm_dec reach the
+// fine lines, which must settle before REF rise. The fine code therefore moves about 0.5 cycle
+// after the decision, as before; the integrator is updated from sign_q one edge later (1.5
+// cycles; the integral path is slow, so this costs nothing in the loop).
 //
 //   code = round(integral) + beta * sign,  clamped to 0..63
 //   integral += alpha * sign                (FRAC fractional bits, saturating to 0..63.99)
@@ -15,7 +18,10 @@
 //
 // Gear shift (DR-1): acquisition gains (beta_acq, alpha_acq) until `gear_rev` reversals of the
 // sampled sign have been counted, then tracking gains (beta_trk, alpha_trk); the integrator
-// carries over. No lock flag takes part in it.
+// carries over. A reversal is sign_q against the sign_q before it: each sign's candidate count
+// is that of the present sign_q plus one if it differs, so the count and the gear chosen by
+// the new sign_q are the same, and in the same cycle, as a count taken from `early` itself.
+// No lock flag takes part in it.
 //
 // Preset mode: while `preset_mode` is high the codes shown are the preset codes (a mux, so it
 // works without REF running) and the filter is held (`run` cleared at each REF fall; the
@@ -53,16 +59,19 @@ module pi_filter #(
     localparam logic [W:0] IMAX = {1'b0, {W{1'b1}}};   // 63.99.. in 6.FRAC
 
     logic            run;       // 0 while preset/reset: outputs are the preset codes
-    logic            sign_q;    // the one flop that takes `early` (DR-4)
+    logic            sign_q;    // the one flop that takes `early` (DR-4, DR-24)
     logic [W-1:0]    acc;       // integrator
     logic [6:0]      coarse_q;
-    logic            trk;
-    logic [4:0]      nrev;
+    logic [5:0]      code_u, code_d;   // the code for each sign of sign_q (DR-23)
+    logic            trk_u, trk_d;     // the gear for each sign
+    logic [4:0]      nrev_u, nrev_d;   // the reversal count for each sign
 
-    // 1: the sampled decision asks for a higher fine code
-    wire up = (sign_q == FINE_SLOWS);
+    // 1: the sampled decision asks for a higher fine code; it chooses every candidate
+    wire       up   = (sign_q == FINE_SLOWS);
+    wire       trk  = up ? trk_u : trk_d;
+    wire [4:0] nrev = up ? nrev_u : nrev_d;
+    wire [5:0] code_run = up ? code_u : code_d;
 
-    wire [3:0] beta  = trk ? beta_trk  : beta_acq;
     wire [7:0] alpha = trk ? alpha_trk : alpha_acq;
 
     // integrator step, saturating to 0 .. 64 - 2^-FRAC
@@ -75,19 +84,31 @@ module pi_filter #(
         else    acc_next = acc_dn[W] ? '0 : acc_dn[W-1:0];    // borrow: below zero
     end
 
-    // code = round(integral) +- beta, clamped to 0..63
-    logic [6:0] iround;          // 0..64
-    logic signed [8:0] csum;
-    always_comb begin
-        iround = 7'((({1'b0, acc} + (W + 1)'(1 << (FRAC - 1))) >> FRAC));
-        csum = up ? $signed({2'b0, iround}) + $signed({5'b0, beta})
-                  : $signed({2'b0, iround}) - $signed({5'b0, beta});
-    end
-    wire [5:0] code_run = (csum < 0) ? 6'd0 : (csum > 63) ? 6'd63 : csum[5:0];
+    // the next fall's state for each sign it may sample: a running step, or a (re)load
+    logic ld;                    // an unknown `run` (no reset edge) takes the load branch
+    always_comb if (run && !load) ld = 1'b0; else ld = 1'b1;
+    wire [W-1:0]  acc_n  = ld ? {preset_fine, preset_frac} : acc_next;
+    wire [4:0]    nrev_n = ld ? 5'd0 : nrev;
+    wire          trk_n  = ld ? 1'b0 : trk;
+    // a reversal: the candidate's sign differs from sign_q (none counted at a load)
+    wire [4:0] nrev_nu = (!trk_n && !ld && !up && nrev_n != 5'h1f) ? nrev_n + 5'd1 : nrev_n;
+    wire [4:0] nrev_nd = (!trk_n && !ld &&  up && nrev_n != 5'h1f) ? nrev_n + 5'd1 : nrev_n;
+    wire       trk_nu  = trk_n || (nrev_nu >= gear_rev);
+    wire       trk_nd  = trk_n || (nrev_nd >= gear_rev);
 
-    // sign reversals counted in acquisition; the gear shifts when the count reaches gear_rev
-    wire       rev       = (early != sign_q);
-    wire [4:0] nrev_next = (rev && nrev != 5'h1f) ? nrev + 5'd1 : nrev;
+    // code = round(integral) +- beta, clamped to 0..63, for each sign
+    function automatic logic [5:0] clamp6(input logic signed [8:0] c);
+        return (c < 0) ? 6'd0 : (c > 63) ? 6'd63 : c[5:0];
+    endfunction
+    logic [6:0] iround;          // 0..64
+    logic [3:0] beta_u, beta_d;
+    always_comb begin
+        iround = 7'((({1'b0, acc_n} + (W + 1)'(1 << (FRAC - 1))) >> FRAC));
+        beta_u = trk_nu ? beta_trk : beta_acq;
+        beta_d = trk_nd ? beta_trk : beta_acq;
+    end
+    wire [5:0] code_nu = clamp6($signed({2'b0, iround}) + $signed({5'b0, beta_u}));
+    wire [5:0] code_nd = clamp6($signed({2'b0, iround}) - $signed({5'b0, beta_d}));
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -95,29 +116,25 @@ module pi_filter #(
             sign_q   <= 1'b0;
             acc      <= '0;
             coarse_q <= '0;
-            trk      <= 1'b0;
-            nrev     <= '0;
+            code_u   <= '0;  code_d <= '0;
+            trk_u    <= 1'b0; trk_d <= 1'b0;
+            nrev_u   <= '0;  nrev_d <= '0;
         end else if (preset_mode) begin
             run      <= 1'b0;
             sign_q   <= 1'b0;
             acc      <= '0;
             coarse_q <= '0;
-            trk      <= 1'b0;
-            nrev     <= '0;
-        end else if (run && !load) begin
+            code_u   <= '0;  code_d <= '0;
+            trk_u    <= 1'b0; trk_d <= 1'b0;
+            nrev_u   <= '0;  nrev_d <= '0;
+        end else begin                    // running, or the first REF fall after the preset
+            run      <= 1'b1;             // or a reload (ld)
             sign_q   <= early;
-            acc      <= acc_next;
-            if (!trk) begin
-                nrev <= nrev_next;
-                trk  <= (nrev_next >= gear_rev);
-            end
-        end else begin                    // first REF fall after the preset, or a reload
-            run      <= 1'b1;
-            sign_q   <= early;
-            acc      <= {preset_fine, preset_frac};
-            coarse_q <= preset_coarse;
-            trk      <= (gear_rev == 5'd0);
-            nrev     <= '0;
+            acc      <= acc_n;
+            if (ld) coarse_q <= preset_coarse;
+            code_u   <= code_nu; code_d <= code_nd;
+            trk_u    <= trk_nu;  trk_d  <= trk_nd;
+            nrev_u   <= nrev_nu; nrev_d <= nrev_nd;
         end
     end
 
