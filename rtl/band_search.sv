@@ -83,25 +83,31 @@ module band_search (
     // an early decision keeps the trial bit when the band is not faster than the target
     wire [6:0] p_next = (count <= target) ? u_try : prefix;
 
-    // one multiplier, shared over three REF cycles (EVAL): the count difference times KF_INV.
-    // ev 0: band 1's prediction, 1: band 2's, 2: the step estimate
+    // Products (DR-21): the count difference times KF_INV by shift and add, one bit of KF_INV a
+    // REF cycle, the multiplicand's add 14 bits wide. EVAL: ev 0 takes band 1's multiplicand;
+    // ev 1..3 run band 1's prediction, band 2's, the step estimate, each 16 steps and a cycle
+    // that stores it and takes the next multiplicand (1 + 3 x 17 = 52 cycles, beside a 16 us
+    // window). The same value as the one-cycle product mx * kf_inv, bit for bit.
     logic [1:0]  ev;
-    logic signed [12:0] mx;
-    logic signed [31:0] prod, p1, p2, m1, m2, pbest, step_raw;
+    logic [4:0]  mb;                    // step of the product (16: store)
+    logic signed [12:0] mx, mcand;      // the next multiplicand; the one in use
+    logic signed [13:0] ph;             // partial product, high part
+    logic [15:0] pl;                    // partial product, low part (KF_INV shifted out)
+    logic signed [31:0] p1, p2, m1, m2, pbest, step_raw;
     logic [19:0] cd;
     function automatic logic signed [12:0] sat13(input logic signed [21:0] d);
         return (d > 22'sd4095) ? 13'sd4095 : (d < -22'sd4095) ? -13'sd4095 : d[12:0];
     endfunction
+    // one step: add the multiplicand when the multiplier's bit is 1, then shift right by one
+    wire signed [13:0] psum = ph + ((pl[0]) ? {mcand[12], mcand} : 14'sd0);
+    wire signed [31:0] prod = $signed({{2{ph[13]}}, ph, pl});   // after the 16 steps
     always_comb begin
         cd = (c1 > c2) ? c1 - c2 : c2 - c1;
-        case (ev)
+        case (ev)                       // the multiplicand of product ev + 1
             2'd0:    mx = sat13($signed({2'b00, tgt}) - $signed({2'b00, c1}));
             2'd1:    mx = sat13($signed({2'b00, tgt}) - $signed({2'b00, c2}));
             default: mx = sat13($signed({2'b00, cd}));
         endcase
-        prod = mx * $signed({1'b0, kf_inv});
-        m1 = margin(p1);
-        m2 = margin(p2);
         pbest = (m2 > m1) ? p2 : p1;
     end
 
@@ -111,6 +117,7 @@ module band_search (
             u1 <= '0; u2 <= '0; c1 <= '0; c2 <= '0; tgt <= '0; cnt_start <= 1'b0;
             done <= 1'b0; fail_code <= '0; band <= 7'd64; fine_pred <= 14'd8192;
             step_est <= '0; ev <= '0; p1 <= '0; p2 <= '0; step_raw <= '0;
+            mb <= '0; mcand <= '0; ph <= '0; pl <= '0; m1 <= '0; m2 <= '0;
             other_pred <= '0; other_faster <= 1'b0;
         end else begin
             cnt_start <= 1'b0;
@@ -154,13 +161,24 @@ module band_search (
                             c2 <= count; st <= EVAL; ev <= 2'd0;
                         end
                     end
-                    EVAL: begin                        // three products, one a cycle
-                        ev <= ev + 2'd1;
-                        case (ev)
-                            2'd0:    p1 <= 32'sd8192 + prod;
-                            2'd1:    p2 <= 32'sd8192 + prod;
-                            default: begin step_raw <= prod; st <= FIN; end
-                        endcase
+                    EVAL: begin                        // three products, shift and add
+                        m1 <= margin(p1);              // the margins, ready for FIN
+                        m2 <= margin(p2);
+                        if (ev == 2'd0 || mb == 5'd16) begin
+                            case (ev)                  // store the product just made
+                                2'd1:    p1 <= 32'sd8192 + prod;
+                                2'd2:    p2 <= 32'sd8192 + prod;
+                                2'd3:    step_raw <= prod;
+                                default: ;
+                            endcase
+                            mcand <= mx; ph <= '0; pl <= kf_inv; mb <= '0;
+                            ev <= ev + 2'd1;
+                            if (ev == 2'd3) st <= FIN;
+                        end else begin
+                            ph <= psum >>> 1;
+                            pl <= {psum[0], pl[15:1]};
+                            mb <= mb + 5'd1;
+                        end
                     end
                     FIN: begin
                         band      <= to_code((m2 > m1) ? u2 : u1, coarse_raises);
