@@ -12,6 +12,8 @@
 //     back by two flops on REF fall. Only when it reads 0 (the cnt_clk side has stopped, and two
 //     REF cycles have passed for the ripple to settle) is the count taken, in one REF flop bank:
 //     every bit is stable by then, so the multi-bit crossing is safe.
+//   Reset: rst_n (the REF side's, already synchronised to REF fall) clears both sides at once;
+//     the cnt_clk side is released through its own two-flop synchroniser (u_rst).
 //   A missing cnt_clk never hangs it: with no acknowledge within 63 REF cycles of the close it
 //   ends with `err` (the count reads what it holds, 0 for a dead clock).
 //
@@ -97,7 +99,10 @@ module band_counter #(
     logic [NR-1:0] q;
     logic [NS-1:0] hi;
 
-    sync2_pos u_gate (.clk(cnt_clk), .rst_n, .d(gate), .q(gate_s));
+    // this domain's reset: asserted with rst_n, released on the second cnt_clk rise
+    logic rst_c_n;
+    sync2_pos u_rst (.clk(cnt_clk), .rst_n, .d(1'b1), .q(rst_c_n));
+    sync2_pos u_gate (.clk(cnt_clk), .rst_n(rst_c_n), .d(gate), .q(gate_s));
 
     always_ff @(posedge cnt_clk or posedge clr) begin
         if (clr)         q[0] <= 1'b0;

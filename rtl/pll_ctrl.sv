@@ -10,6 +10,10 @@
 // its ripple bits, and its two-flop gate synchroniser); its count crosses to REF only after a
 // two-flop acknowledge (band_counter's notes). rst_n is asynchronous, active low, and returns the
 // registers to their defaults; after it the sequencer starts by itself (CTRL.enable is 1).
+// Reset: rst_n asserts at once and is released through a two-flop synchroniser on REF fall
+// (u_rst: the sequencer, search, counter, filter, lock detector; band_counter has its own on
+// cnt_clk). regs takes rst_n itself: each of its flops holds its default until written, so a
+// release near an edge changes none, and the port may write at the first REF fall.
 // Register map and fail codes: regs. States: seq. The fine code's polarity: FINE_SLOWS = 0,
 // a higher code RAISES the DCO frequency (dco_core: a high line turns its tail unit off).
 `timescale 1ns / 1ps
@@ -66,6 +70,10 @@ module pll_ctrl (
     logic        ld_restart, win_done, win_ok, run_long, rail;
     logic [13:0] avg;
 
+    // the REF-fall domain's reset: asserted with rst_n, released on the second REF fall
+    logic        rst_ref_n;
+    sync2 u_rst (.clk_n(ref_clk), .rst_n, .d(1'b1), .q(rst_ref_n));
+
     regs u_regs (
         .ref_clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .state, .fail_code, .lol, .lock, .clk_en, .coarse, .code, .integral,
@@ -78,7 +86,7 @@ module pll_ctrl (
         .step_s_we, .step_wdata);
 
     seq u_seq (
-        .ref_clk, .rst_n, .enable, .preset_mode, .restart, .lol_clear, .coarse_raises,
+        .ref_clk, .rst_n(rst_ref_n), .enable, .preset_mode, .restart, .lol_clear, .coarse_raises,
         .learn_en, .chk_en, .preset_coarse, .preset_fine, .bias_wait, .acq_timeout, .ho_lo,
         .ho_hi, .ho_off, .chk_tol, .step_f_we, .step_s_we, .step_wdata,
         .bs_start, .bs_done, .bs_fail, .bs_coarse_try, .bs_band, .bs_fine_pred, .bs_step_est,
@@ -90,7 +98,7 @@ module pll_ctrl (
         .learned, .n_handover, .n_search);
 
     band_search u_bs (
-        .ref_clk, .rst_n, .start(bs_start), .abort, .coarse_raises, .settle, .win_short,
+        .ref_clk, .rst_n(rst_ref_n), .start(bs_start), .abort, .coarse_raises, .settle, .win_short,
         .win_long, .kf_inv,
         .cnt_start(bs_cnt_start), .cnt_win(bs_cnt_win), .cnt_done, .cnt_err, .count, .target,
         .coarse_try(bs_coarse_try), .busy(bs_busy), .done(bs_done), .fail_code(bs_fail),
@@ -99,20 +107,20 @@ module pll_ctrl (
 
     // the counter serves the search in SEARCH and TRACK's check otherwise (never both)
     band_counter #(.NR(4), .NS(16)) u_cnt (
-        .ref_clk, .rst_n, .cnt_clk, .start(bs_cnt_start | chk_start), .abort,
+        .ref_clk, .rst_n(rst_ref_n), .cnt_clk, .start(bs_cnt_start | chk_start), .abort,
         .win(state == 3'd2 ? bs_cnt_win : win_long), .ratio,
         .busy(cnt_busy), .done(cnt_done), .err(cnt_err), .count, .target);
 
     // FINE_SLOWS = 0: a higher fine code raises the frequency on this DCO (measured by the loop
     // bench's open-loop runs, tb/loop.py presets)
     pi_filter #(.FRAC(8), .FINE_SLOWS(1'b0)) u_pi (
-        .ref_clk, .rst_n, .early, .preset_mode(f_hold), .preset_coarse(f_coarse),
+        .ref_clk, .rst_n(rst_ref_n), .early, .preset_mode(f_hold), .preset_coarse(f_coarse),
         .preset_fine(f_acc[13:8]), .preset_frac(f_acc[7:0]), .load(f_load),
         .beta_acq, .beta_trk, .alpha_acq, .alpha_trk, .gear_rev,
         .coarse, .code, .integral, .tracking, .running, .sign);
 
     lock_det #(.FRAC(8)) u_ld (
-        .ref_clk, .rst_n, .restart(ld_restart), .integral, .sign, .spread_lim, .run_half,
+        .ref_clk, .rst_n(rst_ref_n), .restart(ld_restart), .integral, .sign, .spread_lim, .run_half,
         .win_done, .win_ok, .avg, .run_long, .rail);
 
     therm_dec u_th (.code, .fine);
