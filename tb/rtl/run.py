@@ -143,7 +143,7 @@ def main():
 
     # 1. the filter against its golden model
     vvp = os.path.join(BUILD, "tb_logic.vvp")
-    if compile_tb(vvp, [os.path.join("rtl", f) for f in ("pi_filter.sv", "therm_dec.sv")]
+    if compile_tb(vvp, [os.path.join("rtl", f) for f in RTL]
                   + ["tb/rtl/ctrl_cosim.sv", "tb/rtl/tb_logic.sv"]):
         r = run_vvp(vvp, [], os.path.join(BUILD, "tb_logic.log"))
     else:

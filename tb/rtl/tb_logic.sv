@@ -1,6 +1,7 @@
 // Self-checking bench of pi_filter and therm_dec (through the d_cosim wrapper ctrl_cosim, so
-// that the wrapper's field order is checked too). Prints "N passed, N failed"; exits non-zero
-// on a failure ($fatal). Run: bash tb/rtl/run.sh
+// that the wrapper's field order is checked too), of band_search's products (DR-21), and of
+// pll_ctrl's reset synchronisers and its one flop on `early` (DR-24). Prints "N passed, N
+// failed"; exits non-zero on a failure ($fatal). Run: bash tb/rtl/run.sh
 `timescale 1ns / 1ps
 module tb_logic;
     // ---- the wrapper's vectors ----
@@ -82,6 +83,134 @@ module tb_logic;
         if (m_code < 0) m_code = 0;
         if (m_code > 63) m_code = 63;
     endtask
+
+    // ---- the fine lines as the DCO takes them: sampled before REF rise and after it ----
+    logic [63:0] l_pre, l_post;
+    task automatic cycle_lines(input bit up);
+        early = up ? slows : ~slows;
+        #0.5 l_pre = fine;           // set by the last fall; `early` has just changed
+        #0.5 ref_clk = 1'b1;
+        #0.5 l_post = fine;          // the detector's edge moves no line
+        #3.5 ref_clk = 1'b0;
+        #3;
+    endtask
+
+    // ---- band_search alone (DR-21), its counter played by the bench ----
+    logic        b_ref = 1'b0, b_rst_n = 1'b1, b_start = 1'b0, b_raises = 1'b0, b_cnt_done = 1'b0;
+    logic [15:0] b_kf = '0;
+    logic [19:0] b_count = '0, b_target = '0;
+    wire         b_cnt_start, b_busy, b_done, b_other_faster;
+    wire [15:0]  b_cnt_win;
+    wire [6:0]   b_try, b_band;
+    wire [3:0]   b_fail;
+    wire [13:0]  b_fine_pred, b_step_est;
+    wire signed [15:0] b_other;
+    band_search u_bs (
+        .ref_clk(b_ref), .rst_n(b_rst_n), .start(b_start), .abort(1'b0), .coarse_raises(b_raises),
+        .settle(6'd1), .win_short(16'd488), .win_long(16'd2048), .kf_inv(b_kf),
+        .cnt_start(b_cnt_start), .cnt_win(b_cnt_win), .cnt_done(b_cnt_done), .cnt_err(1'b0),
+        .count(b_count), .target(b_target), .coarse_try(b_try), .busy(b_busy), .done(b_done),
+        .fail_code(b_fail), .band(b_band), .fine_pred(b_fine_pred), .step_est(b_step_est),
+        .other_pred(b_other), .other_faster(b_other_faster));
+    task automatic bcycle();
+        #3 b_ref = 1'b1;
+        #4 b_ref = 1'b0;
+        #1;
+    endtask
+    function automatic longint sat13i(input longint d);
+        return (d > 4095) ? 4095 : (d < -4095) ? -4095 : d;
+    endfunction
+    function automatic longint clamp14i(input longint p);
+        return (p < 0) ? 0 : (p > 16383) ? 16383 : p;
+    endfunction
+    function automatic longint sat16i(input longint p);
+        return (p > 32767) ? 32767 : (p < -32768) ? -32768 : p;
+    endfunction
+    function automatic longint margini(input longint p);
+        return (p < 16128 - p) ? p : 16128 - p;
+    endfunction
+    // one search: six early counts near the target, then the long pair at target + d1, + d2;
+    // returns the mismatches of the products and results against the reference, and the
+    // REF cycles spent in EVAL
+    task automatic search_trial(input int kf, input bit raises, input int tgt, input int d1,
+                                input int d2, output int bad, output int n_eval);
+        int n_cnt, code1, code2, guard, cnt;
+        longint c1, c2, p1, p2, stp, m1, m2, pbest, poth, fexp;
+        bit sel2, u_gt;
+        bad = 0; n_eval = 0; n_cnt = 0; guard = 0; code1 = 0; code2 = 0; c1 = 0; c2 = 0;
+        b_kf = 16'(kf); b_raises = raises; b_target = 20'(tgt);
+        b_start = 1'b1; bcycle(); b_start = 1'b0;
+        while (!b_done && guard < 4000) begin
+            guard++;
+            if (u_bs.st == 3'd3) n_eval++;
+            if (b_cnt_start) begin
+                n_cnt++;
+                if (n_cnt <= 6)      cnt = tgt + $signed($urandom % 601) - 300;
+                else if (n_cnt == 7) begin cnt = tgt + d1; c1 = cnt; code1 = b_try; end
+                else                 begin cnt = tgt + d2; c2 = cnt; code2 = b_try; end
+                bcycle();
+                b_count = 20'(cnt); b_cnt_done = 1'b1;
+                bcycle();
+                b_cnt_done = 1'b0;
+            end else bcycle();
+        end
+        p1  = 8192 + sat13i(tgt - c1) * kf;
+        p2  = 8192 + sat13i(tgt - c2) * kf;
+        stp = sat13i((c1 > c2) ? c1 - c2 : c2 - c1) * kf;
+        m1 = margini(p1); m2 = margini(p2);
+        sel2  = (m2 > m1);
+        pbest = sel2 ? p2 : p1;
+        poth  = sel2 ? p1 : p2;
+        u_gt  = raises ? (code1 > code2) : (code1 < code2);     // band 1 the faster
+        fexp  = ((sel2 ? m2 : m1) < 0) ? ((pbest > 16128) ? 1 : 2) : 0;
+        if (!b_done || n_cnt != 8) bad++;
+        if (u_bs.p1 != p1 || u_bs.p2 != p2 || u_bs.step_raw != stp) bad++;
+        if (b_band != 7'(sel2 ? code2 : code1) || b_fine_pred != 14'(clamp14i(pbest))
+            || b_step_est != 14'(clamp14i(stp)) || b_other != 16'(sat16i(poth))
+            || b_other_faster != (sel2 ? u_gt : !u_gt) || b_fail != 4'(fexp)) bad++;
+        if (bad != 0)
+            $display("  search kf %0d raises %0d d1 %0d d2 %0d: p1 %0d/%0d p2 %0d/%0d step %0d/%0d band %0d fine %0d fail %0d",
+                     kf, raises, d1, d2, u_bs.p1, p1, u_bs.p2, p2, u_bs.step_raw, stp, b_band,
+                     b_fine_pred, b_fail);
+        bcycle();
+    endtask
+
+    // ---- pll_ctrl (reset synchronisers; `early` in one flop) ----
+    logic        t_ref = 1'b0, t_rst_n = 1'b1, t_early = 1'b0, t_cnt = 1'b0, t_we = 1'b0;
+    logic [4:0]  t_addr = '0;
+    logic [15:0] t_wdata = '0;
+    wire  [15:0] t_rdata;
+    wire  [6:0]  t_coarse;
+    wire  [63:0] t_fine;
+    wire  [2:0]  t_div_sel;
+    wire         t_div_rst, t_clk_en, t_lock, t_lol;
+    pll_ctrl u_top (.ref_clk(t_ref), .rst_n(t_rst_n), .early(t_early), .cnt_clk(t_cnt),
+                    .reg_we(t_we), .reg_addr(t_addr), .reg_wdata(t_wdata), .reg_rdata(t_rdata),
+                    .coarse(t_coarse), .fine(t_fine), .div_rst(t_div_rst), .div_sel(t_div_sel),
+                    .clk_en(t_clk_en), .lock(t_lock), .lol(t_lol));
+    task automatic tcycle(input logic e);
+        t_early = e;
+        #1 t_ref = 1'b1;
+        #4 t_ref = 1'b0;
+        #3;
+    endtask
+    // every flop of the filter and the lock detector but the sign flop, and the top's state
+    // (all that could take `early` the same edge), unknown anywhere? (a reduction XOR is x when
+    // any bit is: Icarus misjudges $isunknown of some hierarchical words)
+    function automatic bit x_beyond_sign();
+        return (^{u_top.u_pi.run, u_top.u_pi.acc, u_top.u_pi.coarse_q,
+                           u_top.u_pi.code_u, u_top.u_pi.code_d, u_top.u_pi.trk_u,
+                           u_top.u_pi.trk_d, u_top.u_pi.nrev_u, u_top.u_pi.nrev_d,
+                           u_top.u_ld.n, u_top.u_ld.lo, u_top.u_ld.hi, u_top.u_ld.sum,
+                           u_top.u_ld.run, u_top.u_ld.sign_p, u_top.u_ld.long_seen,
+                           u_top.u_ld.first, u_top.u_ld.win_done, u_top.u_ld.win_ok,
+                           u_top.u_ld.avg, u_top.u_ld.run_long,
+                           u_top.state, u_top.fail_code, u_top.lock, u_top.lol, u_top.clk_en,
+                           u_top.div_rst, u_top.f_hold, u_top.f_load, u_top.f_coarse,
+                           u_top.f_acc, u_top.step_f, u_top.step_s, u_top.n_handover,
+                           u_top.n_search, u_top.coarse, u_top.bs_band, u_top.count,
+                           u_top.target, u_top.rst_ref_n, t_rdata}) === 1'bx;
+    endfunction
 
     int k, n_rev_seen, prev_int, mism;
     bit e_prev;
@@ -176,6 +305,116 @@ module tb_logic;
         end
         check(mism == 0, $sformatf("random decisions: filter equals the golden model (%0d mismatches)",
                                    mism));
+
+
+        // ---- DR-23: the fine lines cycle by cycle against the golden model, sampled before
+        //      REF rise (after `early` has changed) and after it: the lines move at REF fall
+        //      only, with the code of that fall (latency as before)
+        mism = 0;
+        beta_acq = 9; alpha_acq = 69; beta_trk = 3; alpha_trk = 23; gear_rev = 8;
+        preset_fine = 6'd21; preset_pulse(); model_reset();
+        m_code = preset_fine;
+        for (k = 0; k < 1500; k++) begin
+            e_prev = (k % 300 < 120) ? 1'b1 : (k % 300 < 150) ? 1'b0 : 1'($urandom % 2);
+            cycle_lines(e_prev);
+            if (l_pre !== therm(m_code) || l_post !== l_pre) mism++;
+            model_edge(e_prev);
+        end
+        check(mism == 0, $sformatf("DR-23: fine lines equal the golden model's code at each REF rise, unmoved by it (%0d mismatches)", mism));
+
+        // ---- DR-24 in the filter: `early` unknown at the sampling fall reaches the sign flop
+        //      alone; resolved either way, the filter goes on as the golden model
+        mism = 0;
+        for (int r = 0; r < 2; r++) begin
+            beta_acq = 3; alpha_acq = 24; beta_trk = 1; alpha_trk = 8; gear_rev = 8;
+            preset_fine = 6'd30; preset_pulse(); model_reset();
+            for (k = 0; k < 6; k++) begin cycle(k[0]); model_edge(k[0]); end
+            early = 1'bx;
+            #1 ref_clk = 1'b1;
+            #4 ref_clk = 1'b0;
+            #0.5;
+            if (dut.u_pi.sign_q !== 1'bx) mism++;
+            if ((^{dut.u_pi.run, dut.u_pi.acc, dut.u_pi.coarse_q, dut.u_pi.code_u,
+                            dut.u_pi.code_d, dut.u_pi.trk_u, dut.u_pi.trk_d, dut.u_pi.nrev_u,
+                            dut.u_pi.nrev_d}) === 1'bx) mism++;
+            dut.u_pi.sign_q = r[0] ? slows : ~slows;       // the flop resolves
+            #2.5;
+            model_edge(r[0]);
+            if (code != m_code || integral != m_acc || tracking != m_trk) begin
+            end
+            for (k = 0; k < 200; k++) begin
+                e_prev = 1'($urandom % 2);
+                cycle(e_prev);
+                model_edge(e_prev);
+                if (code != m_code || integral != m_acc || tracking != m_trk) begin mism++; end
+            end
+        end
+        check(mism == 0, $sformatf("DR-24: early unknown at the fall reaches sign_q only; resolved 0 or 1 the filter follows the golden model (%0d mismatches)", mism));
+
+        // ---- DR-21: band_search's three products and its result against the reference ----
+        begin
+            int kfs[6] = '{16'h0220, 16'h0001, 16'h0000, 16'hffff, 16'h8000, 16'h1234};
+            int ds[10] = '{0, 1, -1, 37, -450, 4095, -4095, 4096, -5000, 300000};
+            int bad, n_eval, nbad = 0, ntrial = 0, ev_max = 0, ev_min = 1000;
+            b_rst_n = 1'b0; #1 b_rst_n = 1'b1;
+            for (int a = 0; a < 6; a++)
+                for (int j = 0; j < 10; j++) begin
+                    search_trial(kfs[a], 1'(j + a), 400000, ds[j], ds[(3 * j + a + 1) % 10],
+                                 bad, n_eval);
+                    nbad += (bad != 0); ntrial++;
+                    if (n_eval > ev_max) ev_max = n_eval;
+                    if (n_eval < ev_min) ev_min = n_eval;
+                end
+            for (int j = 0; j < 20; j++) begin                     // random
+                search_trial($urandom % 65536, 1'($urandom % 2), 200000 + $urandom % 400000,
+                             $signed($urandom % 20001) - 10000, $signed($urandom % 20001) - 10000,
+                             bad, n_eval);
+                nbad += (bad != 0); ntrial++;
+            end
+            check(nbad == 0, $sformatf("DR-21: products, band, codes, step and fail code equal the reference in %0d of %0d searches", ntrial - nbad, ntrial));
+            check(ev_max == 52 && ev_min == 52, $sformatf("DR-21: the products take %0d REF cycles (52 expected)", ev_max));
+        end
+
+        // ---- reset: asserted at once, released through each domain's two-flop synchroniser
+        t_rst_n = 1'b0; #1;
+        check(u_top.rst_ref_n === 1'b0 && u_top.u_cnt.rst_c_n === 1'b0 && u_top.state === 3'd0
+              && u_top.u_pi.run === 1'b0, "reset: asserted with no clock edge in either domain");
+        t_rst_n = 1'b1; #1;
+        check(u_top.rst_ref_n === 1'b0 && u_top.u_cnt.rst_c_n === 1'b0, "reset: held after rst_n rises");
+        // the first REF fall: the register port writes at once (CTRL: enable, preset mode)
+        t_we = 1'b1; t_addr = 5'h00; t_wdata = 16'h0003;
+        tcycle(1'b0);
+        t_we = 1'b0;
+        check(u_top.rst_ref_n === 1'b0 && u_top.enable === 1'b1 && u_top.preset_mode === 1'b1,
+              "reset: one REF fall: logic still held, the register port written");
+        tcycle(1'b1);
+        check(u_top.rst_ref_n === 1'b1, "reset: the REF-fall domain released at the second fall");
+        #1 t_cnt = 1'b1; #1 t_cnt = 1'b0;
+        check(u_top.u_cnt.rst_c_n === 1'b0, "reset: cnt_clk side held after one cnt_clk rise");
+        #1 t_cnt = 1'b1; #1 t_cnt = 1'b0;
+        check(u_top.u_cnt.rst_c_n === 1'b1, "reset: cnt_clk side released at the second rise");
+
+        // ---- DR-24 in pll_ctrl: preset mode, the filter running; `early` unknown at a fall
+        for (k = 0; k < 30; k++) tcycle(1'b1);         // one sign: no reversal, acquisition
+        check(u_top.state == 3'd4 && u_top.u_pi.run == 1'b1 && !u_top.tracking
+              && !x_beyond_sign(), "pll_ctrl in preset mode: ACQUIRE, the filter running in its acquisition gear, no unknown");
+        t_early = 1'bx;
+        #1 t_ref = 1'b1;
+        #4 t_ref = 1'b0;
+        #0.5;
+        check(u_top.u_pi.sign_q === 1'bx && !x_beyond_sign(),
+              "DR-24: early unknown at the sampling fall reaches one flop of pll_ctrl (sign_q)");
+        u_top.u_pi.sign_q = 1'b1;                           // the flop resolves
+        #2.5;
+        for (k = 0; k < 20; k++) tcycle(k[0]);
+        check(!x_beyond_sign() && (^{t_fine, u_top.code, u_top.tracking}) !== 1'bx,
+              "DR-24: once sign_q resolves, no unknown anywhere");
+        // asserted in the middle of a cycle, no edge
+        #1 t_rst_n = 1'b0; #0.5;
+        check(u_top.rst_ref_n === 1'b0 && u_top.state === 3'd0 && u_top.u_pi.run === 1'b0
+              && u_top.u_cnt.rst_c_n === 1'b0 && u_top.preset_mode === 1'b0,
+              "reset: asserted mid-cycle with REF running, every domain at once");
+        t_rst_n = 1'b1;
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
