@@ -466,6 +466,7 @@ module tb_pll;
         // raise the DCO slowly: the integrator falls to the lower threshold
         n0 = dut.n_handover;
         while (dut.n_handover == n0 && ana.force_units < 80.0) ramp_units(0.006, 50);
+        @(negedge ref_clk); #1;        // the filter takes the band one REF fall after the count
         check(dut.n_handover == n0 + 1 && coarse == slower(b0), "handover to the slower band");
         phase_stats(600, rms, pk1);
         wait (!dut.u_seq.ho_pend);
@@ -480,6 +481,7 @@ module tb_pll;
         // measured step
         n0 = dut.n_handover;
         while (dut.n_handover == n0 && ana.force_units > -80.0) ramp_units(-0.006, 50);
+        @(negedge ref_clk); #1;
         check(dut.n_handover == n0 + 1 && coarse == b0, "handover back to the first band");
         phase_stats(600, rms, pk2);
         check(pk2 < 20.0 && pk2 < pk1 / 4.0,
