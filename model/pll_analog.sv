@@ -18,9 +18,12 @@
 //              as a sum of first-order sections one a decade (poles 1 kHz .. 10 MHz), 0 = none.
 //   divider  /div_ratio (32) of the DCO's phase: DIV rises at phi = phi_d + 32 j, the /4 tap
 //              (cnt_clk) rises at phi = phi_d - tap4_lead_cycles + 4 i, 50 % duty both.
-//              div_rst high holds both low; its release at phase phi_r is retimed to the DCO
-//              edge k0 = ceil(phi_r + div_retime_cycles - 1/2) (mean wait div_retime_cycles),
-//              and the first DIV edge comes at phi_d = k0 + div_restart_cycles (div_bench).
+//              div_rst high holds both low; its release (seen div_rst_delay_ps after the
+//              logic's REF fall) at phase phi_r is retimed to the DCO edge
+//              k0 = ceil(phi_r + div_retime_cycles - 1/2) (mean wait div_retime_cycles), and the
+//              first DIV edge comes at phi_d = k0 + D(n) (div_bench), n the landing index of
+//              div_sel (index 3 = div_sel 000; n - 3 = -s0 - 2 s1 + 4 s2): D through (0, D0),
+//              (3, div_restart_cycles), (7, D7), linear between; D0 and D7 absent: D3 + n - 3.
 //              With div_rst low from the start the divider starts at div_start_ns, its next
 //              DIV rise div_phase0 DCO cycles later (0: a DIV rise at div_start_ns).
 //   detector at each REF rise, skew = DIV rise - REF rise of the DIV edge that sets the latch
@@ -31,8 +34,10 @@
 //
 //   codes    checked at each REF rise (the logic's codes have been steady since REF fall): known,
 //              a thermometer fine code of 0..63 lines, else code_errs counts it; a change of
-//              code that is not valid keeps the last frequency.  The fine lines act as the logic
-//              sets them (REF fall); the coarse code passes the core's latch at REF rise, so the
+//              code that is not valid keeps the last frequency.  The fine lines act
+//              fine_delay_ps after the logic sets them (REF fall; DR-23: the lines' path through
+//              the logic, a first estimate at the slow library until the flow measures it);
+//              the coarse code passes the core's latch at REF rise, so the
 //              DCO takes it coarse_delay_ps after the REF rise that follows its change (the
 //              effective delay of a 63 to 64 switch through the latch and drivers, blocks part
 //              band_switch): the band in effect, coarse_eff, follows coarse by half a REF
@@ -52,6 +57,7 @@ module pll_analog #(parameter string PARAMS = "") (
     input  logic [6:0]  coarse,
     input  logic [63:0] fine,
     input  logic        div_rst,
+    input  logic [2:0]  div_sel,
     output logic        ref_clk,
     output logic        early,
     output logic        cnt_clk
@@ -66,7 +72,11 @@ module pll_analog #(parameter string PARAMS = "") (
     real    tc1                = 25.0e-6;  // 1/K
     real    tc2                = 0.0;      // 1/K^2
     real    div_retime_cycles  = 1.5;
-    real    div_restart_cycles = 15.0;
+    real    div_restart_cycles = 15.0;     // index 3 (div_sel 000)
+    real    div_restart_cycles_n0 = -1.0e9; // index 0; -1e9: absent (D3 - 3)
+    real    div_restart_cycles_n7 = -1.0e9; // index 7; -1e9: absent (D3 + 4)
+    real    div_rst_delay_ps   = 0.0;     // the logic's REF fall to div_rst at the divider
+    real    fine_delay_ps      = 1500.0;  // the logic's REF fall to the fine lines (DR-23)
     real    tap4_lead_cycles   = 2.0;
     real    pd_tie_ps          = 0.0;
     real    pd_delay_ps        = 340.0;
@@ -125,6 +135,10 @@ module pll_analog #(parameter string PARAMS = "") (
         else if (name == "tc2_per_k2")         tc2 = v;
         else if (name == "div_retime_cycles")  div_retime_cycles = v;
         else if (name == "div_restart_cycles") div_restart_cycles = v;
+        else if (name == "div_restart_cycles_n0") div_restart_cycles_n0 = v;
+        else if (name == "div_restart_cycles_n7") div_restart_cycles_n7 = v;
+        else if (name == "div_rst_delay_ps")   div_rst_delay_ps = v;
+        else if (name == "fine_delay_ps")      fine_delay_ps = v;
         else if (name == "tap4_lead_cycles")   tap4_lead_cycles = v;
         else if (name == "pd_tie_ps")          pd_tie_ps = v;
         else if (name == "pd_delay_ps")        pd_delay_ps = v;
@@ -226,6 +240,21 @@ module pll_analog #(parameter string PARAMS = "") (
         #(t_coarse);
         coarse_eff = coarse;
     end
+    // div_rst as the divider sees it: div_rst_delay_ps after the logic's change
+    logic div_rst_d;
+    real  t_rst_d = 0.0;
+    always @(div_rst) begin
+        if (t_rst_d > 0.0) #(t_rst_d);
+        div_rst_d = div_rst;
+    end
+    // the fine lines as the DCO sees them: fine_delay_ps after the logic's change (at most one
+    // a REF period, and the delay is less than a period)
+    logic [63:0] fine_eff;
+    real t_fine = 0.0;
+    always @(fine) begin
+        if (t_fine > 0.0) #(t_fine);
+        fine_eff = fine;
+    end
 
     task automatic reanchor();
         integer n;
@@ -234,8 +263,8 @@ module pll_analog #(parameter string PARAMS = "") (
         if (!loaded || !eff_ok) return;
         // unknown or non-thermometer codes (also the delta-cycle mixes of a reset) keep the
         // frequency; check_codes() at each REF rise counts them where they persist
-        if (((^coarse_eff) === 1'bx) || ((^fine) === 1'bx)) return;
-        n = therm_code(fine);
+        if (((^coarse_eff) === 1'bx) || ((^fine_eff) === 1'bx)) return;
+        n = therm_code(fine_eff);
         if (n < 0) return;
         fine_code = n;
         f_now = f_of(coarse_eff, n, temp_c);
@@ -249,7 +278,7 @@ module pll_analog #(parameter string PARAMS = "") (
             code_errs++;
     endtask
 
-    always @(coarse_eff or eff_ok or fine or temp_c or force_units) reanchor();
+    always @(coarse_eff or eff_ok or fine_eff or temp_c or force_units) reanchor();
 
     // ---------------------------------------------------------------- set-up at time 0
     initial begin
@@ -273,6 +302,12 @@ module pll_analog #(parameter string PARAMS = "") (
         if ($value$plusargs("pd_jit=%f", pd_jit_ps)) ;
         if ($value$plusargs("pd_meta=%f", pd_meta_ps)) ;
         if ($value$plusargs("coarse_delay=%f", coarse_delay_ps)) ;
+        if ($value$plusargs("fine_delay=%f", fine_delay_ps)) ;
+        if ($value$plusargs("div_rst_delay=%f", div_rst_delay_ps)) ;
+        t_fine = (fine_delay_ps > 0.0) ? fine_delay_ps * 1.0e-3 : 0.0;
+        t_rst_d = (div_rst_delay_ps > 0.0) ? div_rst_delay_ps * 1.0e-3 : 0.0;
+        fine_eff = fine;
+        div_rst_d = div_rst;
         // the logic sets coarse on REF fall; the latch passes it half a REF period later. An
         // effective delay that puts the step before the logic's own change (the switch's phase
         // loss larger than half a REF period of the band step) is held at that change: the part
@@ -313,6 +348,18 @@ module pll_analog #(parameter string PARAMS = "") (
     real phi_first = -1.0e30;              // the first DIV rise after a restart
     integer kd, kc;                        // index of the next DIV and tap edge (even: rising)
 
+    // the first DIV rise after the retimed release, DCO cycles, at landing index n
+    function automatic real restart_cycles(input logic [2:0] sel);
+        integer n;
+        real d0, d7;
+        n = 3 - sel[0] - 2 * sel[1] + 4 * sel[2];
+        d0 = (div_restart_cycles_n0 > -1.0e8) ? div_restart_cycles_n0 : div_restart_cycles - 3.0;
+        d7 = (div_restart_cycles_n7 > -1.0e8) ? div_restart_cycles_n7 : div_restart_cycles + 4.0;
+        if (n <= 3) return d0 + (div_restart_cycles - d0) * n / 3.0;
+        return div_restart_cycles + (d7 - div_restart_cycles) * (n - 3) / 4.0;
+    endfunction
+    integer n_land = 3;                    // the landing index of the last restart
+
     task automatic start_at(input real pd, input real from);
         phi_d = pd;
         phi_c = pd - tap4_lead_cycles;
@@ -330,15 +377,16 @@ module pll_analog #(parameter string PARAMS = "") (
         start_at(phi_now() + div_phase0, phi_now());   // the divider's state: div_phase0 cycles
         div_running = 1'b1;                             // before its next DIV rise
         forever begin
-            if (div_rst === 1'b1) begin
+            if (div_rst_d === 1'b1) begin
                 div_running = 1'b0;
                 div = 1'b0;
                 cnt_clk = 1'b0;
-                @(negedge div_rst);
+                @(negedge div_rst_d);
                 begin
                     real k0;
                     k0 = $ceil(phi_now() + div_retime_cycles - 0.5);
-                    start_at(k0 + div_restart_cycles, k0);
+                    n_land = 3 - div_sel[0] - 2 * div_sel[1] + 4 * div_sel[2];
+                    start_at(k0 + restart_cycles(div_sel), k0);
                     phi_first = phi_d;
                     div = 1'b0;                    // held low until the first rise
                     kd = 0;
@@ -353,7 +401,7 @@ module pll_analog #(parameter string PARAMS = "") (
             dt = (p - phi_now()) / f_now * 1.0e9;
             if (dt > 1.0e-6) begin                  // more than the 1 fs time step away
                 #(dt);
-                if (div_rst === 1'b1) continue;
+                if (div_rst_d === 1'b1) continue;
                 if (phi_now() < p - f_now * 2.0e-15) continue;   // the DCO slowed while waiting
             end
             if (pv <= p) begin div = (kd % 2 == 0); kd++; end
@@ -390,7 +438,7 @@ module pll_analog #(parameter string PARAMS = "") (
             end
             // the DIV edge that sets the latch
             ph = phi_now();
-            if (div_rst === 1'b1) skew = 1.0e6;                          // DIV held low: late
+            if (div_rst_d === 1'b1) skew = 1.0e6;                        // DIV held low: late
             else if (!div_running)                                        // not started yet
                 skew = (div_start_ns - $realtime) * 1.0e3 + div_phase0 / f_now * 1.0e12;
             else if (ph < phi_first) skew = (phi_first - ph) / f_now * 1.0e12; // before the first rise

@@ -45,10 +45,11 @@ module pll_model;
     wire  [6:0]  coarse;
     wire  [63:0] fine;
     wire         div_rst, clk_en, lock, lol, ref_clk, early, cnt_clk;
+    wire  [2:0]  div_sel;
 
     pll_ctrl u_ctrl (.ref_clk, .rst_n, .early, .cnt_clk, .reg_we, .reg_addr, .reg_wdata,
-                     .reg_rdata, .coarse, .fine, .div_rst, .clk_en, .lock, .lol);
-    pll_analog u_ana (.coarse, .fine, .div_rst, .ref_clk, .early, .cnt_clk);
+                     .reg_rdata, .coarse, .fine, .div_rst, .div_sel, .clk_en, .lock, .lol);
+    pll_analog u_ana (.coarse, .fine, .div_rst, .div_sel, .ref_clk, .early, .cnt_clk);
 
     wire [2:0] state = u_ctrl.state;
     wire [3:0] fail_code = u_ctrl.fail_code;

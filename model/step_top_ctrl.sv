@@ -21,7 +21,8 @@ module step_top_ctrl;
     pll_ctrl u_ctrl (.ref_clk(rclk), .rst_n, .early, .cnt_clk, .reg_we, .reg_addr, .reg_wdata,
                      .reg_rdata, .coarse, .fine, .div_rst, .clk_en, .lock, .lol);
     // the divider runs free from +div_start (the deck's divider in preset mode)
-    pll_analog u_ana (.coarse, .fine, .div_rst(1'b0), .ref_clk(ref_a), .early, .cnt_clk);
+    pll_analog u_ana (.coarse, .fine, .div_rst(1'b0), .div_sel(3'b000), .ref_clk(ref_a), .early,
+                      .cnt_clk);
 
     task automatic wr(input logic [4:0] a, input logic [15:0] d);
         reg_we = 1'b1; reg_addr = a; reg_wdata = d;

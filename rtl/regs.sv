@@ -11,6 +11,8 @@
 //                  [4] lol_clear (write 1: clears lol; self-clearing, reads 0)
 //                  [5] coarse_raises (1: a higher coarse code raises the DCO frequency;
 //                      0: lowers it, as dco_core's cap_cmim bank does)               default 0
+//                  [6] gain_cal_off (1: no fine-gain count after a search; the gain and
+//                      KF_INV registers serve as written, a test)                    default 0
 //   0x01 GAIN_ACQ  [3:0] beta_acq (units), [15:8] alpha_acq (1/256 unit)              3, 24
 //   0x02 GAIN_TRK  [3:0] beta_trk, [15:8] alpha_trk                                   1, 8
 //   0x03 GEAR      [4:0] gear_rev (sign reversals before the tracking gear)           8
@@ -20,7 +22,8 @@
 //   0x07 WIN_LONG  REF cycles of the last pair's windows and of TRACK's check         2048
 //   0x08 RATIO     DCO cycles a REF cycle; a window's target /4 count = RATIO*win/4    32
 //   0x09 KF_INV    fine units a /4 count in the long window, 8.8 fixed point         0x0220
-//                  (2.125: 115 kHz a unit against 4 DCO cycles in 16.384 us = 244 kHz)
+//                  (2.125: 115 kHz a unit against 4 DCO cycles in 16.384 us = 244 kHz);
+//                  the unit gain of the gain registers, which are the base set (DR-28)
 //   0x0A ACQ_TIMEOUT REF cycles of ACQUIRE (and of one re-lock in LEARN or a handover) 2048
 //   0x0B LOCK_CFG  [3:0] integrator spread limit (units), [15:8] longest run /2        2, 50
 //   0x0C HANDOVER  [5:0] lower threshold, [13:8] upper threshold (integer fine units)  4, 59
@@ -39,6 +42,11 @@
 //   0x15           target count of the last window [15:0]
 //   0x16           band handovers since reset
 //   0x17           searches since reset
+//   0x18           KF_INV in use: measured after the search (8.8), else 0x09
+//   0x19           GAIN_ACQ in use: 0x01 scaled by KF_INV measured / 0x09, else 0x01
+//   0x1A           GAIN_TRK in use, likewise
+//   0x1B           [2:0] restart landing index (div_sel's state, DR-25), [3] gain measured,
+//                  [15:4] counts between fine 32 and the second fine code
 // States: 0 RESET, 1 BIAS_WAIT, 2 SEARCH, 3 FINE, 4 ACQUIRE, 5 TRACK, 6 FAIL, 7 LEARN.
 // Fail codes: 1 the target lies above every band, 2 below every band, 3 ACQUIRE timeout
 // (twice), 4 the band counter's clock did not answer.
@@ -66,9 +74,17 @@ module regs (
     input  logic [1:0]  learned,
     input  logic [15:0] n_handover,
     input  logic [15:0] n_search,
+    input  logic [15:0] kf_inv_use,
+    input  logic [15:0] gacq_use,
+    input  logic [15:0] gtrk_use,
+    input  logic [2:0]  land_idx,
+    input  logic        gain_meas,
+    input  logic [11:0] gain_dc,
     // configuration
     output logic        enable,
     output logic        preset_mode,
+    output logic        preset_mode_nx,  // preset_mode as it will be after this REF fall
+    output logic        gain_cal_off,
     output logic        clk_en_force,
     output logic        restart,         // one REF cycle
     output logic        lol_clear,       // one REF cycle
@@ -131,7 +147,7 @@ module regs (
             if (reg_we && (reg_addr == 5'h0E || reg_addr == 5'h0F)) step_wdata <= reg_wdata[13:0];
             if (reg_we) begin
                 case (reg_addr)
-                    5'h00: r_ctrl   <= {10'd0, reg_wdata[5], 2'b00, reg_wdata[2:0]};
+                    5'h00: r_ctrl   <= {9'd0, reg_wdata[6:5], 2'b00, reg_wdata[2:0]};
                     5'h01: r_gacq   <= {reg_wdata[15:8], 4'd0, reg_wdata[3:0]};
                     5'h02: r_gtrk   <= {reg_wdata[15:8], 4'd0, reg_wdata[3:0]};
                     5'h03: r_gear   <= {11'd0, reg_wdata[4:0]};
@@ -153,6 +169,8 @@ module regs (
 
     assign enable        = r_ctrl[0];
     assign preset_mode   = r_ctrl[1];
+    assign preset_mode_nx = (reg_we && reg_addr == 5'h00) ? reg_wdata[1] : r_ctrl[1];
+    assign gain_cal_off  = r_ctrl[6];
     assign clk_en_force  = r_ctrl[2];
     assign coarse_raises = r_ctrl[5];
     assign beta_acq      = r_gacq[3:0];
@@ -204,6 +222,10 @@ module regs (
             5'h15: reg_rdata = last_target[15:0];
             5'h16: reg_rdata = n_handover;
             5'h17: reg_rdata = n_search;
+            5'h18: reg_rdata = kf_inv_use;
+            5'h19: reg_rdata = gacq_use;
+            5'h1A: reg_rdata = gtrk_use;
+            5'h1B: reg_rdata = {gain_dc, gain_meas, land_idx};
             default: reg_rdata = 16'd0;
         endcase
     end

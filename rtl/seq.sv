@@ -6,9 +6,21 @@
 //   BIAS_WAIT (1) BIAS_WAIT REF cycles for the DCO's bias; then the divider runs and SEARCH.
 //   SEARCH (2)    band_search; a band not found ends in FAIL with its code (1 above every band,
 //                 2 below, 4 no counter clock).
-//   FINE (3)      the found band and its predicted code (the residual presets the integrator);
-//                 the divider is held for 3 REF cycles and released on a REF fall (DR-3): its
-//                 first DIV edge then comes about 16 DCO cycles later, at the next REF rise.
+//   FINE (3)      sub-steps, the divider running:
+//                 gain count (DR-28): the found band counted at a second fine code (0 below a
+//                   predicted code of 32, else 63) in a long window (band_counter, WIN_LONG),
+//                   against its fine-32 count from the search; gain_cal derives KF_INV and the
+//                   scaled gains, and the band's code and its pair's step again from the
+//                   search's counts (about 55 REF cycles; all skipped with CTRL.gain_cal_off);
+//                 landing (DR-3, DR-25): three short restarts of the divider (held one REF
+//                   cycle, released on a REF fall) with reset states n of div_sel, a binary
+//                   search over n = 0..7 (the first DIV edge n - 3 DCO cycles from index 3's):
+//                   the filter's one `early` flop takes the decision on the first DIV edge
+//                   (1: DIV before REF, a later edge, a higher n); the index kept is the lowest
+//                   one found late (0 if all are, 7 if none is);
+//                   the trials run at the code predicted;
+//                 then the divider held one REF cycle at that index and released on a REF fall
+//                   into ACQUIRE: its first DIV edge at the next REF rise.
 //   ACQUIRE (4)   the filter runs from the predicted code in the acquisition gear (loaded at the
 //                 first REF fall after the release, with the decision on the first DIV edge).
 //                 Leaves at the gear shift (pi_filter's reversal count): to LEARN after a
@@ -41,6 +53,9 @@
 //   FAIL (6)      calibration cannot succeed; codes held, fail_code kept; leaves by
 //                 CTRL.restart or enable low. Never a hang: every wait above is counted.
 // CTRL.restart (a new search) and enable low return to RESET from any state, clk_en off.
+// div_rst leaves one flop (DR-22); in RESET it follows preset mode from the REF fall that writes
+// it (the loop deck's divider runs from there), so a restart in preset mode never pulses it.
+// div_sel changes only at a REF fall that leaves div_rst high.
 `timescale 1ns / 1ps
 module seq (
     input  logic        ref_clk,
@@ -48,6 +63,8 @@ module seq (
     // registers
     input  logic        enable,
     input  logic        preset_mode,
+    input  logic        preset_mode_nx,
+    input  logic        gain_cal_off,
     input  logic        restart,
     input  logic        lol_clear,
     input  logic        coarse_raises,
@@ -61,6 +78,7 @@ module seq (
     input  logic [5:0]  ho_hi,
     input  logic        ho_off,
     input  logic [7:0]  chk_tol,
+    input  logic [5:0]  settle,
     input  logic        step_f_we,
     input  logic        step_s_we,
     input  logic [13:0] step_wdata,
@@ -89,6 +107,19 @@ module seq (
     input  logic [6:0]  coarse,         // the filter's band
     input  logic [13:0] integral,
     input  logic        tracking,
+    input  logic        sign,           // the filter's one flop on `early`
+    // gain_cal
+    output logic        cal_start,
+    output logic [11:0] cal_dc,
+    output logic [5:0]  cal_df,
+    output logic signed [13:0] cal_d_found,
+    output logic signed [13:0] cal_d_other,
+    output logic [12:0] cal_d_pair,
+    input  logic        cal_done,
+    input  logic        cal_ok,
+    input  logic [13:0] cal_pred_found,
+    input  logic signed [15:0] cal_pred_other,
+    input  logic [13:0] cal_step_est,
     // lock_det
     output logic        ld_restart,
     input  logic        win_done,
@@ -103,6 +134,8 @@ module seq (
     output logic        lol,
     output logic        clk_en_q,
     output logic        div_rst,
+    output logic [2:0]  div_sel,
+    output logic [2:0]  land_idx,
     output logic        abort,
     output logic [13:0] step_f,
     output logic [13:0] step_s,
@@ -113,6 +146,8 @@ module seq (
     localparam logic [2:0] S_RESET = 3'd0, S_BIAS = 3'd1, S_SEARCH = 3'd2, S_FINE = 3'd3,
                            S_ACQ = 3'd4, S_TRACK = 3'd5, S_FAIL = 3'd6, S_LEARN = 3'd7;
     localparam logic [1:0] L_B = 2'd0, L_TRY = 2'd1, L_N = 2'd2, L_BK = 2'd3;
+    localparam logic [2:0] F_SETTLE = 3'd0, F_CNT = 3'd1, F_CAL = 3'd2, F_REL = 3'd3,
+                           F_SMP = 3'd4, F_DEC = 3'd5, F_FIN = 3'd6;
 
     logic [2:0]  st;
     logic [15:0] cnt;
@@ -120,6 +155,45 @@ module seq (
     logic [1:0]  lsub;
     logic [6:0]  p_coarse, band_b;
     logic [13:0] p_acc, i_b, i_pre;
+    // FINE's sub-steps: the gain count and the restart landing
+    logic [2:0]  fs, sel_q, n_try, land_q;
+    logic [3:0]  lo, hi;
+    logic [1:0]  ntrial;
+    logic        found2, f2_hi, cal_pend;
+    logic [19:0] c_last, c_prev, c_f2, tgt_q;
+    logic signed [15:0] o_pred;
+
+    // div_sel of landing index n: first DIV edge n - 3 DCO cycles from index 3 (div_sel 000);
+    // stage 0 -1, stage 1 -2, stage 2 +4
+    function automatic logic [2:0] sel_of(input logic [2:0] n);
+        case (n)
+            3'd0: return 3'b011;  3'd1: return 3'b010;  3'd2: return 3'b001;  3'd3: return 3'b000;
+            3'd4: return 3'b111;  3'd5: return 3'b110;  3'd6: return 3'b101;  default: return 3'b100;
+        endcase
+    endfunction
+    function automatic logic signed [13:0] sat14(input logic signed [20:0] v);
+        return (v > 21'sd8191) ? 14'sd8191 : (v < -21'sd8192) ? -14'sd8192 : v[13:0];
+    endfunction
+
+    // gain_cal's operands, from the search's two long counts (found2: the band found is the
+    // second one counted) and the count at the second fine code
+    wire [19:0] c_found = found2 ? c_last : c_prev;
+    wire [19:0] c_other = found2 ? c_prev : c_last;
+    wire signed [20:0] dcs = f2_hi ? $signed({1'b0, c_f2}) - $signed({1'b0, c_found})
+                                   : $signed({1'b0, c_found}) - $signed({1'b0, c_f2});
+    wire signed [20:0] dpr = $signed({1'b0, c_found}) - $signed({1'b0, c_other});
+    assign cal_dc      = (dcs < 0) ? 12'd0 : (dcs > 21'sd4095) ? 12'hfff : dcs[11:0];
+    assign cal_df      = f2_hi ? 6'd31 : 6'd32;
+    assign cal_d_found = sat14($signed({1'b0, tgt_q}) - $signed({1'b0, c_found}));
+    assign cal_d_other = sat14($signed({1'b0, tgt_q}) - $signed({1'b0, c_other}));
+    assign cal_d_pair  = (dpr > 21'sd8191 || dpr < -21'sd8191) ? 13'h1fff
+                                                               : (dpr < 0 ? -dpr[12:0] : dpr[12:0]);
+    // the landing's next trial and its result
+    wire        late   = !sign;                       // DIV after REF: the edge is late
+    wire [3:0]  lo_nx  = late ? lo : {1'b0, n_try} + 4'd1;
+    wire [3:0]  hi_nx  = late ? {1'b0, n_try} : hi;
+    wire [3:0]  mid_nx = (lo_nx + hi_nx) >> 1;
+    wire [2:0]  fin_nx = (lo_nx > 4'd7) ? 3'd7 : lo_nx[2:0];
 
     // neighbours of the current band
     wire       has_f = coarse_raises ? (coarse != 7'd127) : (coarse != 7'd0);
@@ -165,12 +239,15 @@ module seq (
     end
     // the filter runs in ACQUIRE, LEARN and TRACK, and from the first REF fall out of RESET in
     // preset mode (as the loop deck's first cycle)
+    // (and for the one REF fall of a landing trial at which it takes the detector's decision)
     assign f_hold  = !(st == S_ACQ || st == S_LEARN || st == S_TRACK ||
-                       (st == S_RESET && enable && preset_mode && !restart));
+                       (st == S_RESET && enable && preset_mode && !restart) ||
+                       (st == S_FINE && fs == F_SMP));
     assign f_load  = load_q;
-    // in RESET the divider follows preset_mode at once: no REF runs before the loop deck's
-    // closed loop, and its open-loop segment needs DIV
-    assign div_rst = (st == S_RESET) ? !preset_mode : divrst_q;
+    // one flop each (DR-22)
+    assign div_rst  = divrst_q;
+    assign div_sel  = sel_q;
+    assign land_idx = land_q;
     assign state   = st;
     assign abort   = go_reset;
 
@@ -190,7 +267,12 @@ module seq (
             i_b <= '0; i_pre <= '0; fail_code <= '0; lock <= 1'b0; lol <= 1'b0; clk_en_q <= 1'b0;
             step_f <= '0; step_s <= '0; learned <= '0; n_handover <= '0; n_search <= '0;
             bs_start <= 1'b0; chk_start <= 1'b0; ld_restart <= 1'b0;
+            fs <= F_SETTLE; sel_q <= 3'b000; n_try <= 3'd4; land_q <= 3'd3; lo <= '0; hi <= 4'd8;
+            ntrial <= '0; found2 <= 1'b0; f2_hi <= 1'b0; cal_pend <= 1'b0;
+            c_last <= '0; c_prev <= '0; c_f2 <= '0; tgt_q <= '0; o_pred <= '0; cal_start <= 1'b0;
         end else begin
+            cal_start  <= 1'b0;
+            if (cal_done) cal_pend <= 1'b0;
             bs_start   <= 1'b0;
             chk_start  <= 1'b0;
             load_q     <= 1'b0;
@@ -201,7 +283,9 @@ module seq (
             if (cnt != 16'hffff) cnt <= cnt + 16'd1;
 
             if (go_reset) begin
-                st <= S_RESET; lock <= 1'b0; clk_en_q <= 1'b0; divrst_q <= 1'b1;
+                // the divider held, or running on in preset mode (no pulse on a restart there)
+                st <= S_RESET; lock <= 1'b0; clk_en_q <= 1'b0; divrst_q <= !preset_mode_nx;
+                if (!preset_mode_nx) sel_q <= 3'b000;
                 chk_pend <= 1'b0; ho_pend <= 1'b0;
                 if (restart) lol <= 1'b0;
             end else begin
@@ -213,24 +297,82 @@ module seq (
                             p_coarse <= preset_coarse; p_acc <= {preset_fine, 8'd0};
                         end else begin
                             st <= S_BIAS; pm_run <= 1'b0; retry <= 1'b0; divrst_q <= 1'b1;
+                            sel_q <= 3'b000;
                         end
                     end
                     S_BIAS: if (cnt >= bias_wait) begin
                         st <= S_SEARCH; bs_start <= 1'b1; divrst_q <= 1'b0;
                         n_search <= n_search + 16'd1;
                     end
-                    S_SEARCH: if (bs_done) begin
-                        if (bs_fail != 4'd0) begin
-                            st <= S_FAIL; fail_code <= bs_fail;
-                        end else begin
-                            st <= S_FINE; cnt <= '0; divrst_q <= 1'b1;
-                            p_coarse <= bs_band; p_acc <= bs_fine_pred;
-                            step_f <= bs_step_est; step_s <= bs_step_est; learned <= 2'b00;
+                    S_SEARCH: begin
+                        // the search's counts: its last two are the long pair's
+                        if (cnt_done) begin
+                            c_prev <= c_last; c_last <= count; tgt_q <= target;
+                        end
+                        if (bs_done) begin
+                            if (bs_fail != 4'd0) begin
+                                st <= S_FAIL; fail_code <= bs_fail;
+                            end else begin
+                                st <= S_FINE; cnt <= '0;
+                                p_coarse <= bs_band;
+                                found2 <= (bs_band == bs_coarse_try);
+                                f2_hi <= (bs_fine_pred >= 14'd8192);
+                                step_f <= bs_step_est; step_s <= bs_step_est; learned <= 2'b00;
+                                o_pred <= bs_other_pred;
+                                if (gain_cal_off) begin
+                                    // no gain count: the landing at once, at the code found
+                                    p_acc <= bs_fine_pred; fs <= F_REL; divrst_q <= 1'b1;
+                                    n_try <= 3'd4; sel_q <= sel_of(3'd4); lo <= '0; hi <= 4'd8;
+                                    ntrial <= '0;
+                                end else begin
+                                    p_acc <= (bs_fine_pred >= 14'd8192) ? {6'd63, 8'd0} : 14'd0;
+                                    fs <= F_SETTLE;
+                                end
+                            end
                         end
                     end
-                    S_FINE: if (cnt >= 16'd2) begin
-                        st <= S_ACQ; cnt <= '0; divrst_q <= 1'b0;    // released on this fall
-                    end
+                    S_FINE: case (fs)
+                        F_SETTLE: if (cnt >= {10'd0, settle}) begin
+                            chk_start <= 1'b1; fs <= F_CNT;
+                        end
+                        F_CNT: if (cnt_done) begin
+                            if (cnt_err) begin
+                                st <= S_FAIL; fail_code <= 4'd4;
+                            end else begin
+                                c_f2 <= count; fs <= F_CAL;
+                                cal_start <= 1'b1; cal_pend <= 1'b1;
+                                p_acc <= bs_fine_pred;
+                            end
+                        end
+                        // the gains and the code from the measured gain, then the landing at
+                        // that code, so that the final restart follows the last trial at once
+                        F_CAL: if (!cal_pend) begin
+                            if (cal_ok) begin
+                                p_acc <= cal_pred_found; o_pred <= cal_pred_other;
+                                step_f <= cal_step_est; step_s <= cal_step_est;
+                            end
+                            // the first trial: index 4, the divider held from this fall
+                            fs <= F_REL; divrst_q <= 1'b1; n_try <= 3'd4; sel_q <= sel_of(3'd4);
+                            lo <= '0; hi <= 4'd8; ntrial <= '0;
+                        end
+                        F_REL: begin
+                            divrst_q <= 1'b0; load_q <= 1'b1; fs <= F_SMP;   // released
+                        end
+                        F_SMP: fs <= F_DEC;      // the filter takes the decision at this fall
+                        F_DEC: begin             // ... and the sequencer reads it at this one
+                            lo <= lo_nx; hi <= hi_nx; ntrial <= ntrial + 2'd1;
+                            divrst_q <= 1'b1;
+                            if (ntrial != 2'd2) begin
+                                n_try <= mid_nx[2:0]; sel_q <= sel_of(mid_nx[2:0]); fs <= F_REL;
+                            end else begin
+                                land_q <= fin_nx; sel_q <= sel_of(fin_nx); fs <= F_FIN;
+                            end
+                        end
+                        F_FIN: begin
+                            st <= S_ACQ; cnt <= '0; divrst_q <= 1'b0;    // released on this fall
+                        end
+                        default: fs <= F_SETTLE;
+                    endcase
                     S_ACQ: begin
                         if (tracking) begin
                             ld_restart <= 1'b1; cnt <= '0;
@@ -255,10 +397,10 @@ module seq (
                                 // other counted band's predicted code against I_b (one count's
                                 // error); both directions take it until one is measured
                                 i_b <= avg; lsub <= L_TRY;
-                                step_f <= clamp(bs_other_faster ? $signed({2'b00, avg}) - bs_other_pred
-                                                                : bs_other_pred - $signed({2'b00, avg}));
-                                step_s <= clamp(bs_other_faster ? $signed({2'b00, avg}) - bs_other_pred
-                                                                : bs_other_pred - $signed({2'b00, avg}));
+                                step_f <= clamp(bs_other_faster ? $signed({2'b00, avg}) - o_pred
+                                                                : o_pred - $signed({2'b00, avg}));
+                                step_s <= clamp(bs_other_faster ? $signed({2'b00, avg}) - o_pred
+                                                                : o_pred - $signed({2'b00, avg}));
                             end else if (timeout) begin
                                 st <= S_TRACK; ld_restart <= 1'b1; cnt <= '0;
                             end

@@ -34,8 +34,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 BUILD = os.path.join(ROOT, "build", "rtl")
 RTL = ["pi_filter.sv", "therm_dec.sv", "regs.sv", "sync2.sv", "sync2_pos.sv", "band_counter.sv",
-       "band_search.sv", "lock_det.sv", "seq.sv", "pll_ctrl.sv"]
-CASES = ["reset_x", "cold", "cold_defaults", "fail_high", "fail_low", "reset_mid", "dr11", "wrong_band", "gear",
+       "band_search.sv", "lock_det.sv", "gain_cal.sv", "seq.sv", "pll_ctrl.sv"]
+CASES = ["reset_x", "cold", "gain_lo", "gain_hi", "landing", "divrst", "fail_high", "fail_low", "reset_mid", "dr11", "wrong_band", "gear",
          "handover", "lock_spread", "lock_run", "lock_rail", "ramp", "random_regs", "no_cnt_clk"]
 ONCE = {"random_regs", "no_cnt_clk", "reset_x"}
 IVFLAGS = ["-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-Wno-sensitivity-entire-array",

@@ -5,8 +5,9 @@
 //
 // Each check prints "PASS: what" or "FAIL: what"; the last line is "case NAME: N passed,
 // N failed". tb/rtl/run.py runs every case at every corner's parameters and sums them.
-// Cases: reset_x, cold, cold_defaults, fail_high, fail_low, reset_mid, dr11, wrong_band, gear, handover,
-// lock_spread, lock_run, lock_rail, ramp, random_regs, no_cnt_clk.
+// Cases: reset_x, cold, gain_lo, gain_hi, landing, divrst, fail_high, fail_low, reset_mid, dr11,
+// wrong_band, gear, handover, lock_spread, lock_run, lock_rail, ramp, random_regs, no_cnt_clk.
+// Every case runs on the register defaults (the logic measures its fine gain, DR-28).
 `timescale 1ns / 1fs
 module tb_pll;
     logic        rst_n = 1'b0, reg_we = 1'b0;
@@ -16,10 +17,11 @@ module tb_pll;
     wire  [6:0]  coarse;
     wire  [63:0] fine;
     wire         div_rst, clk_en, lock, lol, ref_clk, early, cnt_clk;
+    wire  [2:0]  div_sel;
 
     pll_ctrl dut (.ref_clk, .rst_n, .early, .cnt_clk, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-                  .coarse, .fine, .div_rst, .clk_en, .lock, .lol);
-    pll_analog ana (.coarse, .fine, .div_rst, .ref_clk, .early, .cnt_clk);
+                  .coarse, .fine, .div_rst, .div_sel, .clk_en, .lock, .lol);
+    pll_analog ana (.coarse, .fine, .div_rst, .div_sel, .ref_clk, .early, .cnt_clk);
 
     // ---------------------------------------------------------------- checks
     int passed = 0, failed = 0;
@@ -100,6 +102,48 @@ module tb_pll;
     end
     // div_rst is released on a REF fall (DR-3): right after it, REF is low
     always @(negedge div_rst) if (started && $realtime > 1.0) if (ref_clk !== 1'b0) n_divrel_bad++;
+    // DR-22: div_rst changes only at a REF fall, never for less than a REF cycle; div_sel changes
+    // only while div_rst is high (set at the fall that raises it, or while held)
+    real    t_fall = -1.0, t_rst_edge = -1.0;
+    int     n_rst_narrow = 0, n_rst_offedge = 0, n_sel_bad = 0, n_rst_edges = 0;
+    always @(negedge ref_clk) t_fall = $realtime;
+    always @(div_rst) if (started) begin
+        n_rst_edges++;
+        if (t_rst_edge >= 0.0 && $realtime - t_rst_edge < 1.0e9 / ana.f_ref_hz - 0.001) begin
+            if (n_rst_narrow == 0)
+                $display("  div_rst pulse of %0.3f ns at %0.3f us", $realtime - t_rst_edge, $realtime * 1.0e-3);
+            n_rst_narrow++;
+        end
+        if ($realtime != t_fall) n_rst_offedge++;
+        t_rst_edge = $realtime;
+    end
+    always @(div_sel) if (started) begin
+        #0.01;
+        if (div_rst !== 1'b1) n_sel_bad++;
+    end
+    // the restart landing (DR-25): DIV - REF at the first REF rise after each release, with the
+    // landing index and the state there; the releases into ACQUIRE are the landings that count
+    localparam int NLAND = 64;
+    real    land_err [0:NLAND-1];
+    int     land_n [0:NLAND-1], land_st [0:NLAND-1];
+    int     n_land = 0, n_land_acq = 0, n_land_over = 0;
+    real    land_worst = 0.0;
+    bit     land_pend = 1'b0;
+    always @(negedge div_rst) if (started) land_pend = 1'b1;
+    always @(posedge ref_clk) if (land_pend) begin
+        #0.01;
+        land_pend = 1'b0;
+        if (n_land < NLAND) begin
+            land_err[n_land] = ana.phase_err_ps; land_n[n_land] = ana.n_land; land_st[n_land] = st;
+        end
+        n_land++;
+        if (st == S_ACQ) begin
+            n_land_acq++;
+            if ((ana.phase_err_ps > 0 ? ana.phase_err_ps : -ana.phase_err_ps) > (land_worst > 0 ? land_worst : -land_worst))
+                land_worst = ana.phase_err_ps;
+            if (ana.phase_err_ps > 300.0 || ana.phase_err_ps < -300.0) n_land_over++;
+        end
+    end
 
     task automatic common_checks();
         check(n_unknown == 0, $sformatf("no unknown (X or Z) output after reset (%0d cycles had one)", n_unknown));
@@ -108,33 +152,21 @@ module tb_pll;
                         n_badtherm, ana.code_errs));
         check(n_clken_search == 0, "the fabric clock is off whenever a search runs (DR-5)");
         check(n_divrel_bad == 0, "div_rst released on a REF fall (DR-3)");
+        check(n_rst_narrow == 0 && n_rst_offedge == 0 && n_sel_bad == 0,
+              $sformatf("div_rst from one flop: %0d edges, each on a REF fall, none within a REF cycle of the last; div_sel only while div_rst is high (%0d, %0d, %0d bad)",
+                        n_rst_edges, n_rst_narrow, n_rst_offedge, n_sel_bad));
+        if (n_land_acq > 0 && tcase != "random_regs")
+            check(n_land_over == 0, $sformatf("every restart into ACQUIRE lands within 300 ps of REF (%0d, the worst %0.1f ps)",
+                                              n_land_acq, land_worst));
     endtask
 
     // ---------------------------------------------------------------- common steps
-    // Power-up as a product's boot does it: reset, then, inside BIAS_WAIT (896 cycles), the
-    // registers that follow the part's fine gain kf (this corner's, at the band nearest the
-    // target): KF_INV = one long-window count over kf, 8.8; the gains in ps a cycle, scaled by
-    // 115 kHz / kf from the 115 kHz base set (beta_acq 3, alpha_acq 24, beta_trk 1, alpha_trk 8:
-    // model/loop_gains.py's rule, as the loop bench sets them). +defaults leaves every register
-    // at its reset value.
-    real kf_prog = 115.0e3;
+    // Power-up as a product's boot does it: reset, and every register at its default (the logic
+    // measures the fine gain itself after the search and scales the gains and KF_INV, DR-28).
     task automatic power_up();
-        real sc, cnt_hz;
-        int ba, aa, bt, at;
         rst_n = 1'b0;
         #10 rst_n = 1'b1;
         started = 1'b1;
-        if ($test$plusargs("defaults") || tcase == "cold_defaults") return;
-        kf_prog = ana.kf[best_band()];
-        sc = 115.0e3 / kf_prog;
-        cnt_hz = 4.0 / (2048.0 / ana.f_ref_hz);              // one /4 count in WIN_LONG
-        ba = $rtoi(3.0 * sc + 0.5);  aa = $rtoi(24.0 * sc + 0.5);
-        bt = $rtoi(1.0 * sc + 0.5);  at = $rtoi(8.0 * sc + 0.5);
-        ba = (ba < 1) ? 1 : (ba > 15) ? 15 : ba;   bt = (bt < 1) ? 1 : (bt > 15) ? 15 : bt;
-        aa = (aa < 1) ? 1 : (aa > 255) ? 255 : aa; at = (at < 1) ? 1 : (at > 255) ? 255 : at;
-        wr(5'h09, 16'($rtoi(cnt_hz / kf_prog * 256.0 + 0.5)));
-        wr(5'h01, {8'(aa), 4'd0, 4'(ba)});
-        wr(5'h02, {8'(at), 4'd0, 4'(bt)});
     endtask
     // wait for `lock` at most max_us; returns the time waited (us), or -1
     task automatic wait_lock(input real max_us, output real t_us);
@@ -237,10 +269,7 @@ module tb_pll;
         int b;
         power_up();
         wait_lock(150.0, t);
-        if (tcase == "cold_defaults")          // the reset values alone (KF_INV and gains for 115 kHz)
-            check(t > 0.0, $sformatf("cold start on the register defaults: lock after %0.2f us", t));
-        else
-            check(t > 0.0 && t <= 100.0, $sformatf("cold start: lock after %0.2f us (row cold_start: <= 100, model)", t));
+        check(t > 0.0 && t <= 100.0, $sformatf("cold start on the register defaults: lock after %0.2f us (row cold_start: <= 100, model)", t));
         show_state("locked");
         b = coarse;
         nc = need_code(b);
@@ -254,11 +283,10 @@ module tb_pll;
                  dut.step_f / 256.0, dut.learned[0], -true_step(b, faster(b), nc),
                  dut.step_s / 256.0, dut.learned[1], true_step(b, slower(b), nc));
         // measured by a re-lock: within 2 units; else the counted estimate from the locked code:
-        // within one long-window count (KF_INV units) and a unit (KF_INV programmed for the part:
-        // not in cold_defaults, whose reset value is for 115 kHz)
-        if (tcase != "cold_defaults") begin
+        // within one long-window count (KF_INV in use, measured) and a unit
+        begin
             real e_f, e_s, one;
-            one = dut.kf_inv / 256.0 + 1.0;
+            one = dut.kf_inv_use / 256.0 + 1.0;
             e_f = dut.step_f / 256.0 + true_step(b, faster(b), nc);
             e_s = dut.step_s / 256.0 - true_step(b, slower(b), nc);
             if (dut.learned[0]) check(e_f * e_f < 4.0, "LEARN: the faster pair's step measured within 2 units");
@@ -624,11 +652,166 @@ module tb_pll;
         common_checks();
     endtask
 
+    // DR-28: the model's unit gain at `factor` times the default's 115 kHz (every band, no rise
+    // across the codes): cold start on the register defaults to lock, and the measured KF_INV
+    // and the scaled gains read back within 10 % of the ideal (model/loop_gains.py gains_for():
+    // the base set times 115 kHz / kf; a beta within half a unit, its rounding, where 10 % of it
+    // is less)
+    task automatic case_gain(input real factor);
+        real t, kf, sc, ideal, got;
+        logic [15:0] d;
+        #1;
+        kf = factor * 115.0e3;
+        for (int c = 0; c < 128; c++) begin
+            ana.kf[c] = (ana.kf[c] < 0.0) ? -kf : kf;
+            ana.nl[c] = 0.0;
+        end
+        power_up();
+        wait_lock(150.0, t);
+        check(t > 0.0 && t <= 100.0, $sformatf("unit gain %0.1f kHz (x %0.1f): cold start on the defaults, lock after %0.2f us",
+                                              kf * 1e-3, factor, t));
+        check(st == S_TRACK && clk_en && dut.n_search == 1, "TRACK, clk_en, one search");
+        sc = 115.0e3 / kf;
+        rd(5'h1B, d);
+        check(d[3] == 1'b1, $sformatf("the gain measured (%0d counts between fine 32 and the second code)", d[15:4]));
+        rd(5'h18, d);
+        ideal = 256.0 * (4.0 * ana.f_ref_hz / 2048.0) / kf;
+        got = d;
+        check(got > 0.9 * ideal && got < 1.1 * ideal,
+              $sformatf("KF_INV measured %0.3f, ideal %0.3f units a long-window count (%+0.1f %%)",
+                        got / 256.0, ideal / 256.0, 100.0 * (got / ideal - 1.0)));
+        rd(5'h19, d);
+        check_gain("beta_acq", d[3:0], 3.0 * sc);
+        check_gain("alpha_acq", d[15:8], 24.0 * sc);
+        rd(5'h1A, d);
+        check_gain("beta_trk", d[3:0], 1.0 * sc);
+        check_gain("alpha_trk", d[15:8], 8.0 * sc);
+        rd(5'h01, d);
+        check(d == {8'd24, 8'd3}, "GAIN_ACQ itself unchanged (the base set)");
+        // the scaling switched off: the base set is in use
+        wr(5'h00, 16'h0041);
+        rd(5'h19, d);
+        check(d == {8'd24, 8'd3} && dut.kf_inv_use == 16'h0220,
+              "CTRL.gain_cal_off: the registers' own gains and KF_INV in use");
+        wr(5'h00, 16'h0001);
+        cycles(600);
+        check(lock && !lol, "lock holds");
+        common_checks();
+    endtask
+    task automatic check_gain(input string name, input int got, input real ideal);
+        real tol;
+        tol = (0.1 * ideal > 0.5) ? 0.1 * ideal : 0.5;
+        check(got - ideal <= tol && ideal - got <= tol,
+              $sformatf("%s in use %0d, ideal %0.2f (within %0.2f)", name, got, ideal, tol));
+    endtask
+
+    // DR-25, DR-3: the restart landing. A cold start: three trial restarts (a binary search over
+    // the index), each read from the detector's sign, then the final restart into ACQUIRE at
+    // the index where the sign flips, its first DIV edge within 300 ps of REF. Then the
+    // divider's restart delay moved 2.3 DCO cycles toward the other end of the indices (a die at
+    // another corner) and a new search: the index follows and the landing holds.
+    task automatic show_landings(input int from, output int nfin, output int ntr, output bit order_ok);
+        int n_fin;
+        n_fin = -1; ntr = 0; order_ok = 1;
+        for (int i = from; i < n_land && i < NLAND; i++)
+            if (land_st[i] == S_ACQ) n_fin = land_n[i];
+        for (int i = from; i < n_land && i < NLAND; i++) begin
+            $display("  restart %0d: index %0d, DIV - REF %0.1f ps, state %0d", i, land_n[i], land_err[i], land_st[i]);
+            if (land_st[i] == S_FINE) begin
+                ntr++;
+                // every trial below the index kept came early, every one at or above it late
+                if (n_fin >= 0 && land_n[i] < n_fin && land_err[i] >= ana.pd_tie_ps) order_ok = 0;
+                if (n_fin >= 0 && land_n[i] >= n_fin && land_err[i] < ana.pd_tie_ps) order_ok = 0;
+            end
+        end
+        nfin = n_fin;
+    endtask
+    task automatic case_landing();
+        real t, e;
+        int n1, n2, ntr, from;
+        real shift;
+        bit ok, order_ok;
+        logic [15:0] d;
+        power_up();
+        wait_lock(150.0, t);
+        check(t > 0.0, $sformatf("cold start: lock after %0.2f us", t));
+        show_landings(0, n1, ntr, order_ok);
+        rd(5'h1B, d);
+        check(ntr == 3 && n1 >= 0 && d[2:0] == 3'(n1),
+              $sformatf("three trial restarts, then the final one at index %0d (LAND reads %0d)", n1, d[2:0]));
+        check(order_ok, "the index kept is where the detector's sign flips");
+        check(n_land_acq == 1 && n_land_over == 0,
+              $sformatf("the first DIV edge after the final restart lands %0.1f ps from REF (<= 300)", land_worst));
+        from = n_land;
+        shift = (n1 <= 3) ? -2.3 : 2.3;
+        ana.div_restart_cycles = ana.div_restart_cycles + shift;
+        land_worst = 0.0;
+        wr(5'h00, 16'h0009);                       // restart: a new search and landing
+        wait_state(S_SEARCH, 20.0, ok);
+        wait_lock(150.0, t);
+        check(t > 0.0, $sformatf("restart delay %+0.1f DCO cycles: lock again after %0.2f us", shift, t));
+        show_landings(from, n2, ntr, order_ok);
+        check(ntr == 3 && order_ok && n2 >= 0 &&
+              ((shift < 0.0) ? (n2 == n1 + 2 || n2 == n1 + 3 || n2 == 7) : (n2 == n1 - 2 || n2 == n1 - 3 || n2 == 0)),
+              $sformatf("the index follows: %0d, from %0d", n2, n1));
+        check(n_land_over == 0, $sformatf("and lands %0.1f ps from REF (<= 300)", land_worst));
+        common_checks();
+    endtask
+
+    // DR-22: every state change that touches div_rst, in normal and preset mode; the monitors
+    // (common_checks) fail any pulse narrower than a REF cycle, any edge off a REF fall and any
+    // div_sel change while the divider runs
+    task automatic case_divrst();
+        real t;
+        bit ok;
+        int band, e0, nh;
+        power_up();                                 // RESET, BIAS_WAIT, SEARCH, FINE (gain
+        wait_lock(150.0, t);                        // count, landing trials), ACQUIRE, TRACK
+        check(t > 0.0 && n_land >= 4, $sformatf("normal mode: lock after %0.2f us, %0d restarts", t, n_land));
+        wr(5'h00, 16'h0009);                        // restart from TRACK (normal mode)
+        cycles(2);
+        check(div_rst && st != S_TRACK, "restart from TRACK in normal mode: the divider held");
+        wait_state(S_ACQ, 150.0, ok);
+        check(ok, "and through BIAS_WAIT, SEARCH and FINE to ACQUIRE again");
+        wr(5'h00, 16'h0000);                        // enable low (normal mode)
+        cycles(2);
+        check(div_rst && st == S_RESET, "enable low: RESET, the divider held");
+        preset_lock(band);                          // preset mode from RESET: the divider runs
+        cycles(300);
+        e0 = n_rst_edges; nh = 0;
+        fork
+            begin : hi_watch
+                forever begin @(posedge div_rst); nh++; end
+            end
+            begin
+                wr(5'h00, 16'h000B);                // restart from TRACK in preset mode
+                cycles(20);
+                check(st == S_ACQ || st == S_TRACK, "restart in preset mode: RESET, then ACQUIRE");
+                wr(5'h00, 16'h0002);                // enable low in preset mode
+                cycles(4);
+                check(st == S_RESET, "enable low in preset mode: RESET");
+                wr(5'h00, 16'h0003);
+                cycles(20);
+                disable hi_watch;
+            end
+        join
+        check(nh == 0 && n_rst_edges == e0, "in preset mode the divider runs through the restart and enable low (no div_rst edge)");
+        wr(5'h00, 16'h0000);                        // out of preset mode: held
+        cycles(2);
+        wr(5'h00, 16'h0001);                        // and a normal cold start again
+        wait_lock(150.0, t);
+        check(t > 0.0, $sformatf("out of preset mode: a cold start locks after %0.2f us", t));
+        common_checks();
+    endtask
+
     initial begin
         if (!$value$plusargs("case=%s", tcase)) $fatal(1, "tb_pll: no +case=NAME");
         if      (tcase == "reset_x")     case_reset_x();
         else if (tcase == "cold")        case_cold();
-        else if (tcase == "cold_defaults") case_cold();
+        else if (tcase == "gain_lo")     case_gain(0.6);
+        else if (tcase == "gain_hi")     case_gain(1.4);
+        else if (tcase == "landing")     case_landing();
+        else if (tcase == "divrst")      case_divrst();
         else if (tcase == "fail_high")   case_fail(1);
         else if (tcase == "fail_low")    case_fail(2);
         else if (tcase == "reset_mid")   case_reset_mid();
