@@ -22,17 +22,22 @@
 //   fail   +fref puts the target outside every band: FAIL must be entered with fail code
 //          +fail_want (1 above every band, 2 below), never lock.
 // Every scenario asserts on every REF rise after reset: codes known and in range (a thermometer
-// fine code 0..63; pll_analog counts any other), no X on the outputs; and that its goal is
-// reached before +tmax_us.  It also measures, without asserting (DR-3 has its own open item),
-// where the first DIV edge after each restart into ACQUIRE lands: restart_err_ps (the worst of
-// the run) and restart_over (restarts landing more than RS_MAX = 300 ps from REF).  Last lines: the figures as "name value", then "assert_failures N".
+// fine code 0..63; pll_analog counts any other), no X on the outputs; that its goal is reached
+// before +tmax_us; and that the first DIV edge after each restart into ACQUIRE (the logic's
+// landing, DR-3, DR-25) lands within RS_MAX = 300 ps of REF: restart_err_ps (the worst of the
+// run), restart_over (restarts beyond it), restart_n.  The registers are their defaults (the
+// logic measures its fine gain, DR-28) unless a plusarg names one (+beta_acq= +alpha_acq=
+// +beta_trk= +alpha_trk= +gear_rev= +kf_inv= +win_long=).  Where a cold start spends its REF
+// cycles before lock, by state: cycles_state0..7, with FINE's split into cycles_gain (the gain
+// count and its arithmetic) and cycles_land (the landing's restarts).  Last lines: the figures
+// as "name value", then "assert_failures N".
 `timescale 1ns / 1fs
 module pll_model;
     // ---------------------------------------------------------------- knobs
     string  scen = "cold";
     real    tmax_us = 400.0, temp_end = 110.0, temp0;
     integer nhold = 512, nramp = 40000, nnoise = 100000, fail_want = 1;
-    integer ba = 3, aa = 24, bt = 1, at = 8, gr = 8, kf_inv = 544, win_long = 2048;
+    integer ba = -1, aa = -1, bt = -1, at = -1, gr = -1, kf_inv = -1, win_long = -1;
     integer step_units = 5, step_limit = 150;
     bit     trace = 1'b0;                      // +trace: a line a REF cycle
     string  dump = "";                         // +dump=FILE: a line a REF cycle after reset:
@@ -52,6 +57,8 @@ module pll_model;
     pll_analog u_ana (.coarse, .fine, .div_rst, .div_sel, .ref_clk, .early, .cnt_clk);
 
     wire [2:0] state = u_ctrl.state;
+    wire [2:0] fsub = u_ctrl.u_seq.fs;
+    integer cyc_gain = 0, cyc_land = 0;
     wire [3:0] fail_code = u_ctrl.fail_code;
     wire       tracking = u_ctrl.u_pi.tracking;
     localparam logic [2:0] S_ACQ = 3'd4, S_TRACK = 3'd5, S_FAIL = 3'd6;
@@ -106,18 +113,23 @@ module pll_model;
         fail_if((^{coarse, fine, div_rst, clk_en, lock, lol, state}) === 1'bx, "an unknown output");
         fail_if(u_ana.code_errs != 0, "a fine code that is not a thermometer code 0..63");
         if (u_ana.code_errs != 0) u_ana.code_errs = 0;
-        if (!locked_once && !lock) st_cycles[state]++;     // where the cold start spends its time
+        if (!locked_once && !lock) begin                  // where the cold start spends its time
+            st_cycles[state]++;
+            if (state == 3'd3) begin
+                if (fsub <= 3'd2) cyc_gain++;                 // settle, count, arithmetic
+                else cyc_land++;
+            end
+        end
         if (lock && !locked_once) begin locked_once = 1'b1; t_lock = $realtime; end
         if (rs_pending) begin
             rs_pending = 1'b0;
             if (state == S_ACQ) begin
                 rs_n++;
                 if ((e > 0.0 ? e : -e) > (rs_worst > 0.0 ? rs_worst : -rs_worst)) rs_worst = e;
-                if (e > RS_MAX || e < -RS_MAX) begin
-                    rs_over++;
-                    $display("NOTE %s: the first DIV edge after the restart lands %.1f ps from REF (t = %.3f us)",
-                             scen, e, $realtime * 1.0e-3);
-                end
+                if (e > RS_MAX || e < -RS_MAX) rs_over++;
+                fail_if(e > RS_MAX || e < -RS_MAX,
+                        $sformatf("the first DIV edge after the restart into ACQUIRE lands %.1f ps from REF (> %.0f)",
+                                  e, RS_MAX));
             end
         end
         if (clk_en && t_clken < 0.0) t_clken = $realtime;
@@ -163,11 +175,13 @@ module pll_model;
 
     // ---------------------------------------------------------------- the scenario
     task automatic setup_regs();
-        wr(5'h01, {8'(aa), 4'd0, 4'(ba)});
-        wr(5'h02, {8'(at), 4'd0, 4'(bt)});
-        wr(5'h03, 16'(gr));
-        wr(5'h09, 16'(kf_inv));
-        wr(5'h07, 16'(win_long));
+        if (ba >= 0 || aa >= 0)
+            wr(5'h01, {8'(aa >= 0 ? aa : 24), 4'd0, 4'(ba >= 0 ? ba : 3)});
+        if (bt >= 0 || at >= 0)
+            wr(5'h02, {8'(at >= 0 ? at : 8), 4'd0, 4'(bt >= 0 ? bt : 1)});
+        if (gr >= 0) wr(5'h03, 16'(gr));
+        if (kf_inv >= 0) wr(5'h09, 16'(kf_inv));
+        if (win_long >= 0) wr(5'h07, 16'(win_long));
     endtask
 
     // the scenario acts 10 ps after a REF rise, when the monitor above has run
@@ -190,6 +204,9 @@ module pll_model;
     task automatic finish_run();
         if (rs_n > 0) $display("restart_err_ps %.3f", rs_worst);
         $display("restart_over %0d", rs_over);
+        $display("restart_n %0d", rs_n);
+        $display("cycles_gain %0d", cyc_gain);
+        $display("cycles_land %0d", cyc_land);
         // REF cycles before lock in each state: 0 RESET 1 BIAS_WAIT 2 SEARCH 3 FINE 4 ACQUIRE
         // 5 TRACK 6 FAIL 7 LEARN
         for (int i = 0; i < 8; i++) $display("cycles_state%0d %0d", i, st_cycles[i]);

@@ -28,7 +28,7 @@ module gain_cal (
     output logic [15:0]        kf_m,
     output logic [3:0]         ba_s, bt_s,
     output logic [7:0]         aa_s, at_s,
-    output logic [13:0]        pred_found,     // 6.8, clamped to 0..63.99
+    output logic signed [15:0] pred_found,     // x.8, saturated
     output logic signed [15:0] pred_other,     // x.8, saturated
     output logic [13:0]        step_est        // 6.8, clamped
 );
@@ -122,7 +122,7 @@ module gain_cal (
                     ok <= 1'b1; done <= 1'b1; st <= IDLE;
                     ba_s <= beta_of(pa); aa_s <= alpha_of(pb);
                     bt_s <= beta_of(pc); at_s <= alpha_of(pd);
-                    pred_found <= clamp14(pf + 30'sd8192);
+                    pred_found <= sat16(pf + 30'sd8192);
                     pred_other <= sat16(po + 30'sd8192);
                     step_est   <= clamp14($signed({1'b0, ps}));
                 end

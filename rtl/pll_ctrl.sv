@@ -76,8 +76,8 @@ module pll_ctrl (
     logic [15:0] cal_kf;
     logic [3:0]  cal_ba, cal_bt, ba_use, bt_use;
     logic [7:0]  cal_aa, cal_at, aa_use, at_use;
-    logic [13:0] cal_pred_found, cal_step_est;
-    logic signed [15:0] cal_pred_other;
+    logic [13:0] cal_step_est;
+    logic signed [15:0] cal_pred_found, cal_pred_other;
     logic [15:0] kf_inv_use;
     logic [2:0]  land_idx;
 

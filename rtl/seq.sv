@@ -10,8 +10,11 @@
 //                 gain count (DR-28): the found band counted at a second fine code (0 below a
 //                   predicted code of 32, else 63) in a long window (band_counter, WIN_LONG),
 //                   against its fine-32 count from the search; gain_cal derives KF_INV and the
-//                   scaled gains, and the band's code and its pair's step again from the
-//                   search's counts (about 55 REF cycles; all skipped with CTRL.gain_cal_off);
+//                   scaled gains, and both counted bands' codes and the pair's step again from
+//                   the search's counts (about 55 REF cycles); containment is judged again on
+//                   them (the other band when its code lies further inside 0..63; FAIL with
+//                   code 1 or 2 when neither holds the target); all skipped with
+//                   CTRL.gain_cal_off;
 //                 landing (DR-3, DR-25): three short restarts of the divider (held one REF
 //                   cycle, released on a REF fall) with reset states n of div_sel, a binary
 //                   search over n = 0..7 (the first DIV edge n - 3 DCO cycles from index 3's):
@@ -117,7 +120,7 @@ module seq (
     output logic [12:0] cal_d_pair,
     input  logic        cal_done,
     input  logic        cal_ok,
-    input  logic [13:0] cal_pred_found,
+    input  logic signed [15:0] cal_pred_found,
     input  logic signed [15:0] cal_pred_other,
     input  logic [13:0] cal_step_est,
     // lock_det
@@ -159,7 +162,7 @@ module seq (
     logic [2:0]  fs, sel_q, n_try, land_q;
     logic [3:0]  lo, hi;
     logic [1:0]  ntrial;
-    logic        found2, f2_hi, cal_pend;
+    logic        found2, f2_hi, cal_pend, oth_f;
     logic [19:0] c_last, c_prev, c_f2, tgt_q;
     logic signed [15:0] o_pred;
 
@@ -188,6 +191,17 @@ module seq (
     assign cal_d_other = sat14($signed({1'b0, tgt_q}) - $signed({1'b0, c_other}));
     assign cal_d_pair  = (dpr > 21'sd8191 || dpr < -21'sd8191) ? 13'h1fff
                                                                : (dpr < 0 ? -dpr[12:0] : dpr[12:0]);
+    // containment again with the measured gain (band_search's rule): the band whose code lies
+    // furthest inside 0..63 of the two counted; neither: the target is outside every band
+    function automatic logic signed [15:0] margin(input logic signed [15:0] p);
+        return (p < 16'sd16128 - p) ? p : 16'sd16128 - p;
+    endfunction
+    wire signed [15:0] m_fd = margin(cal_pred_found);
+    wire signed [15:0] m_ot = margin(cal_pred_other);
+    wire        to_other = (m_ot > m_fd);
+    wire signed [15:0] p_best = to_other ? cal_pred_other : cal_pred_found;
+    wire [6:0]  c_oth = (oth_f ^ coarse_raises) ? p_coarse - 7'd1 : p_coarse + 7'd1;
+
     // the landing's next trial and its result
     wire        late   = !sign;                       // DIV after REF: the edge is late
     wire [3:0]  lo_nx  = late ? lo : {1'b0, n_try} + 4'd1;
@@ -268,7 +282,7 @@ module seq (
             step_f <= '0; step_s <= '0; learned <= '0; n_handover <= '0; n_search <= '0;
             bs_start <= 1'b0; chk_start <= 1'b0; ld_restart <= 1'b0;
             fs <= F_SETTLE; sel_q <= 3'b000; n_try <= 3'd4; land_q <= 3'd3; lo <= '0; hi <= 4'd8;
-            ntrial <= '0; found2 <= 1'b0; f2_hi <= 1'b0; cal_pend <= 1'b0;
+            ntrial <= '0; found2 <= 1'b0; f2_hi <= 1'b0; oth_f <= 1'b0; cal_pend <= 1'b0;
             c_last <= '0; c_prev <= '0; c_f2 <= '0; tgt_q <= '0; o_pred <= '0; cal_start <= 1'b0;
         end else begin
             cal_start  <= 1'b0;
@@ -318,7 +332,7 @@ module seq (
                                 found2 <= (bs_band == bs_coarse_try);
                                 f2_hi <= (bs_fine_pred >= 14'd8192);
                                 step_f <= bs_step_est; step_s <= bs_step_est; learned <= 2'b00;
-                                o_pred <= bs_other_pred;
+                                o_pred <= bs_other_pred; oth_f <= bs_other_faster;
                                 if (gain_cal_off) begin
                                     // no gain count: the landing at once, at the code found
                                     p_acc <= bs_fine_pred; fs <= F_REL; divrst_q <= 1'b1;
@@ -348,12 +362,20 @@ module seq (
                         // that code, so that the final restart follows the last trial at once
                         F_CAL: if (!cal_pend) begin
                             if (cal_ok) begin
-                                p_acc <= cal_pred_found; o_pred <= cal_pred_other;
                                 step_f <= cal_step_est; step_s <= cal_step_est;
+                                p_acc  <= clamp(p_best);
+                                o_pred <= to_other ? cal_pred_found : cal_pred_other;
+                                if (to_other) begin
+                                    p_coarse <= c_oth; oth_f <= !oth_f;
+                                end
                             end
-                            // the first trial: index 4, the divider held from this fall
-                            fs <= F_REL; divrst_q <= 1'b1; n_try <= 3'd4; sel_q <= sel_of(3'd4);
-                            lo <= '0; hi <= 4'd8; ntrial <= '0;
+                            if (cal_ok && (to_other ? m_ot : m_fd) < 0) begin
+                                st <= S_FAIL; fail_code <= (p_best > 16'sd16128) ? 4'd1 : 4'd2;
+                            end else begin
+                                // the first trial: index 4, the divider held from this fall
+                                fs <= F_REL; divrst_q <= 1'b1; n_try <= 3'd4; sel_q <= sel_of(3'd4);
+                                lo <= '0; hi <= 4'd8; ntrial <= '0;
+                            end
                         end
                         F_REL: begin
                             divrst_q <= 1'b0; load_q <= 1'b1; fs <= F_SMP;   // released
@@ -397,10 +419,10 @@ module seq (
                                 // other counted band's predicted code against I_b (one count's
                                 // error); both directions take it until one is measured
                                 i_b <= avg; lsub <= L_TRY;
-                                step_f <= clamp(bs_other_faster ? $signed({2'b00, avg}) - o_pred
-                                                                : o_pred - $signed({2'b00, avg}));
-                                step_s <= clamp(bs_other_faster ? $signed({2'b00, avg}) - o_pred
-                                                                : o_pred - $signed({2'b00, avg}));
+                                step_f <= clamp(oth_f ? $signed({2'b00, avg}) - o_pred
+                                                      : o_pred - $signed({2'b00, avg}));
+                                step_s <= clamp(oth_f ? $signed({2'b00, avg}) - o_pred
+                                                      : o_pred - $signed({2'b00, avg}));
                             end else if (timeout) begin
                                 st <= S_TRACK; ld_restart <= 1'b1; cnt <= '0;
                             end

@@ -102,19 +102,20 @@ module tb_pll;
     end
     // div_rst is released on a REF fall (DR-3): right after it, REF is low
     always @(negedge div_rst) if (started && $realtime > 1.0) if (ref_clk !== 1'b0) n_divrel_bad++;
-    // DR-22: div_rst changes only at a REF fall, never for less than a REF cycle; div_sel changes
-    // only while div_rst is high (set at the fall that raises it, or while held)
+    // DR-22: div_rst changes only at a REF fall (or rises with rst_n low, asynchronously), never
+    // for less than a REF cycle (less 20 ps: the model's REF jitter); div_sel changes only while
+    // div_rst is high (set at the fall that raises it, or while held)
     real    t_fall = -1.0, t_rst_edge = -1.0;
     int     n_rst_narrow = 0, n_rst_offedge = 0, n_sel_bad = 0, n_rst_edges = 0;
     always @(negedge ref_clk) t_fall = $realtime;
     always @(div_rst) if (started) begin
         n_rst_edges++;
-        if (t_rst_edge >= 0.0 && $realtime - t_rst_edge < 1.0e9 / ana.f_ref_hz - 0.001) begin
+        if (t_rst_edge >= 0.0 && rst_n && $realtime - t_rst_edge < 1.0e9 / ana.f_ref_hz - 0.02) begin
             if (n_rst_narrow == 0)
                 $display("  div_rst pulse of %0.3f ns at %0.3f us", $realtime - t_rst_edge, $realtime * 1.0e-3);
             n_rst_narrow++;
         end
-        if ($realtime != t_fall) n_rst_offedge++;
+        if ($realtime != t_fall && rst_n) n_rst_offedge++;
         t_rst_edge = $realtime;
     end
     always @(div_sel) if (started) begin
@@ -751,9 +752,10 @@ module tb_pll;
         wait_lock(150.0, t);
         check(t > 0.0, $sformatf("restart delay %+0.1f DCO cycles: lock again after %0.2f us", shift, t));
         show_landings(from, n2, ntr, order_ok);
+        // (the retiming's wait, uniform over a DCO cycle, differs from one restart to the next)
         check(ntr == 3 && order_ok && n2 >= 0 &&
-              ((shift < 0.0) ? (n2 == n1 + 2 || n2 == n1 + 3 || n2 == 7) : (n2 == n1 - 2 || n2 == n1 - 3 || n2 == 0)),
-              $sformatf("the index follows: %0d, from %0d", n2, n1));
+              ((shift < 0.0) ? (n2 >= n1 + 1 && n2 <= n1 + 3) : (n2 <= n1 - 1 && n2 >= n1 - 3)),
+              $sformatf("the index follows: %0d, from %0d (1 to 3 the other way)", n2, n1));
         check(n_land_over == 0, $sformatf("and lands %0.1f ps from REF (<= 300)", land_worst));
         common_checks();
     endtask
