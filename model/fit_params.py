@@ -24,8 +24,14 @@ Band table, for all 128 bands (the search visits far bands):
 Temperature: f(T) / f(T0) = 1 + tc1 (T - T0) + tc2 (T - T0)^2 through dco_temp's three points
   (one band at fine 32 at -40, 27 and 110 C), T0 the corner's temperature.
 Divider (div_bench at 4.0 GHz): div_restart_cycles = div_restart_delay_cycles (retimed release to
-  the first DIV rise), div_retime_cycles = div_restart_ext_ns f - div_restart_cycles (the mean
-  wait from div_rst's fall to the retiming edge), tap4_lead_cycles = tap4_lead_ps f.
+  the first DIV rise, landing index 3: div_sel 000), div_restart_cycles_n0 and _n7 =
+  div_restart_delay_cycles_n0 and _n7 (indices 0 and 7; the model interpolates the others) when
+  the run printed them (absent: the model takes index 3's plus n - 3 cycles), div_retime_cycles =
+  div_restart_ext_ns f - div_restart_cycles (the mean wait from div_rst's fall to the retiming
+  edge), tap4_lead_cycles = tap4_lead_ps f.
+The logic's delays (pll_analog's own defaults until the flow measures them): fine_delay_ps, the
+  REF fall to the fine lines (DR-23), and div_rst_delay_ps, the REF fall to div_rst at the divider,
+  are written when the run printed logic_fine_delay_ps and logic_div_rst_delay_ps.
 Detector: pd_tie_ps, pd_delay_ps; pd_meta_ps = pd_resolves_ps (the bench's decisions are right
   at |skew - tie| >= pd_resolves_ps; the model draws them at random inside half of that each
   side).
@@ -191,6 +197,12 @@ def params_from(dco_dir, figs, temp_points, t_nom):
              pd_tie_ps=need(figs, "pd_tie_ps"), pd_delay_ps=need(figs, "pd_delay_ps"),
              pd_meta_ps=need(figs, "pd_resolves_ps"),
              coarse_delay_ps=need(figs, "bsw_delay_ps"))
+    for fig, name in (("div_restart_delay_cycles_n0", "div_restart_cycles_n0"),
+                      ("div_restart_delay_cycles_n7", "div_restart_cycles_n7"),
+                      ("logic_fine_delay_ps", "fine_delay_ps"),
+                      ("logic_div_rst_delay_ps", "div_rst_delay_ps")):
+        if fig in figs:
+            p[name] = need(figs, fig)
     nz, src = noise_levels(figs)
     p.update(nz)
     p["noise_src"] = src

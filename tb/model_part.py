@@ -5,7 +5,9 @@ the same bench run: model/fit_params.py turns their figures (corner["prior"]) an
 ($SIGNOFF_DIR/dco_tune/{bands,locate,ends}.csv, dco_temp/temp.csv) into pll_analog's parameter
 file, model/params.txt in this part's run folder, and Verilator (model/run_model.py) runs
 model/pll_model.sv (rtl/pll_ctrl and model/pll_analog.sv) on it, one scenario a run, at most
-common.jobs() at once, every run from the same compiled model with its own seed:
+common.jobs() at once, every run from the same compiled model with its own seed, every run on the
+register defaults (the logic measures its fine gain after the search and scales its gains and
+KF_INV itself, DR-28; nothing is programmed from this corner's measured fine gain):
 
   cold    the target (32 f_ref) swept in TARGET_STEP steps across the overlap of the band pair
           in use that overlaps least (bands.csv), each run at its own start phase (the divider's
@@ -25,14 +27,17 @@ does not lock or ends without its figures counts as a failure and, in the sweep,
 limit into cold_start_us.
 
 Figures: cold_start_us (the worst of the sweep and the grid, reset release to lock),
-model_worst_{bias,search,acq,learn,track}_us (where the slowest run of the sweep and the grid
-spent its time before lock, by the sequencer's state), model_cold_worst_seed and
+model_worst_{bias,search,gain,land,acq,learn,track}_us (where the slowest run of the sweep and
+the grid spent its time before lock: by the sequencer's state, FINE split into the gain count with
+its arithmetic and the landing's restarts; also printed as one line, cold start's parts, with each
+corner's figures in the log), model_cold_worst_seed and
 model_cold_worst_grid (that run's seed, and 1 when it is a grid run, at the sweep's worst target),
 model_assert_failures, and of its own: model_cold_runs, model_cold_best_us, model_cold_worst_target_mhz
 (the worst run's 32 f_ref offset from the pair's overlap centre), model_pair (the pair's lower
 code), model_pair_overlap_mhz, model_restart_err_ps (DIV - REF at the first REF rise after the
-divider's restart into ACQUIRE, the largest of the sweep), model_restart_over_300ps (the sweep's
-restarts that landed more than 300 ps from REF: DR-3's aim, measured, not asserted), model_lc_pkpk_ps, model_handovers, model_handover_hit_ps,
+divider's final restart into ACQUIRE, the largest |error| of every cold start of the part: sweep,
+grid and the other scenarios), model_restart_over_300ps (such restarts beyond 300 ps: DR-3 and
+DR-25, also asserted in each run), model_restarts (their number), model_lc_pkpk_ps, model_handovers, model_handover_hit_ps,
 model_step_drop_cycles, model_noise_err_rms_ps, model_noise_src (1: the phase_noise part's levels,
 0: the budget's limits), model_tc1_ppm_k (the slope the model used at this corner's
 temperature), model_nonmono_bands (bands of the table not below the band before: a coarse
@@ -50,7 +55,6 @@ import common
 
 sys.path.insert(0, os.path.join(common.ROOT, "model"))
 import fit_params  # noqa: E402
-import loop_gains  # noqa: E402
 import run_model  # noqa: E402
 
 TARGET_STEP = 50e3      # Hz of DCO: the cold-start sweep's step across the overlap (DR-11)
@@ -181,16 +185,12 @@ def run(c):
                                 f"dco_tune, div_bench, detector, dco_temp (tb/model_part.py)"])
     vvp = run_model.compile_top(wd, "pll_model")
 
-    # gains and the residual's scale from this run's fine gain, as the product is programmed
+    # the register defaults: the logic measures its own fine gain (DR-28); this run's fine gain
+    # only sets the ramp's length below
     kf = prior.get("fine_gain_khz")
     if kf is None or not kf > 0:
         raise common.BenchError("model: no positive fine_gain_khz from dco_tune")
-    g = loop_gains.gains_for(kf * 1e3)
-    win_long = 2048
-    kf_inv = round(256 * 4.0 / (win_long / 125e6) / (kf * 1e3))
-    common_args = [f"params={pfile}", f"beta_acq={g['beta_acq']}", f"alpha_acq={g['alpha_acq']}",
-                   f"beta_trk={g['beta_trk']}", f"alpha_trk={g['alpha_trk']}",
-                   f"gear_rev={g['gear_rev']}", f"kf_inv={kf_inv}", f"win_long={win_long}"]
+    common_args = [f"params={pfile}"]
 
     pc, plo, phi = worst_pair(dco_dir)
     targets = sweep_targets(plo, phi)
@@ -264,9 +264,15 @@ def run(c):
     worst_us = max(x[0] for x in cold)
     slowest = max(cold, key=lambda x: x[0])      # sweep and grid: where its time went
     t_ref_us = 32e6 / slowest[1]                 # a REF cycle of that run, us
-    breakdown = {f"model_worst_{nm}_us": slowest[3].get(f"cycles_state{i}", 0.0) * t_ref_us
-                 for i, nm in ((1, "bias"), (2, "search"), (4, "acq"), (7, "learn"), (5, "track"))}
-    landing = [res[n]["restart_err_ps"] for n, _, _ in runs if "restart_err_ps" in res[n]]
+    breakdown = {f"model_worst_{nm}_us": slowest[3].get(k, 0.0) * t_ref_us
+                 for k, nm in (("cycles_state1", "bias"), ("cycles_state2", "search"),
+                               ("cycles_gain", "gain"), ("cycles_land", "land"),
+                               ("cycles_state4", "acq"), ("cycles_state7", "learn"),
+                               ("cycles_state5", "track"))}
+    print(f"model: cold start's parts at {c['name']}, the slowest run ({slowest[0]:.2f} us): "
+          + ", ".join(f"{k[12:-3]} {v:.2f} us" for k, v in breakdown.items()))
+    every = [x[3] for x in cold] + [res[n] for n, _ in others]
+    landing = [f["restart_err_ps"] for f in every if "restart_err_ps" in f]
     if not landing:
         raise common.BenchError("model: no cold run printed its restart landing (restart_err_ps)")
     # the limit cycle and the handovers measured again from the dumps: the two must agree
@@ -298,7 +304,8 @@ def run(c):
         "model_pair": float(pc),
         "model_pair_overlap_mhz": (phi - plo) / 1e6,
         "model_restart_err_ps": max(landing, key=abs),
-        "model_restart_over_300ps": float(sum(res[n].get("restart_over", 0) for n, _, _ in runs)),
+        "model_restart_over_300ps": float(sum(f.get("restart_over", 0) for f in every)),
+        "model_restarts": float(sum(f.get("restart_n", 0) for f in every)),
         "model_lc_pkpk_ps": fig("acq", "lc_pkpk_ps"),
         "model_ramp_cycles": float(nramp),
         "model_ramp_k_per_us": 150.0 / (nramp * 8e-3),
