@@ -321,7 +321,7 @@ def _selftest():
 def _cold_main(argv):
     corner = argv[argv.index("--cold") + 1]
     jobs = int(argv[argv.index("--jobs") + 1]) if "--jobs" in argv else 2
-    out = argv[argv.index("--out") + 1] if "--out" in argv else os.path.join(ROOT, "build", "model_cold", corner)
+    out = os.path.abspath(argv[argv.index("--out") + 1]) if "--out" in argv else os.path.join(ROOT, "build", "model_cold", corner)
     extra = [a for a in argv if "=" in a and not a.startswith("-")]
     pfile = os.path.join(MODEL, "params", f"{corner}.txt")
     t0 = os.times()
