@@ -32,10 +32,14 @@ restart and edges one after another):
   restart  4.0 GHz: rst asserted at RESTARTS moments (distinct divider states, as counted from the
            edges since the release before) and released at distinct phases of the DCO clock; the
            delay from the retimed release (the clk edge on which div32's internal rsti falls) to
-           the first DIV rising edge;
+           the first DIV rising edge; these at landing index 3 (div32's sel0..2 all 0), then in the
+           same transient one restart at index 0 and one at index 7 (the select moved while rst is
+           high), whose first DIV edges come 3 cycles earlier and 4 later (all eight indices:
+           tb/div_landing.py, outside CI);
   edges    4.4 GHz: rise and fall times (10-90 %) and duty of dco_buf's out.
 Figures: div_fmax_ghz, div_power_mw, buf_power_mw, clkbuf_power_mw, clk_duty_pct,
 div_restart_delay_ns, div_restart_spread_ps, and of its own: div_restart_delay_cycles,
+div_restart_delay_cycles_n0 and _n7 (the same at landing indices 0 and 7),
 div_restart_states (distinct states restarted from), div_restart_ext_ns (mean delay from the fall
 of rst itself, which adds the wait for the next clk edge), div_restart_ext_spread_ps, tap4_duty_pct,
 tap4_lead_ps (tap4's rising edge before each DIV rising edge: where clk_en may change safely),
@@ -62,13 +66,19 @@ NPOW = 3               # DIV periods averaged in the power run (1 moved div_powe
 F0 = 4.0e9
 F_EDGE = 4.4e9
 RESTARTS = 6
+# the restart run's landing indices (div32's select): RESTARTS at index 3 (div_sel 000, the figures
+# of row div_restart), then one each at the ends, 0 and 7 (div_restart_delay_cycles_n0, _n7)
+PLAN = [3] * RESTARTS + [0, 7]
 EN_TOGGLES = 16
 CLOAD = "0.5p"
 EDGE = 20e-12          # rise and fall of the rst and en sources
 
 
-def _deck(c, f, body, tstop, nodes, tmax=None):
+def _deck(c, f, body, tstop, nodes, tmax=None, sel=None):
+    """sel: div32's select inputs sel0..2 as three PWL texts (the restart run), else all 0 (the
+    reset state of div2_tspc, landing index 3)."""
     tmax = tmax or 1.0 / f / STEPS
+    sel = sel or ["0"] * 3
     return ("* div_bench: dco_buf + div32 + clk_buf\n" + common.includes(c, "div32.spice") +
             ".option method=trap\n"
             # TSPC dynamic nodes: a DC path for the operating point at slow and cold, as the
@@ -77,7 +87,8 @@ def _deck(c, f, body, tstop, nodes, tmax=None):
             "Vbuf vbuf 0 {vdd}\nVdiv vdiv 0 {vdd}\nVcb vcb 0 {vdd}\n"
             f"Vp inp 0 SIN({{vdd}} {AMP} {f:.6g})\nVn inn 0 SIN({{vdd}} {-AMP} {f:.6g})\n"
             "XBUF inp inn ck ckb vbuf 0 dco_buf\n"
-            "XDIV ck rst div divb tap4 vdiv 0 div32\n"
+            "XDIV ck rst s0 s1 s2 div divb tap4 vdiv 0 div32\n"
+            + "".join(f"Vs{k} s{k} 0 {v}\n" for k, v in enumerate(sel)) +
             "XCB tap4 en fab vcb 0 clk_buf\n"
             f"CL fab 0 {CLOAD}\n"
             "* outb of dco_buf carries the same clock load as out: a dummy stage on its own supply\n"
@@ -263,52 +274,75 @@ def _power(c):
 
 
 # ---------------------------------------------------------------- restart
-def _restart(c):
+def sel_bits(n):
+    """div32's sel0..2 for landing index n (0..7): the first DIV edge after the release n - 3 DCO
+    cycles from index 3's (stage 0 set: 1 earlier, stage 1 set: 2 earlier, stage 2 set: 4 later)."""
+    for s in range(8):
+        s0, s1, s2 = s & 1, (s >> 1) & 1, (s >> 2) & 1
+        if 3 - s0 - 2 * s1 + 4 * s2 == n:
+            return s0, s1, s2
+    raise ValueError(f"landing index {n}: 0 to 7")
+
+
+def _restart(c, plan=PLAN):
+    """Restarts at 4.0 GHz, one a landing index of plan (index 3 first, the rest after): each
+    asserts rst at a different count of edges after the release before and releases at a
+    different phase of the DCO clock; the select moves 0.5 ns after rst rises (the logic moves it
+    only while div_rst is high). Per index: the delays from the retimed release to the first DIV
+    rise; of index 3 also the states restarted from and the delays from rst's own fall."""
     vdd = c["vdd"]
     f = F0
     T = 1.0 / f
-    # (assert, release) moments: each assert a different count of edges after the release
-    # before, each release at a different phase of the DCO clock
     pts, ev, tt = [(0.0, 1), (1.0e-9, 0)], [], 1.0e-9
-    for k in range(RESTARTS):
+    selp = [[(0.0, 0)] for _ in range(3)]
+    for k, n in enumerate(plan):
         ta = tt + (7.0 + 1.37 * k) * 1e-9 + 0.043e-9 * k
         tr = ta + 2.0e-9 + 0.041e-9 * k
         pts += [(ta, 1), (tr, 0)]
-        ev.append((ta, tr))
+        for b, lv in zip(selp, sel_bits(n)):
+            b.append((ta + 0.5e-9, lv))
+        ev.append((ta, tr, n))
         tt = tr
     tstop = tt + 8e-9
     body = (f"Vr rst 0 PWL({_pwl(pts, vdd)})\nVen en 0 {{vdd}}\n")
+    sel = [f"PWL({_pwl(b, vdd)})" if any(lv for _, lv in b) else "0" for b in selp]
     nodes = ["v(ck)", "v(rst)", "v(xdiv.rsti)", "v(div)"]
-    t, v = _sim(c, "restart", _deck(c, f, body, tstop, nodes), nodes)
+    t, v = _sim(c, "restart", _deck(c, f, body, tstop, nodes, sel=sel), nodes)
     th = vdd / 2
     ck = _cross(t, v["v(ck)"], th)
     rel = _cross(t, v["v(xdiv.rsti)"], th, False)
     rup = _cross(t, v["v(xdiv.rsti)"], th, True)
     rsf = _cross(t, v["v(rst)"], th, False)
     dv = _cross(t, v["v(div)"], th)
-    delays, ext, states, prev_edge = [], [], set(), None
-    for ta, tr in [(1.0e-9 - 2e-9, 1.0e-9)] + ev:
+    delays, ext, states, prev_edge, prev_n = {}, [], set(), None, 3
+    for ta, tr, n in [(1.0e-9 - 2e-9, 1.0e-9, None)] + ev:
         rr = rel[(rel > tr) & (rel < tr + 4 * T)]
         again = rup[(rup > tr) & (rup < tr + 12 * T)]
         if len(rr) != 1 or len(again):
             raise common.BenchError(f"div_bench/restart: no clean retimed release after {tr * 1e9:.3f} ns")
         e0 = ck[ck < rr[0]][-1]                 # the clk edge that released the divider
-        if prev_edge is not None:              # state restarted from: edges counted since the last release
+        if prev_edge is not None and n == 3 and prev_n == 3:
+            # state restarted from: edges counted since the last release
             states.add(int(np.sum((ck > prev_edge) & (ck < ta))) % 32)
-        prev_edge = e0
+        prev_edge, prev_n = e0, (3 if n is None else n)
         d = dv[dv > rr[0]]
-        if tr != 1.0e-9:
+        if n is not None:
             if not len(d):
                 raise common.BenchError("div_bench/restart: no DIV edge after a release")
-            delays.append(d[0] - e0)
-            ext.append(d[0] - rsf[rsf > tr - T][0])
-    delays, ext = np.array(delays), np.array(ext)
-    return {"div_restart_delay_ns": float(delays.mean() * 1e9),
-            "div_restart_spread_ps": float((delays.max() - delays.min()) * 1e12),
-            "div_restart_delay_cycles": float(delays.mean() * f),
+            delays.setdefault(n, []).append(d[0] - e0)
+            if n == 3:
+                ext.append(d[0] - rsf[rsf > tr - T][0])
+    d3, ext = np.array(delays[3]), np.array(ext)
+    figs = {"div_restart_delay_ns": float(d3.mean() * 1e9),
+            "div_restart_spread_ps": float((d3.max() - d3.min()) * 1e12),
+            "div_restart_delay_cycles": float(d3.mean() * f),
             "div_restart_states": float(len(states)),
             "div_restart_ext_ns": float(ext.mean() * 1e9),
             "div_restart_ext_spread_ps": float((ext.max() - ext.min()) * 1e12)}
+    for n in sorted(delays):
+        if n != 3:
+            figs[f"div_restart_delay_cycles_n{n}"] = float(np.mean(delays[n]) * f)
+    return figs
 
 
 # ---------------------------------------------------------------- buffer edges

@@ -8,8 +8,9 @@
 * its sub-step timing on the 1.25 ps time grid (a sharp gate or a fast follower in the path puts
 * the edge on, or near, a time point). The chain's delay (beh_div_td) is in the stand-in DCO's
 * output phase (tb/behav/dco.spice), where it is exact. divb = vdd_ck - div. Outputs from ideal sources (no
-* supply current).
-.subckt div32 clk rst div divb tap4 vdd_ck vss
+* supply current). sel0..2 (the real divider's reset-state select) are taken and not used: the
+* stand-in restarts at landing index 3 only (div_sel 000, which preset mode holds).
+.subckt div32 clk rst sel0 sel1 sel2 div divb tap4 vdd_ck vss
 * the first stage's clock and the restart, as 0..1 fractions of vdd_ck
 bg0 g0 vss v = 0.5 * (1 + tanh((v(clk,vss) / v(vdd_ck,vss) - 0.5) / 0.03))
 br r vss v = 0.5 * (1 + tanh((v(rst,vss) / v(vdd_ck,vss) - 0.5) / 0.03))
