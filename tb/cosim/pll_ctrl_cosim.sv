@@ -7,8 +7,12 @@
 // list, most significant bit first, so the SPICE lists read left to right as the fields below:
 //
 //   din  [5:0]  = { ref, early, rst_n, pmode, cnt_clk, ld_clk }
-//   dout [83:0] = { coarse[6:0], fine[63:0], div_rst, clk_en, lock, lol, code[5:0], state[2:0] }
-//                 (code and state only for plots)
+//   dout [86:0] = { coarse[6:0], fine[63:0], div_rst, div_sel[2:0], clk_en, lock, lol,
+//                   code[5:0], state[2:0] }   (code and state only for plots)
+//
+// ref is the logic's own REF branch in pll_top (refl, DR-29), not the detector's. div_sel goes
+// to div32's select inputs sel2..0 (the divider's reset-state select for the restart landing);
+// in preset mode the logic holds it at its default.
 //
 // Register file: `regs.hex` in the run folder (ngspice's working directory), read at time 0
 // with $readmemh: hex words in pairs, address then data (tb/cosim/regs.py writes it; a missing
@@ -32,7 +36,7 @@
 `timescale 1ns / 1ps
 module pll_ctrl_cosim (
     input  logic [5:0]  din0,    // din[5:0]
-    output logic [3:0]  dout5,   // dout[83:80]
+    output logic [6:0]  dout5,   // dout[86:80]
     output logic [15:0] dout4,
     output logic [15:0] dout3,
     output logic [15:0] dout2,
@@ -92,10 +96,11 @@ module pll_ctrl_cosim (
     logic [6:0]  coarse;
     logic [63:0] fine;
     logic        div_rst, clk_en, lock, lol;
+    logic [2:0]  div_sel;
 
     pll_ctrl u_ctrl (.ref_clk, .rst_n, .early, .cnt_clk, .reg_we, .reg_addr, .reg_wdata,
-                     .reg_rdata, .coarse, .fine, .div_rst, .clk_en, .lock, .lol);
+                     .reg_rdata, .coarse, .fine, .div_rst, .div_sel, .clk_en, .lock, .lol);
 
     assign {dout5, dout4, dout3, dout2, dout1, dout0} =
-        {coarse, fine, div_rst, clk_en, lock, lol, u_ctrl.code, u_ctrl.state};
+        {coarse, fine, div_rst, div_sel, clk_en, lock, lol, u_ctrl.code, u_ctrl.state};
 endmodule

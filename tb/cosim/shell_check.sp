@@ -24,24 +24,24 @@ vld ld_clk 0 pwl(0 0 1.05e-09 0 1.07e-09 1.2 1.175e-09 1.2 1.195e-09 0 1.3e-09 0
 + 2.3e-09 0 2.32e-09 1.2 2.425e-09 1.2 2.445e-09 0)
 ain [ref early rst_n pmode cnt ld_clk] [d_ref d_early d_rstn d_pm d_cnt d_ld] a2d
 * din = {ref, early, rst_n, pmode, cnt_clk, ld_clk}
-* dout = {coarse[6:0], fine[63:0], div_rst, clk_en, lock, lol, code[5:0], state[2:0]}
+* dout = {coarse[6:0], fine[63:0], div_rst, div_sel[2:0], clk_en, lock, lol, code[5:0], state[2:0]}
 alogic [d_ref d_early d_rstn d_pm d_cnt d_ld] [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f63 d_f62 d_f61 d_f60
 + d_f59 d_f58 d_f57 d_f56 d_f55 d_f54 d_f53 d_f52 d_f51 d_f50 d_f49 d_f48 d_f47 d_f46 d_f45 d_f44
 + d_f43 d_f42 d_f41 d_f40 d_f39 d_f38 d_f37 d_f36 d_f35 d_f34 d_f33 d_f32 d_f31 d_f30 d_f29 d_f28
 + d_f27 d_f26 d_f25 d_f24 d_f23 d_f22 d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12
-+ d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_divrst d_clken d_lock d_lol d_k5
++ d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_divrst d_ds2 d_ds1 d_ds0 d_clken d_lock d_lol d_k5
 + d_k4 d_k3 d_k2 d_k1 d_k0 d_s2 d_s1 d_s0] logic
 aout [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f63 d_f62 d_f61 d_f60 d_f59 d_f58 d_f57 d_f56 d_f55 d_f54
 + d_f53 d_f52 d_f51 d_f50 d_f49 d_f48 d_f47 d_f46 d_f45 d_f44 d_f43 d_f42 d_f41 d_f40 d_f39 d_f38
 + d_f37 d_f36 d_f35 d_f34 d_f33 d_f32 d_f31 d_f30 d_f29 d_f28 d_f27 d_f26 d_f25 d_f24 d_f23 d_f22
 + d_f21 d_f20 d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10 d_f9 d_f8 d_f7 d_f6 d_f5
-+ d_f4 d_f3 d_f2 d_f1 d_f0 d_divrst d_clken d_lock d_lol d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_s2 d_s1
++ d_f4 d_f3 d_f2 d_f1 d_f0 d_divrst d_ds2 d_ds1 d_ds0 d_clken d_lock d_lol d_k5 d_k4 d_k3 d_k2 d_k1 d_k0 d_s2 d_s1
 + d_s0] [coarse6 coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine63 fine62 fine61 fine60 fine59
 + fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45
 + fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31
 + fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17
 + fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2
-+ fine1 fine0 div_rst clk_en lock lol code5 code4 code3 code2 code1 code0 st2 st1 st0] d2a
++ fine1 fine0 div_rst div_sel2 div_sel1 div_sel0 clk_en lock lol code5 code4 code3 code2 code1 code0 st2 st1 st0] d2a
 .control
 set num_threads=1
 tran 5p 400n 0 20p
