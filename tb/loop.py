@@ -10,9 +10,13 @@
 
 The deck is spice/pll_top.spice: ref_buf, dco, dco_buf, div32, sa_latch, sr_latch, clk_buf, and
 the product top rtl/pll_ctrl.sv in its d_cosim shell tb/cosim/pll_ctrl_cosim.sv, compiled into the
-run folder (compile_logic, the one place that names the logic); the codes, gains and preset mode
-reach it through its register port, from the run folder's regs.hex (write_regs, in run_deck),
-one pair a pulse of the deck's load clock ld_clk (1.05 to about 2.6 ns). Supplies vdd_dco,
+run folder (compile_logic, the one place that names the logic); the codes and preset mode reach
+it through its register port, from the run folder's regs.hex (write_regs, in run_deck), one pair a
+pulse of the deck's load clock ld_clk (1.05 to about 2.1 ns). The gains are not written: the logic
+runs on its register defaults (beta_acq 3, alpha_acq 24, beta_trk 1, alpha_trk 8, gear_rev 8,
+read from rtl/regs.sv by register_defaults), as a die does (DR-28), at every corner; the model is
+given the same. The logic takes REF from its own branch (pll_top's refl, DR-29) and drives the
+divider's select div_sel, which preset mode holds at its default. Supplies vdd_dco,
 vdd_ck, vdd_d all {vdd}; common.IREF into iref (the bias mirror's reference). REF: an ideal
 source with 100 ps ramps (0 to 100 %) through 50 ohm
 into ref_in, as a CMOS reference clock source gives it; it runs from 2 ns in every run, so that
@@ -22,7 +26,9 @@ step T_DCO/50 = 5 ps, KLU, num_threads=1.
 
 1. Presets (DR-6): open-loop runs, codes held (preset mode); the DCO frequency from the DIV
    period after t_settle (20 ns), ref_buf's delay from REF's source to the detector in the same
-   run. presets() says how the band and code are found (residual <= 0.5 unit). The DCO starts at
+   run, and the logic's branch's delay from REF's source to the logic's pin, rise and fall
+   (ref_logic_delay_ps, ref_logic_fall_delay_ps: the logic works on REF fall; for the flow's
+   constraint on `early` and the restart landing). presets() says how the band and code are found (residual <= 0.5 unit). The DCO starts at
    0 and takes its codes at about 2.6 ns; the fixed capacitance's bias then settles (tau 20 to
    28 ns): the DIV period that ends near t_settle reads 200 to 300 ppm off the one measured (the
    log's period drift), while the measured one and the seven after it (the tie run's at
@@ -78,7 +84,6 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import common  # noqa: E402
-import loop_gains  # noqa: E402
 import measure as ms  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cosim"))
 import regs  # noqa: E402
@@ -197,11 +202,27 @@ def fine_slows():
     return m.group(1) == "1"
 
 
-def deck_regs(codes, gains):
-    """The run's registers (tb/cosim/regs.py): preset mode at these codes with these gains, the
-    fabric clock forced on (CTRL.clk_en_force) so that the duty is measured while the lock
-    detector has not yet had its 256 TRACK cycles."""
-    return regs.preset_regs(codes[0], codes[1], gains, ctrl=0x0007)   # enable, preset, force
+def register_defaults():
+    """The logic's gains as a die has them: the reset values of GAIN_ACQ, GAIN_TRK and GEAR in
+    rtl/regs.sv (DR-28: the die does not know its corner; in preset mode the logic keeps them)."""
+    txt = open(os.path.join(ROOT, "rtl", "regs.sv")).read()
+    acq = re.search(r"r_gacq\s*<=\s*\{8'd(\d+),\s*8'd(\d+)\}", txt)
+    trk = re.search(r"r_gtrk\s*<=\s*\{8'd(\d+),\s*8'd(\d+)\}", txt)
+    gear = re.search(r"r_gear\s*<=\s*16'd(\d+)", txt)
+    if not (acq and trk and gear):
+        raise common.BenchError("rtl/regs.sv: the reset values of r_gacq, r_gtrk, r_gear are not "
+                                "in the form the bench reads")
+    return dict(beta_acq=int(acq.group(2)), alpha_acq=int(acq.group(1)),
+                beta_trk=int(trk.group(2)), alpha_trk=int(trk.group(1)),
+                gear_rev=int(gear.group(1)))
+
+
+def deck_regs(codes, gains=None):
+    """The run's registers (tb/cosim/regs.py): preset mode at these codes, the fabric clock forced
+    on (CTRL.clk_en_force) so that the duty is measured while the lock detector has not yet had
+    its 256 TRACK cycles. The gains are not written: the logic runs on its register defaults
+    (register_defaults, which the model is given)."""
+    return regs.preset_regs(codes[0], codes[1], None, ctrl=0x0007)   # enable, preset, force
 
 
 def write_regs(folder, codes, gains):
@@ -213,7 +234,8 @@ def xpll_line(codes, gains):
     """pll_top's instance and the load clock that writes its register file (write_regs, in
     run_deck): one pulse a pair after the reset; the codes also named here for the deck's reader."""
     n = regs.load_pulses(deck_regs(codes, gains))
-    return (f"* preset coarse {codes[0]} fine {codes[1]}, gains {gains}\n"
+    return (f"* preset coarse {codes[0]} fine {codes[1]}; gains: the register defaults, not "
+            f"written ({gains})\n"
             f"vld ld_clk 0 {regs.load_clock(n)}\n"
             "xpll ref_in rst_n pmode ld_clk clk_fabric vdd_dco vdd_ck vdd_d 0 iref pll_top")
 
@@ -252,7 +274,8 @@ def ref_source(rises):
     return "vref ref_s 0 pwl(\n" + "\n".join("+ " + r for r in rows) + " )"
 
 
-SAVE = ["v(xpll.ref)", "v(xpll.div)", "v(clk_fabric)", "i(vdco)", "i(vck)", "v(xpll.early)"] + \
+SAVE = ["v(xpll.ref)", "v(xpll.refl)", "v(xpll.div)", "v(clk_fabric)", "i(vdco)", "i(vck)",
+        "v(xpll.early)"] + \
     [f"v(xpll.code{i})" for i in range(6)]
 # the chain from the tank to DIV (tie run, real dco, dco_buf and div32 only): each node's rise is
 # the last before the next one's, back from DIV (each stage toggles on its clock's rise)
@@ -428,18 +451,20 @@ def rises_of(s, w, node, where):
     return ms.crossings(w["time"], wave(w, node, where), 0.5 * s.vdd, "rise")
 
 
-def ref_delay(s, w, src_rises, t_from, where):
-    """ref_buf's delay: REF at the detector minus REF's source middle, mean over the rises from
-    t_from (each source rise paired with the detector's rise within 1 ns after it)."""
-    det = rises_of(s, w, "v(xpll.ref)", where)
+def ref_delay(s, w, src_rises, t_from, where, node="v(xpll.ref)", edge="rise"):
+    """ref_buf's delay: REF at the detector (or at node: the logic's branch, v(xpll.refl)) minus
+    REF's source middle, mean over the rises from t_from (each source rise paired with the node's
+    rise within 1 ns after it); edge "fall" times the falls (each half a period after its rise)."""
+    det = ms.crossings(w["time"], wave(w, node, where), 0.5 * s.vdd, edge)
+    half = 0.0 if edge == "rise" else T_REF / 2
     d = []
-    for t in src_rises:
+    for t in (r + half for r in src_rises):
         if t < t_from or t > w["time"][-1] - 1e-9:
             continue
         m = det[(det > t) & (det < t + 1e-9)]
         if len(m) != 1:
-            raise common.BenchError(f"{where}: REF's source rise at {t:.6e} has {len(m)} rises at "
-                                    f"the detector within 1 ns")
+            raise common.BenchError(f"{where}: REF's source {edge} at {t:.6e} has {len(m)} "
+                                    f"{edge}s at {node} within 1 ns")
         d.append(m[0] - t)
     if len(d) < 2:
         raise common.BenchError(f"{where}: fewer than two REF rises to time ref_buf's delay")
@@ -481,7 +506,10 @@ def open_loop(s, codes, gains):
     drift = (per[0] - (t[0] - before[-1])) / per[0] if len(before) and \
         t[0] - before[-1] < 1.5 * T_REF else float("nan")
     return dict(freq=32.0 / t_div, t_div=t_div, t_next=float(t[0]), drift=drift,
-                d_ref=ref_delay(s, w, rises, s.t_settle - T_REF, name), cpu=w["_cpu"])
+                d_ref=ref_delay(s, w, rises, s.t_settle - T_REF, name),
+                d_refl=ref_delay(s, w, rises, s.t_settle - T_REF, name, "v(xpll.refl)"),
+                d_refl_fall=ref_delay(s, w, rises, s.t_settle - T_REF, name, "v(xpll.refl)",
+                                      "fall"), cpu=w["_cpu"])
 
 
 def first_code(x):
@@ -508,7 +536,7 @@ def presets(s, log):
        3106e8c's core 6 runs at every corner (7 at slow and fast with the code unmoved).
     The residual is in units of kf, the fine gain measured in step 1 (or 2).
 """
-    g0 = loop_gains.gains_for(loop_gains.KF_BASE)
+    g0 = register_defaults()
     meas = {}
 
     def measure(codes_list, gains):
@@ -564,7 +592,7 @@ def presets(s, log):
     def fine_for(c):
         return 32 + (F_TARGET - f32[c]) / kf_raw
 
-    gains = loop_gains.gains_for(kf)
+    gains = g0
     order = sorted((c for c in f32 if 0 <= fine_for(c) <= 63), key=lambda c: abs(fine_for(c) - 32))
     if not order:
         raise common.BenchError(f"no measured band reaches 4.0 GHz: {sorted(f32)}")
@@ -596,7 +624,8 @@ def presets(s, log):
     r = meas[best]
     return dict(coarse=best[0], fine=best[1], kf=kf, kf_raw=kf_raw, kf_band=kb, kc=kc,
                 residual=residual(best), gains=gains, t_next=r["t_next"], t_div=r["t_div"],
-                freq=r["freq"], d_ref=r["d_ref"], runs=len(meas),
+                freq=r["freq"], d_ref=r["d_ref"], d_refl=r["d_refl"],
+                d_refl_fall=r["d_refl_fall"], runs=len(meas),
                 points=[dict(coarse=c, fine=n, freq_hz=m["freq"]) for (c, n), m in meas.items()])
 
 
@@ -933,8 +962,11 @@ def run_all(s, c, form, log=print):
         preset_coarse=p["coarse"], preset_fine=p["fine"], preset_runs=p["runs"],
         fine_gain_khz=p["kf"] / 1e3, coarse_step_mhz=p["kc"] / 1e6,
         ref_buf_delay_ps=p["d_ref"] * 1e12,
+        ref_logic_delay_ps=p["d_refl"] * 1e12, ref_logic_fall_delay_ps=p["d_refl_fall"] * 1e12,
         tie_ps=tie["tie"] * 1e12, tie_step_ps=2 * tie["tie_half"] * 1e12,
-        beta_acq=p["gains"]["beta_acq"], alpha_acq=p["gains"]["alpha_acq"])
+        beta_acq=p["gains"]["beta_acq"], alpha_acq=p["gains"]["alpha_acq"],
+        beta_trk=p["gains"]["beta_trk"], alpha_trk=p["gains"]["alpha_trk"],
+        gear_rev=p["gains"]["gear_rev"])
     if "div_delay" in tie:
         figs["div_delay_ps"] = tie["div_delay"] * 1e12
     params = dict(
@@ -943,6 +975,7 @@ def run_all(s, c, form, log=print):
         residual_units=p["residual"], kf_hz=p["kf"], kf_raw_hz=p["kf_raw"], kf_band=p["kf_band"], kc_hz=p["kc"],
         f_preset_hz=p["freq"], open_loop=p["points"], tie_ps=tie["tie"] * 1e12,
         tie_step_ps=2 * tie["tie_half"] * 1e12, ref_buf_delay_ps=p["d_ref"] * 1e12,
+        ref_logic_delay_ps=p["d_refl"] * 1e12, ref_logic_fall_delay_ps=p["d_refl_fall"] * 1e12,
         div_delay_ps=tie.get("div_delay", float("nan")) * 1e12, gains=p["gains"],
         fine_slows=fine_slows(), lock_window_ps=LOCK_WIN * 1e12, lock_last=LAST,
         blocks_behavioural=sorted(s.behav), logic="pll_ctrl",     # the deck's logic, for the model

@@ -42,19 +42,21 @@ def write_regs(path, regs):
     return path
 
 
-def preset_regs(coarse, fine, gains, ctrl=0x0003):
-    """The loop deck's registers: preset mode at the given codes, with the run's gains; ctrl
-    0x0003 is enable and preset mode (0x0007 adds clk_en_force)."""
-    return {
-        "PRESET": (coarse & 0x7F) | ((fine & 0x3F) << 8),
-        "GAIN_ACQ": (gains["beta_acq"] & 0xF) | ((gains["alpha_acq"] & 0xFF) << 8),
-        "GAIN_TRK": (gains["beta_trk"] & 0xF) | ((gains["alpha_trk"] & 0xFF) << 8),
-        "GEAR": gains["gear_rev"] & 0x1F,
-        "CTRL": ctrl,
-    }
+def preset_regs(coarse, fine, gains=None, ctrl=0x0003):
+    """The loop deck's registers: preset mode at the given codes; the gains written only when
+    given (None leaves GAIN_ACQ, GAIN_TRK and GEAR at their reset defaults, as a die has them);
+    ctrl 0x0003 is enable and preset mode (0x0007 adds clk_en_force)."""
+    r = {"PRESET": (coarse & 0x7F) | ((fine & 0x3F) << 8)}
+    if gains is not None:
+        r.update({
+            "GAIN_ACQ": (gains["beta_acq"] & 0xF) | ((gains["alpha_acq"] & 0xFF) << 8),
+            "GAIN_TRK": (gains["beta_trk"] & 0xF) | ((gains["alpha_trk"] & 0xFF) << 8),
+            "GEAR": gains["gear_rev"] & 0x1F})
+    r["CTRL"] = ctrl
+    return r
 
 
-def preset_file(path, coarse, fine, gains, ctrl=0x0003):
+def preset_file(path, coarse, fine, gains=None, ctrl=0x0003):
     """The loop deck's file (preset_regs) written to path."""
     return write_regs(path, preset_regs(coarse, fine, gains, ctrl))
 
