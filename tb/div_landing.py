@@ -8,11 +8,12 @@ of each held stage's contended node over the hold's last ns (y of a stage held a
 stage held at q = 1: div32's header), and the first DIV rise after the retimed release in DCO
 cycles (as div_restart_delay_cycles), which must lie n - 3 cycles from index 3's, within 0.25.
 The largest |Vds|, |Vgs|, |Vgd| of every device of the three stages after the first release, for
-the kit's rating (1.5 V, tb/stress.py kit_vds_max): the select's own devices, and div2_tspc's
-devices in these stages (the TSPC's dynamic nodes ride above and below the rails by the clock's
-coupling, in every stage). Figures: land_cycles_nN, land_shift_nN (cycles from index 3's),
+the kit's rating (1.5 V, tb/stress.py kit_vds_max): the select's own devices, div2_tspc's devices
+in these stages, and those of div_bench's dummy stage (div2_tspc unchanged, on dco_buf's outb at
+the same 4.0 GHz): the TSPC's dynamic nodes ride above and below the rails by the clock's
+coupling, in every stage. Figures: land_cycles_nN, land_shift_nN (cycles from index 3's),
 land_state_errors, land_hold_y_max_v, land_hold_x_max_v, land_vmax_sel_dev_v,
-land_vmax_stage_dev_v, land_tap4_lead_min_ps and _max_ps (tap4's rise before each of the first two
+land_vmax_stage_dev_v, land_vmax_ref_dev_v, land_tap4_lead_min_ps and _max_ps (tap4's rise before each of the first two
 DIV rises after every release, all indices: tap4's phase to DIV); the part fails on a wrong state
 or landing.
 """
@@ -28,6 +29,9 @@ NODES = [f"v(xdiv.xd{k}.{n})" for k in range(3) for n in ("x", "y", "o")] + \
 STAGES = [("div2_tspc_rs", dict(clk="ck", rst="xdiv.rsti", sel="s0", q="xdiv.q0", qb="xdiv.qb0")),
           ("div2_tspc_rsh", dict(clk="xdiv.qb0", rst="xdiv.rsti", sel="s1", q="xdiv.q1", qb="tap4")),
           ("div2_tspc_rsh", dict(clk="tap4", rst="xdiv.rsti", sel="s2", q="xdiv.q2", qb="xdiv.qb2"))]
+# div_bench's dummy stage on dco_buf's outb (div2_tspc, unchanged, at the same 4.0 GHz): the
+# reference for the stage's own devices
+DUMMY = ("div2_tspc", dict(clk="ckb", rst=None, q="dq", qb="dqb", vdd_ck="vdum"))
 SUPPLY = {"vdd_ck": "vdiv", "vss": None}
 BASE = {f"M{i}" for i in range(1, 14)} | {"MR"}     # div2_tspc's own devices
 
@@ -51,9 +55,11 @@ def devices(netlist, cell):
 
 
 def node_of(k, ports, n):
+    if n in ports:
+        return ports[n]
     if n in SUPPLY:
         return SUPPLY[n]
-    return ports.get(n, f"xdiv.xd{k}.{n}")
+    return f"xdum.{n}" if k == "dum" else f"xdiv.xd{k}.{n}"
 
 
 def run(c):
@@ -74,6 +80,7 @@ def run(c):
     body = f"Vr rst 0 PWL({db._pwl(pts, vdd)})\nVen en 0 {{vdd}}\n"
     sel = [f"PWL({db._pwl(b, vdd)})" for b in selp]
     devs = [(k, devices(c["netlist"], cell), ports) for k, (cell, ports) in enumerate(STAGES)]
+    devs.append(("dum", devices(c["netlist"], DUMMY[0]), DUMMY[1]))
     inner = sorted({node_of(k, p, n) for k, dl, p in devs for d in dl for n in d[1:]} - {None})
     nodes = list(dict.fromkeys(["v(ck)", "v(xdiv.rsti)", "v(div)", "v(tap4)"] + NODES
                                + [f"v({n})" for n in inner]))
@@ -114,18 +121,18 @@ def run(c):
     # and div2_tspc's (the same devices as the unchanged stages 3 and 4)
     m = t > 1.0e-9
     vv = lambda n: np.zeros(int(m.sum())) if n is None else v[f"v({n})"][m]   # noqa: E731
-    vmax = {"sel": 0.0, "base": 0.0}
+    vmax = {"sel": 0.0, "base": 0.0, "ref": 0.0}
     for k, dl, ports in devs:
         for name, d, g, src in dl:
             vd, vg, vs = (vv(node_of(k, ports, n)) for n in (d, g, src))
             x = max(np.abs(vd - vs).max(), np.abs(vg - vs).max(), np.abs(vg - vd).max())
-            key = "base" if name in BASE else "sel"
+            key = "ref" if k == "dum" else "base" if name in BASE else "sel"
             vmax[key] = max(vmax[key], float(x))
     figs.update(land_tap4_lead_min_ps=float(min(lead)) * 1e12,
                 land_tap4_lead_max_ps=float(max(lead)) * 1e12)
     figs.update(land_state_errors=float(bad), land_hold_y_max_v=cmax["y"],
                 land_hold_x_max_v=cmax["x"], land_vmax_sel_dev_v=vmax["sel"],
-                land_vmax_stage_dev_v=vmax["base"])
+                land_vmax_stage_dev_v=vmax["base"], land_vmax_ref_dev_v=vmax["ref"])
     if bad:
         raise common.BenchError(f"div_landing: {bad} wrong states, landings or levels ({figs})")
     return figs

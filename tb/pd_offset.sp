@@ -58,7 +58,7 @@ Vsp rsrc rs2 PWL(0 0 {t1} 0 {t1+tr_ps*1p} {cyc*vdd} {t1+4n} {cyc*vdd} {t1+4n+tr_
 Vst rs2 0 PWL(0 0 {tt} 0 {tt+tr_ps*1p} {vdd})
 Rsrc rsrc ref_in 50
 Xrb ref_in ref vdd 0 ref_buf
-* the REF wire to the detector and the logic clock pin (as pll_top's)
+* the REF wire to the detector, local (as pll_top's: the logic takes REF from its own branch, DR-29)
 XWr ref 0 cparasitic C=5f
 * q: in run 1's cycle DIV crosses 100 ps before REF (dq taken as 0); at the trial edge it is aimed
 * to cross skew_ps after REF (dq later than REF for equal source times)

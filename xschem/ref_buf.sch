@@ -7,7 +7,7 @@ E {}
 T {ref_buf: buffers the 125 MHz reference into the detector and the logic, with the same four stages as div_drv,} -500 -460 0 0 0.3 0.3 {}
 T {so that REF and DIV reach the detector with edges that track over corners (the tie moves about 0.2 ps per ps of} -500 -430 0 0 0.2 0.2 {}
 T {edge difference, DR-10). Input from the reference source through its own impedance (50 ohm in the benches).} -500 -410 0 0 0.2 0.2 {}
-T {div_drv's four stages, scaled: REF carries about 76 fF (sa_latch's tail and precharge gates and REF input stage, the logic's clock pin, the wire)} -500 -390 0 0 0.2 0.2 {}
+T {div_drv's four stages, scaled: REF carries about 76 fF (sa_latch's tail and precharge gates and REF input stage, the wire; the logic takes its own copy of this cell, DR-29)} -500 -390 0 0 0.2 0.2 {}
 T {against DIV's 29 fF, so each stage is 2 to 4 times div_drv's. div_drv's own sizes here gave REF 40 ps (10-90 %) against DIV's 27 and tied} -500 -370 0 0 0.2 0.2 {}
 T {4.1 ps typ, 5.8 slow (doc/failures.md). These give REF / DIV 26.2 / 26.3 ps typ, 35.1 / 35.2 slow, 20.1 / 20.0 fast and a tie of +0.27, +0.24, +0.23 ps} -500 -350 0 0 0.2 0.2 {}
 T {(signoff sim build/dev/pd.toml blocks --corner C -D parts=detector: pd_ref_edge_ps, pd_div_edge_ps, pd_tie_ps; working tree at 6344c8c, uncommitted).} -500 -330 0 0 0.2 0.2 {}
