@@ -9,9 +9,11 @@ typ before the decoupling of cfb).  A noise v_n(fm) on the node at the offset fm
 The frozen-phase .noise of tb/phase_noise.py holds the tank nodes and sees cfp's noise only as a
 current through the series cap at the noise frequency, so this term is its own group there.
 
-K_p, K_n: two short transients for each node, the node's RB fed from cfb - DELTA and cfb + DELTA
-(a source in series on a copy of this run's netlist; the other node as drawn), the frequency from
-the rising zero crossings over T_MEAS; K = (f+ - f-) / (2 DELTA).
+K_p, K_n: three short transients, each node's RB fed from cfb - DELTA or cfb + DELTA (a source in
+series on a copy of this run's netlist), at (p, n) = (+, +), (-, -) and (+, -), the frequency from
+the rising zero crossings over T_MEAS: K_p + K_n = (f++ - f--) / (2 DELTA), K_p - K_n =
+(f+- - (f++ + f--) / 2) / DELTA (four runs, each node alone at -DELTA and +DELTA, read K within
+0.02 %: doc/cpu_budget.md).
 v_n: one .noise at the DC operating point of the same netlist, output x = K_p v(cfp) + K_n v(cfn)
 (noiseless controlled sources), so each device's part of S_df comes out with the correlation
 kept.  At DC, not at the frozen phases: at fm the coil holds the tank nodes at the supply, and the
@@ -77,18 +79,21 @@ def share_of(path):
 
 
 def _k_runs(c, wd, band, fine):
-    """{node: K} from four transients of band at fine (each node at -DELTA and +DELTA)."""
+    """{node: K} from three transients of band at fine, both nodes offset in each: (+DELTA,
+    +DELTA), (-DELTA, -DELTA) and (+DELTA, -DELTA) at (p, n).  The first two give K_p + K_n, the
+    third with their mean K_p - K_n; every term of second order cancels but the nodes' cross term
+    c (d2f/dv_p dv_n), which moves each K by c DELTA (about 3 K_p K_n DELTA / f: 0.02 %)."""
     import dco_tune
     import phase_noise
     text = open(c["netlist"]).read()
-    tasks = [(nd, s) for nd in ("p", "n") for s in (-1, 1)]
+    tasks = [(1, 1), (-1, -1), (1, -1)]
 
     def one(task):
-        nd, s = task
-        tag = f"k{nd}{'m' if s < 0 else 'p'}"
+        sp, sn = task
+        tag = "k" + "".join("m" if s < 0 else "p" for s in task)
         net = os.path.join(wd, f"{tag}_netlist.spice")
         with open(net, "w") as fh:
-            fh.write(offset_netlist(text, nd, s * DELTA))
+            fh.write(offset_netlist(offset_netlist(text, "p", sp * DELTA), "n", sn * DELTA))
         c2 = dict(c, netlist=net)
         data = f"{tag}.dat"
         common.ngspice(phase_noise.isf_deck(c2, band, fine, H, T_MEAS[1] + 4 * H, [], data), wd, f"{tag}.sp")
@@ -104,7 +109,9 @@ def _k_runs(c, wd, band, fine):
         return dco_tune._unwarp((len(tr) - 1) / (tr[-1] - tr[0]), H)
     f = common.parallel(one, tasks)
     fr = dict(zip(tasks, f))
-    return {nd: k_of(fr[(nd, -1)], fr[(nd, 1)]) for nd in ("p", "n")}, fr
+    ksum = k_of(fr[(-1, -1)], fr[(1, 1)])
+    kdiff = (fr[(1, -1)] - 0.5 * (fr[(1, 1)] + fr[(-1, -1)])) / DELTA
+    return {"p": 0.5 * (ksum + kdiff), "n": 0.5 * (ksum - kdiff)}, fr
 
 
 def noise_deck(c, band, fine, kp, kn, f_bb):

@@ -4,7 +4,7 @@ One deck is one transient of spice/dco.spice (dco_core + coil + bias_mirror) wit
 the real dco_buf when that cell is in this run's netlist (its vdd_ck through 1 ohm and 20 pF; else a
 30 fF cparasitic a node), the codes held per segment (settle, then measure).  Frequency comes from
 the rising zero crossings of v(outp)-v(outn), each the root of the cubic through the four samples
-around it, averaged over the segment's measuring window.  Trap at a fixed step H_SWEEP = 4.5 ps
+around it, averaged over the segment's measuring window.  Trap at a fixed step H_SWEEP = 4.5 ps (bands runs: H_BANDS)
 (T/55 at 4.0 GHz, T/53.3 at 4.17 GHz, the highest frequency any of this part's runs reads; every
 window is checked for MIN_STEPS = 50 steps a cycle, the tool notes' least for frequency; H_TUNE =
 4.0 ps serves band_switch, dco_temp, tb/core.py and tb/model_quick.py, and _tran's default H =
@@ -44,8 +44,10 @@ No measurement pairs two codes across a large fine change or across runs: each b
 fine 63 come from two runs with the same bands at the same times (their drift cancels in the range),
 neighbouring bands are some 4 ns apart in one run (up to 3 kHz of drift), and each local step is
 f(B) - (f(A) + f(A'))/2 in the order A, B, A', which cancels a linear drift.  Windows are
-MEAS_TUNE = 1.05 ns in the bands and ends runs and MEAS = 1.2 ns in locate, each less two steps
-before the next change (at least 3 whole cycles down to 3.84 and 3.36 GHz): the cubic crossings
+MEAS_TUNE = 1.05 ns in the ends runs, MEAS_BANDS = 0.8 ns in the bands runs (2 whole cycles, at
+H_BANDS = 4.8 ps: 50.6 steps a cycle at 4.115 GHz, above the highest band those runs read; "CPU
+budget of the blocks bench", section "Cuts at 41a7648") and MEAS = 1.2 ns in locate, each less two steps
+before the next change (at least 3 whole cycles, 2 in the bands runs, down to 3.84 and 3.36 GHz): the cubic crossings
 leave 0.02 kHz rms on a 1 ns window at 2.5 ps (linear ones left 2.5 kHz), but a crossing whose
 four samples reach past a code source's breakpoint (written twice, then a short step) erred by up
 to 2.5 ps: the samples of a repeated time are dropped and no window reaches its segment's end.  The figures need about 5 kHz on a band's frequency (0.3 %
@@ -104,7 +106,10 @@ H_SWEEP = 4.5e-12      # fixed trap step of this part's own sweeps: 55 a cycle a
 F_CHECK = 5.0e9        # every window holds at least the steps of a 5 GHz cycle at its run's step, and
 MIN_STEPS = 50         # at least MIN_STEPS, the tool notes' least for frequency (_min_steps): 80 at H,
                        # 50 at H_TUNE and H_SWEEP
-MIN_CYCLES = 3         # whole cycles every measuring window must hold
+MIN_CYCLES = 3         # whole cycles every measuring window must hold (locate, ends)
+H_BANDS = 4.8e-12      # the bands runs' step: 50.6 a cycle at 4.115 GHz, above the highest band they read
+MEAS_BANDS = 0.8e-9    # the bands runs' window (less 2 steps): 3 cycles at 3.84 GHz, so 2 whole ones
+MIN_CYCLES_BANDS = 2   # whole cycles a bands window must hold
 NFINE = 64
 F_LO, F_HI, F_MID = 3.9e9, 4.1e9, 4.0e9
 HALF_MARGIN = 1.2      # the predicted half fine range: the larger of locate's two halves, 20 % more
@@ -250,7 +255,7 @@ def _settle(prev, cur, st=None):
     return s
 
 
-def _tran(c, wd, name, codes, h=H, st=None, meas=MEAS):
+def _tran(c, wd, name, codes, h=H, st=None, meas=MEAS, min_cycles=MIN_CYCLES):
     """One transient over the segments codes [(coarse, fine, extra)] at the fixed step h: each
     segment holds its codes for _settle's time (settle times st) plus extra, then is measured for
     meas.  Returns one dict a segment."""
@@ -299,7 +304,8 @@ wrdata {data} vd vt idd
         # the window stops two steps short of the next change: the cubic of a crossing at its very
         # end would take samples past the code sources' breakpoint (band 14 at fast: 0.7 MHz)
         out.append(dict(coarse=b, fine=f, t=t0,
-                        **_window(t, vd, vt, idd, tc, t0, t0 + meas - 2 * h, f"{name} segment {i} ({b},{f})", h)))
+                        **_window(t, vd, vt, idd, tc, t0, t0 + meas - 2 * h, f"{name} segment {i} ({b},{f})", h,
+                                  min_cycles)))
     return out
 
 
@@ -335,7 +341,7 @@ def _crossings(t, v):
     return s
 
 
-def _window(t, vd, vt, idd, tc, t0, t1, where, h=H):
+def _window(t, vd, vt, idd, tc, t0, t1, where, h=H, min_cycles=MIN_CYCLES):
     """Frequency, peak amplitude, supply current and tail voltage of the window t0..t1; tc are the
     run's rising crossings; h the run's step, which sets the least steps a cycle (_min_steps)."""
     sel = (t >= t0) & (t <= t1)
@@ -344,7 +350,7 @@ def _window(t, vd, vt, idd, tc, t0, t1, where, h=H):
         raise common.BenchError(f"{where}: samples that are not numbers in the window")
     tc = tc[(tc >= t0) & (tc <= t1)]
     n = len(tc) - 1
-    if n < MIN_CYCLES:
+    if n < min_cycles:
         raise common.BenchError(f"{where}: {n} whole cycles in the window: the DCO does not oscillate")
     f = n / (tc[-1] - tc[0])
     span = (tc[0] <= tt) & (tt <= tc[-1])
@@ -359,11 +365,11 @@ def _window(t, vd, vt, idd, tc, t0, t1, where, h=H):
     return dict(f=f, amp=float(np.max(np.abs(vv))), idd=float(iw), vtail=float(vtw), steps=float(steps))
 
 
-def _run_all(c, wd, runs, h=H, st=None, meas=MEAS):
+def _run_all(c, wd, runs, h=H, st=None, meas=MEAS, min_cycles=MIN_CYCLES):
     """runs: {name: [(coarse, fine, extra)]}, one transient each at the step h with the settle
     times st and windows meas, at most common.jobs() at once.  Returns {name: one dict a segment}."""
     items = list(runs.items())
-    res = common.parallel(lambda a: _tran(c, wd, a[0], a[1], h, st, meas), items)
+    res = common.parallel(lambda a: _tran(c, wd, a[0], a[1], h, st, meas, min_cycles), items)
     return {name: r for (name, _), r in zip(items, res)}
 
 
@@ -683,14 +689,14 @@ def run(c):
     st = settle_times(c)
     h = H_SWEEP
 
-    def sweep(runs, meas):
-        """_run_all at this part's step, settle times and window; each segment's f unwarped
-        (_unwarp), the simulated frequency kept as f_sim."""
-        res = _run_all(c, wd, runs, h, st, meas)
+    def sweep(runs, meas, hs=h, min_cycles=MIN_CYCLES):
+        """_run_all at the step hs (this part's step unless given), settle times and window; each
+        segment's f unwarped (_unwarp), the simulated frequency kept as f_sim."""
+        res = _run_all(c, wd, runs, hs, st, meas, min_cycles)
         for segs in res.values():
             for r in segs:
                 r["f_sim"] = r["f"]
-                r["f"] = _unwarp(r["f"], h)
+                r["f"] = _unwarp(r["f"], hs)
         return res
 
     # 1. locate: every 16th band and the top band at fine 32, with the range ends after their
@@ -717,7 +723,8 @@ def run(c):
     # 2. bands: fine 0 and 63 of each band lo_b..hi_b; again, wider, if the bands in use reach an edge
     extended = []
     for ext in range(2):
-        runs = sweep(_band_runs("bands" if ext == 0 else "bands_wider", range(lo_b, hi_b + 1)), MEAS_TUNE)
+        runs = sweep(_band_runs("bands" if ext == 0 else "bands_wider", range(lo_b, hi_b + 1)), MEAS_BANDS,
+                     H_BANDS, MIN_CYCLES_BANDS)
         rows, inuse = _tabulate([r for run in runs.values() for r in run])
         at_low = inuse[0]["code"] == lo_b and lo_b > 0
         at_high = inuse[-1]["code"] == hi_b and hi_b < 127

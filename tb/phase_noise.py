@@ -11,7 +11,8 @@ below), and the lowest and the highest code in use (bands in use: the fine range
   - a free-running transient of FREE_CYCLES cycles from the same .ic kick, no kicks, at STEPS_FREE
     steps a cycle (the frozen cycle's bias points, amplitude, q_max and frequency; its frequency from
     the last F_CYCLES cycles), its last whole cycle frozen at N_PHASE phases for the .noise decks
-    of 2.;
+    of 2. (free_plan; part stress runs this deck for its peaks, with more nets saved, and leaves
+    its vectors in stress/free_BAND.npz, read here in place of running it again: shared_free);
   - the ISF of the middle band in normalised form: Gamma(phase) = h q_max, the same function of
     the phase from the rising crossing of v(outp) - v(outn), over the end band's own q_max
     (set_isf).
@@ -31,8 +32,9 @@ below), and the lowest and the highest code in use (bands in use: the fine range
    Oscillators for Millimeter-Wave Radar", section 2.4, after Hajimiri and Lee).  One transient,
    trap, at least STEPS steps a cycle (the tool notes ask 200 for jitter), a fixed length counted
    in cycles: after START the oscillator gets N_KICK kicks of charge at the p tank node, one every
-   SPACE_P cycles, then N_KICK at the tail node, one every SPACE_T cycles (16 and 16; the tool
-   notes ask 20 to 50 kicks a run.  20 and 20, 23 % more steps, read L(1 MHz) 0.07 dB higher at
+   SPACE_P cycles, then N_KICK at the tail node, one every SPACE_T cycles (12 and 12; the tool
+   notes ask 20 to 50 kicks a run.  16 and 16 against 12 and 12: "CPU budget of the blocks
+   bench", section "Cuts at 41a7648".  20 and 20 against 16 and 16, 23 % more steps, read L(1 MHz) 0.07 dB higher at
    fast and 0.15 dB at slow, the jitter 0.1 and 0.2 % higher; groups 15 dB or more below the total
    moved up to 0.9 dB at slow, where the tail's Gamma_dc is 0.006 and moved by 0.0007, less than a
    mere shift of the kicks' phases moved it at typical (0.0016, isf_band): "CPU budget of the
@@ -93,8 +95,8 @@ below), and the lowest and the highest code in use (bands in use: the fine range
 
 3a. The fixed capacitance's bias FM (tb/cfix_mod.py, group cfix_mod): the MOS half's capacitance
    moves with its gate node's mean, so the noise on cfp and cfn at the offset frequency modulates
-   the DCO, L = S_df / (2 f^2) with S_df the density of K_p v(cfp) + K_n v(cfn); K from four
-   37 ns transients (each node's bias offset by -DELTA and +DELTA on a copy of the netlist), the
+   the DCO, L = S_df / (2 f^2) with S_df the density of K_p v(cfp) + K_n v(cfn); K from three
+   37 ns transients (both nodes' bias offset by +-DELTA on a copy of the netlist), the
    density from one .noise at the DC point (cfix_mod's docstring says why), in the band nearest
    4.0 GHz, the same curve added to each band simulated (its white part to the white part, its
    flicker to the baseband part).  Figures: pn_src_cfix_mod_dbc, pn_cfmod_kp_mhz_v and
@@ -130,8 +132,8 @@ model/noise_budget.py and tb/plot_phase_noise.py), frozen_BAND.csv (each phase: 
 white density of each group), isf.csv (each kick of the ISF run), summary.txt.
 CPU (user + system; "CPU budget of the blocks bench", the phase_noise cut on the extracted core):
 at typical on the schematic core, one ngspice at a time, the ISF run 5.0 CPU-minutes (300 cycles,
-61 000 steps), each free-running run 0.3 (30 cycles; 0.3 to 0.5 with 40), a band's 10 frozen
-phases in one deck 0.15 (20 phases in two decks 0.4), the group cfix_mod's four 37 ns transients
+61 000 steps, with 16 and 16 kicks; 232 cycles with 12 and 12), each free-running run 0.3 (30 cycles; 0.3 to 0.5 with 40), a band's 10 frozen
+phases in one deck 0.15 (20 phases in two decks 0.4), the group cfix_mod's four 37 ns transients (three since)
 (at 4.5 ps, 8 200 steps each) and one .noise about 3.2; the part 10.4 CPU-minutes before that cut.
 """
 import bisect
@@ -154,7 +156,7 @@ import noise_budget  # noqa: E402
 STEPS = 200            # steps a cycle at least (tool notes: 200 for jitter)
 STEP_MARGIN = 1.015    # the step is set from the band's highest fine-end frequency, with margin
 START = 18             # cycles from the .ic kick to the first kick (4.5 ns; its fit window from 14)
-N_KICK = 16            # kicks at each node
+N_KICK = 12            # kicks at each node (24 a run: the tool notes ask 20 to 50)
 SPACE_P, SETTLE_P = 8, 3      # cycles between p kicks; cycles after a kick before its fit window
 SPACE_T, SETTLE_T = 9, 6      # the same at the tail, whose disturbance dies away more slowly
 END = 4                # cycles after the last kick's settling, the last of them frozen for .noise
@@ -278,9 +280,10 @@ def kick_pwl(kicks, node):
     return " ".join(pts)
 
 
-def isf_deck(c, band, fine, h, tstop, kicks, data="isf.dat"):
+def isf_deck(c, band, fine, h, tstop, kicks, data="isf.dat", extra=()):
     """The DCO's transient in one band at the fixed step h: with kicks, the ISF run; with none, the
-    free-running run of an end band.  Writes the tank, tail and buffer-gate voltages to data."""
+    free-running run of an end band.  Writes the tank, tail and buffer-gate voltages to data, then
+    the voltages of the nets extra (part stress's, which reads its peaks from the free runs)."""
     load, _ = dco_tune._load_lines(c)
     segs = [(0.0, band, fine)]
     if kicks:
@@ -290,6 +293,7 @@ def isf_deck(c, band, fine, h, tstop, kicks, data="isf.dat"):
                f"Ikt 0 {TAIL} PWL({kick_pwl(kicks, 't')})\n")
     else:
         what, src = "free-running, no kicks", ""
+    more = "".join(f" v({n})" for n in extra)
     return f"""* phase_noise: {what}, band {band} fine {fine}, step {h*1e12:.4f} ps
 {common.includes(c, 'coil.spice', 'dco.spice')}
 Vdd vdd_dco 0 {{vdd}}
@@ -298,11 +302,11 @@ Xdco {dco_tune._ports()} dco
 {load}{dco_tune._code_sources(segs, c['vdd'])}
 {src}.ic v(outp)={c['vdd'] + 0.05} v(outn)={c['vdd'] - 0.05}
 .option method=trap
-.save v(outp) v(outn) v({TAIL}) {HELD_V}
+.save v(outp) v(outn) v({TAIL}) {HELD_V}{more}
 .control
 set num_threads=1
 tran {h:.6e} {tstop:.6e} 0 {h:.6e}
-wrdata {data} v(outp) v(outn) v({TAIL}) {HELD_V}
+wrdata {data} v(outp) v(outn) v({TAIL}) {HELD_V}{more}
 .endc
 .end
 """
@@ -669,13 +673,46 @@ def f_estimate(row, h):
     return f * (1 - (2 * math.pi * f * h) ** 2 / 12)
 
 
+def free_plan(row):
+    """Step and length (h, tstop) of the free-running run of a band row (code, f_lo, f_hi, amp):
+    at least STEPS_FREE steps a cycle at the top of its fine range (STEP_MARGIN more), FREE_CYCLES
+    cycles of f_estimate."""
+    h = 1.0 / (STEPS_FREE * STEP_MARGIN * row[2])
+    return h, FREE_CYCLES / f_estimate(row, h)
+
+
+def shared_free(c, band):
+    """Path of the free-running run of band that part stress made in this run (its deck the one
+    free_band writes, with more nets saved): the tank, tail and held vectors first."""
+    return os.path.join(c["dir"], "stress", f"free_{band}.npz")
+
+
+def _shared_raw(c, row, h, tstop):
+    """The free run of row's band from part stress in this run, when its deck is this part's own
+    deck (the same text but for the nets saved); else None."""
+    path = shared_free(c, row[0])
+    if not os.path.isfile(path):
+        return None
+    z = np.load(path)
+    if str(z["deck"]) != isf_deck(c, row[0], FINE, h, tstop, [], "shared.dat"):
+        return None
+    return z["raw"]
+
+
 def _transient(c, wd, row, tag, h, tstop, kicks):
     """Run one transient of a band; returns t, v_p, v_n, v_t and {HELD name: v} (its data file
-    removed)."""
-    data = f"{tag}.dat"
-    common.ngspice(isf_deck(c, row[0], FINE, h, tstop, kicks, data), wd, f"{tag}.sp")
-    raw = np.loadtxt(os.path.join(wd, data))
-    os.remove(os.path.join(wd, data))              # waveforms are not kept
+    removed).  A free run (no kicks) that part stress made in this run with this deck is read from
+    its file instead (shared_free), and the file removed."""
+    raw = None if kicks else _shared_raw(c, row, h, tstop)
+    if raw is not None:
+        os.remove(shared_free(c, row[0]))          # waveforms are not kept
+        with open(os.path.join(wd, f"{tag}.from_stress"), "w") as fh:
+            fh.write(f"{shared_free(c, row[0])}\n")
+    else:
+        data = f"{tag}.dat"
+        common.ngspice(isf_deck(c, row[0], FINE, h, tstop, kicks, data), wd, f"{tag}.sp")
+        raw = np.loadtxt(os.path.join(wd, data))
+        os.remove(os.path.join(wd, data))          # waveforms are not kept
     if raw.ndim != 2 or raw.shape[1] != 2 * (3 + len(HELD)):
         raise common.BenchError(f"{tag}: wrdata gave {raw.shape}, not {3 + len(HELD)} vectors")
     held = {k: raw[:, 7 + 2 * i] for i, (k, _) in enumerate(HELD)}
@@ -748,9 +785,12 @@ def free_band(c, wd, row, tag, cycles=None, steps=None):
     cycles = cycles or FREE_CYCLES
     steps = steps or STEPS_FREE
     L = dco_tune._coil_l(c)
-    h = 1.0 / (steps * STEP_MARGIN * row[2])
-    f_est = f_estimate(row, h)
-    t, vp, vn, vt, held = _transient(c, wd, row, tag, h, cycles / f_est, [])
+    if cycles == FREE_CYCLES and steps == STEPS_FREE:
+        h, tstop = free_plan(row)
+    else:
+        h = 1.0 / (steps * STEP_MARGIN * row[2])
+        tstop = cycles / f_estimate(row, h)
+    t, vp, vn, vt, held = _transient(c, wd, row, tag, h, tstop, [])
     tc, kind = crossings(t, vp - vn)
     tr = tc[kind > 0]
     if len(tr) < F_CYCLES + 2:
@@ -927,6 +967,9 @@ def run(c):
     for (k, _), b in zip(jobs, res):
         b["tag"] = k
         bands[k] = b
+    for k, r in (("lo", lo), ("hi", hi)):      # stress's free run of a band not run free here
+        if os.path.isfile(shared_free(c, r[0])):
+            os.remove(shared_free(c, r[0]))
     m = bands["mid"]
     for k, b in bands.items():
         set_isf(b, m["gp"], m["gt"])

@@ -2,15 +2,18 @@
 
 One transient a band, the lowest and the highest band in use (as this run's dco_tune found them:
 its bands.csv in $SIGNOFF_DIR/dco_tune, and its bands_in_use in corner["prior"], which must agree),
-both at fine code 32, run side by side: spice/dco.spice (dco_core, coil, bias_mirror) with the tank
-loaded as dco_tune loads it (the real dco_buf when it is in this run's cells), trap at dco_tune's
-fixed step H (2.5 ps, 100 samples a cycle at 4 GHz: a sampled sine peak reads at most 0.05 % low,
-and each peak is refined by the parabola through its three samples).  The start-up kick settles
-within about 3 ns: in a 30 ns run of band 20 at typical, fine 32, each 1 ns window's differential
-peak read 1.1375 V (0-1 ns), 1.0984 (2-3), 1.0962 (4-5) and 1.0959 (29-30), and every device
-peak was within 0.1 % of its 29-30 ns value from 3 ns on; so the peaks are read over MEAS = 2 ns
-(8 cycles) after SETTLE = 6 ns, and each run checks itself: the differential peaks of the window's
-two halves must agree within SETTLED (0.3 %), else the part fails (not settled).
+both at fine code 32, run side by side: phase_noise's free run of the band (spice/dco.spice: dco_core,
+coil, bias_mirror, the tank loaded as dco_tune loads it; its deck, step and length,
+phase_noise.free_plan: 30 cycles, at least 100 samples a cycle, about 7.5 ns), with this part's nets
+saved too; its tank, tail and held vectors are left in stress/free_BAND.npz, which phase_noise reads
+in place of running the same deck again (and removes).  At 100 samples a cycle a sampled sine peak
+reads at most 0.05 % low, and each peak is refined by the parabola through its three samples.  The
+start-up kick settles within about 3 ns: in a 30 ns run of band 20 at typical, fine 32, each 1 ns
+window's differential peak read 1.1375 V (0-1 ns), 1.0984 (2-3), 1.0962 (4-5) and 1.0959 (29-30),
+and every device peak was within 0.1 % of its 29-30 ns value from 3 ns on; so the peaks are read
+over the run's last MEAS = 2 ns (8 cycles), at least SETTLE = 4 ns after its start, and each run
+checks itself: the differential peaks of the window's two halves must agree within SETTLED
+(0.3 %), else the part fails (not settled).
 
 The devices are read from this run's dco_core netlist with their terminals (drain gate source
 bulk), and their nodes probed as v(xdco.xcore.NODE) (ports: the dco level's nets):
@@ -53,8 +56,9 @@ import numpy as np
 
 import common
 import dco_tune
+import phase_noise
 
-SETTLE = 6e-9      # start-up kick to the settled amplitude (typical: within 0.1 % from 3 ns)
+SETTLE = 4e-9      # least start-up kick before the window (typical: within 0.1 % from 3 ns)
 MEAS = 2e-9        # peaks over 8 cycles at 4 GHz
 SETTLED = 3e-3     # largest relative difference of the differential peak between the window's halves
 FINE = 32          # both kinds of fine unit present: units 0..31 off (gate low), 32..63 on
@@ -229,38 +233,38 @@ def bank_stress(wave, devs, ports, band, pmos):
     return out
 
 
-def _tran(c, wd, band, nets):
-    """One transient of the DCO at (band, FINE); returns {net: samples} over the measuring window."""
-    tstop = SETTLE + MEAS
-    load, _ = dco_tune._load_lines(c)
-    saves = [n for n in nets if n != "0"]
+def _tran(c, wd, row, nets):
+    """One transient of the DCO at (band, FINE), row = (code, f_lo, f_hi, amp) of the band (phase_
+    noise.band_choice): phase_noise's free run of that band (its deck, step and length,
+    phase_noise.free_plan), with this part's nets saved too; its tank, tail and held vectors are
+    left for phase_noise in free_BAND.npz (phase_noise.shared_free).  Returns {net: samples} over
+    the run's last MEAS."""
+    band = row[0]
+    h, tstop = phase_noise.free_plan(row)
+    if tstop - MEAS < SETTLE:
+        raise common.BenchError(f"stress band {band}: the free run ends {tstop * 1e9:.2f} ns after its "
+                                f"start, less than {(SETTLE + MEAS) * 1e9:.1f}")
+    own = [f"v({n})" for n in ["outp", "outn", phase_noise.TAIL] + [x for _, x in phase_noise.HELD]]
+    saves = [n for n in nets if n != "0" and f"v({n})" not in own]
     data = os.path.join(wd, f"band{band}.dat")
-    deck = f"""* stress band{band}: peak voltages of the DCO core's devices, fine {FINE}
-{common.includes(c, 'coil.spice', 'dco.spice')}
-Vdd vdd_dco 0 {{vdd}}
-Iref vdd_dco iref {common.IREF}
-Xdco {dco_tune._ports()} dco
-{load}{dco_tune._code_sources([(0.0, band, FINE)], c['vdd'])}
-.ic v(outp)={c['vdd'] + 0.05} v(outn)={c['vdd'] - 0.05}
-.option method=trap
-.save {' '.join(f'v({n})' for n in saves)}
-.control
-set num_threads=1
-tran {dco_tune.H} {tstop} 0 {dco_tune.H}
-wrdata {data} {' '.join(f'v({n})' for n in saves)}
-.endc
-.end
-"""
+    deck = phase_noise.isf_deck(c, band, FINE, h, tstop, [], data, extra=saves)
     common.ngspice(deck, wd, f"band{band}.sp")
     raw = np.loadtxt(data)
     os.remove(data)
-    if raw.ndim != 2 or raw.shape[1] != 2 * len(saves):
-        raise common.BenchError(f"stress band {band}: wrdata gave {raw.shape}, not {len(saves)} vectors")
+    nown = len(own)
+    if raw.ndim != 2 or raw.shape[1] != 2 * (nown + len(saves)):
+        raise common.BenchError(f"stress band {band}: wrdata gave {raw.shape}, not {nown + len(saves)} vectors")
+    np.savez(phase_noise.shared_free(c, band), raw=raw[:, :2 * nown],
+             deck=phase_noise.isf_deck(c, band, FINE, h, tstop, [], "shared.dat"))
     t = raw[:, 0]
-    sel = t >= SETTLE
-    if np.count_nonzero(sel) < MEAS / dco_tune.H / 2:
+    sel = t >= tstop - MEAS
+    if np.count_nonzero(sel) < MEAS / h / 2:
         raise common.BenchError(f"stress band {band}: too few samples in the window")
-    w = {n: raw[sel, 2 * i + 1] for i, n in enumerate(saves)}
+    w = {n: raw[sel, 2 * (nown + i) + 1] for i, n in enumerate(saves)}
+    w["outp"], w["outn"] = raw[sel, 1], raw[sel, 3]
+    w[phase_noise.TAIL] = raw[sel, 5]
+    for i, (_, x) in enumerate(phase_noise.HELD):
+        w[x] = raw[sel, 7 + 2 * i]
     settled(w["outp"] - w["outn"], f"stress band {band}")
     return w
 
@@ -284,6 +288,10 @@ def run(c):
         raise common.BenchError(f"stress: {len(use)} bands in use in bands.csv, dco_tune printed "
                                 f"{prior['bands_in_use']}")
     bands = sorted({use[0], use[-1]})
+    _, _, (lo, hi) = phase_noise.band_choice(os.path.join(c["dir"], "dco_tune", "bands.csv"))
+    rows = {lo[0]: lo, hi[0]: hi}
+    if sorted(rows) != bands:
+        raise common.BenchError(f"stress: bands {bands} in use at the ends, phase_noise's {sorted(rows)}")
     text = open(c["netlist"]).read()
     devs, ports = devices(text)
     bdevs = bank_devices(text)
@@ -291,7 +299,7 @@ def run(c):
     nets = sorted({net(n, ports) for d in devs.values() for n in d[:3]}
                   | {net(n, ports) for d in bdevs.values() for n in d})
     t0 = os.times()
-    waves = common.parallel(lambda b: _tran(c, wd, b, nets), bands)
+    waves = common.parallel(lambda b: _tran(c, wd, rows[b], nets), bands)
     t1 = os.times()
     per = [dict(stress(w, devs, ports), **bank_stress(w, bdevs, ports, b, pmos))
            for w, b in zip(waves, bands)]
