@@ -7,14 +7,15 @@
 module tb_cosim;
     logic ref_in = 1'b0, early = 1'b0, rst_n = 1'b1, pmode = 1'b1, ld_clk = 1'b0;
     int   pulses = 6;               // the file's pairs (tb/rtl/run.py passes +pulses=N)
-    wire [3:0]  dout5;
+    wire [6:0]  dout5;
     wire [15:0] dout4, dout3, dout2, dout1, dout0;
     pll_ctrl_cosim dut (.din0({ref_in, early, rst_n, pmode, 1'b0, ld_clk}), .dout5, .dout4, .dout3, .dout2,
                         .dout1, .dout0);
-    wire [83:0] dout = {dout5, dout4, dout3, dout2, dout1, dout0};
-    wire [6:0]  coarse  = dout[83:77];
-    wire [63:0] fine    = dout[76:13];
-    wire        div_rst = dout[12];
+    wire [86:0] dout = {dout5, dout4, dout3, dout2, dout1, dout0};
+    wire [6:0]  coarse  = dout[86:80];
+    wire [63:0] fine    = dout[79:16];
+    wire        div_rst = dout[15];
+    wire [2:0]  div_sel = dout[14:12];
     wire [5:0]  code    = dout[8:3];
     wire [2:0]  st      = dout[2:0];
 
@@ -39,6 +40,7 @@ module tb_cosim;
         check(coarse == 70 && code == 40 && fine == (64'd1 << 40) - 64'd1 && st == 3'd0,
               $sformatf("pmode high, REF running: the preset codes held (coarse %0d, code %0d), state RESET (%0d)", coarse, code, st));
         check(div_rst == 1'b0, "pmode high: the divider runs (the open-loop segment)");
+        check(div_sel == 3'b000, "pmode high: div_sel at its default (landing index 3)");
         check(dut.u_ctrl.u_regs.r_gacq == {8'd24, 8'd3} && dut.u_ctrl.u_regs.r_gear == 16'd8 &&
               dut.u_ctrl.u_regs.r_ctrl == 16'h0003, "the file's registers written through the port");
         // pmode released 2 ns before the REF rise at 50 ns; the decision there: DIV late
