@@ -885,3 +885,28 @@ clean clone of 1c2709c).
 Fix: the half fine range is taken from locate's own segments (band 0's fine 32 to 63, band 127's
 fine 0 to 32, the larger, 20 % more; `_predict`, 70a1d51): 26..127 at once at fast, 18.3
 CPU-minutes (clean clone of ad7c7ae).
+
+## logic: the band search's product took 11.3 ns in one REF cycle (DR-21)
+Cause: each EVAL cycle did a 22-bit subtract, saturation, a mux and a 13 x 17 signed multiply into
+p1, p2 or step_raw: -3.51 ns of slack at the slow library (flow/quick_sta.sh, doc/logic_timing.md).
+Fix: shift and add, one bit of KF_INV a REF cycle with a 14-bit add (52 cycles for the three
+products), the margins registered before FIN: +1.06 ns; the same products bit for bit (tb_logic).
+
+## logic: the fine lines followed the integrator's adders in half a cycle (DR-23)
+Cause: after the REF fall the accumulator, rounding, beta's add and the clamp reached fine[] through
+therm_dec, which must settle before REF rise: -2.28 ns at slow (trk to fine[30]).
+Fix: the code for each sign (and the gear and reversal count) registered on the fall, chosen by
+the sign flop; the same code sequence (tb_logic's golden model). Still -0.53 ns in the quick
+estimate, through the sequencer's hold and preset mux and the decoder's wires (doc/logic_timing.md).
+
+## logic: `early` reached the reversal count beside the sign flop (DR-24)
+Cause: the reversal was `early != sign_q`, through an incrementer and a compare into nrev and trk,
+so a metastable decision could be read two ways; an X at the sampling fall reached three flops.
+Fix: every candidate is computed from sign_q and chosen by it; X reaches sign_q alone (tb_logic),
+and the input's slack at slow rose from +0.91 to +3.04 ns.
+
+## logic bench: the handover case read the band before the filter loaded it
+Cause: tb_pll's handover case left its ramp at a REF rise and read coarse at once; the filter
+takes the sequencer's new band one REF fall after n_handover counts it, so when the count came
+in the ramp's last cycle the check failed (typ, once the search took 49 more cycles).
+Fix: the case waits one REF fall before it reads the band.
