@@ -45,5 +45,7 @@ buffer tree) meets recovery with +4.541 and removal with +1.256 (the same run af
 recovery with +0.470 at 1 GHz. regs takes rst_n itself (each flop holds its default until
 written, and the d_cosim shell writes at the first REF fall after the reset).
 
-Logic bench (`python3 tb/rtl/run.py`): 376 passed, 0 failed. tb_logic runs the new cases
-(31 checks, about 1.5 CPU-s).
+Logic bench (`python3 tb/rtl/run.py` at 95c5a20): 376 passed, 0 failed, 242.9 CPU-s; the same
+command at 41a7648 just before on this machine: 362 passed, 235.5 CPU-s. tb_logic's new cases
+(31 checks in all) take about 1.5 CPU-s; the model's cases cost the same before and after
+(fail_high at typ 6.7 to 6.9 CPU-s each, run in turn).
