@@ -43,6 +43,11 @@ module gain_cal (
     logic [19:0] pa, pb, pc, pd;    // gains times s, x.8
     logic signed [29:0] pf, po;
     logic [28:0] ps;
+    // the multiplicands, shifted left a place a cycle (no variable shifter): gains, d_found,
+    // d_other, d_pair; s and km shifted right, their bit 0 the one in use
+    logic [19:0] xa, xb, xc, xd;
+    logic signed [29:0] xf, xo;
+    logic [28:0] xs;
 
     // one restoring step: the remainder shifted with the next numerator bit
     wire [24:0] r_sh  = {rem, num[23]};
@@ -70,6 +75,7 @@ module gain_cal (
         if (!rst_n) begin
             st <= IDLE; k <= '0; num <= '0; quo <= '0; rem <= '0; den <= '0; s <= '0; km <= '0;
             pa <= '0; pb <= '0; pc <= '0; pd <= '0; pf <= '0; po <= '0; ps <= '0;
+            xa <= '0; xb <= '0; xc <= '0; xd <= '0; xf <= '0; xo <= '0; xs <= '0;
             done <= 1'b0; ok <= 1'b0; kf_m <= '0; ba_s <= '0; bt_s <= '0; aa_s <= '0;
             at_s <= '0; pred_found <= '0; pred_other <= '0; step_est <= '0;
         end else begin
@@ -99,22 +105,23 @@ module gain_cal (
                         end else begin
                             s  <= (quo[22:11] != 0) ? 12'hfff : {quo[10:0], q_bit};
                             pa <= '0; pb <= '0; pc <= '0; pd <= '0; pf <= '0; po <= '0; ps <= '0;
+                            xa <= {16'd0, ba}; xb <= {12'd0, aa}; xc <= {16'd0, bt}; xd <= {12'd0, at};
+                            xf <= {{16{d_found[13]}}, d_found}; xo <= {{16{d_other[13]}}, d_other};
+                            xs <= {16'd0, d_pair};
                             k  <= 5'd14; st <= MUL;
                         end
                     end
                 end
-                MUL: begin                              // bit k-1 of s and of km, one a cycle
-                    if (k <= 5'd12 && s[k - 5'd1]) begin
-                        pa <= pa + ({16'd0, ba} << (k - 5'd1));
-                        pb <= pb + ({12'd0, aa} << (k - 5'd1));
-                        pc <= pc + ({16'd0, bt} << (k - 5'd1));
-                        pd <= pd + ({12'd0, at} << (k - 5'd1));
+                MUL: begin                              // one bit of s and of km a cycle, LSB first
+                    if (s[0]) begin
+                        pa <= pa + xa; pb <= pb + xb; pc <= pc + xc; pd <= pd + xd;
                     end
-                    if (km[k - 5'd1]) begin
-                        pf <= pf + ($signed({{16{d_found[13]}}, d_found}) <<< (k - 5'd1));
-                        po <= po + ($signed({{16{d_other[13]}}, d_other}) <<< (k - 5'd1));
-                        ps <= ps + ({16'd0, d_pair} << (k - 5'd1));
+                    if (km[0]) begin
+                        pf <= pf + xf; po <= po + xo; ps <= ps + xs;
                     end
+                    s  <= s >> 1;  km <= km >> 1;
+                    xa <= xa << 1; xb <= xb << 1; xc <= xc << 1; xd <= xd << 1;
+                    xf <= xf <<< 1; xo <= xo <<< 1; xs <= xs << 1;
                     k <= k - 5'd1;
                     if (k == 5'd1) st <= FIN;
                 end

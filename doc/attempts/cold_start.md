@@ -63,3 +63,36 @@ fine-32 frequencies agree with dco_tune's locate runs within 12 kHz at band 32 a
 Left: slow's 83.5 us is mostly the fixed part (BIAS_WAIT and the search: 66.1 us) and ACQUIRE's
 pull-in from a predicted code that the uneven fine step still misplaces by several units
 (DR-28: the logic does not measure its own fine gain yet).
+## The self-calibrating logic (DR-28, DR-25): cold start on the register defaults
+
+From here every cold start runs on the register defaults: the logic counts the found band at a
+second fine code (a long window, 16.4 us at 125 MHz), scales its gains and KF_INV from it, and
+lands the divider's restart itself (three trial restarts, 0.08 us). Figures from `python3
+model/run_model.py --cold CORNER` (the blocks bench's sweep and grid on model/params/CORNER.txt,
+Verilator, about 0.75 CPU-minutes a corner) at commit 2053f9b; the parts are the slowest run's,
+in us (bias wait, search, gain count with its arithmetic, landing, acquisition, learning, track
+to lock):
+
+| Corner | cold_start_us | bias | search | gain | land | acq | learn | track | worst landing |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 91.8 | 7.00 | 55.87 | 16.56 | 0.08 | 2.19 | 8.05 | 2.01 | +244 ps |
+| slow | 95.6 | 7.36 | 58.74 | 17.41 | 0.08 | 3.56 | 6.36 | 2.12 | +249 ps |
+| fast | 93.0 | 7.00 | 55.85 | 16.56 | 0.08 | 3.38 | 8.07 | 2.01 | +240 ps |
+
+(The sweep's pair lies at the coverage's ends, so REF is 32 f_target: 128 MHz at typ and fast,
+121.7 MHz at slow, which stretches every part at slow by 5 %.)
+
+Against attempt 2 (gains and KF_INV programmed for the corner, no gain count, no landing):
+acquisition falls from 4.4 to 6.8 us to 2.2 to 3.6 us (the landing within 250 ps instead of up to
+689 ps) and learning from 8.5 to 6.4 us at slow; the gain count adds 16.6 to 17.4 us. Worst 95.6
+us at slow: under the row's 100 us, over the 80 us aimed at.
+
+Where the time goes: bias wait (the register's 896 cycles), the search and the gain count are
+83.5 us at slow before the loop runs at all, so 80 us is out of reach inside the sequencer. The
+counting is the time: six short windows (3.9 us) and three long ones (16.4 us). What would reach
+it, both outside this work's files: a band counter that resolves DCO cycles (the divider's stage
+states latched at gate open and close, DR-11's first form) gives a long window's resolution in a
+quarter of its time, 12 to 13 us less for each of the three long counts; or the search counting
+P + 1 at the second fine code itself, the gain count then sharing a long window with the search
+(16.4 us less where the measured code of P + 1 lies well inside 0..63, none where the neighbour
+must be counted too, which the worst target in the overlap often needs).
