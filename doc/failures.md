@@ -885,3 +885,21 @@ clean clone of 1c2709c).
 Fix: the half fine range is taken from locate's own segments (band 0's fine 32 to 63, band 127's
 fine 0 to 32, the larger, 20 % more; `_predict`, 70a1d51): 26..127 at once at fast, 18.3
 CPU-minutes (clean clone of ad7c7ae).
+
+## seq: a band the search chose on the default gain could not hold the target
+Cause: the search's containment takes its codes from KF_INV's default (115 kHz a unit); at slow
+(84 kHz) a band whose code it put at 2.3 needed -20 once the gain was measured, so ACQUIRE ran to
+its timeout (16.4 us) before a second search reported FAIL 2 (logic bench fail_low, slow: 155 us).
+Fix: after the gain count the sequencer predicts both counted bands' codes again on the measured
+gain, keeps the one further inside 0..63, and enters FAIL 1 or 2 at once when neither holds it.
+
+## gain_cal: variable shifts in the shift-and-add made barrel shifters
+Cause: `x << (k - 1)` on seven operands synthesised as seven barrel shifters.
+Fix: each multiplicand shifted a place a cycle in its own register, the multiplier's bit 0 used.
+
+## The landing's index range holds little of the logic's own delay at slow
+Cause: index 3 lands +550 ps late at slow (the restart and retime take 18.2 DCO cycles), so the
+search keeps index 1 or 2 of 0..7; the model with div_rst reaching the divider 450 ps after the
+REF fall put 14 of 40 slow landings over 300 ps (index 0 still late), 300 ps none.
+Fix: open: the divider's select must reach earlier (a select on stage 3), or the flow's delay at
+div_rst must stay under about 375 ps at slow (doc/attempts/restart_landing.md).
