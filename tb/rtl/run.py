@@ -10,8 +10,8 @@
    model/params/CORNER.txt (written by model/fit_params.py from a named blocks run). A corner
    whose parameter file is missing fails (it is not skipped); --builtin runs the model's
    built-in placeholder values instead, for a quick look while designing, and says so.
-   reset_x, random_regs and no_cnt_clk are about the logic alone, not the corner: they run at
-   the first corner only.
+   reset_x, random_regs, no_cnt_clk and divrst are about the logic alone, not the corner: they
+   run at the first corner only. Every case runs on the register defaults (DR-28).
 3. tb/rtl/tb_cosim.sv: the d_cosim shell (tb/cosim/pll_ctrl_cosim.sv) with a register file
    written by tb/cosim/regs.py, as the loop deck drives it; and without a file (it must stop).
 4. tb/cosim/shell_check.sp: the shell in ngspice's d_cosim (Icarus), digital stimuli only, each
@@ -37,7 +37,7 @@ RTL = ["pi_filter.sv", "therm_dec.sv", "regs.sv", "sync2.sv", "sync2_pos.sv", "b
        "band_search.sv", "lock_det.sv", "gain_cal.sv", "seq.sv", "pll_ctrl.sv"]
 CASES = ["reset_x", "cold", "gain_lo", "gain_hi", "landing", "divrst", "fail_high", "fail_low", "reset_mid", "dr11", "wrong_band", "gear",
          "handover", "lock_spread", "lock_run", "lock_rail", "ramp", "random_regs", "no_cnt_clk"]
-ONCE = {"random_regs", "no_cnt_clk", "reset_x"}
+ONCE = {"random_regs", "no_cnt_clk", "reset_x", "divrst"}
 IVFLAGS = ["-g2012", "-Wall", "-Wno-sensitivity-entire-vector", "-Wno-sensitivity-entire-array",
            "-Wno-timescale"]
 
