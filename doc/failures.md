@@ -910,3 +910,21 @@ Cause: tb_pll's handover case left its ramp at a REF rise and read coarse at onc
 takes the sequencer's new band one REF fall after n_handover counts it, so when the count came
 in the ramp's last cycle the check failed (typ, once the search took 49 more cycles).
 Fix: the case waits one REF fall before it reads the band.
+
+## seq: a band the search chose on the default gain could not hold the target
+Cause: the search's containment takes its codes from KF_INV's default (115 kHz a unit); at slow
+(84 kHz) a band whose code it put at 2.3 needed -20 once the gain was measured, so ACQUIRE ran to
+its timeout (16.4 us) before a second search reported FAIL 2 (logic bench fail_low, slow: 155 us).
+Fix: after the gain count the sequencer predicts both counted bands' codes again on the measured
+gain, keeps the one further inside 0..63, and enters FAIL 1 or 2 at once when neither holds it.
+
+## gain_cal: variable shifts in the shift-and-add made barrel shifters
+Cause: `x << (k - 1)` on seven operands synthesised as seven barrel shifters.
+Fix: each multiplicand shifted a place a cycle in its own register, the multiplier's bit 0 used.
+
+## The landing's index range holds little of the logic's own delay at slow
+Cause: index 3 lands +550 ps late at slow (the restart and retime take 18.2 DCO cycles), so the
+search keeps index 1 or 2 of 0..7; the model with div_rst reaching the divider 450 ps after the
+REF fall put 14 of 40 slow landings over 300 ps (index 0 still late), 300 ps none.
+Fix: open: the divider's select must reach earlier (a select on stage 3), or the flow's delay at
+div_rst must stay under about 375 ps at slow (doc/attempts/restart_landing.md).
