@@ -885,3 +885,22 @@ clean clone of 1c2709c).
 Fix: the half fine range is taken from locate's own segments (band 0's fine 32 to 63, band 127's
 fine 0 to 32, the larger, 20 % more; `_predict`, 70a1d51): 26..127 at once at fast, 18.3
 CPU-minutes (clean clone of ad7c7ae).
+
+## div32: a reset-state select that holds x low cannot set a stage whose clock is held
+Cause: stages 1 and 2 are clocked by the stage before, which the reset holds: their clock stays
+high where that stage resets to q = 0 (y is not precharged, so a y left low keeps o high) and low
+where it sets to q = 1 (o floats at its old level). A set by x alone (which serves stage 0, whose
+DCO clock runs through the reset) leaves them at a state set by history.
+Fix: stages 1 and 2 are div2_tspc_rsh: while set, y is held high (MP), o low (MO) and x low (MX, so
+that a clock rise inside the reset, when the stage before's select changes, cannot discharge y);
+stage 0 is div2_tspc_rs (x low only). div_landing: every index lands n - 3 cycles from index 3's
+at typ, slow and fast.
+
+## div2_tspc_rs: the set pair's middle node floated below vss (1.59 V drain-source)
+Cause: with sel low the series pair MSS (sel, on x) and MS (rst) left their middle node ns floating;
+x dips to -0.4 V below vss at each clock edge (the TSPC's coupling), and MSS conducted backwards
+then, pumping ns to -0.2 V, so that MSS read 1.59 V drain-source when x rose (typ; the kit rates
+1.5 V). With MS on x (the first order) the same node floated the same way (1.60 V).
+Fix: MSB (0.3u, gate selb) holds ns at vss while sel is low: the select's devices then read at
+most 1.39 V at typ and 1.46 at fast (signoff sim signoff/pll.toml blocks --corner C -D
+parts=div_landing at 3a6339c); slow read 1.48 V on a working tree before MSB, not run since.
