@@ -66,6 +66,15 @@ def k_of(f_minus, f_plus, delta=DELTA):
     return (f_plus - f_minus) / (2 * delta)
 
 
+def k_three(f_pp, f_mm, f_pm, delta=DELTA):
+    """(K_p, K_n), Hz/V, from the frequencies at (p, n) offsets (+delta, +delta), (-delta, -delta)
+    and (+delta, -delta): K_p + K_n = (f_pp - f_mm) / (2 delta), K_p - K_n = (f_pm - (f_pp +
+    f_mm) / 2) / delta."""
+    ksum = k_of(f_mm, f_pp, delta)
+    kdiff = (f_pm - 0.5 * (f_pp + f_mm)) / delta
+    return 0.5 * (ksum + kdiff), 0.5 * (ksum - kdiff)
+
+
 def fm_l(s_df, fm):
     """L(fm) (linear, per Hz) of an FM noise of S_df (Hz^2/Hz): S_df / (2 fm^2)."""
     return np.asarray(s_df, float) / (2 * np.asarray(fm, float) ** 2)
@@ -109,9 +118,8 @@ def _k_runs(c, wd, band, fine):
         return dco_tune._unwarp((len(tr) - 1) / (tr[-1] - tr[0]), H)
     f = common.parallel(one, tasks)
     fr = dict(zip(tasks, f))
-    ksum = k_of(fr[(-1, -1)], fr[(1, 1)])
-    kdiff = (fr[(1, -1)] - 0.5 * (fr[(1, 1)] + fr[(-1, -1)])) / DELTA
-    return {"p": 0.5 * (ksum + kdiff), "n": 0.5 * (ksum - kdiff)}, fr
+    kp, kn = k_three(fr[(1, 1)], fr[(-1, -1)], fr[(1, -1)])
+    return {"p": kp, "n": kn}, fr
 
 
 def noise_deck(c, band, fine, kp, kn, f_bb):

@@ -255,13 +255,28 @@ def _settle(prev, cur, st=None):
     return s
 
 
-def _tran(c, wd, name, codes, h=H, st=None, meas=MEAS, min_cycles=MIN_CYCLES):
+RETRY_SHIFT = 0.37     # of a step: the first segment's hold lengthened by this on a retry (below)
+
+
+def _tran(c, wd, name, codes, h=H, st=None, meas=MEAS, min_cycles=MIN_CYCLES, shift=0.0):
     """One transient over the segments codes [(coarse, fine, extra)] at the fixed step h: each
     segment holds its codes for _settle's time (settle times st) plus extra, then is measured for
-    meas.  Returns one dict a segment."""
+    meas.  Returns one dict a segment.  ngspice can land a time point a rounding error short of a
+    code source's breakpoint and then stop on a step of 1e-23 s ('Timestep too small'; the bands
+    run of typ at 4.8 ps, at 81.5 ns): the run is then made again with every change RETRY_SHIFT of
+    a step later (the first segment held that much longer), at most twice."""
+    try:
+        return _tran_once(c, wd, name, codes, h, st, meas, min_cycles, shift)
+    except common.BenchError as e:
+        if "Timestep too small" not in str(e) or shift >= 2 * RETRY_SHIFT * h * (1 - 1e-9):
+            raise
+        return _tran(c, wd, name, codes, h, st, meas, min_cycles, shift + RETRY_SHIFT * h)
+
+
+def _tran_once(c, wd, name, codes, h, st, meas, min_cycles, shift):
     plan, prev = [], None
     for b, f, extra in codes:
-        plan.append((b, f, _settle(prev, (b, f), st) + extra))
+        plan.append((b, f, _settle(prev, (b, f), st) + extra + (shift if prev is None else 0.0)))
         prev = (b, f)
     starts, t = [], 0.0
     for _, _, settle in plan:

@@ -88,3 +88,23 @@ def case_tail_fit_known_curve():
 def case_tail_fit_too_few_windows_fails():
     t = np.arange(5) * 4e-9 + 2e-9
     _fails(lambda: dco_tune._tail_figures(t, 4e9 + 0 * t))
+
+
+def case_k_three_runs_quadratic():
+    # f = f0 + Kp p + Kn n + a p^2 + b n^2 (no cross term): K read exactly from the three runs
+    f0, kp, kn, a, b, d = 3.99e9, -55e6, -52e6, 4e6, -3e6, 5e-3
+    f = lambda p, n: f0 + kp * p + kn * n + a * p * p + b * n * n  # noqa: E731
+    rp, rn = cfix_mod.k_three(f(d, d), f(-d, -d), f(d, -d), d)
+    assert abs(rp - kp) < 1e-6 * abs(kp) and abs(rn - kn) < 1e-6 * abs(kn), (rp, rn)
+    # a cross term c p n moves each K by c delta
+    c = 2.2e6
+    g = lambda p, n: f(p, n) + c * p * n  # noqa: E731
+    rp, rn = cfix_mod.k_three(g(d, d), g(-d, -d), g(d, -d), d)
+    assert abs(rp - (kp + c * d)) < 1e-3 and abs(rn - (kn + c * d)) < 1e-3, (rp, rn)
+
+
+def case_offset_netlist_both_nodes():
+    t = _read("dco_core_bias.spice")
+    both = cfix_mod.offset_netlist(cfix_mod.offset_netlist(t, "p", 5e-3), "n", -5e-3)
+    assert "Voffp cfb_offp cfb dc 5.000000e-03" in both, both
+    assert "Voffn cfb_offn cfb dc -5.000000e-03" in both, both

@@ -477,3 +477,26 @@ def case_band_curve_and_csv():
     i = int(np.argmin(np.abs(off - 1e6)))
     assert off[i] == 1e6 and abs(l[i] - figs["pn_1mhz_dbc"]) < 1e-3, (off[i], l[i])
     assert os.path.isfile(os.path.join(d, "frozen_56.csv"))
+
+
+def case_free_run_shared_by_stress():
+    """A free run that part stress left (stress/free_BAND.npz) is read in place of running the deck
+    again only when its deck is this part's own (the same band, step and length), and its file is
+    then removed; another deck is not taken."""
+    c = _corner()
+    row = (24, 4.098e9, 4.104e9, 1.1)
+    h, tstop = pn.free_plan(row)
+    assert abs(h - 1 / (pn.STEPS_FREE * pn.STEP_MARGIN * row[2])) < 1e-24
+    os.makedirs(os.path.join(c["dir"], "stress"), exist_ok=True)
+    raw = np.arange(40.0 * 2 * (3 + len(pn.HELD))).reshape(40, -1)
+    path = pn.shared_free(c, row[0])
+    np.savez(path, raw=raw, deck=pn.isf_deck(c, row[0], pn.FINE, h, tstop, [], "shared.dat"))
+    assert pn._shared_raw(c, row, h * 1.001, tstop) is None
+    assert pn._shared_raw(c, (25,) + row[1:], h, tstop) is None
+    got = pn._shared_raw(c, row, h, tstop)
+    assert got is not None and np.array_equal(got, raw)
+    wd = CASES_TMP()
+    t, vp, vn, vt, held = pn._transient(c, wd, row, "free_24", h, tstop, [])
+    assert np.array_equal(t, raw[:, 0]) and np.array_equal(vn, raw[:, 3]) and np.array_equal(vt, raw[:, 5])
+    assert not os.path.exists(path)
+    assert os.path.isfile(os.path.join(wd, "free_24.from_stress"))
