@@ -91,7 +91,8 @@ def _k_runs(c, wd, band, fine):
     """{node: K} from three transients of band at fine, both nodes offset in each: (+DELTA,
     +DELTA), (-DELTA, -DELTA) and (+DELTA, -DELTA) at (p, n).  The first two give K_p + K_n, the
     third with their mean K_p - K_n; every term of second order cancels but the nodes' cross term
-    c (d2f/dv_p dv_n), which moves each K by c DELTA (about 3 K_p K_n DELTA / f: 0.02 %)."""
+    c (d2f/dv_p dv_n), which moves K_p by -c DELTA and K_n by +c DELTA (c about 3 K_p K_n / f:
+    0.02 % of K)."""
     import dco_tune
     import phase_noise
     text = open(c["netlist"]).read()

@@ -96,11 +96,11 @@ def case_k_three_runs_quadratic():
     f = lambda p, n: f0 + kp * p + kn * n + a * p * p + b * n * n  # noqa: E731
     rp, rn = cfix_mod.k_three(f(d, d), f(-d, -d), f(d, -d), d)
     assert abs(rp - kp) < 1e-6 * abs(kp) and abs(rn - kn) < 1e-6 * abs(kn), (rp, rn)
-    # a cross term c p n moves each K by c delta
+    # a cross term c p n moves K_p by -c delta and K_n by +c delta
     c = 2.2e6
     g = lambda p, n: f(p, n) + c * p * n  # noqa: E731
     rp, rn = cfix_mod.k_three(g(d, d), g(-d, -d), g(d, -d), d)
-    assert abs(rp - (kp + c * d)) < 1e-3 and abs(rn - (kn + c * d)) < 1e-3, (rp, rn)
+    assert abs(rp - (kp - c * d)) < 1e-3 and abs(rn - (kn + c * d)) < 1e-3, (rp, rn)
 
 
 def case_offset_netlist_both_nodes():
