@@ -4,7 +4,7 @@ One deck is one transient of spice/dco.spice (dco_core + coil + bias_mirror) wit
 the real dco_buf when that cell is in this run's netlist (its vdd_ck through 1 ohm and 20 pF; else a
 30 fF cparasitic a node), the codes held per segment (settle, then measure).  Frequency comes from
 the rising zero crossings of v(outp)-v(outn), each the root of the cubic through the four samples
-around it, averaged over the segment's measuring window.  Trap at a fixed step H_SWEEP = 4.5 ps (bands runs: H_BANDS)
+around it, averaged over the segment's measuring window.  Trap at a fixed step H_SWEEP = 4.5 ps
 (T/55 at 4.0 GHz, T/53.3 at 4.17 GHz, the highest frequency any of this part's runs reads; every
 window is checked for MIN_STEPS = 50 steps a cycle, the tool notes' least for frequency; H_TUNE =
 4.0 ps serves band_switch, dco_temp, tb/core.py and tb/model_quick.py, and _tran's default H =
@@ -44,8 +44,7 @@ No measurement pairs two codes across a large fine change or across runs: each b
 fine 63 come from two runs with the same bands at the same times (their drift cancels in the range),
 neighbouring bands are some 4 ns apart in one run (up to 3 kHz of drift), and each local step is
 f(B) - (f(A) + f(A'))/2 in the order A, B, A', which cancels a linear drift.  Windows are
-MEAS_TUNE = 1.05 ns in the ends runs, MEAS_BANDS = 0.8 ns in the bands runs (2 whole cycles, at
-H_BANDS = 4.8 ps: 50.6 steps a cycle at 4.115 GHz, above the highest band those runs read; "CPU
+MEAS_TUNE = 1.05 ns in the ends runs, MEAS_BANDS = 0.8 ns in the bands runs (2 whole cycles; "CPU
 budget of the blocks bench", section "Cuts at 41a7648") and MEAS = 1.2 ns in locate, each less two steps
 before the next change (at least 3 whole cycles, 2 in the bands runs, down to 3.84 and 3.36 GHz): the cubic crossings
 leave 0.02 kHz rms on a 1 ns window at 2.5 ps (linear ones left 2.5 kHz), but a crossing whose
@@ -107,7 +106,7 @@ F_CHECK = 5.0e9        # every window holds at least the steps of a 5 GHz cycle 
 MIN_STEPS = 50         # at least MIN_STEPS, the tool notes' least for frequency (_min_steps): 80 at H,
                        # 50 at H_TUNE and H_SWEEP
 MIN_CYCLES = 3         # whole cycles every measuring window must hold (locate, ends)
-H_BANDS = 4.8e-12      # the bands runs' step: 50.6 a cycle at 4.115 GHz, above the highest band they read
+H_BANDS = H_SWEEP      # the bands runs' step (4.8 ps stalled at a band change at typ: doc/failures.md)
 MEAS_BANDS = 0.8e-9    # the bands runs' window (less 2 steps): 3 cycles at 3.84 GHz, so 2 whole ones
 MIN_CYCLES_BANDS = 2   # whole cycles a bands window must hold
 NFINE = 64
@@ -262,8 +261,8 @@ def _tran(c, wd, name, codes, h=H, st=None, meas=MEAS, min_cycles=MIN_CYCLES, sh
     """One transient over the segments codes [(coarse, fine, extra)] at the fixed step h: each
     segment holds its codes for _settle's time (settle times st) plus extra, then is measured for
     meas.  Returns one dict a segment.  ngspice can land a time point a rounding error short of a
-    code source's breakpoint and then stop on a step of 1e-23 s ('Timestep too small'; the bands
-    run of typ at 4.8 ps, at 81.5 ns): the run is then made again with every change RETRY_SHIFT of
+    code source's breakpoint and then stop on a step of 1e-23 s ('Timestep too small'): the run is
+    then made again with every change RETRY_SHIFT of
     a step later (the first segment held that much longer), at most twice."""
     try:
         return _tran_once(c, wd, name, codes, h, st, meas, min_cycles, shift)

@@ -885,3 +885,11 @@ clean clone of 1c2709c).
 Fix: the half fine range is taken from locate's own segments (band 0's fine 32 to 63, band 127's
 fine 0 to 32, the larger, 20 % more; `_predict`, 70a1d51): 26..127 at once at fast, 18.3
 CPU-minutes (clean clone of ad7c7ae).
+
+## dco_tune: the bands runs stalled at a band change at 4.8 ps
+Cause: with the bands runs at 4.8 ps in place of 4.5 (12c31bf) ngspice stopped at a coarse code
+change in both bands runs at typ ("Timestep too small; timestep = 6e-24", bands0 at 81.50 ns,
+bands63 at 68.15 ns), and again with every change a third and two thirds of a step later
+(7dd448b): not a rounding accident but the step, too long for the band change's edge.
+Fix: the bands runs keep 4.5 ps (H_BANDS = H_SWEEP); the retry with the changes moved stays for a
+rounding accident at a breakpoint.
