@@ -206,3 +206,15 @@ at fast (the compile included). Verilator 5.032 (Debian) gave the same cold star
 trace of fast's slowest run. The loop bench's step (run_model.py --selftest) gives the same errors and
 codes as before, and the logic bench (`python3 tb/rtl/run.py`, Icarus) passes: failures = 0, 362
 passed.
+
+## The bands runs at 4.8 ps (DR-38; not kept)
+
+Tried at 12c31bf: dco_tune's two bands runs at a 4.8 ps step in place of 4.5 (6.25 % fewer
+steps; 50.6 steps a cycle at 4.115 GHz, the highest frequency those runs read, above the tool
+notes' 50). `BENCH_JOBS=2 signoff sim signoff/pll.toml blocks --corner typ --out
+build/signoff/after_typ` stopped in both bands runs at a coarse code change ("Timestep too small",
+timestep 6e-24 s: bands0 at 81.50 ns, bands63 at 68.15 ns), and at 7dd448b again with every
+change moved a third and two thirds of a step later: the step is too long for a band change's
+edge, not a rounding accident at one breakpoint. 16.65 CPU-minutes of that run went on the failed
+tries. Back at 4.5 ps (c4e7a87); the retry with the changes moved is kept for a rounding accident
+(doc/failures.md).
