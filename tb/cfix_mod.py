@@ -66,6 +66,15 @@ def k_of(f_minus, f_plus, delta=DELTA):
     return (f_plus - f_minus) / (2 * delta)
 
 
+def k_three(f_pp, f_mm, f_pm, delta=DELTA):
+    """(K_p, K_n), Hz/V, from the frequencies at (p, n) offsets (+delta, +delta), (-delta, -delta)
+    and (+delta, -delta): K_p + K_n = (f_pp - f_mm) / (2 delta), K_p - K_n = (f_pm - (f_pp +
+    f_mm) / 2) / delta."""
+    ksum = k_of(f_mm, f_pp, delta)
+    kdiff = (f_pm - 0.5 * (f_pp + f_mm)) / delta
+    return 0.5 * (ksum + kdiff), 0.5 * (ksum - kdiff)
+
+
 def fm_l(s_df, fm):
     """L(fm) (linear, per Hz) of an FM noise of S_df (Hz^2/Hz): S_df / (2 fm^2)."""
     return np.asarray(s_df, float) / (2 * np.asarray(fm, float) ** 2)
@@ -82,7 +91,8 @@ def _k_runs(c, wd, band, fine):
     """{node: K} from three transients of band at fine, both nodes offset in each: (+DELTA,
     +DELTA), (-DELTA, -DELTA) and (+DELTA, -DELTA) at (p, n).  The first two give K_p + K_n, the
     third with their mean K_p - K_n; every term of second order cancels but the nodes' cross term
-    c (d2f/dv_p dv_n), which moves each K by c DELTA (about 3 K_p K_n DELTA / f: 0.02 %)."""
+    c (d2f/dv_p dv_n), which moves K_p by -c DELTA and K_n by +c DELTA (c about 3 K_p K_n / f:
+    0.02 % of K)."""
     import dco_tune
     import phase_noise
     text = open(c["netlist"]).read()
@@ -109,9 +119,8 @@ def _k_runs(c, wd, band, fine):
         return dco_tune._unwarp((len(tr) - 1) / (tr[-1] - tr[0]), H)
     f = common.parallel(one, tasks)
     fr = dict(zip(tasks, f))
-    ksum = k_of(fr[(-1, -1)], fr[(1, 1)])
-    kdiff = (fr[(1, -1)] - 0.5 * (fr[(1, 1)] + fr[(-1, -1)])) / DELTA
-    return {"p": 0.5 * (ksum + kdiff), "n": 0.5 * (ksum - kdiff)}, fr
+    kp, kn = k_three(fr[(1, 1)], fr[(-1, -1)], fr[(1, -1)])
+    return {"p": kp, "n": kn}, fr
 
 
 def noise_deck(c, band, fine, kp, kn, f_bb):

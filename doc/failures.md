@@ -947,3 +947,11 @@ then, pumping ns to -0.2 V, so that MSS read 1.59 V drain-source when x rose (ty
 Fix: MSB (0.3u, gate selb) holds ns at vss while sel is low: the select's devices then read at
 most 1.39 V at typ and 1.46 at fast (signoff sim signoff/pll.toml blocks --corner C -D
 parts=div_landing at 3a6339c); slow read 1.48 V on a working tree before MSB, not run since.
+
+## dco_tune: the bands runs stalled at a band change at 4.8 ps
+Cause: with the bands runs at 4.8 ps in place of 4.5 (12c31bf) ngspice stopped at a coarse code
+change in both bands runs at typ ("Timestep too small; timestep = 6e-24", bands0 at 81.50 ns,
+bands63 at 68.15 ns), and again with every change a third and two thirds of a step later
+(7dd448b): not a rounding accident but the step, too long for the band change's edge.
+Fix: the bands runs keep 4.5 ps (H_BANDS = H_SWEEP); the retry with the changes moved stays for a
+rounding accident at a breakpoint.
