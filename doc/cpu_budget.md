@@ -491,3 +491,87 @@ Cuts (1 at 70a1d51, 2 at the commit that adds this section):
    --only faults` on that clone: both faults caught, 16 s). model_quick stays a designer's check
    of the extracted bank (3.1 to 3.6 CPU-minutes a run, two runs less in CI).
 Measured after both: 182.9 CPU-minutes of make check on a clean clone of ad7c7ae (blocks 35.4, 31.8, 36.4 and loop 19.2, 20.6, 22.8 at typ, slow, fast; dco_tune at fast 18.29, its bands 26..127 at once).
+
+## The divider's reset-state select, the logic's REF branch, the register defaults (DR-25, DR-28, DR-29, DR-38)
+
+What changed: div32's stages 0 to 2 take a reset-state select (53b4bec: div2_tspc_rs, 19 devices,
+on stage 0; div2_tspc_rsh, 23 devices, on stages 1 and 2; 26 devices more in the divider, against
+14 to 25 more in each of five stages in the first attempt); pll_top gives the logic its own copy of
+ref_buf with a 40 fF estimated load and wires div_sel through bridges (b99d184); the loop bench runs
+the logic on its register defaults (b1cd075). div_bench restarts twice more (indices 0 and 7) in
+its restart run. "Before" is 41a7648 (the tree before this work), "after" 3a6339c.
+
+Runs (one corner each, this machine shared with other runs; BENCH_JOBS as given):
+- before: `BENCH_JOBS=1 signoff sim signoff/pll.toml blocks --corner typ -D parts=div_bench` and
+  `BENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner typ` on a copy of 41a7648 (git archive)
+  after its `make extract`;
+- after: the same two commands, and `BENCH_JOBS=1 signoff sim signoff/pll.toml loop --corner
+  slow`, at 3a6339c.
+A bench's CPU moved by up to 60 % with the machine's load in these runs (the presets' open-loop
+decks: 1.9 CPU-minutes a run before, 2.3 to 2.6 after, on the same 7,200 time points), so each
+deck's cost is also given from a hand pair run at once under one load.
+
+### CPU-minutes
+
+| bench, typ | before (41a7648) | after (3a6339c) | time points |
+|---|---|---|---|
+| div_bench | 5.30 | 7.68 | 82,408 before, 89,888 after (the restart run 17,049 to 24,465; every other run the same count) |
+| loop: presets (runs) | 7.63 (4) | 12.11 (5) | 7,200 a run, both |
+| loop: tie run | 3.82 | 4.73 | 14,766 and 14,765 |
+| loop: settling run (behavioural) | 4.13 | 3.89 | |
+| loop: transistor loop (cycles) | 21.01 (40) | 19.71 (40) | |
+| loop, whole | 36.59 | 40.45 | |
+| loop at slow, whole (after only) | | 39.04 (presets 12.18, 6 runs; tie 3.38; settling 3.63; transistor loop 19.85, 47 cycles) | |
+
+One deck under one load: the typ run's open-loop deck at coarse 56, fine 16 (35.1 ns, KLU, one
+thread), run by hand (`ngspice -b`) from each run's folder with a plain `tran`: before and after at
+once, 110.9 against 120.9 CPU-seconds (7,196 and 7,158 time points): 9 % more a transistor loop
+deck. Then the after deck against the same deck with the logic's REF branch taken out (refl tied
+to ref), at once: 124.3 against 123.2 CPU-seconds. So the select costs about 8 % of a loop deck
+and the REF branch about 1 %: on the loop's 18 to 20 CPU-minutes a corner (the clean-clone run
+at ad7c7ae) about 1.5 to 2 a corner, 5 to 6 in all; the first attempt's select cost about 8 a
+loop deck a corner. div_bench: 9 % more time points (the two restarts) at about the same 9 % a
+point: about 0.5 CPU-minutes a corner on its 3 (ad7c7ae), 1.5 in all. The whole CI: about 7
+CPU-minutes more, on 182.9 at ad7c7ae about 190 (not measured: no whole CI was run).
+tb/div_landing.py (all eight indices, -D parts=div_landing) is outside CI: 1.6 to 2.0 CPU-minutes a
+corner.
+
+### Figures
+
+| figure | typ before (41a7648) | typ after (3a6339c) | slow after (3a6339c) |
+|---|---|---|---|
+| gains (beta_acq, alpha_acq, beta_trk, alpha_trk, gear_rev) | 3, 22, 1, 7, 8 (gains_for 127 kHz) | 3, 24, 1, 8, 8 (register defaults) | 3, 24, 1, 8, 8 (register defaults) |
+| lock_cycles (sign; closed_cycles) | 21 (-1; 40) | 20 (-1; 40) | 29 (+1; 47) |
+| settle_lock_pos / neg | 18 / 20 | 18 / 21 | 28 / 25 |
+| step_error_pct, code_match | 2.4602, 1 | 2.92439, 1 | 1.12879, 1 |
+| tie_ps (tie_step_ps) | +0.240993 (0.993) | +0.485866 (1.002) | -0.0388934 (1.055) |
+| preset_residual_units (coarse, fine, runs) | 0.299774 (54, 37, 4) | 0.295351 (54, 37, 5) | 0.2089 (33, 44, 6) |
+| fine_gain_khz, coarse_step_mhz | 127.059, -2.16281 | 127.223, -2.16211 | 84.3771, -2.68434 |
+| ref_buf_delay_ps (source to the detector's REF) | 160.162 | 161.13 | 213.118 |
+| ref_logic_delay_ps, ref_logic_fall_delay_ps (source to the logic's pin) | | 160.417, 165.815 | 212.771, 219.531 |
+| power_mw, duty_pct | 8.08068, 50.4006 | 8.18765, 50.6568 | 7.15352, 51.1391 |
+| div_restart_delay_cycles, div_restart_spread_ps | 15.2379, 0.656703 | 15.223, 0.633144 | |
+| div_restart_delay_cycles_n0, _n7 | | 12.2216, 19.2221 | |
+| div_fmax_ghz, tap4_lead_ps | 7.14815, 498.535 | 7.40741, 500.328 | |
+
+The detector's tie moved +0.24 ps at typ, within the tie sweep's 1 ps step (it reads the flip
+between two cycles 1 ps apart): the detector's REF load is unchanged (its 5 fF wire), and ref_in
+carries one more ref_buf input (ref_buf's delay +1.0 ps at typ), so pd_offset's deck
+(tb/pd_offset.sp, whose REF load is the detector's) is unchanged and was not run. The preset's
+first code moved from 37 to 38 (one more run at typ): the chord's code for 4.0 GHz moved from
+36.96 to 37.07 (band 56's two runs), across first_code's rounding; the code kept is the same, at
+the same frequency (4.000038 GHz). power_mw rose 0.11 mW, the logic's ref_buf into its 40 fF. At slow on
+the register defaults (84.4 kHz a unit against the 115 kHz they assume) the loop locks in 29
+cycles (the review's cycle model: 33 at 70 kHz). div_fmax_ghz rose 0.26 GHz at typ (7 steps of the
+trisection); not looked into.
+
+The landing, every index (`signoff sim signoff/pll.toml blocks --corner C -D parts=div_landing`,
+3a6339c's tree; slow before MSB, below): the first DIV edge lands n - 3 cycles from index 3's within
+0.003 cycle (typ, fast) and 0.005 (slow); tap4's lead on DIV spreads 0.33 ps (typ; 500.6 to 500.9
+ps), 0.56 (slow), 0.13 (fast) over the indices; held levels y 0.37, 0.36, 0.46 V and x 0.22, 0.21,
+0.27 V (typ, slow, fast); the select's own devices at most 1.39 V (typ) and 1.46 V (fast)
+drain-source or gate (slow: 1.48 V before MSB, not run since). div2_tspc's own devices in these
+stages read 1.53 V (typ) and 1.67 V (fast), and those of div_bench's unchanged dummy div2_tspc at
+4 GHz 1.47 and 1.55 V: the TSPC's dynamic nodes dip about 0.3 to 0.4 V below vss at clock edges
+(clock coupling), so the stage itself passes the kit's 1.5 V by a few ps at fast, with or without
+the select (open).
