@@ -42,13 +42,15 @@
 *     sel2   0    0    0    0    1    1    1    1
 *     sel1   1    1    0    0    1    1    0    0
 *     sel0   1    0    1    0    1    0    1    0
-* Measured (signoff sim signoff/pll.toml blocks -D parts=div_landing, every index in one transient;
-* doc/cpu_budget.md): the first DIV edge n - 3 cycles from index 3's within 0.003 cycle at typ.
+* Measured (signoff sim signoff/pll.toml blocks --corner C -D parts=div_landing, every index in one
+* transient; doc/cpu_budget.md): the first DIV edge n - 3 cycles from index 3's within 0.003 cycle
+* at typ and fast, 0.005 at slow.
 * Stage 0 runs on clk through the reset (div2_tspc_rs: the set holds x low, so y stays precharged
 * and o is pulled low at each clk-high half); stages 1 and 2 see their clocks held, high where the
 * stage before resets to q = 0 and low where it sets to q = 1 (div2_tspc_rsh: y held high, o and x
 * held low, at either level). The contention while held (reset: y against the precharge; set: x
-* against M1, M2), largest over the indices at typ: y 0.37 V, x 0.22 V.
+* against M1, M2), largest over the indices: y 0.37, 0.36, 0.46 V and x 0.22, 0.21, 0.27 V at typ,
+* slow and fast (while held only: y drives M7 and M9, whose series partner M8 is off with clk low).
 *
 * tap4 is qb of the second stage: it rises on the clk edges that are multiples of 4 from the released
 * one, as div does (edge 12), but two stages of ripple earlier, so tap4 rises about 0.5 ns (typ,
