@@ -44,7 +44,7 @@
 *     sel0   1    0    1    0    1    0    1    0
 * Measured (signoff sim signoff/pll.toml blocks --corner C -D parts=div_landing, every index in one
 * transient; doc/cpu_budget.md): the first DIV edge n - 3 cycles from index 3's within 0.003 cycle
-* at typ and fast, 0.005 at slow.
+* at typ and fast, 0.008 at slow.
 * Stage 0 runs on clk through the reset (div2_tspc_rs: the set holds x low, so y stays precharged
 * and o is pulled low at each clk-high half); stages 1 and 2 see their clocks held, high where the
 * stage before resets to q = 0 and low where it sets to q = 1 (div2_tspc_rsh: y held high, o and x

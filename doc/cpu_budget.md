@@ -534,7 +534,7 @@ loop deck a corner. div_bench: 9 % more time points (the two restarts) at about 
 point: about 0.5 CPU-minutes a corner on its 3 (ad7c7ae), 1.5 in all. The whole CI: about 7
 CPU-minutes more, on 182.9 at ad7c7ae about 190 (not measured: no whole CI was run).
 tb/div_landing.py (all eight indices, -D parts=div_landing) is outside CI: 1.6 to 2.0 CPU-minutes a
-corner.
+corner (typ 1.95, slow 1.79, fast 1.97).
 
 ### Figures
 
@@ -566,12 +566,11 @@ cycles (the review's cycle model: 33 at 70 kHz). div_fmax_ghz rose 0.26 GHz at t
 trisection); not looked into.
 
 The landing, every index (`signoff sim signoff/pll.toml blocks --corner C -D parts=div_landing`,
-3a6339c's tree; slow before MSB, below): the first DIV edge lands n - 3 cycles from index 3's within
-0.003 cycle (typ, fast) and 0.005 (slow); tap4's lead on DIV spreads 0.33 ps (typ; 500.6 to 500.9
+3a6339c's tree): the first DIV edge lands n - 3 cycles from index 3's within 0.003 cycle (typ,
+fast) and 0.008 (slow); tap4's lead on DIV spreads 0.33 ps (typ; 500.6 to 500.9
 ps), 0.56 (slow), 0.13 (fast) over the indices; held levels y 0.37, 0.36, 0.46 V and x 0.22, 0.21,
-0.27 V (typ, slow, fast); the select's own devices at most 1.39 V (typ) and 1.46 V (fast)
-drain-source or gate (slow: 1.48 V before MSB, not run since). div2_tspc's own devices in these
-stages read 1.53 V (typ) and 1.67 V (fast), and those of div_bench's unchanged dummy div2_tspc at
-4 GHz 1.47 and 1.55 V: the TSPC's dynamic nodes dip about 0.3 to 0.4 V below vss at clock edges
+0.27 V (typ, slow, fast); the select's own devices at most 1.39, 1.32 and 1.46 V drain-source
+or gate. div2_tspc's own devices in these stages read 1.53, 1.44 and 1.67 V, and those of
+div_bench's unchanged dummy div2_tspc at 4 GHz 1.47, 1.45 and 1.55 V: the TSPC's dynamic nodes dip about 0.3 to 0.4 V below vss at clock edges
 (clock coupling), so the stage itself passes the kit's 1.5 V by a few ps at fast, with or without
 the select (open).

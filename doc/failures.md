@@ -902,5 +902,5 @@ x dips to -0.4 V below vss at each clock edge (the TSPC's coupling), and MSS con
 then, pumping ns to -0.2 V, so that MSS read 1.59 V drain-source when x rose (typ; the kit rates
 1.5 V). With MS on x (the first order) the same node floated the same way (1.60 V).
 Fix: MSB (0.3u, gate selb) holds ns at vss while sel is low: the select's devices then read at
-most 1.39 V at typ and 1.46 at fast (signoff sim signoff/pll.toml blocks --corner C -D
-parts=div_landing at 3a6339c); slow read 1.48 V on a working tree before MSB, not run since.
+most 1.39, 1.32 and 1.46 V at typ, slow and fast (signoff sim signoff/pll.toml blocks --corner C
+-D parts=div_landing, 3a6339c's tree).
