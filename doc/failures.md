@@ -955,3 +955,6 @@ bands63 at 68.15 ns), and again with every change a third and two thirds of a st
 (7dd448b): not a rounding accident but the step, too long for the band change's edge.
 Fix: the bands runs keep 4.5 ps (H_BANDS = H_SWEEP); the retry with the changes moved stays for a
 rounding accident at a breakpoint.
+
+most 1.39, 1.32 and 1.46 V at typ, slow and fast (signoff sim signoff/pll.toml blocks --corner C
+-D parts=div_landing, 3a6339c's tree).
