@@ -44,9 +44,8 @@ No measurement pairs two codes across a large fine change or across runs: each b
 fine 63 come from two runs with the same bands at the same times (their drift cancels in the range),
 neighbouring bands are some 4 ns apart in one run (up to 3 kHz of drift), and each local step is
 f(B) - (f(A) + f(A'))/2 in the order A, B, A', which cancels a linear drift.  Windows are
-MEAS_TUNE = 1.05 ns in the ends runs, MEAS_BANDS = 0.8 ns in the bands runs (2 whole cycles; "CPU
-budget of the blocks bench", section "Cuts at 41a7648") and MEAS = 1.2 ns in locate, each less two steps
-before the next change (at least 3 whole cycles, 2 in the bands runs, down to 3.84 and 3.36 GHz): the cubic crossings
+MEAS_TUNE = 1.05 ns in the bands and ends runs and MEAS = 1.2 ns in locate, each less two steps
+before the next change (at least 3 whole cycles down to 3.84 and 3.36 GHz): the cubic crossings
 leave 0.02 kHz rms on a 1 ns window at 2.5 ps (linear ones left 2.5 kHz), but a crossing whose
 four samples reach past a code source's breakpoint (written twice, then a short step) erred by up
 to 2.5 ps: the samples of a repeated time are dropped and no window reaches its segment's end.  The figures need about 5 kHz on a band's frequency (0.3 %
@@ -107,8 +106,9 @@ MIN_STEPS = 50         # at least MIN_STEPS, the tool notes' least for frequency
                        # 50 at H_TUNE and H_SWEEP
 MIN_CYCLES = 3         # whole cycles every measuring window must hold (locate, ends)
 H_BANDS = H_SWEEP      # the bands runs' step (4.8 ps stalled at a band change at typ: doc/failures.md)
-MEAS_BANDS = 0.8e-9    # the bands runs' window (less 2 steps): 3 cycles at 3.84 GHz, so 2 whole ones
-MIN_CYCLES_BANDS = 2   # whole cycles a bands window must hold
+MEAS_BANDS = 1.05e-9   # the bands runs' window, as MEAS_TUNE (0.8 ns moved the largest coarse step
+                       # by 4.3 kHz at typ: doc/attempts/ci_budget.md)
+MIN_CYCLES_BANDS = MIN_CYCLES
 NFINE = 64
 F_LO, F_HI, F_MID = 3.9e9, 4.1e9, 4.0e9
 HALF_MARGIN = 1.2      # the predicted half fine range: the larger of locate's two halves, 20 % more

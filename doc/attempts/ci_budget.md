@@ -218,3 +218,18 @@ change moved a third and two thirds of a step later: the step is too long for a 
 edge, not a rounding accident at one breakpoint. 16.65 CPU-minutes of that run went on the failed
 tries. Back at 4.5 ps (c4e7a87); the retry with the changes moved is kept for a rounding accident
 (doc/failures.md).
+
+## The bands runs' windows at 0.8 ns (DR-38; not kept)
+
+Tried at c4e7a87: dco_tune's bands windows 0.8 ns (2 whole cycles at 3.84 GHz) in place of 1.05 ns
+(3), at 4.5 ps. `BENCH_JOBS=2 signoff sim signoff/pll.toml blocks --corner typ --out
+build/signoff/after_typ` against the reference run at 41a7648 (`... blocks --corner typ`, the
+same machine): bands runs 386.2 to 360.7 ns, time points 2 x 86,397 to 2 x 80,738 (dco_tune's
+205,900 to 194,600, 5.5 % fewer), but the part's CPU read 30.10 CPU-minutes against 29.35 (the
+machine's load: four benches at once). Figures: cover_low, cover_high, fine_step_min, bands in use,
+range and band ends the same to every printed digit; coarse_step_max_mhz 2.40851 to 2.41284
+(+4.3 kHz: the shorter window reads more of a band change's settling), so fine_over_coarse
+2.41227 to 2.40794; band_overlap_min_mhz 3.88215 to 3.88317; fine_step_max_khz 152.478 to
+152.494; ceff_step_af, desens_factor, fine_gain_khz within 0.016 %. A cut whose CPU was not seen
+and that moves the largest coarse step by most of the 5 kHz a band's frequency needs: undone (the
+bands windows as MEAS_TUNE again).
