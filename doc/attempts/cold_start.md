@@ -96,3 +96,20 @@ quarter of its time, 12 to 13 us less for each of the three long counts; or the 
 P + 1 at the second fine code itself, the gain count then sharing a long window with the search
 (16.4 us less where the measured code of P + 1 lies well inside 0..63, none where the neighbour
 must be counted too, which the worst target in the overlap often needs).
+
+### On the extracted core: the blocks bench at fast
+
+`signoff sim signoff/pll.toml blocks --corner fast -D parts=dco_tune,band_switch,div_bench,
+detector,dco_temp,model_part` after `make extract`, at commit 816891d (42.4 CPU-minutes, 2 jobs):
+cold_start_us 101.56 (over the row's 100; 81.97 at ad7c7ae, programmed gains, no gain count):
+the slowest run (grid22) bias 7.27, search 58.05, gain 17.21, land 0.08, acq 2.22, learn 12.54,
+track 4.17 us. 106 cold starts, landing worst +253.5 ps, none over 300 ps, 110 restarts. The one
+failed assertion is the ramp's handover hit (15.37 ps), the pending item from before this work.
+Its trace: every re-lock in LEARN (in b, in each neighbour) and TRACK's first window took two
+256-cycle windows, the first spoilt by the pull-in after the jump.
+
+Attempt 4 (not kept): lock_det's window started 64 REF cycles after each reload or change of
+state (a window still running from before not read meanwhile). The same sweep on that run's
+params.txt (`model/run_model.py` cold_sweep, 2 jobs): 98.81 us (learn 9.94, track 2.61 us), no
+assertion failed; but the logic bench's case ramp failed at fast (lock not held at the end of the
+-40 to 110 C ramp, 6 handovers), with no time left to find why. Reverted; open.
