@@ -903,3 +903,10 @@ search keeps index 1 or 2 of 0..7; the model with div_rst reaching the divider 4
 REF fall put 14 of 40 slow landings over 300 ps (index 0 still late), 300 ps none.
 Fix: open: the divider's select must reach earlier (a select on stage 3), or the flow's delay at
 div_rst must stay under about 375 ps at slow (doc/attempts/restart_landing.md).
+
+## seq: cold start over 100 us at fast on the extracted core once the gain was measured
+Cause: the gain count (a long window, 17.2 us) came on top of a cold start whose LEARN and TRACK
+re-locks each took two lock windows (the first spoilt by the pull-in after a jump): 101.6 us at
+fast (blocks bench at 816891d).
+Fix: open; a delayed window start (98.8 us) broke the temperature ramp at fast and was not kept
+(doc/attempts/cold_start.md).
