@@ -958,3 +958,10 @@ rounding accident at a breakpoint.
 
 most 1.39, 1.32 and 1.46 V at typ, slow and fast (signoff sim signoff/pll.toml blocks --corner C
 -D parts=div_landing, 3a6339c's tree).
+
+## seq: cold start over 100 us at fast on the extracted core once the gain was measured
+Cause: the gain count (a long window, 17.2 us) came on top of a cold start whose LEARN and TRACK
+re-locks each took two lock windows (the first spoilt by the pull-in after a jump): 101.6 us at
+fast (blocks bench at 816891d).
+Fix: open; a delayed window start (98.8 us) broke the temperature ramp at fast and was not kept
+(doc/attempts/cold_start.md).
