@@ -491,3 +491,43 @@ Cuts (1 at 70a1d51, 2 at the commit that adds this section):
    --only faults` on that clone: both faults caught, 16 s). model_quick stays a designer's check
    of the extracted bank (3.1 to 3.6 CPU-minutes a run, two runs less in CI).
 Measured after both: 182.9 CPU-minutes of make check on a clean clone of ad7c7ae (blocks 35.4, 31.8, 36.4 and loop 19.2, 20.6, 22.8 at typ, slow, fast; dco_tune at fast 18.29, its bands 26..127 at once).
+
+## Cuts at 41a7648 (DR-38)
+
+Before: `BENCH_JOBS=2 signoff sim signoff/pll.toml blocks --corner typ` at 41a7648, 62.48
+CPU-minutes on this machine (shared with three other benches; the clean clone at ad7c7ae read
+35.4). After: `BENCH_JOBS=2 signoff sim signoff/pll.toml blocks --corner typ --out
+build/signoff/after_typ` at c4e7a87 (phase_noise, cfix_mod and stress as committed; its dco_tune
+carried the bands windows at 0.8 ns since undone, doc/attempts/ci_budget.md), 60.64. Parts not
+changed ran slower in the after run (band_switch 1.84 to 2.21, div_bench 5.97 to 7.45).
+
+Kept (commits 12c31bf, 7dd448b):
+1. The ISF run with 12 kicks at each node in place of 16 (24 a run, in the tool notes' 20 to 50):
+   232 cycles in place of 300.
+2. cfix_mod's K from three runs, (+,+), (-,-), (+,-) at (p, n), in place of four; the nodes'
+   cross term moves each K by about 0.02 %.
+3. stress reads its peaks from phase_noise's free runs of the same bands (their deck, step and
+   length, the last 2 ns); phase_noise reads those runs from stress's file in place of running them
+   again (a hand run at typ: the free run read from the file and the one run again the same to the
+   last bit).
+
+| figure (typ) | before | after |
+|---|---|---|
+| phase_noise CPU-minutes (pn_cpu_min) | 18.66 (18.53) | 13.39 (13.25) |
+| stress CPU-minutes | 1.41 | 1.18 |
+| pn_1mhz_dbc (lo, mid, hi) | -117.158 (-117.158, -117.830, -118.528) | -117.152 (-117.152, -117.824, -118.523) |
+| pn_white_1mhz_dbc, pn_flicker_1mhz_dbc | -117.268, -133.191 | -117.266, -133.016 |
+| pn_isf_p_rms, pn_isf_t_dc | 0.358238, 0.0173239 | 0.357837, 0.0167549 |
+| pn_cfmod_kp_mhz_v, pn_cfmod_kn_mhz_v, pn_src_cfix_mod_dbc | -16.9387, -16.6059, -136.102 | -16.9430, -16.6048, -136.102 |
+| jitter_ps | 0.326285 | 0.326258 |
+| stress: vpk_cfix_g_v, vmin_cfix_gs_v (window 0.5 ns earlier) | 1.24752, 0.632734 | 1.24851, 0.631583 |
+| stress: the other peaks, bank_margin_v | | within 0.03 %; 0.288317 to 0.28832 |
+
+L(1 MHz) moved 0.006 dB (the ISF method's spread is about 0.2 dB), jitter 0.008 %; the tail's
+Gamma_dc 3 % (the flicker part, 16 dB under the total, 0.18 dB). cold_start_us read 87.98 against
+85.98 and jitter_model_ps 0.6496 against 0.6520 in that run, whose band table came from the
+undone 0.8 ns windows: not a figure of these cuts, not compared.
+
+About 5.5 CPU-minutes a corner on this machine, some 3 on the clean-clone machine (the ratio
+35.4 / 62.5): about 9 over three corners, estimated from typ alone. Not run: fast (no time left),
+slow.
