@@ -657,8 +657,9 @@ module tb_pll;
 
     // DR-28: the model's unit gain at `factor` times the default's 115 kHz (every band, no rise
     // across the codes): cold start on the register defaults to lock, and the measured KF_INV
-    // within 10 % of the ideal, and the gains in use the base set scaled by it (model/loop_gains.py
-    // gains_for(): the base set times the base KF_INV's unit gain over the measured one)
+    // and the scaled gains read back within 10 % of the ideal (model/loop_gains.py gains_for():
+    // the base set times 115 kHz / kf; a beta within half a unit, its rounding, where 10 % of it
+    // is less)
     task automatic case_gain(input real factor);
         real t, kf, sc, ideal, got;
         logic [15:0] d;
@@ -682,16 +683,12 @@ module tb_pll;
         check(got > 0.9 * ideal && got < 1.1 * ideal,
               $sformatf("KF_INV measured %0.3f, ideal %0.3f units a long-window count (%+0.1f %%)",
                         got / 256.0, ideal / 256.0, 100.0 * (got / ideal - 1.0)));
-        // the gains in use: the base set times the measured KF_INV over the base's (the
-        // scaling's arithmetic, within one unit: the scale's 4.8 fixed point and the rounding);
-        // the measurement's own error is the KF_INV check above
-        sc = got / 544.0;
         rd(5'h19, d);
-        check_gain("beta_acq", d[3:0], 3.0 * sc, 15.0);
-        check_gain("alpha_acq", d[15:8], 24.0 * sc, 255.0);
+        check_gain("beta_acq", d[3:0], 3.0 * sc);
+        check_gain("alpha_acq", d[15:8], 24.0 * sc);
         rd(5'h1A, d);
-        check_gain("beta_trk", d[3:0], 1.0 * sc, 15.0);
-        check_gain("alpha_trk", d[15:8], 8.0 * sc, 255.0);
+        check_gain("beta_trk", d[3:0], 1.0 * sc);
+        check_gain("alpha_trk", d[15:8], 8.0 * sc);
         rd(5'h01, d);
         check(d == {8'd24, 8'd3}, "GAIN_ACQ itself unchanged (the base set)");
         // the scaling switched off: the base set is in use
@@ -704,12 +701,11 @@ module tb_pll;
         check(lock && !lol, "lock holds");
         common_checks();
     endtask
-    task automatic check_gain(input string name, input int got, input real ideal, input real top);
-        real want;
-        want = (ideal < 1.0) ? 1.0 : (ideal > top) ? top : ideal;     // the field's range
-        check(got - want <= 1.0 && want - got <= 1.0,
-              $sformatf("%s in use %0d, the base times the measured gain's scale %0.2f (within 1)",
-                        name, got, want));
+    task automatic check_gain(input string name, input int got, input real ideal);
+        real tol;
+        tol = (0.1 * ideal > 0.5) ? 0.1 * ideal : 0.5;
+        check(got - ideal <= tol && ideal - got <= tol,
+              $sformatf("%s in use %0d, ideal %0.2f (within %0.2f)", name, got, ideal, tol));
     endtask
 
     // DR-25, DR-3: the restart landing. A cold start: three trial restarts (a binary search over
