@@ -6,7 +6,8 @@ review of the first loop and the revised plan (DR-8 to DR-15), and of the second
 R2-1 (Design review of the plan; Review of the first loop and of the revised plan), R3-1,
 found by the device-stress bench, and the review of the landed circuits and logic and of the
 revised plan (DR-16 to DR-32; Review of the revised plan), and of this project's own review of
-the DCO core's layout plan (LR-1 to LR-5; doc/review_layout.md): the failing case, its severity,
+the DCO core's layout plan (LR-1 to LR-5; doc/review_layout.md), and of a crossing of
+transistors against passives (X-1; doc/crossings.md): the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it.
 
 Severity: **high**, the case breaks lock (or the start that leads to it); **medium**, it breaks a
@@ -173,8 +174,8 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - medium
      - A cap_cmim (23 cells of 10u x 10u a node) in series with the MOS (205u x 0.5u), whose gate
        node sits at 0.8 vdd through rppd 4.5 kohm from a divider decoupled by 100 pF: the MOS
-       takes 0.7 of the swing and stays in inversion over it, within the rating; its corner shift
-       offsets part of cap_cmim's (DR-31); the bias's settling and its noise through the MOS's
+       takes 0.7 of the swing and stays in inversion over it, within the rating; in inversion it
+       moves little with the MOS corner (DR-31); the bias's settling and its noise through the MOS's
        slope are measured (part bias_tail, phase-noise group cfix_mod)
      - Blocks part ``stress``: peak gate, gate-drain, gate-source and drain-source voltages of the
        pair and of the fixed and fine MOS capacitors at every corner, printed beside the kit's
@@ -323,8 +324,9 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
        fine_over_coarse allow
      - medium
      - The fixed capacitance is a cap_cmim in series with a MOS whose gate node is biased in
-       inversion (0.8 vdd, decoupled): the MOS takes 0.7 of the swing and so 0.7 of the corner
-       shift, which offsets cap_cmim's; the range ends are printed at three corners
+       inversion (0.8 vdd, decoupled): the series MOS passes about a tenth of cap_cmim's shift and
+       moves little with the MOS corner itself; it offsets neither (X-1); the range ends are
+       printed at three corners
      - Blocks part ``dco_tune`` (range ends) and rows cover_low, cover_high and
        fine_over_coarse at every corner: built
    * - DR-32
@@ -395,3 +397,9 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Not yet: feed each MIM band from its middle, mirrored; the resistance in the phase-noise
        deck
      - Not built (``signoff/pending``)
+   * - X-1
+     - ff against wcs passives, 1.26 V, 110 C: the bank's top 3.986 GHz, 4.0 GHz out of reach
+     - high
+     - Off-state ties 0.3u (their gate capacitance moved with the MOS corner); units 1.74u; MCP
+       16 fingers
+     - Rows xing_top, xing_bottom, xing_reach_fast, xing_reach_slow (bench ``xing``): built

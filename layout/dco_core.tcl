@@ -135,7 +135,8 @@ proc mos {type w l nf x yb cols g {b ""} {lt 0}} {
       stub $tx [expr {$ac}] $b
     }
     set xr [expr {$xr + 1.0}]
-    R nwell $xw [expr {$yb - 0.31}] $xr [expr {$yb + $weff + 0.31}]
+    # the well encloses the device by 0.31 and its n-taps by 0.24 (NW.e: a narrow device's taps)
+    R nwell $xw [expr {min($yb - 0.31, $ac - 0.54)}] $xr [expr {max($yb + $weff + 0.31, $ac + 0.54)}]
   }
   return $xr
 }
@@ -222,6 +223,8 @@ proc funit {x0 yb i} {
 # carry the same capacitance. A bit's units share its nets (sa, sb, cg, tpp, tpn) on rails that
 # run unit to unit along a row; the rows of bits 6 and 5 join at the array's left edge. The latch
 # and drivers (one column a bit) lie below the array, off the tank strips.
+set CMU 1.74         ;# unit cap_cmim side (um): the on-off step against the fine range at slow
+set TIEW 0.3         ;# off-state tie PMOS width (um): its channel's gate capacitance moves with the MOS corner
 set UW 10.0          ;# unit pitch: row M's wells (tpp, tpn) 1.8 from the next unit's (NW.b1)
 set NU 16            ;# units a row
 set NA 8             ;# rows: bit 6 in rows 0-3, bit 5 in 4-5, bit 4 in 6, bits 3 to 0 in 7
@@ -313,7 +316,7 @@ set XT 0.3                                  ;# the tail's one link down to the f
 # Cfixed on the tail (top plate tail on TopMetal1, bottom plate vss on M5 to the vss rail): the
 # drawn wiring's remainder of the 120 fF the tail was sized for (doc/attempts/tail_wiring.md)
 set ycf -11.0
-set CFS 2.44                                ;# CF's side: 9.3 fF
+set CFS 3.2                                 ;# CF's side: 15.4 fF
 set xcf -1.5                                ;# under the TopMetal1 strip
 place [pcell cap_cmim w $CFS l $CFS] $xcf $ycf
 S 2 6 -1.5 $ytail
@@ -397,11 +400,11 @@ proc cunit {x0 yu k tag {first 0} {prev 0} {next 0}} {
   set yca [dict get $RB sa$k]
   set ysb [dict get $RB sb$k]
   set ycb [expr {$yca - 3.6}]
-  mos pmos 1 0.13 1 [expr {$x0 + 1.615}] $yb [list tpp$k sa$k] cg$k tpp$k
+  mos pmos $::TIEW 0.13 1 [expr {$x0 + 1.615}] $yb [list tpp$k sa$k] cg$k tpp$k
   mos nmos 0.3 0.13 1 [expr {$x0 + 3.75}] $yb [list sa$k vss] cg$k
   mos nmos 5 0.13 1 [expr {$x0 + 4.91}] $yb [list sa$k sb$k] cg$k
   mos nmos 0.3 0.13 1 [expr {$x0 + 6.07}] $yb [list sb$k vss] cg$k
-  mos pmos 1 0.13 1 [expr {$x0 + 7.5}] $yb [list sb$k tpn$k] cg$k tpn$k
+  mos pmos $::TIEW 0.13 1 [expr {$x0 + 7.5}] $yb [list sb$k tpn$k] cg$k tpn$k
   S 2 5 [expr {$x0 + 2.9}] $yca
   use sa$k $yca [expr {$x0 + 2.9}]
   S 2 5 [expr {$x0 + 5.5}] $ysb
@@ -427,12 +430,12 @@ proc cunit {x0 yu k tag {first 0} {prev 0} {next 0}} {
   if {$first} {
     foreach {net dx} {tpp 3.6 tpn 7.0} { jumper [expr {$x0 + $dx}] $net$k [dict get $UY $net] }
   }
-  # the MIMs (1.78 um, top plate on the tank strip) on their M5 plates; CB's plate up to sb's stack
+  # the MIMs (CMU um, top plate on the tank strip) on their M5 plates; CB's plate up to sb's stack
   R m5 [expr {$x0 + 0.11}] [expr {$yca - 1.49}] [expr {$x0 + 3.3}] [expr {$yca + 1.49}]
   R m5 [expr {$x0 + 5.71}] [expr {$ycb - 1.49}] [expr {$x0 + 8.69}] [expr {$ycb + 1.49}]
   R m5 [expr {$x0 + 5.2}] [expr {$ycb}] [expr {$x0 + 5.9}] [expr {$ysb + 0.35}]
-  place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x0 + 1.6}] $yca
-  place [pcell cap_cmim w 1.78 l 1.78 wmin 1.14 lmin 1.14] [expr {$x0 + 7.2}] $ycb
+  place [pcell cap_cmim w $::CMU l $::CMU wmin 1.14 lmin 1.14] [expr {$x0 + 1.6}] $yca
+  place [pcell cap_cmim w $::CMU l $::CMU wmin 1.14 lmin 1.14] [expr {$x0 + 7.2}] $ycb
   # sa's and sb's M5 strips, bridged to a neighbour of the same bit
   set ysa [expr {$yca + 1.1}]; set ysbs [expr {$ycb - 1.1}]
   R m5 [expr {$x0 + 3.0}] [expr {$ysa - 0.25}] [expr {$x0 + $UW - 0.2}] [expr {$ysa + 0.25}]
@@ -595,7 +598,7 @@ set ybuf [expr {$yb - 3.5}]
 # over the MOS capacitors MCP/MCN (NGC fingers of 5.125u each, source-drain-body vss), whose
 # gates reach the plate by via stacks; the schematic's m of CSP and ng of MCP
 set NCS 8
-set NGC 14
+set NGC 16
 set NRCS [expr {($NCS + 2) / 3}]
 set ycs0 -6.0
 set XUs $XU

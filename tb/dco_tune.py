@@ -128,7 +128,11 @@ SETTLE_ENDS = 2.0e-9   # more before a local step's first A, whose error halves 
                        # (start + 2 ns after the start: within 0.3 kHz at each corner)
 SETTLE_DEFAULT = dict(start=SETTLE_START, on=SETTLE_ON, tau_on=TAU_ON, off=SETTLE_OFF, tau_off=TAU_OFF,
                       fine=SETTLE_FINE, fine1=SETTLE_FINE1)   # _tran's default (tb/core.py, tb/dco_temp.py)
-# This part's settle times at each corner (name, temp, vdd, coil Q, coil L scale), in ns: the time
+# This part's settle times at each corner (name, temp, vdd, coil Q, coil L scale), in ns.  The off
+# times of typ and slow are those read below times 1.17 and 1.5: the off ties of 0.3u (1u when they
+# were read) lengthened the settle after turning 31 and 63 units off at fine 63 by up to 1.17 (typ)
+# and 1.5 times (slow), not at fast (1.2 ns windows back to back after bands 31 -> 32 and 63 -> 64,
+# against a line through the last 12 ns of 26 ns holds; doc/failures.md).  The time
 # to within 3 kHz (1 kHz for start) read from 1.2 ns windows after each change against a line fitted
 # over 10-14.8 ns of a 16 ns hold, at fine 0 and at fine 63 (both), plus at least 0.25 ns, on a
 # 0.25 ns grid.  Band changes read: on 1, 3, 31 units; off 1, 3, 7, 31, 63 units (bands 22..32, 63,
@@ -138,12 +142,12 @@ _ns = 1e-9
 SETTLE_AT = {
     # typ: on 1 unit 1.25, 3: 1.75, 31: 3.5; off 1: 2.25, 3: 3.75 (fine 63), 7: 4.75, 31: 5.75,
     # 63: 6.25; start 5.0; fine 0->63 5.0, 63->0 4.5
-    ("typ", 27.0, 1.2, 11.0, 1.0): dict(start=5.25 * _ns, on=1.5 * _ns, tau_on=0.7 * _ns, off=3.0 * _ns,
-                                        tau_off=1.05 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
+    ("typ", 27.0, 1.2, 11.0, 1.0): dict(start=5.25 * _ns, on=1.5 * _ns, tau_on=0.7 * _ns, off=3.5 * _ns,
+                                        tau_off=1.23 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
     # slow: on 1: 0.5, 3: 0.5, 31: 2.75; off 1: 4.75, 3: 5.75, 7: 6.25, 31: 7.5, 63: 8.25 (fine 63);
     # start 4.75; fine 3.25
-    ("slow", 110.0, 1.14, 10.0, 1.01): dict(start=5.0 * _ns, on=0.75 * _ns, tau_on=0.7 * _ns, off=5.0 * _ns,
-                                            tau_off=0.85 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
+    ("slow", 110.0, 1.14, 10.0, 1.01): dict(start=5.0 * _ns, on=0.75 * _ns, tau_on=0.7 * _ns, off=7.5 * _ns,
+                                            tau_off=1.28 * _ns, fine=5.0 * _ns, fine1=4.0 * _ns),
     # fast: on 1: 1.5, 3: 2.75, 31: 4.25 (fine 63); off 1: 2.75, 3: 3.75, 7: 4.5, 31: 5.5, 63: 6.25;
     # start 6.25 (fine 63); fine 4.5
     ("fast", -40.0, 1.26, 12.0, 0.99): dict(start=6.5 * _ns, on=1.75 * _ns, tau_on=1.15 * _ns, off=3.0 * _ns,

@@ -9,11 +9,12 @@ with the parts div_bench, detector, dco_temp, model_part added, at commit f584a7
 
 ## The circuit
 
-- Cell (m = 2^k a bit): cap_cmim 1.78u x 1.78u from each tank node to a switch node, series NMOS
+- Cell (m = 2^k a bit): cap_cmim 1.74u x 1.74u from each tank node to a switch node, series NMOS
   5u between the switch nodes, two 0.3u shunts to vss. The series switch is 5u (was 2u) because
   its junctions now set the off capacitance that the old ties' gate capacitance had set (doc
   failures); its on resistance is 0.4 of the old.
-- Bias of an off cell's switch nodes: a PMOS tie (1u/0.13u, gate on the bit's driven line, bulk on
+- Bias of an off cell's switch nodes: a PMOS tie (0.3u/0.13u; 1u until its gate capacitance was
+  found to move the bank's top with the MOS corner, doc/crossings.md; gate on the bit's driven line, bulk on
   its source) from each switch node to tpp (tpn), the output of a source follower (8u/0.13u, gate
   on outp, drain vdd_dco, a 200 uA sink of 4 tail fingers). tpp carries its tank node's swing about
   one VGS under vdd_dco (0.56 V slow, 0.65 V typ, 0.75 V fast), so an off switch node sits there

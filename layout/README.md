@@ -24,7 +24,7 @@ that GDS. GDS, `.mag` and extraction output are never committed.
     to its MIM's M5 plate; cg on the row's top rail, vss, tpp, tpn on rails below;
   - row F: MVSP, MVFP, MVSN, MVFN (the 0.15u sinks' gates on a poly bar to vbias, the followers'
     gates on their own poly bars);
-  - CA (1.78 um) on sa's segment's y, CB 3.6 um lower; their TopMetal1 strips (outp, outn) run
+  - CA (1.74 um) on sa's segment's y, CB 3.6 um lower; their TopMetal1 strips (outp, outn) run
     along the row 1.8 um apart, outp out to the left bus, outn to the right; MVFP rises 4.5 um to
     outp's strip between the plates, MVFN 0.9 um to outn's.
   A bit's units join sa and sb on M5 (a strip from each CA plate rightwards and from each CB plate
@@ -44,7 +44,7 @@ that GDS. GDS, `.mag` and extraction output are never committed.
 
 ## Drawn otherwise than the generators' defaults
 
-- Coarse unit MIMs are 1.78 x 1.78 um as in the schematic: Magic's cap_cmim generator stops at
+- Coarse unit MIMs are 1.74 x 1.74 um as in the schematic (CMU in the script): Magic's cap_cmim generator stops at
   2 um (its lmin/wmin), so the script lowers its limit to the kit's MIM.a (1.14 um).
 - The 0.15 um sinks get no PCell gate contact (it breaks M1.b): their fingers' poly runs up to a bar
   with one contact of the script's own; so do the followers (their gates on the tank: a poly bar
