@@ -109,6 +109,11 @@ the last 16 cycles. REF comes from a 50 ohm source with 100 ps edges through ref
 real-number model, run from the same run's presets, tie and open-loop measurements, gives
 step_error_pct (row step_match) and code_match (the project's row).
 
+The bench xing (tb/crossing.py, about 0.5 CPU-minutes a run) reads the bank's range ends where
+the corner's transistors meet the other passives: ff at 1.26 V and 110 C against wcs passives
+with the coil at Q 10 and L x 1.01, and ss at 1.14 V, -40 and 110 C against bcs with Q 12 and
+L x 0.99 (rows xing_top, xing_bottom, xing_reach_fast, xing_reach_slow; doc/crossings.md).
+
 The DCO's phase noise (blocks part phase_noise) comes from the ISF of 16 charge kicks at the p tank
 node and 16 at the tail in one transient, and each device's noise from `.noise` at 10 frozen
 phases of the cycle, in the band nearest 4.0 GHz at fine 32; the lowest and highest bands in use

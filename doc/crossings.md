@@ -11,6 +11,9 @@ block's shortest bench:
   `signoff sim CONFIG BENCH --corner fast --at temp=110 --at vdd=1.14` (run folder
   `fast_temp_110.0_vdd_1.14`).
 
+A third kind of crossing, transistors against the other passives, is run in CI for the DCO's
+reach (bench `xing`: the next section); the sections after it record the two crossings above.
+
 CONFIG is a private configuration: `build/dev/xing.toml` from
 `python3 tb/devconf.py xing dco_core bias_mirror dco_buf div2_tspc div_retime div_drv ref_buf clk_buf sa_latch sr_latch`
 with the `pd_offset` deck bench of the sign-off configuration added, and `build/dev/xing_core.toml`,
@@ -29,6 +32,57 @@ tree at d78024c; the rest: working tree at 9faa1cd, uncommitted, from 16:32 to 1
 1f939a8, uncommitted, from 17:07 to 17:27 UTC). tb/core.py and tb/stress.py were the uncommitted
 forms committed unchanged in 0c9ea5a; tb/dco_tune.py carried uncommitted changes of the working
 tree at each run's start.
+
+## Transistors against the other passives (DCO reach; bench xing, in CI)
+
+The corners pair ss with wcs passives and ff with bcs. cap_cmim and the MOS devices vary
+independently, so bench `xing` (tb/crossing.py) runs the corner's transistors and supply against
+the other passives, temperature and coil (the parameter `passives` of its rows' `at`): band 0 at
+fine 63 (top) and band 127 at fine 0 (bottom) of the extracted core, dco_buf as the load. Rows:
+xing_top (top at least 4.1 GHz) and xing_reach_fast (4.0 GHz at least 10 MHz inside the reach) at
+ff, 1.26 V, 110 C, wcs, coil Q 10, L x 1.01 (ffw); xing_bottom (bottom at most 3.9 GHz) and
+xing_reach_slow at ss, 1.14 V, -40 and 110 C, bcs, Q 12, L x 0.99 (ssbc, ssbh).
+Command: `signoff sim signoff/pll.toml xing` at each commit named.
+
+| Figure | Limit | 50d62e1 (ties 1u) | 930e6b9 (ties 0.3u) |
+|---|---|---|---|
+| range_top_ghz, ffw (xing_top) | at least 4.1 | **3.98645** | **4.03549** |
+| range_bottom_ghz, ssbc / ssbh (xing_bottom) | at most 3.9 | **3.9769** / **3.9757** | **3.97066** / **3.9699** |
+| reach_margin_mhz, ffw (xing_reach_fast) | at least 10 | **-13.55** | 35.49 |
+| reach_margin_mhz, ssbc / ssbh (xing_reach_slow) | at least 10 | 23.10 / 24.32 | 29.34 / 30.06 |
+
+The coverage rows fail at these crossings on both cores and stand in `signoff/pending`: holding
+3.9 to 4.1 GHz at both would take a bank span 1.46 times the present one, which the fine range
+cannot follow (fine_over_coarse 1.275 at slow; doc/attempts/xing.md). 4.0 GHz is inside the reach
+at every crossing since 930e6b9, by 29 MHz or more.
+
+Cause on 50d62e1: an off coarse cell's PMOS tie (gate at vss, source on the follower's copy of
+the tank node near 0.6 V) sits near its threshold; its inverted channel's gate capacitance grows
+with ff, supply and heat and moved the bank's top 96 MHz from ss to ff (wcs, 110 C, 1.14 V), on
+top of cap_cmim's wcs shift. The fixed capacitance's MOS, in inversion, is not the cause (4 of its
+14 fingers fewer left that shift as it was).
+
+Beyond the reach, outside CI, on the core of 930e6b9: a private configuration whose corners are
+ffw and ssbc (the other leaf cells as in signoff/pll.toml), `signoff sim CONFIG loop --corner
+ffw,ssbc` (form ci) and `signoff sim CONFIG blocks --corner ffw,ssbc -D
+parts=dco_tune,band_switch,div_bench,detector,dco_temp,model_part`, BENCH_JOBS=1:
+
+| Figure | Limit at the corners | ffw | ssbc |
+|---|---|---|---|
+| lock_cycles (transistors, worse sign) | at most 40 | 30 | 19 |
+| preset (band, fine), residual units | at most 0.5 | 10, 14: 0.330 | 112, 28: 0.112 |
+| step_error_pct, code_match | at most 20; 1 | 3.77; 1 | 3.78; 1 |
+| cold_start_us (model, band search from reset) | at most 100 | 98.52 | not measured: div_bench failed |
+| model_assert_failures (the ramp's handover hit, ps) | 0 (5 ps) | **1** (13.75) | not measured |
+| cover_low / cover_high, GHz | 3.9 / 4.1 | 3.8924 / **4.0355** | **3.9704** / 4.1135 |
+| fine_step_min / max, kHz | 40 / 150 | **25.1** / 76.0 | 112.8 / **154.6** |
+| fine_over_coarse; band_overlap_min, MHz | at least 1.2; 0 | 1.327; 1.20 | 3.429; 6.19 |
+
+The loop locks at both crossings, and at ffw the model's cold start ends in lock (the issue's
+FAIL, "the target lies above every band", no longer comes). The fine steps leave their row's range
+at both (the smallest where the swing is small, at ffw's lowest bands in use; the largest at
+ssbc's highest), and at ssbc div_bench's restart found no clean retimed release within 1 ns, so
+the model did not run there: both are listed in `signoff/pending`, not yet mended.
 
 ## Detector (sa_latch, sr_latch, ref_buf; div_drv in the DIV path)
 

@@ -965,3 +965,27 @@ re-locks each took two lock windows (the first spoilt by the pull-in after a jum
 fast (blocks bench at 816891d).
 Fix: open; a delayed window start (98.8 us) broke the temperature ramp at fast and was not kept
 (doc/attempts/cold_start.md).
+
+## dco_core: 4.0 GHz lay above the bank where fast transistors met wcs passives
+Cause: the corners pair ss with wcs and ff with bcs, and no bench crossed them. An off coarse cell's
+PMOS tie (1u/0.13u, gate at vss, source on the follower's copy of the tank node near 0.6 V) sits
+near its threshold, so its inverted channel's gate capacitance on the switch node grows with ff,
+supply and heat: the bank's top fell 96 MHz from ss to ff at wcs, 110 C, 1.14 V, and with
+cap_cmim's wcs shift on top it read 3.9865 GHz at ff, 1.26 V, 110 C, coil Q 10, L x 1.01. The
+fixed MOS (in inversion) was not the cause: 4 of its fingers fewer left that shift as it was.
+Fix: ties 0.3u (the shift about 50 MHz), unit cap_cmim 1.74u for the same on-off step at slow, MCP
+16 fingers to centre 4.0 GHz: 4.0355 GHz top, 3.9707 GHz bottom at the opposite crossing; bench
+`xing` runs both crossings in CI (doc/attempts/xing.md).
+
+## dco_core: the lowest band in use at slow lost its last fine step under 40 kHz
+Cause: the crossing fix moved the slow corner's band grid; the lowest band in use (3.90 GHz) read
+37.0 kHz from fine 62 to 63 (the core before read 39.1 kHz at the same frequency, its grid had put
+that band a little higher).
+Fix: CF 3.2u (15.4 fF; 9.3 fF before): 47.1 kHz there, the fast corner's top band 148.9 kHz a unit
+(signoff sim signoff/pll.toml blocks --corner typ,slow,fast -D parts=dco_tune,band_switch,stress
+at 930e6b9).
+
+## layout: a 0.3u PMOS's n-taps reached past its well (NW.e)
+Cause: the well was drawn 0.31 um round the device alone; a 0.3u device's 0.6 um tap stood out of
+it (508 NW.e faults).
+Fix: the well encloses the device by 0.31 um and its taps by 0.24 um.
