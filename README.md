@@ -166,7 +166,7 @@ deck), LVS, extraction and its row core_fine_step.
 On a fresh machine of this kind, two commands do all the set-up and the work:
 
     make loop     # the main job: the whole loop on transistors at typical; prints lock_cycles, writes doc/plots/lock_transient.png (about 35 CPU-minutes, 2 at once)
-    make check    # the tests: netlists, measurement tests, signoff run of signoff/pll.toml and signoff/dco_core.toml, pending list, CPU-minutes of each step and bench (194.6 CPU-minutes, about 43 minutes on 8 cores, in the clean-clone run at 3106e8c; one ngspice a command bench, BENCH_JOBS=1)
+    make check    # the tests: netlists, measurement tests, signoff run of signoff/pll.toml and signoff/dco_core.toml, pending list, CPU-minutes of each step and bench (228.2 CPU-minutes, over the 200 budget: doc/cpu_budget.md; 49 minutes on 8 cores, in the clean-clone run at 3381bdf; one ngspice a command bench, BENCH_JOBS=1)
 
 `make netlist` writes the leaf cells' SPICE from xschem into build/netlist/. Outside CI, with
 their results recorded in doc/: `make loop-corners` (the full transistor loop at every corner),

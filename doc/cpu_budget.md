@@ -614,3 +614,26 @@ undone 0.8 ns windows: not a figure of these cuts, not compared.
 About 5.5 CPU-minutes a corner on this machine, some 3 on the clean-clone machine (the ratio
 35.4 / 62.5): about 9 over three corners, estimated from typ alone. Not run: fast (no time left),
 slow.
+
+## The whole CI after the crossing bench and the 0.3u ties (over the budget)
+
+`HOME= CI=true bash .ci/run` on a clean clone of 3381bdf (8 cores, 49 minutes): 6 passed, 0 failed,
+**228.2 CPU-minutes** of make check, 28.2 over the 200 (signoff/pending, row ci-cpu).
+
+| step or bench | typ | slow | fast | in all |
+|---|---|---|---|---|
+| blocks (dco_tune, band_switch, div_bench, detector, stress, phase_noise, dco_temp, bias_start, model_part) | 37.8 (20.3, 1.2, 4.8, 0.4, 0.6, 7.5, 2.3, 0.2, 0.4) | 40.5 (23.3, 1.2, 4.5, 0.5, 0.6, 7.5, 2.4, 0.2, 0.4) | 37.3 (19.5, 1.2, 5.4, 0.5, 0.6, 7.2, 2.3, 0.3, 0.5) | 115.6 |
+| loop (presets, tie run, settling run, transistor loop) | 25.9 (6.8, 3.0, 2.8, 13.4) | 29.3 (9.3, 2.1, 2.9, 15.1) | 30.1 (10.9, 2.9, 2.7, 13.6) | 85.3 |
+| pll's command benches in all (blocks, loop, logic twice, xing) | | | | 200.9 |
+| signoff run signoff/pll.toml, whole (pd_offset and faults included) | | | | 219.8 |
+| signoff run signoff/dco_core.toml | | | | 7.7 |
+| extract, tests, netlist, tools | | | | 0.6 |
+
+What this work added: bench xing, 3 runs of about 0.4 to 0.6 CPU-minutes; dco_tune's off settle
+times at slow 1.5 times and at typ 1.17 times (the 0.3u ties settle slower): dco_tune at slow read
+21.9 CPU-minutes with them and 18.3 without, at typ 19.5 and 19.8 (`signoff sim signoff/pll.toml
+blocks --corner typ,slow,fast -D parts=dco_tune,band_switch,stress`, BENCH_JOBS=2, two runs under
+a like load on the tree of 930e6b9, the run without them also with CF 2.44u). The rest stood
+before this work, as far as these figures show: the loop's 85.3 CPU-minutes against 62.6 at
+ad7c7ae, before the divider's reset-state select and the self-calibrating logic landed, and the
+logic bench's two runs; the CI of 50d62e1 that landed was not measured for CPU.

@@ -42,14 +42,15 @@ fine 63 (top) and band 127 at fine 0 (bottom) of the extracted core, dco_buf as 
 xing_top (top at least 4.1 GHz) and xing_reach_fast (4.0 GHz at least 10 MHz inside the reach) at
 ff, 1.26 V, 110 C, wcs, coil Q 10, L x 1.01 (ffw); xing_bottom (bottom at most 3.9 GHz) and
 xing_reach_slow at ss, 1.14 V, -40 and 110 C, bcs, Q 12, L x 0.99 (ssbc, ssbh).
-Command: `signoff sim signoff/pll.toml xing` at each commit named.
+Runs: `signoff sim signoff/pll.toml xing` at 50d62e1 with the bench added; the bench xing of
+`bash .ci/run` on a clean clone of 3381bdf, whose circuits are 930e6b9's.
 
 | Figure | Limit | 50d62e1 (ties 1u) | 930e6b9 (ties 0.3u) |
 |---|---|---|---|
-| range_top_ghz, ffw (xing_top) | at least 4.1 | **3.98645** | **4.03549** |
-| range_bottom_ghz, ssbc / ssbh (xing_bottom) | at most 3.9 | **3.9769** / **3.9757** | **3.97066** / **3.9699** |
-| reach_margin_mhz, ffw (xing_reach_fast) | at least 10 | **-13.55** | 35.49 |
-| reach_margin_mhz, ssbc / ssbh (xing_reach_slow) | at least 10 | 23.10 / 24.32 | 29.34 / 30.06 |
+| range_top_ghz, ffw (xing_top) | at least 4.1 | **3.98645** | **4.03547** |
+| range_bottom_ghz, ssbc / ssbh (xing_bottom) | at most 3.9 | **3.9769** / **3.9757** | **3.97042** / **3.96978** |
+| reach_margin_mhz, ffw (xing_reach_fast) | at least 10 | **-13.55** | 35.47 |
+| reach_margin_mhz, ssbc / ssbh (xing_reach_slow) | at least 10 | 23.10 / 24.32 | 29.58 / 30.22 |
 
 The coverage rows fail at these crossings on both cores and stand in `signoff/pending`: holding
 3.9 to 4.1 GHz at both would take a bank span 1.46 times the present one, which the fine range

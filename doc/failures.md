@@ -974,7 +974,7 @@ supply and heat: the bank's top fell 96 MHz from ss to ff at wcs, 110 C, 1.14 V,
 cap_cmim's wcs shift on top it read 3.9865 GHz at ff, 1.26 V, 110 C, coil Q 10, L x 1.01. The
 fixed MOS (in inversion) was not the cause: 4 of its fingers fewer left that shift as it was.
 Fix: ties 0.3u (the shift about 50 MHz), unit cap_cmim 1.74u for the same on-off step at slow, MCP
-16 fingers to centre 4.0 GHz: 4.0355 GHz top, 3.9707 GHz bottom at the opposite crossing; bench
+16 fingers to centre 4.0 GHz: 4.0355 GHz top, 3.9704 GHz bottom at the opposite crossing; bench
 `xing` runs both crossings in CI (doc/attempts/xing.md).
 
 ## dco_core: the lowest band in use at slow lost its last fine step under 40 kHz

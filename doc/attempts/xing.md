@@ -43,14 +43,15 @@ MHz) needs ties whose settling after a band switch the record of design failures
 
 ## 7. Drawn: attempt 6 with CF 3.2u (commit 930e6b9)
 
-`signoff sim signoff/pll.toml xing` at 930e6b9 (the layout drawn, DRC and LVS passed):
+50d62e1: `signoff sim signoff/pll.toml xing` with the bench added; 930e6b9: the bench xing of
+`bash .ci/run` on a clean clone of 3381bdf (the same circuits; the layout drawn, DRC and LVS passed):
 
 | | top ffw | bottom ssbc | bottom ssbh | margin ffw / ssbc / ssbh, MHz |
 |---|---|---|---|---|
 | 50d62e1 | 3.98645 | 3.9769 | 3.9757 | -13.55 / 23.10 / 24.32 |
-| 930e6b9 | 4.03549 | 3.97066 | 3.9699 | 35.49 / 29.34 / 30.06 |
+| 930e6b9 | 4.03547 | 3.97042 | 3.96978 | 35.47 / 29.58 / 30.22 |
 
-xing_reach_fast and xing_reach_slow are met; xing_top misses by 64.5 MHz and xing_bottom by 70.7
+xing_reach_fast and xing_reach_slow are met; xing_top misses by 64.5 MHz and xing_bottom by 70.4
 MHz. Both coverage rows at once need G of 200 MHz or more plus the centre's spread (the top moves
 about 233 MHz over the four conditions): a span at ssbc of 433 MHz or more against 298 (1.46
 times), where fine_over_coarse at slow (1.275) allows about 1.06 with the same fine bank, and the fine step's own
