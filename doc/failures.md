@@ -975,7 +975,10 @@ cap_cmim's wcs shift on top it read 3.9865 GHz at ff, 1.26 V, 110 C, coil Q 10, 
 fixed MOS (in inversion) was not the cause: 4 of its fingers fewer left that shift as it was.
 Fix: ties 0.3u (the shift about 50 MHz), unit cap_cmim 1.74u for the same on-off step at slow, MCP
 16 fingers to centre 4.0 GHz: 4.0355 GHz top, 3.9704 GHz bottom at the opposite crossing; bench
-`xing` runs both crossings in CI (doc/attempts/xing.md).
+`xing` runs both crossings in CI (doc/attempts/xing.md). The weaker ties settle slower after units
+turn off: 31 and 63 units at fine 63 took up to 1.43 and 1.5 times as long at slow, 1.17 at typ,
+the same at fast (to 3 kHz, 1.2 ns windows after bands 31 -> 32 and 63 -> 64), so dco_tune's off
+settle times at slow and typ are scaled by 1.5 and 1.17.
 
 ## dco_core: the lowest band in use at slow lost its last fine step under 40 kHz
 Cause: the crossing fix moved the slow corner's band grid; the lowest band in use (3.90 GHz) read
