@@ -629,6 +629,10 @@ slow.
 | signoff run signoff/dco_core.toml | | | | 7.7 |
 | extract, tests, netlist, tools | | | | 0.6 |
 
+A second clean-clone run at 6c8b036 (docs and comments only since 3381bdf) took **236.0**
+CPU-minutes: blocks 39.2, 41.5, 39.3 and loop 26.8, 30.3, 31.6 at typ, slow, fast; the same run
+on the same machine varies by about 3 %.
+
 What this work added: bench xing, 3 runs of about 0.4 to 0.6 CPU-minutes; dco_tune's off settle
 times at slow 1.5 times and at typ 1.17 times (the 0.3u ties settle slower): dco_tune at slow read
 21.9 CPU-minutes with them and 18.3 without, at typ 19.5 and 19.8 (`signoff sim signoff/pll.toml
