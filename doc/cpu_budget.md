@@ -630,8 +630,12 @@ slow.
 | extract, tests, netlist, tools | | | | 0.6 |
 
 A second clean-clone run at 6c8b036 (docs and comments only since 3381bdf) took **236.0**
-CPU-minutes: blocks 39.2, 41.5, 39.3 and loop 26.8, 30.3, 31.6 at typ, slow, fast; the same run
-on the same machine varies by about 3 %.
+CPU-minutes: blocks 39.2, 41.5, 39.3 and loop 26.8, 30.3, 31.6 at typ, slow, fast. Two more
+clean-clone runs, of 1e658ac (docs only since 6c8b036) and of a975c05 (README only since), took
+**214.0** (blocks 35.8, 38.2, 35.4; loop 24.6, 27.9, 28.0) and **202.1** (blocks 34.0, 36.2, 33.2;
+loop 23.0, 26.2, 26.6) CPU-minutes. The same benches on the same circuits thus read 202.1 to 236.0,
+a spread of 17 %, whose cause was not measured; the two lower runs had no other work on the
+machine beside them.
 
 What this work added: bench xing, 3 runs of about 0.4 to 0.6 CPU-minutes; dco_tune's off settle
 times at slow 1.5 times and at typ 1.17 times (the 0.3u ties settle slower): dco_tune at slow read
