@@ -635,7 +635,10 @@ clean-clone runs, of 1e658ac (docs only since 6c8b036) and of a975c05 (README on
 **214.0** (blocks 35.8, 38.2, 35.4; loop 24.6, 27.9, 28.0) and **202.1** (blocks 34.0, 36.2, 33.2;
 loop 23.0, 26.2, 26.6) CPU-minutes. The same benches on the same circuits thus read 202.1 to 236.0,
 a spread of 17 %, whose cause was not measured; the two lower runs had no other work on the
-machine beside them.
+machine beside them. A fifth, of 043eae6 (docs and pending only since a975c05), took **188.4**
+(blocks 31.6, 33.5, 31.1; loop 21.5, 24.3, 24.7), within the 200 by 11.6, with nothing else
+running: five runs of the same benches on the same circuits, 188.4 to 236.0, one within the
+budget.
 
 What this work added: bench xing, 3 runs of about 0.4 to 0.6 CPU-minutes; dco_tune's off settle
 times at slow 1.5 times and at typ 1.17 times (the 0.3u ties settle slower): dco_tune at slow read
