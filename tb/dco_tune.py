@@ -66,13 +66,23 @@ band changes only turn units on):
   ends    the local steps fine 0 -> 1 (run ends0) and 62 -> 63 (run ends63) at the lowest and then
           the highest band in use (A, B, A', each A SETTLE_ENDS longer); then, in ends63, fine 32 of
           the band nearest 4.0 GHz for power, amplitude, tail voltage and the frequency of ceff;
+  sweep   the highest band in use (where the steps are largest), fine 0 to 63 one unit at a
+          time, SETTLE_SWEEP a code (SETTLE_SWEEP0 more before fine 0): a staircase of like
+          steps, whose settling error is alike in each reading and cancels in their differences
+          (fast, band 40 at 833dbf3: every 5-unit mean of a rising sweep at 1.0 ns a code within
+          0.94 kHz of the mean of a rising and a falling sweep at 4 ns, the largest 158.5 against
+          158.3 kHz; at 0.75 ns within 1.4 kHz);
   tailc   small-signal capacitance of the tail node at 2 f0 with fine code 0 and 63, at the
           tail's mean voltage from the transient (dco_core's copy with its tail made a port);
 Figures: cover_low_ghz, cover_high_ghz (the ends of the unbroken union of the measured bands' fine
 ranges that holds 4.0 GHz: the measured set ends one band beyond the bands in use, so these read at
 most a band past 3.9 and 4.1 GHz, not the reach of the whole bank), band_overlap_min_mhz,
-fine_step_min_khz, fine_step_max_khz, fine_over_coarse (smallest fine range over the largest coarse
+fine_step_min_khz, fine_step_max_khz (the largest of the bands' mean steps, the local steps and
+the sweep's largest mean over SWEEP_UNITS adjacent units: the step bulges mid-code on the drawn
+core), fine_over_coarse (smallest fine range over the largest coarse
 step; a coarse step is the mean of the band-to-band steps at fine 0 and at fine 63),
+fine_step_sweep_khz, fine_step_sweep_at (its first step's code) and fine_step_single_khz (the
+sweep's largest single step, with one reading's scatter),
 ceff_step_af, desens_factor, and of its own dco_power_mw, dco_amp_vpk (differential peak),
 dco_tail_v (these three at fine 32 of the band nearest 4.0 GHz: the band whose fine range has its
 midpoint nearest), fine_gain_khz (signed: kHz a unit as the code rises, that band), fine_spread
@@ -82,7 +92,8 @@ plus wire load over the tank at band 127, from the simulated netlist's sizes and
 shift shows in the range ends),
 bands_in_use, band_top_ghz and band_bottom_ghz (bands 0 and 127 at fine 32), range_top_ghz and
 range_bottom_ghz (the bank's reach: band 0 at fine 63, band 127 at fine 0; DR-17).
-Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py.
+Per-band data: dco_tune/bands.csv (and locate.csv) in the run folder, read by tb/plot_tuning.py;
+the sweep's codes: dco_tune/sweep.csv.
 The fixed capacitance's bias tail after a band change is part bias_tail (tb/bias_tail.py, outside
 the default parts), which uses _bias_tail below.
 """
@@ -126,6 +137,9 @@ SETTLE_FINE = 5.0e-9   # fine change of many units (typ, fast: within 3 kHz); on
 SETTLE_FINE1 = 4.0e-9  # fine change of one unit, the local steps (fast: within 0.3 kHz)
 SETTLE_ENDS = 2.0e-9   # more before a local step's first A, whose error halves into the step
                        # (start + 2 ns after the start: within 0.3 kHz at each corner)
+SWEEP_UNITS = 5        # the sweep's figure: the largest mean step over this many adjacent units
+SETTLE_SWEEP = 1.0e-9  # hold after each one-unit change of the sweep (a staircase of like steps)
+SETTLE_SWEEP0 = 10e-9  # more before the sweep's first code, after the start-up kick
 SETTLE_DEFAULT = dict(start=SETTLE_START, on=SETTLE_ON, tau_on=TAU_ON, off=SETTLE_OFF, tau_off=TAU_OFF,
                       fine=SETTLE_FINE, fine1=SETTLE_FINE1)   # _tran's default (tb/core.py, tb/dco_temp.py)
 # This part's settle times at each corner (name, temp, vdd, coil Q, coil L scale), in ns.  The off
@@ -474,6 +488,19 @@ def _local_steps(e0, e63, sign):
             sign * (e0[4] - 0.5 * (e0[3] + e0[5])), sign * (e63[4] - 0.5 * (e63[3] + e63[5]))]
 
 
+def _sweep_steps(f, sign, n=SWEEP_UNITS):
+    """The sweep of one band, f[k] its frequency (Hz) at fine k = 0..63 in rising code: each
+    single-unit step sign * (f[k+1] - f[k]) (63) and each mean over n adjacent units
+    sign * (f[k+n] - f[k]) / n (64 - n; the mean keeps one reading's scatter out of the largest).
+    Returns (singles, means); the largest mean is the figure."""
+    f = np.asarray(f, float)
+    if f.shape != (NFINE,) or not np.all(np.isfinite(f)):
+        raise common.BenchError(f"sweep: {f.size} frequencies, {NFINE} finite ones wanted")
+    if not 1 <= n < NFINE:
+        raise common.BenchError(f"sweep: a mean over {n} units")
+    return sign * np.diff(f), sign * (f[n:] - f[:-n]) / n
+
+
 def _fine_over_coarse(ranges, csteps):
     """Smallest fine range over the largest coarse step, over the bands in use."""
     return min(ranges) / max(csteps)
@@ -707,10 +734,11 @@ def run(c):
     st = settle_times(c)
     h = H_SWEEP
 
-    def sweep(runs, meas, hs=h, min_cycles=MIN_CYCLES):
-        """_run_all at the step hs (this part's step unless given), settle times and window; each
-        segment's f unwarped (_unwarp), the simulated frequency kept as f_sim."""
-        res = _run_all(c, wd, runs, hs, st, meas, min_cycles)
+    def sweep(runs, meas, hs=h, min_cycles=MIN_CYCLES, times=st):
+        """_run_all at the step hs (this part's step unless given), settle times (this corner's
+        unless given) and window; each segment's f unwarped (_unwarp), the simulated frequency
+        kept as f_sim."""
+        res = _run_all(c, wd, runs, hs, times, meas, min_cycles)
         for segs in res.values():
             for r in segs:
                 r["f_sim"] = r["f"]
@@ -793,7 +821,21 @@ def run(c):
         w.writerow([lob, "%.1f" % (sign * local[0]), "%.1f" % (sign * local[1])])
         w.writerow([hib, "%.1f" % (sign * local[2]), "%.1f" % (sign * local[3])])
 
-    # 4. effective and tail capacitance of one unit, at the band nearest 4.0 GHz
+    # 4. sweep: the highest band in use (in frequency), fine 0 to 63 one unit at a time; fine_step_max also takes
+    # the largest mean over SWEEP_UNITS adjacent units, wherever along the code it lies
+    topb = max(inuse, key=lambda r: r["hi"])["code"]
+    sw = sweep({"sweep": [(topb, k, SETTLE_SWEEP0 if k == 0 else 0.0) for k in range(NFINE)]},
+               MEAS_TUNE, times=dict(st, fine1=SETTLE_SWEEP))["sweep"]
+    singles, means5 = _sweep_steps([r["f"] for r in sw], sign)
+    steps_all.append(float(np.max(means5)))        # the largest step (the ends keep the least)
+    with open(os.path.join(wd, "sweep.csv"), "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["fine", "f_hz", "step_hz", f"mean{SWEEP_UNITS}_step_hz"])
+        for k, r in enumerate(sw):
+            w.writerow([k, "%.1f" % r["f"], "%.1f" % singles[k] if k < NFINE - 1 else "",
+                        "%.1f" % means5[k] if k < len(means5) else ""])
+
+    # 5. effective and tail capacitance of one unit, at the band nearest 4.0 GHz
     dfu = (mid["f63"] - mid["f0"]) / (NFINE - 1)
     ceff, dct, ct0, ct63 = unit_capacitance(c, wd, mid["code"], mid["f0"], mid["f63"], m32["f"],
                                             m32["vtail"])
@@ -804,6 +846,9 @@ def run(c):
         "band_overlap_min_mhz": min(overlaps) / 1e6,
         "fine_step_min_khz": min(steps_all) / 1e3,
         "fine_step_max_khz": max(steps_all) / 1e3,
+        "fine_step_sweep_khz": float(np.max(means5)) / 1e3,
+        "fine_step_sweep_at": float(np.argmax(means5)),
+        "fine_step_single_khz": float(np.max(singles)) / 1e3,
         "fine_over_coarse": _fine_over_coarse(ranges, csteps),
         "ceff_step_af": ceff * 1e18,
         "desens_factor": dct / ceff,
@@ -828,6 +873,10 @@ def run(c):
         fh.write(f"trap step {h*1e12:g} ps, frequencies unwarped (f = tan(pi f_sim h)/(pi h)); "
                  f"settle times {'of this corner' if st is not SETTLE_WORST else 'the largest of the corners'}\n")
         fh.write(f"local steps (Hz, lowest/highest band in use, low end, high end): {local}\n")
+        fh.write(f"sweep of band {topb}: largest mean of {SWEEP_UNITS} units {np.max(means5):.1f} Hz "
+                 f"(steps {int(np.argmax(means5))} -> {int(np.argmax(means5)) + 1} to "
+                 f"{int(np.argmax(means5)) + SWEEP_UNITS - 1} -> {int(np.argmax(means5)) + SWEEP_UNITS}), "
+                 f"largest single step {np.max(singles):.1f} Hz\n")
         fh.write(f"tail C at 2f0: code0 {ct0:.4e} code63 {ct63:.4e}\n")
         for k, v in figs.items():
             fh.write(f"{k} = {v:.6g}\n")

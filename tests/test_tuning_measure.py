@@ -382,3 +382,36 @@ def case_predict_bands():
     assert (lo, hi) == (43, 127), (lo, hi)
     # no band near: fails
     raises(common.BenchError, dt._predict, codes, freqs + 1e9, 5.2e9 + 6e6, freqs[-1] + 1e9 - 2e6)
+
+
+def case_sweep_steps_find_the_bulge():
+    """The sweep's steps: 130 kHz a unit at both ends, 160 kHz from step 30 -> 31 to 39 -> 40 (a
+    plateau of 10), so the largest 5-unit mean is 160 kHz at codes 30 to 35, where the band's mean
+    step (range / 63) is only about 134.8 kHz; the single steps' scatter (+-3 kHz, alternating)
+    leaves the 5-unit means within 0.6 kHz.  The other sign gives the same figures; a falling fine
+    code is read with sign -1."""
+    step = np.full(dt.NFINE - 1, 130e3)
+    step[30:40] = 160e3
+    wiggle = np.where(np.arange(dt.NFINE - 1) % 2 == 0, 3e3, -3e3)
+    f = 4.1e9 + np.concatenate(([0.0], np.cumsum(step + wiggle)))
+    for sign, ff in ((1.0, f), (-1.0, 2 * 4.1e9 - f)):
+        singles, means = dt._sweep_steps(ff, sign)
+        assert len(singles) == 63 and len(means) == 59
+        close(float(np.max(singles)), 163e3, 1e-3, f"largest single step, sign {sign}")
+        close(float(np.max(means)), 160e3, 0.7e3, f"largest 5-unit mean, sign {sign}")
+        assert 30 <= int(np.argmax(means)) <= 35, int(np.argmax(means))
+        close(float(means[0]), 130e3, 0.7e3, "5-unit mean at the low end")
+        close(float((ff[-1] - ff[0]) * sign / 63), (130e3 * 53 + 160e3 * 10 + 3e3) / 63, 1e-3, "band mean")
+    # a mean over 3 units: the plateau's 160 kHz within the single steps' scatter divided by 3
+    _, m3 = dt._sweep_steps(f, 1.0, 3)
+    close(float(np.max(m3)), 160e3, 1.01e3, "largest 3-unit mean")
+
+
+def case_sweep_steps_garbled_fail():
+    f = 4.1e9 + 1.5e5 * np.arange(dt.NFINE)
+    raises(common.BenchError, dt._sweep_steps, f[:-1], 1.0)          # a code missing
+    g = f.copy()
+    g[17] = float("nan")
+    raises(common.BenchError, dt._sweep_steps, g, 1.0)
+    raises(common.BenchError, dt._sweep_steps, f, 1.0, 0)
+    raises(common.BenchError, dt._sweep_steps, f, 1.0, dt.NFINE)
