@@ -7,7 +7,7 @@ R2-1 (Design review of the plan; Review of the first loop and of the revised pla
 found by the device-stress bench, and the review of the landed circuits and logic and of the
 revised plan (DR-16 to DR-32; Review of the revised plan), and of this project's own review of
 the DCO core's layout plan (LR-1 to LR-5; doc/review_layout.md), and of a crossing of
-transistors against passives (X-1; doc/crossings.md): the failing case, its severity,
+transistors against passives (X-1; doc/crossings.md), and of the fine step mid-code (FS-1): the failing case, its severity,
 the fix or the reason for none, and the test or run that covers it.
 
 Severity: **high**, the case breaks lock (or the start that leads to it); **medium**, it breaks a
@@ -403,3 +403,8 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
      - Off-state ties 0.3u (their gate capacitance moved with the MOS corner); units 1.74u; MCP
        16 fingers
      - Rows xing_top, xing_bottom, xing_reach_fast, xing_reach_slow (bench ``xing``): built
+   * - FS-1
+     - Equal fine units: the step mid-code read 158.3 kHz at fast, over 150
+     - medium
+     - Unit widths graded by groups of four, 0.49u mid-code to 0.58u at the ends
+     - Rows fine_step_max, fine_step_sweep (``dco_tune``'s sweep): built

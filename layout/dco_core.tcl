@@ -191,17 +191,21 @@ proc rail {net side x0 x1 {w 0.3}} {
 load dco_core
 
 # ================= fine unit (one of 64): its line driver and the MOS capacitor on the tail ====
+# MF's width by groups of four units (units 0-3 first), as the schematic: narrower mid-code, where
+# the tail's df/dC_tail peaks
+set FWG {0.55 0.53 0.51 0.51 0.50 0.49 0.49 0.49 0.49 0.49 0.49 0.50 0.52 0.54 0.56 0.58}
 proc funit {x0 yb i} {
-  global RB RT
+  global RB RT FWG
+  set fw [lindex $FWG [expr {$i / 4}]]
   ptap [expr {$x0 + 0.4}] $yb
   set xn [expr {$x0 + 0.55 + 0.5 + [fp 1 0.13] / 2.0 + 0.15}]
   set e [mos nmos 1 0.13 1 $xn $yb {fg vss} fin]
   set xp [expr {$e + 0.5 + [fp 2 0.13] / 2.0 + 0.46}]
   set e [mos pmos 2 0.13 1 $xp $yb {fg vdd} fin vdd]
-  set xf [expr {$e + 0.5 + [fp 0.53 0.53] / 2.0 + 0.15}]
-  set e [mos nmos 0.53 0.53 1 $xf $yb {tail tail} fg]
+  set xf [expr {$e + 0.5 + [fp $fw 0.53] / 2.0 + 0.15}]
+  set e [mos nmos $fw 0.53 1 $xf $yb {tail tail} fg]
   # its two S/D columns straight up to the row's M4 tail rail over it
-  set hp [expr {[fp 0.53 0.53] / 2.0}]
+  set hp [expr {[fp $fw 0.53] / 2.0}]
   foreach cx [list [expr {$xf - $hp}] [expr {$xf + $hp}]] {
     S 2 4 $cx [dict get $RB tail]
     lappend ::TX $cx
@@ -333,7 +337,7 @@ set XU [dict create]
 for {set fr 0} {$fr < 4} {incr fr} {
   set yb [expr {-22.0 - 9.0 * $fr}]
   rails $yb [expr {$yb + 3.1}] {vss vdd fg} {fin fg}
-  set yt4 [expr {$yb + 0.265}]              ;# M4 tail rail over the 0.53 um MOS capacitors
+  set yt4 [expr {$yb + 0.245}]              ;# M4 tail rail over the MOS capacitors: its via stacks 0.185 from a 0.49u gate contact (M1.b)
   dict set RB tail $yt4
   set TX {}
   for {set u 0} {$u < $FPR} {incr u} {

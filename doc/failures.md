@@ -992,3 +992,20 @@ at 930e6b9).
 Cause: the well was drawn 0.31 um round the device alone; a 0.3u device's 0.6 um tap stood out of
 it (508 NW.e faults).
 Fix: the well encloses the device by 0.31 um and its taps by 0.24 um.
+
+## dco_core: the fine step bulged over 150 kHz mid-code at fast
+Cause: the tail's df/dC_tail peaks where the tail holds about half the bank, so with 64 equal units
+the step per unit mid-code was 1.06 times the band's mean: 158.3 kHz at fast (band 41) and 150.5
+at typ against 150. fine_step_max read only the bands' mean steps and the steps at the code's two
+ends, so it read 148.9 kHz and passed.
+Fix: dco_tune sweeps the highest band in use one unit at a time (row fine_step_sweep, counted in
+fine_step_max); the units' W graded by groups of four, 0.49u mid-code to 0.58u at the ends:
+145.0, 110.1 and 146.4 kHz at typ, slow and fast, fine_over_coarse 1.230 at slow
+(doc/attempts/fine_step_max.md).
+
+## layout: narrower fine units put the tail rail's vias too near their gate contacts (M1.b)
+Cause: the M4 tail rail's via stacks sit at a fixed height over the units (their M1 top 0.465 um
+above the active's bottom), while a unit's gate contact sits 0.14 um above its active's top: at W 0.49
+and 0.50u they were 0.165 um apart (64 faults).
+Fix: the rail 0.245 um above the active's bottom (0.265 before): 0.185 um at 0.49u.
+
