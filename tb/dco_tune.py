@@ -78,9 +78,9 @@ Figures: cover_low_ghz, cover_high_ghz (the ends of the unbroken union of the me
 ranges that holds 4.0 GHz: the measured set ends one band beyond the bands in use, so these read at
 most a band past 3.9 and 4.1 GHz, not the reach of the whole bank), band_overlap_min_mhz,
 fine_step_min_khz, fine_step_max_khz (the largest of the bands' mean steps, the local steps and
-the sweep's largest mean over SWEEP_UNITS adjacent units: the step bulges mid-code on the drawn
-core), fine_over_coarse (smallest fine range over the largest coarse
-step; a coarse step is the mean of the band-to-band steps at fine 0 and at fine 63),
+the sweep's largest mean over SWEEP_UNITS adjacent units: the tail's df/dC_tail peaks mid-code,
+where neither the means nor the ends see it), fine_over_coarse (smallest fine range over the
+largest coarse step; a coarse step is the mean of the band-to-band steps at fine 0 and at fine 63),
 fine_step_sweep_khz, fine_step_sweep_at (its first step's code) and fine_step_single_khz (the
 sweep's largest single step, with one reading's scatter),
 ceff_step_af, desens_factor, and of its own dco_power_mw, dco_amp_vpk (differential peak),
@@ -821,8 +821,8 @@ def run(c):
         w.writerow([lob, "%.1f" % (sign * local[0]), "%.1f" % (sign * local[1])])
         w.writerow([hib, "%.1f" % (sign * local[2]), "%.1f" % (sign * local[3])])
 
-    # 4. sweep: the highest band in use (in frequency), fine 0 to 63 one unit at a time; fine_step_max also takes
-    # the largest mean over SWEEP_UNITS adjacent units, wherever along the code it lies
+    # 4. sweep: the highest band in use (in frequency), fine 0 to 63 one unit at a time;
+    # fine_step_max also takes the largest mean over SWEEP_UNITS adjacent units
     topb = max(inuse, key=lambda r: r["hi"])["code"]
     sw = sweep({"sweep": [(topb, k, SETTLE_SWEEP0 if k == 0 else 0.0) for k in range(NFINE)]},
                MEAS_TUNE, times=dict(st, fine1=SETTLE_SWEEP))["sweep"]
