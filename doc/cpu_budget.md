@@ -648,3 +648,19 @@ a like load on the tree of 930e6b9, the run without them also with CF 2.44u). Th
 before this work, as far as these figures show: the loop's 85.3 CPU-minutes against 62.6 at
 ad7c7ae, before the divider's reset-state select and the self-calibrating logic landed, and the
 logic bench's two runs; the CI of 50d62e1 that landed was not measured for CPU.
+
+## The fine sweep (dco_tune) and the clean-clone run of c3a7838
+
+dco_tune's sweep of the highest band in use (64 codes, 1.0 ns settle and a 1.05 ns window each,
+10 ns more before the first: about 33,000 steps at 4.5 ps) took 4.2 minutes of wall time at typ
+in the clean-clone `HOME= CI=true bash .ci/run` of c3a7838 (one ngspice a bench, the machine
+full), about 4.2 CPU-minutes of each corner's blocks.
+
+That run took **311.7** CPU-minutes of make check: blocks 52.7, 55.0, 51.2 and loop 37.4, 42.2,
+41.5 at typ, slow, fast, against 31.2, 33.1, 31.0 and 20.5, 24.2, 24.1 in the clean-clone run of
+833dbf3 (185.6 in all). Between the two, the loop bench's decks changed only by the fine units'
+widths; a DCO deck of dco_tune's (fine 0 and 63 of band 74 at slow, four segments) took 36.8
+CPU-seconds on the new netlist and 35.0 on the old, both run at once on an otherwise idle machine.
+So the circuit accounts for about 5 % of the loop's 1.7 to 1.8 times; the rest was not measured
+(the machine's state on that day is the likely cause, not shown). Less the sweep's 4.2, blocks
+read about 48.5, 50.8, 47.0: 1.5 to 1.55 times the run of 833dbf3.

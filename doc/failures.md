@@ -1000,12 +1000,20 @@ at typ against 150. fine_step_max read only the bands' mean steps and the steps 
 ends, so it read 148.9 kHz and passed.
 Fix: dco_tune sweeps the highest band in use one unit at a time (row fine_step_sweep, counted in
 fine_step_max); the units' W graded by groups of four, 0.49u mid-code to 0.58u at the ends:
-145.0, 110.1 and 146.4 kHz at typ, slow and fast, fine_over_coarse 1.230 at slow
-(doc/attempts/fine_step_max.md).
+144.8, 109.9 and 146.6 kHz at typ, slow and fast, fine_over_coarse 1.228 at slow (clean-clone
+CI of c3a7838; doc/attempts/fine_step_max.md).
 
 ## layout: narrower fine units put the tail rail's vias too near their gate contacts (M1.b)
 Cause: the M4 tail rail's via stacks sit at a fixed height over the units (their M1 top 0.465 um
 above the active's bottom), while a unit's gate contact sits 0.14 um above its active's top: at W 0.49
 and 0.50u they were 0.165 um apart (64 faults).
 Fix: the rail 0.245 um above the active's bottom (0.265 before): 0.185 um at 0.49u.
+
+## model: the cold start at typ went over 100 us after the fine units were graded
+Cause: the worst of the model's cold starts at typ read 99.92 us on the equal units and 100.94 on
+the graded ones (clean-clone CI of c3a7838); the equal units read 100.71 when dco_tune's locate ran
+in 8 runs in place of 1, and the graded core's band table with its fine gains scaled by 0.97 to
+1.05 read 100.30 to 101.11: the figure moves by about 1 us with a few kHz on the band table, and
+99.92 held the row by chance.
+Fix: open (pending row cold_start; the margin has to come from the 83.8 us of counting, DR-26).
 

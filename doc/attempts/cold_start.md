@@ -113,3 +113,27 @@ state (a window still running from before not read meanwhile). The same sweep on
 params.txt (`model/run_model.py` cold_sweep, 2 jobs): 98.81 us (learn 9.94, track 2.61 us), no
 assertion failed; but the logic bench's case ramp failed at fast (lock not held at the end of the
 -40 to 110 C ramp, 6 handovers), with no time left to find why. Reverted; open.
+
+### The graded fine units (issue of the fine step mid-code)
+
+The clean-clone `HOME= CI=true bash .ci/run` of c3a7838 (fine units graded 0.49u to 0.58u):
+cold_start_us 100.94 at typ (over the 100; slow 96.55, fast 99.35), against 99.92 at typ (96.96
+slow, 97.96 fast) on the equal units at 833dbf3 in the same form. The slowest run at typ (pair of
+bands 103 and 104, REF 122.09 MHz, seed 202; model_cold_worst_target_mhz 1.61):
+bias 7.35, search 59.03, gain count 17.38, land 0.08, acquire 2.29, learn 12.66, track 2.11 us.
+
+How far the figure moves with detail (each `model/run_model.py`'s cold_sweep on a params.txt, 8
+jobs, 20 s a sweep):
+- that run's params.txt with every band's kf times 0.97, 0.98, 0.99, 1.0, 1.01, 1.02, 1.03,
+  1.0341 (the equal units' fine range), 1.04, 1.05: 100.98, 100.56, 100.49, 100.94, 101.11,
+  100.61, 100.30, 100.50, 101.04, 100.82 us; the slowest run's learn takes 5 or 6 windows of 256
+  cycles;
+- the equal units (a worktree at 833dbf3, `make extract`, `BENCH_JOBS=8 signoff sim
+  signoff/pll.toml blocks --corner typ --samples 0 -D
+  parts=dco_tune,band_switch,div_bench,detector,dco_temp,phase_noise,model_part`): 100.71 us
+  (learn 12.66 us): dco_tune's locate ran in 8 runs in place of CI's 1, which moves the located
+  bands by a few kHz.
+
+So the worst cold start at typ lies at about 100.3 to 101.1 us for either core and moves by about
+1 us with a few kHz on the band table; 99.92 was one such draw. Not mended here: the 83.8 us of
+counting before the loop runs (DR-26) is where a margin would come from.

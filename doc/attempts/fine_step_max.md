@@ -59,5 +59,9 @@ the same run on the unchanged netlist read 4.0526 MHz).
    cover_high 4.10998 GHz at slow (4.1100). Met at every corner: 2.4 % to spare at fast, 2.5 % on
    fine_over_coarse at slow. That layout failed DRC (64 M1.b faults: the tail rail's via stacks
    0.165 um from the gate contacts of the 0.49u and 0.50u units); the rail 0.02 um lower mended
-   it (the tail's wiring 111.34 fF against 111.69), and the figures of the mended core are the CI
-   run's (the README's results).
+   it (the tail's wiring 111.34 fF against 111.69). The clean-clone `HOME= CI=true bash .ci/run`
+   of c3a7838 (the mended layout): fine_step_max 144.81 kHz at typ (band 20, steps 53 to 58),
+   109.92 at slow, 146.56 at fast (band 41, steps 1 to 6; largest single step 151.6);
+   fine_over_coarse 1.2278 at slow; fine_step_min 53.12 kHz at slow; band_overlap_min 1.203 MHz
+   at slow. Met at every corner. The model's cold start at typ read 100.94 us there (99.92 on the
+   equal units): doc/attempts/cold_start.md.
