@@ -7,8 +7,8 @@ R2-1 (Design review of the plan; Review of the first loop and of the revised pla
 found by the device-stress bench, and the review of the landed circuits and logic and of the
 revised plan (DR-16 to DR-32; Review of the revised plan), and of this project's own review of
 the DCO core's layout plan (LR-1 to LR-5; doc/review_layout.md), and of a crossing of
-transistors against passives (X-1; doc/crossings.md), and of the fine step mid-code (FS-1): the failing case, its severity,
-the fix or the reason for none, and the test or run that covers it.
+transistors against passives (X-1; doc/crossings.md), and of the fine step mid-code (FS-1): the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Severity: **high**, the case breaks lock (or the start that leads to it); **medium**, it breaks a
 binding row of the specification, or lets one go unmeasured; **low**, it costs only a margin.

@@ -1005,8 +1005,8 @@ CI of c3a7838; doc/attempts/fine_step_max.md).
 
 ## layout: narrower fine units put the tail rail's vias too near their gate contacts (M1.b)
 Cause: the M4 tail rail's via stacks sit at a fixed height over the units (their M1 top 0.465 um
-above the active's bottom), while a unit's gate contact sits 0.14 um above its active's top: at W 0.49
-and 0.50u they were 0.165 um apart (64 faults).
+above the active's bottom), while a unit's gate contact sits 0.14 um above its active's top:
+at W 0.49 and 0.50u they were 0.165 um apart (64 faults).
 Fix: the rail 0.245 um above the active's bottom (0.265 before): 0.185 um at 0.49u.
 
 ## model: the cold start at typ went over 100 us after the fine units were graded
@@ -1014,6 +1014,5 @@ Cause: the worst of the model's cold starts at typ read 99.92 us on the equal un
 the graded ones (clean-clone CI of c3a7838); the equal units read 100.71 when dco_tune's locate ran
 in 8 runs in place of 1, and the graded core's band table with its fine gains scaled by 0.97 to
 1.05 read 100.30 to 101.11: the figure moves by about 1 us with a few kHz on the band table, and
-99.92 held the row by chance.
+99.92 was one such draw.
 Fix: open (pending row cold_start; the margin has to come from the 83.8 us of counting, DR-26).
-
