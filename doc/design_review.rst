@@ -406,5 +406,5 @@ Rows and benches are those of ``signoff/pll.toml``; tests are those of ``tests/`
    * - FS-1
      - Equal fine units: the step mid-code read 158.3 kHz at fast, over 150
      - medium
-     - Unit widths graded by groups of four, 0.49u mid-code to 0.58u at the ends
+     - Unit widths graded by groups of four, 0.49u mid-code, 0.55u and 0.58u at the two ends
      - Rows fine_step_max, fine_step_sweep (``dco_tune``'s sweep): built

@@ -96,7 +96,7 @@ reason, in `signoff/pending`; CI prints that list.
 | Block | First cut (reasons beside each device in its schematic) |
 |---|---|
 | coil (spice/coil.spice) | 2.0 nH differential pi model, series R for Q = `coil_q` at 4 GHz, 35 fF substrate C to a 25 ohm shield at each end; the one network of ideal elements |
-| dco_core | cross-coupled NMOS pair, tail mirrored from the bias, fixed tank capacitance of cap_cmim in series with a MOS capacitor whose gate sits at 0.8 vdd through rppd from a decoupled divider (within the kit's 1.5 V; in inversion over the swing, it moves little with the MOS corner and does not offset cap_cmim's shift, which adds to the MOS shifts where fast transistors meet wcs passives), 7-bit binary cap_cmim coarse bank of 127 identical unit cells (drawn so: `layout/dco_core.tcl`) whose off switch nodes are tied by PMOS (0.3u: a tie's inverted gate capacitance moves the bank's top with the MOS corner) to each bit's own source-follower copy of its tank node (every bank device within the rating), the seven bits through one latch on `cclk` (REF rise, its own ref_buf copy) into drivers of equal depth, the tail's 120 fF of the Cfixed sweep's widest fine range (drawn: 110.8 fF of wiring and CF 15.4 fF) and 64 MOS fine units on the tail node, each with its own line driver, their widths graded by groups of four (0.49u mid-code to 0.58u at the ends: the tail's df/dC_tail peaks mid-code) |
+| dco_core | cross-coupled NMOS pair, tail mirrored from the bias, fixed tank capacitance of cap_cmim in series with a MOS capacitor whose gate sits at 0.8 vdd through rppd from a decoupled divider (within the kit's 1.5 V; in inversion over the swing, it moves little with the MOS corner and does not offset cap_cmim's shift, which adds to the MOS shifts where fast transistors meet wcs passives), 7-bit binary cap_cmim coarse bank of 127 identical unit cells (drawn so: `layout/dco_core.tcl`) whose off switch nodes are tied by PMOS (0.3u: a tie's inverted gate capacitance moves the bank's top with the MOS corner) to each bit's own source-follower copy of its tank node (every bank device within the rating), the seven bits through one latch on `cclk` (REF rise, its own ref_buf copy) into drivers of equal depth, the tail's 120 fF of the Cfixed sweep's widest fine range (drawn: 110.8 fF of wiring and CF 15.4 fF) and 64 MOS fine units on the tail node, each with its own line driver, their widths graded by groups of four (0.49u mid-code, 0.55u and 0.58u at the two ends: the tail's df/dC_tail peaks mid-code) |
 | bias_mirror | 800 uA into a 16-finger diode (the tail's finger), 2.3 kohm and 280 pF (120 MOS units, 24000 um2) to the tail gate: the filter's noise at 1 MHz 20 dB below the first cut's (200 kohm, 2 pF), the tail current within 0.1 % in 6 us, which BIAS_WAIT (896 REF cycles, 7.2 us) covers (blocks part bias_start) |
 | dco_buf | AC-coupled self-biased inverter chain, tapered for the divider's load |
 | div2_tspc, div_retime, div_drv, div32 | five TSPC stages in ripple with an asynchronous reset to one state, the release retimed by two flops on the DCO clock (DR-3); /4 tap after the second stage; div_drv gives DIV an edge like REF's at the detector (a slow DIV edge had put the detector's tie 23 ps early) |

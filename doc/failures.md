@@ -999,9 +999,9 @@ the step per unit mid-code was 1.06 times the band's mean: 158.3 kHz at fast (ba
 at typ against 150. fine_step_max read only the bands' mean steps and the steps at the code's two
 ends, so it read 148.9 kHz and passed.
 Fix: dco_tune sweeps the highest band in use one unit at a time (row fine_step_sweep, counted in
-fine_step_max); the units' W graded by groups of four, 0.49u mid-code to 0.58u at the ends:
-144.8, 109.9 and 146.6 kHz at typ, slow and fast, fine_over_coarse 1.228 at slow (clean-clone
-CI of c3a7838; doc/attempts/fine_step_max.md).
+fine_step_max); the units' W graded by groups of four, 0.49u mid-code, 0.55u and 0.58u at the
+two ends: 144.8, 109.9 and 146.6 kHz at typ, slow and fast, fine_over_coarse 1.228 at slow
+(clean-clone CI of c3a7838; doc/attempts/fine_step_max.md).
 
 ## layout: narrower fine units put the tail rail's vias too near their gate contacts (M1.b)
 Cause: the M4 tail rail's via stacks sit at a fixed height over the units (their M1 top 0.465 um
